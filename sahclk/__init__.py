@@ -1,0 +1,1 @@
+"""Measurement and simulation helpers for the sahclk benches."""

@@ -1,0 +1,199 @@
+"""Decks around the whole loop: the searches that preset it, and the locked run with its phase step."""
+
+import re
+
+import numpy as np
+
+from . import search, spice, waveform
+
+ROOT = spice.ROOT
+TOP = ROOT / "cells" / "pll.spice"
+MODELS = ROOT / "benches" / "dev" / "models.spice"
+BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "ilfd", "tspc16", "outbuf"]
+PORTS = "ref pfd_en bias_en vco_en inj_en hold b0 b1 b2 t0 t1 t2 t3 t4 t5 clkp clkn fb phase_ok vctrl vdd 0"
+
+# Converter clock input, 0.2 pF a side plus 50 fF of wire
+CONVERTER_LOAD = "250f"
+
+# Control line during both searches, the pump's vmid
+HOLD_VOLTS = 0.85
+
+# Presets inside the blocks, as (node in the top level, share of vdd)
+STATE = {
+    "ilfd": [],
+    "tspc16": [],
+    "loopfilter": [],
+}
+
+STEP_DEGREES = 30
+STEP_CYCLE = 15
+CYCLES = 100
+
+
+def top(behavioural=()):
+    """The top level, with the named blocks swapped for their behavioural stand-ins."""
+    text = TOP.read_text()
+    for block in behavioural:
+        if block not in BLOCKS:
+            raise ValueError(f"no block {block!r}; there are {', '.join(BLOCKS)}")
+        text = re.sub(rf"(?m)^(X\w+ .*) {block}$", rf"\1 {block}_model", text)
+    if behavioural:
+        text = MODELS.read_text() + "\n" + text
+    return text
+
+
+def code_sources(prefix, code, width, vdd):
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {vdd * (code >> bit & 1)}" for bit in range(width)]
+
+
+def circuit(corner, behavioural, band, trim, controls, reference="0", initial=()):
+    """The top level with its supply, reference through 200 ohm, controls, codes and load."""
+    vdd = corner.vdd
+    levels = {"pfd_en": 0, "bias_en": 1, "vco_en": 1, "inj_en": 1, "hold": 0} | controls
+    lines = [top(behavioural), f"Vdd vdd 0 {vdd}", f"Vreference ref_source 0 {reference}", "Rreference ref_source ref 200"]
+    for name, level in levels.items():
+        lines.append(f"V{name} {name} 0 {level if isinstance(level, str) else vdd * level}")
+    lines += code_sources("b", band, 3, vdd) + code_sources("t", trim, 6, vdd)
+    lines += [f"Xpll {PORTS} pll", f"Cconverter_p clkp 0 {CONVERTER_LOAD}", f"Cconverter_n clkn 0 {CONVERTER_LOAD}"]
+    return lines + [f".ic {' '.join(f'v({node})={volts:.5g}' for node, volts in initial)}"] * bool(initial)
+
+
+def state(corner, behavioural, vco=True, vctrl=None):
+    """Initial conditions: a kick for the tank, a known ring and divider state, the filter at vctrl."""
+    vdd = corner.vdd
+    nodes = [("xpll.tankp", vdd + 0.2), ("xpll.tankn", vdd - 0.2)] if vco else []
+    for block in ("ilfd", "tspc16"):
+        if block not in behavioural:
+            nodes += [(node, vdd * share) for node, share in STATE[block]]
+    if vctrl is not None:
+        nodes += [("xpll.pump_out", vctrl), ("vctrl", vctrl)]
+        if "loopfilter" not in behavioural:
+            nodes += [(node, vctrl) for node, _ in STATE["loopfilter"]]
+    return nodes
+
+
+def transients(corner, name, lines, runs, stop, step, probes):
+    """Several transients in one ngspice session, each after its own alter lines, as tables.
+
+    Tables of an earlier session are removed first, so every figure comes from this run.
+    """
+    for old in corner.folder.glob(f"{name}_*.txt") if corner.folder.exists() else []:
+        old.unlink()
+    body = [*lines, ".save " + " ".join(probes), ".option method=trap", spice.CONTROL]
+    for index, alters in enumerate(runs):
+        body += alters
+        body += [f"tran {step} {stop} 0 {step}", f"wrdata {name}_{index}.txt {' '.join(probes)}", "destroy all"]
+    body += ["quit", ".endc"]
+    spice.run(corner, name, corner.deck(f"sahclk {name}", "\n".join(body)))
+    return [spice.read_table(corner.folder / f"{name}_{index}.txt") for index in range(len(runs))]
+
+
+def tank_frequency(table, start):
+    difference = table["v(xpll.tankp)"] - table["v(xpll.tankn)"]
+    return waveform.frequency(table["time"], difference, 0.0, start=start)
+
+
+def divider_frequency(table, start):
+    difference = table["v(xpll.divp)"] - table["v(xpll.divn)"]
+    return waveform.frequency(table["time"], difference, 0.0, start=start)
+
+
+def oscillator(corner, behavioural, runs, trim=32, name="oscillator"):
+    """Tank frequency and differential peak for each (band, vctrl), the pump on hold and the control line forced."""
+    lines = circuit(corner, behavioural, 0, trim, {"hold": 1}, initial=state(corner, behavioural))
+    lines.append("Vcontrol vctrl 0 0.85")
+    alters = [[f"alter vcontrol dc={vctrl}"] + [f"alter vb{bit} dc={corner.vdd * (band >> bit & 1)}" for bit in range(3)]
+              for band, vctrl in runs]
+    tables = transients(corner, name, lines, alters, "32n", "13p", ["v(xpll.tankp)", "v(xpll.tankn)"])
+    return [(tank_frequency(table, 12e-9),
+             waveform.differential_peak(table["time"], table["v(xpll.tankp)"], table["v(xpll.tankn)"], start=22e-9))
+            for table in tables]
+
+
+def band_search(corner, behavioural):
+    """The band the three-step search ends on, counting 128 divided cycles with the control line held.
+
+    Every band is run at the held voltage, so the frequencies and swings of all
+    eight come back with the band.
+    """
+    bands = list(range(8))
+    measured = dict(zip(bands, oscillator(corner, behavioural, [(band, HOLD_VOLTS) for band in bands], name="bands")))
+    ratio = {band: frequency / 32 / corner.fref for band, (frequency, _) in measured.items()}
+    return search.lowest_code(ratio.get, window=128, target=128, bits=3), measured
+
+
+def control_voltage(corner, behavioural, band):
+    """Control voltage that puts the band on 32 times the reference, from its tuning curve."""
+    target = 32 * corner.fref
+    volts = [0.3, 0.55, 0.8, 1.05, 1.3, 1.5]
+    frequencies = [frequency for frequency, _ in oscillator(corner, behavioural, [(band, vctrl) for vctrl in volts], name="tuning")]
+    order = np.argsort(frequencies)
+    if not frequencies[order[0]] <= target <= frequencies[order[-1]]:
+        raise search.SearchError(f"band {band} spans {min(frequencies) / 1e9:.4f} to {max(frequencies) / 1e9:.4f} GHz, "
+                                 f"and the target is {target / 1e9:.4f} GHz")
+    return float(np.interp(target, np.asarray(frequencies)[order], np.asarray(volts)[order])), dict(zip(volts, frequencies))
+
+
+def free_running(corner, behavioural, band, code):
+    """Divider's free-running frequency at a trim code, with the VCO off and the injection gate biased."""
+    lines = circuit(corner, behavioural, band, code, {"hold": 1, "vco_en": 0}, initial=state(corner, behavioural, vco=False))
+    lines.append(f"Vcontrol vctrl 0 {HOLD_VOLTS}")
+    table = transients(corner, f"trim{code}", lines, [[]], "40n", "20p", ["v(xpll.divp)", "v(xpll.divn)"])[0]
+    return divider_frequency(table, 15e-9)
+
+
+def divider_search(corner, behavioural, band, reachable=False, measured=None):
+    """The trim code the divider search ends on (or every code it can end on), counting 64 reference cycles."""
+    measured = {} if measured is None else measured
+    if "ilfd" in behavioural:
+        return ([32] if reachable else 32), measured
+
+    def ratio(code):
+        if code not in measured:
+            measured[code] = free_running(corner, behavioural, band, code)
+        return measured[code] / 16 / corner.fref
+
+    if reachable:
+        return search.reachable_codes(ratio)[0], measured
+    return search.lowest_code(ratio), measured
+
+
+def reference_wave(corner, first_edge, cycles, step_cycle, step_degrees, edge=100e-12):
+    """PWL reference with 100 ps edges, rising at first_edge + k periods, late by the step from step_cycle on."""
+    period, vdd = 1 / corner.fref, corner.vdd
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = first_edge + cycle * period + (step_degrees / 360 * period if cycle >= step_cycle else 0)
+        for time, volts in ((rise - edge / 2, 0), (rise + edge / 2, vdd), (rise + period / 2 - edge / 2, vdd),
+                            (rise + period / 2 + edge / 2, 0)):
+            points.append((time, volts))
+    return "PWL(" + " ".join(f"{time:.6e} {volts:.4g}" for time, volts in points) + ")"
+
+
+def locked_run(corner, behavioural, band, trim, vctrl, cycles=CYCLES, step_cycle=STEP_CYCLE):
+    """The loop from its presets: find the feedback edges idle, align the reference, then step it."""
+    initial = state(corner, behavioural, vctrl=vctrl)
+    period = 1 / corner.fref
+    probes = ["v(ref)", "v(fb)", "v(vctrl)"]
+
+    idle = circuit(corner, behavioural, band, trim, {}, initial=initial)
+    table = transients(corner, "idle", idle, [[]], f"{6 * period:.6e}", "13p", probes)[0]
+    feedback = waveform.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+    settled = feedback[feedback > 2.5 * period]
+    if settled.size == 0:
+        raise waveform.MeasurementError("the divider gave no feedback edge in the idle run")
+    first = float(settled[0])
+
+    enable = f"PWL(0 0 {first - period / 2:.6e} 0 {first - period / 2 + 100e-12:.6e} {corner.vdd})"
+    reference = reference_wave(corner, first, cycles, step_cycle, STEP_DEGREES)
+    lines = circuit(corner, behavioural, band, trim, {"pfd_en": enable}, reference=reference, initial=initial)
+    stop = first + (cycles - 0.25) * period
+    table = transients(corner, "locked", lines, [[]], f"{stop:.6e}", "13p", probes)[0]
+    time = table["time"]
+    references = waveform.crossings(time, table["v(ref)"], corner.vdd / 2, "rise")
+    feedbacks = waveform.crossings(time, table["v(fb)"], corner.vdd / 2, "rise")
+    worst, errors = waveform.lock_error(references, feedbacks, period)
+    return {"lock_error": worst, "errors": errors, "references": references, "feedbacks": feedbacks,
+            "vctrl_end": float(table["v(vctrl)"][-1]), "table": table}

@@ -1,0 +1,99 @@
+"""Edges, frequency and loop phase error from sampled waveforms."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """The waveform does not hold what the measurement needs."""
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and value must be one-dimensional and of equal length")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise from sample to sample")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level in the given direction, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time, value = _checked(time, value)
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, stop = value[index], value[index + 1]
+    share = (level - start) / (stop - start)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency(time, value, level, start=0.0, stop=None):
+    """Mean frequency of the rising crossings between start and stop."""
+    edges = crossings(time, value, level, "rise")
+    stop = np.inf if stop is None else stop
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasurementError(f"only {edges.size} rising crossings of {level} V in the window, so no frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def differential_peak(time, positive, negative, start=0.0):
+    """Half the peak-to-peak differential voltage after start."""
+    time, positive = _checked(time, positive)
+    _, negative = _checked(time, negative)
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("no samples after the start of the window")
+    difference = positive[window] - negative[window]
+    return (difference.max() - difference.min()) / 2
+
+
+def edge_errors(reference_edges, feedback_edges, period):
+    """Signed feedback-minus-reference time of each reference edge's nearest feedback edge.
+
+    A reference edge with no feedback edge within half a period means the loop
+    has slipped a cycle or stopped, which no phase error can describe.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if period <= 0:
+        raise MeasurementError("the period must be positive")
+    if reference_edges.size == 0:
+        raise MeasurementError("no reference edges")
+    if feedback_edges.size == 0:
+        raise MeasurementError("no feedback edges")
+    nearest = np.abs(feedback_edges[None, :] - reference_edges[:, None]).argmin(axis=1)
+    errors = feedback_edges[nearest] - reference_edges
+    if np.any(np.abs(errors) > period / 2):
+        raise MeasurementError("a reference edge has no feedback edge within half a period")
+    if np.unique(nearest).size != nearest.size:
+        raise MeasurementError("two reference edges share one feedback edge")
+    return errors
+
+
+def lock_error(reference_edges, feedback_edges, period, cycles=10):
+    """Largest |feedback - reference| edge time over the last cycles reference edges.
+
+    The feedback edges in that window must number exactly one a reference
+    cycle, so a divider that skips or adds a count is not taken for lock.
+    """
+    reference_edges = np.sort(np.asarray(reference_edges, dtype=float))
+    feedback_edges = np.sort(np.asarray(feedback_edges, dtype=float))
+    if reference_edges.size < cycles + 1:
+        raise MeasurementError(f"{reference_edges.size} reference edges, and {cycles + 1} are needed")
+    last = reference_edges[-cycles:]
+    window = (feedback_edges > last[0] - period / 2) & (feedback_edges <= last[-1] + period / 2)
+    count = np.count_nonzero(window)
+    if count != cycles:
+        raise MeasurementError(f"{count} feedback edges in the last {cycles} reference cycles")
+    errors = edge_errors(last, feedback_edges[window], period)
+    return float(np.max(np.abs(errors))), errors
