@@ -12,7 +12,7 @@ REFERENCE_ENDS = (45.8e6, 48.0e6)
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="development corner (tt, ss_hot, ff_cold); default: signoff's")
-    corner = spice.Corner(parser.parse_args().corner)
+    corner = spice.Corner(parser.parse_args().corner, "ilfd")
 
     band, bands = loop.band_search(corner, ())
     swing = min(peak for _, peak in bands.values())

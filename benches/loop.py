@@ -13,16 +13,17 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to run as behavioural stand-ins")
     arguments = parser.parse_args()
     behavioural = arguments.behavioural.split()
-    corner = spice.Corner(arguments.corner)
+    corner = spice.Corner(arguments.corner, "loop-" + ("-".join(behavioural) or "transistors"))
 
     band, _ = loop.band_search(corner, behavioural)
-    vctrl, _ = loop.control_voltage(corner, behavioural, band)
+    vctrl, slope = loop.control_voltage(corner, behavioural, band)
     trim, _ = loop.divider_search(corner, behavioural, band)
-    result = loop.locked_run(corner, behavioural, band, trim, vctrl)
+    result = loop.locked_run(corner, behavioural, band, trim, vctrl, slope)
 
     print(f"band = {band}")
     print(f"ilfd_code = {trim}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"vctrl_preset_v = {result['vctrl']:.4f}")
+    print(f"preset_frequency_error_pct = {result['idle_error'] * 100:.3f}")
     print(f"vctrl_end_v = {result['vctrl_end']:.4f}")
     print(f"lock_error_ps = {result['lock_error'] * 1e12:.2f}")
 

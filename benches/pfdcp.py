@@ -11,7 +11,7 @@ from sahclk import loop, pump, spice
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="development corner (tt, ss_hot, ff_cold); default: signoff's")
-    corner = spice.Corner(parser.parse_args().corner)
+    corner = spice.Corner(parser.parse_args().corner, "pfdcp")
 
     errors = pump.static_phase_error(pump.net_charge(corner))
     for volts, error in errors.items():

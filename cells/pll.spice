@@ -1,5 +1,5 @@
 * sahclk top level, joining the blocks
-.subckt pll ref pfd_en bias_en vco_en inj_en hold b0 b1 b2 t0 t1 t2 t3 t4 t5 clkp clkn fb phase_ok vctrl vdd vss
+.subckt pll ref pfd_en bias_en vco_en inj_en hold b0 b1 b2 t0 t1 t2 t3 t4 t5 clkp clkn fb phase_ok pump_out vctrl vdd vss
 
 * Bias
 Xbias bias_en iref_cp iref_vco iref_ilfd iref_buf vdd vss bias

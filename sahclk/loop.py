@@ -10,7 +10,7 @@ ROOT = spice.ROOT
 TOP = ROOT / "cells" / "pll.spice"
 MODELS = ROOT / "benches" / "dev" / "models.spice"
 BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "ilfd", "tspc16", "outbuf"]
-PORTS = "ref pfd_en bias_en vco_en inj_en hold b0 b1 b2 t0 t1 t2 t3 t4 t5 clkp clkn fb phase_ok vctrl vdd 0"
+PORTS = "ref pfd_en bias_en vco_en inj_en hold b0 b1 b2 t0 t1 t2 t3 t4 t5 clkp clkn fb phase_ok pump_out vctrl vdd 0"
 
 # Converter clock input, 0.2 pF a side plus 50 fF of wire
 CONVERTER_LOAD = "250f"
@@ -21,8 +21,8 @@ HOLD_VOLTS = 0.85
 # Presets inside the blocks, as (node in the top level, share of vdd)
 STATE = {
     "ilfd": [],
-    "tspc16": [],
-    "loopfilter": [],
+    "tspc16": [(f"xpll.xtspc.{node}{stage}", share) for stage in range(1, 5) for node, share in (("q", 0), ("x", 1), ("y", 1))],
+    "loopfilter": [("xpll.xfilter.zero", 0)],
 }
 
 STEP_DEGREES = 30
@@ -68,7 +68,7 @@ def state(corner, behavioural, vco=True, vctrl=None):
         if block not in behavioural:
             nodes += [(node, vdd * share) for node, share in STATE[block]]
     if vctrl is not None:
-        nodes += [("xpll.pump_out", vctrl), ("vctrl", vctrl)]
+        nodes += [("pump_out", vctrl), ("vctrl", vctrl)]
         if "loopfilter" not in behavioural:
             nodes += [(node, vctrl) for node, _ in STATE["loopfilter"]]
     return nodes
@@ -101,9 +101,13 @@ def divider_frequency(table, start):
 
 
 def oscillator(corner, behavioural, runs, trim=32, name="oscillator"):
-    """Tank frequency and differential peak for each (band, vctrl), the pump on hold and the control line forced."""
+    """Tank frequency and differential peak for each (band, vctrl), the pump on hold and the filter's input forced.
+
+    The filter stays between the forced node and the oscillator, so the tank's
+    second harmonic on the control line is as it is in the loop.
+    """
     lines = circuit(corner, behavioural, 0, trim, {"hold": 1}, initial=state(corner, behavioural))
-    lines.append("Vcontrol vctrl 0 0.85")
+    lines.append("Vcontrol pump_out 0 0.85")
     alters = [[f"alter vcontrol dc={vctrl}"] + [f"alter vb{bit} dc={corner.vdd * (band >> bit & 1)}" for bit in range(3)]
               for band, vctrl in runs]
     tables = transients(corner, name, lines, alters, "32n", "13p", ["v(xpll.tankp)", "v(xpll.tankn)"])
@@ -133,13 +137,16 @@ def control_voltage(corner, behavioural, band):
     if not frequencies[order[0]] <= target <= frequencies[order[-1]]:
         raise search.SearchError(f"band {band} spans {min(frequencies) / 1e9:.4f} to {max(frequencies) / 1e9:.4f} GHz, "
                                  f"and the target is {target / 1e9:.4f} GHz")
-    return float(np.interp(target, np.asarray(frequencies)[order], np.asarray(volts)[order])), dict(zip(volts, frequencies))
+    volts, frequencies = np.asarray(volts)[order], np.asarray(frequencies)[order]
+    vctrl = float(np.interp(target, frequencies, volts))
+    slope = float(np.interp(vctrl, volts[:-1] + np.diff(volts) / 2, np.diff(frequencies) / np.diff(volts)))
+    return vctrl, slope
 
 
 def free_running(corner, behavioural, band, code):
     """Divider's free-running frequency at a trim code, with the VCO off and the injection gate biased."""
     lines = circuit(corner, behavioural, band, code, {"hold": 1, "vco_en": 0}, initial=state(corner, behavioural, vco=False))
-    lines.append(f"Vcontrol vctrl 0 {HOLD_VOLTS}")
+    lines.append(f"Vcontrol pump_out 0 {HOLD_VOLTS}")
     table = transients(corner, f"trim{code}", lines, [[]], "40n", "20p", ["v(xpll.divp)", "v(xpll.divn)"])[0]
     return divider_frequency(table, 15e-9)
 
@@ -172,28 +179,42 @@ def reference_wave(corner, first_edge, cycles, step_cycle, step_degrees, edge=10
     return "PWL(" + " ".join(f"{time:.6e} {volts:.4g}" for time, volts in points) + ")"
 
 
-def locked_run(corner, behavioural, band, trim, vctrl, cycles=CYCLES, step_cycle=STEP_CYCLE):
-    """The loop from its presets: find the feedback edges idle, align the reference, then step it."""
-    initial = state(corner, behavioural, vctrl=vctrl)
+def idle_run(corner, behavioural, band, trim, vctrl, name):
+    """The loop with the detector held in reset: tank frequency and feedback edges at a preset control voltage."""
     period = 1 / corner.fref
-    probes = ["v(ref)", "v(fb)", "v(vctrl)"]
-
-    idle = circuit(corner, behavioural, band, trim, {}, initial=initial)
-    table = transients(corner, "idle", idle, [[]], f"{6 * period:.6e}", "13p", probes)[0]
+    lines = circuit(corner, behavioural, band, trim, {}, initial=state(corner, behavioural, vctrl=vctrl))
+    table = transients(corner, name, lines, [[]], f"{6 * period:.6e}", "13p", ["v(fb)", "v(xpll.tankp)", "v(xpll.tankn)"])[0]
+    frequency = tank_frequency(table, 3 * period)
     feedback = waveform.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
-    settled = feedback[feedback > 2.5 * period]
+    return frequency, feedback[feedback > 2.5 * period]
+
+
+def locked_run(corner, behavioural, band, trim, vctrl, slope, cycles=CYCLES, step_cycle=STEP_CYCLE):
+    """The loop from its presets: idle runs to trim the control voltage and find the feedback edges, then the step.
+
+    The tuning curve is taken with the pump on hold, and in the loop the
+    control line sees another impedance at the tank's second harmonic, so a
+    first idle run measures the frequency at the preset and the control
+    voltage is corrected by the curve's slope before the second.
+    """
+    period, target = 1 / corner.fref, 32 * corner.fref
+    frequency, _ = idle_run(corner, behavioural, band, trim, vctrl, "idle")
+    vctrl += (target - frequency) / slope
+    frequency, settled = idle_run(corner, behavioural, band, trim, vctrl, "trimmed")
     if settled.size == 0:
         raise waveform.MeasurementError("the divider gave no feedback edge in the idle run")
     first = float(settled[0])
 
     enable = f"PWL(0 0 {first - period / 2:.6e} 0 {first - period / 2 + 100e-12:.6e} {corner.vdd})"
     reference = reference_wave(corner, first, cycles, step_cycle, STEP_DEGREES)
-    lines = circuit(corner, behavioural, band, trim, {"pfd_en": enable}, reference=reference, initial=initial)
+    lines = circuit(corner, behavioural, band, trim, {"pfd_en": enable}, reference=reference,
+                    initial=state(corner, behavioural, vctrl=vctrl))
     stop = first + (cycles - 0.25) * period
-    table = transients(corner, "locked", lines, [[]], f"{stop:.6e}", "13p", probes)[0]
+    table = transients(corner, "locked", lines, [[]], f"{stop:.6e}", "13p", ["v(ref)", "v(fb)", "v(vctrl)"])[0]
     time = table["time"]
     references = waveform.crossings(time, table["v(ref)"], corner.vdd / 2, "rise")
     feedbacks = waveform.crossings(time, table["v(fb)"], corner.vdd / 2, "rise")
     worst, errors = waveform.lock_error(references, feedbacks, period)
     return {"lock_error": worst, "errors": errors, "references": references, "feedbacks": feedbacks,
-            "vctrl_end": float(table["v(vctrl)"][-1]), "table": table}
+            "vctrl": vctrl, "idle_error": frequency / target - 1, "vctrl_end": float(table["v(vctrl)"][-1]),
+            "table": table}

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import loop, spice, waveform
+from . import loop, waveform
 
 WINDOW = (0.4, 0.85, 1.3)
 OFFSETS = (-30e-12, 0.0, 30e-12)
@@ -12,7 +12,7 @@ CYCLES = 5
 VCTRL_LOAD = "1p"
 
 # Inner filter nodes, precharged with the output
-FILTER_NODES = []
+FILTER_NODES = ["xfilter.zero"]
 
 
 def blocks(corner, hold_output):
@@ -20,7 +20,7 @@ def blocks(corner, hold_output):
     vdd, period = corner.vdd, 1 / corner.fref
     width = period / 2 - 100e-12
     start = period / 4
-    lines = [f".param delay=0", f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}", "Vhold hold 0 0",
+    lines = [".param delay=0", f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}", "Vhold hold 0 0",
              f"Vreference ref_source 0 PULSE(0 {vdd} {start:.6e} 100p 100p {width:.6e} {period:.6e})",
              "Rreference ref_source ref 200",
              f"Vfeedback fb_source 0 PULSE(0 {vdd} {{{start:.6e} + delay}} 100p 100p {width:.6e} {period:.6e})",

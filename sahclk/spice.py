@@ -28,7 +28,7 @@ class SimulationError(RuntimeError):
 class Corner:
     """Where the bench runs: signoff's environment when it is set, else a named development corner."""
 
-    def __init__(self, name=None, folder=None):
+    def __init__(self, name=None, tag="run"):
         environment = os.environ
         if name is None and environment.get("SIGNOFF_HEADER"):
             self.name = environment["SIGNOFF_CORNER"]
@@ -44,7 +44,7 @@ class Corner:
             raise SimulationError(f"no corner {name!r}; there are {', '.join(CORNERS)}")
         corner = CORNERS[name]
         self.name, self.vdd, self.temp, self.fref = name, corner["vdd"], corner["temp"], corner["fref"]
-        self.folder = Path(folder or ROOT / "build" / "runs" / name)
+        self.folder = ROOT / "build" / "runs" / f"{name}-{tag}"
         self.header = _development_header(corner)
         self.netlist = "\n".join(path.read_text() for cell in CELLS if (path := ROOT / "cells" / f"{cell}.spice").exists())
 

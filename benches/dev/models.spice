@@ -89,9 +89,9 @@ Routn outn vdd 200
 
 * Filter: ideal parts of the first calculation
 .subckt loopfilter_model in vctrl vss
-C1 in vss 0.9p
-R2 in zero 7.6k
-C2 zero vss 87p
-R3 in vctrl 6k
-C3 vctrl vss 5p
+C1 in vss 0.3p
+R2 in zero 5.5k
+C2 zero vss 200p
+R3 in vctrl 460
+C3 vctrl vss 0.5p
 .ends loopfilter_model

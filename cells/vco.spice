@@ -1,0 +1,131 @@
+* NMOS cross-coupled LC oscillator core, split varactor and 3-bit capacitor bank
+.subckt vco tankp tankn vctrl b0 b1 b2 en ibias vdd vss
+
+* Enable inverter
+XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Tail mirror reference
+* LVT keeps the ibias pin near 0.73 V, well under the 1.0 V the bias mirror needs
+XMref ibias ibias ref_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Made wide so its drop stays near 1 mV. When off it lets ibias float up, so the bias current stops too
+XMrefen ref_source en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMgaten ibias en mirror vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgatep ibias enb mirror vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff mirror enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Tail, 101 units always on
+XMtail tail mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=101 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tank resistance falls with frequency, so the lower bands get more current. 9 units join
+* in bands 0 to 3 and 11 more in bands 0 and 1, which holds the swing within 0.93 to 1.5 V
+XMtaillow tail_lower mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtaillows tail bank_on2 tail_lower vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMtailbot tail_lowest mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtailbots2 tail bank_on2 tail_lowest_series vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMtailbots1 tail_lowest_series bank_on1 tail_lowest vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* Cross-coupled pair
+* Wide for full current steering at 0.9 V swing in the slow corner. Its capacitance replaces fixed MIM
+XM1 tankp tankn tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+XM2 tankn tankp tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+
+* Bias ladder, about 11 uA
+* Taps sit at 1.55, 1.10 and 0.65 V for the varactor gates and 0.55 V for the bank nodes
+XRL1 vdd vvar3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.2
+XRL2 vvar3 vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=13
+XRL3 vvar2 vvar1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=13
+XRL4 vvar1 vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.9
+XRL5 vmid ladder_bottom vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
+XMlad ladder_bottom en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Varactor coupling
+* About 5.4 pF each, four times the varactor, so most of the tank swing reaches the gate
+XCp1 tankp varp1 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+XCp2 tankp varp2 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+XCp3 tankp varp3 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+XCn1 tankn varn1 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+XCn2 tankn varn2 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+XCn3 tankn varn3 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+
+* Varactors, three pieces a side
+* Small HVT fingers (w = 4, l = 0.5) keep the varactor Q near 20. LVT of this size has Q near 5
+* The nwell terminal takes vctrl, so capacitance falls and frequency rises with vctrl
+XVp1 varp1 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XVp2 varp2 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XVp3 varp3 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XVn1 varn1 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XVn2 varn2 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XVn3 varn3 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XRp1 varp1 vvar1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRp2 varp2 vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRp3 varp3 vvar3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRn1 varn1 vvar1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRn2 varn2 vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRn3 varn3 vvar3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+
+* Fixed tank capacitance
+XCfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+
+* Band switch drivers, a set bit turns its switch off
+XMb0p bank_on0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb0n bank_on0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb1p bank_on1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb1n bank_on1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb2p bank_on2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb2n bank_on2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Capacitor bank, binary weighted
+* The 60 um switch per unit gives about 12 ohm, which keeps the bank Q above 60 at 1.3 GHz
+XCb0p tankp bankp0 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=1
+XCb0n tankn bankn0 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=1
+XMs0 bankp0 bank_on0 bankn0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 m=1 ad=17.4 as=17.4 pd=126.96 ps=126.96
+XCb1p tankp bankp1 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=2
+XCb1n tankn bankn1 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=2
+XMs1 bankp1 bank_on1 bankn1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 m=2 ad=17.4 as=17.4 pd=126.96 ps=126.96
+XCb2p tankp bankp2 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=4
+XCb2n tankn bankn2 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=4
+XMs2 bankp2 bank_on2 bankn2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 m=4 ad=17.4 as=17.4 pd=126.96 ps=126.96
+
+* Bank node bias
+* At 0.55 V an off node swinging about 0.7 V neither forward-biases its junction nor turns the
+* switch on, and an on switch still gets 1.25 V of gate drive
+XRb0p bankp0 vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRb0n bankn0 vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRb1p bankp1 vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRb1n bankn1 vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRb2p bankp2 vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRb2n bankn2 vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+
+* Wire load
+Cw_tankp tankp vss 40f
+Cw_tankn tankn vss 40f
+Cw_tail tail vss 10f
+Cw_tail_lower tail_lower vss 2f
+Cw_tail_lowest tail_lowest vss 2f
+Cw_tail_lowest_series tail_lowest_series vss 1f
+Cw_mirror mirror vss 10f
+Cw_ibias ibias vss 5f
+Cw_ref_source ref_source vss 1f
+Cw_enb enb vss 4f
+Cw_vctrl vctrl vss 20f
+Cw_varp1 varp1 vss 4f
+Cw_varp2 varp2 vss 4f
+Cw_varp3 varp3 vss 4f
+Cw_varn1 varn1 vss 4f
+Cw_varn2 varn2 vss 4f
+Cw_varn3 varn3 vss 4f
+Cw_vvar1 vvar1 vss 6f
+Cw_vvar2 vvar2 vss 6f
+Cw_vvar3 vvar3 vss 6f
+Cw_vmid vmid vss 10f
+Cw_ladder_bottom ladder_bottom vss 1f
+Cw_bank_on0 bank_on0 vss 4f
+Cw_bank_on1 bank_on1 vss 6f
+Cw_bank_on2 bank_on2 vss 10f
+Cw_bankp0 bankp0 vss 3f
+Cw_bankn0 bankn0 vss 3f
+Cw_bankp1 bankp1 vss 4f
+Cw_bankn1 bankn1 vss 4f
+Cw_bankp2 bankp2 vss 6f
+Cw_bankn2 bankn2 vss 6f
+.ends vco

@@ -1,0 +1,63 @@
+# sahclk
+
+sahclk is a 1.5 GHz integer-N charge-pump PLL on SKY130, built as clock IP for the sampling clock
+of a data converter. A 45.8 to 48.0 MHz reference is multiplied by 32 to 1.4656 to 1.536 GHz. An
+NMOS LC oscillator drives the converter's clock input through a CML buffer. The feedback path
+starts with an injection-locked divide-by-2, a two-stage ring locked to the tank at a fraction of a
+CML divider's power, followed by a TSPC divide-by-16. The ring is centred by its own calibration,
+and the centred ring is then the yardstick for the oscillator's band search.
+
+```
+ ref ──►┌─────┐ up/dn ┌──────┐   ┌─────────┐ vctrl ┌────────────┐ tank ┌────────┐
+        │ pfd ├──────►│ pump ├──►│  loop   ├──────►│ vco        ├─────►│ outbuf ├──► converter clock
+  fb ──►└──┬──┘       └──┬───┘   │ filter  │       │ + coil     │      └────────┘
+     ▲     │ phase_ok    │ hold  └─────────┘       │ band[2:0]  │
+     │     │             │                         └─────┬──────┘
+     │   ┌─┴─────────────┴──────────────┐                │ injection
+     │   │ logic at fref (not built)     │ trim[5:0] ┌────▼──────┐    ┌─────────┐
+     │   │ sequencer, calibrations, lock ├──────────►│ ilfd ÷2   ├───►│ tspc ÷16├──┐
+     │   └──────────────────────────────┘ inj_en    └───────────┘    └─────────┘  │
+     └────────────────────────────────────────────────────────────────────────────┘ fb
+                   bias (beta multiplier) feeds pump, vco, ilfd and outbuf
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Status
+
+STATUS_TABLE
+
+## Running it
+
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the
+sign-off command installed on the design machines. `signoff` is a tool of its own and not part of
+this repository. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF
+OPEN has failed nothing outside `signoff/pending`, which lists every row not yet met and every part
+not yet built.
+
+On a fresh machine, two commands set up and run everything:
+
+```
+make setup loop     # the whole transistor loop at tt, through signoff's corner set-up
+make setup test     # the tests of the project's own measurement code and netlists
+```
+
+`make bench BENCH=vco CORNER=ss_hot` runs any one bench at one corner, `make signoff` runs the
+whole sign-off (about 30 minutes on 8 cores), and `make dev-loop MODELS="vco ilfd"` runs the
+development loop with the named blocks swapped for the behavioural stand-ins in
+`benches/dev/models.spice`. CI (`.ci/run`) installs the Python packages, runs `make test`, runs
+`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One SPICE subcircuit a block, on sky130_fd_pr devices, and `pll.spice`, which joins them |
+| `benches/` | The `vco` deck and the `ilfd`, `pfdcp` and `loop` command benches |
+| `benches/dev/` | Behavioural stand-ins for the development loop |
+| `sahclk/` | Python used by the benches: deck building, edges and frequency, searches, lock range |
+| `tests/` | Tests of that code and of the netlists |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review, failure notes |

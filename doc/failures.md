@@ -1,0 +1,106 @@
+# Design failures
+
+Each entry is a failure met while the blocks were first sized and joined, with its cause and the
+fix. Figures are from the block's own development bench at tt, schematic, unless the entry says
+otherwise.
+
+## Bias
+
+### No model bin for a 40 um start-up device
+Cause: the kit's PMOS bins stop at L = 20 um, and a 0.42/40 um pull-up found no model.
+Fix: the pull-up is 0.42/20 um.
+
+### Vgs/R core settled in a second stable state
+Cause: the start-up kick pulled the PMOS diode to vss, which starved the follower.
+Fix: the kick feeds the resistor node instead.
+
+### Vgs/R core latched at 1.71 V
+Cause: with regular-Vt devices the PMOS needed about 1.15 V of Vsg, so the follower went into triode.
+Fix: low-Vt devices in that core.
+
+### Mirror gain moved 8 % over temperature
+Cause: a shared summing branch ran its mirrors at different drain voltages.
+Fix: every output is built from PMOS fingers copied from both cores, with no summing branch.
+
+### Vgs/R loop oscillated
+Cause: the follower loop has two poles and its gate node was heavily loaded.
+Fix: a 1 pF MIM capacitor on `ctat_follow` and a smaller Vgs device.
+
+### Start nodes kicked below ground at enable and disable
+Cause: channel charge of the long pull-up and coupling through the enable switch put 2.4 V across a
+kick device, and a fast pull-down on the PTAT gate put 2.14 V across `XMN2` at ff.
+Fix: the switch sits next to the start node with the long device at vdd, 50 fF on each start node,
+and a weak 0.42/8 um pull-down on the PTAT gate.
+
+## Oscillator
+
+### Varactor Q near 5
+Cause: large low-Vt varactor fingers.
+Fix: small high-Vt fingers (w = 4 um, l = 0.5 um), Q near 20.
+
+### Swing halved in band 0
+Cause: 20 um bank switches.
+Fix: 60 um a unit, with the off nodes biased at 0.55 V.
+
+### Start-up overshoot to 2.15 V
+Cause: a 0.1 V differential initial condition put about 50 mA into the coil.
+Fix: benches kick the tank with 10 mV.
+
+### Bias pin rose to 2.3 V at ss_hot
+Cause: an NMOS pass switch in the `ibias` path was nearly off from body effect.
+Fix: the enable switch sits in the reference's source, a transmission gate feeds the tail gate, and
+the reference and tail are low-Vt.
+
+### Swing outside 0.9 to 1.8 V across bands
+Cause: the tank's parallel resistance falls with frequency.
+Fix: band-switched tail units add current in the lower bands.
+
+### Gain drooped at the corners
+Cause: the varactor bias taps follow vdd.
+Fix: taps spread to 0.65, 1.10 and 1.55 V.
+
+### Control line carries 0.14 V of the second harmonic
+Cause: the varactors' common-mode charge at twice the tank frequency flows into the control line,
+and the oscillator bench drove that line from an ideal source. In the development loop (tt, VCO and
+pump on transistors) the loop locked at 0.66 V where the bench's tuning curve gave 0.77 V, a 2 %
+frequency shift.
+Fix: the `vco` bench and the loop's preset runs drive the control line through the real loop
+filter, so the tank's second harmonic sits on it as in the loop.
+
+## Charge pump
+
+### Plain mirrors missed the 2 % match
+Cause: NMOS output resistance of only 40 kohm at L = 2 um.
+Fix: the switches act as cascodes on rails from replica devices, and the references see the same
+drain voltage as the sources.
+
+### Follower could not sink 400 uA
+Cause: its sink device gave 236 uA at L = 1 um, and the dummy node stuck at 1.66 V.
+Fix: the sink is 420 um wide.
+
+### Up current fell 2 % at 1.3 V
+Cause: too little headroom for the up source.
+Fix: the PMOS switch doubled and the rail resistor raised from 15 to 18 kohm.
+
+### Switches half on in a 250 ps pulse
+Cause: single-stage drivers.
+Fix: two-stage drivers, skewed so that a switch turns on before its partner turns off (a
+break-before-make gap had given a 530 uA overshoot).
+
+### Up and down delays left +47 fC a cycle
+Cause: unmatched driver delays.
+Fix: driver sizes tuned to about 1 fC at tt and 0.85 V.
+
+### A driver node kicked to 1.958 V at ff
+Cause: the dn edge coupled through an 8 um first-stage NMOS.
+Fix: that device is 6 um.
+
+## Loop filter
+
+### Phase margin near 30 degrees with the oscillator's load
+Cause: the oscillator's control input presents 3.2 to 6.1 pF, against the 2 pF that the filter was
+sized for, and all of it sits across C1 at crossover. With R2 = 8.2 kohm the pole that R2 makes
+with that capacitance fell near the crossover. A hand calculation gave 26 to 46 degrees over Kvco
+133 to 255 MHz/V, and the development loop overshot by 38 % after the 30 degree step.
+Fix: R2 = 5.5 kohm, C2 = 200 pF, R3 = 460 ohm and C3 = 0.5 pF, which gives 46 to 67 degrees by the
+same calculation. The bandwidth at the lowest Kvco is then 1.34 MHz. Both rows wait for the model.
