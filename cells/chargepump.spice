@@ -38,6 +38,10 @@ XMrail_n_source cascode_n vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 n
 XMrail_n cascode_n cascode_n rail_n_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRrail_n rail_n_foot vss vss sky130_fd_pr__res_high_po w=1 l=45
 XCrail_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+* Start-up. The reference and this rail hold each other up, so with no current in either
+* they can rest off. A 0.42/20 um pull-up gives under 1 uA, enough to lift the rail to
+* a threshold, and shifts the running rail by a few mV.
+XMstart_n cascode_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMrail_p_source cascode_p ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XMrail_p cascode_p cascode_p rail_p_head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRrail_p vdd rail_p_head vss sky130_fd_pr__res_high_po w=1 l=55

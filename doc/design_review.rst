@@ -32,8 +32,8 @@ the part stands in ``signoff/pending``.
      - serious
      - 6 mA tail and at least 0.9 V differential peak at every corner and band. Power budget
        27.4 mW.
-     - ``vco`` bench (``swing_min_v``). The ``ilfd`` bench drives the divider from the VCO of
-       the same corner.
+     - ``vco`` bench (``swing_min_v``). The ``ilfd`` bench drives the divider at the least
+       swing that the VCO gives over its bands at the same corner.
    * - R3
      - At ff_cold and 45.8 MHz band 0 sits 2 % above the target at the preset, and an end-band
        flag would fail a chip that locks at 0.56 V.
@@ -96,7 +96,9 @@ the part stands in ``signoff/pending``.
      - minor
      - Devices kept within 1.95 V between any two of gate, drain and source at 1.89 V. The bank's
        off nodes are biased away from the rails and the varactors are AC-coupled.
-     - ``vco`` bench prints ``device_voltage_max_v``. No signoff row holds it yet.
+     - ``vco`` bench prints ``device_voltage_max_v``. No signoff row holds it yet, and the
+       detector, divide-by-2 and TSPC stages still overshoot it briefly at ff_cold (listed in
+       ``signoff/pending``).
    * - R12
      - The jitter budget counted a reference buffer that no block held.
      - minor

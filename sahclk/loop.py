@@ -20,14 +20,14 @@ HOLD_VOLTS = 0.85
 
 # Presets inside the blocks, as (node in the top level, share of vdd)
 STATE = {
-    "ilfd": [],
+    "ilfd": [("xpll.xilfd.stage1p", 0.9), ("xpll.xilfd.stage1n", 0.6), ("xpll.xilfd.outp", 0.75), ("xpll.xilfd.outn", 0.75)],
     "tspc16": [(f"xpll.xtspc.{node}{stage}", share) for stage in range(1, 5) for node, share in (("q", 0), ("x", 1), ("y", 1))],
     "loopfilter": [("xpll.xfilter.zero", 0)],
 }
 
 STEP_DEGREES = 30
-STEP_CYCLE = 15
-CYCLES = 100
+STEP_CYCLE = 5
+CYCLES = 90
 
 
 def top(behavioural=()):
@@ -48,22 +48,56 @@ def code_sources(prefix, code, width, vdd):
     return [f"V{prefix}{bit} {prefix}{bit} 0 {vdd * (code >> bit & 1)}" for bit in range(width)]
 
 
-def circuit(corner, behavioural, band, trim, controls, reference="0", initial=()):
-    """The top level with its supply, reference through 200 ohm, controls, codes and load."""
+def flat(behavioural, blocks):
+    """Only the named blocks of the top level, as instances in the deck itself, with their routes.
+
+    The searches that preset the loop need the oscillator and dividers with
+    their loads, not the detector and pump, and run twice as fast without them.
+    """
+    text = top(behavioural)
+    body = re.search(r"(?ms)^\.subckt pll .*?$(.*?)^\.ends pll", text)[1]
+    kept, nets = [], set()
+    for line in body.split("\n"):
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1].removesuffix("_model") in blocks:
+            kept.append(line)
+            nets.update(words[1:-1])
+    kept += [line for line in body.split("\n") if line.startswith("Cw_") and line.split()[1] in nets]
+    models = text[:text.index(".subckt pll")]
+    return models + "\n".join(re.sub(r"\bvss\b", "0", line) for line in kept), nets
+
+
+def circuit(corner, behavioural, band, trim, controls, reference="0", initial=(), blocks=None):
+    """The top level with its supply, reference through 200 ohm, controls, codes and load.
+
+    With blocks, only those blocks are placed, at the top of the deck, and
+    their inner nodes lose the xpll prefix.
+    """
     vdd = corner.vdd
     levels = {"pfd_en": 0, "bias_en": 1, "vco_en": 1, "inj_en": 1, "hold": 0} | controls
-    lines = [top(behavioural), f"Vdd vdd 0 {vdd}", f"Vreference ref_source 0 {reference}", "Rreference ref_source ref 200"]
-    for name, level in levels.items():
-        lines.append(f"V{name} {name} 0 {level if isinstance(level, str) else vdd * level}")
-    lines += code_sources("b", band, 3, vdd) + code_sources("t", trim, 6, vdd)
-    lines += [f"Xpll {PORTS} pll", f"Cconverter_p clkp 0 {CONVERTER_LOAD}", f"Cconverter_n clkn 0 {CONVERTER_LOAD}"]
+    if blocks is None:
+        lines, nets = [top(behavioural)], set(PORTS.split())
+        lines += [f"Xpll {PORTS} pll"]
+    else:
+        text, nets = flat(behavioural, blocks)
+        lines = [text]
+        placed = {line.split()[0].lower() for line in text.split("\n") if line.startswith("X")}
+        initial = [(node.removeprefix("xpll."), volts) for node, volts in initial]
+        initial = [(node, volts) for node, volts in initial if node.split(".")[0] in (placed if "." in node else nets)]
+    lines += [f"Vdd vdd 0 {vdd}"]
+    if "ref" in nets:
+        lines += [f"Vreference ref_source 0 {reference}", "Rreference ref_source ref 200"]
+    lines += [f"V{name} {name} 0 {level if isinstance(level, str) else vdd * level}" for name, level in levels.items() if name in nets]
+    lines += [line for line in code_sources("b", band, 3, vdd) + code_sources("t", trim, 6, vdd) if line.split()[1] in nets]
+    if "clkp" in nets:
+        lines += [f"Cconverter_p clkp 0 {CONVERTER_LOAD}", f"Cconverter_n clkn 0 {CONVERTER_LOAD}"]
     return lines + [f".ic {' '.join(f'v({node})={volts:.5g}' for node, volts in initial)}"] * bool(initial)
 
 
 def state(corner, behavioural, vco=True, vctrl=None):
-    """Initial conditions: a kick for the tank, a known ring and divider state, the filter at vctrl."""
+    """Initial conditions: a 10 mV kick for the tank, a known ring and divider state, the filter at vctrl."""
     vdd = corner.vdd
-    nodes = [("xpll.tankp", vdd + 0.2), ("xpll.tankn", vdd - 0.2)] if vco else []
+    nodes = [("xpll.tankp", vdd + 0.01), ("xpll.tankn", vdd - 0.01)] if vco else []
     for block in ("ilfd", "tspc16"):
         if block not in behavioural:
             nodes += [(node, vdd * share) for node, share in STATE[block]]
@@ -90,14 +124,18 @@ def transients(corner, name, lines, runs, stop, step, probes):
     return [spice.read_table(corner.folder / f"{name}_{index}.txt") for index in range(len(runs))]
 
 
-def tank_frequency(table, start):
-    difference = table["v(xpll.tankp)"] - table["v(xpll.tankn)"]
+def tank_frequency(table, start, prefix="xpll."):
+    difference = table[f"v({prefix}tankp)"] - table[f"v({prefix}tankn)"]
     return waveform.frequency(table["time"], difference, 0.0, start=start)
 
 
-def divider_frequency(table, start):
-    difference = table["v(xpll.divp)"] - table["v(xpll.divn)"]
+def divider_frequency(table, start, prefix="xpll."):
+    difference = table[f"v({prefix}divp)"] - table[f"v({prefix}divn)"]
     return waveform.frequency(table["time"], difference, 0.0, start=start)
+
+
+# Blocks placed for the oscillator and divider searches
+TANK = ["bias", "loopfilter", "vco", "coil", "ilfd", "tspc16", "outbuf"]
 
 
 def oscillator(corner, behavioural, runs, trim=32, name="oscillator"):
@@ -106,13 +144,12 @@ def oscillator(corner, behavioural, runs, trim=32, name="oscillator"):
     The filter stays between the forced node and the oscillator, so the tank's
     second harmonic on the control line is as it is in the loop.
     """
-    lines = circuit(corner, behavioural, 0, trim, {"hold": 1}, initial=state(corner, behavioural))
+    lines = circuit(corner, behavioural, 0, trim, {}, initial=state(corner, behavioural), blocks=TANK)
     lines.append("Vcontrol pump_out 0 0.85")
     alters = [[f"alter vcontrol dc={vctrl}"] + [f"alter vb{bit} dc={corner.vdd * (band >> bit & 1)}" for bit in range(3)]
               for band, vctrl in runs]
-    tables = transients(corner, name, lines, alters, "32n", "13p", ["v(xpll.tankp)", "v(xpll.tankn)"])
-    return [(tank_frequency(table, 12e-9),
-             waveform.differential_peak(table["time"], table["v(xpll.tankp)"], table["v(xpll.tankn)"], start=22e-9))
+    tables = transients(corner, name, lines, alters, "26n", "13p", ["v(tankp)", "v(tankn)"])
+    return [(tank_frequency(table, 12e-9, ""), waveform.differential_peak(table["time"], table["v(tankp)"], table["v(tankn)"], start=18e-9))
             for table in tables]
 
 
@@ -131,7 +168,7 @@ def band_search(corner, behavioural):
 def control_voltage(corner, behavioural, band):
     """Control voltage that puts the band on 32 times the reference, from its tuning curve."""
     target = 32 * corner.fref
-    volts = [0.3, 0.55, 0.8, 1.05, 1.3, 1.5]
+    volts = [0.3, 0.6, 0.9, 1.2, 1.5]
     frequencies = [frequency for frequency, _ in oscillator(corner, behavioural, [(band, vctrl) for vctrl in volts], name="tuning")]
     order = np.argsort(frequencies)
     if not frequencies[order[0]] <= target <= frequencies[order[-1]]:
@@ -145,10 +182,10 @@ def control_voltage(corner, behavioural, band):
 
 def free_running(corner, behavioural, band, code):
     """Divider's free-running frequency at a trim code, with the VCO off and the injection gate biased."""
-    lines = circuit(corner, behavioural, band, code, {"hold": 1, "vco_en": 0}, initial=state(corner, behavioural, vco=False))
+    lines = circuit(corner, behavioural, band, code, {"vco_en": 0}, initial=state(corner, behavioural, vco=False), blocks=TANK)
     lines.append(f"Vcontrol pump_out 0 {HOLD_VOLTS}")
-    table = transients(corner, f"trim{code}", lines, [[]], "40n", "20p", ["v(xpll.divp)", "v(xpll.divn)"])[0]
-    return divider_frequency(table, 15e-9)
+    table = transients(corner, f"trim{code}", lines, [[]], "32n", "20p", ["v(divp)", "v(divn)"])[0]
+    return divider_frequency(table, 12e-9, "")
 
 
 def divider_search(corner, behavioural, band, reachable=False, measured=None):
@@ -176,17 +213,17 @@ def reference_wave(corner, first_edge, cycles, step_cycle, step_degrees, edge=10
         for time, volts in ((rise - edge / 2, 0), (rise + edge / 2, vdd), (rise + period / 2 - edge / 2, vdd),
                             (rise + period / 2 + edge / 2, 0)):
             points.append((time, volts))
-    return "PWL(" + " ".join(f"{time:.6e} {volts:.4g}" for time, volts in points) + ")"
+    return "PWL(" + " ".join(f"{time:.9e} {volts:.4g}" for time, volts in points) + ")"
 
 
-def idle_run(corner, behavioural, band, trim, vctrl, name):
+def idle_run(corner, behavioural, band, trim, vctrl, name, cycles=3.5):
     """The loop with the detector held in reset: tank frequency and feedback edges at a preset control voltage."""
     period = 1 / corner.fref
     lines = circuit(corner, behavioural, band, trim, {}, initial=state(corner, behavioural, vctrl=vctrl))
-    table = transients(corner, name, lines, [[]], f"{6 * period:.6e}", "13p", ["v(fb)", "v(xpll.tankp)", "v(xpll.tankn)"])[0]
-    frequency = tank_frequency(table, 3 * period)
+    table = transients(corner, name, lines, [[]], f"{cycles * period:.6e}", "13p", ["v(fb)", "v(xpll.tankp)", "v(xpll.tankn)"])[0]
+    frequency = tank_frequency(table, 2 * period)
     feedback = waveform.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
-    return frequency, feedback[feedback > 2.5 * period]
+    return frequency, feedback[feedback > 1.5 * period]
 
 
 def locked_run(corner, behavioural, band, trim, vctrl, slope, cycles=CYCLES, step_cycle=STEP_CYCLE):

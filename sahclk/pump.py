@@ -6,7 +6,7 @@ from . import loop, waveform
 
 WINDOW = (0.4, 0.85, 1.3)
 OFFSETS = (-30e-12, 0.0, 30e-12)
-CYCLES = 5
+CYCLES = 3
 
 # Capacitance of the VCO's control input on the filter's output
 VCTRL_LOAD = "1p"
@@ -44,7 +44,7 @@ def net_charge(corner):
     points = [(volts, offset) for volts in WINDOW for offset in OFFSETS]
     runs = [[f"alterparam delay={offset:.4e}", "reset", f"alter vout dc={volts}"] for volts, offset in points]
     stop = start + (CYCLES - 0.5) * period
-    tables = loop.transients(corner, "charge", lines, runs, f"{stop:.6e}", "5p", ["i(vout)"])
+    tables = loop.transients(corner, "charge", lines, runs, f"{stop:.6e}", "10p", ["i(vout)"])
     charges = {}
     for point, table in zip(points, tables):
         time, current = table["time"], -table["i(vout)"]

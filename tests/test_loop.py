@@ -1,0 +1,63 @@
+import numpy as np
+import pytest
+
+from sahclk import loop, spice, waveform
+
+
+class Corner:
+    """A development corner whose folder is a temporary one."""
+
+    def __init__(self, folder):
+        self.name, self.vdd, self.temp, self.fref, self.folder = "tt", 1.8, 27, 46.9e6, folder
+
+    def deck(self, title, body):
+        return f"{title}\n{body}\n.end\n"
+
+
+def test_reference_steps_late_by_30_degrees(tmp_path):
+    corner = Corner(tmp_path)
+    period = 1 / corner.fref
+    wave = loop.reference_wave(corner, 50e-9, cycles=20, step_cycle=10, step_degrees=30)
+    values = [float(word) for word in wave[4:-1].split()]
+    time, volts = np.array(values[0::2]), np.array(values[1::2])
+    edges = waveform.crossings(time, volts, 0.9, "rise")
+    spacing = np.diff(edges)
+    assert spacing[:9] == pytest.approx(period, abs=1e-15)
+    assert spacing[9] == pytest.approx(period * (1 + 30 / 360), abs=1e-15)
+    assert spacing[10:] == pytest.approx(period, abs=1e-15)
+    assert edges[0] == pytest.approx(50e-9, abs=1e-15)
+
+
+def test_figures_come_from_this_run(tmp_path, monkeypatch):
+    corner = Corner(tmp_path)
+    stale = tmp_path / "locked_0.txt"
+    stale.write_text(" time v(fb)\n 0 0\n 1e-9 1.8\n")
+    monkeypatch.setattr(spice, "run", lambda corner, name, deck: "")
+    with pytest.raises(spice.SimulationError):
+        loop.transients(corner, "locked", [], [[]], "1n", "1p", ["v(fb)"])
+    assert not stale.exists()
+
+
+def test_a_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" time v(fb)\n 0 0\n 1e-9 oops\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path)
+    path.write_text(" time v(fb)\n 0 0 3\n 1e-9 1 3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path)
+
+
+def test_behavioural_swap_names_only_the_block():
+    text = loop.top(["vco"])
+    assert "Xvco tankp tankn vctrl b0 b1 b2 vco_en iref_vco vdd vss vco_model" in text
+    assert "Xilfd tankp tankn inj_en t0 t1 t2 t3 t4 t5 iref_ilfd divp divn vdd vss ilfd\n" in text
+    with pytest.raises(ValueError):
+        loop.top(["nokit"])
+
+
+def test_code_sources_put_the_least_significant_bit_first():
+    lines = loop.code_sources("t", 37, 6, 1.8)
+    assert [float(line.split()[-1]) for line in lines] == [1.8, 0, 1.8, 0, 0, 1.8]
+    with pytest.raises(ValueError):
+        loop.code_sources("b", 8, 3, 1.8)

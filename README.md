@@ -27,7 +27,39 @@ RESULTS_TABLE
 
 ## Status
 
-STATUS_TABLE
+| Block | Schematic | Own bench | In the transistor loop | Layout | Extraction |
+|---|---|---|---|---|---|
+| `bias` | first cut | development bench | yes | not drawn | none |
+| `pfd` | first cut | `pfdcp` | yes | not drawn | none |
+| `chargepump` | first cut | `pfdcp` | yes | not drawn | none |
+| `loopfilter` | first cut | `pfdcp`, `vco` | yes | not drawn | none |
+| `vco`, `coil` | first cut (coil is a pi model) | `vco` | yes | not drawn | none |
+| `ilfd` | first cut | `ilfd` | yes | not drawn | none |
+| `tspc16` | first cut | development bench | yes | not drawn | none |
+| `outbuf` | first cut | `vco` | yes | not drawn | none |
+| logic | not built | | | | |
+| loop model | not built | | | | |
+
+Every block is a schematic with estimated wire loads. Nothing is drawn or extracted yet, so every
+figure here comes from the schematic.
+
+## Interfaces
+
+The oscillator's frequency rises with `vctrl` and with the band code `b[2:0]` (a set bit removes
+bank capacitance), and the divider's free-running frequency rises with its trim code `t[5:0]`.
+Bit 0 is the least significant in both codes. The calibrations search both codes the same way:
+the lowest code whose count reaches its target.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| `ref` | in | Reference clock, 45.8 to 48.0 MHz, CMOS |
+| `bias_en`, `vco_en`, `inj_en`, `pfd_en`, `hold` | in | Analog controls from the logic (`hold` high opens the pump and ties the control line to 0.85 V) |
+| `b0`..`b2`, `t0`..`t5` | in | Band and divider trim codes |
+| `clkp`, `clkn` | out | Converter clock, CML, 1.4656 to 1.536 GHz |
+| `fb` | out | Divided clock at the reference rate, to the logic |
+| `phase_ok` | out | Both `up` and `dn` seen low 1.5 ns after `ref` and after `fb` |
+| `pump_out`, `vctrl` | test | Filter input and control voltage |
+| `vdd`, `vss` | supply | 1.71 to 1.89 V |
 
 ## Running it
 

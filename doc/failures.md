@@ -95,6 +95,82 @@ Fix: driver sizes tuned to about 1 fC at tt and 0.85 V.
 Cause: the dn edge coupled through an 8 um first-stage NMOS.
 Fix: that device is 6 um.
 
+### Pump reference rested off in a mismatch sample
+Cause: in the 20-sample mismatch run of the `pfdcp` bench (tt, sample 16) the operating point
+left the pump's reference input at vdd and the cascode rail at 0 V. The reference leg is cascoded
+by the rail and the rail is fed from a copy of the reference, so with no current in either both
+rest off. The bench found no phase error, since the pump gave no charge at any offset.
+Fix: a 0.42/20 um PMOS pull-up on the rail lifts it to a threshold, and the loop then starts. The
+same sample's operating point then puts the reference input at 0.66 V.
+
+## Detector
+
+### On-time of 760 ps
+Cause: small, heavily loaded gates and two delay inverters in the reset path.
+Fix: the delay inverters are gone, the flip-flop's output gate and the clear driver are larger and
+the reset gates are skewed, so the reset path's own gates set 236 ps at tt (305 ps at ss_hot and
+188 ps at ff_cold).
+
+### Complementary outputs crossed at 0.80 and 1.23 V
+Cause: the pass-gate path was slower than the three-inverter path.
+Fix: a larger first inverter and pass gate. The crossings are now 0.89 to 1.02 V.
+
+### phase_ok window only 0.2 ns wide
+Cause: the long insertion delay and on-time left little time before the sampling edge.
+Fix: the on-time fix above, and the sampling delay chain shortened from L = 0.8 um to 0.7 um
+(1.46 ns at tt).
+
+## Divide-by-2
+
+### Ring stuck at DC drawing 0.3 mA
+Cause: regular-Vt PMOS loads needed 1.3 V at 0.6 mA, which pulled the common mode to 0.6 V and
+starved the tail.
+Fix: low-Vt pair and loads.
+
+### Frequency drifted for tens of ns after start
+Cause: a 9 pF tail mirror gate line on a 20 uA diode, and a 340 kohm injector bias resistor.
+Fix: smaller tail units (0.7/0.5 um) and about 100 kohm of bias resistance.
+
+### Small-swing mode near 1.8 GHz
+Cause: with equal diode and cross-coupled loads the ring settled at 0.16 V peak-to-peak.
+Fix: the cross-coupled pair is four times the diode, so each stage latches and the ring runs at
+full swing.
+
+### Trim steps from 0.22 % to 1.1 %
+Cause: the capacitor trim dominated, and it fades at low codes where the swing is small.
+Fix: the current trim takes a larger share and the capacitor units are halved. Steps are 0.90 to
+0.98 % at tt over all 64 codes.
+
+### No lock at the centre
+Cause: a 4 um injector biased at 1.35 V was too weak.
+Fix: 12 um, biased near 1.5 V.
+
+## Divide-by-16
+
+### TSPC stages overshoot the device limit
+Cause: clock edges kick the floating nodes of each TSPC stage, and a device in the stack sees
+2.22 V for a few tens of ps at ff_cold and 1.89 V. A static master-slave version brought this to
+2.03 V, still over 1.95 V.
+Fix: none yet. The cell keeps the TSPC stages that the specification names, and the overshoot
+stays open in `signoff/pending`.
+
+### Slow output edge at ss
+Cause: the final PMOS was too weak (104 ps rise).
+Fix: 6 um in two fingers, 84 ps.
+
+## Loop integration
+
+### Swapping in the pump, filter and divider missed the lock row
+Cause: in the development loop (tt, detector and divide-by-2 behavioural) the phase error still
+stood at 110 ps after 2 us. The preset control voltage came from the tuning curve with the pump on
+hold, and the loop needed 0.71 V where the preset was 0.75 V, so the loop spent its first
+microsecond pulling in before the step. The filter's low zero (144 kHz) then made that settle
+slowly.
+Fix: two idle runs with the detector held in reset precede the locked run. The first measures the
+tank frequency at the preset and corrects the control voltage by the tuning curve's slope, which
+left 0.006 % of frequency error in the next run, and the second gives the feedback edges that the
+reference is aligned to. With the detector also on transistors the error after 2 us fell to 48 ps.
+
 ## Loop filter
 
 ### Phase margin near 30 degrees with the oscillator's load
