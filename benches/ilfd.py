@@ -33,17 +33,18 @@ def main():
             measured[code] = loop.free_running(corner, (), band, code)
         print(f"free_running_code{code}_ghz = {measured[code] / 1e9:.4f}")
 
-    lows, highs = [], []
-    for code in sorted(codes):
-        low, high = divider.lock_range(corner, code, swing)
-        if low is None:
-            raise divider.waveform.MeasurementError(f"the divider locks nowhere in the sweep at code {code}")
-        print(f"lock_code{code}_low_ghz = {low / 1e9:.4f}")
-        print(f"lock_code{code}_high_ghz = {high / 1e9:.4f}")
-        lows.append(low)
-        highs.append(high)
-    print(f"lock_low_ghz = {max(lows) / 1e9:.4f}")
-    print(f"lock_high_ghz = {min(highs) / 1e9:.4f}")
+    # Free-running frequency rises with the code, so the highest code that either search can
+    # end on has the highest low edge and the lowest code the lowest high edge
+    low_code, high_code = max(codes), min(codes)
+    for code in (low_code, high_code):
+        if code not in measured:
+            measured[code] = loop.free_running(corner, (), band, code)
+    low = divider.lock_edge(corner, low_code, swing, 2 * measured[low_code], -1)
+    high = divider.lock_edge(corner, high_code, swing, 2 * measured[high_code], +1)
+    print(f"lock_low_code = {low_code}")
+    print(f"lock_high_code = {high_code}")
+    print(f"lock_low_ghz = {low / 1e9:.4f}")
+    print(f"lock_high_ghz = {high / 1e9:.4f}")
 
 
 if __name__ == "__main__":

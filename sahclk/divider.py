@@ -11,8 +11,11 @@ TANK_RESISTANCE = 190
 PERIOD_TOLERANCE = 2e-4
 EDGE_SCATTER = 5e-12
 
-SETTLE = 120e-9
-WINDOW = 80e-9
+SETTLE = 60e-9
+WINDOW = 50e-9
+
+# Sweep limits, beyond both rows of the specification
+LOWEST, HIGHEST = 1.38e9, 1.62e9
 
 
 def circuit(corner, code, swing):
@@ -59,47 +62,34 @@ def sweep(corner, code, swing, frequencies, name):
             for table, frequency in zip(tables, frequencies)]
 
 
-def edges_of(frequencies, locked):
-    """Lowest and highest input of the locked run of frequencies around the middle of the sweep."""
-    frequencies, locked = list(frequencies), list(locked)
-    middle = len(frequencies) // 2
-    if not locked[middle]:
-        candidates = [index for index, state in enumerate(locked) if state]
-        if not candidates:
-            return None
-        middle = min(candidates, key=lambda index: abs(index - len(frequencies) // 2))
-    low = high = middle
-    while low > 0 and locked[low - 1]:
-        low -= 1
-    while high < len(locked) - 1 and locked[high + 1]:
-        high += 1
-    return low, high
+def lock_edge(corner, code, swing, centre, side, step=0.015, fine=4):
+    """The lowest (side -1) or highest (side +1) input that stays locked at a code.
 
-
-def lock_range(corner, code, swing, low=1.38e9, high=1.62e9, points=13, fine=5):
-    """Lock edges at one code: a coarse sweep, then a fine one across each edge. An edge at the sweep's end is that end."""
-    coarse = np.linspace(low, high, points)
-    found = edges_of(coarse, sweep(corner, code, swing, coarse, f"coarse{code}"))
-    if found is None:
-        return None, None
-    first, last = found
-    step = coarse[1] - coarse[0]
-    fine_points = []
-    if first > 0:
-        fine_points += list(np.linspace(coarse[first] - step, coarse[first], fine + 2)[1:-1])
-    if last < points - 1:
-        fine_points += list(np.linspace(coarse[last], coarse[last] + step, fine + 2)[1:-1])
-    lowest, highest = coarse[first], coarse[last]
-    if fine_points:
-        states = dict(zip(fine_points, sweep(corner, code, swing, fine_points, f"fine{code}")))
-        below = [frequency for frequency in fine_points if frequency < coarse[first]]
-        above = [frequency for frequency in fine_points if frequency > coarse[last]]
-        for frequency in reversed(below):
-            if not states[frequency]:
-                break
-            lowest = frequency
-        for frequency in above:
-            if not states[frequency]:
-                break
-            highest = frequency
-    return float(lowest), float(highest)
+    A coarse sweep in steps of 1.5 % covers the whole range, since injection
+    pulls the ring and its window need not hold twice the free-running
+    frequency. The locked run nearest to centre is taken, and a fine sweep
+    between its last locked input and the next one gives the edge. An edge
+    beyond the sweep's limit is reported as that limit, which understates the
+    range.
+    """
+    if side not in (-1, 1):
+        raise ValueError("side is -1 for the low edge or +1 for the high edge")
+    count = int(np.ceil(np.log(HIGHEST / LOWEST) / np.log(1 + step))) + 1
+    coarse = list(np.geomspace(LOWEST, HIGHEST, count))
+    states = sweep(corner, code, swing, coarse, f"coarse{code}")
+    locked = [index for index, state in enumerate(states) if state]
+    if not locked:
+        raise waveform.MeasurementError(f"the divider locks nowhere from {LOWEST / 1e9:.2f} to {HIGHEST / 1e9:.2f} GHz at code {code}")
+    start = min(locked, key=lambda index: abs(np.log(coarse[index] / centre)))
+    last = start
+    while 0 <= last + side < count and states[last + side]:
+        last += side
+    if not 0 <= last + side < count:
+        return float(coarse[last])
+    between = list(np.linspace(coarse[last], coarse[last + side], fine + 2)[1:-1])
+    edge = coarse[last]
+    for frequency, state in zip(between, sweep(corner, code, swing, between, f"fine{code}{'low' if side < 0 else 'high'}")):
+        if not state:
+            break
+        edge = frequency
+    return float(edge)

@@ -216,6 +216,14 @@ def reference_wave(corner, first_edge, cycles, step_cycle, step_degrees, edge=10
     return "PWL(" + " ".join(f"{time:.9e} {volts:.4g}" for time, volts in points) + ")"
 
 
+def last_cycle_mean(time, value, period):
+    """Mean of a waveform over its last period, which the tank's second harmonic on the control line averages out of."""
+    window = time >= time[-1] - period
+    if np.count_nonzero(window) < 2:
+        raise waveform.MeasurementError("too few samples in the last period")
+    return float(np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
 def idle_run(corner, behavioural, band, trim, vctrl, name, cycles=3.5):
     """The loop with the detector held in reset: tank frequency and feedback edges at a preset control voltage."""
     period = 1 / corner.fref
@@ -253,5 +261,5 @@ def locked_run(corner, behavioural, band, trim, vctrl, slope, cycles=CYCLES, ste
     feedbacks = waveform.crossings(time, table["v(fb)"], corner.vdd / 2, "rise")
     worst, errors = waveform.lock_error(references, feedbacks, period)
     return {"lock_error": worst, "errors": errors, "references": references, "feedbacks": feedbacks,
-            "vctrl": vctrl, "idle_error": frequency / target - 1, "vctrl_end": float(table["v(vctrl)"][-1]),
+            "vctrl": vctrl, "idle_error": frequency / target - 1, "vctrl_end": last_cycle_mean(time, table["v(vctrl)"], period),
             "table": table}

@@ -21,6 +21,9 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Tim
                    r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
 
 
+GMIN_ATTEMPT = re.compile(r"Note: Starting dynamic gmin stepping\n(?:(?!Note: ).*\n)*?Warning: Dynamic gmin stepping failed\n")
+
+
 class SimulationError(RuntimeError):
     """ngspice failed or printed an error, so its results are worthless."""
 
@@ -90,6 +93,9 @@ def run(corner, name, deck):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode} on {path}; see {log}")
+    # A failed dynamic gmin stepping can print range errors of a resistor model on its way.
+    # ngspice then goes on to true gmin or source stepping, so those lines alone are dropped.
+    text = GMIN_ATTEMPT.sub("", text)
     if found := ERROR.search(text):
         raise SimulationError(f"ngspice printed '{found.group(0).strip()}' on {path}; see {log}")
     return text

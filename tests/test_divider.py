@@ -31,10 +31,36 @@ def test_a_stopped_divider_fails():
         divider.is_locked(time, np.zeros_like(time), 1.5e9)
 
 
-def test_edges_of_the_locked_run():
-    frequencies = [1.40, 1.42, 1.44, 1.46, 1.48, 1.50, 1.52]
-    assert divider.edges_of(frequencies, [False, True, True, True, True, False, True]) == (1, 4)
-    assert divider.edges_of(frequencies, [True, True, True, True, True, True, True]) == (0, 6)
-    assert divider.edges_of(frequencies, [False] * 7) is None
-    # The middle point unlocked: the nearest locked run is taken
-    assert divider.edges_of(frequencies, [False, False, False, False, True, True, False]) == (4, 5)
+def window(low, high):
+    """A stand-in sweep for a divider that locks from low to high."""
+    return lambda corner, code, swing, frequencies, name: [low <= frequency <= high for frequency in frequencies]
+
+
+def test_lock_edges_on_both_sides(monkeypatch):
+    monkeypatch.setattr(divider, "sweep", window(1.43e9, 1.57e9))
+    low = divider.lock_edge(None, 20, 1.0, 1.50e9, -1)
+    high = divider.lock_edge(None, 20, 1.0, 1.50e9, +1)
+    # The fine sweep resolves a fifth of a 1.5 % step
+    assert 1.43e9 - 1e-9 <= low <= 1.43e9 * 1.004
+    assert 1.57e9 / 1.004 <= high <= 1.57e9 + 1e-9
+    assert low < high
+
+
+def test_lock_edge_beyond_the_sweep_is_the_limit(monkeypatch):
+    monkeypatch.setattr(divider, "sweep", window(1.0e9, 2.0e9))
+    assert divider.lock_edge(None, 20, 1.0, 1.50e9, -1) == divider.LOWEST
+    assert divider.lock_edge(None, 20, 1.0, 1.50e9, +1) == divider.HIGHEST
+
+
+def test_a_window_away_from_the_centre_is_found(monkeypatch):
+    # Injection pulls the ring up, so the window may sit wholly above twice its free-running frequency
+    monkeypatch.setattr(divider, "sweep", window(1.52e9, 1.60e9))
+    assert 1.52e9 - 1e-9 <= divider.lock_edge(None, 3, 1.0, 1.45e9, -1) <= 1.52e9 * 1.004
+
+
+def test_no_lock_anywhere_fails(monkeypatch):
+    monkeypatch.setattr(divider, "sweep", window(1.0e9, 1.1e9))
+    with pytest.raises(MeasurementError):
+        divider.lock_edge(None, 20, 1.0, 1.50e9, -1)
+    with pytest.raises(ValueError):
+        divider.lock_edge(None, 20, 1.0, 1.50e9, 0)

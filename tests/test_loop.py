@@ -61,3 +61,20 @@ def test_code_sources_put_the_least_significant_bit_first():
     assert [float(line.split()[-1]) for line in lines] == [1.8, 0, 1.8, 0, 0, 1.8]
     with pytest.raises(ValueError):
         loop.code_sources("b", 8, 3, 1.8)
+
+
+def test_only_a_failed_gmin_attempt_is_forgiven():
+    attempt = ("Note: Starting dynamic gmin stepping\n\nError: 1.4e+154, 2 out of range for ^\n"
+               "    in line b.xpump.xrfilter_p.brbody\n\nWarning: Dynamic gmin stepping failed\n")
+    assert not spice.ERROR.search(spice.GMIN_ATTEMPT.sub("", attempt + "Note: True gmin stepping completed\n"))
+    assert spice.ERROR.search(spice.GMIN_ATTEMPT.sub("", "Error: 1.4e+154, 2 out of range for ^\n"))
+    assert spice.ERROR.search(spice.GMIN_ATTEMPT.sub("", attempt + "Error: no such vector\n"))
+
+
+def test_last_cycle_mean_removes_the_ripple():
+    period = 1 / 46.9e6
+    time = np.linspace(0, 3 * period, 30001)
+    value = 0.8 + 0.1 * np.sin(2 * np.pi * 3e9 * time) + 0.02 * (time > 2 * period)
+    assert loop.last_cycle_mean(time, value, period) == pytest.approx(0.82, abs=2e-3)
+    with pytest.raises(waveform.MeasurementError):
+        loop.last_cycle_mean(time[:1], value[:1], period)

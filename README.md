@@ -43,6 +43,24 @@ RESULTS_TABLE
 Every block is a schematic with estimated wire loads. Nothing is drawn or extracted yet, so every
 figure here comes from the schematic.
 
+## The transistor loop
+
+The `loop` bench runs the whole loop on transistors at one corner, every block from `cells/` and
+the converter's 0.25 pF a side on the output. It first replays the calibrations on the blocks
+themselves: the oscillator runs in every band with the filter input held at 0.85 V, and the band
+search picks the lowest band whose count of 128 divided cycles reaches 128. The chosen band's tuning
+curve then gives the control voltage for 32 times the reference. The divider runs free with the
+VCO off and the injection gate biased, and the trim search picks the lowest code whose count of 64
+reaches 64. These searches place only the tank, dividers, filter and bias, which halves their time.
+
+Two idle runs of the whole loop follow, with the detector held in reset. The first measures the
+tank frequency at the preset and corrects the control voltage by the tuning curve's slope, and the
+second gives the feedback edges. The locked run then starts from the same state with the reference
+aligned to those edges, enables the detector half a cycle before the first reference edge, delays
+the reference by 30 degrees after five cycles and runs 85 cycles more. `lock_error_ps` is the
+largest reference-to-feedback edge error over the last ten reference cycles, and the bench refuses
+a window whose feedback edge count is not exactly ten.
+
 ## Interfaces
 
 The oscillator's frequency rises with `vctrl` and with the band code `b[2:0]` (a set bit removes

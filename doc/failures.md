@@ -145,6 +145,17 @@ Fix: the current trim takes a larger share and the capacitor units are halved. S
 Cause: a 4 um injector biased at 1.35 V was too weak.
 Fix: 12 um, biased near 1.5 V.
 
+### Divider leaves its divide-by-2 mode at ff_cold (open)
+Cause: at ff_cold with signoff's low resistance and capacitance, the bias current, which follows
+1/R of the poly resistor, runs 18 % high and the ring runs 13 % faster than with an ideal 20 uA
+(code 0 free-runs at 0.7565 GHz, above the 0.7328 GHz that 45.8 MHz needs). The tank swing is
+also largest there (1.37 V differential peak). Under injection the ring at the searched code (3)
+jumps to a mode near 1.38 GHz and follows the input 1:1 across 1.38 to 1.62 GHz, so the `ilfd`
+bench finds no lock and the transistor loop counts 13 feedback edges in ten reference cycles.
+Fix: not made yet. The divider needs a bias that does not follow the poly resistor, more trim
+range below code 0, and an injector drive that stays below the ring's other mode at the largest
+swing. The rows stay in `signoff/pending`.
+
 ## Divide-by-16
 
 ### TSPC stages overshoot the device limit
