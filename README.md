@@ -23,19 +23,57 @@ and the centred ring is then the yardstick for the oscillator's band search.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no block is drawn yet) and come from the clean-clone
+CI run of commit 58075a1 (`.ci/run`, `signoff run signoff/sahclk.toml`), unless a row says
+otherwise. Rows of the loop model, the logic and its flow are not built yet and stand in
+`signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|
+| Lowest frequency covered (GHz) | at most 1.4656 | 1.3010 | 1.2817 | 1.3215 | met |
+| Highest frequency covered (GHz) | at least 1.536 | 1.6962 | 1.6813 | 1.6994 | met |
+| Least overlap of adjacent bands (%) | at least 0 | 8.87 | 7.85 | 9.25 | met |
+| Divider lock, lowest input (GHz) | at most 1.4509 | 1.38 or lower | 1.38 or lower | no lock | pending at ff_cold |
+| Divider lock, highest input (GHz) | at least 1.5514 | 1.62 or higher | 1.62 or higher | no lock | pending at ff_cold |
+| Static phase error (ps) | at most 50 | 4.8 | 7.4 | 12.5 | met |
+| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 4.1 to 27.3 | | | met |
+| Reference spur (dBc) | at most -40 | -69.1 | -65.6 | -55.4 | met (stretch -45 met) |
+| Transistor loop, edge error over the last ten cycles (ps) | at most 100 | 55.6 | 72.3 | no lock | met at tt (typical row); pending at ff_cold |
+
+The divider's lock edges are swept from 1.38 to 1.62 GHz, so "1.38 or lower" means the divider
+was still locked at the end of the sweep. At ff_cold the divider leaves its divide-by-2 mode under
+injection, which `doc/failures.md` describes.
+
+Other figures of the same run, which no row of the specification holds yet:
+
+| Figure | tt | ss_hot | ff_cold | Plan |
+|---|---|---|---|---|
+| Band span, least (%) | 10.24 | 9.44 | 10.45 | at least 8.6 |
+| Band step, largest (%) | 2.41 | 2.73 | 2.09 | at most 2.5 |
+| Kvco, least to largest half-window slope (MHz/V) | 148 to 241 | 135 to 229 | 141 to 267 | at least 130 |
+| Tank swing, least differential peak (V) | 0.99 | 0.89 | 1.07 | at least 0.9 |
+| Largest device voltage in the VCO (V) | 1.64 | 1.64 | 1.66 | at most 1.95 |
+| Output buffer swing, least peak-to-peak differential (V) | 1.30 | 1.19 | 1.18 | at least 0.8 |
+| VCO and output buffer current (mA) | 6.02, 3.94 | 5.91, 3.12 | 6.04, 4.23 | 6.0, 4.0 |
+| Divider free-running at codes 0 and 63 (GHz) | 0.608, 1.102 | 0.512, 0.913 | 0.757, 1.344 | under 0.71 at ff_cold, over 0.79 at ss_hot |
+| Divider codes searched at 45.8 and 48.0 MHz | 19 to 21, 24 to 26 | 37 to 39, 43 to 44 | 0, 0 to 3 | inside 0 to 63 |
+
+![Phase error and control voltage after the 30 degree step](doc/lock_transient.png)
+
+`doc/lock_transient.png` is drawn by `doc/plots/lock_transient.py` from the tt folder of the loop
+bench in the same run.
 
 ## Status
 
 | Block | Schematic | Own bench | In the transistor loop | Layout | Extraction |
 |---|---|---|---|---|---|
-| `bias` | first cut | development bench | yes | not drawn | none |
+| `bias` | first cut | none in the repository yet | yes | not drawn | none |
 | `pfd` | first cut | `pfdcp` | yes | not drawn | none |
 | `chargepump` | first cut | `pfdcp` | yes | not drawn | none |
 | `loopfilter` | first cut | `pfdcp`, `vco` | yes | not drawn | none |
 | `vco`, `coil` | first cut (coil is a pi model) | `vco` | yes | not drawn | none |
 | `ilfd` | first cut | `ilfd` | yes | not drawn | none |
-| `tspc16` | first cut | development bench | yes | not drawn | none |
+| `tspc16` | first cut | none in the repository yet | yes | not drawn | none |
 | `outbuf` | first cut | `vco` | yes | not drawn | none |
 | logic | not built | | | | |
 | loop model | not built | | | | |
@@ -60,6 +98,12 @@ aligned to those edges, enables the detector half a cycle before the first refer
 the reference by 30 degrees after five cycles and runs 85 cycles more. `lock_error_ps` is the
 largest reference-to-feedback edge error over the last ten reference cycles, and the bench refuses
 a window whose feedback edge count is not exactly ten.
+
+The bench runs longer than the 30 minutes a corner that the plan allows. In the CI run of commit
+58075a1 it took 36 minutes at tt, 35 at ss_hot and 39 at ff_cold, with the three corners running
+together on 8 cores. The locked run alone is about 150,000 steps at 50 steps a VCO cycle, and the
+whole deck costs 8 to 14 ms a step. The run was not shortened to fit, and `loop_runtime` stands
+in `signoff/pending`.
 
 ## Interfaces
 
