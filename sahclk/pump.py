@@ -8,7 +8,8 @@ WINDOW = (0.4, 0.85, 1.3)
 OFFSETS = (-30e-12, 0.0, 30e-12)
 CYCLES = 3
 
-# Capacitance of the VCO's control input on the filter's output
+# Stand-in for the VCO's control input on the filter's output. The oscillator bench found 3.2 to
+# 6.1 pF, so 1 pF leaves more ripple than the loop has and overstates the spur.
 VCTRL_LOAD = "1p"
 
 # Inner filter nodes, precharged with the output

@@ -37,7 +37,7 @@ otherwise. Rows of the loop model, the logic and its flow are not built yet and 
 | Divider lock, highest input (GHz) | at least 1.5514 | 1.62 or higher | 1.62 or higher | no lock | pending at ff_cold |
 | Static phase error (ps) | at most 50 | 4.8 | 7.4 | 12.5 | met |
 | Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 4.1 to 27.3 | | | met |
-| Reference spur (dBc) | at most -40 | -69.1 | -65.6 | -55.4 | met (stretch -45 met) |
+| Reference spur (dBc) | at most -40 | -69.1 | -65.6 | -55.4 | met (stretch -45 met); the bench loads the filter with 1 pF where the VCO gives 3.2 to 6.1 pF, so these overstate the spur |
 | Transistor loop, edge error over the last ten cycles (ps) | at most 100 | 55.6 | 72.3 | no lock | met at tt (typical row); pending at ff_cold |
 
 The divider's lock edges are swept from 1.38 to 1.62 GHz, so "1.38 or lower" means the divider
@@ -89,7 +89,8 @@ themselves: the oscillator runs in every band with the filter input held at 0.85
 search picks the lowest band whose count of 128 divided cycles reaches 128. The chosen band's tuning
 curve then gives the control voltage for 32 times the reference. The divider runs free with the
 VCO off and the injection gate biased, and the trim search picks the lowest code whose count of 64
-reaches 64. These searches place only the tank, dividers, filter and bias, which halves their time.
+reaches 64. These searches place only the tank, dividers, filter and bias, since the detector and pump
+add a third to the cost of every time step and play no part in them.
 
 Two idle runs of the whole loop follow, with the detector held in reset. The first measures the
 tank frequency at the preset and corrects the control voltage by the tuning curve's slope, and the
@@ -109,7 +110,8 @@ in `signoff/pending`.
 
 The oscillator's frequency rises with `vctrl` and with the band code `b[2:0]` (a set bit removes
 bank capacitance), and the divider's free-running frequency rises with its trim code `t[5:0]`.
-Bit 0 is the least significant in both codes. The calibrations search both codes the same way:
+Bit 0 is the least significant in both codes. The TSPC divider's input stage biases itself, so
+the bias cell has four outputs (pump, VCO, divide-by-2 and output buffer), one fewer than the plan. The calibrations search both codes the same way:
 the lowest code whose count reaches its target.
 
 | Pin | Direction | Meaning |

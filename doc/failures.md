@@ -1,8 +1,8 @@
 # Design failures
 
 Each entry is a failure met while the blocks were first sized and joined, with its cause and the
-fix. Figures are from the block's own development bench at tt, schematic, unless the entry says
-otherwise.
+fix. Figures are from the schematic, on the block's own scratch bench at tt (those benches are not
+in the repository), unless the entry names a signoff bench or the development loop.
 
 ## Bias
 
