@@ -1,23 +1,34 @@
 # sahclk: benches, tests and signoff
 CONFIG := signoff/sahclk.toml
 CORNER ?= tt
+BENCH ?= vco
 PYTHON ?= python3
 
-.PHONY: setup test loop bench signoff dev-loop clean
+.PHONY: setup test loop whole-loop bench mismatch signoff dev-loop logic-parameters clean
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt -r doc/plots/requirements.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Transistor loop at one corner, through signoff's own corner set-up
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0 --out build/loop-$(CORNER)
 
-# Any one bench, e.g. make bench BENCH=vco CORNER=ss_hot
+# The whole loop on transistors through the 30 degree step (35 minutes or more a corner)
+whole-loop:
+	mkdir -p build/whole-$(CORNER)
+	PYTHONPATH=$(CURDIR) $(PYTHON) benches/model.py --whole --corner $(CORNER) > build/whole-$(CORNER)/figures.txt; \
+	  status=$$?; cat build/whole-$(CORNER)/figures.txt; exit $$status
+
+# One bench at one corner, each in its own folder, e.g. make bench BENCH=vco CORNER=ss_hot
 bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/$(BENCH)-$(CORNER)
+
+# The detector and pump's 20 mismatch samples at tt
+mismatch:
+	signoff sim $(CONFIG) pfdcp --corner tt --samples 20 --out build/pfdcp-mismatch
 
 signoff:
 	signoff run $(CONFIG)
@@ -25,6 +36,10 @@ signoff:
 # Development loop with some blocks behavioural, e.g. make dev-loop MODELS="vco ilfd"
 dev-loop:
 	PYTHONPATH=$(CURDIR) $(PYTHON) benches/loop.py --corner $(CORNER) --behavioural "$(MODELS)"
+
+# The logic bench's plant parameters, measured on the cells at every corner (about an hour)
+logic-parameters:
+	PYTHONPATH=$(CURDIR) $(PYTHON) benches/logic/generate.py
 
 clean:
 	rm -rf build

@@ -1,12 +1,19 @@
 #!/usr/bin/env python3
-"""Injection-locked divider: searched codes at both reference ends and their lock edges at the tank's swing."""
+"""Injection-locked divider: the codes its search can select at both reference ends, and their lock ranges at the tank's least and largest swing."""
 
 import argparse
 import sys
 
-from sahclk import divider, loop, spice
+from sahclk import divider, spice
 
 REFERENCE_ENDS = (45.8e6, 48.0e6)
+
+# Control voltage window of the loop
+CONTROL_ENDS = (0.4, 1.3)
+
+
+def label(reference):
+    return f"{reference / 1e6:.1f}".replace(".", "p")
 
 
 def main():
@@ -14,37 +21,52 @@ def main():
     parser.add_argument("--corner", help="development corner (tt, ss_hot, ff_cold); default: signoff's")
     corner = spice.Corner(parser.parse_args().corner, "ilfd")
 
-    band, bands = loop.band_search(corner, ())
-    swing = min(peak for _, peak in bands.values())
-    print(f"tank_swing_min_v = {swing:.3f}")
+    # Tank swing over every band and the control window
+    swings = divider.tank_swings(corner, CONTROL_ENDS)
+    swing = {"least": min(swings.values()), "largest": max(swings.values())}
+    print(f"tank_swing_min_v = {swing['least']:.4f}")
+    print(f"tank_swing_max_v = {swing['largest']:.4f}")
 
-    measured, codes = {}, set()
-    corner_reference = corner.fref
+    # Divider search with the oscillator off and the injection gate biased
+    measured, channels = {}, {}
     for reference in REFERENCE_ENDS:
-        corner.fref = reference
-        found, measured = loop.divider_search(corner, (), band, reachable=True, measured=measured)
-        codes.update(found)
-        label = f"{reference / 1e6:.1f}".replace(".", "p")
-        print(f"code_low_{label}mhz = {min(found)}")
-        print(f"code_high_{label}mhz = {max(found)}")
-    corner.fref = corner_reference
+        found = divider.search(corner, reference, measured)
+        for code in found:
+            channels.setdefault(code, 32 * reference)
+        print(f"code_low_{label(reference)}mhz = {min(found)}")
+        print(f"code_high_{label(reference)}mhz = {max(found)}")
     for code in (0, 63):
         if code not in measured:
-            measured[code] = loop.free_running(corner, (), band, code)
+            measured[code] = divider.free_running(corner, code)
         print(f"free_running_code{code}_ghz = {measured[code] / 1e9:.4f}")
 
-    # Free-running frequency rises with the code, so the highest code that either search can
-    # end on has the highest low edge and the lowest code the lowest high edge
-    low_code, high_code = max(codes), min(codes)
-    for code in (low_code, high_code):
-        if code not in measured:
-            measured[code] = loop.free_running(corner, (), band, code)
-    low = divider.lock_edge(corner, low_code, swing, 2 * measured[low_code], -1)
-    high = divider.lock_edge(corner, high_code, swing, 2 * measured[high_code], +1)
-    print(f"lock_low_code = {low_code}")
-    print(f"lock_high_code = {high_code}")
+    # Both edges at every such code and swing, walked out from the channel
+    names = divider.node_probes(corner.netlist, "ilfd", "xilfd", divider.CONNECTIONS)
+    probes = sorted({probe for probe in names.values() if probe is not None} - set(divider.PROBES))
+    ranges, voltage, current = [], 0.0, 0.0
+    for code, channel in sorted(channels.items()):
+        print(f"code{code}_channel_ghz = {channel / 1e9:.4f}")
+        for name, volts in swing.items():
+            edges = {}
+            for side, word in ((-1, "low"), (+1, "high")):
+                result = divider.walk(corner, code, volts, channel, side, f"walk{code}{name}{word}",
+                                      probes if name == "largest" else ())
+                edges[word] = result
+                current = max(current, result["current"])
+                if name == "largest":
+                    voltage = max(voltage, divider.device_voltage_max(corner.netlist, "ilfd", names, result["table"]))
+                print(f"code{code}_{name}_{word}_ghz = {result['edge'] / 1e9:.4f}")
+                print(f"code{code}_{name}_{word}_held = {int(result['held'])}")
+                print(f"code{code}_{name}_{word}_pct = {(result['edge'] / channel - 1) * 100:.2f}")
+            ranges.append((edges["low"]["edge"], edges["low"]["held"], edges["high"]["edge"], edges["high"]["held"]))
+
+    low, low_held, high, high_held = divider.worst(ranges)
     print(f"lock_low_ghz = {low / 1e9:.4f}")
+    print(f"lock_low_held = {int(low_held)}")
     print(f"lock_high_ghz = {high / 1e9:.4f}")
+    print(f"lock_high_held = {int(high_held)}")
+    print(f"device_voltage_max_v = {voltage:.4f}")
+    print(f"ilfd_current_ma = {current * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,14 +1,17 @@
 * sahclk oscillator bench: LC core, coil and output buffer over bands and control
 
 * Supplies and bias
+* The tail and buffer take their currents from the bias cell, so its spread over corners is in the swing
 Vdd vdd 0 {vdd}
 Vcore vdd vddcore 0
 Vbuf vdd vddbuf 0
-Ivco vdd ibvco 50u
-Ibuf vdd ibbuf 20u
+Xbias vdd iref_cp ibvco iref_ilfd ibbuf vdd 0 bias
+XMcp_load iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMilfd_load iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * Controls
-Ven en 0 {vdd}
+* Enable is a wave so that the start from en low can alter it
+Ven en 0 PWL(0 {vdd} 1 {vdd})
 Vctrl control 0 0.85
 Vb0 b0 0 0
 Vb1 b1 0 0
@@ -35,14 +38,15 @@ set num_threads=1
 op
 setplot const
 let vsup = op1.v(vdd)
-let freq = vector(24)
-let swing = vector(24)
-let bufpp = vector(24)
-let vdevmax = 0
-let ivco = 0
-let ibuf = 0
+
+* Every entry starts where no row can accept it, and a failed measure stops the deck
+let freq = vector(24) * 0 - 1
+let swing = vector(24) * 0 - 1
+let bufpp = vector(24) * 0 - 1
+let vdevmax = -1
+let ivco = -1
+let ibuf = -1
 let run = 0
-let nfail = 0
 
 * 8 bands by 3 control points, 14 ns each with 50 steps a cycle
 foreach band 0 1 2 3 4 5 6 7
@@ -63,7 +67,8 @@ foreach band 0 1 2 3 4 5 6 7
     if tcycles > 0
       let freq[run] = 10 / tcycles
     else
-      let nfail = nfail + 1
+      echo "Error: no frequency in band $band at $vc V, the tank has no 11 rising crossings after 5 ns"
+      quit
     end
     let vbuf = v(outp) - v(outn)
     let late = time ge 5n
@@ -94,8 +99,14 @@ foreach band 0 1 2 3 4 5 6 7
 
 * Supply currents at band 3, mid control
     if ( $band = 3 ) & ( $vc = 0.85 )
+      let icore = -1
+      let ibufavg = -1
       meas tran icore avg i(vcore) from=5n to=14n
       meas tran ibufavg avg i(vbuf) from=5n to=14n
+      if ( icore <= 0 ) | ( ibufavg <= 0 )
+        echo "Error: no supply current in band 3 at 0.85 V"
+        quit
+      end
       let ivco = icore * 1000
       let ibuf = ibufavg * 1000
     end
@@ -108,6 +119,53 @@ foreach band 0 1 2 3 4 5 6 7
     destroy all
   end
 end
+
+* Start from en low, in band 4 with the control line at the hold level, as the first band count
+* sees it. While en is low the varactor ladder is off and its taps rest at vdd, so the frequency
+* settles with the ladder's RC after en rises at 1 ns. Settled is the frequency that the same band and
+* control give when started from the operating point with en high
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = $&vsup
+alter vctrl dc = 0.85
+alter @ven[pwl] = [ 0 0 1n 0 1.1n $&vsup 1 $&vsup ]
+tran 13p 1.5u 0 13p
+let vdiff = v(tankp) - v(tankn)
+
+* Frequency over the last 40 cycles, and the settled one from band 4 at 0.85 V above
+let tfinal = -1
+meas tran tfinal trig vdiff val=0 rise=1 td=1.46u targ vdiff val=0 rise=41 td=1.46u
+if tfinal <= 0
+  echo "Error: the oscillator is not running at the end of the start from en low"
+  quit
+end
+let ffinal = freq[13]
+let enable_error_end = (40 / tfinal / ffinal - 1) * 100
+
+* Frequency over 10 cycles every 20 ns, the last window off by more than 0.2 % sets the time
+let tlate = 1.05n
+let window = 1.1n
+while window < 1.44u
+  let tfirst = -1
+  let tlast = -1
+  meas tran tfirst when vdiff=0 rise=1 td=$&window
+  meas tran tlast when vdiff=0 rise=11 td=$&window
+  if ( tfirst <= 0 ) | ( tlast <= tfirst )
+    echo "Error: no 11 rising crossings after $&window s in the start from en low"
+    quit
+  end
+  if abs(10 / (tlast - tfirst) / ffinal - 1) > 0.002
+    let tlate = tlast
+  end
+  let window = window + 20n
+end
+* A frequency still moving near the end of the run gives the run's length and a 0 flag, never a short time
+let enable_settled = 1
+if tlate > 1.42u
+  let enable_settled = 0
+  let tlate = 1.5u
+end
+let enable_settle = (tlate - 1.05n) * 1e9
 
 * Figures over bands
 let fl = vector(8)
@@ -139,9 +197,13 @@ let overlap_min = vecmin(overlap)
 let span_min = vecmin(span)
 let step_max = vecmax(step)
 let swing_min = vecmin(swing)
+let swing_max = vecmax(swing)
 let bufpp_min = vecmin(bufpp)
+if ( vecmin(freq) <= 0 ) | ( swing_min <= 0 ) | ( bufpp_min <= 0 ) | ( vdevmax <= 0 ) | ( ivco <= 0 ) | ( ibuf <= 0 )
+  echo "Error: a figure was never measured"
+  quit
+end
 print fl fm fh
-echo "failed_measurements = $&nfail"
 echo "f_low_ghz = $&f_low"
 echo "f_high_ghz = $&f_high"
 echo "band_overlap_min_pct = $&overlap_min"
@@ -150,10 +212,14 @@ echo "band_step_max_pct = $&step_max"
 echo "kvco_min_mhz_per_v = $&kvmin"
 echo "kvco_max_mhz_per_v = $&kvmax"
 echo "swing_min_v = $&swing_min"
+echo "swing_max_v = $&swing_max"
 echo "device_voltage_max_v = $&vdevmax"
 echo "outbuf_swing_min_v = $&bufpp_min"
 echo "vco_current_ma = $&ivco"
 echo "outbuf_current_ma = $&ibuf"
+echo "enable_error_end_pct = $&enable_error_end"
+echo "enable_settle_ns = $&enable_settle"
+echo "enable_settled = $&enable_settled"
 .endc
 
 .end

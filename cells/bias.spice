@@ -27,16 +27,31 @@ XCC ctat_follow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * The 2:10 finger split per 20 uA sets the PTAT share that cancels the Vgs slope and the poly temperature coefficient
 XMOPCP iref_cp ptat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMOCCP iref_cp ctat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMOPVCO iref_vco ptat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMOCVCO iref_vco ctat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMOPILFD iref_ilfd ptat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMOCILFD iref_ilfd ctat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The oscillator's output is PTAT alone, 49 uA at tt. With the Vgs/R share it fell 15 % at ss_hot and
+* rose 18 % at ff_cold, which spread the tank swing past 0.9 to 1.5 V
+XMOPVCO iref_vco ptat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=19 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMOILFD iref_ilfd ilfd_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMOPBUF iref_buf ptat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMOCBUF iref_buf ctat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* Divider core, no resistor
+* The divider output comes from its own beta multiplier, in which a triode NMOS takes the place
+* of the poly resistor. Its gate is a diode of the same type at the core current, so the current
+* goes as mobility times Vt squared and does not follow the poly. Cold and fast, this falls while
+* the ring speeds up, and hot and slow it rises.
+XMIP1 ilfd_ngate ilfd_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMIP2 ilfd_pgate ilfd_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMIP3 ilfd_rgate ilfd_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMIN1 ilfd_ngate ilfd_ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMIN2 ilfd_pgate ilfd_ngate ilfd_res vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 m=128 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The current goes as the fourth power of this width, so it is trimmed here
+XMIR ilfd_res ilfd_rgate vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=4 nf=1 ad=3.34 as=3.34 pd=24.0 ps=24.0
+XMID ilfd_rgate ilfd_rgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=17.0 ps=17.0
+
 * Start-up, PTAT core
-* The enb switch sits next to the start node and the long device sits at vdd, because the channel charge of the long device would pull the node below vss when it turns on
-XMS1 ptat_pullup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-up is poly, not a long PMOS, because on a fast supply ramp the long device's
+* channel charge pulled its drain to -2 V as it turned on. The enb switch sits next to the start node
+XRS1 vdd ptat_pullup vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
 XMS2 ptat_start enb ptat_pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS3 ptat_start ptat_ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMS4 ptat_pgate ptat_start ptat_ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,7 +60,7 @@ XMS5 ptat_start enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 a
 XCSP ptat_start vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Start-up, Vgs over R core
-XMS6 ctat_pullup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRS6 vdd ctat_pullup vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
 XMS7 ctat_start enb ctat_pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS8 ctat_start ctat_ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The kick feeds the resistor node, not vss, because pulling the diode to vss starves the follower into a second stable point
@@ -53,12 +68,23 @@ XMS9 ctat_pgate ctat_start ctat_ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=
 XMS10 ctat_start enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCSC ctat_start vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
+* Start-up, divider core
+XRIS1 vdd ilfd_pullup vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
+XMIS2 ilfd_start enb ilfd_pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIS3 ilfd_start ilfd_ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMIS4 ilfd_pgate ilfd_start ilfd_ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIS5 ilfd_start enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCIS ilfd_start vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * Power down
 XMD1 ptat_pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2 ctat_pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Weak pull-down lets the large PTAT gate fall slowly, so the resistor node is not pulled below vss
 XMD3 ptat_ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD4 ctat_follow enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMID1 ilfd_pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMID2 ilfd_ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMID3 ilfd_rgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire load
 Cw_enb enb vss 4f
@@ -72,6 +98,12 @@ Cw_ptat_start ptat_start vss 2f
 Cw_ctat_start ctat_start vss 2f
 Cw_ptat_pullup ptat_pullup vss 1f
 Cw_ctat_pullup ctat_pullup vss 1f
+Cw_ilfd_pgate ilfd_pgate vss 20f
+Cw_ilfd_ngate ilfd_ngate vss 15f
+Cw_ilfd_res ilfd_res vss 10f
+Cw_ilfd_rgate ilfd_rgate vss 5f
+Cw_ilfd_start ilfd_start vss 2f
+Cw_ilfd_pullup ilfd_pullup vss 1f
 Cw_iref_cp iref_cp vss 40f
 Cw_iref_vco iref_vco vss 40f
 Cw_iref_ilfd iref_ilfd vss 40f

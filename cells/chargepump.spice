@@ -1,4 +1,4 @@
-* Current-steering charge pump, 400 uA, dummy leg held at the output by a follower
+* Current-steering charge pump, 0.9 mA, dummy leg held at the output by a class-AB follower
 .subckt chargepump up upb dn dnb ibias hold vmid out vdd vss
 
 * Reference input, 20 uA
@@ -14,38 +14,46 @@ XMref_p ref_p_drain vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad
 XMref_p_cascode vbias_p_ref cascode_p ref_p_drain vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Source gate filters
-* About 60 kohm against the source gates (near 30 pF each side) puts the corner near
-* 100 kHz, so reference-side noise, mirrored twentyfold, stays out of the loop band.
-XRfilter_n ibias vbias_n vss sky130_fd_pr__res_xhigh_po w=1.41 l=40
-XRfilter_p vbias_p_ref vbias_p vss sky130_fd_pr__res_xhigh_po w=1.41 l=40
+* About 13 kohm against the source gates (near 65 pF each side) puts the corner near
+* 200 kHz, so reference-side noise, mirrored 45-fold, stays out of the loop band.
+XRfilter_n ibias vbias_n vss sky130_fd_pr__res_xhigh_po w=1.41 l=9
+XRfilter_p vbias_p_ref vbias_p vss sky130_fd_pr__res_xhigh_po w=1.41 l=9
 
-* Pump sources, twenty units each
-XMdown down_source vbias_n vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 m=20 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMup up_source vbias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=20 ad=23.2 as=23.2 pd=162.32 ps=162.32
+* Pump sources, 45 units each
+* The switches stay sized for 90 units. Near lock the net charge rises about twice as
+* fast as the DC current (switching charge of the source drains that grows with the
+* pulse width), so the unit count is halved to put the loop's crossover back in range.
+XMdown down_source vbias_n vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 m=45 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMup up_source vbias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=45 ad=23.2 as=23.2 pd=162.32 ps=162.32
 
 * Steering switches
 * The on level of each switch gate is a cascode rail, not the supply, so the switches
 * act as cascodes and hold the source drains near 0.3 V over most of the output range.
-XMdown_out out gate_down_out down_source vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMdown_dummy dummy gate_down_dummy down_source vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMup_out out gate_up_out up_source vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-XMup_dummy dummy gate_up_dummy up_source vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XMdown_out out gate_down_out down_source vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=26.1 as=26.1 pd=190.44 ps=190.44
+XMdown_dummy dummy gate_down_dummy down_source vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=26.1 as=26.1 pd=190.44 ps=190.44
+XMup_out out gate_up_out up_source vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88
+XMup_dummy dummy gate_up_dummy up_source vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88
 
 * Cascode rails
-* Each rail is a diode-connected copy of its switch at one twentieth of the width and
-* current, standing on 15 kohm, which sets 0.3 V across the pump source.
-XMrail_n_source cascode_n vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
-XMrail_n cascode_n cascode_n rail_n_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRrail_n rail_n_foot vss vss sky130_fd_pr__res_high_po w=1 l=45
-XCrail_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+* Each rail is a diode-connected copy of its switch standing on a resistor, which sets
+* 0.3 V across the pump source. The switch drivers charge their gates from the rails
+* every cycle (near 50 uA on cascode_p at 47 MHz), and a rail can only sink or only
+* source that with its bias, so a 20 uA rail drifted 0.3 V and starved the sources
+* under a sustained offset. The rails run at 120 uA (cascode_n) and 240 uA
+* (cascode_p), which holds each within 30 mV of its idle level.
+XMrail_n_source cascode_n vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=6 ad=23.2 as=23.2 pd=162.32 ps=162.32
+XMrail_n cascode_n cascode_n rail_n_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRrail_n rail_n_foot vss vss sky130_fd_pr__res_high_po w=1 l=45 m=6
+* 16 pF holds the rail within about 10 mV while a switch gate charges from it
+XCrail_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 * Start-up. The reference and this rail hold each other up, so with no current in either
 * they can rest off. A 0.42/20 um pull-up gives under 1 uA, enough to lift the rail to
 * a threshold, and shifts the running rail by a few mV.
 XMstart_n cascode_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMrail_p_source cascode_p ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMrail_p cascode_p cascode_p rail_p_head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRrail_p vdd rail_p_head vss sky130_fd_pr__res_high_po w=1 l=55
-XCrail_p vdd cascode_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+XMrail_p_source cascode_p ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 m=12 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMrail_p cascode_p cascode_p rail_p_head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRrail_p vdd rail_p_head vss sky130_fd_pr__res_high_po w=1 l=55 m=12
+XCrail_p vdd cascode_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 
 * Hold inverter
 XMhold_inv_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,34 +65,36 @@ XMhold_inv_p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 
 * so a switch turns on faster than its partner turns off, which keeps the source
 * drain from collapsing at each edge. The skew was set for zero net charge at a
 * 250 ps overlap, out at 0.85 V.
-XMdno_p1 pre_down_out dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMdno_p2 pre_down_out holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMdno_n1 pre_down_out dn dno_mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMdno_n2 dno_mid holdb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMdnd_p1 dnd_mid dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdnd_p2 pre_down_dummy hold dnd_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdnd_n1 pre_down_dummy dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdnd_n2 pre_down_dummy hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMupo_p1 upo_mid upb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMupo_p2 pre_up_out hold upo_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMupo_n1 pre_up_out upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMupo_n2 pre_up_out hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMupd_p1 pre_up_dummy up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMupd_p2 pre_up_dummy holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMupd_n1 pre_up_dummy up upd_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMupd_n2 upd_mid holdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdno_p1 pre_down_out dn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMdno_p2 pre_down_out holdb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMdno_n1 pre_down_out dn dno_mid vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMdno_n2 dno_mid holdb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMdnd_p1 dnd_mid dnb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMdnd_p2 pre_down_dummy hold dnd_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMdnd_n1 pre_down_dummy dnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdnd_n2 pre_down_dummy hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMupo_p1 upo_mid upb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMupo_p2 pre_up_out hold upo_mid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* The narrow pull-downs here time the up output switch's turn-off against the dummy's
+* turn-on. At 2 um the up source drain rose in the gap and added 80 fC a cycle.
+XMupo_n1 pre_up_out upb vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMupo_n2 pre_up_out hold vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XMupd_p1 pre_up_dummy up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMupd_p2 pre_up_dummy holdb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMupd_n1 pre_up_dummy up upd_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMupd_n2 upd_mid holdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Down switch gates, vss to cascode_n
-XMdrv_do_p gate_down_out pre_down_out cascode_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMdrv_do_n gate_down_out pre_down_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdrv_dd_p gate_down_dummy pre_down_dummy cascode_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMdrv_dd_n gate_down_dummy pre_down_dummy vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdrv_do_p gate_down_out pre_down_out cascode_n vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=16 ad=20.88 as=20.88 pd=153.3 ps=153.3
+XMdrv_do_n gate_down_out pre_down_out vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16
+XMdrv_dd_p gate_down_dummy pre_down_dummy cascode_n vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=16 ad=20.88 as=20.88 pd=153.3 ps=153.3
+XMdrv_dd_n gate_down_dummy pre_down_dummy vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16
 
 * Up switch gates, cascode_p to vdd
-XMdrv_uo_p gate_up_out pre_up_out vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdrv_uo_n gate_up_out pre_up_out cascode_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMdrv_ud_p gate_up_dummy pre_up_dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdrv_ud_n gate_up_dummy pre_up_dummy cascode_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMdrv_uo_p gate_up_out pre_up_out vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
+XMdrv_uo_n gate_up_out pre_up_out cascode_p vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=10 ad=13.05 as=13.05 pd=95.8 ps=95.8
+XMdrv_ud_p gate_up_dummy pre_up_dummy vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
+XMdrv_ud_n gate_up_dummy pre_up_dummy cascode_p vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=10 ad=13.05 as=13.05 pd=95.8 ps=95.8
 
 * Hold level and gate
 XRvmid_top vdd vmid vss sky130_fd_pr__res_high_po w=1 l=64
@@ -103,42 +113,67 @@ XMamp_tail_p tail_p vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad
 * Follower folded cascode
 XMamp_fold_a fold_a vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6 ad=34.8 as=34.8 pd=243.48 ps=243.48
 XMamp_fold_b fold_b vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6 ad=34.8 as=34.8 pd=243.48 ps=243.48
-XMamp_pcas_a amp_mirror cascode_p fold_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMamp_pcas_b amp_first cascode_p fold_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMamp_pcas_a mirror_top cascode_p fold_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMamp_pcas_b drive_p cascode_p fold_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMamp_ncas_a amp_mirror cascode_n sink_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMamp_ncas_b amp_first cascode_n sink_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMamp_ncas_b drive_n cascode_n sink_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMamp_mirror_a sink_a amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMamp_mirror_b sink_b amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* Class-AB control
+* A floating pair splits each output branch into two gate nodes. The mirror branch gets the
+* same pair so both branches sit at the same voltages.
+XMfloat_pa amp_mirror class_p mirror_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfloat_na mirror_top class_n amp_mirror vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfloat_pb drive_n class_p drive_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfloat_nb drive_p class_n drive_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Floating gate levels, two diodes each at 10 uA
+* The outer diode is one fifth of an output device, so the output stage idles near 50 uA.
+XMlevel_n_source class_n vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XMlevel_n_upper class_n class_n level_n_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlevel_n_lower level_n_mid level_n_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlevel_p_upper level_p_mid level_p_mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlevel_p_lower class_p class_p level_p_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlevel_p_source class_p ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+
 * Follower output stage
-* The sink carries about 400 uA so the dummy leg can take the full pump current
-* in either direction during long acquisition pulses.
-XMamp_drive dummy amp_first vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMamp_sink dummy ibias vss vss sky130_fd_pr__nfet_01v8 w=420 l=1 nf=14 ad=121.8 as=121.8 pd=848.12 ps=848.12
-XCamp_miller amp_first amp_zero sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRamp_zero amp_zero dummy vss sky130_fd_pr__res_high_po w=2 l=4
+* Each side carries the whole pump current into or out of the dummy leg during a long
+* acquisition pulse, and idles near 50 uA in lock.
+XMamp_drive dummy drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMamp_sink dummy drive_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XCamp_miller_p drive_p zero_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRamp_zero_p zero_p dummy vss sky130_fd_pr__res_high_po w=2 l=4
+XCamp_miller_n drive_n zero_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRamp_zero_n zero_n dummy vss sky130_fd_pr__res_high_po w=2 l=4
 
 * Wire load
-Cw_out out vss 8f
-Cw_dummy dummy vss 8f
-Cw_up_source up_source vss 6f
-Cw_down_source down_source vss 6f
-Cw_gate_up_out gate_up_out vss 2f
-Cw_gate_up_dummy gate_up_dummy vss 2f
-Cw_gate_down_out gate_down_out vss 2f
-Cw_gate_down_dummy gate_down_dummy vss 2f
+Cw_out out vss 20f
+Cw_dummy dummy vss 20f
+Cw_up_source up_source vss 20f
+Cw_down_source down_source vss 20f
+Cw_gate_up_out gate_up_out vss 6f
+Cw_gate_up_dummy gate_up_dummy vss 6f
+Cw_gate_down_out gate_down_out vss 6f
+Cw_gate_down_dummy gate_down_dummy vss 6f
 Cw_pre_up_out pre_up_out vss 1f
 Cw_pre_up_dummy pre_up_dummy vss 1f
 Cw_pre_down_out pre_down_out vss 1f
 Cw_pre_down_dummy pre_down_dummy vss 1f
-Cw_vbias_n vbias_n vss 10f
-Cw_vbias_p vbias_p vss 10f
+Cw_vbias_n vbias_n vss 30f
+Cw_vbias_p vbias_p vss 30f
 Cw_vbias_p_ref vbias_p_ref vss 6f
 Cw_ibias ibias vss 6f
 Cw_cascode_n cascode_n vss 6f
 Cw_cascode_p cascode_p vss 6f
 Cw_holdb holdb vss 3f
 Cw_vmid vmid vss 4f
-Cw_amp_first amp_first vss 2f
+Cw_drive_p drive_p vss 2f
+Cw_drive_n drive_n vss 2f
+Cw_mirror_top mirror_top vss 1f
+Cw_class_p class_p vss 2f
+Cw_class_n class_n vss 2f
+Cw_level_n_mid level_n_mid vss 1f
+Cw_level_p_mid level_p_mid vss 1f
 Cw_amp_mirror amp_mirror vss 2f
 .ends chargepump

@@ -2,30 +2,32 @@
 .subckt ilfd injp injn inj_en t0 t1 t2 t3 t4 t5 ibias outp outn vdd vss
 
 * Trim bit buffers
+* The ring kicks the trim lines through the small imbalance of the capacitors on
+* them, so the output stages are wide enough to hold a line within 20 mV of its rail.
 XMbuf0n1 trim0_b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMbuf0p1 trim0_b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf0n2 trim0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf0p2 trim0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMbuf0n2 trim0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.731 pd=3.94 ps=5.9
+XMbuf0p2 trim0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.46 pd=7.3 ps=10.9
 XMbuf1n1 trim1_b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMbuf1p1 trim1_b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf1n2 trim1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf1p2 trim1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMbuf1n2 trim1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.731 pd=3.94 ps=5.9
+XMbuf1p2 trim1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.46 pd=7.3 ps=10.9
 XMbuf2n1 trim2_b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMbuf2p1 trim2_b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf2n2 trim2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf2p2 trim2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMbuf2n2 trim2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.731 pd=3.94 ps=5.9
+XMbuf2p2 trim2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.46 pd=7.3 ps=10.9
 XMbuf3n1 trim3_b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMbuf3p1 trim3_b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf3n2 trim3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf3p2 trim3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMbuf3n2 trim3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.731 pd=3.94 ps=5.9
+XMbuf3p2 trim3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.46 pd=7.3 ps=10.9
 XMbuf4n1 trim4_b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMbuf4p1 trim4_b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf4n2 trim4 trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf4p2 trim4 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMbuf4n2 trim4 trim4_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.731 pd=3.94 ps=5.9
+XMbuf4p2 trim4 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.46 pd=7.3 ps=10.9
 XMbuf5n1 trim5_b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMbuf5p1 trim5_b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf5n2 trim5 trim5_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMbuf5p2 trim5 trim5_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMbuf5n2 trim5 trim5_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.731 pd=3.94 ps=5.9
+XMbuf5p2 trim5 trim5_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.46 pd=7.3 ps=10.9
 
 * Bias reference, four 5 uA units
 XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -42,21 +44,23 @@ XMcross1a stage1p stage1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 a
 XMcross1b stage1n stage1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
 
 * Stage 1 tail, fixed part and trim
-* 160 fixed units against 2 units a step. Together with the capacitor trim
-* this keeps the frequency step between 0.8 % and 1 % over the whole code.
+* 160 fixed units against 2 trim units a step, the trim units 0.6 um wide against
+* 0.7 um. Together with the capacitor trim this keeps each frequency step between
+* 0.7 % and 1.1 % at every corner. The injector, biased into conduction, shortens
+* each latch's hold more at high codes, which widens the steps at ss_hot.
 XMfixed1 tail1_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=160 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMfixedsw1 tail1 vdd tail1_fixed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac1_0 tail1_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac1_0 tail1_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw1_0 tail1 trim0 tail1_bit0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac1_1 tail1_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac1_1 tail1_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw1_1 tail1 trim1 tail1_bit1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac1_2 tail1_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=8 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac1_2 tail1_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw1_2 tail1 trim2 tail1_bit2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac1_3 tail1_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac1_3 tail1_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw1_3 tail1 trim3 tail1_bit3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac1_4 tail1_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=32 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac1_4 tail1_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw1_4 tail1 trim4 tail1_bit4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac1_5 tail1_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=64 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac1_5 tail1_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw1_5 tail1 trim5 tail1_bit5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Stage 1 trim capacitors
@@ -86,17 +90,17 @@ XMcross2b outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=6.96
 * Stage 2 tail, fixed part and trim
 XMfixed2 tail2_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=160 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMfixedsw2 tail2 vdd tail2_fixed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac2_0 tail2_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac2_0 tail2_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw2_0 tail2 trim0 tail2_bit0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac2_1 tail2_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac2_1 tail2_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw2_1 tail2 trim1 tail2_bit1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac2_2 tail2_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=8 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac2_2 tail2_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw2_2 tail2 trim2 tail2_bit2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac2_3 tail2_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac2_3 tail2_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw2_3 tail2 trim3 tail2_bit3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac2_4 tail2_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=32 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac2_4 tail2_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw2_4 tail2 trim4 tail2_bit4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdac2_5 tail2_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=64 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdac2_5 tail2_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdacsw2_5 tail2 trim5 tail2_bit5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Stage 2 trim capacitors
@@ -114,13 +118,19 @@ XMcap_outn_4 trim4 outn trim4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 nf=1 m=16 ad
 XMcap_outn_5 trim5 outn trim5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 nf=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Injector gate bias
-* Two long diodes at 10 uA put the gate near 1.5 V, just below conduction at the
-* ring common mode, and keep bias plus 0.45 V of tank swing under 1.95 V at ff.
+* Two narrow diodes at 10 uA put the gate about 0.45 V over the ring common mode, so
+* the injector conducts over most of the cycle and its average conductance moves little
+* with the tank's swing. Biased just below conduction, the ring centred higher under
+* injection than in the search. The bias comes from ibias alone and holds with the
+* oscillator off.
 XMinjref inj_mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMinjmirror inj_mirror inj_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMinjsource inj_bias inj_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMinjdiode1 inj_bias inj_bias inj_mid vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMinjdiode2 inj_mid inj_mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMinjdiode1 inj_bias inj_bias inj_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMinjdiode2 inj_mid inj_mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Parking the bias node, not the gates, keeps the tank swing off the switch. Each gate
+* follows it through its bias resistor to ground.
+XMpark inj_bias inj_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Injection enable
 XMenablen inj_off inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -131,13 +141,11 @@ XMenablep inj_off inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0
 * gate parked. Stage 2 takes the opposite tank side, being half an input cycle later.
 XCinj1 injp inj_gate1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 XRinj1 inj_bias inj_gate1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=18
-XMpark1 inj_gate1 inj_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMinj1 stage1p inj_gate1 stage1n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.3 ps=26.3
 
 * Injector across stage 2
 XCinj2 injn inj_gate2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 XRinj2 inj_bias inj_gate2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=18
-XMpark2 inj_gate2 inj_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMinj2 outp inj_gate2 outn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.3 ps=26.3
 
 * Wire load

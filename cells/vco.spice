@@ -14,15 +14,18 @@ XMgaten ibias en mirror vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 XMgatep ibias enb mirror vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff mirror enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Tail, 101 units always on
-XMtail tail mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=101 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Tank resistance falls with frequency, so the lower bands get more current. 9 units join
-* in bands 0 to 3 and 11 more in bands 0 and 1, which holds the swing within 0.93 to 1.5 V
-XMtaillow tail_lower mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMtaillows tail bank_on2 tail_lower vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMtailbot tail_lowest mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMtailbots2 tail bank_on2 tail_lowest_series vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMtailbots1 tail_lowest_series bank_on1 tail_lowest vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* Tail, 89 units always on
+XMtail tail mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=89 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Band-switched tail units, 5 a band step
+* The tank's parallel resistance falls with frequency, so each lower band gets 5 more units, binary
+* weighted like the bank. This holds the swing within 0.96 to 1.42 V over bands, window and corners
+XMtail0 tail_unit0 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtails0 tail bank_on0 tail_unit0 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMtail1 tail_unit1 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtails1 tail bank_on1 tail_unit1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMtail2 tail_unit2 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtails2 tail bank_on2 tail_unit2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * Cross-coupled pair
 * Wide for full current steering at 0.9 V swing in the slow corner. Its capacitance replaces fixed MIM
@@ -100,9 +103,9 @@ XRb2n bankn2 vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
 Cw_tankp tankp vss 40f
 Cw_tankn tankn vss 40f
 Cw_tail tail vss 10f
-Cw_tail_lower tail_lower vss 2f
-Cw_tail_lowest tail_lowest vss 2f
-Cw_tail_lowest_series tail_lowest_series vss 1f
+Cw_tail_unit0 tail_unit0 vss 1f
+Cw_tail_unit1 tail_unit1 vss 2f
+Cw_tail_unit2 tail_unit2 vss 2f
 Cw_mirror mirror vss 10f
 Cw_ibias ibias vss 5f
 Cw_ref_source ref_source vss 1f

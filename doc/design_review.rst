@@ -6,7 +6,9 @@ specification and its limits. Reviewers who had no part in the plan worked concr
 it at the worst corner and reported only faults they could show. A second reading of the plan
 added cases C1 to C4. Each row below gives the failing case, how serious it was, what was changed,
 and the test or run that covers it now. Where that test does not exist yet, the row says so, and
-the part stands in ``signoff/pending``.
+the part stands in ``signoff/pending``. The first landing was then read again as netlists,
+benches, logs and waveforms, which gave D1 to D15 in the second table, and the benches built for
+those found B1 to B3 in the third.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +26,9 @@ the part stands in ``signoff/pending``.
      - serious
      - Band step at most 2.5 %, each band at least 8.6 % wide over the window, Kvco averaging
        at least 145 MHz/V on every band and corner.
-     - ``vco`` bench (band span, step and Kvco on every band). The model's sweep of control
-       voltage at lock over channels is not built yet.
+     - ``vco`` bench (band span, step and Kvco on every band). ``model`` bench sweeps twelve
+       channels from 45.8 to 48.0 MHz over every band the search can end on and prints the
+       control voltage at lock (``vctrl_lock_min_v``, ``vctrl_lock_max_v``).
    * - R2
      - At tt a 3 mA tail into the 377 ohm tank gives about 0.72 V differential, so the divider's
        lock range falls to 5 to 7 %.
@@ -40,21 +43,24 @@ the part stands in ``signoff/pending``.
      - serious
      - The band search never flags an end band. Only an acquisition time-out on an end band
        flags ``band_fail``.
-     - Logic bench case with a target inside an end band. The logic is not built yet.
+     - ``logic`` bench cases ``end_band_0_below_preset``, ``end_band_7_above_preset`` and
+       ``end_band_{0,7}_flat_search`` at every corner's parameters.
    * - R4
      - A 2.4 MHz crossover is a 4.4 MHz closed-loop -3 dB bandwidth, so the bandwidth row was
        ambiguous.
      - serious
      - Bandwidth is the open loop's unity-gain frequency. The -3 dB figure is printed beside it.
-     - Model unit test on a loop with a known answer. The model is not built yet.
+     - ``tests/test_model.py`` checks unity-gain frequency, margin and -3 dB frequency
+       against the closed forms of second-order loops. The ``model`` bench prints both
+       bandwidths.
    * - R5
      - With a search that can end one code low, the centre lies 2.8 % low at 45.8 MHz and the
        divider needs +8.9 %.
      - minor
      - The search ends on the lowest code whose count reaches 64, which leaves -1.6 to +1.2 %.
        Lock range budget 8.5 %.
-     - ``sahclk.search`` unit tests (codes straddling the target). The ``ilfd`` bench searches
-       at both reference ends. The logic bench case is not built yet.
+     - ``sahclk.search`` unit tests, the ``ilfd`` bench's searches at both reference ends,
+       and the ``logic`` bench case ``codes_straddling_target``.
    * - R6
      - Calibrating with the injection gate off leaves the ring without the load it has in
        operation, so the searched code is off by that shift.
@@ -67,22 +73,22 @@ the part stands in ``signoff/pending``.
      - serious
      - The PFD gives ``phase_ok``. A window is good only with an exact count and ``phase_ok``
        on every cycle, and one bad window clears ``locked``.
-     - ``phase_ok`` is in the ``pfd`` cell. The logic bench cases at -0.8 % and +0.8 % are not
-       built yet.
+     - ``logic`` bench cases ``divider_unlocks_-0.8pct`` and ``divider_unlocks_+0.8pct`` at
+       every corner's parameters.
    * - R8
      - A 0.55 to 1.0 GHz trim reaches only about 0.73 GHz at ss_hot, which counts 60.6 at
        48.0 MHz.
      - serious
      - Trim 0.6 to 1.1 GHz at tt with wire loads, code 63 at least 0.79 GHz at ss_hot and code 0
        under 0.71 GHz at ff_cold after extraction.
-     - ``ilfd`` bench prints the free-running frequency at codes 0 and 63 at every corner. The
-       extracted divider is not drawn yet.
+     - ``ilfd`` bench prints the free-running frequency at codes 0 and 63 at every corner
+       (schematic). The extracted divider is not drawn yet.
    * - R9
      - If the reference stops while locked, the logic stops with it and ``locked`` stays high.
      - serious
      - A watchdog clocked by ``fb`` clears ``locked`` and sets ``lost_lock`` after eight ``fb``
        cycles with no reference edge.
-     - Logic bench case stopping the reference. The logic is not built yet.
+     - ``logic`` bench case ``reference_lost`` at every corner's parameters.
    * - R10
      - At ss_hot and 1.3 V a 680 ps on-time with 5 % mismatch and 10 ps skew gives 44 ps before
        random mismatch, so 50 ps is missed.
@@ -96,15 +102,16 @@ the part stands in ``signoff/pending``.
      - minor
      - Devices kept within 1.95 V between any two of gate, drain and source at 1.89 V. The bank's
        off nodes are biased away from the rails and the varactors are AC-coupled.
-     - ``vco`` bench prints ``device_voltage_max_v``. No signoff row holds it yet, and the
-       detector, divide-by-2 and TSPC stages still overshoot it briefly at ff_cold (listed in
-       ``signoff/pending``).
+     - Every block bench prints ``device_voltage_max_v`` over its transistors. The detector,
+       the TSPC stages and the divider's bias core still exceed it at ff_cold, which
+       ``signoff/pending`` lists.
    * - R12
      - The jitter budget counted a reference buffer that no block held.
      - minor
      - The input buffers for ``ref`` and ``fb`` belong to the ``pfd`` cell, its current and its
        noise.
-     - ``pfd`` cell. The model's jitter and power by source are not built yet.
+     - ``model`` bench prints jitter by source at tt (the detector row follows ``ref`` and
+       ``fb`` through the input buffers) and the power by block.
    * - C1
      - If ``fb`` leads ``ref`` by 5 ns, ``dn`` is reset by the ``ref`` edge within 500 ps, so a
        sample taken 1.5 ns after ``ref`` sees both outputs low. With the oscillator dead and the
@@ -113,7 +120,8 @@ the part stands in ``signoff/pending``.
      - serious
      - ``phase_ok`` needs two samples of NOR(up, dn), one 1.5 ns after ``ref`` and one 1.5 ns
        after ``fb``, both high.
-     - ``pfd`` cell. The logic bench case with a stopped oscillator is not built yet.
+     - ``logic`` bench cases ``dead_oscillator`` at 0, +-0.1 and +-0.5 % at every corner's
+       parameters.
    * - C2
      - With the VCO off the tank's DC level is undefined, so an injection gate driven straight
        from the tank has no working bias during the divider search.
@@ -128,7 +136,8 @@ the part stands in ``signoff/pending``.
      - serious
      - Frequency rises with ``band[2:0]``, as it rises with the divider trim code. The model's
        bands are indexed by the pin values of the ``vco`` bench.
-     - ``vco`` bench prints the band step in that order. The logic and model are not built yet.
+     - ``vco`` bench prints the band step in that order, and the logic and both of its
+       searches use the same order (``logic`` bench channel cases).
    * - C4
      - A search whose counts can round either way can end on one of two codes, and the bench
        tried only one of them.
@@ -142,3 +151,117 @@ reference cycles (20.0 us at 45.8 MHz) plus acquisition, the falling-edge sampli
 counter, the leakage spur, the output buffer's drive, the 30 degree step within a 2 us run, and a
 55 degree phase margin over a 2:1 bandwidth spread with C2/C1 near 100 and the third pole near 20
 times the unity-gain frequency.
+
+The second table holds the findings from the first landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff_cold the divider's tail followed 1/R of the poly, code 0 free-ran at 0.7565 GHz, and at the searched code under a 1.37 V tank swing the ring followed the input 1:1 near 1.38 GHz.
+     - serious
+     - The divider's current comes from a core of its own with a triode NMOS in place of the resistor (19.6 to 21.7 uA over corners), and the injector is biased into conduction so its pull moves little with swing.
+     - ``ilfd`` bench at every corner walks both edges at every searchable code at the least and the largest tank swing of its corner.
+   * - D2
+     - After the 30 degree step 55.6 ps were left after 1.8 us at tt, from a zero twelve times below the crossover and a varactor bias relaxation.
+     - serious
+     - Filter re-balanced with the zero about 6.5 times below the crossover. The model takes the control input's capacitance, fast gain share and time constant (about 1 us) from the bench.
+     - ``loop`` bench settling run and its agreement with the model's cycle model (``settling_error_pct``, ``overshoot_error_pct``).
+   * - D3
+     - With 400 uA and R2 = 5.5 kohm the lowest gain gave a 1.34 MHz crossover.
+     - serious
+     - Pump current, R2 and C2 set with the model over every band's local gain at its lock point.
+     - ``model`` bench rows ``loop_bandwidth_low``, ``loop_bandwidth_high`` and ``phase_margin`` over every band and channel at every corner.
+   * - D4
+     - The transistor loop bench took 35 to 39 minutes a corner (58 on a slower machine).
+     - serious for CI
+     - The ``loop`` bench takes the specification's two-run form: a settling run with the oscillator and dividers behavioural and fitted at the corner, and ten cycles of the whole loop on transistors started in lock. The whole loop through the step is ``make whole-loop``.
+     - CI log of the ``loop`` bench (``bench_minutes``).
+   * - D5
+     - The spur bench loaded the filter with 1 pF where the oscillator gives 3.2 to 6.1 pF.
+     - minor
+     - The ripple run has the ``vco`` cell with its coil, bias, divider and buffer running on the filter.
+     - ``pfdcp`` bench ``spur_dbc`` at every corner.
+   * - D6
+     - Bias, TSPC divider and output buffer had no bench of their own.
+     - serious
+     - ``bias`` bench (output currents, starts from 1 us and 100 us ramps and an enable toggle), ``tspc16`` bench (division from 0.4 to 1.4 GHz), ``outbuf`` bench (swing at the converter's load).
+     - Those three benches at every corner.
+   * - D7
+     - TSPC stack 2.22 V, detector flip-flop 2.03 V, divider park switch 2.02 V at ff_cold.
+     - minor
+     - Divider mended (one park switch on the bias node, wider trim buffers). Detector and TSPC not mended.
+     - ``device_voltage_max_v`` of every block bench. The open ones stand in ``signoff/pending``.
+   * - D8
+     - Tank swing spread 0.89 to 1.53 V.
+     - serious
+     - Oscillator tail from the PTAT part of the bias alone, with 5 tail units a band step.
+     - ``vco`` bench ``swing_min_v`` and ``swing_max_v`` over every band and the window at every corner.
+   * - D9
+     - A failed ``meas`` left the run index as a frequency in the oscillator deck.
+     - minor
+     - Every vector starts at -1, and the deck stops with an error on any failed or missing figure.
+     - ``tests/test_blocks_vco.py`` plants a failed measure in a copy of the deck.
+   * - D10
+     - Divider lock edges were taken at different codes and walked from the free-running point.
+     - serious
+     - Both edges at every code the search can select, at both swings, walked outward from 32 times the reference.
+     - ``ilfd`` bench and the tests in ``tests/test_divider.py``.
+   * - D11
+     - A dead oscillator could set ``locked`` while the divider free-ran within the ``phase_ok`` window.
+     - serious
+     - The band search flags ``vco_fail`` when its counts do not move with the band.
+     - ``logic`` bench ``dead_oscillator`` cases at 0, +-0.1 and +-0.5 %.
+   * - D12
+     - 400 uA cannot hold bandwidth and margin with the 4 to 7 pF on the control line.
+     - serious
+     - Pump of 45 units of 20 uA a side (0.9 mA DC), whose net charge near lock rises at about twice that, with a class-AB follower, and R2 = 1.75 kohm.
+     - ``model`` bench rows and power, ``pfdcp`` spur at the new current.
+   * - D13
+     - The divider's trim bound did not survive extraction, and an end code was never counted.
+     - serious
+     - Code 63 above 0.99 GHz at ss_hot and code 0 under 0.71 GHz at ff_cold in the schematic, and a seventh confirming count at an end code.
+     - ``ilfd`` bench codes 0 and 63 at every corner, ``logic`` bench ``divider_too_slow`` and ``divider_too_fast``.
+   * - D14
+     - The first band count ran while the varactor bias settled after ``vco_en``.
+     - moderate
+     - The band search waits ``BandSettleCycles`` (48 reference cycles) before its first count. The oscillator still switches its ladder with ``en``, which needs 2.6 to 5.4 us to settle to an eighth of a count, so the wait is not yet long enough.
+     - ``vco`` bench start from ``en`` low, ``model`` bench ``vco_settle_us``, ``logic`` bench ``first_band_just_above_target``. Open in ``signoff/pending``.
+   * - D15
+     - The logic bench's plant parameters could go stale.
+     - moderate
+     - The generated parameters carry a sha256 of the circuit lines of the cells they were measured on, and the bench fails when the cells no longer match.
+     - ``logic`` bench digest lines and ``tests/test_logic.py``.
+
+The third holds what the new benches found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Under a sustained edge offset the scaled pump's net charge fell to zero within twelve cycles, because the switch drivers drained the cascode rails, so the loop had no gain near lock.
+     - serious
+     - Rails at six and twelve times their first current.
+     - ``loop`` bench settling run (``settling_run_settled``) and its lock error.
+   * - B2
+     - The pump's net charge rose 1.6 to 2.2 times faster than its DC current within 30 ps of zero, which put the crossover at 4.2 to 6.1 MHz.
+     - serious
+     - Source units halved to 45 a side. The cause (source drains moving while the current steers) is not removed.
+     - ``model`` bench, which fits the loop to the measured charge against offset.
+   * - B3
+     - With the channel in an end band the first band counted can sit 10 % from the target, outside the divider's lock range, so the counts stay flat and ``vco_fail`` fires on a live oscillator.
+     - serious
+     - Flat counts are followed by counts of bands 0 and 7, and the end band whose count moved is taken. It adds 264 cycles in that case only.
+     - ``logic`` bench ``end_band_7_above_preset`` at ff_cold and ``end_band_{0,7}_flat_search`` at every corner.

@@ -1,95 +1,271 @@
-"""Lock range of the injection-locked divider, driven at the tank's swing."""
+"""Lock range of the injection-locked divider, driven at the tank's swing and walked out from the channel."""
+
+import re
 
 import numpy as np
 
 from . import loop, waveform
+from .search import reachable_codes
 
 # The tank's parallel resistance a side, 377 ohm differential for Q = 10
 TANK_RESISTANCE = 190
 
-# Output period against half the input's, and the scatter of its edges, that count as lock
-PERIOD_TOLERANCE = 2e-4
-EDGE_SCATTER = 5e-12
+# Sweep limits: the lock range that the search's error asks for, 7.5 % above the channel at
+# 45.8 MHz and 6.7 % below the one at 48.0 MHz. The rows' own edges are stepped on by every walk
+# that passes them.
+LOWEST, HIGHEST = 1.4331e9, 1.5755e9
+ROW_EDGES = (1.4509e9, 1.5514e9)
 
-SETTLE = 60e-9
-WINDOW = 50e-9
+# The walk holds each input for a stair and judges the end of it. The first stair starts from the
+# preset ring and needs longer. Later ones start from the ring locked one step nearer the channel,
+# which is how the loop reaches its input.
+STEP = 0.015
+SETTLE = 22e-9
+STAIR = 8e-9
+WINDOW = 5.5e-9
 
-# Sweep limits, beyond both rows of the specification
-LOWEST, HIGHEST = 1.38e9, 1.62e9
+# What counts as lock over a window: the output period against twice the input's, the scatter of
+# its edges about a straight line, and the least differential swing. The period tolerance leaves
+# room for the lock phase still settling after a step (0.4 % a cycle at first at ff_cold's least
+# swing), and an unlocked ring that slips more slowly than that is caught one stair further out.
+PERIOD_TOLERANCE = 3e-3
+EDGE_SCATTER = 8e-12
+LEAST_SWING = 0.1
+
+# Free-running runs for the search: length, and the start of the counted window. The TSPC input
+# stage biases itself through 290 kohm and moves the ring by 0.8 % as it settles, which is within
+# 0.1 % of its end by 16 ns.
+FREE_STOP = 30e-9
+FREE_START = 16e-9
+
+# Outputs at the ring's common mode and the TSPC input at its own bias, as shares of vdd, so the
+# run starts nearer its final state than from the loop's presets (outputs at 0.75). The first
+# cycles are still lopsided, and the TSPC input takes that as an offset it sheds over about 20 ns.
+PRESETS = [("xpll.xilfd.outp", 0.65), ("xpll.xilfd.outn", 0.65)]
+PRESETS += [(f"xpll.xtspc.{node}", 0.5) for node in ("gp", "gn", "ap", "an")]
+
+# Blocks of the loop's deck that the divider runs need
+BLOCKS = ["bias", "ilfd", "tspc16"]
+CONNECTIONS = "tankp tankn inj_en t0 t1 t2 t3 t4 t5 iref_ilfd divp divn vdd_ilfd 0".split()
+
+PROBES = ["v(divp)", "v(divn)", "i(vilfd)"]
+
+# Oscillator runs for the tank's swing, from the loop's 10 mV kick. The swing peaks near 8 ns and
+# then falls by about 1.5 % over the next 20 ns, so it reads that much above the loop's own runs.
+# Stepping the bands within one run was tried, and read up to 11 % low 4 ns after a switch.
+SWING_STOP = 12e-9
+SWING_START = 8e-9
 
 
-def circuit(corner, code, swing):
-    """The divider with its bias and the TSPC load, injected from a sine of the tank's swing."""
+def tank_swings(corner, controls, bands=tuple(range(8)), name="swing"):
+    """Differential peak of the tank for each (band, vctrl), in the deck of the loop's oscillator runs.
+
+    The divider, its load and the output buffer are on the tank, and the
+    control input is forced through the loop filter as in the loop.
+    """
     vdd = corner.vdd
-    side = swing / 2
-    lines = [f"Vdd vdd 0 {vdd}", f"Ven en 0 {vdd}", f"Vinjection_enable inj_en 0 {vdd}",
-             f"Vinjp source_p 0 SIN({vdd} {side:.4f} 1.5e9 0 0 0)",
-             f"Vinjn source_n 0 SIN({vdd} {side:.4f} 1.5e9 0 0 180)",
-             f"Rinjp source_p injp {TANK_RESISTANCE}", f"Rinjn source_n injn {TANK_RESISTANCE}",
-             "Xbias en iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias",
-             "Rcp iref_cp 0 20k", "Rvco iref_vco 0 10k", "Rbuf iref_buf 0 20k",
-             "Xilfd injp injn inj_en t0 t1 t2 t3 t4 t5 iref_ilfd divp divn vdd 0 ilfd",
-             "Xtspc divp divn fb vdd 0 tspc16", "Cfb fb 0 20f"]
-    lines += loop.code_sources("t", code, 6, vdd)
-    preset = [(node.replace("xpll.", ""), vdd * share) for node, share in loop.STATE["ilfd"]]
-    if preset:
-        lines.append(".ic " + " ".join(f"v({node})={volts:.4g}" for node, volts in preset))
-    return lines
+    runs = [(band, vctrl) for band in bands for vctrl in controls]
+    lines = loop.circuit(corner, (), 0, 32, {}, initial=loop.state(corner, ()), blocks=loop.TANK)
+    lines.append(f"Vcontrol pump_out 0 {loop.HOLD_VOLTS}")
+    alters = [[f"alter vcontrol dc={vctrl}"] + [f"alter vb{bit} dc={vdd * (band >> bit & 1)}" for bit in range(3)]
+              for band, vctrl in runs]
+    tables = loop.transients(corner, name, lines, alters, f"{SWING_STOP:.4e}", "13p", ["v(tankp)", "v(tankn)"])
+    return {run: waveform.differential_peak(table["time"], table["v(tankp)"], table["v(tankn)"], start=SWING_START)
+            for run, table in zip(runs, tables)}
 
 
-def is_locked(time, divided, frequency):
-    """Whether the divided output runs at exactly half the input, with steady edges, over the window."""
-    edges = waveform.crossings(time, divided, 0.0, "rise")
-    edges = edges[edges >= time[-1] - WINDOW]
-    if edges.size < 10:
-        raise waveform.MeasurementError(f"{edges.size} divided edges in the window, so the divider is not running")
-    index = np.arange(edges.size)
-    slope, intercept = np.polyfit(index, edges, 1)
-    scatter = np.max(np.abs(edges - (slope * index + intercept)))
-    return abs(slope * frequency / 2 - 1) < PERIOD_TOLERANCE and scatter < EDGE_SCATTER
+def stairs(channel, side):
+    """Input frequencies from the channel outward in steps of STEP of it, ending on the sweep's limit.
 
-
-def sweep(corner, code, swing, frequencies, name):
-    """Lock or not at each input frequency."""
-    vdd = corner.vdd
-    side = swing / 2
-    runs = [[f"alter @vinjp[sin] = [ {vdd} {side:.4f} {frequency:.6e} 0 0 0 ]",
-             f"alter @vinjn[sin] = [ {vdd} {side:.4f} {frequency:.6e} 0 0 180 ]"] for frequency in frequencies]
-    step = f"{1 / max(frequencies) / 50:.3e}"
-    tables = loop.transients(corner, name, circuit(corner, code, swing), runs, f"{SETTLE + WINDOW:.4e}", step,
-                             ["v(divp)", "v(divn)"])
-    return [is_locked(table["time"], table["v(divp)"] - table["v(divn)"], frequency)
-            for table, frequency in zip(tables, frequencies)]
-
-
-def lock_edge(corner, code, swing, centre, side, step=0.015, fine=4):
-    """The lowest (side -1) or highest (side +1) input that stays locked at a code.
-
-    A coarse sweep in steps of 1.5 % covers the whole range, since injection
-    pulls the ring and its window need not hold twice the free-running
-    frequency. The locked run nearest to centre is taken, and a fine sweep
-    between its last locked input and the next one gives the edge. An edge
-    beyond the sweep's limit is reported as that limit, which understates the
-    range.
+    The rows' edges are added where the walk passes them, so that an edge
+    printed at a row's limit was itself run.
     """
     if side not in (-1, 1):
         raise ValueError("side is -1 for the low edge or +1 for the high edge")
-    count = int(np.ceil(np.log(HIGHEST / LOWEST) / np.log(1 + step))) + 1
-    coarse = list(np.geomspace(LOWEST, HIGHEST, count))
-    states = sweep(corner, code, swing, coarse, f"coarse{code}")
-    locked = [index for index, state in enumerate(states) if state]
-    if not locked:
-        raise waveform.MeasurementError(f"the divider locks nowhere from {LOWEST / 1e9:.2f} to {HIGHEST / 1e9:.2f} GHz at code {code}")
-    start = min(locked, key=lambda index: abs(np.log(coarse[index] / centre)))
-    last = start
-    while 0 <= last + side < count and states[last + side]:
-        last += side
-    if not 0 <= last + side < count:
-        return float(coarse[last])
-    between = list(np.linspace(coarse[last], coarse[last + side], fine + 2)[1:-1])
-    edge = coarse[last]
-    for frequency, state in zip(between, sweep(corner, code, swing, between, f"fine{code}{'low' if side < 0 else 'high'}")):
-        if not state:
-            break
-        edge = frequency
-    return float(edge)
+    if not LOWEST < channel < HIGHEST:
+        raise ValueError(f"the channel {channel / 1e9:.4f} GHz is outside the sweep")
+    limit = LOWEST if side < 0 else HIGHEST
+    count = int(np.ceil(abs(limit / channel - 1) / STEP - 1e-9))
+    frequencies = [channel * (1 + side * STEP * step) for step in range(count)] + [limit]
+    rows = [row for row in ROW_EDGES if 0 < side * (row - channel) < side * (limit - channel)]
+    # A row's edge takes the place of a step next to it
+    frequencies = [frequency for frequency in frequencies
+                   if frequency in (channel, limit) or all(abs(frequency / row - 1) > STEP / 4 for row in rows)]
+    return sorted(set(frequencies + rows), key=lambda frequency: side * frequency)
+
+
+def phase_points(frequencies):
+    """Stair ends and the input's phase in cycles there, as PWL points, phase continuous across steps."""
+    times, phases = [0.0], [0.0]
+    for index, frequency in enumerate(frequencies):
+        length = SETTLE if index == 0 else STAIR
+        times.append(times[-1] + length)
+        phases.append(phases[-1] + frequency * length)
+    return times, phases
+
+
+def circuit(corner, code, swing, frequencies):
+    """The divider with its bias, TSPC load and routes as in the loop, injected through the tank's resistance from a stepped sine.
+
+    The divider has a supply of its own for its current. At zero swing the
+    tank sits at vdd, as it does with the oscillator off.
+    """
+    vdd = corner.vdd
+    presets = dict(loop.state(corner, (), vco=False)) | {node: vdd * share for node, share in PRESETS}
+    lines = loop.circuit(corner, (), 0, code, {}, initial=list(presets.items()), blocks=BLOCKS)
+    placed = re.subn(r"(?m)^(Xilfd .*) vdd 0 ilfd$", r"\1 vdd_ilfd 0 ilfd", lines[0])
+    if placed[1] != 1:
+        raise waveform.MeasurementError("the loop's deck has no divider instance on vdd")
+    lines[0] = placed[0]
+    times, phases = phase_points(frequencies)
+    points = " ".join(f"{time:.6e} {phase:.6f}" for time, phase in zip(times, phases))
+    lines += [f"Vilfd vdd_ilfd 0 {vdd}", f"Vphase phase 0 PWL({points})",
+              f"Btankp source_p 0 V = {vdd} + {swing / 2:.4f} * sin(2 * pi * v(phase))",
+              f"Btankn source_n 0 V = {vdd} - {swing / 2:.4f} * sin(2 * pi * v(phase))",
+              f"Rtankp source_p tankp {TANK_RESISTANCE}", f"Rtankn source_n tankn {TANK_RESISTANCE}",
+              "Rcp iref_cp 0 20k", "Rvco iref_vco 0 10k", "Rbuf iref_buf 0 20k"]
+    return lines, times
+
+
+def free_running(corner, code):
+    """Free-running frequency at a code, with the oscillator off and the injection gate at its bias."""
+    lines, _ = circuit(corner, code, 0.0, [1.5e9])
+    step = f"{1 / 1.25e9 / 50:.3e}"
+    table = loop.transients(corner, f"free{code}", lines, [[]], f"{FREE_STOP:.4e}", step, PROBES)[0]
+    return waveform.frequency(table["time"], table["v(divp)"] - table["v(divn)"], 0.0, start=FREE_START)
+
+
+def search(corner, reference, measured):
+    """Every code the divider search can end on at a reference, measuring codes not yet in measured."""
+    def ratio(code):
+        if code not in measured:
+            measured[code] = free_running(corner, code)
+        return measured[code] / 16 / reference
+
+    return reachable_codes(ratio)[0]
+
+
+def is_locked(time, divided, frequency, start, stop):
+    """Whether the divided output runs at exactly half the input, with steady edges and full swing, from start to stop.
+
+    The edge count catches a ring that follows the input 1:1 or rings with
+    extra crossings, and the fitted period any other ratio.
+    """
+    time, divided = np.asarray(time, dtype=float), np.asarray(divided, dtype=float)
+    if not (np.isfinite(frequency) and frequency > 0 and stop > start):
+        raise waveform.MeasurementError("the input frequency and the window must be positive")
+    if time.size < 2 or time[0] > start or time[-1] < stop:
+        raise waveform.MeasurementError(f"the waveform does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    edges = waveform.crossings(time, divided, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    expected = (stop - start) * frequency / 2
+    if edges.size < 3 or abs(edges.size - expected) > 1:
+        return False
+    window = (time >= start) & (time <= stop)
+    if (divided[window].max() - divided[window].min()) / 2 < LEAST_SWING:
+        return False
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    scatter = np.max(np.abs(edges - (slope * index + intercept)))
+    return bool(abs(slope * frequency / 2 - 1) < PERIOD_TOLERANCE and scatter < EDGE_SCATTER)
+
+
+def stair_states(time, divided, frequencies, times):
+    """Lock or not at the end of each stair."""
+    return [is_locked(time, divided, frequency, end - WINDOW, end) for frequency, end in zip(frequencies, times[1:])]
+
+
+def edge(frequencies, states):
+    """The last input locked before the walk first unlocks, and whether the walk held to its end.
+
+    A stair that locks again after an unlocked one does not count, since the
+    loop reaches its input through the stairs between.
+    """
+    if len(states) != len(frequencies) or not states:
+        raise waveform.MeasurementError("one lock state is needed for each stair")
+    if not states[0]:
+        raise waveform.MeasurementError(f"the divider is not locked at the channel, {frequencies[0] / 1e9:.4f} GHz")
+    last = 0
+    while last + 1 < len(states) and states[last + 1]:
+        last += 1
+    return float(frequencies[last]), last == len(states) - 1
+
+
+def walk(corner, code, swing, channel, side, name, probes=()):
+    """One edge at a code and swing: the frequencies, lock states, the edge, and the run's table."""
+    frequencies = stairs(channel, side)
+    lines, times = circuit(corner, code, swing, frequencies)
+    step = f"{1 / max(frequencies) / 50:.3e}"
+    table = loop.transients(corner, name, lines, [[]], f"{times[-1]:.6e}", step, PROBES + list(probes))[0]
+    states = stair_states(table["time"], table["v(divp)"] - table["v(divn)"], frequencies, times)
+    found, held = edge(frequencies, states)
+    settled = (table["time"] >= times[1] - WINDOW) & (table["time"] <= times[1])
+    current = -float(np.mean(table["i(vilfd)"][settled]))
+    return {"frequencies": frequencies, "states": states, "edge": found, "held": held, "current": current, "table": table}
+
+
+def worst(ranges):
+    """The highest low edge and the lowest high edge over (low, low_held, high, high_held) ranges, with their held flags."""
+    ranges = list(ranges)
+    if not ranges:
+        raise waveform.MeasurementError("no lock range to judge")
+    low = max(ranges, key=lambda entry: entry[0])
+    high = min(ranges, key=lambda entry: entry[2])
+    return low[0], low[1], high[2], high[3]
+
+
+# Device terminals that the voltage rule covers, by position after the instance name
+TERMINALS = {"drain": 0, "gate": 1, "source": 2}
+
+
+def transistors(netlist, cell):
+    """(name, drain, gate, source) of every MOS device in a subcircuit, in the subcircuit's own node names."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", netlist)
+    if not found:
+        raise waveform.MeasurementError(f"no subcircuit {cell} in the netlist")
+    devices = []
+    for line in found[1].split("\n"):
+        words = line.split()
+        if words and words[0][0] in "Xx" and any("fet" in word for word in words):
+            model = next(index for index, word in enumerate(words) if "fet" in word)
+            if model < 5:
+                raise waveform.MeasurementError(f"a transistor line with too few nodes: {line}")
+            devices.append((words[0], words[1], words[2], words[3]))
+    if not devices:
+        raise waveform.MeasurementError(f"no transistor in {cell}")
+    return devices
+
+
+def subcircuit_ports(netlist, cell):
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", netlist)
+    if not found:
+        raise waveform.MeasurementError(f"no subcircuit {cell} in the netlist")
+    return found[1].split()
+
+
+def node_probes(netlist, cell, instance, connections):
+    """Probe names for every node of a cell's transistors, ports by what they connect to at the top."""
+    ports = dict(zip(subcircuit_ports(netlist, cell), connections))
+    names = {}
+    for device in transistors(netlist, cell):
+        for node in device[1:]:
+            top = ports.get(node, f"{instance}.{node}")
+            names[node] = None if top == "0" else f"v({top})"
+    return names
+
+
+def device_voltage_max(netlist, cell, names, table):
+    """Largest voltage between any two of drain, gate and source of the cell's transistors over a run."""
+    length = table["time"].size
+    worst = 0.0
+    for name, *nodes in transistors(netlist, cell):
+        waves = []
+        for node in nodes:
+            probe = names.get(node)
+            if probe is not None and probe not in table:
+                raise waveform.MeasurementError(f"the run holds no {probe} for {name}")
+            waves.append(np.zeros(length) if probe is None else table[probe])
+        for first in range(3):
+            for second in range(first + 1, 3):
+                worst = max(worst, float(np.max(np.abs(waves[first] - waves[second]))))
+    return worst

@@ -25,6 +25,9 @@ STATE = {
     "loopfilter": [("xpll.xfilter.zero", 0)],
 }
 
+# The filter's integrating node, whose change over a run is the pump's net charge
+ZERO = "xpll.xfilter.zero"
+
 STEP_DEGREES = 30
 STEP_CYCLE = 5
 CYCLES = 90
@@ -209,7 +212,8 @@ def reference_wave(corner, first_edge, cycles, step_cycle, step_degrees, edge=10
     period, vdd = 1 / corner.fref, corner.vdd
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
-        rise = first_edge + cycle * period + (step_degrees / 360 * period if cycle >= step_cycle else 0)
+        late = step_cycle is not None and cycle >= step_cycle
+        rise = first_edge + cycle * period + (step_degrees / 360 * period if late else 0)
         for time, volts in ((rise - edge / 2, 0), (rise + edge / 2, vdd), (rise + period / 2 - edge / 2, vdd),
                             (rise + period / 2 + edge / 2, 0)):
             points.append((time, volts))
@@ -234,7 +238,7 @@ def idle_run(corner, behavioural, band, trim, vctrl, name, cycles=3.5):
     return frequency, feedback[feedback > 1.5 * period]
 
 
-def locked_run(corner, behavioural, band, trim, vctrl, slope, cycles=CYCLES, step_cycle=STEP_CYCLE):
+def locked_run(corner, behavioural, band, trim, vctrl, slope, cycles=CYCLES, step_cycle=STEP_CYCLE, offset=0.0):
     """The loop from its presets: idle runs to trim the control voltage and find the feedback edges, then the step.
 
     The tuning curve is taken with the pump on hold, and in the loop the
@@ -251,15 +255,24 @@ def locked_run(corner, behavioural, band, trim, vctrl, slope, cycles=CYCLES, ste
     first = float(settled[0])
 
     enable = f"PWL(0 0 {first - period / 2:.6e} 0 {first - period / 2 + 100e-12:.6e} {corner.vdd})"
-    reference = reference_wave(corner, first, cycles, step_cycle, STEP_DEGREES)
+    reference = reference_wave(corner, first - offset, cycles, step_cycle, STEP_DEGREES)
     lines = circuit(corner, behavioural, band, trim, {"pfd_en": enable}, reference=reference,
                     initial=state(corner, behavioural, vctrl=vctrl))
     stop = first + (cycles - 0.25) * period
-    table = transients(corner, "locked", lines, [[]], f"{stop:.6e}", "13p", ["v(ref)", "v(fb)", "v(vctrl)"])[0]
+    probes = ["v(ref)", "v(fb)", "v(vctrl)", f"v({ZERO})"]
+    table = transients(corner, "locked", lines, [[]], f"{stop:.6e}", "13p", probes)[0]
     time = table["time"]
     references = waveform.crossings(time, table["v(ref)"], corner.vdd / 2, "rise")
     feedbacks = waveform.crossings(time, table["v(fb)"], corner.vdd / 2, "rise")
     worst, errors = waveform.lock_error(references, feedbacks, period)
+    step_time = None if step_cycle is None else first - offset + step_cycle * period + STEP_DEGREES / 360 * period
     return {"lock_error": worst, "errors": errors, "references": references, "feedbacks": feedbacks,
             "vctrl": vctrl, "idle_error": frequency / target - 1, "vctrl_end": last_cycle_mean(time, table["v(vctrl)"], period),
-            "table": table}
+            "step_time": step_time, "step": STEP_DEGREES / 360 * period, "table": table}
+
+
+def run_length(settling_time, period, allowance=1.25, judged=10):
+    """Reference cycles after the step: the model's settling time with an allowance, then the judged cycles."""
+    if not (settling_time > 0 and period > 0):
+        raise ValueError("settling time and period must be positive")
+    return int(np.ceil(allowance * settling_time / period)) + judged

@@ -97,3 +97,43 @@ def lock_error(reference_edges, feedback_edges, period, cycles=10):
         raise MeasurementError(f"{count} feedback edges in the last {cycles} reference cycles")
     errors = edge_errors(last, feedback_edges[window], period)
     return float(np.max(np.abs(errors))), errors
+
+
+def step_response(reference_edges, feedback_edges, period, step_time, step, tolerance=0.05, final_cycles=10,
+                  unsettled_bound=False):
+    """Settling time and overshoot of the edge error after a reference phase step.
+
+    step is the reference's delay in seconds and step_time the first delayed
+    reference edge. The settled error is the mean over the last final_cycles
+    edges, which holds the loop's static phase error. Settling time runs from
+    the step to the first edge after which the error stays within tolerance
+    times the step of the settled error. Overshoot is the peak error past the
+    settled one, on the side away from the first error, as a share of the step.
+    A run that has not settled before its last final_cycles edges fails, or
+    with unsettled_bound gives the time to its last edge outside the band, a
+    lower bound inside the final edges, and says so.
+    """
+    if step <= 0:
+        raise MeasurementError("the step must be a positive delay")
+    reference_edges = np.sort(np.asarray(reference_edges, dtype=float))
+    feedback_edges = np.sort(np.asarray(feedback_edges, dtype=float))
+    after = reference_edges[reference_edges >= step_time - period / 4]
+    if after.size < final_cycles + 2:
+        raise MeasurementError(f"{after.size} reference edges after the step, and {final_cycles + 2} are needed")
+    if abs(after[0] - step_time) > period / 4:
+        raise MeasurementError("no reference edge at the step")
+    errors = edge_errors(after, feedback_edges, period)
+    settled = float(np.mean(errors[-final_cycles:]))
+    deviation = errors - settled
+    if deviation[0] > -step / 2:
+        raise MeasurementError(f"the first error after the step is {errors[0] * 1e12:.1f} ps, "
+                               f"not near the -{step * 1e12:.0f} ps that a late reference gives")
+    outside = np.nonzero(np.abs(deviation) > tolerance * step)[0]
+    last = int(outside[-1])
+    in_time = last < errors.size - final_cycles
+    if not (in_time or unsettled_bound):
+        raise MeasurementError("the edge error had not settled before the last cycles")
+    return {"settling_time": float(after[min(last + 1, after.size - 1)] - after[0]), "settled": in_time,
+            "overshoot": max(0.0, float(deviation.max()) / step),
+            "settled_error": settled,
+            "errors": errors, "times": after - after[0]}

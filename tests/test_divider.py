@@ -5,62 +5,245 @@ from sahclk import divider
 from sahclk.waveform import MeasurementError
 
 
-def divided(frequency, slip=0.0, stop=200e-9):
-    """A divided square wave at frequency, its phase walking by slip cycles over the run."""
-    time = np.linspace(0, stop, 200001)
-    phase = frequency * time + slip * time / stop
-    return time, np.sign(np.sin(2 * np.pi * phase)) * 0.3
+def divided(phase_of_time, stop=40e-9, points=40001, amplitude=0.3):
+    """A square wave whose rising crossings fall where phase_of_time passes a whole number."""
+    time = np.linspace(0, stop, points)
+    return time, amplitude * np.sign(np.sin(2 * np.pi * phase_of_time(time) - 1e-3))
 
 
 def test_exact_half_is_locked():
-    time, wave = divided(0.75e9)
-    assert divider.is_locked(time, wave, 1.5e9)
+    time, wave = divided(lambda time: 0.75e9 * time)
+    assert divider.is_locked(time, wave, 1.5e9, 20e-9, 30e-9)
 
 
-def test_a_slow_walk_is_not_locked():
-    # 0.5 % off: 0.75 cycles of walk over the run
-    time, wave = divided(0.75e9 * 1.005)
-    assert not divider.is_locked(time, wave, 1.5e9)
-    time, wave = divided(0.75e9 * 0.995)
-    assert not divider.is_locked(time, wave, 1.5e9)
+def test_following_the_input_one_to_one_is_not_locked():
+    time, wave = divided(lambda time: 1.5e9 * time)
+    assert not divider.is_locked(time, wave, 1.5e9, 20e-9, 30e-9)
 
 
-def test_a_stopped_divider_fails():
-    time = np.linspace(0, 200e-9, 1001)
+def test_a_third_of_the_input_is_not_locked():
+    time, wave = divided(lambda time: 0.5e9 * time)
+    assert not divider.is_locked(time, wave, 1.5e9, 20e-9, 38e-9)
+
+
+def test_half_a_percent_off_is_not_locked_on_either_side():
+    for share in (1.005, 0.995):
+        time, wave = divided(lambda time: 0.75e9 * share * time)
+        assert not divider.is_locked(time, wave, 1.5e9, 20e-9, 30e-9)
+
+
+def test_a_slipping_phase_is_not_locked():
+    # Right mean period, but the edges wander by 20 ps within the window
+    time, wave = divided(lambda time: 0.75e9 * time + 0.015 * np.sin(2 * np.pi * time / 8e-9))
+    assert not divider.is_locked(time, wave, 1.5e9, 20e-9, 30e-9)
+
+
+def test_a_small_swing_is_not_locked():
+    time, wave = divided(lambda time: 0.75e9 * time, amplitude=0.05)
+    assert not divider.is_locked(time, wave, 1.5e9, 20e-9, 30e-9)
+
+
+def test_a_stopped_divider_is_not_locked():
+    time = np.linspace(0, 40e-9, 4001)
+    assert not divider.is_locked(time, np.zeros_like(time), 1.5e9, 20e-9, 30e-9)
+
+
+def test_garbled_waveforms_fail():
+    time, wave = divided(lambda time: 0.75e9 * time)
+    broken = wave.copy()
+    broken[100] = np.nan
     with pytest.raises(MeasurementError):
-        divider.is_locked(time, np.zeros_like(time), 1.5e9)
-
-
-def window(low, high):
-    """A stand-in sweep for a divider that locks from low to high."""
-    return lambda corner, code, swing, frequencies, name: [low <= frequency <= high for frequency in frequencies]
-
-
-def test_lock_edges_on_both_sides(monkeypatch):
-    monkeypatch.setattr(divider, "sweep", window(1.43e9, 1.57e9))
-    low = divider.lock_edge(None, 20, 1.0, 1.50e9, -1)
-    high = divider.lock_edge(None, 20, 1.0, 1.50e9, +1)
-    # The fine sweep resolves a fifth of a 1.5 % step
-    assert 1.43e9 - 1e-9 <= low <= 1.43e9 * 1.004
-    assert 1.57e9 / 1.004 <= high <= 1.57e9 + 1e-9
-    assert low < high
-
-
-def test_lock_edge_beyond_the_sweep_is_the_limit(monkeypatch):
-    monkeypatch.setattr(divider, "sweep", window(1.0e9, 2.0e9))
-    assert divider.lock_edge(None, 20, 1.0, 1.50e9, -1) == divider.LOWEST
-    assert divider.lock_edge(None, 20, 1.0, 1.50e9, +1) == divider.HIGHEST
-
-
-def test_a_window_away_from_the_centre_is_found(monkeypatch):
-    # Injection pulls the ring up, so the window may sit wholly above twice its free-running frequency
-    monkeypatch.setattr(divider, "sweep", window(1.52e9, 1.60e9))
-    assert 1.52e9 - 1e-9 <= divider.lock_edge(None, 3, 1.0, 1.45e9, -1) <= 1.52e9 * 1.004
-
-
-def test_no_lock_anywhere_fails(monkeypatch):
-    monkeypatch.setattr(divider, "sweep", window(1.0e9, 1.1e9))
+        divider.is_locked(time, broken, 1.5e9, 20e-9, 30e-9)
     with pytest.raises(MeasurementError):
-        divider.lock_edge(None, 20, 1.0, 1.50e9, -1)
+        divider.is_locked(time[:-1], wave, 1.5e9, 20e-9, 30e-9)
+    with pytest.raises(MeasurementError):
+        divider.is_locked(time, wave, 1.5e9, 20e-9, 50e-9)
+    with pytest.raises(MeasurementError):
+        divider.is_locked(time, wave, 0.0, 20e-9, 30e-9)
+
+
+def test_stairs_walk_out_from_the_channel_and_step_on_the_rows():
+    low = divider.stairs(1.4656e9, -1)
+    assert low[0] == 1.4656e9 and low[-1] == divider.LOWEST
+    assert np.all(np.diff(low) < 0)
+    assert 1.4509e9 in low and 1.5514e9 not in low
+    high = divider.stairs(1.536e9, +1)
+    assert high[0] == 1.536e9 and high[-1] == divider.HIGHEST
+    assert np.all(np.diff(high) > 0)
+    assert 1.5514e9 in high and 1.4509e9 not in high
+    # Both rows' edges lie on the walks from the other channel too
+    assert 1.5514e9 in divider.stairs(1.4656e9, +1) and 1.4509e9 in divider.stairs(1.536e9, -1)
+    # Steps of STEP of the channel, and at most a quarter more where a row's edge takes a step's place
+    steps = np.abs(np.diff(divider.stairs(1.4656e9, +1)))
+    assert np.max(steps) <= 1.25 * divider.STEP * 1.4656e9
+    assert np.median(steps) == pytest.approx(divider.STEP * 1.4656e9)
     with pytest.raises(ValueError):
-        divider.lock_edge(None, 20, 1.0, 1.50e9, 0)
+        divider.stairs(1.4656e9, 0)
+    with pytest.raises(ValueError):
+        divider.stairs(1.7e9, +1)
+
+
+def test_phase_is_continuous_across_stairs():
+    times, phases = divider.phase_points([1.5e9, 1.6e9, 1.7e9])
+    assert times == pytest.approx([0, divider.SETTLE, divider.SETTLE + divider.STAIR, divider.SETTLE + 2 * divider.STAIR])
+    assert np.diff(phases) / np.diff(times) == pytest.approx([1.5e9, 1.6e9, 1.7e9])
+
+
+def test_edge_is_the_last_lock_before_the_first_unlock():
+    frequencies = [1.50e9, 1.49e9, 1.48e9, 1.47e9, 1.46e9]
+    assert divider.edge(frequencies, [True, True, False, True, True]) == (1.49e9, False)
+    assert divider.edge(frequencies, [True] * 5) == (1.46e9, True)
+    assert divider.edge(frequencies, [True, False, False, False, False]) == (1.50e9, False)
+
+
+def test_an_island_away_from_the_channel_is_not_the_edge():
+    # Locked near the free-running point, far from the channel, but not at the channel itself
+    with pytest.raises(MeasurementError):
+        divider.edge([1.50e9, 1.49e9, 1.48e9, 1.47e9], [False, False, True, True])
+    with pytest.raises(MeasurementError):
+        divider.edge([1.50e9, 1.49e9], [True])
+
+
+def test_walked_states_come_from_each_stair_end():
+    frequencies = [1.5e9, 1.6e9]
+    times, phases = divider.phase_points(frequencies)
+    # The output stays at 0.75 GHz, so the second stair is 1.6 GHz input against 0.75 GHz output
+    time, wave = divided(lambda time: 0.75e9 * time, stop=times[-1], points=50001)
+    assert divider.stair_states(time, wave, frequencies, times) == [True, False]
+    time, wave = divided(lambda time: np.interp(time, times, phases) / 2, stop=times[-1], points=50001)
+    assert divider.stair_states(time, wave, frequencies, times) == [True, True]
+
+
+def test_worst_edges_in_both_orders():
+    first = (1.40e9, False, 1.60e9, False)
+    second = (1.43e9, True, 1.57e9, True)
+    for ranges in ([first, second], [second, first]):
+        assert divider.worst(ranges) == (1.43e9, True, 1.57e9, True)
+    mixed = [(1.40e9, False, 1.57e9, True), (1.43e9, True, 1.60e9, False)]
+    for ranges in (mixed, mixed[::-1]):
+        assert divider.worst(ranges) == (1.43e9, True, 1.57e9, True)
+    with pytest.raises(MeasurementError):
+        divider.worst([])
+
+
+NETLIST = """
+.subckt cell a b vdd vss
+XM1 a b mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XM2 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Cw_a a vss 1f
+.ends cell
+"""
+
+
+def test_device_voltage_max_with_a_known_answer():
+    names = divider.node_probes(NETLIST, "cell", "x1", ["top_a", "top_b", "vdd", "0"])
+    assert names == {"a": "v(top_a)", "b": "v(top_b)", "mid": "v(x1.mid)", "vdd": "v(vdd)"}
+    time = np.linspace(0, 1e-9, 11)
+    table = {"time": time, "v(top_a)": np.full(11, 0.2), "v(top_b)": np.full(11, 0.5),
+             "v(x1.mid)": np.full(11, 1.0), "v(vdd)": np.full(11, 1.8)}
+    table["v(top_b)"][5] = 2.3
+    # XM1 gate b at 2.3 V against drain a at 0.2 V
+    assert divider.device_voltage_max(NETLIST, "cell", names, table) == pytest.approx(2.1)
+    table["v(top_b)"][5] = 0.5
+    # XM2 source vdd at 1.8 V against gate a at 0.2 V
+    assert divider.device_voltage_max(NETLIST, "cell", names, table) == pytest.approx(1.6)
+
+
+def test_device_voltage_needs_every_node_and_the_cell():
+    names = divider.node_probes(NETLIST, "cell", "x1", ["top_a", "top_b", "vdd", "0"])
+    table = {"time": np.linspace(0, 1e-9, 11), "v(top_a)": np.zeros(11), "v(top_b)": np.zeros(11), "v(vdd)": np.zeros(11)}
+    with pytest.raises(MeasurementError):
+        divider.device_voltage_max(NETLIST, "cell", names, table)
+    with pytest.raises(MeasurementError):
+        divider.transistors(NETLIST, "nocell")
+
+
+class Corner:
+    """Just what the deck builders read from a corner."""
+    vdd = 1.8
+    fref = 46.9e6
+
+
+def fake_transients(tables):
+    """A stand-in for loop.transients that hands back the given tables and keeps the deck."""
+    seen = {}
+
+    def run(corner, name, lines, runs, stop, step, probes):
+        seen.update(name=name, lines=lines, runs=runs, stop=float(stop), step=step, probes=probes)
+        return tables(seen)
+    return run, seen
+
+
+def test_circuit_puts_the_divider_on_its_own_supply_and_the_tank_on_the_stepped_sine():
+    lines, times = divider.circuit(Corner, 5, 1.2, [1.5e9, 1.6e9])
+    deck = "\n".join(lines)
+    assert "Xilfd tankp tankn inj_en t0 t1 t2 t3 t4 t5 iref_ilfd divp divn vdd_ilfd 0 ilfd" in deck
+    assert "Vilfd vdd_ilfd 0 1.8" in deck
+    assert "Btankp source_p 0 V = 1.8 + 0.6000 * sin(2 * pi * v(phase))" in deck
+    assert "Btankn source_n 0 V = 1.8 - 0.6000 * sin(2 * pi * v(phase))" in deck
+    # Code 5 sets bits 0 and 2
+    assert "Vt0 t0 0 1.8" in deck and "Vt1 t1 0 0" in deck and "Vt2 t2 0 1.8" in deck
+    assert "v(xilfd.outp)=1.17" in deck and "v(xtspc.gp)=0.9" in deck
+    assert times[-1] == pytest.approx(divider.SETTLE + divider.STAIR)
+
+
+def test_free_running_reads_the_divided_frequency(monkeypatch):
+    def tables(seen):
+        time = np.linspace(0, seen["stop"], 30001)
+        wave = np.sin(2 * np.pi * 0.7e9 * time)
+        return [{"time": time, "v(divp)": wave / 2, "v(divn)": -wave / 2, "i(vilfd)": np.full(time.size, -2e-3)}]
+    run, seen = fake_transients(tables)
+    monkeypatch.setattr(divider.loop, "transients", run)
+    assert divider.free_running(Corner, 12) == pytest.approx(0.7e9, rel=1e-4)
+    # The injection is off: the tank sits at vdd
+    assert any("+ 0.0000 * sin" in line for line in seen["lines"])
+
+
+def test_search_ends_where_the_counts_reach_the_target(monkeypatch):
+    # 1 % a code from 0.70 GHz against 0.768 GHz at 48 MHz: 64 cycles count 62.5 at code 7, 63.2 at
+    # code 8, 63.8 at code 9 and 64.4 at code 10, so a count of 64 is possible from code 8 up
+    measured = {}
+    monkeypatch.setattr(divider, "free_running", lambda corner, code: 0.70e9 * 1.01 ** code)
+    assert divider.search(Corner, 48.0e6, measured) == [8, 9, 10]
+    assert measured[10] == pytest.approx(0.70e9 * 1.01 ** 10)
+    # Codes already measured are not run again
+    monkeypatch.setattr(divider, "free_running", lambda corner, code: pytest.fail("ran a measured code again"))
+    assert divider.search(Corner, 48.0e6, measured) == [8, 9, 10]
+
+
+def test_walk_finds_the_edge_of_a_divider_that_follows_its_input_only_so_far(monkeypatch):
+    # The divider follows half the input down to 1.46 GHz, then keeps running at 0.73 GHz
+    def tables(seen):
+        deck = "\n".join(seen["lines"])
+        points = np.array(deck.split("PWL(")[1].split(")")[0].split(), dtype=float)
+        stair_times, phases = points[0::2], points[1::2]
+        time = np.linspace(0, seen["stop"], 200001)
+        frequency = np.diff(phases) / np.diff(stair_times)
+        stair = np.minimum(np.searchsorted(stair_times, time, side="right") - 1, frequency.size - 1)
+        output = np.concatenate([[0], np.cumsum(np.diff(time) * np.maximum(frequency[stair[1:]], 1.46e9) / 2)])
+        wave = 0.3 * np.sign(np.sin(2 * np.pi * output - 1e-3))
+        return [{"time": time, "v(divp)": wave, "v(divn)": -wave, "i(vilfd)": np.full(time.size, -1.9e-3)}]
+    run, _ = fake_transients(tables)
+    monkeypatch.setattr(divider.loop, "transients", run)
+    result = divider.walk(Corner, 12, 1.0, 1.536e9, -1, "walk")
+    assert result["states"][:4] == [True, True, True, True] and not any(result["states"][5:])
+    assert result["edge"] == pytest.approx(1.4669e9, rel=1e-4) and not result["held"]
+    assert result["current"] == pytest.approx(1.9e-3)
+
+
+def test_tank_swings_come_back_by_band_and_control(monkeypatch):
+    def tables(seen):
+        out = []
+        for index, _ in enumerate(seen["runs"]):
+            time = np.linspace(0, seen["stop"], 4001)
+            # Larger kick before the window, which must not count
+            amplitude = np.where(time < divider.SWING_START, 2.0, 0.5 + 0.01 * index)
+            wave = amplitude * np.sin(2 * np.pi * 1.5e9 * time)
+            out.append({"time": time, "v(tankp)": 1.8 + wave / 2, "v(tankn)": 1.8 - wave / 2})
+        return out
+    run, seen = fake_transients(tables)
+    monkeypatch.setattr(divider.loop, "transients", run)
+    swings = divider.tank_swings(Corner, (0.4, 1.3), bands=(0, 7))
+    assert list(swings) == [(0, 0.4), (0, 1.3), (7, 0.4), (7, 1.3)]
+    assert swings[7, 1.3] == pytest.approx(0.53, rel=1e-3) and swings[0, 0.4] == pytest.approx(0.50, rel=1e-3)
+    assert seen["runs"][3] == ["alter vcontrol dc=1.3", "alter vb0 dc=1.8", "alter vb1 dc=1.8", "alter vb2 dc=1.8"]

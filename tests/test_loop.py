@@ -78,3 +78,11 @@ def test_last_cycle_mean_removes_the_ripple():
     assert loop.last_cycle_mean(time, value, period) == pytest.approx(0.82, abs=2e-3)
     with pytest.raises(waveform.MeasurementError):
         loop.last_cycle_mean(time[:1], value[:1], period)
+
+
+def test_run_length_follows_the_model():
+    period = 1 / 46.9e6
+    assert loop.run_length(400e-9, period) == 24 + 10
+    assert loop.run_length(800e-9, period) == 47 + 10
+    with pytest.raises(ValueError):
+        loop.run_length(-1e-9, period)

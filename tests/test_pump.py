@@ -26,7 +26,7 @@ def test_static_phase_error_refuses_a_wrong_sign():
 
 def test_static_phase_error_missing_point_fails():
     partial = charges({0.4: 0, 0.85: 0, 1.3: 0})
-    del partial[0.85, 0.0]
+    del partial[0.85, pump.OFFSETS[0]]
     with pytest.raises(KeyError):
         pump.static_phase_error(partial)
 
@@ -46,3 +46,112 @@ def test_fundamental_ignores_drift_and_harmonics():
     assert pump.fundamental(time, value, period) == pytest.approx(250e-6, rel=0.02)
     with pytest.raises(MeasurementError):
         pump.fundamental(time[:10], value[:10], period)
+    with pytest.raises(MeasurementError):
+        pump.fundamental(time[time < 1.5 * period], value[time < 1.5 * period], period)
+
+
+def test_fundamental_is_blind_to_the_tank_harmonic():
+    # 50 mV near 2.9 GHz, off any harmonic of the reference, over 250 uV at the reference
+    period = 1 / 47e6
+    time = np.linspace(0, 3 * period, 30001)
+    value = 0.4 - 2e3 * time + 250e-6 * np.cos(2 * np.pi * time / period) + 0.05 * np.sin(2 * np.pi * 2.93e9 * time)
+    assert pump.fundamental(time, value, period) == pytest.approx(250e-6, rel=0.03)
+    assert pump.fundamental(time, value + 250e-6 * np.cos(2 * np.pi * time / period), period) == pytest.approx(500e-6, rel=0.03)
+
+
+def test_phasor_keeps_the_phase_of_the_reference_tone():
+    period = 1 / 47e6
+    time = np.linspace(0, 3 * period, 30001)
+    found = pump.phasor(time, 0.85 + 300e-6 * np.cos(2 * np.pi * time / period - 0.5), period)
+    assert abs(found) == pytest.approx(300e-6, rel=0.01)
+    assert np.angle(found) == pytest.approx(-0.5, abs=0.02)
+
+
+def test_null_ripple_interpolates_to_zero_charge():
+    # Charge falls 3 fC a picosecond and crosses zero 12 ps after the first run, three
+    # tenths of the way to the second, and so does the ripple phasor
+    delays, charges = (-20e-12, 20e-12), (36e-15, -84e-15)
+    null, amplitude = pump.null_ripple(delays, charges, (300e-6 + 0j, -100e-6 + 400e-6j))
+    assert null == pytest.approx(-8e-12)
+    assert amplitude == pytest.approx(abs(300e-6 + 0.3 * (-400e-6 + 400e-6j)))
+    swapped, again = pump.null_ripple(delays[::-1], charges[::-1], (-100e-6 + 400e-6j, 300e-6 + 0j))
+    assert (swapped, again) == pytest.approx((null, amplitude))
+    with pytest.raises(MeasurementError):
+        pump.null_ripple(delays, (36e-15, 36e-15), (0j, 0j))
+
+
+def test_window_integral_of_a_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = 2e-3 * np.sin(2 * np.pi * time / 10e-9) ** 2
+    # Half of the 2 mA peak over 4 ns, with ends between samples
+    assert pump.window_integral(time, current, 3.005e-9, 7.005e-9) == pytest.approx(1e-3 * 4e-9, rel=1e-3)
+    assert pump.window_integral(time, 1e-3 * (time > 5e-9), 0, 10e-9) == pytest.approx(5e-12, rel=1e-2)
+    with pytest.raises(MeasurementError):
+        pump.window_integral(time, current, 8e-9, 12e-9)
+
+
+def test_counted_cycle_is_one_reference_period_after_two_edges():
+    class Corner:
+        fref = 50e6
+    begin, end = pump.counted_cycle(Corner())
+    assert (begin, end) == pytest.approx((15e-9, 35e-9))
+
+
+def test_current_at_interpolates_and_refuses_outside_the_sweep():
+    volts = np.array([0.4, 0.85, 1.3])
+    assert pump.current_at(volts, np.array([1.8e-3, 1.7e-3, 1.5e-3]), 1.075) == pytest.approx(1.6e-3)
+    with pytest.raises(MeasurementError):
+        pump.current_at(volts, np.array([1.8e-3, 1.7e-3, 1.5e-3]), 1.4)
+
+
+def test_mismatch_picks_the_worst_point_with_its_sign():
+    up = np.array([1.80e-3, 1.80e-3, 1.76e-3])
+    down = np.array([1.79e-3, 1.80e-3, 1.80e-3])
+    # 1.76 against 1.80 mA is 2.247 % low, worse than 0.557 % high at the other end
+    assert pump.mismatch_pct(up, down) == pytest.approx(-2.247, abs=1e-3)
+    assert pump.mismatch_pct(down, up) == pytest.approx(2.247, abs=1e-3)
+    assert pump.mismatch_pct(up[::-1], down[::-1]) == pytest.approx(-2.247, abs=1e-3)
+
+
+def test_mismatch_refuses_a_reversed_or_short_sweep():
+    with pytest.raises(MeasurementError):
+        pump.mismatch_pct(np.array([1.8e-3, -1.8e-3]), np.array([1.8e-3, 1.8e-3]))
+    with pytest.raises(MeasurementError):
+        pump.mismatch_pct(np.array([1.8e-3]), np.array([1.8e-3, 1.8e-3]))
+
+
+NETLIST = """* two levels
+.subckt inv a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends inv
+.subckt pair in out vdd vss
+X1 in mid vdd vss inv
+X2 mid out vdd vss inv
+XR out vss vss sky130_fd_pr__res_high_po w=1 l=2
+.ends pair
+"""
+
+
+def test_transistors_are_flattened_with_deck_node_names():
+    found = pump.transistors(NETLIST, "Xdut a b vdd_dut 0 pair")
+    assert found == [("xdut.x1.xn", "xdut.mid", "a", "0"), ("xdut.x1.xp", "xdut.mid", "a", "vdd_dut"),
+                     ("xdut.x2.xn", "b", "xdut.mid", "0"), ("xdut.x2.xp", "b", "xdut.mid", "vdd_dut")]
+    with pytest.raises(MeasurementError):
+        pump.transistors(NETLIST, "Xdut a b vdd 0 missing")
+    with pytest.raises(MeasurementError):
+        pump.transistors(NETLIST, "Xdut a b 0 pair")
+
+
+def test_largest_device_voltage_finds_the_kicked_node():
+    time = np.linspace(0, 1e-9, 101)
+    devices = [("xa", "d1", "g1", "0"), ("xb", "d2", "g2", "s2")]
+    table = {"time": time, "v(d1)": np.full(101, 1.8), "v(g1)": np.full(101, 0.0),
+             "v(d2)": 1.8 + 0.2 * np.exp(-((time - 0.5e-9) / 30e-12) ** 2), "v(g2)": np.zeros(101), "v(s2)": np.full(101, 0.1)}
+    peak, device, pair = pump.largest_device_voltage(devices, table)
+    assert (round(peak, 3), device, pair) == (2.0, "xb", "gd")
+    peak, device, pair = pump.largest_device_voltage(devices[::-1], table)
+    assert (round(peak, 3), device, pair) == (2.0, "xb", "gd")
+    del table["v(s2)"]
+    with pytest.raises(MeasurementError):
+        pump.largest_device_voltage(devices, table)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sahclk.waveform import (MeasurementError, crossings, differential_peak, edge_errors, frequency,
-                             lock_error)
+                             lock_error, step_response)
 
 
 def square(time, period, delay, low=0.0, high=1.8, edge=100e-12):
@@ -87,3 +87,78 @@ def test_missing_or_garbled_input_fails():
         edge_errors([], [1.0], 1.0)
     with pytest.raises(MeasurementError):
         edge_errors([1.0], [], 1.0)
+
+
+def second_order_errors(step, damping, natural, period, cycles):
+    """Edge errors of a second-order loop after a late reference, sampled once a cycle."""
+    time = np.arange(cycles) * period
+    decay = np.exp(-damping * natural * time)
+    ringing = natural * np.sqrt(1 - damping ** 2)
+    return time, -step * decay * (np.cos(ringing * time) - damping / np.sqrt(1 - damping ** 2) * np.sin(ringing * time))
+
+
+def test_step_response_of_a_known_second_order_loop():
+    period, step = 1 / 46.9e6, 1.777e-9
+    time, errors = second_order_errors(step, 0.5, 2 * np.pi * 1.2e6, period, 120)
+    start = 200e-9
+    reference = start + time
+    result = step_response(reference, reference + errors + 15e-12, period, start, step)
+    assert result["settled_error"] == pytest.approx(15e-12, abs=1e-12)
+    assert result["overshoot"] == pytest.approx(np.max(errors) / step, abs=1e-3)
+    assert 0.05 < result["overshoot"] < 0.5
+    outside = np.nonzero(np.abs(errors) > 0.05 * step)[0][-1]
+    assert result["settling_time"] == pytest.approx(time[outside + 1], abs=1e-15)
+
+
+def test_step_response_scales_with_the_loop_and_sees_the_sign():
+    period, step = 1 / 46.9e6, 1.777e-9
+    reference = 100e-9 + np.arange(150) * period
+    _, slow = second_order_errors(step, 0.7, 2 * np.pi * 0.6e6, period, 150)
+    _, fast = second_order_errors(step, 0.7, 2 * np.pi * 1.2e6, period, 150)
+    slow_time = step_response(reference, reference + slow, period, 100e-9, step)["settling_time"]
+    fast_time = step_response(reference, reference + fast, period, 100e-9, step)["settling_time"]
+    assert slow_time == pytest.approx(2 * fast_time, rel=0.1)
+    with pytest.raises(MeasurementError):
+        step_response(reference, reference - fast, period, 100e-9, step)
+
+
+def test_step_response_refuses_an_unsettled_or_short_run():
+    period, step = 1 / 46.9e6, 1.777e-9
+    reference = np.arange(40) * period
+    _, errors = second_order_errors(step, 0.7, 2 * np.pi * 0.3e6, period, 40)
+    with pytest.raises(MeasurementError):
+        step_response(reference, reference + errors, period, 0.0, step)
+    with pytest.raises(MeasurementError):
+        step_response(reference[:8], reference[:8] + errors[:8], period, 0.0, step)
+    with pytest.raises(MeasurementError):
+        step_response(reference, reference + errors, period, period / 2, step)
+    with pytest.raises(MeasurementError):
+        step_response(reference, reference + errors, period, 0.0, -step)
+
+
+def test_lock_error_looks_at_the_last_cycles_only():
+    period = 20e-9
+    reference = np.arange(30) * period
+    feedback = reference.copy()
+    feedback[:12] -= 1.5e-9
+    feedback[-4] += 25e-12
+    assert lock_error(reference, feedback, period)[0] == pytest.approx(25e-12)
+
+
+def test_frequency_and_peak_start_where_asked():
+    time = np.linspace(0, 60e-9, 60001)
+    early = time < 20e-9
+    value = np.where(early, np.sin(2 * np.pi * 3e9 * time), np.sin(2 * np.pi * 1.5e9 * time))
+    assert frequency(time, value, 0.0, start=25e-9) == pytest.approx(1.5e9, rel=1e-4)
+    positive = 1.8 + np.where(early, 0.8, 0.3) * np.sin(2 * np.pi * 1.5e9 * time)
+    negative = 1.8 - np.where(early, 0.8, 0.3) * np.sin(2 * np.pi * 1.5e9 * time)
+    assert differential_peak(time, positive, negative, start=25e-9) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_an_unsettled_step_gives_the_run_as_a_lower_bound():
+    period, step = 1 / 46.9e6, 1.777e-9
+    reference = np.arange(40) * period
+    _, errors = second_order_errors(step, 0.7, 2 * np.pi * 0.3e6, period, 40)
+    result = step_response(reference, reference + errors, period, 0.0, step, unsettled_bound=True)
+    assert not result["settled"]
+    assert reference[30] <= result["settling_time"] <= reference[-1]

@@ -1,0 +1,331 @@
+"""Block measurements at one corner for the loop model."""
+
+import numpy as np
+from scipy import optimize
+
+from model.loop import ladder
+
+from . import loop, pump, spice, waveform
+
+# Tank runs leave out both dividers, which cost two thirds of every step. The divide-by-2's
+# load on the tank is measured once against the whole set and put back as a capacitor a side.
+TUNING_BLOCKS = ["bias", "loopfilter", "vco", "coil", "outbuf"]
+TRIAL_LOAD = 60e-15
+
+# Tank runs start from a 10 mV kick; a larger kick shifts the AC-coupled varactor gates for
+# microseconds. Frequency is counted from 8 ns, when the swing is within 2 % of its final value.
+TANK_RUN, TANK_START = 13e-9, 8e-9
+TANK_STEP = "13p"
+
+SUPPLIED = ["bias", "vco", "outbuf", "ilfd", "tspc16"]
+
+# Control step of the fast-gain run: up at STEP_UP, back at STEP_DOWN, so a slow drift cancels
+STEP_VOLTS = 0.04
+STEP_UP, STEP_DOWN, STEP_END = 13e-9, 19e-9, 25e-9
+
+# Edge offsets of the pump's charge runs, around the offset of zero charge
+PUMP_OFFSETS = (-50e-12, 50e-12, 150e-12)
+
+# Varactor gate nodes inside the oscillator
+GATES = [f"xvco.var{side}{piece}" for side in "pn" for piece in (1, 2, 3)]
+
+
+def supplied(lines, blocks=SUPPLIED):
+    """The same lines with each named block on its own supply, through a 0 V source named V<block>.
+
+    The coil's centre tap feeds the oscillator's pair, so it is counted with the oscillator.
+    """
+    owner = {"coil": "vco"}
+    changed, used = [], set()
+    for line in "\n".join(lines).split("\n"):
+        words = line.split()
+        model = words[-1].removesuffix("_model") if words and words[0][0] in "Xx" else None
+        block = owner.get(model, model)
+        if block in blocks:
+            words = [f"vdd_{block}" if word == "vdd" else word for word in words]
+            used.add(block)
+            line = " ".join(words)
+        changed.append(line)
+    return changed + [f"Vsupply_{block} vdd vdd_{block} 0" for block in sorted(used)]
+
+
+def supply_currents(table, start, blocks):
+    currents = {}
+    for block in blocks:
+        name = f"i(vsupply_{block})"
+        if name not in table:
+            raise waveform.MeasurementError(f"the run holds no {name}")
+        window = table["time"] >= start
+        currents[block] = float(np.trapezoid(table[name][window], table["time"][window]) /
+                                (table["time"][window][-1] - table["time"][window][0]))
+    return currents
+
+
+def tank_lines(corner, blocks, load, band=0, control="pump_out"):
+    lines = loop.circuit(corner, (), band, 32, {}, initial=loop.state(corner, ()), blocks=blocks)
+    lines.append(f"Vcontrol {control} 0 0.85")
+    if load > 0:
+        lines += [f"Cdivider_p tankp 0 {load:.4e}", f"Cdivider_n tankn 0 {load:.4e}"]
+    if "chargepump" not in blocks:
+        # The pump's reference input, 20 uA at about 0.4 V
+        lines.append("Rpump_reference iref_cp 0 20k")
+    return supplied(lines)
+
+
+def band_alters(corner, band, volts):
+    return [f"alter vcontrol dc={volts:.5f}"] + [f"alter vb{bit} dc={corner.vdd * (band >> bit & 1)}" for bit in range(3)]
+
+
+def tank_runs(corner, name, runs, load, blocks=TUNING_BLOCKS):
+    """Tank frequency and block supply currents for each (band, vctrl), the filter's input forced."""
+    lines = tank_lines(corner, blocks, load)
+    owners = sorted({block for block in SUPPLIED if block in blocks or (block == "vco" and "coil" in blocks)})
+    probes = ["v(tankp)", "v(tankn)"] + [f"i(vsupply_{block})" for block in owners]
+    tables = loop.transients(corner, name, lines, [band_alters(corner, band, volts) for band, volts in runs],
+                             f"{TANK_RUN:.4e}", TANK_STEP, probes)
+    return [(loop.tank_frequency(table, TANK_START, ""), supply_currents(table, TANK_START, owners)) for table in tables]
+
+
+def divider_load(corner, band, volts):
+    """The divide-by-2's tank load as a capacitor a side, from the whole set against the reduced one."""
+    (whole, currents), = tank_runs(corner, "whole", [(band, volts)], 0.0, blocks=loop.TANK)
+    (bare, _), (loaded, _) = [tank_runs(corner, f"trial{index}", [(band, volts)], load)[0]
+                              for index, load in enumerate((0.0, TRIAL_LOAD))]
+    if not bare > loaded:
+        raise waveform.MeasurementError("a capacitor on the tank did not lower its frequency")
+    return TRIAL_LOAD * (bare - whole) / (bare - loaded), whole, currents
+
+
+def step_gain(corner, band, volts, load):
+    """Oscillator gain just after a control step, before the varactor bias moves (Hz/V).
+
+    The control input is driven directly, stepped up and back down, and the
+    frequency before, between and after is compared, so a slow drift of the
+    start-up cancels.
+    """
+    lines = tank_lines(corner, ["bias", "vco", "coil", "outbuf"], load, band, control="vctrl")
+    high = volts + STEP_VOLTS
+    wave = (f"PWL(0 {volts} {STEP_UP:.4e} {volts} {STEP_UP + 50e-12:.4e} {high} {STEP_DOWN:.4e} {high} "
+            f"{STEP_DOWN + 50e-12:.4e} {volts})")
+    lines = [line if not line.startswith("Vcontrol ") else f"Vcontrol vctrl 0 {wave}" for line in lines]
+    alters = [f"alter vb{bit} dc={corner.vdd * (band >> bit & 1)}" for bit in range(3)]
+    table = loop.transients(corner, f"step{band}", lines, [alters], f"{STEP_END:.4e}", TANK_STEP,
+                            ["v(tankp)", "v(tankn)"])[0]
+    time, difference = table["time"], table["v(tankp)"] - table["v(tankn)"]
+    settle = 1.5e-9
+    before = waveform.frequency(time, difference, 0.0, TANK_START, STEP_UP)
+    between = waveform.frequency(time, difference, 0.0, STEP_UP + settle, STEP_DOWN)
+    after = waveform.frequency(time, difference, 0.0, STEP_DOWN + settle, STEP_END)
+    return (between - (before + after) / 2) / STEP_VOLTS
+
+
+def control_input(corner, points):
+    """Control input capacitance and varactor-gate transfer at each (band, vctrl), small signal at the bias point.
+
+    Returns, for each point, the capacitance at 1, 2, 4 and 8 MHz (F), and the
+    share of a control step that reaches the varactors at once and its time
+    constant, from the gates' transfer.
+    """
+    lines = loop.circuit(corner, (), 0, 32, {}, blocks=["bias", "vco", "coil"])
+    lines.append("Vcontrol vctrl 0 dc 0.85 ac 1")
+    body = [*lines, spice.CONTROL]
+    probes = ["i(vcontrol)"] + [f"v({gate})" for gate in GATES]
+    for index, (band, volts) in enumerate(points):
+        body += band_alters(corner, band, volts)
+        body += ["ac dec 20 1k 100meg", f"wrdata {'control'}_{index}.txt {' '.join(probes)}", "destroy all"]
+    body += ["quit", ".endc"]
+    for old in corner.folder.glob("control_*.txt") if corner.folder.exists() else []:
+        old.unlink()
+    spice.run(corner, "control", corner.deck("sahclk control input", "\n".join(body)))
+    found = []
+    for index in range(len(points)):
+        table = ac_table(corner.folder / f"control_{index}.txt")
+        f = table["frequency"]
+        admittance = -table["i(vcontrol)"]
+        capacitance = admittance.imag / (2 * np.pi * f)
+        transfer = 1 - np.mean([table[f"v({gate})"] for gate in GATES], axis=0)
+        fast, tau = step_share(f, transfer)
+        found.append({"c_control": {mhz: float(np.interp(mhz * 1e6, f, capacitance)) for mhz in (1, 2, 4, 8)},
+                      "fast_share": fast, "tau": tau})
+    return found
+
+
+def ac_table(path):
+    """A wrdata table of complex vectors, whose header names each vector twice (real, imaginary part)."""
+    if not path.exists():
+        raise waveform.MeasurementError(f"ngspice wrote no {path}")
+    with open(path) as header:
+        names = header.readline().split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise waveform.MeasurementError(f"{path} holds a line that is not numbers: {error}") from None
+    pairs = len(names) - 1
+    if data.shape[0] < 2 or data.shape[1] != len(names) or pairs % 2 or names[1::2] != names[2::2]:
+        raise waveform.MeasurementError(f"{path} is not a table of complex vectors")
+    table = {"frequency": data[:, 0]}
+    for index, name in enumerate(names[1::2]):
+        table[name.lower()] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    return table
+
+
+def step_share(f, transfer):
+    """Fit u/vctrl = a + (1 - a) / (1 + j 2 pi f tau); returns a and tau."""
+    f, transfer = np.asarray(f, float), np.asarray(transfer, complex)
+
+    def misfit(parameters):
+        share, log_tau = parameters
+        model = share + (1 - share) / (1 + 2j * np.pi * f * np.exp(log_tau))
+        difference = model - transfer
+        return np.concatenate([difference.real, difference.imag])
+
+    guess_share = float(transfer[-1].real)
+    crossing = f[np.argmin(np.abs(transfer.real - (1 + guess_share) / 2))]
+    fitted = optimize.least_squares(misfit, [guess_share, np.log(1 / (2 * np.pi * crossing))])
+    share, log_tau = fitted.x
+    if np.max(np.abs(misfit(fitted.x))) > 0.05 or not 0 < share <= 1:
+        raise waveform.MeasurementError("the varactor gates' transfer is not a single time constant")
+    return float(share), float(np.exp(log_tau))
+
+
+def filter_ac(corner):
+    """Input and output impedance of the loop filter cell alone, from an ngspice .ac at the corner."""
+    lines = ["Xfilter in vctrl 0 loopfilter", "Vbias bias 0 0.85", "Rbias bias in 1e12", "Iin 0 in dc 0 ac 1"]
+    body = [*lines, spice.CONTROL, "ac dec 20 1k 3g", "wrdata filter_ac.txt v(in) v(vctrl)", "quit", ".endc"]
+    spice.run(corner, "filter_ac", corner.deck("sahclk loop filter", "\n".join(body)))
+    table = ac_table(corner.folder / "filter_ac.txt")
+    return table["frequency"], table["v(in)"], table["v(vctrl)"]
+
+
+FILTER_NAMES = ("c1", "r2", "c2", "r3", "c3")
+
+
+def fit_filter(f, z_in, z_out):
+    """C1, R2, C2, R3 and C3 of the third-order filter whose input and output impedances these are.
+
+    The fit runs on the logarithm of both complex impedances, so every
+    decade weighs the same, from several starts.
+    """
+    f = np.asarray(f, float)
+    z_in, z_out = np.asarray(z_in, complex), np.asarray(z_out, complex)
+    if f.size < 10 or f.shape != z_in.shape or f.shape != z_out.shape:
+        raise ValueError("the filter fit needs ten or more frequencies with both impedances")
+    if not (np.all(np.isfinite(z_in)) and np.all(np.isfinite(z_out))) or np.any(z_in == 0) or np.any(z_out == 0):
+        raise ValueError("an impedance is zero or not finite")
+    total = 1 / (2 * np.pi * f[0] * abs(z_in[0]))
+    high = 1 / (2 * np.pi * f[-1] * abs(z_in[-1]))
+
+    def misfit(logs):
+        model_in, model_out = ladder(f, *np.exp(logs))
+        return np.concatenate([np.log(model_in / z_in).view(float), np.log(model_out / z_out).view(float)])
+
+    best = None
+    for r2 in (300.0, 3e3, 30e3):
+        for r3 in (100.0, 1e3, 10e3):
+            guess = np.log([high, r2, 0.9 * total, r3, 0.05 * total])
+            with np.errstate(all="ignore"):
+                fitted = optimize.least_squares(misfit, guess, max_nfev=2000)
+            if best is None or fitted.cost < best.cost:
+                best = fitted
+    with np.errstate(all="ignore"):
+        worst = float(np.max(np.abs(misfit(best.x))))
+    if worst > 0.05:
+        raise waveform.MeasurementError(f"the filter does not fit a third-order ladder: {worst:.3f} off in log")
+    return dict(zip(FILTER_NAMES, (float(value) for value in np.exp(best.x))))
+
+
+def pump_charges(corner, volts):
+    """Net charge into the filter over one cycle at each of the offsets, and the mean detector and pump supply currents."""
+    lines, _ = pump.blocks(corner, hold_output=True)
+    runs = [[f"alterparam delay={offset:.4e}", "reset", f"alter vout dc={volts}"] for offset in PUMP_OFFSETS]
+    begin, end = pump.counted_cycle(corner)
+    probes = ["i(vout)", "i(vdd_pfd)", "i(vdd_pump)"]
+    # 20 ps steps: the edges are 100 ps and the detector's pulses fall on breakpoints, so the
+    # charge moves by under 1 % from a 10 ps run
+    tables = loop.transients(corner, "pumpgain", lines, runs, f"{end + 0.05 / corner.fref:.6e}", "20p", probes)
+    # The held output's source takes the pump's current, so charge into the filter is its integral
+    charges = [pump.window_integral(table["time"], table["i(vout)"], begin, end) for table in tables]
+    currents = {name: float(np.mean([-pump.window_integral(table["time"], table[f"i(vdd_{name})"], begin, end)
+                                      for table in tables]) / (end - begin)) for name in ("pfd", "pump")}
+    return np.array(charges), currents
+
+
+def charge_slope(offsets, charges):
+    """Offset of zero net charge and the charge's slope there, from a parabola through three points.
+
+    The charge is into the filter, so it rises with the feedback edge's offset.
+    """
+    if len(offsets) != 3 or len(charges) != 3 or not np.all(np.isfinite(charges)):
+        raise waveform.MeasurementError("the pump's slope needs three finite charges")
+    parabola = np.polynomial.Polynomial.fit(offsets, charges, 2).convert()
+    roots = [root.real for root in parabola.roots() if abs(root.imag) < 1e-18 and min(offsets) - 1e-10 <= root.real <= max(offsets) + 1e-10]
+    if not roots:
+        raise waveform.MeasurementError("the net charge does not cross zero near the measured offsets")
+    offset = min(roots, key=lambda root: abs(root - np.mean(offsets)))
+    slope = float(parabola.deriv()(offset))
+    if slope <= 0:
+        raise waveform.MeasurementError(f"a later feedback edge gives no more charge: slope {slope:.3g} C/s")
+    return float(offset), slope
+
+
+def divider_frequency(corner, code):
+    """The divide-by-2's free-running output frequency with the oscillator off and the injection gate biased."""
+    lines = loop.circuit(corner, (), 0, code, {"vco_en": 0}, initial=loop.state(corner, (), vco=False),
+                         blocks=["bias", "ilfd", "tspc16"])
+    # The stopped tank sits at vdd through the coil
+    lines += [f"Vtank_p tankp 0 {corner.vdd}", f"Vtank_n tankn 0 {corner.vdd}"]
+    table = loop.transients(corner, f"free{code}", lines, [[]], "18n", "20p", ["v(divp)", "v(divn)"])[0]
+    return loop.divider_frequency(table, 8e-9, "")
+
+
+def tspc_delay(corner, period=6e-9):
+    """Divide-by-16 delay from a slow differential clock's edge to the output's rising edge.
+
+    Either clock edge may be the one that toggles the first stage, so the
+    clock's half period must exceed the delay.
+    """
+    vdd = corner.vdd
+    lines = [f"Vdd vdd 0 {vdd}",
+             f"Vclock_p clock_p 0 PULSE(0 {vdd} 1n 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
+             f"Vclock_n clock_n 0 PULSE({vdd} 0 1n 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
+             "Rclock_p clock_p inp 200", "Rclock_n clock_n inn 200",
+             "Xtspc inp inn fb vdd 0 tspc16", "Cfb fb 0 20f"]
+    stop = 1e-9 + 36 * period
+    table = loop.transients(corner, "tspcdelay", lines, [[]], f"{stop:.4e}", "20p", ["v(inp)", "v(inn)", "v(fb)"])[0]
+    time = table["time"]
+    clock = waveform.crossings(time, table["v(inp)"] - table["v(inn)"], 0.0, "rise")
+    clock = np.concatenate([clock, waveform.crossings(time, table["v(inp)"] - table["v(inn)"], 0.0, "fall")])
+    outputs = waveform.crossings(time, table["v(fb)"], vdd / 2, "rise")
+    outputs = outputs[outputs > 1e-9 + 2 * period]
+    if outputs.size == 0:
+        raise waveform.MeasurementError("the divide-by-16 gave no output edge")
+    delays = [edge - clock[clock < edge].max() for edge in outputs]
+    return float(np.median(delays))
+
+
+# Window of the frequency count after vco_en rises at 1 ns, and its middle from the enable
+ENABLE_WINDOW = (10e-9, 20e-9)
+ENABLE_AT = 14e-9
+
+
+def enable_settling(corner, band, load, start=ENABLE_WINDOW[0], stop=ENABLE_WINDOW[1]):
+    """Frequency shortly after vco_en rises with the control line held, against the settled one.
+
+    The varactor gates float up to vdd while vco_en is low, so the first
+    cycles run low until the bias ladder pulls them back.
+    """
+    hold = 0.471 * corner.vdd
+    enable = f"PWL(0 0 1n 0 1.1n {corner.vdd})"
+    lines = loop.circuit(corner, (), band, 32, {"vco_en": enable}, initial=loop.state(corner, ()), blocks=TUNING_BLOCKS)
+    lines += [f"Vcontrol pump_out 0 {hold:.5f}", f"Cdivider_p tankp 0 {load:.4e}", f"Cdivider_n tankn 0 {load:.4e}",
+              "Rpump_reference iref_cp 0 20k"]
+    table = loop.transients(corner, "enable", lines, [[]], f"{stop:.4e}", TANK_STEP, ["v(tankp)", "v(tankn)"])[0]
+    return loop.tank_frequency(table, start, "")
+
+
+def pump_current(corner):
+    """Mean of the up and down currents over the window, from the pump's DC sweep."""
+    volts, up, down = pump.pump_currents(corner)
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise waveform.MeasurementError("a pump current is not flowing the right way")
+    return volts, (up + down) / 2

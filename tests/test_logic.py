@@ -1,0 +1,262 @@
+import importlib.util
+import json
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "benches" / "logic"
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+plant = load(FOLDER / "plant.py", "logic_plant")
+generate = load(FOLDER / "generate.py", "logic_generate")
+bench = load(ROOT / "benches" / "logic.py", "logic_bench")
+
+
+def write_params(folder, corner="tt", digest="0" * 64, **changes):
+    """A parameter file with a 1 % trim step and bands 2.5 % apart, each rising 10 % over the window."""
+    data = {
+        "corner": corner, "vdd": 1.8, "hold_share": 0.471, "cells_sha256": digest,
+        "divider_free_running_hz": [0.6e9 * 1.01 ** code for code in range(64)],
+        "band_vctrl_v": [0.4, 0.7, 1.0, 1.3],
+        "band_frequency_hz": [[1.3e9 * 1.025 ** band * (1 + 0.1 * (v - 0.4) / 0.9) for v in (0.4, 0.7, 1.0, 1.3)]
+                              for band in range(8)],
+    } | changes
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / f"{corner}.json").write_text(json.dumps(data))
+    return plant.Parameters(corner, folder)
+
+
+# Synthesis
+def test_rtl_synthesises_without_latches_or_driver_warnings():
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not installed")
+    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    done = subprocess.run(["yosys", "-p", f"read_slang {sources}; synth -top sahclk_logic; check -assert; stat"],
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-3000:]
+    assert "Build succeeded: 0 errors, 0 warnings" in log
+    for line in log.splitlines():
+        lowered = line.lower()
+        assert not ("warning" in lowered and ("driver" in lowered or "unknown" in lowered or "latch" in lowered)), line
+    assert "DLATCH" not in log.split("Printing statistics")[-1]
+    assert "$_DFF" in log.split("Printing statistics")[-1]
+
+
+def test_rtl_compiles_in_icarus(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    done = subprocess.run(["iverilog", "-g2012", "-s", "sahclk_logic", "-o", str(tmp_path / "logic.vvp"), *sources],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "error" not in done.stderr.lower()
+
+
+def test_rtl_has_no_initial_blocks_and_one_module_a_file():
+    for path in (ROOT / "rtl").glob("*.sv"):
+        text = path.read_text()
+        assert "initial" not in text.split(), path
+        assert text.count("\nmodule ") + text.startswith("module ") == 1, path
+
+
+# Cell digest
+def test_digest_has_a_known_value_and_follows_every_cell():
+    texts = {cell: f"* {cell}\n" for cell in generate.CELLS}
+    # A comment-only cell adds only its name: sha256sum of the seven names, one a line, in the order of the list
+    first = generate.cells_digest(texts)
+    assert first == "4256e9d9999b7d72cc1de65d50622d226ce4e686a07a908aa972c63d4232ecc8"
+    for cell in generate.CELLS:
+        assert generate.cells_digest(texts | {cell: texts[cell] + "R1 a b 1k\n"}) != first
+    with pytest.raises(KeyError):
+        generate.cells_digest({cell: texts[cell] for cell in generate.CELLS[1:]})
+
+
+def test_digest_ignores_comments_and_spacing_only():
+    texts = {cell: f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n" for cell in generate.CELLS}
+    first = generate.cells_digest(texts)
+    commented = texts | {"ilfd": "* divider\n.subckt ilfd a b\n* load\nR1  a b   1k ; trim\n.ends ilfd\n"}
+    assert generate.cells_digest(commented) == first
+    assert generate.cells_digest(texts | {"ilfd": ".subckt ilfd a b\nR1 a b 2k\n.ends ilfd\n"}) != first
+    assert generate.cells_digest(texts | {"ilfd": ".subckt ilfd a b\nR1 a\n+ b 1k\n.ends ilfd\n"}) == first
+
+
+def test_stale_parameters_are_found(tmp_path):
+    for cell in generate.CELLS:
+        (tmp_path / "cells").mkdir(exist_ok=True)
+        (tmp_path / "cells" / f"{cell}.spice").write_text(f"* {cell}\n")
+    digest = generate.cells_digest(generate.cell_texts(tmp_path))
+    write_params(tmp_path / "params", "tt", digest)
+    write_params(tmp_path / "params", "ss_hot", digest)
+    assert bench.stale_parameters(["tt", "ss_hot"], tmp_path, tmp_path / "params") == []
+    (tmp_path / "cells" / "ilfd.spice").write_text("* ilfd, redesigned\nR1 a b 1k\n")
+    assert bench.stale_parameters(["tt", "ss_hot"], tmp_path, tmp_path / "params") == ["tt", "ss_hot"]
+
+
+# Parameter files
+def test_missing_or_garbled_parameters_fail(tmp_path):
+    with pytest.raises(plant.ParameterError):
+        plant.Parameters("tt", tmp_path)
+    (tmp_path / "tt.json").write_text("{not json")
+    with pytest.raises(plant.ParameterError):
+        plant.Parameters("tt", tmp_path)
+    with pytest.raises(plant.ParameterError):
+        write_params(tmp_path, divider_free_running_hz=[0.7e9] * 63)
+    with pytest.raises(plant.ParameterError):
+        write_params(tmp_path, corner="ss_hot").__class__("tt", tmp_path)
+    falling = [[1.5e9, 1.4e9, 1.3e9, 1.2e9]] * 8
+    with pytest.raises(plant.ParameterError):
+        write_params(tmp_path, band_frequency_hz=falling)
+
+
+def test_band_curve_and_hold_level(tmp_path):
+    params = write_params(tmp_path)
+    assert params.hold == pytest.approx(0.8478)
+    assert params.oscillator(0, 0.55) == pytest.approx(1.3e9 * (1 + 0.1 * 0.15 / 0.9))
+    assert params.oscillator(2, 1.3) == pytest.approx(1.3e9 * 1.025 ** 2 * 1.1)
+    assert params.slope(0, 0.85) == pytest.approx(0.13e9 / 0.9)
+
+
+# Plant
+def test_feedback_follows_the_block_that_drives_it(tmp_path):
+    params = write_params(tmp_path)
+    model = plant.Plant(params, 46.9e6)
+    assert model.feedback(0.0, 0, 0, 0, 10, 3) == 0
+    assert model.feedback(0.0, 1, 0, 1, 10, 3) == pytest.approx(0.6e9 * 1.01 ** 10 / 16)
+    # Settled oscillator, inside the divider's lock range: the tank by 32
+    model.controls(0.0, 1, 1)
+    code = 20
+    tank = params.oscillator(3, params.hold)
+    assert abs(tank / 2 / (0.6e9 * 1.01 ** code) - 1) < plant.LOCK_RANGE
+    assert model.feedback(1e-3, 1, 1, 1, code, 3) == pytest.approx(tank / 32)
+    # Just after vco_en the varactor bias still settles, so the tank runs low
+    assert model.feedback(0.0, 1, 1, 1, code, 3) == pytest.approx(tank * (1 - plant.SETTLE_DROP) / 32)
+    # Outside the lock range, or with injection off, the divider free-runs
+    assert model.feedback(1e-3, 1, 1, 1, 5, 3) == pytest.approx(0.6e9 * 1.01 ** 5 / 16)
+    assert model.feedback(1e-3, 1, 1, 0, code, 3) == pytest.approx(0.6e9 * 1.01 ** code / 16)
+
+
+def test_dead_oscillator_and_unlocked_divider(tmp_path):
+    params = write_params(tmp_path)
+    model = plant.Plant(params, 46.9e6)
+    model.vco_dead, model.dead_offset = True, 0.001
+    model.controls(0.0, 1, 1)
+    assert model.feedback(1e-3, 1, 1, 1, 20, 3) == pytest.approx(46.9e6 * 1.001)
+    assert model.feedback(1e-3, 1, 0, 1, 20, 3) == pytest.approx(0.6e9 * 1.01 ** 20 / 16)
+
+    # A live oscillator with a pulled divider: free-running off the target, held within its lock range
+    model = plant.Plant(params, 46.9e6, pulled_offset=0.005)
+    model.controls(0.0, 1, 1)
+    tank = params.oscillator(3, params.hold)
+    assert abs(params.oscillator(0, params.hold) / 2 / (16 * 46.9e6 * 1.005) - 1) > plant.LOCK_RANGE
+    assert model.feedback(1e-3, 1, 1, 1, 5, 0) == pytest.approx(46.9e6 * 1.005)
+    assert model.feedback(1e-3, 1, 0, 1, 5, 0) == pytest.approx(0.6e9 * 1.01 ** 5 / 16)
+    model.pulled_offset = tank / 2 / (16 * 46.9e6) - 1 + 0.02
+    assert model.feedback(1e-3, 1, 1, 1, 5, 3) == pytest.approx(tank / 32)
+
+    model = plant.Plant(params, 46.9e6)
+    model.controls(0.0, 1, 1)
+    tank = params.oscillator(3, params.hold)
+    model.unlock(-0.008)
+    assert model.feedback(1e-3, 1, 1, 1, 20, 3) == pytest.approx(tank * 0.992 / 32)
+    model.vctrl = 1.2
+    assert model.feedback(2e-3, 1, 1, 1, 20, 3) == pytest.approx(tank * 0.992 / 32)
+    # A new calibration turns the oscillator off, which ends the forced unlock
+    model.controls(3e-3, 0, 1)
+    model.controls(4e-3, 1, 1)
+    assert model.feedback(5e-3, 1, 1, 1, 20, 3) == pytest.approx(tank / 32)
+
+
+def test_detector_slips_with_the_sign_of_the_error(tmp_path):
+    params = write_params(tmp_path)
+    for phase, expected in ((0.3, 0.3), (1.3, 0.3), (2.7, 0.7), (-1.3, -0.3), (-0.4, -0.4)):
+        model = plant.Plant(params, 46.9e6)
+        model.controls(0.0, 1, 0)
+        model.reference_edge(0.0, 3, 0, 1)
+        model.reference_edge(0.0, 3, phase, 1)
+        assert model.error == pytest.approx(expected)
+    model = plant.Plant(params, 46.9e6)
+    assert model.reference_edge(0.0, 3, 5.5, 0) is True
+    assert model.error == 0
+
+
+def closed_loop(params, fref, band, cycles):
+    """The plant alone, fb edges integrated cycle by cycle against an ideal reference."""
+    model = plant.Plant(params, fref)
+    model.controls(0.0, 1, 0)
+    code = int(np.argmin(np.abs(params.divider - 16 * fref)))
+    fb_phase, errors = 0.0, []
+    for edge in range(1, cycles + 1):
+        frequency = model.feedback(edge / fref + 1e-3, 1, 1, 1, code, band)
+        fb_phase += frequency / fref
+        ok = model.reference_edge(fb_phase, band, edge, 1)
+        errors.append((model.error, ok))
+    return model, errors
+
+
+def test_loop_locks_where_the_band_crosses_the_channel(tmp_path):
+    params = write_params(tmp_path)
+    fref = 46.9e6
+    band = 5
+    # Band 5 crosses 32 x 46.9 MHz at a known voltage on its straight curve
+    expected = 0.4 + 0.9 * (32 * fref / (1.3e9 * 1.025 ** band) - 1) / 0.1
+    assert 0.4 < expected < 1.3
+    model, errors = closed_loop(params, fref, band, 300)
+    assert model.vctrl == pytest.approx(expected, abs=2e-3)
+    assert all(abs(error) < 1e-3 and ok for error, ok in errors[-50:])
+    assert not all(ok for _, ok in errors[:5])
+
+
+def test_loop_rails_when_the_band_cannot_reach(tmp_path):
+    params = write_params(tmp_path)
+    model, errors = closed_loop(params, 46.9e6, 7, 300)
+    assert model.vctrl == pytest.approx(plant.WINDOW[0])
+    model, errors = closed_loop(params, 46.9e6, 0, 300)
+    assert model.vctrl == pytest.approx(plant.WINDOW[1])
+    assert not all(ok for _, ok in errors[-50:])
+
+
+# Bench summary
+def results(passed=(True, False), unknown=(), complete=True):
+    cases = [{"corner": "tt", "name": f"case{index}", "fref_mhz": 46.9, "passed": ok,
+              "failures": [] if ok else ["no lock within 30 us"], "figures": {"lock_us": 21.2}}
+             for index, ok in enumerate(passed)]
+    return {"reset": {"unknown_outputs": list(unknown)}, "cases": cases, "complete": complete}
+
+
+def test_summary_counts_failures_and_unknown_outputs():
+    lines = bench.summary(results((True, False, False), ("locked",)), ["ff_cold"])
+    assert "failures = 3" in lines
+    assert "unknown_outputs = 1" in lines
+    assert "cases = 3" in lines
+    assert any("case tt case1" in line and "FAIL no lock" in line for line in lines)
+    assert bench.summary(results((True,)), [])[-2:] == ["failures = 0", "unknown_outputs = 0"]
+
+
+def test_summary_refuses_an_incomplete_run():
+    with pytest.raises(RuntimeError):
+        bench.summary(results(complete=False), [])
+    with pytest.raises(RuntimeError):
+        bench.summary({"cases": [], "complete": True}, [])
+
+
+def test_committed_parameters_say_where_they_came_from():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        data = json.loads((FOLDER / "params" / f"{corner}.json").read_text())
+        assert data["generated_by"] == "benches/logic/generate.py"
+        assert "Generated by benches/logic/generate.py" in data["note"]
+        assert data["cells"] == list(generate.CELLS)
+        assert len(data["cells_sha256"]) == 64
+        assert math.isclose(data["hold_share"], 0.471)

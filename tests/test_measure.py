@@ -1,0 +1,119 @@
+import os
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import shutil
+
+import numpy as np
+import pytest
+
+from model.loop import ladder
+from sahclk import measure
+from sahclk.waveform import MeasurementError
+
+KNOWN = {"c1": 0.2e-12, "r2": 1.75e3, "c2": 250e-12, "r3": 500.0, "c3": 0.5e-12}
+
+
+def test_filter_fit_recovers_a_known_network():
+    f = np.geomspace(1e3, 3e9, 130)
+    z_in, z_out = ladder(f, *KNOWN.values())
+    found = measure.fit_filter(f, z_in, z_out)
+    for name, value in KNOWN.items():
+        assert found[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_filter_fit_tells_the_elements_apart():
+    # R2 and R3 swapped is a different network, and the fit must follow it
+    swapped = dict(KNOWN, r2=KNOWN["r3"], r3=KNOWN["r2"])
+    f = np.geomspace(1e3, 3e9, 130)
+    found = measure.fit_filter(f, *ladder(f, *swapped.values()))
+    assert found["r2"] == pytest.approx(500.0, rel=1e-3)
+    assert found["r3"] == pytest.approx(1.75e3, rel=1e-3)
+
+
+def test_filter_fit_refuses_garbled_input():
+    f = np.geomspace(1e3, 3e9, 130)
+    z_in, z_out = ladder(f, *KNOWN.values())
+    z_in[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.fit_filter(f, z_in, z_out)
+    with pytest.raises(ValueError):
+        measure.fit_filter(f[:5], z_in[:5], z_out[:5])
+    # A network that is no third-order ladder (output a plain resistor) does not fit
+    with pytest.raises(MeasurementError):
+        measure.fit_filter(f, ladder(f, *KNOWN.values())[0], np.full(f.size, 1e3 + 0j))
+
+
+class Corner:
+    """Ideal resistors and capacitors stand in for the kit's, so the filter's values are known."""
+
+    def __init__(self, folder):
+        self.name, self.vdd, self.temp, self.fref, self.folder = "tt", 1.8, 27, 46.9e6, folder
+
+    def deck(self, title, body):
+        cell = "\n".join([".subckt loopfilter in vctrl vss", "C1 in vss 0.2p", "R2 in zero 1750", "C2 zero vss 250p",
+                          "R3 in vctrl 500", "C3 vctrl vss 0.5p", ".ends loopfilter"])
+        return f"{title}\n{cell}\n{body}\n.end\n"
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_filter_fit_through_ngspice(tmp_path):
+    found = measure.fit_filter(*measure.filter_ac(Corner(tmp_path)))
+    for name, value in KNOWN.items():
+        assert found[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_ac_table_reads_complex_columns(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" frequency v(in) v(in) v(out) v(out)\n 1e3 1 -2 3 -4\n 2e3 5 6 7 8\n")
+    table = measure.ac_table(path)
+    assert table["v(in)"][0] == 1 - 2j and table["v(out)"][1] == 7 + 8j
+    path.write_text(" frequency v(in) v(out)\n 1e3 1 -2\n 2e3 5 6\n")
+    with pytest.raises(MeasurementError):
+        measure.ac_table(path)
+    with pytest.raises(MeasurementError):
+        measure.ac_table(tmp_path / "missing.txt")
+
+
+def test_charge_slope_of_a_known_pump():
+    # 1.8 mA with zero charge at +25 ps, and a bend that a parabola holds exactly
+    offsets = (-50e-12, 50e-12, 150e-12)
+    charge = lambda offset: 1.8e-3 * (offset - 25e-12) + 2e6 * (offset - 25e-12) ** 2
+    offset, slope = measure.charge_slope(offsets, [charge(value) for value in offsets])
+    assert offset == pytest.approx(25e-12, abs=1e-15)
+    assert slope == pytest.approx(1.8e-3, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        measure.charge_slope(offsets, [-charge(value) for value in offsets])
+    with pytest.raises(MeasurementError):
+        measure.charge_slope(offsets, [1e-13, 2e-13, 3e-13])
+    with pytest.raises(MeasurementError):
+        measure.charge_slope(offsets[:2], [1e-13, 2e-13])
+    with pytest.raises(MeasurementError):
+        measure.charge_slope(offsets, [1e-13, float("nan"), 3e-13])
+
+
+def test_step_share_of_a_known_gate():
+    f = np.geomspace(1e3, 1e8, 101)
+    transfer = 0.82 + 0.18 / (1 + 2j * np.pi * f * 1.1e-6)
+    share, tau = measure.step_share(f, transfer)
+    assert share == pytest.approx(0.82, abs=1e-4)
+    assert tau == pytest.approx(1.1e-6, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        measure.step_share(f, 0.82 + 0.18 / (1 + 2j * np.pi * f * 1.1e-6) ** 3)
+
+
+def test_supplies_are_split_by_block():
+    lines = ["Vdd vdd 0 1.8", "Xvco tankp tankn vctrl b0 b1 b2 vco_en iref_vco vdd 0 vco", "Xcoil tankp tankn vdd coil",
+             "Xbias bias_en a b c d vdd 0 bias", "Cw_vdd vdd 0 1f"]
+    changed = measure.supplied(lines, ["vco", "bias"])
+    assert "Xcoil tankp tankn vdd_vco coil" in changed
+    assert "Xbias bias_en a b c d vdd_bias 0 bias" in changed
+    assert "Cw_vdd vdd 0 1f" in changed
+    assert sorted(line for line in changed if line.startswith("Vsupply")) == ["Vsupply_bias vdd vdd_bias 0", "Vsupply_vco vdd vdd_vco 0"]
+
+
+def test_supply_currents_need_their_probe():
+    table = {"time": np.linspace(0, 1e-9, 11), "i(vsupply_vco)": np.full(11, 6e-3)}
+    assert measure.supply_currents(table, 0.0, ["vco"])["vco"] == pytest.approx(6e-3)
+    with pytest.raises(MeasurementError):
+        measure.supply_currents(table, 0.0, ["vco", "bias"])

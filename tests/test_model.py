@@ -1,0 +1,235 @@
+import os
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import math
+
+import numpy as np
+import pytest
+
+from model import calibration, step
+from model.loop import Loop, closed_loop_3db, ladder, phase_margin, unity_gain_frequency
+
+
+def second_order(natural=1e6, damping=1 / math.sqrt(2), icp=1e-3, kvco=100e6, n=32):
+    """A charge-pump loop with R2 and C2 alone and no delay worth counting: G = wn^2 (1 + 2 zeta s / wn) / s^2."""
+    omega = 2 * math.pi * natural
+    c2 = icp * kvco / (n * omega ** 2)
+    r2 = 2 * damping / (omega * c2)
+    return Loop(icp, kvco, n, fref=1e13, c1=0, r2=r2, c2=c2, r3=0, c3=0)
+
+
+def test_second_order_known_answers():
+    # zeta = 0.707: crossover sqrt(1 + sqrt 2) wn, margin atan(sqrt 2 x 1.554), -3 dB sqrt(2 + sqrt 5) wn
+    loop = second_order()
+    assert unity_gain_frequency(loop) == pytest.approx(1e6 * math.sqrt(1 + math.sqrt(2)), rel=1e-4)
+    assert phase_margin(loop) == pytest.approx(math.degrees(math.atan(math.sqrt(2) * math.sqrt(1 + math.sqrt(2)))), abs=0.05)
+    assert closed_loop_3db(loop) == pytest.approx(1e6 * math.sqrt(2 + math.sqrt(5)), rel=1e-4)
+
+
+def test_second_order_low_damping():
+    # zeta = 0.3: wc^2 = wn^2 (2 zeta^2 + sqrt(4 zeta^4 + 1)), w3dB^2 = wn^2 (1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1))
+    zeta = 0.3
+    loop = second_order(2e6, zeta)
+    crossover = 2e6 * math.sqrt(2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 + 1))
+    assert unity_gain_frequency(loop) == pytest.approx(crossover, rel=1e-4)
+    assert phase_margin(loop) == pytest.approx(math.degrees(math.atan(2 * zeta * crossover / 2e6)), abs=0.05)
+    closed = 2e6 * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    assert closed_loop_3db(loop) == pytest.approx(closed, rel=1e-4)
+
+
+def test_half_period_delay_costs_its_phase():
+    # At 46.9 MHz the detector's delay alone costs 360 x fc / (2 fref) degrees at crossover
+    fast = second_order()
+    sampled = Loop(fast.icp, fast.kvco, fast.n, 46.9e6, 0, fast.r2, fast.c2, 0, 0)
+    crossover = unity_gain_frequency(sampled)
+    assert crossover == pytest.approx(unity_gain_frequency(fast), rel=1e-6)
+    assert phase_margin(fast) - phase_margin(sampled) == pytest.approx(180 * crossover / 46.9e6, abs=0.05)
+
+
+def test_filter_impedance_limits():
+    c1, r2, c2, r3, c3 = 0.2e-12, 1.75e3, 250e-12, 500.0, 0.5e-12
+    low, high = np.array([10.0]), np.array([1e11])
+    z_in, z_out = ladder(low, c1, r2, c2, r3, c3)
+    assert abs(z_in[0]) == pytest.approx(1 / (2 * math.pi * 10 * (c1 + c2 + c3)), rel=1e-4)
+    assert z_out[0] == pytest.approx(z_in[0], rel=1e-6)
+    z_in, _ = ladder(high, c1, r2, c2, r3, c3)
+    # Far above every pole C1 sits alone, parallel to R2 and R3
+    assert abs(1 / z_in[0]) == pytest.approx(abs(2j * math.pi * 1e11 * c1 + 1 / r2 + 1 / r3), rel=1e-3)
+    loop = Loop(1e-3, 1e8, 32, 46.9e6, c1, r2, c2, r3, c3, c_control=4e-12)
+    assert loop.filter_impedance(low)[0] == pytest.approx(ladder(low, c1, r2, c2, r3, c3 + 4e-12)[1][0], rel=1e-9)
+
+
+def test_control_gain_steps():
+    loop = Loop(1e-3, 200e6, 32, 46.9e6, 0.2e-12, 1.75e3, 250e-12, 500, 0.5e-12, kvco_fast=160e6, tau_control=1e-6)
+    assert abs(loop.control_gain(1.0)) == pytest.approx(200e6, rel=1e-4)
+    assert abs(loop.control_gain(1e9)) == pytest.approx(160e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("change", [{"icp": -1e-3}, {"kvco": float("nan")}, {"r2": -1.0}, {"c2": 0.0}, {"divider_delay": -1e-9}])
+def test_garbled_loop_fails(change):
+    values = dict(icp=1e-3, kvco=1e8, n=32, fref=46.9e6, c1=0.2e-12, r2=1.75e3, c2=250e-12, r3=500.0, c3=0.5e-12)
+    values.update(change)
+    with pytest.raises(ValueError):
+        Loop(**values)
+
+
+def example_loop(**change):
+    values = dict(icp=1.5e-3, kvco=180e6, n=32, fref=46.9e6, c1=0.3e-12, r2=1.4e3, c2=150e-12, r3=600.0, c3=0.5e-12,
+                  c_control=5e-12, kvco_fast=150e6, tau_control=0.3e-6, divider_delay=1e-9)
+    values.update(change)
+    return Loop(**values)
+
+
+def test_cycle_model_follows_linear_model_for_a_small_step():
+    # The reference's phase moves somewhere in the period before its first late edge, so the
+    # linear response is taken half a period earlier than that edge
+    loop = example_loop()
+    response = step.phase_step(loop, cycles=160, step_degrees=1.0)
+    period = 1 / loop.fref
+    linear = loop.step_error(response.times - response.times[0] + period / 2, response.step)
+    assert response.errors[0] == pytest.approx(-response.step, rel=1e-6)
+    assert np.max(np.abs(response.errors - linear)) < 0.1 * response.step
+    assert response.settling_time == pytest.approx(step.settling_time(response.times, linear, response.step), rel=0.1)
+    assert response.overshoot == pytest.approx(step.overshoot(linear, response.step), rel=0.2)
+
+
+def test_cycle_model_gain_sets_the_pace():
+    # Twice the pump current, twice the bandwidth: the error falls faster
+    slow = step.phase_step(example_loop(icp=0.75e-3), cycles=200, step_degrees=1.0)
+    fast = step.phase_step(example_loop(icp=1.5e-3), cycles=200, step_degrees=1.0)
+    assert fast.errors[3] > slow.errors[3]
+    assert fast.errors[0] == slow.errors[0] < 0
+
+
+def test_settling_and_overshoot_of_known_errors():
+    times = np.arange(8) * 10e-9
+    errors = np.array([-100, -40, 20, 8, -6, 4, 1, 0]) * 1e-12
+    assert step.settling_time(times, errors, 100e-12) == pytest.approx(50e-9)
+    assert step.overshoot(errors, 100e-12) == pytest.approx(0.2)
+    # A late first error turns the overshoot's side round
+    assert step.overshoot(-errors, 100e-12) == pytest.approx(0.2)
+    assert step.overshoot(errors * np.array([1, 1, 0.5, 1, 1, 1, 1, 1]), 100e-12) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        step.settling_time(times, np.append(errors[:-1], 30e-12), 100e-12)
+    with pytest.raises(ValueError):
+        step.settling_time(times, np.append(errors[:-1], np.nan), 100e-12)
+
+
+def test_oscillator_curve_checks():
+    curve = step.Oscillator([0.3, 0.9, 1.5], [1.40e9, 1.50e9, 1.56e9])
+    assert curve.volts_at(1.5e9) == pytest.approx(0.9, abs=1e-9)
+    assert curve.gain(0.9) > 0
+    with pytest.raises(ValueError):
+        curve.volts_at(1.6e9)
+    with pytest.raises(ValueError):
+        step.Oscillator([0.3, 0.9, 1.5], [1.40e9, 1.38e9, 1.56e9])
+    with pytest.raises(ValueError):
+        step.Oscillator([0.3, 0.9], [1.40e9, float("nan")])
+
+
+def test_lock_windows_hand_worked():
+    period = 1.0
+    references = np.arange(1, 141) * period
+    on_time = references + 1e-10
+    # Feedback on every edge from cycle 40: windows from 64 and 96 are good, so locked at cycle 128
+    assert calibration.lock_windows(references, on_time[39:], period) == 128
+    assert calibration.lock_windows(references, on_time, period) == 64
+    # One edge further than the phase_ok window spoils its window
+    late = on_time.copy()
+    late[40] += 2e-9
+    assert calibration.lock_windows(references, late, period) == 128
+    late[40] -= 1.5e-9
+    assert calibration.lock_windows(references, late, period) == 64
+    # A missing edge breaks the count
+    assert calibration.lock_windows(references, np.delete(on_time, 10), period) == 96
+    assert calibration.lock_windows(references, np.array([]), period) is None
+
+
+def hand_curves(codes, bands, vdd=1.8, settle=32):
+    curves = calibration.Curves(dict(codes), bands, vdd, settle)
+    return curves
+
+
+def test_divider_search_hand_worked():
+    # Ring at 16 x 46.9 MHz x (1 + 0.02 (code - 40.3)): code 39 counts 62.3 -> 62 or 63,
+    # code 40 63.6 -> 63 or 64, code 41 64.9 -> 64 or 65
+    fref = 46.9e6
+    codes = {code: 16 * fref * (1 + 0.02 * (code - 40.3)) for code in range(64)}
+    trims, confirm, fail = calibration.divider_search(hand_curves(codes, {}), fref)
+    assert trims == [40, 41]
+    assert not confirm and not fail
+    # A ring too slow at every code ends on 63, confirmed, and flagged when more than a count short
+    slow = {code: 16 * fref * 0.9 for code in range(64)}
+    trims, confirm, fail = calibration.divider_search(hand_curves(slow, {}), fref)
+    assert trims == [63] and confirm and fail
+    nearly = {code: 16 * fref * 63 / 64 for code in range(64)}
+    trims, confirm, fail = calibration.divider_search(hand_curves(nearly, {}), fref)
+    assert trims == [63] and confirm and not fail
+
+
+def test_band_search_and_cycle_count_hand_worked():
+    fref = 46.9e6
+    hold = calibration.HOLD_SHARE * 1.8
+    # Bands 2.5 % apart at the held voltage; band 4 sits 0.2 % under the target, band 5 2.3 % over
+    bands = {band: step.Oscillator.line(32 * fref * (0.998 + 0.025 * (band - 4)), 150e6, hold) for band in range(8)}
+    codes = {code: 16 * fref * (1 + 0.01 * (code - 40.3)) for code in range(64)}
+    curves = hand_curves(codes, bands)
+    assert calibration.band_search(curves, fref) == [4, 5]
+    found = calibration.Sequence(fref, [40], [4, 5], False, False, {4: 64, 5: 96})
+    # 48 + 6 x 68 + 32 settling + 3 x 132 + 96
+    assert found.lock_cycles(32) == 48 + 408 + 32 + 396 + 96
+    confirmed = calibration.Sequence(fref, [63], [4], True, False, {4: 64})
+    assert confirmed.lock_cycles(0) == 48 + 7 * 68 + 396 + 64
+
+
+def test_acquisition_from_the_held_voltage():
+    loop = example_loop()
+    hold = 0.848
+    # The band runs 1 % fast at the held voltage and locks at 0.77 V
+    curve = step.Oscillator.line(32 * loop.fref * 1.01, loop.kvco, hold)
+    cycles = calibration.acquire(loop, curve, hold, 0.5)
+    assert 64 <= cycles <= 320
+    # A band that cannot reach the target never locks
+    stuck = step.Oscillator([0.0, 2.0], [32 * loop.fref * 1.05, 32 * loop.fref * 1.06])
+    assert calibration.acquire(loop, stuck, hold, 0.0, limit=128) == math.inf
+
+
+def test_pump_charge_table():
+    pump = step.Pump(1.8e-3, [-50e-12, 50e-12, 150e-12], [-2.0e-13, 0.5e-13, 2.0e-13])
+    assert pump.charge(0.0) == pytest.approx(-0.75e-13)
+    assert pump.zero() == pytest.approx(30e-12, abs=1e-16)
+    # Beyond the table the slope is the pump's current
+    assert pump.charge(1e-9) - pump.charge(150e-12) == pytest.approx(1.8e-3 * 850e-12)
+    assert pump.correction(-1e-9) == pytest.approx(-2.0e-13 + 1.8e-3 * 50e-12)
+    assert step.Pump(1.8e-3).correction(1e-9) == 0
+    with pytest.raises(ValueError):
+        step.Pump(1.8e-3, [-50e-12, 50e-12], [2e-13, -2e-13])
+    with pytest.raises(ValueError):
+        step.Pump(-1.8e-3)
+
+
+def test_step_settles_on_the_pumps_offset():
+    # A pump with zero net charge 30 ps late holds every feedback edge 30 ps late, before and after the step
+    loop = example_loop()
+    pump = step.Pump(loop.icp, [-50e-12, 50e-12, 150e-12], [loop.icp * -80e-12, loop.icp * 20e-12, loop.icp * 120e-12])
+    response = step.phase_step(loop, cycles=220, step_degrees=30.0, pump=pump)
+    assert response.settled_error == pytest.approx(30e-12, abs=0.5e-12)
+    before = step.edge_errors(response.references[:5], response.feedback)
+    assert before == pytest.approx(30e-12, abs=0.5e-12)
+    plain = step.phase_step(loop, cycles=220, step_degrees=30.0)
+    assert response.settling_time == pytest.approx(plain.settling_time, rel=0.05)
+
+
+def test_pump_output_stops_at_its_rails():
+    # A 10 ns up pulse at 1.5 mA would lift the filter's input towards 1.2 V plus R2 x Icp = 3.3 V
+    loop = example_loop()
+    plant = step.Plant(loop, step.Oscillator.line(32 * loop.fref, loop.kvco, 1.2))
+    # First feedback edge at 10.5 ns, the reference at 0.5 ns
+    phase = -(10.5e-9 - loop.divider_delay) * 32 * loop.fref
+    free = step.Run(plant, [1.2] * 4, phase).advance([0.5e-9], 6e-9)
+    held = step.Run(plant, [1.2] * 4, phase, rails=(0.0, 1.8)).advance([0.5e-9], 6e-9)
+    assert free.up and not free.down
+    assert free.z[0] > 2.2
+    assert held.z[0] == pytest.approx(1.8, abs=1e-9)
+    assert held.z[1] < free.z[1]

@@ -5,7 +5,8 @@ of a data converter. A 45.8 to 48.0 MHz reference is multiplied by 32 to 1.4656 
 NMOS LC oscillator drives the converter's clock input through a CML buffer. The feedback path
 starts with an injection-locked divide-by-2, a two-stage ring locked to the tank at a fraction of a
 CML divider's power, followed by a TSPC divide-by-16. The ring is centred by its own calibration,
-and the centred ring is then the yardstick for the oscillator's band search.
+and the centred ring is then the yardstick for the oscillator's band search. Logic at the
+reference rate runs both calibrations, detects lock and its loss, and holds the registers.
 
 ```
  ref ──►┌─────┐ up/dn ┌──────┐   ┌─────────┐ vctrl ┌────────────┐ tank ┌────────┐
@@ -14,7 +15,7 @@ and the centred ring is then the yardstick for the oscillator's band search.
      ▲     │ phase_ok    │ hold  └─────────┘       │ band[2:0]  │
      │     │             │                         └─────┬──────┘
      │   ┌─┴─────────────┴──────────────┐                │ injection
-     │   │ logic at fref (not built)     │ trim[5:0] ┌────▼──────┐    ┌─────────┐
+     │   │ logic at fref (rtl/)          │ trim[5:0] ┌────▼──────┐    ┌─────────┐
      │   │ sequencer, calibrations, lock ├──────────►│ ilfd ÷2   ├───►│ tspc ÷16├──┐
      │   └──────────────────────────────┘ inj_en    └───────────┘    └─────────┘  │
      └────────────────────────────────────────────────────────────────────────────┘ fb
@@ -23,101 +24,62 @@ and the centred ring is then the yardstick for the oscillator's band search.
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet) and come from the clean-clone
-CI run of commit 58075a1 (`.ci/run`, `signoff run signoff/sahclk.toml`), unless a row says
-otherwise. Rows of the loop model, the logic and its flow are not built yet and stand in
-`signoff/pending`.
-
-| Row | Limit | tt | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.4656 | 1.3010 | 1.2817 | 1.3215 | met |
-| Highest frequency covered (GHz) | at least 1.536 | 1.6962 | 1.6813 | 1.6994 | met |
-| Least overlap of adjacent bands (%) | at least 0 | 8.87 | 7.85 | 9.25 | met |
-| Divider lock, lowest input (GHz) | at most 1.4509 | 1.38 or lower | 1.38 or lower | no lock | pending at ff_cold |
-| Divider lock, highest input (GHz) | at least 1.5514 | 1.62 or higher | 1.62 or higher | no lock | pending at ff_cold |
-| Static phase error (ps) | at most 50 | 4.8 | 7.4 | 12.5 | met |
-| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 4.1 to 27.3 | | | met |
-| Reference spur (dBc) | at most -40 | -69.1 | -65.6 | -55.4 | met (stretch -45 met); the bench loads the filter with 1 pF where the VCO gives 3.2 to 6.1 pF, so these overstate the spur |
-| Transistor loop, edge error over the last ten cycles (ps) | at most 100 | 55.6 | 72.3 | no lock | met at tt (typical row); pending at ff_cold |
-
-The divider's lock edges are swept from 1.38 to 1.62 GHz, so "1.38 or lower" means the divider
-was still locked at the end of the sweep. At ff_cold the divider leaves its divide-by-2 mode under
-injection, which `doc/failures.md` describes.
-
-Other figures of the same run, which no row of the specification holds yet:
-
-| Figure | tt | ss_hot | ff_cold | Plan |
-|---|---|---|---|---|
-| Band span, least (%) | 10.24 | 9.44 | 10.45 | at least 8.6 |
-| Band step, largest (%) | 2.41 | 2.73 | 2.09 | at most 2.5 |
-| Kvco, least to largest half-window slope (MHz/V) | 148 to 241 | 135 to 229 | 141 to 267 | at least 130 |
-| Tank swing, least differential peak (V) | 0.99 | 0.89 | 1.07 | at least 0.9 |
-| Largest device voltage in the VCO (V) | 1.64 | 1.64 | 1.66 | at most 1.95 |
-| Output buffer swing, least peak-to-peak differential (V) | 1.30 | 1.19 | 1.18 | at least 0.8 |
-| VCO and output buffer current (mA) | 6.02, 3.94 | 5.91, 3.12 | 6.04, 4.23 | 6.0, 4.0 |
-| Divider free-running at codes 0 and 63 (GHz) | 0.608, 1.102 | 0.512, 0.913 | 0.757, 1.344 | under 0.71 at ff_cold, over 0.79 at ss_hot |
-| Divider codes searched at 45.8 and 48.0 MHz | 19 to 21, 24 to 26 | 37 to 39, 43 to 44 | 0, 0 to 3 | inside 0 to 63 |
-
-![Phase error and control voltage after the 30 degree step](doc/lock_transient.png)
-
-`doc/lock_transient.png` is drawn by `doc/plots/lock_transient.py` from the tt folder of the loop
-bench in the same run.
+RESULTS
 
 ## Status
 
-| Block | Schematic | Own bench | In the transistor loop | Layout | Extraction |
-|---|---|---|---|---|---|
-| `bias` | first cut | none in the repository yet | yes | not drawn | none |
-| `pfd` | first cut | `pfdcp` | yes | not drawn | none |
-| `chargepump` | first cut | `pfdcp` | yes | not drawn | none |
-| `loopfilter` | first cut | `pfdcp`, `vco` | yes | not drawn | none |
-| `vco`, `coil` | first cut (coil is a pi model) | `vco` | yes | not drawn | none |
-| `ilfd` | first cut | `ilfd` | yes | not drawn | none |
-| `tspc16` | first cut | none in the repository yet | yes | not drawn | none |
-| `outbuf` | first cut | `vco` | yes | not drawn | none |
-| logic | not built | | | | |
-| loop model | not built | | | | |
+| Part | Design | Own bench | In the loop bench | Layout |
+|---|---|---|---|---|
+| `bias` | schematic; the divider's current from a core of its own | `bias` | yes | not drawn |
+| `pfd` | schematic | `pfdcp` | yes | not drawn |
+| `chargepump` | schematic, 45 units of 20 uA a side, class-AB follower | `pfdcp` | yes | not drawn |
+| `loopfilter` | schematic, R2 1.75 kohm, C2 250 pF | `pfdcp`, `model` | yes | not drawn |
+| `vco`, `coil` | schematic (the coil is a pi model) | `vco` | yes (behavioural in the settling run) | not drawn |
+| `ilfd` | schematic | `ilfd` | yes (behavioural in the settling run) | not drawn |
+| `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
+| `outbuf` | schematic | `outbuf` | yes | not drawn |
+| logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus) | no (the bench closes its loops around the plant) | flow not run |
+| loop model | Python in `model/` | `model` | fitted in `loop` | |
 
-Every block is a schematic with estimated wire loads. Nothing is drawn or extracted yet, so every
-figure here comes from the schematic.
+Nothing is drawn or extracted yet, so every transistor figure comes from the schematic with
+estimated wire loads.
 
-## The transistor loop
+## The loop bench
 
-The `loop` bench runs the whole loop on transistors at one corner, every block from `cells/` and
-the converter's 0.25 pF a side on the output. It first replays the calibrations on the blocks
-themselves: the oscillator runs in every band with the filter input held at 0.85 V, and the band
-search picks the lowest band whose count of 128 divided cycles reaches 128. The chosen band's tuning
-curve then gives the control voltage for 32 times the reference. The divider runs free with the
-VCO off and the injection gate biased, and the trim search picks the lowest code whose count of 64
-reaches 64. These searches place only the tank, dividers, filter and bias, since the detector and pump
-add a third to the cost of every time step and play no part in them.
+A whole transistor loop costs 8 to 30 ms a time step, and at 50 steps a VCO cycle the 30 degree
+step with its settling and the ten judged cycles takes 20 to 35 minutes a corner on one thread,
+over the 30 minutes the specification allows. So the `loop` bench takes the specification's
+two-run form, and each figure it prints names its run:
 
-Two idle runs of the whole loop follow, with the detector held in reset. The first measures the
-tank frequency at the preset and corrects the control voltage by the tuning curve's slope, and the
-second gives the feedback edges. The locked run then starts from the same state with the reference
-aligned to those edges, enables the detector half a cycle before the first reference edge, delays
-the reference by 30 degrees after five cycles and runs 85 cycles more. `lock_error_ps` is the
-largest reference-to-feedback edge error over the last ten reference cycles, and the bench refuses
-a window whose feedback edge count is not exactly ten.
+1. The model bench's fit at the corner (`benches/model.py`, the same script): every band's tuning
+   curve, the control input's capacitance, fast gain share and time constant, the pump's charge
+   against edge offset, the filter, the divider's codes and the presets.
+2. The settling run (`settling_run_*`): detector, pump, filter and bias on transistors, and the
+   oscillator with both dividers replaced by one behavioural subcircuit fitted to the first step
+   (`sahclk/settling.py`). It locks, takes the 30 degree reference step after five cycles and runs
+   twice as long as the model needs to settle plus ten cycles. Settling time and overshoot are
+   compared with the model's cycle-by-cycle run (`settling_error_pct`, `overshoot_error_pct`).
+3. Ten reference cycles of the whole loop on transistors (`lock_error_ps`, `transistor_*`),
+   started in lock from the preset band, trim code and control voltage, with the reference 40 ps
+   early. The feedback must give exactly one edge a reference cycle, and the pump must move the
+   filter's integrating node the way the edge errors ask. `lock_error_ps` is the largest
+   reference-to-feedback edge error over those ten cycles.
 
-The bench runs longer than the 30 minutes a corner that the plan allows. In the CI run of commit
-58075a1 it took 36 minutes at tt, 35 at ss_hot and 39 at ff_cold, with the three corners running
-together on 8 cores. The locked run alone is about 150,000 steps at 50 steps a VCO cycle, and the
-whole deck costs 8 to 14 ms a step. The run was not shortened to fit, and `loop_runtime` stands
-in `signoff/pending`.
+`make whole-loop CORNER=tt` runs the whole loop on transistors through the step instead, as long
+as the model says it needs to settle plus ten cycles, and prints the same step figures with the
+prefix `whole_loop_`. It is not part of CI.
 
 ## Interfaces
 
 The oscillator's frequency rises with `vctrl` and with the band code `b[2:0]` (a set bit removes
 bank capacitance), and the divider's free-running frequency rises with its trim code `t[5:0]`.
 Bit 0 is the least significant in both codes. The TSPC divider's input stage biases itself, so
-the bias cell has four outputs (pump, VCO, divide-by-2 and output buffer), one fewer than the plan. The calibrations search both codes the same way:
-the lowest code whose count reaches its target.
+the bias cell has four outputs (pump, VCO, divide-by-2 and output buffer).
 
 | Pin | Direction | Meaning |
 |---|---|---|
 | `ref` | in | Reference clock, 45.8 to 48.0 MHz, CMOS |
-| `bias_en`, `vco_en`, `inj_en`, `pfd_en`, `hold` | in | Analog controls from the logic (`hold` high opens the pump and ties the control line to 0.85 V) |
+| `bias_en`, `vco_en`, `inj_en`, `pfd_en`, `hold` | in | Analog controls from the logic (`hold` high opens the pump and ties the control line to 0.471 of vdd) |
 | `b0`..`b2`, `t0`..`t5` | in | Band and divider trim codes |
 | `clkp`, `clkn` | out | Converter clock, CML, 1.4656 to 1.536 GHz |
 | `fb` | out | Divided clock at the reference rate, to the logic |
@@ -125,35 +87,68 @@ the lowest code whose count reaches its target.
 | `pump_out`, `vctrl` | test | Filter input and control voltage |
 | `vdd`, `vss` | supply | 1.71 to 1.89 V |
 
+### Logic
+
+`rtl/sahclk_logic.sv` is the top of the logic, clocked by `ref_clk` with `fb_clk` counted in its
+own domain by a Gray counter. On `enable` it runs start-up (48 cycles), the divider search (six
+steps of 64 cycles on the trim code, a seventh count at an end code), a wait for the oscillator
+(`BandSettleCycles`, 48 by default), the band search (three steps of 128 divided cycles),
+acquisition (256 cycles) and lock detection (two good 32-cycle windows, each with an exact count
+and `phase_ok` on every cycle). When the three band counts are flat, bands 0 and 7 are counted as
+well, and `vco_fail` is flagged only if all five are flat. Two bad windows in a row are a loss of
+lock and rerun the calibrations when `auto_relock` is set. A watchdog clocked by `fb` clears
+`locked` after eight `fb` cycles without a reference edge.
+
+| Addr | Register | Fields |
+|---|---|---|
+| 0 | CTRL | bit 0 enable, bit 1 manual (use written codes, skip both searches), bit 2 auto_relock (reset 1) |
+| 1 | STATUS | bit 0 locked, 1 busy, 2 ilfd_fail, 3 band_fail, 4 vco_fail, 5 lost_lock (flags 2 to 5 sticky, write 1 to clear) |
+| 2 | ILFD_CODE | trim code, searched or written (writes are dropped while a search runs) |
+| 3 | BAND_CODE | band code, searched or written (writes are dropped while a search runs) |
+| 4, 5 | ILFD_COUNT, BAND_COUNT | last counts, read only |
+| 6 | LOL_COUNT | losses of lock, saturating |
+
+Writing `enable` as 0 stops everything with the control line held. A failure parks the loop with
+bias, oscillator and injection on, the detector off and the control line held, until `enable` is
+written again.
+
 ## Running it
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the
-sign-off command installed on the design machines. `signoff` is a tool of its own and not part of
-this repository. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF
-OPEN has failed nothing outside `signoff/pending`, which lists every row not yet met and every part
-not yet built.
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with
+`read_slang`, Python 3.11 and `signoff`, the sign-off command installed on the design machines.
+`signoff` is a tool of its own and not part of this repository. Only a run whose last line is
+SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed nothing outside
+`signoff/pending`, which lists every row not yet met and every part not yet built.
 
 On a fresh machine, two commands set up and run everything:
 
 ```
-make setup loop     # the whole transistor loop at tt, through signoff's corner set-up
-make setup test     # the tests of the project's own measurement code and netlists
+make setup loop     # the loop bench at tt: fit, settling run and ten transistor cycles
+make setup test     # the tests of the project's own code, netlists and logic
 ```
 
-`make bench BENCH=vco CORNER=ss_hot` runs any one bench at one corner, `make signoff` runs the
-whole sign-off (about 30 minutes on 8 cores), and `make dev-loop MODELS="vco ilfd"` runs the
-development loop with the named blocks swapped for the behavioural stand-ins in
-`benches/dev/models.spice`. CI (`.ci/run`) installs the Python packages, runs `make test`, runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner (mismatch samples left out),
+and its folder is `build/BENCH-CORNER`, so two corners can run side by side. Run times on one
+thread, with the machine shared by other runs: `vco` 3 to 5 minutes, `bias`, `tspc16` and
+`outbuf` 2 to 6, `pfdcp` about 10, `ilfd` 17 to 22, `model` 7 to 11 (15 at tt with the noise
+runs), `loop` about 15 to 25, `logic` 2 (it has no corners). `make mismatch` runs the detector
+and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
+sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
+`make logic-parameters` measures the logic bench's plant at every corner again (about an hour),
+and `make dev-loop MODELS="vco ilfd"` runs the development loop with the named blocks swapped for
+the stand-ins in `benches/dev/models.spice`. CI (`.ci/run`) installs the Python packages, runs
+`make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, on sky130_fd_pr devices, and `pll.spice`, which joins them |
-| `benches/` | The `vco` deck and the `ilfd`, `pfdcp` and `loop` command benches |
+| `rtl/` | The logic in SystemVerilog, one module a file |
+| `model/` | The loop model: open loop, cycle-by-cycle step, calibrations, noise |
+| `benches/` | The `vco` deck and the command benches; `benches/logic/` holds the cocotb bench, its plant and the plant's generated parameters with their generator |
 | `benches/dev/` | Behavioural stand-ins for the development loop |
-| `sahclk/` | Python used by the benches: deck building, edges and frequency, searches, lock range |
-| `tests/` | Tests of that code and of the netlists |
+| `sahclk/` | Python used by the benches: decks, edges and frequency, searches, lock range, block measurements, noise runs, the settling run |
+| `tests/` | Tests of that code, the netlists and the logic; `tests/faults/` holds the planted bugs |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, failure notes |
+| `doc/` | Design review, failure notes, plots and their scripts |

@@ -1,8 +1,9 @@
 # Design failures
 
-Each entry is a failure met while the blocks were first sized and joined, with its cause and the
-fix. Figures are from the schematic, on the block's own scratch bench at tt (those benches are not
-in the repository), unless the entry names a signoff bench or the development loop.
+Each entry is a failure met while the blocks were sized, joined and re-balanced, with its cause and
+the fix. Figures are from the schematic. The first-cut entries come from the block's own scratch
+bench at tt (those benches are not in the repository) unless they name a signoff bench or the
+development loop. The later entries name the bench or the run that showed them.
 
 ## Bias
 
@@ -31,6 +32,26 @@ Cause: channel charge of the long pull-up and coupling through the enable switch
 kick device, and a fast pull-down on the PTAT gate put 2.14 V across `XMN2` at ff.
 Fix: the switch sits next to the start node with the long device at vdd, 50 fF on each start node,
 and a weak 0.42/8 um pull-down on the PTAT gate.
+
+
+### Start-up pull-up pulled to -2 V on a fast supply ramp
+Cause: on the 1 us ramp of the `bias` bench the 0.42/20 um PMOS pull-ups turn on as the supply
+passes their threshold, and their channel charge came partly from a 1 fF drain node, which went to
+-2.01 V. The long device then saw 3.08 V from drain to source.
+Fix: 1 Mohm xhigh poly pull-ups (`XRS1`, `XRS6`). Both ramps and the enable toggle still start at
+every corner.
+
+### Oscillator and buffer currents followed 1/R of the poly
+Cause: `iref_vco` was mostly the Vgs/R part, so it fell 15 % at ss_hot and rose 18 % at ff_cold.
+Once the `vco` deck took its tail current from the bias cell instead of an ideal source, the tank
+swing spread past 0.9 to 1.5 V.
+Fix: `iref_vco` is the PTAT part alone (49.2 uA at tt, +8.6 % at ss_hot, -2.5 % at ff_cold).
+
+### Divider core's resistor node below ground while disabled (open)
+Cause: in the `bias` bench's enable toggle at ff_cold, the divider's own core (which makes
+`iref_ilfd`) lets its resistor node float to -0.23 V while off, and `XMIN2` sees 2.12 V.
+Fix: not made yet. A weak pull-down on that node while `enb` is high should hold it. Listed in
+`signoff/pending`.
 
 ## Oscillator
 
@@ -67,6 +88,22 @@ frequency shift.
 Fix: the `vco` bench and the loop's preset runs drive the control line through the real loop
 filter, so the tank's second harmonic sits on it as in the loop.
 
+### Swing outside 0.9 to 1.5 V once the tail took the bias cell's current
+Cause: the tank's parallel resistance falls with frequency, and the band-switched tail units added
+current only in the lower four bands, so the least and largest swing over all bands and corners
+spread from 0.89 to 1.53 V.
+Fix: 89 units always on plus 5, 10 and 20 units switched by the bank bits, 5 units a band step.
+The `vco` bench gives 0.957 to 1.420 V over every band, the window and all three corners.
+
+### Frequency settles for microseconds after `en` rises (open)
+Cause: with `en` low the varactor ladder is off and its taps, the varactor gates and the bank
+nodes rest at vdd. After `en` rises the tank first runs 4 to 6 % low and recovers with about 1 us
+(the ladder charging the six 5.4 pF couplings through the gate resistors). The `vco` bench's
+1.5 us start leaves it 3.2 to 4.4 % low, and the model bench puts the wait to an eighth of a band
+count at 2.6 to 5.4 us.
+Fix: not made. The ladder should stay on whenever the bias is on, as the plan assumes. Until then
+the band search waits for it (the logic's `BandSettleCycles`), which the lock-time row must carry.
+
 ## Charge pump
 
 ### Plain mirrors missed the 2 % match
@@ -102,6 +139,66 @@ by the rail and the rail is fed from a copy of the reference, so with no current
 rest off. The bench found no phase error, since the pump gave no charge at any offset.
 Fix: a 0.42/20 um PMOS pull-up on the rail lifts it to a threshold, and the loop then starts. The
 same sample's operating point then puts the reference input at 0.66 V.
+
+### Loop needed 1.2 to 1.8 mA, the follower a class-A sink of the same size
+Cause: with the oscillator's 3.2 to 6.1 pF on the control line, R2 must stay near 1.75 kohm for
+50 degrees, and a 400 uA pump then crosses over below 1.5 MHz.
+Fix: 90 source units of 20 uA (1.8 mA), and a class-AB output stage in the follower, its
+branch split by a floating PMOS and NMOS pair into two gate nodes, idling near 50 uA and carrying
+the whole pump current either way. The pump draws 1.12 times its current.
+
+### Up charge of 82 fC a cycle after scaling
+Cause: the up output switch turned off faster than the up dummy switch turned on, after the
+drivers were scaled, and the up source's drain rose in the gap and dumped charge at the next edge.
+Fix: the first-stage NMOS that turns the up output switch off is 1.45 um (was 2 um).
+
+### Net charge collapsed under a sustained offset
+Cause: the settling run of the loop bench (detector, pump and filter on transistors) left the
+phase error ramping at 1 ps a cycle with no correction. With the feedback held 24 ps late, the
+net charge into the filter fell from 199 fC a cycle to about -5 fC within twelve cycles, while
+the up source's drain rose from 1.49 to 1.71 V. The switch drivers swing their gates from the
+cascode rails, and each rail was a diode on a fixed 20 uA source, which the 4.5 times larger
+switch gates drained every cycle, so the rails walked until the sources left saturation.
+Fix: both rails carry more current, `cascode_n` 120 uA and `cascode_p` 240 uA, with diode and
+resistor scaled alike, so their idle levels stay. The charge then holds from the twelfth cycle on.
+
+### Charge rose faster than the current near zero offset
+Cause: the model bench measured the net charge against edge offset at 1.6 to 2.2 times the DC
+current within 30 ps of zero (3.3 to 3.6 mA at tt against 1.8 mA), slower beyond 100 ps. The
+source drains (45 to 90 units of junction, several pF) move while the current steers between
+legs, which gives a charge bump early in each pulse and a deficit later. With that gain the loop
+crossed over at 4.2 to 6.1 MHz with 35 to 43 degrees.
+Fix: not at its cause. The source units are halved to 45 a side (0.9 mA DC at tt), which brings
+the slope near lock back to about the 1.8 mA that the filter was sized for. A balanced gate
+crossover for each switch pair would remove the bump itself.
+
+### Spur taken at the held-output null overstated the ripple
+Cause: the ripple run delayed the feedback by the static phase error found with the output held
+by a source. In the real filter the output moves about 0.1 V during each pulse, so that delay
+left 55 to 125 fC a cycle in the filter, and the sawtooth it made, not the pump's own ripple, set
+the spur (-35.7 dBc at ff_cold).
+Fix: the ripple run finds the delay at which the net charge into the filter is zero, from two
+runs 40 ps apart, and takes the ripple there.
+
+### Tank's second harmonic leaked into the spur
+Cause: with the oscillator running on the filter the control line carries about 50 mV near
+2.9 GHz, and `fundamental` took the drift from two single samples one period apart.
+Fix: `fundamental` fits offset, drift and four harmonics of the reference over the last two
+periods, each sample the mean of a thirty-second of the period.
+
+### Mismatch samples over 50 ps at 0.4 V (open)
+Cause: in the 20-sample run at tt, samples 14 and 15 give 89.5 and 57.4 ps at 0.4 V and stay
+within 12 ps at 0.85 and 1.3 V. The follower's offset and the 1 um rail replica devices at the
+bottom of the window are the first suspects.
+Fix: not made yet. Listed in `signoff/pending`.
+
+### Detector devices over 1.95 V (open)
+Cause: the `pfdcp` bench now checks every detector and pump transistor pairwise over a cycle. At
+ff_cold 136 device pairs in the detector are over 1.95 V: inner NAND stack nodes kicked below
+ground (2.29 V across `xr1.xn1`), the slow inverters of the `phase_ok` delay bumped to 2.16 V, and
+the flip-flop outputs at 2.02 V.
+Fix: not made yet. It needs a restoring device or a changed stack order on every NAND and an
+edge-rate stage ahead of each slow inverter, and the on-time and match measured again.
 
 ## Detector
 
@@ -145,25 +242,84 @@ Fix: the current trim takes a larger share and the capacitor units are halved. S
 Cause: a 4 um injector biased at 1.35 V was too weak.
 Fix: 12 um, biased near 1.5 V.
 
-### Divider leaves its divide-by-2 mode at ff_cold (open)
-Cause: at ff_cold with signoff's low resistance and capacitance, the bias current, which follows
-1/R of the poly resistor, runs 18 % high and the ring runs 13 % faster than with an ideal 20 uA
-(code 0 free-runs at 0.7565 GHz, above the 0.7328 GHz that 45.8 MHz needs). The tank swing is
-also largest there (1.37 V differential peak). Under injection the ring at the searched code (3)
-jumps to a mode near 1.38 GHz and follows the input 1:1 across 1.38 to 1.62 GHz, so the `ilfd`
-bench finds no lock and the transistor loop counts 13 feedback edges in ten reference cycles.
-Fix: not made yet. The divider needs a bias that does not follow the poly resistor, more trim
-range below code 0, and an injector drive that stays below the ring's other mode at the largest
-swing. The rows stay in `signoff/pending`.
+### Divider left its divide-by-2 mode at ff_cold
+Cause: the bias current followed 1/R of the poly, 18 % high at ff_cold with signoff's low
+resistance, so code 0 free-ran at 0.7565 GHz, above the 0.7328 GHz that 45.8 MHz needs. The search
+then ended on code 3, where the ring under the 1.37 V tank swing jumped to a mode near 1.38 GHz and
+followed the input 1:1.
+Fix: the divider's current comes from a beta multiplier of its own with a triode NMOS in place of
+the resistor, so it goes as mobility times Vt squared (19.6 uA at ff_cold, 20.0 at tt, 21.7 at
+ss_hot). Code 0 now free-runs at 0.663 GHz at ff_cold and the searches end on codes 9 to 21 over
+the corners, where every walk at both swings holds lock from 1.4331 to 1.5755 GHz.
+
+### Small-swing mode at a low code under a large swing
+Cause: at ff_cold (development corner) with a 1.5 V differential peak at code 2, inputs of 1.38 and
+1.4656 GHz pushed the ring into a mode near 1.15 GHz with half its usual swing (0.38 against 0.72
+V), injector then biased just below conduction. The codes that the searches end on (11 and up at
+ff_cold) held lock at 1.77 V.
+Fix: none needed at the searched codes. With the injector biased into conduction (below), code 5
+holds lock from 1.4331 to 1.5755 GHz at 1.45 V at ff_cold. The bench walks only the codes that the
+searches can end on, so a lower code is not covered.
+
+### Lock range ended 4.5 % below the channel at ff_cold's least swing
+Cause: with the injector gate biased just below conduction (1.53 V against a ring common mode of
+1.23 V), the injector drew more average conductance under the tank's swing than in the search, so
+the ring's centre in operation sat above its searched frequency. At code 17 and 1.0 V the walk
+down from 1.536 GHz slipped at 1.4509 GHz, the row's own edge (signoff run at ff_cold, which
+printed 1.4899 GHz because the phase at 1.4669 GHz was still settling). A 16 um injector held lock
+only to 1.4509 GHz.
+Fix: the two bias diodes are 1.5 um wide in place of 6 um, which raises the gate to 1.71 V at
+ff_cold, so the injector conducts over most of the cycle and its average conductance moves little
+with swing. The walk then holds lock to 1.4331 GHz.
+
+### Trim steps up to 1.26 % at ss_hot
+Cause: the injector biased into conduction shortens each stage's hold, which speeds the ring more at
+high codes (code 63 at ss_hot rose from 1.109 to 1.354 GHz) and widened the steps to 1.06 to 1.26 %.
+Fix: the trim current units are 0.6 um wide against the 0.7 um reference units. Steps are now
+0.97 to 1.10 % at ss_hot, 0.89 to 1.03 % at tt and 0.69 to 1.01 % at ff_cold.
+
+### Injection park switches saw 2.02 V
+Cause: each switch sat on an injector gate, which carries the bias plus the coupled tank swing.
+Fix: one switch parks the bias node, and each gate follows it to ground through its 103 kohm
+resistor. The gates still reach 2.2 V, but against the ring nodes and not ground.
+
+### Trim buffer PMOS at 1.86 V at tt
+Cause: the trim lines hold the capacitor channels, and the small imbalance between the capacitors
+on the two ring nodes kicked an unset line 60 mV below ground through a minimum-size buffer.
+Fix: the buffers' output stages are four times wider. The bench gives 1.8302 V at tt and 1.9107 V
+at ff_cold, the largest being this PMOS at 1.89 V.
+
+### Free-running frequency drifts 0.8 % over the first 30 ns
+Cause: from the loop's presets the ring's outputs start at 0.75 of vdd against a common mode of 0.65,
+and the ring's first cycles are lopsided. The TSPC input stage, AC-coupled and biased through
+290 kohm, takes this as an offset and recovers over about 20 ns, and its input capacitance moves
+the ring. Presetting the TSPC input nodes did not help.
+Fix: the search's free-running runs count from 16 to 30 ns, within 0.1 % of the settled frequency.
+The loop's own runs (sahclk.loop.free_running, 12 to 32 ns) read about 0.15 % low for the same
+reason.
+
+### Lock judged lost while the phase was still settling
+Cause: at ff_cold's least swing the lock phase settles over about five output cycles after each
+input step, 0.3 to 0.4 % of a period a cycle at first, and a 0.1 % period tolerance over a 5.5 ns
+window read that as a slip.
+Fix: the period tolerance is 0.3 %, and an unlocked ring that slips more slowly than that is caught
+one stair further out, so an edge is resolved to one stair (1.5 %).
 
 ## Divide-by-16
 
-### TSPC stages overshoot the device limit
-Cause: clock edges kick the floating nodes of each TSPC stage, and a device in the stack sees
-2.22 V for a few tens of ps at ff_cold and 1.89 V. A static master-slave version brought this to
-2.03 V, still over 1.95 V.
-Fix: none yet. The cell keeps the TSPC stages that the specification names, and the overshoot
-stays open in `signoff/pending`.
+### TSPC stages overshoot the device limit (open)
+Cause: clock edges kick the floating stack nodes of every stage 0.2 to 0.33 V past the rails, and
+the precharged node overshoots too. The `tspc16` bench gives 2.19 V at tt and 2.26 V at ff_cold
+(`XS1N2`), twelve devices over 1.95 V at ff_cold. A static master-slave version gave 2.03 V.
+A local supply 0.45 V below vdd with a level shifter held ff_cold to 1.57 V but stopped division
+above 1.1 GHz at ss_hot, so it was reverted.
+Fix: not made. A regulated local supply near 1.55 V would hold both, since every kick scales with
+the local swing. Listed in `signoff/pending`.
+
+### One count short at 1.4 GHz at ss_hot (open)
+Cause: the `tspc16` bench drives 0.8 V a side, a little under the 0.88 V the divide-by-2 gives, and
+at ss_hot one 1.4 GHz period counts 15 input edges, so division reaches 1.3 GHz there.
+Fix: not made yet. Listed in `signoff/pending`.
 
 ### Slow output edge at ss
 Cause: the final PMOS was too weak (104 ps rise).
@@ -182,6 +338,26 @@ tank frequency at the preset and corrects the control voltage by the tuning curv
 left 0.006 % of frequency error in the next run, and the second gives the feedback edges that the
 reference is aligned to. With the detector also on transistors the error after 2 us fell to 48 ps.
 
+### The whole transistor loop runs longer than 30 minutes a corner
+Cause: the whole deck costs 8 to 30 ms a time step (2,850 equations, 85 % of it device
+evaluation, about 3.3 Newton iterations a step), and 50 steps a VCO cycle make 1,640 steps a
+reference cycle. The first cut needed 90 cycles (35 to 39 minutes a corner in CI, 58 on a slower
+machine). Even the re-balanced loop's 5 cycles before the step, about 24 to settle and 10 judged,
+with the two idle runs, come to about 45 cycles, 20 to 35 minutes.
+Fix: the `loop` bench takes the two-run form. A settling run keeps the detector, pump, filter and
+bias on transistors and replaces the oscillator and dividers by one behavioural subcircuit fitted
+at the corner (tuning curve of the preset band, control-input capacitance, the varactors' fast
+share and time constant), which runs 45 cycles in about 2 minutes. Ten cycles of the whole loop on
+transistors follow, started in lock with the reference 40 ps early, and must give one feedback
+edge a cycle and a pump correction of the right sign. The whole loop through the step stays a make
+target (`make whole-loop`).
+
+### Settling run never settled
+Cause: the first settling runs drifted 8 ps a cycle after the step. The pump's net charge had
+collapsed (see the charge pump's entry on a sustained offset).
+Fix: in the pump. The settling run's step measurement refuses a run that has not settled before
+its last ten cycles, or prints a lower bound and `settling_run_settled = 0`.
+
 ## Loop filter
 
 ### Phase margin near 30 degrees with the oscillator's load
@@ -190,4 +366,74 @@ sized for, and all of it sits across C1 at crossover. With R2 = 8.2 kohm the pol
 with that capacitance fell near the crossover. A hand calculation gave 26 to 46 degrees over Kvco
 133 to 255 MHz/V, and the development loop overshot by 38 % after the 30 degree step.
 Fix: R2 = 5.5 kohm, C2 = 200 pF, R3 = 460 ohm and C3 = 0.5 pF, which gives 46 to 67 degrees by the
-same calculation. The bandwidth at the lowest Kvco is then 1.34 MHz. Both rows wait for the model.
+same calculation. The bandwidth at the lowest Kvco is then 1.34 MHz, which the next entry mends.
+
+### Bandwidth under 1.5 MHz and a slow tail after the step
+Cause: the zero at 145 kHz sat twelve times below the crossover, so a closed-loop pole near it
+decayed with R2 C2 = 1.1 us, and 400 uA with R2 = 5.5 kohm crossed over at 1.34 MHz at the lowest
+gain.
+Fix: C1 0.2 pF, R2 1.75 kohm, C2 250 pF (zero near 360 kHz, about 6.5 times below crossover), R3
+500 ohm and C3 0.5 pF, with the pump re-balanced around them. A zero five times below the
+crossover left only 46 to 48 degrees at the top gain by hand calculation.
+
+## Loop model
+
+### Varactor time constant three times the plan's
+Cause: the plan took the varactor gates' RC as 43 kohm with 6.5 pF, 0.3 us, but the ladder taps'
+own resistance adds to the gate resistors. The model bench measures 1.0 us at tt (0.83 to 1.25 us
+over corners), with 0.83 to 0.87 of the settled gain reaching the tank at once.
+Fix: the model takes both from the bench at each corner.
+
+### Acquisition ran away in the cycle model
+Cause: with C1 at 0.2 pF a pulse longer than about 1 ns drives the whole pump current through R2,
+which would lift the filter's input by Icp R2, about 3 V.
+Fix: the cycle model holds the pump output between 0 V and vdd, where the sources run out of
+headroom.
+
+### Divide-by-16 delay read one clock half-period late
+Cause: a 4 ns test clock in the delay run gave 1.9 ns.
+Fix: a 6 ns clock, which gives 0.8 to 1.0 ns.
+
+## Noise
+
+### Impulse sensitivity of a sine came out skewed
+Cause: each kick's phase was read from the reference run's edges, which earlier kicks had already
+moved.
+Fix: each kick's phase is read in the kicked run, against a second run with the same kick sources
+at zero charge.
+
+### Kicks all landed near one phase
+Cause: kicks were spaced by a 32nd of the reference period, and the oscillator ran 1.7 % off it.
+Fix: a short first run measures the period before the kicks are placed.
+
+### 2 ps at the TSPC's input inverter
+Cause: holding every node also held the nodes inside the kit's resistor subcircuits, whose end
+resistances then fed noise into the outer node.
+Fix: nodes inside the kit's devices stay free.
+
+### Filter noise deck stopped in the varactor model
+Cause: a 100 Mohm resistor held the filter's open DC level so loosely that Newton steps threw
+vctrl far enough to overflow the varactor model.
+Fix: a 100 H inductor sets the DC level, noiseless, a short at DC and under 1 % load at 10 kHz.
+
+## Logic
+
+### Watchdog raised a lost reference in lock
+Cause: the first watchdog brought the reference into the `fb` domain as a toggle. In lock the
+`fb` edges fall on the reference edges, and with their jitter the samples could land alternately
+before and after each change, so eight `fb` cycles read one value.
+Fix: a 2-bit Gray count in place of the toggle, so a sample is the count or one less and moves at
+least every other cycle.
+
+### Band search flagged a live oscillator with the channel in an end band
+Cause: at ff_cold with band 7 2 % below the target at the hold level, band 3, counted first, was
+9.6 % below it, outside the divider's 8.5 % lock range. The divider free-ran near the target in
+every band counted, the counts stayed flat and `vco_fail` was raised although band 7 would lock.
+Fix: flat counts are followed by counts of band 0 and band 7. `vco_fail` is flagged only when all
+five are flat, and otherwise the end band whose count moved off the flat level is taken. This adds
+264 cycles, only in that case.
+
+### Icarus 13 refuses `inside`
+Cause: the sequencer used `state inside {...}`.
+Fix: comparisons on the ordered state type.
+
