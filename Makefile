@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= vco
 PYTHON ?= python3
 
-.PHONY: setup test loop whole-loop bench mismatch signoff dev-loop logic-parameters clean
+.PHONY: setup test loop whole-loop bench mismatch crossings signoff dev-loop logic-parameters clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt -r doc/plots/requirements.txt
@@ -29,6 +29,14 @@ bench:
 # The detector and pump's 20 mismatch samples at tt
 mismatch:
 	signoff sim $(CONFIG) pfdcp --corner tt --samples 20 --out build/pfdcp-mismatch
+
+# Each block's shortest bench at the crossings of the specification's ranges (outside CI)
+CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+CROSSING_BENCHES := vco bias tspc16 outbuf pfdcp ilfd
+crossings:
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings-$$bench-$$corner; \
+	done; done; $(PYTHON) doc/corners.py
 
 signoff:
 	signoff run $(CONFIG)

@@ -172,7 +172,7 @@ The second table holds the findings from the first landing.
      - After the 30 degree step 55.6 ps were left after 1.8 us at tt, from a zero twelve times below the crossover and a varactor bias relaxation.
      - serious
      - Filter re-balanced with the zero about 6.5 times below the crossover. The model takes the control input's capacitance, fast gain share and time constant (about 1 us) from the bench.
-     - ``loop`` bench settling run and its agreement with the model's cycle model (``settling_error_pct``, ``overshoot_error_pct``).
+     - ``loop`` bench settling run and its agreement with the model's cycle model (``settling_error_pct``, ``overshoot_error_pct``). Settling agrees within 11.4 and 3.0 % at tt and ff_cold and misses by 20.7 % at ss_hot, which ``signoff/pending`` lists.
    * - D3
      - With 400 uA and R2 = 5.5 kohm the lowest gain gave a 1.34 MHz crossover.
      - serious

@@ -24,7 +24,70 @@ reference rate runs both calibrations, detects lock and its loss, and holds the 
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (nothing is drawn yet) or from the loop model fitted to
+the schematic blocks at the same corner, as the Source column says, and comes from the clean-clone
+CI run of this commit (`.ci/run`, `signoff run signoff/sahclk.toml`, 54 minutes on 8 cores, which
+ended SIGNOFF FAIL on the settling row at ss_hot before that row was listed in `signoff/pending`).
+
+| Row | Limit | tt | ss_hot | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|
+| Lowest frequency covered (GHz) | at most 1.4656 | 1.3006 | 1.2819 | 1.3210 | `vco` bench, schematic | met |
+| Highest frequency covered (GHz) | at least 1.536 | 1.7029 | 1.6852 | 1.7044 | `vco` bench, schematic | met |
+| Least overlap of adjacent bands (%) | at least 0 | 8.91 | 7.70 | 9.32 | `vco` bench, schematic | met |
+| Divider lock, lowest input (GHz) | at most 1.4509 | 1.4331 or lower | 1.4331 or lower | 1.4331 or lower | `ilfd` bench, schematic | met |
+| Divider lock, highest input (GHz) | at least 1.5514 | 1.5755 or higher | 1.5755 or higher | 1.5755 or higher | `ilfd` bench, schematic | met |
+| Static phase error (ps) | at most 50 | 15.3 | 16.1 | 25.3 | `pfdcp` bench, schematic | met |
+| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 7.7 to 5392 | | | `pfdcp` bench, schematic | missed in 6 samples |
+| Reference spur (dBc) | at most -40 (stretch -45) | -73.1 | -60.3 | -64.0 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
+| Loop bandwidth, least (MHz) | at least 1.5 | 2.61 | 2.85 | 3.01 | `model` bench, model | met |
+| Loop bandwidth, largest (MHz) | at most 4 | 2.99 | 3.31 | 3.50 | `model` bench, model | met |
+| Phase margin, least (degrees) | at least 50 | 56.2 | 54.8 | 52.1 | `model` bench, model | met |
+| Lock time from enable, worst channel (us) | at most 30 | 25.9 | 27.3 | 24.2 | `model` bench, model | met |
+| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.55 | | | `model` bench, model with simulated device noise | met, stretch met |
+| Power (mW) | at most 36 | 23.5 | | | `model` bench, block currents on the schematic | met |
+| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 22.3 | | | `loop` bench, ten cycles on transistors, schematic | met |
+| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 22.3 | 20.9 | 26.4 | `loop` bench, ten cycles on transistors, schematic | met |
+| Settling time, settling run against the model (%) | at most 20 | 11.4 (661 against 746 ns) | 20.7 (479 against 604 ns) | 3.0 (699 against 721 ns) | `loop` bench settling run, schematic, and model | missed at ss_hot, pending |
+| Overshoot, settling run against the model (%) | at most 20 | 11.2 (13.1 against 14.7 %) | 15.4 (7.4 against 8.8 %) | 12.1 (17.0 against 19.3 %) | `loop` bench settling run, schematic, and model | met |
+| Logic bench failures | 0 | 0 of 66 | | | `logic` bench, RTL in Icarus with the plant | met |
+| Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus | met |
+| Flow rows (violations, slack at slow and fast) | | | | | | not built, pending |
+
+The divider's edges are walked from the channel out to 1.4331 and 1.5755 GHz, the lock range that
+the search's error asks for, and every searchable code at both swings held lock to both ends, so
+"or lower" and "or higher" mean the divider was still locked at the end of the walk. The bandwidth
+is the open loop's unity-gain frequency over every band and channel that the loop can lock at (the
+closed loop's -3 dB frequency is 4.9 to 5.9 MHz at tt). Jitter is an estimate from simulated
+device noise, since ngspice has no periodic noise analysis and its devices are silent in
+transient. The reference is noiseless in the row, and a typical 48 MHz crystal oscillator would
+add 0.23 ps beside it.
+
+Jitter at tt by source, in ps rms (`model` bench, same run): detector and pump with their input
+buffers 0.31, filter resistors 0.10, oscillator 0.07, dividers 0.42, bias 0.13, output buffer
+0.03. Power at tt by block, in mA from 1.8 V: oscillator 5.30, output buffer 3.89, divide-by-2
+2.08, divide-by-16 0.12, pump 1.47, detector 0.05, bias 0.13.
+
+Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`, schematic), which no
+row of the specification holds:
+
+| Figure | tt | ss_hot | ff_cold | Plan |
+|---|---|---|---|---|
+| Tank swing, least and largest differential peak (V) | 0.957, 1.367 | 0.976, 1.420 | 0.994, 1.374 | 0.9 to 1.5 |
+| Band step, largest (%) | 2.46 | 2.79 | 2.14 | at most 2.5 |
+| Kvco, least to largest half-window slope (MHz/V) | 149 to 252 | 131 to 233 | 142 to 273 | at least 130 |
+| Control voltage at lock over channels (V) | 0.72 to 0.90 | 0.65 to 0.86 | 0.76 to 0.94 | inside 0.4 to 1.3 |
+| Divider free-running at codes 0 and 63 (GHz) | 0.629, 1.147 | 0.660, 1.255 | 0.663, 1.196 | 63 over 0.99 at ss_hot, 0 under 0.71 at ff_cold |
+| Divider current (mA) | 1.92 | 1.93 | 1.87 | 2.5 |
+| Output buffer swing, least peak-to-peak at the converter's load (V) | 1.20 | 1.10 | 1.24 | at least 0.8 |
+| Divide-by-16, highest input divided (GHz) | 1.4 | 1.3 | 1.4 | 1.4 |
+| Bias outputs iref_cp, iref_vco, iref_ilfd (uA) | 20.0, 49.2, 20.0 | 17.1, 53.3, 21.7 | 23.7, 47.9, 19.6 | |
+| Largest device voltage: vco, ilfd, tspc16, pfd (V) | 1.54, 1.83, 2.19, 2.15 | 1.57, 1.75, 1.99, 2.01 | 1.64, 1.91, 2.26, 2.29 | at most 1.95 |
+| Oscillator after `en` rises, wait to an eighth of a band count (us) | 4.2 | 5.4 | 2.6 | under the logic's 48 cycles |
+
+![Phase error and control voltage after the 30 degree step](doc/lock_transient.png)
+
+`doc/lock_transient.png` is drawn by `doc/plots/lock_transient.py` from the tt folder of the loop
+bench's settling run in the clean-clone CI run of this commit.
 
 ## Status
 

@@ -172,6 +172,14 @@ Fix: not at its cause. The source units are halved to 45 a side (0.9 mA DC at tt
 the slope near lock back to about the 1.8 mA that the filter was sized for. A balanced gate
 crossover for each switch pair would remove the bump itself.
 
+### Loop settles 30 ps early with the real filter (open)
+Cause: with C1 at 0.2 pF the pump's output jumps about 0.4 V during each pulse while the follower
+holds the dummy leg, and the net charge that leaves shifts the point of zero charge. The `pfdcp`
+bench, which holds the output, gives 15 ps at tt, but the loop bench's settling run settles at
+-30 ps at tt, and a sustained run with the real filter puts the zero about 56 ps early.
+Fix: not made. The up driver's pull-downs (`XMupo_n1`, `XMupo_n2`) set that charge and are the
+first knob to try.
+
 ### Spur taken at the held-output null overstated the ripple
 Cause: the ripple run delayed the feedback by the static phase error found with the output held
 by a source. In the real filter the output moves about 0.1 V during each pulse, so that delay
@@ -186,10 +194,13 @@ Cause: with the oscillator running on the filter the control line carries about 
 Fix: `fundamental` fits offset, drift and four harmonics of the reference over the last two
 periods, each sample the mean of a thirty-second of the period.
 
-### Mismatch samples over 50 ps at 0.4 V (open)
-Cause: in the 20-sample run at tt, samples 14 and 15 give 89.5 and 57.4 ps at 0.4 V and stay
-within 12 ps at 0.85 and 1.3 V. The follower's offset and the 1 um rail replica devices at the
-bottom of the window are the first suspects.
+### Mismatch samples over 50 ps (open)
+Cause: in the 20-sample run at tt the 90-unit pump gave 89.5 and 57.4 ps in samples 14 and 15 at
+0.4 V, within 12 ps at 0.85 and 1.3 V. With 45 units (CI run of this commit) six samples miss:
+samples 3, 14 and 15 give 92.8, 115.6 and 61.7 ps at 0.4 V, and samples 4, 6 and 20 give 2.2 to
+5.4 ns at one window point each, where the charge against edge offset must be nearly flat. The
+follower's offset, the 1 um rail replica devices at the bottom of the window and the rails'
+start-up are the suspects.
 Fix: not made yet. Listed in `signoff/pending`.
 
 ### Detector devices over 1.95 V (open)
@@ -357,6 +368,13 @@ Cause: the first settling runs drifted 8 ps a cycle after the step. The pump's n
 collapsed (see the charge pump's entry on a sustained offset).
 Fix: in the pump. The settling run's step measurement refuses a run that has not settled before
 its last ten cycles, or prints a lower bound and `settling_run_settled = 0`.
+
+### Settling at ss_hot 20.7 % faster than the model (open)
+Cause: in the CI run of this commit the settling run at ss_hot settles in 479 ns and the model in
+604 ns (11.4 % apart at tt, 3.0 % at ff_cold). The model's pump charge table is measured at
+0.85 V and scaled by the DC current, while the loop locks at 0.77 V at ss_hot, and the cycle
+model clamps the pump output at the rails where the transistors lose headroom earlier.
+Fix: not made yet. The charge table at the lock voltage is the first thing to measure.
 
 ## Loop filter
 
