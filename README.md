@@ -84,6 +84,11 @@ row of the specification holds:
 | Largest device voltage: vco, ilfd, tspc16, pfd (V) | 1.54, 1.83, 2.19, 2.15 | 1.57, 1.75, 1.99, 2.01 | 1.64, 1.91, 2.26, 2.29 | at most 1.95 |
 | Oscillator after `en` rises, wait to an eighth of a band count (us) | 4.2 | 5.4 | 2.6 | under the logic's 48 cycles |
 
+At the crossings of the specification's ranges (`doc/corners.md`, schematic, runs of this
+session) the tank swing leaves 0.9 to 1.5 V where the oscillator's PTAT bias moves from 35 to
+71 uA, the static phase error reaches 60.1 ps at ss_cold, and the divider cannot be centred with ff
+devices at 1.71 V and 125 C. These stand in `signoff/pending`.
+
 ![Phase error and control voltage after the 30 degree step](doc/lock_transient.png)
 
 `doc/lock_transient.png` is drawn by `doc/plots/lock_transient.py` from the tt folder of the loop
@@ -197,7 +202,9 @@ thread, with the machine shared by other runs: `vco` 3 to 5 minutes, `bias`, `ts
 runs), `loop` about 15 to 25, `logic` 2 (it has no corners). `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
-`make logic-parameters` measures the logic bench's plant at every corner again (about an hour),
+`make crossings` runs each block's shortest bench at four crossings of the specification's ranges
+one after another (several hours) and writes `doc/corners.md`, `make logic-parameters` measures
+the logic bench's plant at every corner again (about an hour),
 and `make dev-loop MODELS="vco ilfd"` runs the development loop with the named blocks swapped for
 the stand-ins in `benches/dev/models.spice`. CI (`.ci/run`) installs the Python packages, runs
 `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.

@@ -104,6 +104,15 @@ count at 2.6 to 5.4 us.
 Fix: not made. The ladder should stay on whenever the bias is on, as the plan assumes. Until then
 the band search waits for it (the logic's `BandSettleCycles`), which the lock-time row must carry.
 
+### Swing outside 0.9 to 1.5 V at the crossings (open)
+Cause: the oscillator's bias is the PTAT part alone, which follows Vt over R. At the crossings of
+the specification's ranges (`make crossings`, doc/corners.md) it falls to 35 uA with high R at
+-40 C and the swing drops to 0.57 V with ff devices and slow passives, and it rises to 71 uA with
+low R at 125 C, where the swing reaches 1.96 V and a device sees 2.07 V.
+Fix: not made yet. The tail wants a current that follows neither temperature nor the poly as
+strongly, for example the PTAT and Vgs/R parts in the share that flattens the swing rather than
+the current.
+
 ## Charge pump
 
 ### Plain mirrors missed the 2 % match
@@ -315,6 +324,14 @@ input step, 0.3 to 0.4 % of a period a cycle at first, and a 0.1 % period tolera
 window read that as a slip.
 Fix: the period tolerance is 0.3 %, and an unlocked ring that slips more slowly than that is caught
 one stair further out, so an edge is resolved to one stair (1.5 %).
+
+### No lock at the channel with ff devices, 1.71 V and 125 C (open)
+Cause: at that crossing of the specification's ranges (low R and C, `make crossings`) code 0
+free-runs at 0.862 GHz, 17.6 % above the 0.733 GHz that 45.8 MHz needs, because the divider's own
+bias core rises with temperature and the ff devices speed the ring too. The search ends on code 0
+and the ring does not lock at 1.4656 GHz.
+Fix: not made. The trim needs more room below code 0, or a bias that falls with temperature.
+Listed in `signoff/pending`.
 
 ## Divide-by-16
 
