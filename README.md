@@ -26,8 +26,10 @@ reference rate runs both calibrations, detects lock and its loss, and holds the 
 
 Every figure below is from the schematic (nothing is drawn yet) or from the loop model fitted to
 the schematic blocks at the same corner, as the Source column says, and comes from the clean-clone
-CI run of this commit (`.ci/run`, `signoff run signoff/sahclk.toml`, 54 minutes on 8 cores, which
+CI run of commit 0faee17 (`.ci/run`, `signoff run signoff/sahclk.toml`, 54 minutes on 8 cores, which
 ended SIGNOFF FAIL on the settling row at ss_hot before that row was listed in `signoff/pending`).
+The commits after it change documents, the pending list and the crossing runs, and add the
+circuit fault.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
@@ -92,7 +94,7 @@ devices at 1.71 V and 125 C. These stand in `signoff/pending`.
 ![Phase error and control voltage after the 30 degree step](doc/lock_transient.png)
 
 `doc/lock_transient.png` is drawn by `doc/plots/lock_transient.py` from the tt folder of the loop
-bench's settling run in the clean-clone CI run of this commit.
+bench's settling run in that CI run.
 
 ## Status
 
