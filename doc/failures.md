@@ -205,7 +205,7 @@ periods, each sample the mean of a thirty-second of the period.
 
 ### Mismatch samples over 50 ps (open)
 Cause: in the 20-sample run at tt the 90-unit pump gave 89.5 and 57.4 ps in samples 14 and 15 at
-0.4 V, within 12 ps at 0.85 and 1.3 V. With 45 units (CI run of this commit) six samples miss:
+0.4 V, within 12 ps at 0.85 and 1.3 V. With 45 units (CI run of commit 0faee17) six samples miss:
 samples 3, 14 and 15 give 92.8, 115.6 and 61.7 ps at 0.4 V, and samples 4, 6 and 20 give 2.2 to
 5.4 ns at one window point each, where the charge against edge offset must be nearly flat. The
 follower's offset, the 1 um rail replica devices at the bottom of the window and the rails'
@@ -387,7 +387,7 @@ Fix: in the pump. The settling run's step measurement refuses a run that has not
 its last ten cycles, or prints a lower bound and `settling_run_settled = 0`.
 
 ### Settling at ss_hot 20.7 % faster than the model (open)
-Cause: in the CI run of this commit the settling run at ss_hot settles in 479 ns and the model in
+Cause: in the CI run of commit 0faee17 the settling run at ss_hot settles in 479 ns and the model in
 604 ns (11.4 % apart at tt, 3.0 % at ff_cold). The model's pump charge table is measured at
 0.85 V and scaled by the DC current, while the loop locks at 0.77 V at ss_hot, and the cycle
 model clamps the pump output at the rails where the transistors lose headroom earlier.
