@@ -1,4 +1,4 @@
-* Third-order passive loop filter for the 1.8 mA pump
+* Third-order passive loop filter
 .subckt loopfilter in vctrl vss
 
 * Shunt capacitor
@@ -7,8 +7,9 @@
 XC1 in vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Zero, 1.75 kohm and 250 pF
-* The zero sits near 360 kHz, about six times below the 2.4 MHz crossover. R2 is kept low so
-* the pole that it makes with the oscillator's load stays near 13 MHz at the largest load.
+* The zero sits near 360 kHz, seven to ten times below the 2.6 to 3.5 MHz crossover that the
+* pump's gain near lock gives. R2 is kept low so the pole that it makes with the oscillator's
+* load stays near 13 MHz at the largest load.
 XR2 in zero vss sky130_fd_pr__res_high_po w=2 l=9.55
 XC2 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=137
 
