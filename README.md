@@ -77,7 +77,7 @@ row of the specification holds:
 | Tank swing, least and largest differential peak (V) | 0.957, 1.367 | 0.976, 1.420 | 0.994, 1.374 | 0.9 to 1.5 |
 | Band step, largest (%) | 2.46 | 2.79 | 2.14 | at most 2.5 |
 | Kvco, least to largest half-window slope (MHz/V) | 149 to 252 | 131 to 233 | 142 to 273 | at least 130 |
-| Control voltage at lock over channels (V) | 0.72 to 0.90 | 0.65 to 0.86 | 0.76 to 0.94 | inside 0.4 to 1.3 |
+| Control voltage at lock over channels (V), from the CI run's `model` bench | 0.72 to 0.90 | 0.65 to 0.86 | 0.76 to 0.94 | inside 0.4 to 1.3 |
 | Divider free-running at codes 0 and 63 (GHz) | 0.629, 1.147 | 0.660, 1.255 | 0.663, 1.196 | 63 over 0.99 at ss_hot, 0 under 0.71 at ff_cold |
 | Divider current (mA) | 1.92 | 1.93 | 1.87 | 2.5 |
 | Output buffer swing, least peak-to-peak at the converter's load (V) | 1.20 | 1.10 | 1.24 | at least 0.8 |
