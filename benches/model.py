@@ -67,8 +67,13 @@ class Fit:
     def hold_volts(self):
         return calibration.HOLD_SHARE * self.corner.vdd
 
+    @property
+    def wait_cycles(self):
+        """Cycles from vco_en to the first band count: the logic's wait, or longer if the oscillator needs it."""
+        return max(self.settle_cycles, calibration.BAND_SETTLE_CYCLES)
+
     def calibration_curves(self):
-        return calibration.Curves(self.divider, self.curves, self.corner.vdd, self.settle_cycles,
+        return calibration.Curves(self.divider, self.curves, self.corner.vdd, self.wait_cycles,
                                   measure=lambda code: measure.divider_frequency(self.corner, code))
 
     def bands(self, fref):
@@ -332,7 +337,7 @@ def main():
     print(f"unlockable_band_channels = {len(unreachable)}")
     print(f"lock_time_us = {worst * 1e6:.3f}")
     for found in sequences:
-        print(f"lock_time_{found.fref / 1e6:.2f}_us = {found.lock_time(fitted.settle_cycles) * 1e6:.3f}".replace(".", "p", 1))
+        print(f"lock_time_{found.fref / 1e6:.2f}_us = {found.lock_time(fitted.wait_cycles) * 1e6:.3f}".replace(".", "p", 1))
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"settling_time_ns = {response.settling_time * 1e9:.2f}")
     print(f"overshoot_pct = {response.overshoot * 100:.2f}")
@@ -355,6 +360,7 @@ def main():
     print(f"phase_margin_deg = {phase_margin(loop):.2f}")
     print(f"vco_settle_us = {fitted.settle_time * 1e6:.3f}")
     print(f"vco_settle_wait_cycles = {fitted.settle_cycles}")
+    print(f"band_wait_cycles = {fitted.wait_cycles}")
     print(f"vco_enable_error_pct = {fitted.measurements['enable_error'] * 100:.3f}")
     for block in POWER_BLOCKS:
         print(f"current_{block}_ma = {fitted.currents[block] * 1e3:.4f}")

@@ -20,7 +20,7 @@ Vb2 b2 0 0
 * Oscillator, coil and loads
 * The filter drives the control input, so the tank's second harmonic there is as in the loop
 Xfilter control vctrl 0 loopfilter
-xvco tankp tankn vctrl b0 b1 b2 en ibvco vddcore 0 vco
+xvco tankp tankn vctrl b0 b1 b2 en vdd ibvco vddcore 0 vco
 xcoil tankp tankn vddcore coil
 Cinjp tankp 0 60f
 Cinjn tankn 0 60f
@@ -121,9 +121,9 @@ foreach band 0 1 2 3 4 5 6 7
 end
 
 * Start from en low, in band 4 with the control line at the hold level, as the first band count
-* sees it. While en is low the varactor ladder is off and its taps rest at vdd, so the frequency
-* settles with the ladder's RC after en rises at 1 ns. Settled is the frequency that the same band and
-* control give when started from the operating point with en high
+* sees it. The varactor ladder stays on from the bias enable, so only the core starts when en rises
+* at 1 ns. Settled is the frequency that the same band and control give when started from the
+* operating point with en high
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = $&vsup

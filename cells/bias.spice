@@ -1,4 +1,4 @@
-* Bias generator, PTAT plus Vgs/R current scaled to 1/R of high-resistance poly
+* Bias generator: PTAT and Vgs/R cores for the pump, oscillator and buffer, a resistorless core for the divide-by-2
 .subckt bias en iref_cp iref_vco iref_ilfd iref_buf vdd vss
 
 * Enable inverter
@@ -85,6 +85,8 @@ XMD4 ctat_follow enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 XMID1 ilfd_pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMID2 ilfd_ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMID3 ilfd_rgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* With XMIR off the source node floated, and the falling gate kicked it to -0.23 V (2.12 V across XMIN2)
+XMID4 ilfd_res enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire load
 Cw_enb enb vss 4f

@@ -46,10 +46,15 @@ XMrail_n cascode_n cascode_n rail_n_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 
 XRrail_n rail_n_foot vss vss sky130_fd_pr__res_high_po w=1 l=45 m=6
 * 16 pF holds the rail within about 10 mV while a switch gate charges from it
 XCrail_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
-* Start-up. The reference and this rail hold each other up, so with no current in either
-* they can rest off. A 0.42/20 um pull-up gives under 1 uA, enough to lift the rail to
-* a threshold, and shifts the running rail by a few mV.
-XMstart_n cascode_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Start-up
+* The reference leg and this rail hold each other up, and after a supply ramp the pump
+* could rest off for 35 us or more. The kick lifts the rail while ibias is present and
+* vbias_p_ref is still at vdd. In operation the sense device, a quarter of the up
+* reference, outweighs the hold device, an eighth of the down one, so start_gate sits
+* near vdd and the kick is off.
+XMstart_sense start_gate vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMstart_hold start_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMstart_kick cascode_n start_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrail_p_source cascode_p ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 m=12 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XMrail_p cascode_p cascode_p rail_p_head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRrail_p vdd rail_p_head vss sky130_fd_pr__res_high_po w=1 l=55 m=12
@@ -108,7 +113,9 @@ XMamp_n2 fold_b out tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.
 XMamp_tail_n tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XMamp_p1 sink_a dummy tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMamp_p2 sink_b out tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMamp_tail_p tail_p vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+* The PMOS pair alone works near 0.4 V, and its tail is all the current that pulls the drive
+* nodes back after the dummy leg has carried a long pulse, so it runs at 40 uA
+XMamp_tail_p tail_p vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=2 ad=23.2 as=23.2 pd=162.32 ps=162.32
 
 * Follower folded cascode
 XMamp_fold_a fold_a vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6 ad=34.8 as=34.8 pd=243.48 ps=243.48
@@ -129,19 +136,21 @@ XMfloat_pb drive_n class_p drive_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad
 XMfloat_nb drive_p class_n drive_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Floating gate levels, two diodes each at 10 uA
-* The outer diode is one fifth of an output device, so the output stage idles near 50 uA.
+* The outer diode is one fifth of an output device, which sets the output stage's idle current.
 XMlevel_n_source class_n vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 XMlevel_n_upper class_n class_n level_n_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlevel_n_lower level_n_mid level_n_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlevel_p_upper level_p_mid level_p_mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlevel_n_lower level_n_mid level_n_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlevel_p_upper level_p_mid level_p_mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMlevel_p_lower class_p class_p level_p_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlevel_p_source class_p ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * Follower output stage
 * Each side carries the whole pump current into or out of the dummy leg during a long
-* acquisition pulse, and idles near 50 uA in lock.
-XMamp_drive dummy drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
-XMamp_sink dummy drive_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+* acquisition pulse. At 25/10 um the drive nodes swung 0.45 V to do so and took over 25 ns
+* to come back at 0.4 V, which left the dummy leg 90 mV low in the next cycles, so the
+* devices are four times that.
+XMamp_drive dummy drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 m=4 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMamp_sink dummy drive_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 m=4 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XCamp_miller_p drive_p zero_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRamp_zero_p zero_p dummy vss sky130_fd_pr__res_high_po w=2 l=4
 XCamp_miller_n drive_n zero_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -166,6 +175,7 @@ Cw_vbias_p_ref vbias_p_ref vss 6f
 Cw_ibias ibias vss 6f
 Cw_cascode_n cascode_n vss 6f
 Cw_cascode_p cascode_p vss 6f
+Cw_start_gate start_gate vss 2f
 Cw_holdb holdb vss 3f
 Cw_vmid vmid vss 4f
 Cw_drive_p drive_p vss 2f

@@ -6,6 +6,14 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.4
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends pfd_inv
 
+* Pump drivers. Each output carries 12 to 20 fF of pump gates and its 6 fF route, and with the
+* large inverter there the up pulse at ss_hot was a runt that peaked at 1.44 V, so the pump's
+* net charge rose at 3.7 mA near zero against 0.78 mA of pump current.
+.subckt pfd_inv_out a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.73 as=0.73 pd=6.2 ps=6.2
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=1.46 as=1.46 pd=11.6 ps=11.6
+.ends pfd_inv_out
+
 .subckt pfd_inv_large a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -125,13 +133,13 @@ Cw_qb qb vss 1f
 .subckt pfd_outpair q out outb vdd vss
 * True side, pass gate in place of an inverter
 XA1 q a1 vdd vss pfd_inv_large
-XTN a1 vdd a2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XTP a1 vss a2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XA3 a2 out vdd vss pfd_inv_large
+XTN a1 vdd a2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XTP a1 vss a2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.97 as=0.97 pd=7.88 ps=7.88
+XA3 a2 out vdd vss pfd_inv_out
 * Complement side
 XB1 q  b1 vdd vss pfd_inv
-XB2 b1 b2 vdd vss pfd_inv
-XB3 b2 outb vdd vss pfd_inv_large
+XB2 b1 b2 vdd vss pfd_inv_large
+XB3 b2 outb vdd vss pfd_inv_out
 * Weak cross-coupled pair pulls the two crossings together
 XKN1 a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKP1 a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -10,7 +10,7 @@ Xpump up upb dn dnb iref_cp hold vmid pump_out vdd vss chargepump
 Xfilter pump_out vctrl vss loopfilter
 
 * Oscillator and coil
-Xvco tankp tankn vctrl b0 b1 b2 vco_en iref_vco vdd vss vco
+Xvco tankp tankn vctrl b0 b1 b2 vco_en bias_en iref_vco vdd vss vco
 Xcoil tankp tankn vdd coil
 
 * Dividers

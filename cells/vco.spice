@@ -1,5 +1,5 @@
 * NMOS cross-coupled LC oscillator core, split varactor and 3-bit capacitor bank
-.subckt vco tankp tankn vctrl b0 b1 b2 en ibias vdd vss
+.subckt vco tankp tankn vctrl b0 b1 b2 en bias_en ibias vdd vss
 
 * Enable inverter
 XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,13 +33,15 @@ XM1 tankp tankn tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17
 XM2 tankn tankp tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 
 * Bias ladder, about 11 uA
-* Taps sit at 1.55, 1.10 and 0.65 V for the varactor gates and 0.55 V for the bank nodes
+* Taps sit at 1.55, 1.10 and 0.65 V for the varactor gates and 0.55 V for the bank nodes.
+* The ladder runs from bias_en, not en. The varactor gates and bank nodes settle over microseconds
+* through their feed resistors, and they must sit at their taps before the first band count
 XRL1 vdd vvar3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.2
 XRL2 vvar3 vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=13
 XRL3 vvar2 vvar1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=13
 XRL4 vvar1 vmid vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.9
 XRL5 vmid ladder_bottom vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
-XMlad ladder_bottom en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlad ladder_bottom bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Varactor coupling
 * About 5.4 pF each, four times the varactor, so most of the tank swing reaches the gate
@@ -122,6 +124,7 @@ Cw_vvar2 vvar2 vss 6f
 Cw_vvar3 vvar3 vss 6f
 Cw_vmid vmid vss 10f
 Cw_ladder_bottom ladder_bottom vss 1f
+Cw_bias_en bias_en vss 2f
 Cw_bank_on0 bank_on0 vss 4f
 Cw_bank_on1 bank_on1 vss 6f
 Cw_bank_on2 bank_on2 vss 10f

@@ -11,6 +11,8 @@ from .step import Plant, Run
 
 START_CYCLES = 48
 SETTLE_CYCLES = 4
+# Wait from vco_en to the first band count, the sequencer's BandSettleCycles
+BAND_SETTLE_CYCLES = 48
 DIVIDER_WINDOW, DIVIDER_BITS = 64, 6
 BAND_WINDOW, BAND_BITS = 128, 3
 LOCK_WINDOW, GOOD_WINDOWS = 32, 2

@@ -3,6 +3,7 @@
 import numpy as np
 from scipy import optimize
 
+from model.calibration import HOLD_SHARE
 from model.loop import ladder
 
 from . import loop, pump, spice, waveform
@@ -303,23 +304,62 @@ def tspc_delay(corner, period=6e-9):
     return float(np.median(delays))
 
 
-# Window of the frequency count after vco_en rises at 1 ns, and its middle from the enable
-ENABLE_WINDOW = (10e-9, 20e-9)
-ENABLE_AT = 14e-9
+# Window of the frequency count after vco_en rises at 1 ns, and its middle from the enable.
+# The swing's build-up kicks the held control line by about 20 mV, which the filter takes back
+# within 60 to 80 ns, so the window opens 80 ns after the enable, where a count would begin after
+# the logic's 4-cycle settle
+ENABLE_RISE = 1e-9
+ENABLE_WINDOW = (ENABLE_RISE + 80e-9, ENABLE_RISE + 100e-9)
+ENABLE_AT = 90e-9
+
+# Blocks of the band search's start, and how far the held control line may sit from the pump's vmid
+ENABLE_BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "coil", "outbuf"]
+HOLD_TOLERANCE = 0.01
+
+# Oscillator's ladder taps for varactor gates 1 to 3 at 1.8 V, a resistor string from vdd
+LADDER_TAPS = (0.65, 1.10, 1.55)
+
+
+def enable_lines(corner, band, load):
+    """The loop as the band search starts it: bias_en high, vco_en rising, the pump's hold on the control line.
+
+    The divider search has held the filter at the pump's vmid for tens of
+    microseconds, so the run starts it at the hold level and the pump's hold
+    keeps it there; held_control checks that it stays.
+    """
+    vdd = corner.vdd
+    enable = f"PWL(0 0 {ENABLE_RISE:.4e} 0 {ENABLE_RISE + 100e-12:.4e} {vdd})"
+    controls = {"bias_en": 1, "vco_en": enable, "pfd_en": 0, "hold": 1}
+    lines = loop.circuit(corner, (), band, 32, controls, initial=loop.state(corner, ()), blocks=ENABLE_BLOCKS)
+    # The dividers are left out, so the detector's feedback input is tied low and their tank load is a capacitor
+    lines += ["Vfeedback fb 0 0", f"Cdivider_p tankp 0 {load:.4e}", f"Cdivider_n tankn 0 {load:.4e}"]
+    # Left to the operating point, the filter floated and the first Newton steps overflowed the varactor
+    # model's cosh (tt and ss_hot), so the varactor gates also get their ladder taps as a guess
+    hold = HOLD_SHARE * vdd
+    lines.append(".ic " + " ".join(f"v({node})={hold:.4g}" for node in ("pump_out", "vctrl", "xfilter.zero")))
+    taps = [tap * vdd / 1.8 for tap in LADDER_TAPS]
+    return lines + [".nodeset " + " ".join(f"v({gate})={taps[int(gate[-1]) - 1]:.4g}" for gate in GATES)]
+
+
+def held_control(table, before=ENABLE_RISE):
+    """Control voltage before vco_en rises, which must be the pump's vmid."""
+    missing = [name for name in ("time", "v(vctrl)", "v(vmid)") if name not in table]
+    if missing:
+        raise waveform.MeasurementError(f"the run holds no {', '.join(missing)}")
+    early = table["time"] < before
+    if np.count_nonzero(early) < 2:
+        raise waveform.MeasurementError("the run holds no samples before vco_en rises")
+    vctrl, vmid = float(np.mean(table["v(vctrl)"][early])), float(np.mean(table["v(vmid)"][early]))
+    if abs(vctrl - vmid) > HOLD_TOLERANCE:
+        raise waveform.MeasurementError(f"the pump's hold left the control line at {vctrl:.4f} V, its vmid is {vmid:.4f} V")
+    return vctrl
 
 
 def enable_settling(corner, band, load, start=ENABLE_WINDOW[0], stop=ENABLE_WINDOW[1]):
-    """Frequency shortly after vco_en rises with the control line held, against the settled one.
-
-    The varactor gates float up to vdd while vco_en is low, so the first
-    cycles run low until the bias ladder pulls them back.
-    """
-    hold = 0.471 * corner.vdd
-    enable = f"PWL(0 0 1n 0 1.1n {corner.vdd})"
-    lines = loop.circuit(corner, (), band, 32, {"vco_en": enable}, initial=loop.state(corner, ()), blocks=TUNING_BLOCKS)
-    lines += [f"Vcontrol pump_out 0 {hold:.5f}", f"Cdivider_p tankp 0 {load:.4e}", f"Cdivider_n tankn 0 {load:.4e}",
-              "Rpump_reference iref_cp 0 20k"]
-    table = loop.transients(corner, "enable", lines, [[]], f"{stop:.4e}", TANK_STEP, ["v(tankp)", "v(tankn)"])[0]
+    """Frequency shortly after vco_en rises, from the state the divider search leaves, against the settled one."""
+    table = loop.transients(corner, "enable", enable_lines(corner, band, load), [[]], f"{stop:.4e}", TANK_STEP,
+                            ["v(tankp)", "v(tankn)", "v(vctrl)", "v(vmid)"])[0]
+    held_control(table)
     return loop.tank_frequency(table, start, "")
 
 

@@ -320,10 +320,13 @@ def pulse_width(time, value, start):
 def detector(corner):
     """Edge jitter of the detector's paths from both input pins to the pump switches, and the pump's on-time.
 
-    The detector and pump run with their bias from the operating point, so
-    the first reference and feedback edges, which arrive together, are judged.
+    The detector and pump run with their bias from the operating point, and
+    the second reference and feedback edges, which arrive together, are
+    judged. The operating point can leave a flip-flop set, which the first
+    edges clear.
     """
-    lines, start = pump.blocks(corner, hold_output=True)
+    lines, first = pump.blocks(corner, hold_output=True)
+    start = first + 1 / corner.fref
     table = transient(corner, "detector", lines, f"{start + 1.5e-9:.6e}", "5p")
     instances = instance_lines(lines, ["xpfd", "xpump"])
     reference = edge_jitter(corner, "detector_reference", table, instances, REFERENCE_PATH, start, start=start - 1e-9)
@@ -390,7 +393,7 @@ def bias_noise(corner, band=4, vctrl=0.85):
         "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}", "Vhold hold 0 0",
         "Xpump up upb dn dnb pump_bias hold vmid out vdd 0 chargepump", f"Vout out 0 {vctrl}",
         f"Vcontrol vctrl 0 {vctrl}", f"Vtankp tankp 0 {vdd}", f"Vtankn tankn 0 {vdd}",
-        "Xvco tankp tankn vctrl b0 b1 b2 en vco_bias vdd 0 vco",
+        "Xvco tankp tankn vctrl b0 b1 b2 en en vco_bias vdd 0 vco",
         "Hsense_cp sense_cp 0 Vsense_cp 1", "Hsense_vco sense_vco 0 Vsense_vco 1"]
     result = {}
     for output in ("cp", "vco"):
@@ -420,7 +423,7 @@ def filter_noise(corner, band=4, vctrl=0.85):
         "Xpump up upb dn dnb iref_cp hold vmid out vdd 0 chargepump",
         "Xfilter out vctrl 0 loopfilter", f"Vlevel level 0 {vctrl}", "Llevel vctrl level 100",
         f"Vtankp tankp 0 {vdd}", f"Vtankn tankn 0 {vdd}",
-        "Xvco tankp tankn vctrl b0 b1 b2 en iref_vco vdd 0 vco",
+        "Xvco tankp tankn vctrl b0 b1 b2 en en iref_vco vdd 0 vco",
         f".nodeset v(out)={vctrl} v(vctrl)={vctrl} v(xfilter.zero)={vctrl}"]
     table, point = spectra(corner, "filter", lines, "v(vctrl)", "Vdd")
     if abs(point["vctrl"] - vctrl) > 0.05:
@@ -445,7 +448,7 @@ def oscillator_lines(corner, band, vctrl, ibias):
     vdd = corner.vdd
     return [f"Vdd vdd 0 dc {vdd} ac 1", f"Ven en 0 {vdd}", *loopdeck.code_sources("b", band, 3, vdd),
             f"Vcontrol vctrl 0 {vctrl}", f"Ibias vdd ibias {ibias:.6g}",
-            "Xvco tankp tankn vctrl b0 b1 b2 en ibias vdd 0 vco", "Xcoil tankp tankn vdd coil",
+            "Xvco tankp tankn vctrl b0 b1 b2 en en ibias vdd 0 vco", "Xcoil tankp tankn vdd coil",
             f"Cload_p tankp 0 {TANK_LOAD}", f"Cload_n tankn 0 {TANK_LOAD}"]
 
 

@@ -38,7 +38,10 @@ def blocks(corner, hold_output):
              "Rvco iref_vco 0 10k",
              "Rilfd iref_ilfd 0 20k", "Rbuf iref_buf 0 20k",
              "Xpfd ref fb en up upb dn dnb phase_ok vdd_pfd 0 pfd",
-             "Xpump up upb dn dnb iref_cp hold vmid out vdd_pump 0 chargepump"]
+             "Xpump up upb dn dnb iref_cp hold vmid out vdd_pump 0 chargepump",
+             # Routes between the blocks, as in the loop. Without them the bench read the charge's
+             # slope near zero at 1.5 mA where the loop saw 3.7 mA (ss_hot, smaller detector outputs).
+             "Cw_fb fb 0 20f", "Cw_up up 0 6f", "Cw_upb upb 0 6f", "Cw_dn dn 0 6f", "Cw_dnb dnb 0 6f"]
     if hold_output:
         lines.append("Vout out 0 0.85")
     else:
@@ -89,12 +92,18 @@ def static_phase_error(charges):
     return errors
 
 
+def sweep_lines(corner):
+    """The pump and its bias with a held output and its switch inputs on DC sources, the detector left out."""
+    lines, _ = blocks(corner, hold_output=True)
+    # The detector goes, and its feedback route with it, which would otherwise leave fb floating
+    lines = [line for line in lines if not line.startswith(("Xpfd", "Vreference", "Rreference", "Vfeedback", "Rfeedback", "Cw_fb"))]
+    return [*lines, "Vup up 0 0", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 0"]
+
+
 def pump_currents(corner):
     """Up and down currents into a held output swept over the window, the switches held by DC levels."""
     vdd = corner.vdd
-    lines, _ = blocks(corner, hold_output=True)
-    lines = [line for line in lines if not line.startswith(("Xpfd", "Vreference", "Rreference", "Vfeedback", "Rfeedback"))]
-    body = [*lines, "Vup up 0 0", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 0", spice.CONTROL]
+    body = [*sweep_lines(corner), spice.CONTROL]
     low, high, step = SWEEP
     for index, (up, down) in enumerate([(1, 0), (0, 1)]):
         body += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",

@@ -1,11 +1,15 @@
 """The loop's two-run form: a settling run with the oscillator and dividers behavioural, and ten cycles on transistors."""
 
+import math
+
 import numpy as np
 
 from . import loop, waveform
 
-# Feedback edge steepness: tanh(K sin) gives about 100 ps from 10 to 90 % at the reference rate
-EDGE_SHARPNESS = 50
+# Feedback edge from 0 to 100 %, as the benches' clocks and near the divide-by-16's own edge.
+# A tanh edge of 146 ps from 10 to 90 % gave the detector 30 to 45 fC a cycle more than the
+# pump's bench at the same crossing error (ss_hot), which moved the settling tail.
+FEEDBACK_EDGE = 100e-12
 
 # Pre-step cycles, and cycles after the settled point that the settling run adds beyond the model's figure
 STEP_CYCLE = 5
@@ -43,8 +47,8 @@ def oscillator_divider(curve, target, control_capacitance, fast_share, time_cons
         f"Btuning tuning vss V = v(vctrl, vss) - {fast_share:.4g} * v(highpass, vss)",
         "Cexcess excess vss 1n",
         f"Bexcess vss excess I = 1e-3 * pwl(v(tuning, vss), {table})",
-        f"Bfeedback fb vss V = {vdd / 2:.4g} * (1 + tanh({EDGE_SHARPNESS} * sin(6.283185307 * "
-        f"({reference:.9g} * time + v(excess, vss) / 32))))",
+        f"Bfeedback fb vss V = {vdd / 2:.4g} * (1 + max(-1, min(1, {1 / (math.pi * reference * FEEDBACK_EDGE):.5g} * "
+        f"sin(6.283185307 * ({reference:.9g} * time + v(excess, vss) / 32)))))",
         ".ends oscillator_divider",
     ])
 

@@ -13,7 +13,7 @@ PORTS = {
     "pfd": "ref fb en up upb dn dnb phase_ok vdd vss",
     "chargepump": "up upb dn dnb ibias hold vmid out vdd vss",
     "loopfilter": "in vctrl vss",
-    "vco": "tankp tankn vctrl b0 b1 b2 en ibias vdd vss",
+    "vco": "tankp tankn vctrl b0 b1 b2 en bias_en ibias vdd vss",
     "coil": "p n ctr",
     "ilfd": "injp injn inj_en t0 t1 t2 t3 t4 t5 ibias outp outn vdd vss",
     "tspc16": "inp inn out vdd vss",
@@ -102,3 +102,33 @@ def test_the_coil_alone_may_hold_plain_inductors(tmp_path, monkeypatch):
     monkeypatch.setattr(__import__(__name__), "ROOT", tmp_path)
     _, wrong = offences("vco")
     assert wrong == ["vco: L1 is not a kit device"]
+
+
+def test_varactor_bias_runs_from_bias_en():
+    # The ladder feeds the varactor gates and bank nodes, which must be biased before the core starts
+    _, elements = subcircuits((ROOT / "cells" / "vco.spice").read_text())["vco"]
+    gates = {words[0]: words[2] for words in elements if words[0].startswith("XM")}
+    assert gates["XMlad"] == "bias_en"
+    assert gates["XMgaten"] == "en"
+    assert gates["XMoff"] == "enb"
+
+
+def placements(text, model):
+    return [line.split() for line in re.findall(rf"(?m)^\s*\"?([Xx]\w+ [^\"\n]* {model})\b\"?", text)]
+
+
+def test_every_oscillator_placement_has_the_cell_ports():
+    ports = len(PORTS["vco"].split())
+    found = []
+    for path in ("cells/pll.spice", "benches/vco.sp", "sahclk/noise.py"):
+        found += [(path, words) for words in placements((ROOT / path).read_text(), "vco")]
+    assert {path for path, _ in found} == {"cells/pll.spice", "benches/vco.sp", "sahclk/noise.py"}
+    for path, words in found:
+        assert len(words) - 2 == ports, f"{path}: {' '.join(words)}"
+    stand_in = subcircuits((ROOT / "benches" / "dev" / "models.spice").read_text())["vco_model"][0]
+    assert stand_in == PORTS["vco"]
+
+
+def test_a_placement_short_of_a_port_is_counted():
+    words, = placements('        "Xvco tankp tankn vctrl b0 b1 b2 en ibias vdd 0 vco",\n', "vco")
+    assert len(words) - 2 == len(PORTS["vco"].split()) - 1

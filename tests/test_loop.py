@@ -50,7 +50,7 @@ def test_a_garbled_table_fails(tmp_path):
 
 def test_behavioural_swap_names_only_the_block():
     text = loop.top(["vco"])
-    assert "Xvco tankp tankn vctrl b0 b1 b2 vco_en iref_vco vdd vss vco_model" in text
+    assert "Xvco tankp tankn vctrl b0 b1 b2 vco_en bias_en iref_vco vdd vss vco_model" in text
     assert "Xilfd tankp tankn inj_en t0 t1 t2 t3 t4 t5 iref_ilfd divp divn vdd vss ilfd\n" in text
     with pytest.raises(ValueError):
         loop.top(["nokit"])

@@ -103,7 +103,7 @@ def test_step_share_of_a_known_gate():
 
 
 def test_supplies_are_split_by_block():
-    lines = ["Vdd vdd 0 1.8", "Xvco tankp tankn vctrl b0 b1 b2 vco_en iref_vco vdd 0 vco", "Xcoil tankp tankn vdd coil",
+    lines = ["Vdd vdd 0 1.8", "Xvco tankp tankn vctrl b0 b1 b2 vco_en bias_en iref_vco vdd 0 vco", "Xcoil tankp tankn vdd coil",
              "Xbias bias_en a b c d vdd 0 bias", "Cw_vdd vdd 0 1f"]
     changed = measure.supplied(lines, ["vco", "bias"])
     assert "Xcoil tankp tankn vdd_vco coil" in changed
@@ -117,3 +117,55 @@ def test_supply_currents_need_their_probe():
     assert measure.supply_currents(table, 0.0, ["vco"])["vco"] == pytest.approx(6e-3)
     with pytest.raises(MeasurementError):
         measure.supply_currents(table, 0.0, ["vco", "bias"])
+
+
+class BandSearchCorner:
+    name, vdd, temp, fref = "tt", 1.8, 27, 46.9e6
+
+
+def test_band_search_start_holds_the_line_with_the_pump():
+    lines = measure.enable_lines(BandSearchCorner, 5, 12e-15)
+    text = "\n".join(lines)
+    assert "Xpump up upb dn dnb iref_cp hold vmid pump_out vdd 0 chargepump" in text
+    assert "Xvco tankp tankn vctrl b0 b1 b2 vco_en bias_en iref_vco vdd 0 vco" in text
+    assert "Vhold hold 0 1.8" in lines
+    assert "Vbias_en bias_en 0 1.8" in lines
+    assert "Vpfd_en pfd_en 0 0.0" in lines
+    assert "Vvco_en vco_en 0 PWL(0 0 1.0000e-09 0 1.1000e-09 1.8)" in lines
+    assert ["Vb0 b0 0 1.8", "Vb1 b1 0 0.0", "Vb2 b2 0 1.8"] == [line for line in lines if line.startswith(("Vb0", "Vb1", "Vb2"))]
+    assert not any(line.startswith(("Vcontrol", "Rpump_reference")) for line in lines)
+    kick, hold = [line for line in lines if line.startswith(".ic")]
+    assert "v(tankp)=1.81" in kick and "pump_out" not in kick
+    # The filter starts where the divider search's hold leaves it, 0.471 of vdd
+    assert hold == ".ic v(pump_out)=0.8478 v(vctrl)=0.8478 v(xfilter.zero)=0.8478"
+    assert lines[-1] == (".nodeset v(xvco.varp1)=0.65 v(xvco.varp2)=1.1 v(xvco.varp3)=1.55 "
+                         "v(xvco.varn1)=0.65 v(xvco.varn2)=1.1 v(xvco.varn3)=1.55")
+
+
+def test_band_search_start_guesses_follow_the_supply():
+    class Low(BandSearchCorner):
+        vdd = 1.71
+    lines = measure.enable_lines(Low, 5, 12e-15)
+    assert ".ic v(pump_out)=0.8054 v(vctrl)=0.8054 v(xfilter.zero)=0.8054" in lines
+    assert lines[-1].startswith(".nodeset v(xvco.varp1)=0.6175 v(xvco.varp2)=1.045 v(xvco.varp3)=1.472 ")
+
+
+def held_table(vctrl, vmid):
+    time = np.linspace(0, 2e-9, 21)
+    return {"time": time, "v(vctrl)": np.full(21, vctrl), "v(vmid)": np.full(21, vmid)}
+
+
+def test_held_control_is_the_pump_vmid():
+    assert measure.held_control(held_table(0.848, 0.846)) == pytest.approx(0.848)
+    assert measure.held_control(held_table(0.844, 0.846)) == pytest.approx(0.844)
+    for vctrl, vmid in ((0.87, 0.846), (0.82, 0.846), (0.846, 0.87)):
+        with pytest.raises(MeasurementError):
+            measure.held_control(held_table(vctrl, vmid))
+
+
+def test_held_control_needs_its_probes_before_the_enable():
+    table = held_table(0.846, 0.846)
+    with pytest.raises(MeasurementError):
+        measure.held_control({"time": table["time"], "v(vctrl)": table["v(vctrl)"]})
+    with pytest.raises(MeasurementError):
+        measure.held_control(table, before=0.0)

@@ -3,6 +3,8 @@ import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -233,3 +235,13 @@ def test_pump_output_stops_at_its_rails():
     assert free.z[0] > 2.2
     assert held.z[0] == pytest.approx(1.8, abs=1e-9)
     assert held.z[1] < free.z[1]
+
+
+def test_the_model_waits_as_long_as_the_sequencer():
+    root = Path(__file__).resolve().parent.parent
+    text = (root / "rtl" / "sequencer.sv").read_text()
+    found = re.search(r"parameter\s+int\s+BandSettleCycles\s*=\s*(\d+)", text)
+    assert found and int(found[1]) == calibration.BAND_SETTLE_CYCLES
+    text = (root / "rtl" / "sahclk_logic.sv").read_text()
+    found = re.search(r"parameter\s+int\s+BandSettleCycles\s*=\s*(\d+)", text)
+    assert found and int(found[1]) == calibration.BAND_SETTLE_CYCLES

@@ -155,3 +155,17 @@ def test_largest_device_voltage_finds_the_kicked_node():
     del table["v(s2)"]
     with pytest.raises(MeasurementError):
         pump.largest_device_voltage(devices, table)
+
+
+class SweepCorner:
+    name, vdd, temp, fref = "ss_hot", 1.71, 125, 48e6
+
+
+def test_current_sweep_leaves_no_floating_node():
+    # Every node of the sweep must reach a source or the pump: fb and ref go with the detector
+    lines = pump.sweep_lines(SweepCorner)
+    nodes = {word for line in lines if line[0] in "VRCX" for word in line.split()[1:3]}
+    assert "fb" not in nodes and "ref" not in nodes
+    assert "Vout out 0 0.85" in lines
+    assert {"up", "upb", "dn", "dnb"} <= nodes
+    assert any(line.startswith("Cw_up up 0") for line in lines)

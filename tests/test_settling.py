@@ -64,3 +64,20 @@ def test_feedback_runs_at_a_32nd_of_the_tuned_frequency(tmp_path):
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True)
     table = spice.read_table(tmp_path / "fb.txt")
     assert waveform.frequency(table["time"], table["v(fb)"], 0.9, start=50e-9) == pytest.approx(expected, rel=2e-4)
+
+
+def test_feedback_edge_takes_the_bench_clock_edge(tmp_path):
+    # A 100 ps edge from 0 to 100 % is 80 ps from 10 to 90 %
+    deck = "\n".join(["behavioural oscillator", settling.oscillator_divider(CURVE, TARGET, 4e-12, 0.2, 0.3e-6, 1.8),
+                      "Vcontrol vctrl 0 0.85", "Xoscillator vctrl fb 0 oscillator_divider",
+                      ".ic v(xoscillator.excess)=0 v(xoscillator.highpass)=0",
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "tran 1p 30n 0 1p", "wrdata fb.txt v(fb)", "quit", ".endc", ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True)
+    table = spice.read_table(tmp_path / "fb.txt")
+    low = waveform.crossings(table["time"], table["v(fb)"], 0.18, "rise")
+    high = waveform.crossings(table["time"], table["v(fb)"], 1.62, "rise")
+    high = high[high > 1e-9]
+    assert high.size
+    assert high[0] - low[low < high[0]][-1] == pytest.approx(80e-12, rel=0.1)

@@ -39,7 +39,7 @@ Bhold out vmid I = (v(hold, vss) > 0.9 ? 1m : 1e-12) * v(out, vmid)
 .ends chargepump_model
 
 * Oscillator: phase integrator, frequency linear in control and geometric in band
-.subckt vco_model tankp tankn vctrl b0 b1 b2 en ibias vdd vss
+.subckt vco_model tankp tankn vctrl b0 b1 b2 en bias_en ibias vdd vss
 Rbias ibias vss 20k
 Bband band vss V = (v(b0, vss) > 0.9 ? 1 : 0) + 2 * (v(b1, vss) > 0.9 ? 1 : 0) + 4 * (v(b2, vss) > 0.9 ? 1 : 0)
 Bfrequency frequency vss V = (1.30e9 * pow(1.022, v(band, vss)) + 160e6 * (v(vctrl, vss) - 0.4)) * 1e-9
