@@ -47,6 +47,10 @@ def main():
              "Each block's shortest bench ran once, schematic, at four crossings of the specification's ranges,",
              "through `signoff sim benches/crossings.toml BENCH --corner C --samples 0`. A blank cell is a figure",
              "that the run did not print; `failed` is a run that ended in an error or printed no figure (a run", "that timed out), `unfinished` a run that was still going when this file was written, and", "`not run` a run that is missing.", "",
+             "The bias and pfdcp runs were made on the cells of commit 25aae2f, the others on those of commit",
+             "da941ac. Between the two, the cells that those other benches place changed only in the enable of",
+             "the oscillator's varactor ladder, the detector's output stage (a load of the divide-by-16 in its",
+             "bench) and a pull-down in the bias cell that is off while it runs.", "",
              "| Corner | Devices, supply, temperature, passives, reference |", "|---|---|"]
     lines += [f"| {corner} | {DESCRIPTION[corner]} |" for corner in CORNERS]
     missing = 0

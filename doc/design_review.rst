@@ -8,7 +8,7 @@ added cases C1 to C4. Each row below gives the failing case, how serious it was,
 and the test or run that covers it now. Where that test does not exist yet, the row says so, and
 the part stands in ``signoff/pending``. The first landing was then read again as netlists,
 benches, logs and waveforms, which gave D1 to D15 in the second table, and the benches built for
-those found B1 to B3 in the third.
+those found B1 to B6 in the third.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ those found B1 to B3 in the third.
      - serious
      - On-time 150 to 500 ps over corners, up and down matched within 2 % over the window at
        1.71 V.
-     - ``pfdcp`` bench at 0.4, 0.85 and 1.3 V, at each corner and in the 20-sample mismatch run.
+     - ``pfdcp`` bench at 0.4, 0.85 and 1.3 V, at each corner and in the 20-sample mismatch run. The pump's benches carry the loop's routes between detector and pump, which showed the runt up pulse mended in the detector's outputs (``doc/failures.md``).
    * - R11
      - At ff_cold the tank peaks near 2.4 V with its centre tap at vdd, and the bank switches see
        2.3 V.
@@ -191,12 +191,12 @@ The second table holds the findings from the first landing.
    * - D6
      - Bias, TSPC divider and output buffer had no bench of their own.
      - serious
-     - ``bias`` bench (output currents, starts from 1 us and 100 us ramps and an enable toggle), ``tspc16`` bench (division from 0.4 to 1.4 GHz), ``outbuf`` bench (swing at the converter's load).
-     - Those three benches at every corner.
+     - ``bias`` bench (output currents, starts from 1 us and 100 us ramps and an enable toggle, with the pump as the load of ``iref_cp``), ``tspc16`` bench (division from 0.4 to 1.4 GHz), ``outbuf`` bench (swing at the converter's load). The bias bench found the pump's reference resting off after both ramps, mended with a start-up kick in the pump; the divider's bias core is still slower than the sequencer's start-up step after an enable toggle (``signoff/pending``).
+     - Those three benches at every corner, and at the four crossings for the bias bench.
    * - D7
      - TSPC stack 2.22 V, detector flip-flop 2.03 V, divider park switch 2.02 V at ff_cold.
      - minor
-     - Divider mended (one park switch on the bias node, wider trim buffers). Detector and TSPC not mended.
+     - Divider mended (one park switch on the bias node, wider trim buffers), and the divider's bias core holds its source node while off (1.9125 V in the ``bias`` bench at ff_cold). Detector and TSPC not mended.
      - ``device_voltage_max_v`` of every block bench. The open ones stand in ``signoff/pending``.
    * - D8
      - Tank swing spread 0.89 to 1.53 V.
@@ -231,8 +231,8 @@ The second table holds the findings from the first landing.
    * - D14
      - The first band count ran while the varactor bias settled after ``vco_en``.
      - moderate
-     - The band search waits ``BandSettleCycles`` (48 reference cycles) before its first count. The oscillator still switches its ladder with ``en``, which needs 2.6 to 5.4 us to settle to an eighth of a count, so the wait is not yet long enough.
-     - ``vco`` bench start from ``en`` low, ``model`` bench ``vco_settle_us``, ``logic`` bench ``first_band_just_above_target``. Open in ``signoff/pending``.
+     - The oscillator's varactor ladder runs from ``bias_en`` (a port of the ``vco`` cell), so the varactor gates and bank nodes are at their taps before ``vco_en`` rises. The model bench starts the oscillator as the band search does, from ``vco_en`` low with the pump's hold on the control line, and needs a wait of 16 cycles at every corner against the logic's 48; the model's lock time counts the longer of the two. The hold level is 0.471 of vdd in the model. A drift of about 0.1 % over the first microsecond at ss_hot remains (``signoff/pending``).
+     - ``tests/test_cells.py`` (``test_varactor_bias_runs_from_bias_en``, ``test_every_oscillator_placement_has_the_cell_ports``), ``tests/test_measure.py`` (the band-search start deck and ``held_control``), ``tests/test_model.py`` (``test_the_model_waits_as_long_as_the_sequencer``), ``model`` bench ``vco_enable_error_pct``, ``vco_settle_wait_cycles`` and ``band_wait_cycles``, ``vco`` bench start from ``en`` low, ``logic`` bench ``first_band_just_above_target``.
    * - D15
      - The logic bench's plant parameters could go stale.
      - moderate
@@ -265,3 +265,18 @@ The third holds what the new benches found.
      - serious
      - Flat counts are followed by counts of bands 0 and 7, and the end band whose count moved is taken. It adds 264 cycles in that case only.
      - ``logic`` bench ``end_band_7_above_preset`` at ff_cold and ``end_band_{0,7}_flat_search`` at every corner.
+   * - B4
+     - With the loop's 6 fF routes between detector and pump, the detector's up pulse near zero offset was a runt (1.44 V peak at ss_hot), and the net charge rose at 2.9 to 3.7 mA near zero against 0.78 to 0.9 mA of pump current. The pump's benches had no routes and read half of that, and the settling run disagreed with the model by 20.7 % at ss_hot.
+     - serious
+     - Detector output pair with last stages three times as wide; the pump's benches carry the loop's routes; the settling run's feedback edge rises in 100 ps like the benches' clocks.
+     - ``pfdcp`` and ``model`` benches (charge against offset with the routes), ``loop`` bench ``settling_error_pct`` at every corner, ``tests/test_settling.py`` (``test_feedback_edge_takes_the_bench_clock_edge``), ``tests/test_pump.py`` (``test_current_sweep_leaves_no_floating_node``).
+   * - B5
+     - After a 1 us or 100 us supply ramp the pump's cascoded reference and its ``cascode_n`` rail held each other off, so the pump carried no current for 35 us or more, or never at ss_hot.
+     - serious
+     - A start-up kick on ``cascode_n``, gated on while ``ibias`` is present and ``vbias_p_ref`` still high, and off in operation.
+     - ``bias`` bench ``start_ramp1us_ok`` and ``start_ramp100us_ok`` at every corner and at the four crossings.
+   * - B6
+     - In the 20-sample mismatch run the detector could rest with a pump switch on at the operating point, and at 0.4 V the dummy-leg follower needed over 25 ns to recover from carrying the whole current, which left 87 to 110 ps in four samples.
+     - serious
+     - The follower's PMOS pair tail doubled and its output stage four times larger.
+     - ``pfdcp`` bench, 20-sample mismatch run at tt (``make mismatch``).

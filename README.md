@@ -25,11 +25,14 @@ reference rate runs both calibrations, detects lock and its loss, and holds the 
 ## Results
 
 Every figure below is from the schematic (nothing is drawn yet) or from the loop model fitted to
-the schematic blocks at the same corner, as the Source column says, and comes from the clean-clone
-CI run of commit 0faee17 (`.ci/run`, `signoff run signoff/sahclk.toml`, 54 minutes on 8 cores, which
-ended SIGNOFF FAIL on the settling row at ss_hot before that row was listed in `signoff/pending`).
-The commits after it change documents, the pending list and the crossing runs, and add the
-circuit fault.
+the schematic blocks at the same corner, as the Source column says. The rows of the `pfdcp`,
+`model` and `loop` benches come from `signoff sim` runs of commit 25aae2f, one bench at one corner
+each (`make bench BENCH=... CORNER=...`), and the mismatch row from the 20-sample run on the same
+detector and pump (`make mismatch`). The `vco` and `ilfd` rows and the logic rows come from the
+clean-clone CI run of commit 0faee17 (`.ci/run`, 54 minutes on 8 cores). The oscillator's cell
+changed after that run only in the enable of its varactor ladder, which left every steady-state
+figure of the `vco` bench unchanged in the fifth digit, and the logic bench gives 0 of 66 on the
+regenerated plant parameters of commit 25aae2f.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
@@ -38,19 +41,19 @@ circuit fault.
 | Least overlap of adjacent bands (%) | at least 0 | 8.91 | 7.70 | 9.32 | `vco` bench, schematic | met |
 | Divider lock, lowest input (GHz) | at most 1.4509 | 1.4331 or lower | 1.4331 or lower | 1.4331 or lower | `ilfd` bench, schematic | met |
 | Divider lock, highest input (GHz) | at least 1.5514 | 1.5755 or higher | 1.5755 or higher | 1.5755 or higher | `ilfd` bench, schematic | met |
-| Static phase error (ps) | at most 50 | 15.3 | 16.1 | 25.3 | `pfdcp` bench, schematic | met |
-| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 7.7 to 5392 | | | `pfdcp` bench, schematic | missed in 6 samples |
-| Reference spur (dBc) | at most -40 (stretch -45) | -73.1 | -60.3 | -64.0 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
-| Loop bandwidth, least (MHz) | at least 1.5 | 2.61 | 2.85 | 3.01 | `model` bench, model | met |
-| Loop bandwidth, largest (MHz) | at most 4 | 2.99 | 3.31 | 3.50 | `model` bench, model | met |
-| Phase margin, least (degrees) | at least 50 | 56.2 | 54.8 | 52.1 | `model` bench, model | met |
-| Lock time from enable, worst channel (us) | at most 30 | 25.9 | 27.3 | 24.2 | `model` bench, model | met |
-| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.55 | | | `model` bench, model with simulated device noise | met, stretch met |
+| Static phase error (ps) | at most 50 | 12.9 | 6.7 | 13.9 | `pfdcp` bench, schematic | met |
+| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 1.5 to 26.95 | | | `pfdcp` bench, schematic | met |
+| Reference spur (dBc) | at most -40 (stretch -45) | -66.3 | -61.3 | -65.8 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
+| Loop bandwidth, least (MHz) | at least 1.5 | 1.95 | 2.26 | 1.77 | `model` bench, model | met |
+| Loop bandwidth, largest (MHz) | at most 4 | 2.23 | 2.62 | 2.05 | `model` bench, model | met |
+| Phase margin, least (degrees) | at least 50 | 60.3 | 59.5 | 57.9 | `model` bench, model | met |
+| Lock time from enable, worst channel (us) | at most 30 | 22.4 | 22.4 | 22.4 | `model` bench, model | met |
+| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.51 | | | `model` bench, model with simulated device noise | met, stretch met |
 | Power (mW) | at most 36 | 23.5 | | | `model` bench, block currents on the schematic | met |
-| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 22.3 | | | `loop` bench, ten cycles on transistors, schematic | met |
-| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 22.3 | 20.9 | 26.4 | `loop` bench, ten cycles on transistors, schematic | met |
-| Settling time, settling run against the model (%) | at most 20 | 11.4 (661 against 746 ns) | 20.7 (479 against 604 ns) | 3.0 (699 against 721 ns) | `loop` bench settling run, schematic, and model | missed at ss_hot, pending |
-| Overshoot, settling run against the model (%) | at most 20 | 11.2 (13.1 against 14.7 %) | 15.4 (7.4 against 8.8 %) | 12.1 (17.0 against 19.3 %) | `loop` bench settling run, schematic, and model | met |
+| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.8 | | | `loop` bench, ten cycles on transistors, schematic | met |
+| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.8 | 31.3 | 35.3 | `loop` bench, ten cycles on transistors, schematic | met |
+| Settling time, settling run against the model (%) | at most 20 | 5.0 (896 against 853 ns) | 5.9 (750 against 708 ns) | 8.1 (873 against 808 ns) | `loop` bench settling run, schematic, and model | met |
+| Overshoot, settling run against the model (%) | at most 20 | 8.8 (17.8 against 16.3 %) | 4.8 (10.7 against 10.3 %) | 3.0 (22.8 against 22.1 %) | `loop` bench settling run, schematic, and model | met |
 | Logic bench failures | 0 | 0 of 66 | | | `logic` bench, RTL in Icarus with the plant | met |
 | Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus | met |
 | Flow rows (violations, slack at slow and fast) | | | | | | not built, pending |
@@ -59,15 +62,15 @@ The divider's edges are walked from the channel out to 1.4331 and 1.5755 GHz, th
 the search's error asks for, and every searchable code at both swings held lock to both ends, so
 "or lower" and "or higher" mean the divider was still locked at the end of the walk. The bandwidth
 is the open loop's unity-gain frequency over every band and channel that the loop can lock at (the
-closed loop's -3 dB frequency is 4.9 to 5.9 MHz at tt). Jitter is an estimate from simulated
+closed loop's -3 dB frequency is 3.3 to 3.9 MHz at tt). Jitter is an estimate from simulated
 device noise, since ngspice has no periodic noise analysis and its devices are silent in
 transient. The reference is noiseless in the row, and a typical 48 MHz crystal oscillator would
-add 0.23 ps beside it.
+add 0.20 ps beside it.
 
 Jitter at tt by source, in ps rms (`model` bench, same run): detector and pump with their input
-buffers 0.31, filter resistors 0.10, oscillator 0.07, dividers 0.42, bias 0.13, output buffer
+buffers 0.30, filter resistors 0.12, oscillator 0.07, dividers 0.36, bias 0.16, output buffer
 0.03. Power at tt by block, in mA from 1.8 V: oscillator 5.30, output buffer 3.89, divide-by-2
-2.08, divide-by-16 0.12, pump 1.47, detector 0.05, bias 0.13.
+2.08, divide-by-16 0.12, pump 1.50, detector 0.06, bias 0.13.
 
 Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`, schematic), which no
 row of the specification holds:
@@ -77,24 +80,25 @@ row of the specification holds:
 | Tank swing, least and largest differential peak (V) | 0.957, 1.367 | 0.976, 1.420 | 0.994, 1.374 | 0.9 to 1.5 |
 | Band step, largest (%) | 2.46 | 2.79 | 2.14 | at most 2.5 |
 | Kvco, least to largest half-window slope (MHz/V) | 149 to 252 | 131 to 233 | 142 to 273 | at least 130 |
-| Control voltage at lock over channels (V), from the CI run's `model` bench | 0.72 to 0.90 | 0.65 to 0.86 | 0.76 to 0.94 | inside 0.4 to 1.3 |
+| Control voltage at lock over channels (V), from the `model` bench runs above | 0.72 to 0.90 | 0.65 to 0.86 | 0.76 to 0.94 | inside 0.4 to 1.3 |
 | Divider free-running at codes 0 and 63 (GHz) | 0.629, 1.147 | 0.660, 1.255 | 0.663, 1.196 | 63 over 0.99 at ss_hot, 0 under 0.71 at ff_cold |
 | Divider current (mA) | 1.92 | 1.93 | 1.87 | 2.5 |
 | Output buffer swing, least peak-to-peak at the converter's load (V) | 1.20 | 1.10 | 1.24 | at least 0.8 |
 | Divide-by-16, highest input divided (GHz) | 1.4 | 1.3 | 1.4 | 1.4 |
 | Bias outputs iref_cp, iref_vco, iref_ilfd (uA) | 20.0, 49.2, 20.0 | 17.1, 53.3, 21.7 | 23.7, 47.9, 19.6 | |
 | Largest device voltage: vco, ilfd, tspc16, pfd (V) | 1.54, 1.83, 2.19, 2.15 | 1.57, 1.75, 1.99, 2.01 | 1.64, 1.91, 2.26, 2.29 | at most 1.95 |
-| Oscillator after `en` rises, wait to an eighth of a band count (us) | 4.2 | 5.4 | 2.6 | under the logic's 48 cycles |
+| Oscillator after `vco_en` rises, wait to an eighth of a band count (us), `model` bench | 0.09 | 0.09 | 0.09 | under the logic's 48 cycles |
 
-At the crossings of the specification's ranges (`doc/corners.md`, schematic, runs of this
-session) the tank swing leaves 0.9 to 1.5 V where the oscillator's PTAT bias moves from 35 to
-71 uA, the static phase error reaches 60.1 ps at ss_cold, and the divider cannot be centred with ff
-devices at 1.71 V and 125 C. These stand in `signoff/pending`.
+At the crossings of the specification's ranges (`doc/corners.md`, schematic, each run naming the
+commit of its cells) the tank swing leaves 0.9 to 1.5 V where the oscillator's PTAT bias moves
+from 35 to 71 uA, the static phase error reaches 54.3 ps at ss_cold and 0.4 V, and the divider
+cannot be centred with ff devices at 1.71 V and 125 C. These stand in `signoff/pending`. Every
+start of the bias cell and the pump passes at all four.
 
 ![Phase error and control voltage after the 30 degree step](doc/lock_transient.png)
 
 `doc/lock_transient.png` is drawn by `doc/plots/lock_transient.py` from the tt folder of the loop
-bench's settling run in that CI run.
+bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 
 ## Status
 
@@ -149,7 +153,7 @@ the bias cell has four outputs (pump, VCO, divide-by-2 and output buffer).
 | Pin | Direction | Meaning |
 |---|---|---|
 | `ref` | in | Reference clock, 45.8 to 48.0 MHz, CMOS |
-| `bias_en`, `vco_en`, `inj_en`, `pfd_en`, `hold` | in | Analog controls from the logic (`hold` high opens the pump and ties the control line to 0.471 of vdd) |
+| `bias_en`, `vco_en`, `inj_en`, `pfd_en`, `hold` | in | Analog controls from the logic (`bias_en` also keeps the oscillator's varactor and bank bias on, so it has settled before `vco_en` rises; `hold` high opens the pump and ties the control line to 0.471 of vdd) |
 | `b0`..`b2`, `t0`..`t5` | in | Band and divider trim codes |
 | `clkp`, `clkn` | out | Converter clock, CML, 1.4656 to 1.536 GHz |
 | `fb` | out | Divided clock at the reference rate, to the logic |
@@ -201,12 +205,12 @@ make setup test     # the tests of the project's own code, netlists and logic
 and its folder is `build/BENCH-CORNER`, so two corners can run side by side. Run times on one
 thread, with the machine shared by other runs: `vco` 3 to 5 minutes, `bias`, `tspc16` and
 `outbuf` 2 to 6, `pfdcp` about 10, `ilfd` 17 to 22, `model` 7 to 11 (15 at tt with the noise
-runs), `loop` about 15 to 25, `logic` 2 (it has no corners). `make mismatch` runs the detector
+runs), `loop` 18 to 21 (commit 25aae2f), `logic` 2 (it has no corners). `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
 one after another (several hours) and writes `doc/corners.md`, `make logic-parameters` measures
-the logic bench's plant at every corner again (about an hour),
+the logic bench's plant at every corner again (about 30 minutes a corner),
 and `make dev-loop MODELS="vco ilfd"` runs the development loop with the named blocks swapped for
 the stand-ins in `benches/dev/models.spice`. CI (`.ci/run`) installs the Python packages, runs
 `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.

@@ -7,6 +7,11 @@ that the run did not print; `failed` is a run that ended in an error or printed 
 that timed out), `unfinished` a run that was still going when this file was written, and
 `not run` a run that is missing.
 
+The bias and pfdcp runs were made on the cells of commit 25aae2f, the others on those of commit
+da941ac. Between the two, the cells that those other benches place changed only in the enable of
+the oscillator's varactor ladder, the detector's output stage (a load of the divide-by-16 in its
+bench) and a pull-down in the bias cell that is off while it runs.
+
 | Corner | Devices, supply, temperature, passives, reference |
 |---|---|
 | ss_cold | ss devices, 1.71 V, -40 C, high R and C, 48.0 MHz |
@@ -35,10 +40,10 @@ that timed out), `unfinished` a run that was still going when this file was writ
 | iref_vco_ua | 34.899 | 70.708 | 71.234 | 35.690 |
 | iref_ilfd_ua | 17.038 | 22.535 | 21.659 | 19.550 |
 | iref_buf_ua | 18.597 | 21.607 | 23.490 | 17.321 |
-| start_ramp1us_ok | 0 | 0 | 0 | 0 |
-| start_ramp100us_ok | 0 | 0 | 0 | 0 |
+| start_ramp1us_ok | 1 | 1 | 1 | 1 |
+| start_ramp100us_ok | 1 | 1 | 1 | 1 |
 | start_enable_ok | 1 | 1 | 1 | 1 |
-| device_voltage_max_v | 1.9294 | 1.7615 | 1.7329 | 2.1242 |
+| device_voltage_max_v | 1.7755 | 1.7631 | 1.7344 | 1.9128 |
 
 ## tspc16
 
@@ -61,20 +66,20 @@ that timed out), `unfinished` a run that was still going when this file was writ
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| static_phase_error_ps | unfinished | 17.41 | 19.86 | 42.61 |
-| spur_dbc | unfinished | -62.77 | -60.00 | -62.57 |
-| pump_current_ua | unfinished | 980.8 | 1066.0 | 783.5 |
-| pump_mismatch_pct | unfinished | -1.61 | -1.46 | -1.33 |
-| device_voltage_max_v | unfinished | 2.015 | 2.009 | 2.288 |
+| static_phase_error_ps | 54.27 | 31.61 | 22.80 | 11.48 |
+| spur_dbc |  | -60.45 | -57.94 | -62.48 |
+| pump_current_ua | 840.9 | 980.9 | 1066.0 | 783.6 |
+| pump_mismatch_pct | -1.30 | -1.62 | -1.46 | -1.34 |
+| device_voltage_max_v | 2.069 | 2.016 | 2.009 | 2.289 |
 
 ## ilfd
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| free_running_code0_ghz | unfinished | failed | unfinished | unfinished |
-| free_running_code63_ghz | unfinished | failed | unfinished | unfinished |
-| lock_low_ghz | unfinished | failed | unfinished | unfinished |
-| lock_high_ghz | unfinished | failed | unfinished | unfinished |
-| tank_swing_min_v | unfinished | failed | unfinished | unfinished |
-| tank_swing_max_v | unfinished | failed | unfinished | unfinished |
-| device_voltage_max_v | unfinished | failed | unfinished | unfinished |
+| free_running_code0_ghz | 0.5583 | failed | 0.6609 | 0.6624 |
+| free_running_code63_ghz | 1.0210 | failed | 1.2617 | 1.1923 |
+| lock_low_ghz | 1.4331 | failed | 1.4331 | 1.4509 |
+| lock_high_ghz | 1.5755 | failed | 1.5755 | 1.5755 |
+| tank_swing_min_v | 0.6792 | failed | 1.5715 | 0.5750 |
+| tank_swing_max_v | 1.0987 | failed | 1.9652 | 0.8569 |
+| device_voltage_max_v | 1.7492 | failed | 1.7465 | 1.9111 |

@@ -47,11 +47,11 @@ Once the `vco` deck took its tail current from the bias cell instead of an ideal
 swing spread past 0.9 to 1.5 V.
 Fix: `iref_vco` is the PTAT part alone (49.2 uA at tt, +8.6 % at ss_hot, -2.5 % at ff_cold).
 
-### Divider core's resistor node below ground while disabled (open)
+### Divider core's resistor node below ground while disabled
 Cause: in the `bias` bench's enable toggle at ff_cold, the divider's own core (which makes
 `iref_ilfd`) lets its resistor node float to -0.23 V while off, and `XMIN2` sees 2.12 V.
-Fix: not made yet. A weak pull-down on that node while `enb` is high should hold it. Listed in
-`signoff/pending`.
+Fix: a 0.42/0.15 um pull-down on that node while `enb` is high. The `bias` bench at ff_cold gives
+1.9125 V as the cell's largest device voltage, and every start still passes.
 
 ## Oscillator
 
@@ -95,14 +95,33 @@ spread from 0.89 to 1.53 V.
 Fix: 89 units always on plus 5, 10 and 20 units switched by the bank bits, 5 units a band step.
 The `vco` bench gives 0.957 to 1.420 V over every band, the window and all three corners.
 
-### Frequency settles for microseconds after `en` rises (open)
+### Frequency settles for microseconds after `en` rises
 Cause: with `en` low the varactor ladder is off and its taps, the varactor gates and the bank
 nodes rest at vdd. After `en` rises the tank first runs 4 to 6 % low and recovers with about 1 us
 (the ladder charging the six 5.4 pF couplings through the gate resistors). The `vco` bench's
 1.5 us start leaves it 3.2 to 4.4 % low, and the model bench puts the wait to an eighth of a band
-count at 2.6 to 5.4 us.
-Fix: not made. The ladder should stay on whenever the bias is on, as the plan assumes. Until then
-the band search waits for it (the logic's `BandSettleCycles`), which the lock-time row must carry.
+count at 2.6 to 5.4 us, where the logic waits 48 reference cycles.
+Fix: the ladder switch takes `bias_en`, a new port of the cell, so the ladder, the varactor gates
+and the bank nodes are biased whenever the bias is on, and `en` stops only the tail. The model
+bench now starts the oscillator as the band search does, with the pump's hold on the control line,
+and reads -0.065, -0.071 and -0.063 % at 80 to 100 ns after `vco_en` at tt, ss_hot and ff_cold, a
+wait of 16 cycles. The `vco` bench's 1.5 us start ends 0.20 % low.
+
+### Tank drifts 0.1 % over the first microsecond after `vco_en` (open)
+Cause: two effects, neither of them the ladder. While `en` is low the oscillator's reference
+switch (`XMrefen`) lets `ibias` float, and after `en` rises the swing overshoots by 8 % and comes
+back over about 1 us. The swing's build-up also pulls the AC-coupled varactor gates about 10 mV
+below their taps, and they return through the gate resistors (about 330 ns). At ss_hot the tank
+reads -0.08 % at 100 ns and -0.12 % at 950 ns against the tuning runs, which sample 8 to 13 ns
+after a start, so the first band count sees a little over an eighth of a count.
+Fix: not made. Moving `XMrefen` onto `bias_en` removes the overshoot (a development run at ss_hot
+left -0.07 % at 400 ns), and the model's tuning runs want one long held run a corner to correct
+for the gates. Listed in `signoff/pending`.
+
+### Operating point of the band-search start failed at ss_hot
+Cause: with the pump holding the control line and the tank kicked by `.ic`, the first Newton steps
+overflowed the varactor model's cosh, which `spice.run` counts as an error.
+Fix: a `.nodeset` at mid-supply for the filter's nodes and the varactor gates.
 
 ### Swing outside 0.9 to 1.5 V at the crossings (open)
 Cause: the oscillator's bias is the PTAT part alone, which follows Vt over R. At the crossings of
@@ -179,15 +198,21 @@ legs, which gives a charge bump early in each pulse and a deficit later. With th
 crossed over at 4.2 to 6.1 MHz with 35 to 43 degrees.
 Fix: not at its cause. The source units are halved to 45 a side (0.9 mA DC at tt), which brings
 the slope near lock back to about the 1.8 mA that the filter was sized for. A balanced gate
-crossover for each switch pair would remove the bump itself.
+crossover for each switch pair would remove the bump itself. Part of that excess was the runt up
+pulse of the detector (see the detector's entry); with its wider outputs and the routes in the
+bench the slope near lock is 1.26 to 1.42 mA against 0.78 to 1.07 mA DC (`model` bench runs of
+commit 25aae2f), and the loop crosses over at 1.77 to 2.62 MHz with 57.9 degrees or more.
 
-### Loop settles 30 ps early with the real filter (open)
-Cause: with C1 at 0.2 pF the pump's output jumps about 0.4 V during each pulse while the follower
-holds the dummy leg, and the net charge that leaves shifts the point of zero charge. The `pfdcp`
-bench, which holds the output, gives 15 ps at tt, but the loop bench's settling run settles at
--30 ps at tt, and a sustained run with the real filter puts the zero about 56 ps early.
-Fix: not made. The up driver's pull-downs (`XMupo_n1`, `XMupo_n2`) set that charge and are the
-first knob to try.
+### Loop settled 30 ps early with the real filter
+Cause: the `pfdcp` bench, which holds the output, gave 15 ps at tt, but the loop bench's settling
+run settled at -30 ps at tt and -51 ps at ff_cold. With C1 at 0.2 pF the pump's output jumps about
+0.4 V during each pulse, and the charge that leaves was taken as the cause. The settling-time
+attempts (below) found two differences between the settling run and the pump's bench instead:
+the behavioural feedback's slow tanh edge and the routes from detector to pump that the bench
+lacked, which hid the detector's runt up pulse.
+Fix: those two. The settling run now settles at 11.4, 12.9 and -7.7 ps at tt, ss_hot and ff_cold
+against the held-output bench's 12.9, 6.7 and 13.9 ps (`loop` and `pfdcp` bench runs of commit
+25aae2f).
 
 ### Spur taken at the held-output null overstated the ripple
 Cause: the ripple run delayed the feedback by the static phase error found with the output held
@@ -203,14 +228,37 @@ Cause: with the oscillator running on the filter the control line carries about 
 Fix: `fundamental` fits offset, drift and four harmonics of the reference over the last two
 periods, each sample the mean of a thirty-second of the period.
 
-### Mismatch samples over 50 ps (open)
+### Mismatch samples over 50 ps
 Cause: in the 20-sample run at tt the 90-unit pump gave 89.5 and 57.4 ps in samples 14 and 15 at
-0.4 V, within 12 ps at 0.85 and 1.3 V. With 45 units (CI run of commit 0faee17) six samples miss:
-samples 3, 14 and 15 give 92.8, 115.6 and 61.7 ps at 0.4 V, and samples 4, 6 and 20 give 2.2 to
-5.4 ns at one window point each, where the charge against edge offset must be nearly flat. The
-follower's offset, the 1 um rail replica devices at the bottom of the window and the rails'
-start-up are the suspects.
-Fix: not made yet. Listed in `signoff/pending`.
+0.4 V, within 12 ps at 0.85 and 1.3 V. With 45 units (CI run of commit 0faee17) six samples missed:
+samples 3, 14 and 15 gave 92.8, 115.6 and 61.7 ps at 0.4 V, and samples 4, 6 and 20 gave 2.2 to
+5.4 ns at one window point each. The kilo-picosecond samples went with the start-up fix below.
+The 0.4 V samples remained (87 to 110 ps in four samples). In them the detector rests with `up`
+or `dn` asserted at the operating point, so the dummy follower carries the whole 0.9 mA first. At
+0.4 V only its PMOS input pair works, on 20 uA against two 0.5 pF Miller capacitors, and `dummy`
+sat 60 to 170 mV under `out` for over 25 ns with the down switches in triode, so charge flowed
+between the two. Counted at the eighth cycle the same samples gave -1.4 to -27.7 ps, and removing
+the input pair's mismatch changed almost nothing. Attempts at tt and 0.4 V: the PMOS pair's tail
+doubled (sample 2 still 52.9 ps), smaller Miller capacitors (the charge slope fell 5 to 18 % at
+0.4 V), output devices four times larger alone (sample 14 still 57.4 ps), the tail tripled
+(passes, worst -38 ps).
+Fix: the PMOS pair's tail doubled to 40 uA, and the output devices with their level diodes four
+times larger, so the follower is back within a cycle. The 20-sample run at tt gives 1.5 to
+26.95 ps (sigma 7.77 ps, `signoff sim ... pfdcp --corner tt --samples 20`, with the detector's
+wider outputs), and the nominal charge slope moved by under 1.5 %.
+
+### Pump reference rested off after a supply ramp
+Cause: the cascoded reference leg and the `cascode_n` rail hold each other up. During a supply ramp
+the bias current charges `ibias` and about 65 pF of source gates to vdd while `cascode_n` is still
+low, and from there the 0.42/20 um pull-up gave under 1 uA, of which about 0.15 uA reached the
+copy leg, to pull about 70 pF on `vbias_p_ref` down by a threshold. At ss_hot it had moved 0.25 V
+after 60 us (`bias` bench, 1 us and 100 us ramps), while `iref_buf`, built from the same bias
+fingers, started within 1.73 us.
+Fix: a kick on `cascode_n` (1/0.5 um PMOS) gated by a sense pair that pulls its gate low only while
+`ibias` is present and `vbias_p_ref` is still high (a 20/2 um PMOS on `vbias_p_ref` against a 5/4 um
+NMOS on `ibias`). In operation the gate sits at 1.664 V on a 1.71 V supply at ss_hot, so the kick
+is off. Both ramps and the enable toggle start at tt, ss_hot and ff_cold (1.19 to 1.73 us and
+74.6 to 75.4 us) and at the four crossings.
 
 ### Detector devices over 1.95 V (open)
 Cause: the `pfdcp` bench now checks every detector and pump transistor pairwise over a cycle. At
@@ -236,6 +284,20 @@ Fix: a larger first inverter and pass gate. The crossings are now 0.89 to 1.02 V
 Cause: the long insertion delay and on-time left little time before the sampling edge.
 Fix: the on-time fix above, and the sampling delay chain shortened from L = 0.8 um to 0.7 um
 (1.46 ns at tt).
+
+### Runt up pulse under the routes to the pump
+Cause: the pump's benches drove the pump from the detector without the 6 fF routes that the loop
+carries on `up`, `upb`, `dn` and `dnb`. With them, the detector's output inverters (0.84/1.68 um)
+drove 18 to 26 fF each, and at ss_hot the up pulse of a near-zero offset was a runt of about
+270 ps that peaked at 1.44 V. The up switch hardly turned on, so the net charge rose at 2.9 mA
+(tt) to 3.7 mA (ss_hot) per second of offset near zero, three to four times the pump's current,
+where the bench without the routes read 1.5 to 1.7 mA. The settling run, which has the routes,
+gave 130 to 150 fC a cycle more than the pump's bench for the same edge sequence.
+Fix: the output pair's last inverters are three times as wide (2.52/5.04 um), and its pass gate and
+the complement's middle inverter twice. The pump's benches carry the loop's routes. Near zero the
+charge now rises at 1.2 to 1.5 mA against 0.78 to 0.9 mA of DC current at tt, ss_hot and ff_cold,
+and it crosses zero within 15 ps of zero offset (held output at 0.85 V, development runs of the
+pump's charge with the routes).
 
 ## Divide-by-2
 
@@ -386,12 +448,26 @@ collapsed (see the charge pump's entry on a sustained offset).
 Fix: in the pump. The settling run's step measurement refuses a run that has not settled before
 its last ten cycles, or prints a lower bound and `settling_run_settled = 0`.
 
-### Settling at ss_hot 20.7 % faster than the model (open)
-Cause: in the CI run of commit 0faee17 the settling run at ss_hot settles in 479 ns and the model in
-604 ns (11.4 % apart at tt, 3.0 % at ff_cold). The model's pump charge table is measured at
-0.85 V and scaled by the DC current, while the loop locks at 0.77 V at ss_hot, and the cycle
-model clamps the pump output at the rails where the transistors lose headroom earlier.
-Fix: not made yet. The charge table at the lock voltage is the first thing to measure.
+### Settling at ss_hot 20.7 % faster than the model
+Cause: in the CI run of commit 0faee17 the settling run at ss_hot settled in 479 ns and the model in
+604 ns (11.4 % apart at tt, 3.0 % at ff_cold). Three attempts, each on the same fit at ss_hot
+(development runs, schematic):
+1. The pump's charge table measured at the lock voltage (0.77 V) in place of 0.85 V. The model then
+   settled in 625 ns, further from the run, so the table's voltage was not the cause.
+2. A charge table over the whole step (-2 to +0.4 ns), each offset taken one cycle after rest on
+   the real filter with the oscillator's control load. The model's first four cycles after the
+   step then matched the run within 2 % of charge, but the model settled in 687.5 ns. Held at one
+   offset for twelve cycles the pump gave the same charge as after rest, so its own history was
+   not the cause either.
+3. The run's charge a cycle, taken from the current into the filter, against the same edge
+   sequence driven into the pump's bench, found two differences between the run and the benches.
+   The behavioural feedback's tanh edge (146 ps from 10 to 90 %) gave the detector 30 to 45 fC a
+   cycle more than the benches' 100 ps clock edges at the same crossing error, and the benches
+   lacked the routes from detector to pump (see the detector's runt up pulse).
+Fix: the settling run's feedback edge is a clipped sine that rises in 100 ps, like the benches'
+clocks and the divide-by-16's own output, the pump's benches carry the routes, and the detector's
+outputs were widened. The `loop` bench runs of commit 25aae2f give 5.0, 5.9 and 8.1 % at tt,
+ss_hot and ff_cold (settling run 896, 750 and 873 ns against the model's 853, 708 and 808 ns).
 
 ## Loop filter
 
