@@ -51,31 +51,29 @@ def test_a_curve_that_does_not_rise_is_refused():
         settling.oscillator_divider(CURVE, TARGET, 4e-12, 1.2, 0.3e-6, 1.8)
 
 
-def test_feedback_runs_at_a_32nd_of_the_tuned_frequency(tmp_path):
-    # 1.1 V on the control line is 55.6 % of the way from 0.85 to 1.3 V, so 55.6 MHz above the target
-    volts = 1.1
-    expected = (TARGET + 100e6 * (volts - 0.85) / 0.45) / 32
+def feedback_run(folder, volts, transient):
+    """The behavioural oscillator alone on a fixed control voltage, its feedback as a table."""
     deck = "\n".join(["behavioural oscillator", settling.oscillator_divider(CURVE, TARGET, 4e-12, 0.2, 0.3e-6, 1.8),
                       f"Vcontrol vctrl 0 {volts}", "Xoscillator vctrl fb 0 oscillator_divider",
                       ".ic v(xoscillator.excess)=0 v(xoscillator.highpass)=0",
                       ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                      "tran 50p 400n 0 50p", "wrdata fb.txt v(fb)", "quit", ".endc", ".end", ""])
-    (tmp_path / "deck.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True)
-    table = spice.read_table(tmp_path / "fb.txt")
+                      transient, "wrdata fb.txt v(fb)", "quit", ".endc", ".end", ""])
+    (folder / "deck.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True)
+    return spice.read_table(folder / "fb.txt")
+
+
+def test_feedback_runs_at_a_32nd_of_the_tuned_frequency(tmp_path):
+    # 1.1 V on the control line is 55.6 % of the way from 0.85 to 1.3 V, so 55.6 MHz above the target
+    volts = 1.1
+    expected = (TARGET + 100e6 * (volts - 0.85) / 0.45) / 32
+    table = feedback_run(tmp_path, volts, "tran 50p 400n 0 50p")
     assert waveform.frequency(table["time"], table["v(fb)"], 0.9, start=50e-9) == pytest.approx(expected, rel=2e-4)
 
 
 def test_feedback_edge_takes_the_bench_clock_edge(tmp_path):
     # A 100 ps edge from 0 to 100 % is 80 ps from 10 to 90 %
-    deck = "\n".join(["behavioural oscillator", settling.oscillator_divider(CURVE, TARGET, 4e-12, 0.2, 0.3e-6, 1.8),
-                      "Vcontrol vctrl 0 0.85", "Xoscillator vctrl fb 0 oscillator_divider",
-                      ".ic v(xoscillator.excess)=0 v(xoscillator.highpass)=0",
-                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                      "tran 1p 30n 0 1p", "wrdata fb.txt v(fb)", "quit", ".endc", ".end", ""])
-    (tmp_path / "deck.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True)
-    table = spice.read_table(tmp_path / "fb.txt")
+    table = feedback_run(tmp_path, 0.85, "tran 1p 30n 0 1p")
     low = waveform.crossings(table["time"], table["v(fb)"], 0.18, "rise")
     high = waveform.crossings(table["time"], table["v(fb)"], 1.62, "rise")
     high = high[high > 1e-9]
