@@ -27,8 +27,9 @@ reference rate runs both calibrations, detects lock and its loss, and holds the 
 Every figure below is from the schematic (nothing is drawn yet) or from the loop model fitted to
 the schematic blocks at the same corner, as the Source column says. The rows of the `pfdcp`,
 `model` and `loop` benches come from `signoff sim` runs of commit 25aae2f, one bench at one corner
-each (`make bench BENCH=... CORNER=...`), and the mismatch row from the 20-sample run on the same
-detector and pump (`make mismatch`). The `vco` and `ilfd` rows and the logic rows come from the
+each (`make bench BENCH=... CORNER=...`), and the mismatch row from the clean-clone CI run of
+commit a300d48 (53 minutes on 8 cores, SIGNOFF OPEN on the flow rows alone), which gave the same
+figures for the other rows of those benches. The `vco` and `ilfd` rows and the logic rows come from the
 clean-clone CI run of commit 0faee17 (`.ci/run`, 54 minutes on 8 cores). The oscillator's cell
 changed after that run only in the enable of its varactor ladder, which left every steady-state
 figure of the `vco` bench unchanged in the fifth digit, and the logic bench gives 0 of 66 on the
@@ -42,7 +43,7 @@ regenerated plant parameters of commit 25aae2f.
 | Divider lock, lowest input (GHz) | at most 1.4509 | 1.4331 or lower | 1.4331 or lower | 1.4331 or lower | `ilfd` bench, schematic | met |
 | Divider lock, highest input (GHz) | at least 1.5514 | 1.5755 or higher | 1.5755 or higher | 1.5755 or higher | `ilfd` bench, schematic | met |
 | Static phase error (ps) | at most 50 | 12.9 | 6.7 | 13.9 | `pfdcp` bench, schematic | met |
-| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 1.5 to 26.95 | | | `pfdcp` bench, schematic | met |
+| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 3.7 to 39.8 | | | `pfdcp` bench, schematic, clean-clone CI run of commit a300d48 | met |
 | Reference spur (dBc) | at most -40 (stretch -45) | -66.3 | -61.3 | -65.8 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
 | Loop bandwidth, least (MHz) | at least 1.5 | 1.95 | 2.26 | 1.77 | `model` bench, model | met |
 | Loop bandwidth, largest (MHz) | at most 4 | 2.23 | 2.62 | 2.05 | `model` bench, model | met |

@@ -245,7 +245,8 @@ doubled (sample 2 still 52.9 ps), smaller Miller capacitors (the charge slope fe
 Fix: the PMOS pair's tail doubled to 40 uA, and the output devices with their level diodes four
 times larger, so the follower is back within a cycle. The 20-sample run at tt gives 1.5 to
 26.95 ps (sigma 7.77 ps, `signoff sim ... pfdcp --corner tt --samples 20`, with the detector's
-wider outputs), and the nominal charge slope moved by under 1.5 %.
+wider outputs), and the nominal charge slope moved by under 1.5 %. The CI run of commit a300d48,
+whose bias cell has one more device and so other draws, gives 3.7 to 39.8 ps.
 
 ### Pump reference rested off after a supply ramp
 Cause: the cascoded reference leg and the `cascode_n` rail hold each other up. During a supply ramp
