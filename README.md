@@ -206,7 +206,7 @@ make setup test     # the tests of the project's own code, netlists and logic
 and its folder is `build/BENCH-CORNER`, so two corners can run side by side. Run times on one
 thread, with the machine shared by other runs: `vco` 3 to 5 minutes, `bias`, `tspc16` and
 `outbuf` 2 to 6, `pfdcp` about 10, `ilfd` 17 to 22, `model` 7 to 11 (15 at tt with the noise
-runs), `loop` 18 to 21 (commit 25aae2f), `logic` 2 (it has no corners). `make mismatch` runs the detector
+runs), `loop` 18 to 26 (commit 25aae2f, 23 to 26 in CI), `logic` 2 (it has no corners). `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
