@@ -146,9 +146,9 @@ XMlevel_p_source class_p ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=
 
 * Follower output stage
 * Each side carries the whole pump current into or out of the dummy leg during a long
-* acquisition pulse. At 25/10 um the drive nodes swung 0.45 V to do so and took over 25 ns
-* to come back at 0.4 V, which left the dummy leg 90 mV low in the next cycles, so the
-* devices are four times that.
+* acquisition pulse. At 25/10 um, after carrying 0.9 mA at 0.4 V, drive_p took 25 ns to
+* come back from 1.50 V and the dummy leg sat 60 to 170 mV under the output meanwhile, so
+* the devices are four times that.
 XMamp_drive dummy drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 m=4 ad=7.25 as=7.25 pd=52.9 ps=52.9
 XMamp_sink dummy drive_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 m=4 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XCamp_miller_p drive_p zero_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16

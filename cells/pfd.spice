@@ -6,8 +6,8 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.4
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends pfd_inv
 
-* Pump drivers. Each output carries 12 to 20 fF of pump gates and its 6 fF route, and with the
-* large inverter there the up pulse at ss_hot was a runt that peaked at 1.44 V, so the pump's
+* Pump drivers. Each output carries 12 to 17 um of pump gates and its 6 fF route. With the
+* large inverter there the up pulse of each pair peaked at 1.44 V at ss_hot, and the pump's
 * net charge rose at 3.7 mA near zero against 0.78 mA of pump current.
 .subckt pfd_inv_out a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.73 as=0.73 pd=6.2 ps=6.2

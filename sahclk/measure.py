@@ -325,7 +325,7 @@ def enable_lines(corner, band, load):
 
     The divider search has held the filter at the pump's vmid for tens of
     microseconds, so the run starts it at the hold level and the pump's hold
-    keeps it there; held_control checks that it stays.
+    keeps it there; held_control checks it over the count window.
     """
     vdd = corner.vdd
     enable = f"PWL(0 0 {ENABLE_RISE:.4e} 0 {ENABLE_RISE + 100e-12:.4e} {vdd})"
@@ -341,15 +341,19 @@ def enable_lines(corner, band, load):
     return lines + [".nodeset " + " ".join(f"v({gate})={taps[int(gate[-1]) - 1]:.4g}" for gate in GATES)]
 
 
-def held_control(table, before=ENABLE_RISE):
-    """Control voltage before vco_en rises, which must be the pump's vmid."""
+def held_control(table, start=ENABLE_WINDOW[0], stop=ENABLE_WINDOW[1]):
+    """Mean control voltage over the count window, which must be the pump's vmid.
+
+    The line carries about 0.1 V of the tank's second harmonic, so the means
+    are compared, not the samples.
+    """
     missing = [name for name in ("time", "v(vctrl)", "v(vmid)") if name not in table]
     if missing:
         raise waveform.MeasurementError(f"the run holds no {', '.join(missing)}")
-    early = table["time"] < before
-    if np.count_nonzero(early) < 2:
-        raise waveform.MeasurementError("the run holds no samples before vco_en rises")
-    vctrl, vmid = float(np.mean(table["v(vctrl)"][early])), float(np.mean(table["v(vmid)"][early]))
+    window = (table["time"] >= start) & (table["time"] <= stop)
+    if np.count_nonzero(window) < 2:
+        raise waveform.MeasurementError("the run holds no samples in the count window")
+    vctrl, vmid = float(np.mean(table["v(vctrl)"][window])), float(np.mean(table["v(vmid)"][window]))
     if abs(vctrl - vmid) > HOLD_TOLERANCE:
         raise waveform.MeasurementError(f"the pump's hold left the control line at {vctrl:.4f} V, its vmid is {vmid:.4f} V")
     return vctrl
@@ -359,7 +363,7 @@ def enable_settling(corner, band, load, start=ENABLE_WINDOW[0], stop=ENABLE_WIND
     """Frequency shortly after vco_en rises, from the state the divider search leaves, against the settled one."""
     table = loop.transients(corner, "enable", enable_lines(corner, band, load), [[]], f"{stop:.4e}", TANK_STEP,
                             ["v(tankp)", "v(tankn)", "v(vctrl)", "v(vmid)"])[0]
-    held_control(table)
+    held_control(table, start, stop)
     return loop.tank_frequency(table, start, "")
 
 

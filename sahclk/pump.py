@@ -40,7 +40,7 @@ def blocks(corner, hold_output):
              "Xpfd ref fb en up upb dn dnb phase_ok vdd_pfd 0 pfd",
              "Xpump up upb dn dnb iref_cp hold vmid out vdd_pump 0 chargepump",
              # Routes between the blocks, as in the loop. Without them the bench read the charge's
-             # slope near zero at 1.5 mA where the loop saw 3.7 mA (ss_hot, smaller detector outputs).
+             # slope near zero at 1.5 mA, with them 3.7 mA (ss_hot, smaller detector outputs).
              "Cw_fb fb 0 20f", "Cw_up up 0 6f", "Cw_upb upb 0 6f", "Cw_dn dn 0 6f", "Cw_dnb dnb 0 6f"]
     if hold_output:
         lines.append("Vout out 0 0.85")

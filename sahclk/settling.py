@@ -7,7 +7,7 @@ import numpy as np
 from . import loop, waveform
 
 # Feedback edge from 0 to 100 %, as the benches' clocks and near the divide-by-16's own edge.
-# A tanh edge of 146 ps from 10 to 90 % gave the detector 30 to 45 fC a cycle more than the
+# A tanh edge of 146 ps from 10 to 90 % gave the detector 19 to 31 fC a cycle more than the
 # pump's bench at the same crossing error (ss_hot), which moved the settling tail.
 FEEDBACK_EDGE = 100e-12
 

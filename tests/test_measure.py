@@ -151,16 +151,22 @@ def test_band_search_start_guesses_follow_the_supply():
 
 
 def held_table(vctrl, vmid):
-    time = np.linspace(0, 2e-9, 21)
-    return {"time": time, "v(vctrl)": np.full(21, vctrl), "v(vmid)": np.full(21, vmid)}
+    # 0.1 V of ripple on the line, whose mean is vctrl, and the line kicked away before the window
+    time = np.linspace(0, 100e-9, 1001)
+    line = vctrl + 0.1 * np.sin(2 * np.pi * 3e9 * time)
+    line[time < 50e-9] += 0.05
+    return {"time": time, "v(vctrl)": line, "v(vmid)": np.full(time.size, vmid)}
 
 
 def test_held_control_is_the_pump_vmid():
-    assert measure.held_control(held_table(0.848, 0.846)) == pytest.approx(0.848)
-    assert measure.held_control(held_table(0.844, 0.846)) == pytest.approx(0.844)
+    assert measure.held_control(held_table(0.848, 0.846), 60e-9, 100e-9) == pytest.approx(0.848, abs=1e-3)
+    assert measure.held_control(held_table(0.844, 0.846), 60e-9, 100e-9) == pytest.approx(0.844, abs=1e-3)
     for vctrl, vmid in ((0.87, 0.846), (0.82, 0.846), (0.846, 0.87)):
         with pytest.raises(MeasurementError):
-            measure.held_control(held_table(vctrl, vmid))
+            measure.held_control(held_table(vctrl, vmid), 60e-9, 100e-9)
+    # The kick before the window is 50 mV, so a window over it fails
+    with pytest.raises(MeasurementError):
+        measure.held_control(held_table(0.846, 0.846), 0.0, 45e-9)
 
 
 def test_held_control_needs_its_probes_before_the_enable():
@@ -168,4 +174,4 @@ def test_held_control_needs_its_probes_before_the_enable():
     with pytest.raises(MeasurementError):
         measure.held_control({"time": table["time"], "v(vctrl)": table["v(vctrl)"]})
     with pytest.raises(MeasurementError):
-        measure.held_control(table, before=0.0)
+        measure.held_control(table, 200e-9, 300e-9)

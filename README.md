@@ -74,7 +74,10 @@ buffers 0.30, filter resistors 0.12, oscillator 0.07, dividers 0.36, bias 0.16, 
 2.08, divide-by-16 0.12, pump 1.50, detector 0.06, bias 0.13.
 
 Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`, schematic), which no
-row of the specification holds:
+row of the specification holds. The control voltage, the detector's device voltage and the wait
+come from runs of commit 25aae2f, the others from runs on the cells of commit da941ac, which
+commit 25aae2f left unchanged in these figures (the `vco` bench equal to the fifth digit, the
+`bias` bench's iref_cp again 20.0, 17.1 and 23.7 uA):
 
 | Figure | tt | ss_hot | ff_cold | Plan |
 |---|---|---|---|---|

@@ -118,10 +118,16 @@ Fix: not made. Moving `XMrefen` onto `bias_en` removes the overshoot (a developm
 left -0.07 % at 400 ns), and the model's tuning runs want one long held run a corner to correct
 for the gates. Listed in `signoff/pending`.
 
-### Operating point of the band-search start failed at ss_hot
+### Operating point of the band-search start failed
 Cause: with the pump holding the control line and the tank kicked by `.ic`, the first Newton steps
-overflowed the varactor model's cosh, which `spice.run` counts as an error.
-Fix: a `.nodeset` at mid-supply for the filter's nodes and the varactor gates.
+overflowed the varactor model's cosh at ss_hot, which `spice.run` counts as an error. A `.nodeset`
+at mid-supply for the filter and the varactor gates mended ss_hot, but with the wider detector
+outputs the same overflow came back at tt and ss_hot in the `loop` bench.
+Fix: the run starts the filter at the hold level with `.ic`, as the divider search leaves it, and
+the varactor gates get their ladder taps as a `.nodeset`. The check of the held line looks at the
+mean over the count window, where it sits within 0.4 mV of the pump's `vmid` at tt, ss_hot and
+ff_cold (CI run of commit a300d48), since the line carries about 0.1 V of the tank's second
+harmonic.
 
 ### Swing outside 0.9 to 1.5 V at the crossings (open)
 Cause: the oscillator's bias is the PTAT part alone, which follows Vt over R. At the crossings of
@@ -289,8 +295,9 @@ Fix: the on-time fix above, and the sampling delay chain shortened from L = 0.8 
 ### Runt up pulse under the routes to the pump
 Cause: the pump's benches drove the pump from the detector without the 6 fF routes that the loop
 carries on `up`, `upb`, `dn` and `dnb`. With them, the detector's output inverters (0.84/1.68 um)
-drove 18 to 26 fF each, and at ss_hot the up pulse of a near-zero offset was a runt of about
-270 ps that peaked at 1.44 V. The up switch hardly turned on, so the net charge rose at 2.9 mA
+drove 12 to 17 um of pump gates each, and in the settling run at ss_hot the up pulse that ends
+each pulse pair (about 260 ps) peaked at 1.44 V. Near zero offset the up switch then hardly
+turned on, so the net charge rose at 2.9 mA
 (tt) to 3.7 mA (ss_hot) per second of offset near zero, three to four times the pump's current,
 where the bench without the routes read 1.5 to 1.7 mA. The settling run, which has the routes,
 gave 130 to 150 fC a cycle more than the pump's bench for the same edge sequence.
@@ -462,7 +469,7 @@ Cause: in the CI run of commit 0faee17 the settling run at ss_hot settled in 479
    not the cause either.
 3. The run's charge a cycle, taken from the current into the filter, against the same edge
    sequence driven into the pump's bench, found two differences between the run and the benches.
-   The behavioural feedback's tanh edge (146 ps from 10 to 90 %) gave the detector 30 to 45 fC a
+   The behavioural feedback's tanh edge (146 ps from 10 to 90 %) gave the detector 19 to 31 fC a
    cycle more than the benches' 100 ps clock edges at the same crossing error, and the benches
    lacked the routes from detector to pump (see the detector's runt up pulse).
 Fix: the settling run's feedback edge is a clipped sine that rises in 100 ps, like the benches'
