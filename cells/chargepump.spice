@@ -20,7 +20,7 @@ XRfilter_n ibias vbias_n vss sky130_fd_pr__res_xhigh_po w=1.41 l=9
 XRfilter_p vbias_p_ref vbias_p vss sky130_fd_pr__res_xhigh_po w=1.41 l=9
 
 * Pump sources, 45 units each
-* The switches stay sized for 90 units. Near lock the net charge rises about twice as
+* The switches stay sized for 90 units. Near lock the net charge rises 1.3 to 1.6 times as
 * fast as the DC current (switching charge of the source drains that grows with the
 * pulse width), so the unit count is halved to put the loop's crossover back in range.
 XMdown down_source vbias_n vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 m=45 ad=11.6 as=11.6 pd=82.32 ps=82.32
