@@ -221,7 +221,7 @@ The second table holds the findings from the first landing.
    * - D12
      - 400 uA cannot hold bandwidth and margin with the 4 to 7 pF on the control line.
      - serious
-     - Pump of 45 units of 20 uA a side (0.9 mA DC), whose net charge near lock rises at about twice that, with a class-AB follower, and R2 = 1.75 kohm.
+     - Pump of 45 units of 20 uA a side (0.9 mA DC), whose net charge near lock rises 1.3 to 1.6 times as fast (``model`` bench, commit 25aae2f), with a class-AB follower, and R2 = 1.75 kohm.
      - ``model`` bench rows and power, ``pfdcp`` spur at the new current.
    * - D13
      - The divider's trim bound did not survive extraction, and an end code was never counted.
@@ -266,7 +266,7 @@ The third holds what the new benches found.
      - Flat counts are followed by counts of bands 0 and 7, and the end band whose count moved is taken. It adds 264 cycles in that case only.
      - ``logic`` bench ``end_band_7_above_preset`` at ff_cold and ``end_band_{0,7}_flat_search`` at every corner.
    * - B4
-     - With the loop's 6 fF routes between detector and pump, the detector's up pulse near zero offset was a runt (1.44 V peak at ss_hot), and the net charge rose at 2.9 to 3.7 mA near zero against 0.78 to 0.9 mA of pump current. The pump's benches had no routes and read half of that, and the settling run disagreed with the model by 20.7 % at ss_hot.
+     - With the loop's 6 fF routes between detector and pump, the detector's up pulse near zero offset was a runt (1.44 V peak at ss_hot), and the net charge rose at 2.9 to 3.7 mA near zero against 0.78 to 1.07 mA of pump current. The pump's benches had no routes and read 1.5 to 1.7 mA, and the settling run disagreed with the model by 20.7 % at ss_hot.
      - serious
      - Detector output pair with last stages three times as wide; the pump's benches carry the loop's routes; the settling run's feedback edge rises in 100 ps like the benches' clocks.
      - ``pfdcp`` and ``model`` benches (charge against offset with the routes), ``loop`` bench ``settling_error_pct`` at every corner, ``tests/test_settling.py`` (``test_feedback_edge_takes_the_bench_clock_edge``), ``tests/test_pump.py`` (``test_current_sweep_leaves_no_floating_node``).

@@ -297,13 +297,13 @@ Cause: the pump's benches drove the pump from the detector without the 6 fF rout
 carries on `up`, `upb`, `dn` and `dnb`. With them, the detector's output inverters (0.84/1.68 um)
 drove 12 to 17 um of pump gates each, and in the settling run at ss_hot the up pulse that ends
 each pulse pair (about 260 ps) peaked at 1.44 V. Near zero offset the up switch then hardly
-turned on, so the net charge rose at 2.9 mA
-(tt) to 3.7 mA (ss_hot) per second of offset near zero, three to four times the pump's current,
-where the bench without the routes read 1.5 to 1.7 mA. The settling run, which has the routes,
-gave 130 to 150 fC a cycle more than the pump's bench for the same edge sequence.
+turned on, and the net charge against edge offset rose at 2.9 mA (tt) to 3.7 mA (ss_hot), three
+to five times the pump's current, where the bench without the routes read 1.5 to 1.7 mA. In the
+cycles after the step the settling run, which has the routes, gave 120 to 170 fC a cycle more
+than the pump's bench driven with the same edge sequence.
 Fix: the output pair's last inverters are three times as wide (2.52/5.04 um), and its pass gate and
 the complement's middle inverter twice. The pump's benches carry the loop's routes. Near zero the
-charge now rises at 1.2 to 1.5 mA against 0.78 to 0.9 mA of DC current at tt, ss_hot and ff_cold,
+charge now rises at 1.2 to 1.5 mA against 0.78 to 1.07 mA of DC current at tt, ss_hot and ff_cold,
 and it crosses zero within 15 ps of zero offset (held output at 0.85 V, development runs of the
 pump's charge with the routes).
 
