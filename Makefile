@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= vco
 PYTHON ?= python3
 
-.PHONY: setup test loop whole-loop bench mismatch crossings signoff dev-loop logic-parameters clean
+.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings signoff dev-loop logic-parameters clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt -r doc/plots/requirements.txt
@@ -12,8 +12,28 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn divider. The kit's device generators run in a virtual environment of
+# their own outside the project, since they need gdsfactory.
+LAYOUT_VENV ?= $(HOME)/.cache/sahclk/layout
+LAYOUT_PYTHON := $(LAYOUT_VENV)/bin/python
+
+layout-env: $(LAYOUT_VENV)/installed
+
+$(LAYOUT_VENV)/installed: layout/requirements.txt
+	$(PYTHON) -m venv $(LAYOUT_VENV)
+	$(LAYOUT_PYTHON) -m pip install --quiet -r layout/requirements.txt
+	touch $@
+
+layout: $(LAYOUT_VENV)/installed
+	$(LAYOUT_PYTHON) layout/ilfd.py
+
+# Magic's netlist of the drawn divider, with its parallel fingers merged for the benches
+extract: layout
+	signoff extract layout/magic.toml ilfd
+	$(PYTHON) layout/merge_fingers.py build/extracted/ilfd.spice build/extracted/ilfd_merged.spice
+
 # Transistor loop at one corner, through signoff's own corner set-up
-loop:
+loop: extract
 	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0 --out build/loop-$(CORNER)
 
 # The whole loop on transistors through the 30 degree step (35 minutes or more a corner)
@@ -23,22 +43,22 @@ whole-loop:
 	  status=$$?; cat build/whole-$(CORNER)/figures.txt; exit $$status
 
 # One bench at one corner, each in its own folder, e.g. make bench BENCH=vco CORNER=ss_hot
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/$(BENCH)-$(CORNER)
 
 # The detector and pump's 20 mismatch samples at tt
-mismatch:
+mismatch: extract
 	signoff sim $(CONFIG) pfdcp --corner tt --samples 20 --out build/pfdcp-mismatch
 
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := vco bias tspc16 outbuf pfdcp ilfd
-crossings:
+crossings: extract
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings-$$bench-$$corner; \
 	done; done; $(PYTHON) doc/corners.py
 
-signoff:
+signoff: extract
 	signoff run $(CONFIG)
 
 # Development loop with some blocks behavioural, e.g. make dev-loop MODELS="vco ilfd"
@@ -46,7 +66,7 @@ dev-loop:
 	PYTHONPATH=$(CURDIR) $(PYTHON) benches/loop.py --corner $(CORNER) --behavioural "$(MODELS)"
 
 # The logic bench's plant parameters, measured on the cells at every corner (about an hour)
-logic-parameters:
+logic-parameters: extract
 	PYTHONPATH=$(CURDIR) $(PYTHON) benches/logic/generate.py
 
 clean:

@@ -16,6 +16,11 @@ TANK_RESISTANCE = 190
 LOWEST, HIGHEST = 1.4331e9, 1.5755e9
 ROW_EDGES = (1.4509e9, 1.5514e9)
 
+# Output range of the loop, 32 times 45.8 and 48.0 MHz, and the divider alone's wider sweep, which
+# finds the edges themselves where they lie within 15 % of the ends
+BAND = (1.4656e9, 1.536e9)
+ALONE_LIMITS = (0.85 * BAND[0], 1.15 * BAND[1])
+
 # The walk holds each input for a stair and judges the end of it. The first stair starts from the
 # preset ring and needs longer. Later ones start from the ring locked one step nearer the channel,
 # which is how the loop reaches its input.
@@ -43,6 +48,17 @@ FREE_START = 16e-9
 # cycles are still lopsided, and the TSPC input takes that as an offset it sheds over about 20 ns.
 PRESETS = [("xpll.xilfd.outp", 0.65), ("xpll.xilfd.outn", 0.65)]
 PRESETS += [(f"xpll.xtspc.{node}", 0.5) for node in ("gp", "gn", "ap", "an")]
+
+# The divider alone: the bias cell's iref_ilfd at tt into its bias port, and on each output the
+# TSPC divider's input and the loop's 10 fF route. The TSPC input is 3 um of gate at 0.9 fF/um
+# (the kit's model at tt), raised to 6 fF by its inverter's Miller gain (an AC run gives 6.1 fF).
+ALONE_BIAS = 20e-6
+TSPC_INPUT = "6f"
+ROUTE = "10f"
+ALONE_PORTS = "injp injn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd_ilfd 0"
+
+# A lopsided start on the outputs too, since an extracted netlist need not keep the ring's inner names
+ALONE_PRESETS = [("xilfd.stage1p", 0.9), ("xilfd.stage1n", 0.6), ("divp", 0.7), ("divn", 0.6)]
 
 # Blocks of the loop's deck that the divider runs need
 BLOCKS = ["bias", "ilfd", "tspc16"]
@@ -74,7 +90,7 @@ def tank_swings(corner, controls, bands=tuple(range(8)), name="swing"):
             for run, table in zip(runs, tables)}
 
 
-def stairs(channel, side):
+def stairs(channel, side, limits=(LOWEST, HIGHEST)):
     """Input frequencies from the channel outward in steps of STEP of it, ending on the sweep's limit.
 
     The rows' edges are added where the walk passes them, so that an edge
@@ -82,9 +98,9 @@ def stairs(channel, side):
     """
     if side not in (-1, 1):
         raise ValueError("side is -1 for the low edge or +1 for the high edge")
-    if not LOWEST < channel < HIGHEST:
+    if not limits[0] < channel < limits[1]:
         raise ValueError(f"the channel {channel / 1e9:.4f} GHz is outside the sweep")
-    limit = LOWEST if side < 0 else HIGHEST
+    limit = limits[0] if side < 0 else limits[1]
     count = int(np.ceil(abs(limit / channel - 1) / STEP - 1e-9))
     frequencies = [channel * (1 + side * STEP * step) for step in range(count)] + [limit]
     rows = [row for row in ROW_EDGES if 0 < side * (row - channel) < side * (limit - channel)]
@@ -117,29 +133,57 @@ def circuit(corner, code, swing, frequencies):
     if placed[1] != 1:
         raise waveform.MeasurementError("the loop's deck has no divider instance on vdd")
     lines[0] = placed[0]
-    times, phases = phase_points(frequencies)
-    points = " ".join(f"{time:.6e} {phase:.6f}" for time, phase in zip(times, phases))
-    lines += [f"Vilfd vdd_ilfd 0 {vdd}", f"Vphase phase 0 PWL({points})",
-              f"Btankp source_p 0 V = {vdd} + {swing / 2:.4f} * sin(2 * pi * v(phase))",
-              f"Btankn source_n 0 V = {vdd} - {swing / 2:.4f} * sin(2 * pi * v(phase))",
-              f"Rtankp source_p tankp {TANK_RESISTANCE}", f"Rtankn source_n tankn {TANK_RESISTANCE}",
-              "Rcp iref_cp 0 20k", "Rvco iref_vco 0 10k", "Rbuf iref_buf 0 20k"]
+    injection, times = stepped_sine(vdd, swing, frequencies, "tankp", "tankn")
+    lines += [f"Vilfd vdd_ilfd 0 {vdd}", *injection, "Rcp iref_cp 0 20k", "Rvco iref_vco 0 10k", "Rbuf iref_buf 0 20k"]
     return lines, times
 
 
-def free_running(corner, code):
+def stepped_sine(vdd, swing, frequencies, positive, negative):
+    """Sources for a differential sine about vdd, stepped through the frequencies, behind the tank's resistance."""
+    times, phases = phase_points(frequencies)
+    points = " ".join(f"{time:.6e} {phase:.6f}" for time, phase in zip(times, phases))
+    lines = [f"Vphase phase 0 PWL({points})",
+             f"Btankp source_p 0 V = {vdd} + {swing / 2:.4f} * sin(2 * pi * v(phase))",
+             f"Btankn source_n 0 V = {vdd} - {swing / 2:.4f} * sin(2 * pi * v(phase))",
+             f"Rtankp source_p {positive} {TANK_RESISTANCE}", f"Rtankn source_n {negative} {TANK_RESISTANCE}"]
+    return lines, times
+
+
+def alone_circuit(corner, code, swing, frequencies):
+    """The divider cell alone on bench sources, its outputs loaded as in the loop, injected like circuit().
+
+    Inner presets that the netlist lacks are left out, and the lopsided
+    outputs still start the ring.
+    """
+    vdd = corner.vdd
+    body = re.search(r"(?ims)^\.subckt\s+ilfd\b.*?^\.ends", corner.netlist)
+    if not body:
+        raise waveform.MeasurementError("no subcircuit ilfd in the netlist")
+    presets = [(node, vdd * share) for node, share in ALONE_PRESETS
+               if "." not in node or re.search(rf"\s{node.split('.')[1]}\s", body[0])]
+    lines = [f"Xilfd {ALONE_PORTS} ilfd", f"Vilfd vdd_ilfd 0 {vdd}", f"Iilfd 0 ibias {ALONE_BIAS}",
+             f"Vinj_en inj_en 0 {vdd}", *loop.code_sources("t", code, 6, vdd),
+             f"Ctspc_p divp 0 {TSPC_INPUT}", f"Ctspc_n divn 0 {TSPC_INPUT}",
+             f"Cw_divp divp 0 {ROUTE}", f"Cw_divn divn 0 {ROUTE}"]
+    injection, times = stepped_sine(vdd, swing, frequencies, "injp", "injn")
+    lines += injection
+    lines.append(f".ic {' '.join(f'v({node})={volts:.5g}' for node, volts in presets)}")
+    return lines, times
+
+
+def free_running(corner, code, build=circuit):
     """Free-running frequency at a code, with the oscillator off and the injection gate at its bias."""
-    lines, _ = circuit(corner, code, 0.0, [1.5e9])
+    lines, _ = build(corner, code, 0.0, [1.5e9])
     step = f"{1 / 1.25e9 / 50:.3e}"
     table = loop.transients(corner, f"free{code}", lines, [[]], f"{FREE_STOP:.4e}", step, PROBES)[0]
     return waveform.frequency(table["time"], table["v(divp)"] - table["v(divn)"], 0.0, start=FREE_START)
 
 
-def search(corner, reference, measured):
+def search(corner, reference, measured, build=None):
     """Every code the divider search can end on at a reference, measuring codes not yet in measured."""
     def ratio(code):
         if code not in measured:
-            measured[code] = free_running(corner, code)
+            measured[code] = free_running(corner, code) if build is None else free_running(corner, code, build)
         return measured[code] / 16 / reference
 
     return reachable_codes(ratio)[0]
@@ -191,12 +235,14 @@ def edge(frequencies, states):
     return float(frequencies[last]), last == len(states) - 1
 
 
-def walk(corner, code, swing, channel, side, name, probes=()):
+def walk(corner, code, swing, channel, side, name, probes=(), build=circuit, limits=(LOWEST, HIGHEST)):
     """One edge at a code and swing: the frequencies, lock states, the edge, and the run's table."""
-    frequencies = stairs(channel, side)
-    lines, times = circuit(corner, code, swing, frequencies)
+    frequencies = stairs(channel, side, limits)
+    lines, times = build(corner, code, swing, frequencies)
     step = f"{1 / max(frequencies) / 50:.3e}"
-    table = loop.transients(corner, name, lines, [[]], f"{times[-1]:.6e}", step, PROBES + list(probes))[0]
+    # One step past the last stair, since a stop printed to six digits can fall a hair short of it
+    stop = f"{times[-1] + float(step):.6e}"
+    table = loop.transients(corner, name, lines, [[]], stop, step, PROBES + list(probes))[0]
     states = stair_states(table["time"], table["v(divp)"] - table["v(divn)"], frequencies, times)
     found, held = edge(frequencies, states)
     settled = (table["time"] >= times[1] - WINDOW) & (table["time"] <= times[1])
@@ -212,6 +258,17 @@ def worst(ranges):
     low = max(ranges, key=lambda entry: entry[0])
     high = min(ranges, key=lambda entry: entry[2])
     return low[0], low[1], high[2], high[3]
+
+
+def lock_excess(ranges):
+    """Smallest lock range beyond either end of BAND, in percent of that end, over (low, high) edges."""
+    ranges = [(float(low), float(high)) for low, high in ranges]
+    if not ranges:
+        raise waveform.MeasurementError("no lock range to judge")
+    for low, high in ranges:
+        if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+            raise waveform.MeasurementError(f"a lock range of {low} to {high} Hz is not a range")
+    return 100 * min(min((BAND[0] - low) / BAND[0], (high - BAND[1]) / BAND[1]) for low, high in ranges)
 
 
 # Device terminals that the voltage rule covers, by position after the instance name

@@ -247,3 +247,76 @@ def test_tank_swings_come_back_by_band_and_control(monkeypatch):
     assert list(swings) == [(0, 0.4), (0, 1.3), (7, 0.4), (7, 1.3)]
     assert swings[7, 1.3] == pytest.approx(0.53, rel=1e-3) and swings[0, 0.4] == pytest.approx(0.50, rel=1e-3)
     assert seen["runs"][3] == ["alter vcontrol dc=1.3", "alter vb0 dc=1.8", "alter vb1 dc=1.8", "alter vb2 dc=1.8"]
+
+
+def test_lock_excess_with_known_edges():
+    # 1.4331 GHz is 2.22 % under 1.4656 GHz, and 1.5755 GHz 2.57 % over 1.536 GHz
+    assert divider.lock_excess([(1.4331e9, 1.5755e9)]) == pytest.approx(2.2175, abs=1e-3)
+    # An edge inside the band is a negative excess
+    assert divider.lock_excess([(1.48e9, 1.60e9)]) == pytest.approx(-0.9825, abs=1e-3)
+
+
+def test_lock_excess_takes_the_worst_side_in_both_orders():
+    # 0.91 % over the high end at the first range, against 1.06 % under the low end at the second
+    high_side = [(1.40e9, 1.55e9), (1.45e9, 1.60e9)]
+    # 0.38 % under the low end at the first range
+    low_side = [(1.46e9, 1.60e9), (1.40e9, 1.58e9)]
+    for ranges in (high_side, high_side[::-1]):
+        assert divider.lock_excess(ranges) == pytest.approx(0.9115, abs=1e-3)
+    for ranges in (low_side, low_side[::-1]):
+        assert divider.lock_excess(ranges) == pytest.approx(0.3821, abs=1e-3)
+
+
+def test_lock_excess_refuses_garbled_ranges():
+    for ranges in ([], [(np.nan, 1.6e9)], [(1.6e9, 1.4e9)], [(1.4e9,)], [(0.0, 1.6e9)]):
+        with pytest.raises(ValueError):
+            divider.lock_excess(ranges)
+
+
+class CellCorner(Corner):
+    netlist = ".subckt ilfd injp injn inj_en t0 t1 t2 t3 t4 t5 ibias outp outn vdd vss\nXM1 stage1p outn tail1 vss nfet\n.ends ilfd\n"
+
+
+def test_alone_circuit_places_the_cell_on_bench_sources():
+    lines, times = divider.alone_circuit(CellCorner, 33, 1.5, [1.5e9, 1.6e9])
+    deck = "\n".join(lines)
+    assert "Xilfd injp injn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd_ilfd 0 ilfd" in deck
+    assert "Vilfd vdd_ilfd 0 1.8" in deck and "Iilfd 0 ibias 2e-05" in deck and "Vinj_en inj_en 0 1.8" in deck
+    # Code 33 sets bits 0 and 5
+    assert "Vt0 t0 0 1.8" in deck and "Vt1 t1 0 0" in deck and "Vt5 t5 0 1.8" in deck
+    assert "Btankp source_p 0 V = 1.8 + 0.7500 * sin(2 * pi * v(phase))" in deck
+    assert "Rtankp source_p injp 190" in deck and "Rtankn source_n injn 190" in deck
+    assert "Ctspc_p divp 0 6f" in deck and "Cw_divn divn 0 10f" in deck
+    assert "v(xilfd.stage1p)=1.62" in deck and "v(divp)=1.26" in deck
+    # The netlist has no stage1n, so that preset is left out
+    assert "stage1n" not in deck
+    assert times[-1] == pytest.approx(divider.SETTLE + divider.STAIR)
+
+
+def test_alone_circuit_needs_the_cell():
+    class Empty(Corner):
+        netlist = ".subckt other a b\n.ends other\n"
+    with pytest.raises(MeasurementError):
+        divider.alone_circuit(Empty, 0, 0.9, [1.5e9])
+
+
+def test_wider_sweep_for_the_cell_alone():
+    low = divider.stairs(1.536e9, -1, divider.ALONE_LIMITS)
+    assert low[-1] == pytest.approx(0.85 * 1.4656e9) and 1.4509e9 in low
+    high = divider.stairs(1.4656e9, +1, divider.ALONE_LIMITS)
+    assert high[-1] == pytest.approx(1.15 * 1.536e9) and 1.5514e9 in high
+
+
+def test_walk_runs_past_the_last_stair(monkeypatch):
+    # The last stair ends at 110 ns plus a few zeptoseconds, which a stop of 1.100000e-07 misses
+    def tables(seen):
+        deck = "\n".join(seen["lines"])
+        points = np.array(deck.split("PWL(")[1].split(")")[0].split(), dtype=float)
+        time = np.linspace(0, seen["stop"], 400001)
+        wave = 0.3 * np.sign(np.sin(np.pi * np.interp(time, points[0::2], points[1::2]) - 1e-3))
+        return [{"time": time, "v(divp)": wave, "v(divn)": -wave, "i(vilfd)": np.full(time.size, -1.9e-3)}]
+    run, seen = fake_transients(tables)
+    monkeypatch.setattr(divider.loop, "transients", run)
+    result = divider.walk(CellCorner, 20, 0.9, 1.536e9, +1, "walk", build=divider.alone_circuit, limits=divider.ALONE_LIMITS)
+    assert result["held"] and result["edge"] == pytest.approx(1.15 * 1.536e9)
+    assert "Xilfd injp injn" in "\n".join(seen["lines"])

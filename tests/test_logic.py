@@ -74,18 +74,23 @@ def test_rtl_has_no_initial_blocks_and_one_module_a_file():
 
 # Cell digest
 def test_digest_has_a_known_value_and_follows_every_cell():
-    texts = {cell: f"* {cell}\n" for cell in generate.CELLS}
-    # A comment-only cell adds only its name: sha256sum of the seven names, one a line, in the order of the list
+    texts = {cell: f"* {cell}\n" for cell in generate.CELLS} | {"ilfd.layout": "# drawn\n"}
+    # A comment-only cell adds only its name, and the layout script follows whole: sha256sum of the
+    # seven names, one a line, in the order of the list, then "ilfd.layout" and the script
     first = generate.cells_digest(texts)
-    assert first == "4256e9d9999b7d72cc1de65d50622d226ce4e686a07a908aa972c63d4232ecc8"
+    assert first == "97c9f7b845521bc7979594db86ca85d53b5396a56f06b2c7fc2fee6daa0712c4"
     for cell in generate.CELLS:
         assert generate.cells_digest(texts | {cell: texts[cell] + "R1 a b 1k\n"}) != first
+    assert generate.cells_digest(texts | {"ilfd.layout": "# drawn\nRAILS = {}\n"}) != first
     with pytest.raises(KeyError):
-        generate.cells_digest({cell: texts[cell] for cell in generate.CELLS[1:]})
+        generate.cells_digest({cell: texts[cell] for cell in generate.CELLS[1:]} | {"ilfd.layout": ""})
+    with pytest.raises(KeyError):
+        generate.cells_digest({cell: texts[cell] for cell in generate.CELLS})
 
 
 def test_digest_ignores_comments_and_spacing_only():
     texts = {cell: f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n" for cell in generate.CELLS}
+    texts["ilfd.layout"] = "# drawn\n"
     first = generate.cells_digest(texts)
     commented = texts | {"ilfd": "* divider\n.subckt ilfd a b\n* load\nR1  a b   1k ; trim\n.ends ilfd\n"}
     assert generate.cells_digest(commented) == first
@@ -97,11 +102,17 @@ def test_stale_parameters_are_found(tmp_path):
     for cell in generate.CELLS:
         (tmp_path / "cells").mkdir(exist_ok=True)
         (tmp_path / "cells" / f"{cell}.spice").write_text(f"* {cell}\n")
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "layout" / "ilfd.py").write_text("# drawn\n")
     digest = generate.cells_digest(generate.cell_texts(tmp_path))
     write_params(tmp_path / "params", "tt", digest)
     write_params(tmp_path / "params", "ss_hot", digest)
     assert bench.stale_parameters(["tt", "ss_hot"], tmp_path, tmp_path / "params") == []
     (tmp_path / "cells" / "ilfd.spice").write_text("* ilfd, redesigned\nR1 a b 1k\n")
+    assert bench.stale_parameters(["tt", "ss_hot"], tmp_path, tmp_path / "params") == ["tt", "ss_hot"]
+    (tmp_path / "cells" / "ilfd.spice").write_text("* ilfd\n")
+    assert bench.stale_parameters(["tt", "ss_hot"], tmp_path, tmp_path / "params") == []
+    (tmp_path / "layout" / "ilfd.py").write_text("# drawn again\n")
     assert bench.stale_parameters(["tt", "ss_hot"], tmp_path, tmp_path / "params") == ["tt", "ss_hot"]
 
 
