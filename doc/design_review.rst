@@ -81,8 +81,9 @@ those found B1 to B6 in the third.
      - serious
      - Trim 0.6 to 1.1 GHz at tt with wire loads, code 63 at least 0.79 GHz at ss_hot and code 0
        under 0.71 GHz at ff_cold after extraction.
-     - ``ilfd`` bench prints the free-running frequency at codes 0 and 63 at every corner
-       (schematic). The extracted divider is not drawn yet.
+     - ``ilfd`` bench prints the free-running frequency at codes 0 and 63 at every corner on
+       the extracted divider, which every bench of ``signoff/sahclk.toml`` now simulates, and
+       the divider's own bench (``signoff/ilfd.toml``) prints them for the extracted cell alone.
    * - R9
      - If the reference stops while locked, the logic stops with it and ``locked`` stays high.
      - serious
@@ -167,7 +168,7 @@ The second table holds the findings from the first landing.
      - At ff_cold the divider's tail followed 1/R of the poly, code 0 free-ran at 0.7565 GHz, and at the searched code under a 1.37 V tank swing the ring followed the input 1:1 near 1.38 GHz.
      - serious
      - The divider's current comes from a core of its own with a triode NMOS in place of the resistor (19.6 to 21.7 uA over corners), and the injector is biased into conduction so its pull moves little with swing.
-     - ``ilfd`` bench at every corner walks both edges at every searchable code at the least and the largest tank swing of its corner.
+     - ``ilfd`` bench at every corner walks both edges at every searchable code at the least and the largest tank swing of its corner, on the extracted divider. The divider's own bench (``signoff/ilfd.toml``) does the same on the extracted cell alone at 0.9 and 1.5 V.
    * - D2
      - After the 30 degree step 55.6 ps were left after 1.8 us at tt, from a zero twelve times below the crossover and a varactor bias relaxation.
      - serious
@@ -212,7 +213,7 @@ The second table holds the findings from the first landing.
      - Divider lock edges were taken at different codes and walked from the free-running point.
      - serious
      - Both edges at every code the search can select, at both swings, walked outward from 32 times the reference.
-     - ``ilfd`` bench and the tests in ``tests/test_divider.py``.
+     - ``ilfd`` bench on the extracted divider, the divider's own bench (``signoff/ilfd.toml``, ``benches/ilfd_alone.py``), which prints ``ilfd.lock_excess_pct`` over every searchable code at 0.9 and 1.5 V on the extracted cell alone, and the tests in ``tests/test_divider.py``.
    * - D11
      - A dead oscillator could set ``locked`` while the divider free-ran within the ``phase_ok`` window.
      - serious

@@ -24,24 +24,27 @@ reference rate runs both calibrations, detects lock and its loss, and holds the 
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn yet) or from the loop model fitted to
-the schematic blocks at the same corner, as the Source column says. The rows of the `pfdcp`,
-`model` and `loop` benches come from `signoff sim` runs of commit 25aae2f, one bench at one corner
-each (`make bench BENCH=... CORNER=...`), and the mismatch row from the clean-clone CI run of
-commit a300d48 (53 minutes on 8 cores, SIGNOFF OPEN on the flow rows alone), which gave the same
-figures for the other rows of those benches. The `vco` and `ilfd` rows and the logic rows come from the
-clean-clone CI run of commit 0faee17 (`.ci/run`, 54 minutes on 8 cores). The oscillator's cell
-changed after that run only in the enable of its varactor ladder, which left every steady-state
-figure of the `vco` bench unchanged in the fifth digit, and the logic bench gives 0 of 66 on the
-regenerated plant parameters of commit 25aae2f.
+The divider is drawn, and the rows of the `ilfd` and `loop` benches and the divider's own row come
+from `signoff sim` runs of commit b65469e, one bench at one corner each (`make bench BENCH=...
+CORNER=...`, and `signoff sim signoff/ilfd.toml ilfd --corner ...`), which simulate the extracted
+divider with every other block on its schematic. The loop model in those rows is fitted to the
+same blocks. The rows of the `pfdcp` and `model` benches come from `signoff sim` runs of commit
+25aae2f, before the divider was drawn, and the mismatch row from the clean-clone CI run of commit
+a300d48 (53 minutes on 8 cores, SIGNOFF OPEN on the flow rows alone), which gave the same figures
+for the other rows of those benches. The `vco` rows come from the clean-clone CI run of commit
+0faee17 (`.ci/run`, 54 minutes on 8 cores); the oscillator's cell changed after that run only in
+the enable of its varactor ladder, which left every steady-state figure of the `vco` bench
+unchanged in the fifth digit. The logic rows come from a run of the `logic` bench on the plant
+parameters measured on the blocks of commit b65469e with the divider extracted.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
 | Lowest frequency covered (GHz) | at most 1.4656 | 1.3006 | 1.2819 | 1.3210 | `vco` bench, schematic | met |
 | Highest frequency covered (GHz) | at least 1.536 | 1.7029 | 1.6852 | 1.7044 | `vco` bench, schematic | met |
 | Least overlap of adjacent bands (%) | at least 0 | 8.91 | 7.70 | 9.32 | `vco` bench, schematic | met |
-| Divider lock, lowest input (GHz) | at most 1.4509 | 1.4331 or lower | 1.4331 or lower | 1.4331 or lower | `ilfd` bench, schematic | met |
-| Divider lock, highest input (GHz) | at least 1.5514 | 1.5755 or higher | 1.5755 or higher | 1.5755 or higher | `ilfd` bench, schematic | met |
+| Divider lock, lowest input (GHz) | at most 1.4509 | 1.4331 or lower | 1.4331 or lower | 1.4331 or lower | `ilfd` bench, extracted divider | met |
+| Divider lock, highest input (GHz) | at least 1.5514 | 1.5755 or higher | 1.5755 or higher | 1.5755 or higher | `ilfd` bench, extracted divider | met |
+| Divider alone, least lock range beyond the channel (%) | at least 1 | 15 or more | 15 or more | 9.35 | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone | met |
 | Static phase error (ps) | at most 50 | 12.9 | 6.7 | 13.9 | `pfdcp` bench, schematic | met |
 | Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 3.7 to 39.8 | | | `pfdcp` bench, schematic, clean-clone CI run of commit a300d48 | met |
 | Reference spur (dBc) | at most -40 (stretch -45) | -66.3 | -61.3 | -65.8 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
@@ -51,17 +54,20 @@ regenerated plant parameters of commit 25aae2f.
 | Lock time from enable, worst channel (us) | at most 30 | 22.4 | 22.4 | 22.4 | `model` bench, model | met |
 | Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.51 | | | `model` bench, model with simulated device noise | met, stretch met |
 | Power (mW) | at most 36 | 23.5 | | | `model` bench, block currents on the schematic | met |
-| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.8 | | | `loop` bench, ten cycles on transistors, schematic | met |
-| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.8 | 31.3 | 35.3 | `loop` bench, ten cycles on transistors, schematic | met |
-| Settling time, settling run against the model (%) | at most 20 | 5.0 (896 against 853 ns) | 5.9 (750 against 708 ns) | 8.1 (873 against 808 ns) | `loop` bench settling run, schematic, and model | met |
-| Overshoot, settling run against the model (%) | at most 20 | 8.8 (17.8 against 16.3 %) | 4.8 (10.7 against 10.3 %) | 3.0 (22.8 against 22.1 %) | `loop` bench settling run, schematic, and model | met |
+| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.8 | | | `loop` bench, ten cycles on transistors, extracted divider | met |
+| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.8 | 31.0 | 35.2 | `loop` bench, ten cycles on transistors, extracted divider | met |
+| Settling time, settling run against the model (%) | at most 20 | 7.7 (896 against 832 ns) | 5.9 (750 against 708 ns) | 8.1 (873 against 808 ns) | `loop` bench settling run, extracted divider, and model | met |
+| Overshoot, settling run against the model (%) | at most 20 | 7.6 (17.5 against 16.3 %) | 4.3 (10.7 against 10.2 %) | 4.3 (23.1 against 22.1 %) | `loop` bench settling run, extracted divider, and model | met |
 | Logic bench failures | 0 | 0 of 66 | | | `logic` bench, RTL in Icarus with the plant | met |
 | Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus | met |
 | Flow rows (violations, slack at slow and fast) | | | | | | not built, pending |
 
 The divider's edges are walked from the channel out to 1.4331 and 1.5755 GHz, the lock range that
 the search's error asks for, and every searchable code at both swings held lock to both ends, so
-"or lower" and "or higher" mean the divider was still locked at the end of the walk. The bandwidth
+"or lower" and "or higher" mean the divider was still locked at the end of the walk. On its own
+(20 uA of bias, the TSPC input and route as load, 0.9 and 1.5 V through the tank's resistance) the
+divider is walked 15 % past each end of the channel, and at tt and ss_hot every searchable code
+held to both ends of that walk. At ff_cold its low edge is 1.3286 GHz, 9.35 % below 1.4656 GHz. The bandwidth
 is the open loop's unity-gain frequency over every band and channel that the loop can lock at (the
 closed loop's -3 dB frequency is 3.3 to 3.9 MHz at tt). Jitter is an estimate from simulated
 device noise, since ngspice has no periodic noise analysis and its devices are silent in
@@ -73,11 +79,12 @@ buffers 0.30, filter resistors 0.12, oscillator 0.07, dividers 0.36, bias 0.16, 
 0.03. Power at tt by block, in mA from 1.8 V: oscillator 5.30, output buffer 3.89, divide-by-2
 2.08, divide-by-16 0.12, pump 1.50, detector 0.06, bias 0.13.
 
-Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`, schematic), which no
-row of the specification holds. The control voltage, the detector's device voltage and the wait
+Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`), which no row of the
+specification holds. The divider's rows and its device voltage come from the `ilfd` runs of commit
+b65469e on the extracted divider. The control voltage, the detector's device voltage and the wait
 come from runs of commit 25aae2f, the others from runs on the cells of commit da941ac, which
 commit 25aae2f left unchanged in these figures (the `vco` bench equal to the fifth digit, the
-`bias` bench's iref_cp again 20.0, 17.1 and 23.7 uA):
+`bias` bench's iref_cp again 20.0, 17.1 and 23.7 uA), all on the schematic:
 
 | Figure | tt | ss_hot | ff_cold | Plan |
 |---|---|---|---|---|
@@ -85,8 +92,8 @@ commit 25aae2f left unchanged in these figures (the `vco` bench equal to the fif
 | Band step, largest (%) | 2.46 | 2.79 | 2.14 | at most 2.5 |
 | Kvco, least to largest half-window slope (MHz/V) | 149 to 252 | 131 to 233 | 142 to 273 | at least 130 |
 | Control voltage at lock over channels (V), from the `model` bench runs above | 0.72 to 0.90 | 0.65 to 0.86 | 0.76 to 0.94 | inside 0.4 to 1.3 |
-| Divider free-running at codes 0 and 63 (GHz) | 0.629, 1.147 | 0.660, 1.255 | 0.663, 1.196 | 63 over 0.99 at ss_hot, 0 under 0.71 at ff_cold |
-| Divider current (mA) | 1.92 | 1.93 | 1.87 | 2.5 |
+| Divider free-running at codes 0 and 63 (GHz), extracted divider | 0.610, 1.043 | 0.655, 1.162 | 0.638, 1.067 | 63 over 0.79 at ss_hot, 0 under 0.71 at ff_cold |
+| Divider current (mA), extracted divider | 2.00 | 1.96 | 2.01 | 2.5 |
 | Output buffer swing, least peak-to-peak at the converter's load (V) | 1.20 | 1.10 | 1.24 | at least 0.8 |
 | Divide-by-16, highest input divided (GHz) | 1.4 | 1.3 | 1.4 | 1.4 |
 | Bias outputs iref_cp, iref_vco, iref_ilfd (uA) | 20.0, 49.2, 20.0 | 17.1, 53.3, 21.7 | 23.7, 47.9, 19.6 | |
@@ -113,14 +120,65 @@ bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 | `chargepump` | schematic, 45 units of 20 uA a side, class-AB follower | `pfdcp` | yes | not drawn |
 | `loopfilter` | schematic, R2 1.75 kohm, C2 250 pF | `pfdcp`, `model` | yes | not drawn |
 | `vco`, `coil` | schematic (the coil is a pi model) | `vco` | yes (behavioural in the settling run) | not drawn |
-| `ilfd` | schematic | `ilfd` | yes (behavioural in the settling run) | not drawn |
+| `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 11,684 um2 |
 | `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
 | logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus) | no (the bench closes its loops around the plant) | flow not run |
 | loop model | Python in `model/` | `model` | fitted in `loop` | |
 
-Nothing is drawn or extracted yet, so every transistor figure comes from the schematic with
+Only the divider is drawn. Every other transistor figure comes from the schematic with
 estimated wire loads.
+
+## Drawn divider
+
+The injection-locked divide-by-2 is drawn by `layout/ilfd.py`, a klayout.db script that places
+the kit's KLayout device cells and wires them itself. `make layout` writes `build/gds/ilfd.gds`
+(the kit's device cells need gdsfactory, so the script runs in a virtual environment of its own
+under `~/.cache/sahclk`). `make extract` has signoff extract it with Magic (capacitance only) and
+`layout/merge_fingers.py` merge its parallel fingers into single instances, since Magic writes
+one instance a finger (705 in all) and that netlist simulated about 15 times slower than the
+schematic. The merged netlist keeps every capacitor, and signoff checks that it matches the
+schematic and holds at least half of Magic's capacitance (it holds all of it) before every bench
+of `signoff/sahclk.toml` simulates it in place of the schematic. The divider also has a
+configuration of its own, `signoff/ilfd.toml`, whose one row is the lock range beyond the channel
+on the extracted cell alone.
+
+![Layout of the divider](doc/ilfd_layout.png)
+
+The two stages are mirror images about the block's centre line, stage 1 on the left and stage 2
+on the right. Each stage has its pair in the middle of its half with the injector between the
+two halves of the pair and the loads above them in one n-well, and the injection capacitor and
+its bias resistor above the loads. The four ring nodes run on met4 rails across both stages,
+complementary nodes apart, and outp and outn leave on the right edge. The tank inputs enter on
+the left edge. Under the stages are the capacitor trim rows, and under those the tail current
+DAC in four sub-rows, two a stage, upright and upside down about the trim lines between them.
+Each bit's units sit in two slices placed mirror-wise about the sub-row's centre, so a gradient
+along the row moves every bit's centroid alike. The trim buffers, the injection bias and the
+ibias reference sit in the column on the left, where the trim and control inputs are labelled.
+Every row of devices has its substrate or well tap beside it.
+
+The extraction adds 61 to 67 fF to each ring node, 6.6 fF of it between outp and outn
+(`signoff extract signoff/sahclk.toml ilfd`). The area, the bounding box as signoff's LVS reports
+it, is 11,684 um2 (about 183 by 64 um); it is reported, not binding. `doc/ilfd_layout.png` is
+drawn from the GDS by `doc/plots/layout.py`.
+
+The divider's own bench on the schematic and on the extracted layout, commit b65469e
+(`signoff sim signoff/ilfd.toml ilfd --corner C --samples 0`, with `--schematic` for the
+schematic). The extraction slows the ring by 7 to 9 %, so the search settles about ten codes
+higher, on more tail current, and the lock range at ff_cold widens:
+
+| Figure | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
+|---|---|---|---|---|---|---|
+| Codes the search selects at 45.8 MHz | 13 to 14 | 23 to 24 | 15 to 17 | 24 to 26 | 6 to 8 | 20 to 22 |
+| Codes the search selects at 48.0 MHz | 18 to 20 | 28 to 30 | 21 to 22 | 29 to 31 | 12 to 14 | 24 to 26 |
+| Free-running at codes 0 and 63 (GHz) | 0.651, 1.132 | 0.608, 1.034 | 0.634, 1.101 | 0.598, 1.018 | 0.701, 1.219 | 0.648, 1.089 |
+| Least lock range beyond the channel (%) | 15 or more | 15 or more | 15 or more | 15 or more | 4.50 | 9.35 |
+| Current (mA) | 1.88 | 2.02 | 1.85 | 1.96 | 1.83 | 2.03 |
+
+"15 or more" means every searchable code at both swings held lock to the end of the walk, 15 %
+past each end of the channel. In the loop (`ilfd` bench, extracted), where the bias cell feeds
+the divider and the tank drives it, the search selects codes 23 to 29 at tt, 12 to 20 at ss_hot
+and 22 to 28 at ff_cold.
 
 ## The loop bench
 
@@ -208,16 +266,21 @@ make setup test     # the tests of the project's own code, netlists and logic
 `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner (mismatch samples left out),
 and its folder is `build/BENCH-CORNER`, so two corners can run side by side. Run times on one
 thread, with the machine shared by other runs: `vco` 3 to 5 minutes, `bias`, `tspc16` and
-`outbuf` 2 to 6, `pfdcp` about 10, `ilfd` 17 to 22, `model` 7 to 11 (15 at tt with the noise
-runs), `loop` 18 to 26 (commit 25aae2f, 23 to 26 in CI), `logic` 2 (it has no corners). `make mismatch` runs the detector
+`outbuf` 2 to 6, `pfdcp` about 10, `model` 7 to 11 (15 at tt with the noise runs), `logic` 2 (it
+has no corners). On the extracted divider (commit b65469e, with about twelve runs sharing eight
+cores) `ilfd` took 22 to 29 minutes, `loop` 32 to 37 and the divider's own bench 13 to 18; on the
+schematic divider `loop` took 18 to 26 (commit 25aae2f, 23 to 26 in CI). `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
 one after another (several hours) and writes `doc/corners.md`, `make logic-parameters` measures
 the logic bench's plant at every corner again (about 30 minutes a corner),
 and `make dev-loop MODELS="vco ilfd"` runs the development loop with the named blocks swapped for
-the stand-ins in `benches/dev/models.spice`. CI (`.ci/run`) installs the Python packages, runs
-`make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+the stand-ins in `benches/dev/models.spice`. `make extract` draws and extracts the divider (the
+targets that run signoff make it first). The development loop and `make whole-loop` build their decks from
+`cells/`, so they simulate the divider's schematic. CI (`.ci/run`) installs the Python packages,
+runs `make test` and `make extract`, runs `signoff run` on every configuration in `signoff/` and
+prints `signoff/pending`.
 
 ## Layout of the repository
 

@@ -10,7 +10,9 @@ that timed out), `unfinished` a run that was still going when this file was writ
 The bias and pfdcp runs were made on the cells of commit 25aae2f, the others on those of commit
 da941ac. Between the two, the cells that those other benches place changed only in the enable of
 the oscillator's varactor ladder, the detector's output stage (a load of the divide-by-16 in its
-bench) and a pull-down in the bias cell that is off while it runs.
+bench) and a pull-down in the bias cell that is off while it runs. The divider's run with ff devices
+at 125 C was made again on the extracted divider of commit b65469e, where it printed code 0 at
+0.8605 GHz before it failed at the channel; the divider's other crossing runs are of the schematic.
 
 | Corner | Devices, supply, temperature, passives, reference |
 |---|---|

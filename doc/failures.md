@@ -397,11 +397,68 @@ one stair further out, so an edge is resolved to one stair (1.5 %).
 
 ### No lock at the channel with ff devices, 1.71 V and 125 C (open)
 Cause: at that crossing of the specification's ranges (low R and C, `make crossings`) code 0
-free-runs at 0.862 GHz, 17.6 % above the 0.733 GHz that 45.8 MHz needs, because the divider's own
-bias core rises with temperature and the ff devices speed the ring too. The search ends on code 0
-and the ring does not lock at 1.4656 GHz.
-Fix: not made. The trim needs more room below code 0, or a bias that falls with temperature.
-Listed in `signoff/pending`.
+free-ran at 0.862 GHz on the schematic, 17.6 % above the 0.733 GHz that 45.8 MHz needs, because
+the divider's own bias core rises with temperature (22.5 uA there against 17.0 uA with ss devices
+at -40 C) and the ff devices speed the ring too. The search ends on code 0 and the ring does not
+lock at 1.4656 GHz. The drawn divider changed little there: code 1 free-ran at 0.852 GHz as
+extracted (first `ilfd` run on the extracted divider).
+Attempts, each on the extracted divider, judged by free-running runs of codes 0 and 63 through
+`signoff sim` at the crossings and the three corners:
+1. Fixed tail cut from 40 to 28 fingers, trim as before. Code 0 fell only to 0.745 GHz at that
+   crossing, while code 63 fell to 0.749 GHz with ss devices at -40 C, under the 0.768 GHz that
+   48.0 MHz needs. The trim spanned a factor of 1.5 to 1.9, less than the 1.87 spread of code 0
+   between the two crossings.
+2. Fixed tail of 24 fingers and the trim step widened from 1.2 to 1.8 um. Code 0 ran at
+   0.685 GHz with ff devices at 125 C and code 63 at 0.992 GHz with ss devices at -40 C, so the
+   trim spanned both ends of the channel at both crossings. But the ring then ran on less current
+   at its searched code, and on the cell alone at ff_cold (code 18, 1.5 V) it locked for 10 ns and
+   then stopped, both outputs equal, as the injector shorted the weaker stage (`ilfd` bench of
+   `signoff/ilfd.toml`, schematic).
+3. Fixed tail of 40 fingers again and the capacitor trim 1.5 times larger, which slows code 0
+   without taking current from the ring. Code 0 ran at 0.807 GHz at that crossing, still 10 %
+   above the channel, and at 0.7005 GHz at ff_cold, within 1.3 % of the plan's 0.71 GHz.
+Fix: not made. The three attempts show that the trim cannot take the spread of code 0 between
+the crossings without weakening the ring. The divider needs a bias core whose current does not
+rise with temperature. The cell keeps its first drawn trim (40 fixed fingers, 1.2 um a step), and
+the row stays in `signoff/pending` with the best figure, 0.807 GHz.
+
+## Divider layout
+
+### The kit's device generators did not load
+Cause: the KLayout cells of the kit import gdsfactory, which the machine does not have.
+Fix: `make layout` runs the layout script in a virtual environment of its own with the pinned
+gdsfactory that those cells were written for (`layout/requirements.txt`).
+
+### Implant spacing and off-grid vertices
+Cause: the device generators draw each transistor's implant 0.125 um around its diffusion, so
+slices 0.5 um apart left 0.25 um gaps of nsdm (rule 0.38 um), and via centres taken from
+finger centres fell on half the 5 nm grid.
+Fix: one implant over each row of devices, and every coordinate snapped to the grid.
+
+### Last finger of the tail off the tail node
+Cause: in the tail's sub-row a loop variable took the name of the centre line, so the tail bus
+ended short of the last strip. LVS found the last switch finger of the fixed slice on a net of
+its own.
+Fix: the loop variable renamed.
+
+### Trim lines crossed in the upside-down sub-rows
+Cause: the switch gates of the flipped sub-rows were taken to the trim line given in the
+sub-row's own coordinates, so after the flip each landed on the mirror-image line. LVS found
+trim0 on vdd, trim1 on trim5 and trim2 on trim4.
+Fix: the target line is mirrored with the sub-row.
+
+### Bit 0 of the tail off its buses
+Cause: its 0.6 um mirror and 1 um switch were shorter than the heights of the bit plate and the
+tail bus.
+Fix: the mirror's drain strip carried up on met1 to the plate, and the switch drawn 2 um wide
+like the other trim switches (the schematic follows).
+
+### Ring nodes loaded by their rails
+Cause: in the first extraction each ring node carried 66 to 73 fF of wiring, 14.7 fF of it
+between the outp and outn rails, which ran side by side over the whole block.
+Fix: complementary rails kept apart and 1.2 um between rails, each cut to the span of its own
+risers. Each ring node now carries 61 to 67 fF, 6.6 fF of it between outp and outn
+(`signoff extract signoff/sahclk.toml ilfd` on the layout as committed).
 
 ## Divide-by-16
 
