@@ -287,11 +287,12 @@ prints `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, on sky130_fd_pr devices, and `pll.spice`, which joins them |
+| `layout/` | The divider's layout script, its pinned requirements, the finger merge and the configuration that extracts it |
 | `rtl/` | The logic in SystemVerilog, one module a file |
 | `model/` | The loop model: open loop, cycle-by-cycle step, calibrations, noise |
 | `benches/` | The `vco` deck and the command benches; `benches/logic/` holds the cocotb bench, its plant and the plant's generated parameters with their generator |
 | `benches/dev/` | Behavioural stand-ins for the development loop |
 | `sahclk/` | Python used by the benches: decks, edges and frequency, searches, lock range, block measurements, noise runs, the settling run |
 | `tests/` | Tests of that code, the netlists and the logic; `tests/faults/` holds the planted bugs |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (the PLL and the divider alone), the locked limits and the pending list |
 | `doc/` | Design review, failure notes, plots and their scripts |

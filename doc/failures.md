@@ -460,6 +460,19 @@ Fix: complementary rails kept apart and 1.2 um between rails, each cut to the sp
 risers. Each ring node now carries 61 to 67 fF, 6.6 fF of it between outp and outn
 (`signoff extract signoff/sahclk.toml ilfd` on the layout as committed).
 
+### Per-finger netlist too slow for the benches
+Cause: Magic writes one instance a finger, 705 in all against about 100 in the schematic, and the
+extracted divider ran about 15 times slower. The divider's own bench passed its 30 minutes at tt
+and the `ilfd` bench its 45 at every corner (first runs on the extracted divider).
+Fix: `layout/merge_fingers.py` merges parallel fingers into instances with m, keeping every
+capacitor, and the benches simulate that netlist (`extracted` in both configurations).
+
+### Layout fault refused by its own build
+Cause: the fault first rebuilt with `make extract`, whose `signoff extract` runs the match and so
+stopped the build before `signoff run` could judge the fault, which counts as no catch (first
+clean-clone CI run of this change).
+Fix: the fault rebuilds only the GDS (`make layout`), and lvs refuses it.
+
 ## Divide-by-16
 
 ### TSPC stages overshoot the device limit (open)
