@@ -28,8 +28,10 @@ The divider is drawn, and the rows of the `ilfd` and `loop` benches and the divi
 from `signoff sim` runs of commit b65469e, one bench at one corner each (`make bench BENCH=...
 CORNER=...`, and `signoff sim signoff/ilfd.toml ilfd --corner ...`), which simulate the extracted
 divider with every other block on its schematic. The loop model in those rows is fitted to the
-same blocks. The rows of the `pfdcp` and `model` benches come from `signoff sim` runs of commit
-25aae2f, before the divider was drawn, and the mismatch row from the clean-clone CI run of commit
+same blocks. The rows of the `model` bench come from the clean-clone CI run of commit 207cb23, on
+the extracted divider. The `pfdcp` bench's static phase error comes from `signoff sim` runs of commit 25aae2f, before
+the divider was drawn (the CI run of commit 207cb23 gave the same figures), its spur row from
+that CI run, and the mismatch row from the clean-clone CI run of commit
 a300d48 (53 minutes on 8 cores, SIGNOFF OPEN on the flow rows alone), which gave the same figures
 for the other rows of those benches. The `vco` rows come from the clean-clone CI run of commit
 0faee17 (`.ci/run`, 54 minutes on 8 cores); the oscillator's cell changed after that run only in
@@ -47,13 +49,13 @@ parameters measured on the blocks of commit b65469e with the divider extracted.
 | Divider alone, least lock range beyond the channel (%) | at least 1 | 15 or more | 15 or more | 9.35 | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone | met |
 | Static phase error (ps) | at most 50 | 12.9 | 6.7 | 13.9 | `pfdcp` bench, schematic | met |
 | Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 3.7 to 39.8 | | | `pfdcp` bench, schematic, clean-clone CI run of commit a300d48 | met |
-| Reference spur (dBc) | at most -40 (stretch -45) | -66.3 | -61.3 | -65.8 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
-| Loop bandwidth, least (MHz) | at least 1.5 | 1.95 | 2.26 | 1.77 | `model` bench, model | met |
-| Loop bandwidth, largest (MHz) | at most 4 | 2.23 | 2.62 | 2.05 | `model` bench, model | met |
-| Phase margin, least (degrees) | at least 50 | 60.3 | 59.5 | 57.9 | `model` bench, model | met |
-| Lock time from enable, worst channel (us) | at most 30 | 22.4 | 22.4 | 22.4 | `model` bench, model | met |
-| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.51 | | | `model` bench, model with simulated device noise | met, stretch met |
-| Power (mW) | at most 36 | 23.5 | | | `model` bench, block currents on the schematic | met |
+| Reference spur (dBc) | at most -40 (stretch -45) | -66.6 | -63.1 | -59.1 | `pfdcp` bench with the `vco` gain, schematic, CI run of commit 207cb23 | met, stretch met |
+| Loop bandwidth, least (MHz) | at least 1.5 | 1.96 | 2.25 | 1.78 | `model` bench, model, CI run of commit 207cb23 | met |
+| Loop bandwidth, largest (MHz) | at most 4 | 2.24 | 2.62 | 2.06 | `model` bench, model, CI run of commit 207cb23 | met |
+| Phase margin, least (degrees) | at least 50 | 60.3 | 59.5 | 57.9 | `model` bench, model, CI run of commit 207cb23 | met |
+| Lock time from enable, worst channel (us) | at most 30 | 22.4 | 22.4 | 22.4 | `model` bench, model, CI run of commit 207cb23 | met |
+| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.50 | | | `model` bench, model with simulated device noise, CI run of commit 207cb23 | met, stretch met |
+| Power (mW) | at most 36 | 23.0 | | | `model` bench, block currents with the divider extracted, CI run of commit 207cb23 | met |
 | Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.8 | | | `loop` bench, ten cycles on transistors, extracted divider | met |
 | Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.8 | 31.0 | 35.2 | `loop` bench, ten cycles on transistors, extracted divider | met |
 | Settling time, settling run against the model (%) | at most 20 | 7.7 (896 against 832 ns) | 5.9 (750 against 708 ns) | 8.1 (873 against 808 ns) | `loop` bench settling run, extracted divider, and model | met |
@@ -75,23 +77,24 @@ transient. The reference is noiseless in the row, and a typical 48 MHz crystal o
 add 0.20 ps beside it.
 
 Jitter at tt by source, in ps rms (`model` bench, same run): detector and pump with their input
-buffers 0.30, filter resistors 0.12, oscillator 0.07, dividers 0.36, bias 0.16, output buffer
-0.03. Power at tt by block, in mA from 1.8 V: oscillator 5.30, output buffer 3.89, divide-by-2
-2.08, divide-by-16 0.12, pump 1.50, detector 0.06, bias 0.13.
+buffers 0.29, filter resistors 0.12, oscillator 0.07, dividers 0.35, bias 0.16, output buffer
+0.03. Power at tt by block, in mA from 1.8 V: oscillator 5.29, output buffer 3.88, divide-by-2
+1.86, divide-by-16 0.08, pump 1.50, detector 0.06, bias 0.13.
 
 Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`), which no row of the
 specification holds. The divider's rows and its device voltage come from the `ilfd` runs of commit
-b65469e on the extracted divider. The control voltage, the detector's device voltage and the wait
-come from runs of commit 25aae2f, the others from runs on the cells of commit da941ac, which
-commit 25aae2f left unchanged in these figures (the `vco` bench equal to the fifth digit, the
-`bias` bench's iref_cp again 20.0, 17.1 and 23.7 uA), all on the schematic:
+b65469e on the extracted divider, and the control voltage and the wait from the `model` bench of
+the CI run of commit 207cb23, also on the extracted divider. The detector's device voltage comes
+from runs of commit 25aae2f, the others from runs on the cells of commit da941ac, which commit
+25aae2f left unchanged in these figures (the `vco` bench equal to the fifth digit, the `bias`
+bench's iref_cp again 20.0, 17.1 and 23.7 uA), all on the schematic:
 
 | Figure | tt | ss_hot | ff_cold | Plan |
 |---|---|---|---|---|
 | Tank swing, least and largest differential peak (V) | 0.957, 1.367 | 0.976, 1.420 | 0.994, 1.374 | 0.9 to 1.5 |
 | Band step, largest (%) | 2.46 | 2.79 | 2.14 | at most 2.5 |
 | Kvco, least to largest half-window slope (MHz/V) | 149 to 252 | 131 to 233 | 142 to 273 | at least 130 |
-| Control voltage at lock over channels (V), from the `model` bench runs above | 0.72 to 0.90 | 0.65 to 0.86 | 0.76 to 0.94 | inside 0.4 to 1.3 |
+| Control voltage at lock over channels (V), from the `model` bench runs above | 0.70 to 0.89 | 0.64 to 0.84 | 0.76 to 0.94 | inside 0.4 to 1.3 |
 | Divider free-running at codes 0 and 63 (GHz), extracted divider | 0.610, 1.043 | 0.655, 1.162 | 0.638, 1.067 | 63 over 0.79 at ss_hot, 0 under 0.71 at ff_cold |
 | Divider current (mA), extracted divider | 2.00 | 1.96 | 2.01 | 2.5 |
 | Output buffer swing, least peak-to-peak at the converter's load (V) | 1.20 | 1.10 | 1.24 | at least 0.8 |
@@ -268,8 +271,10 @@ and its folder is `build/BENCH-CORNER`, so two corners can run side by side. Run
 thread, with the machine shared by other runs: `vco` 3 to 5 minutes, `bias`, `tspc16` and
 `outbuf` 2 to 6, `pfdcp` about 10, `model` 7 to 11 (15 at tt with the noise runs), `logic` 2 (it
 has no corners). On the extracted divider (commit b65469e, with about twelve runs sharing eight
-cores) `ilfd` took 22 to 29 minutes, `loop` 32 to 37 and the divider's own bench 13 to 18; on the
-schematic divider `loop` took 18 to 26 (commit 25aae2f, 23 to 26 in CI). `make mismatch` runs the detector
+cores) `ilfd` took 22 to 29 minutes, `loop` 32 to 37 and the divider's own bench 13 to 18; in the
+clean-clone CI run of commit 207cb23 `loop` took 25 to 30 minutes a corner and `model` 9 to 13,
+and the whole run 75 minutes on 8 cores (`signoff/ilfd.toml` SIGNOFF PASS, `signoff/sahclk.toml`
+SIGNOFF OPEN on the flow rows alone, both faults of each configuration caught). `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
