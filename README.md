@@ -274,7 +274,7 @@ has no corners). On the extracted divider (commit b65469e, with about twelve run
 cores) `ilfd` took 22 to 29 minutes, `loop` 32 to 37 and the divider's own bench 13 to 18; in the
 clean-clone CI run of commit 207cb23 `loop` took 25 to 30 minutes a corner and `model` 9 to 13,
 and the whole run 75 minutes on 8 cores (`signoff/ilfd.toml` SIGNOFF PASS, `signoff/sahclk.toml`
-SIGNOFF OPEN on the flow rows alone, both faults of each configuration caught). `make mismatch` runs the detector
+SIGNOFF OPEN on the flow rows alone, the layout fault and the PLL's two faults caught). `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
