@@ -46,11 +46,11 @@ XMcross1b stage1n stage1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=8 a
 
 * Stage 1 tail, fixed part and trim
 * 40 fixed fingers of 2.8 um against 1.2 um a trim step (bit 0 two 0.6 um fingers,
-* one in each sub-row of the layout). Together with the capacitor trim this keeps
-* each frequency step between 0.7 % and 1.1 % at every corner. A smaller fixed part
-* lets the injector stop the ring under the largest swing at ff_cold. The injector,
-* biased into conduction, shortens each latch's hold more at high codes, which
-* widens the steps at ss_hot.
+* one in each sub-row of the layout). With 24 fixed fingers and a 1.8 um step the
+* injector stopped the ring under the largest swing at ff_cold, so the fixed part
+* stays at 40. Extracted, the steps near the channel run 0.3 % to 1.9 %, widest
+* where bit 3 turns on. The injector, biased into conduction, shortens each latch's
+* hold more at high codes, which widens the steps at ss_hot.
 XMfixed1 tail1_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=40 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XMfixedsw1 tail1 vdd tail1_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdac1_0 tail1_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78

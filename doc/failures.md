@@ -467,6 +467,16 @@ and the `ilfd` bench its 45 at every corner (first runs on the extracted divider
 Fix: `layout/merge_fingers.py` merges parallel fingers into instances with m, keeping every
 capacitor, and the benches simulate that netlist (`extracted` in both configurations).
 
+### Trim steps uneven on the extracted divider (open)
+Cause: not found. The free-running runs of the `ilfd` bench on the extracted divider (commit
+b65469e) give steps between adjacent codes near the channel of 0.27 % to 1.89 % at tt, 0.39 % to
+1.43 % at ss_hot and 0.30 % to 1.86 % at ff_cold, against 0.7 % to 1.1 % on the first schematic.
+The largest step is where bit 3 turns on (code 23 to 24) and the next one is the smallest at tt
+and ff_cold, which may be the tail's bit-3 slices against bits 0 to 2 or the 0.1 % accuracy of a
+14 ns count. Every measured step is positive, and the lock range (9.35 % or more beyond the
+channel alone) covers half the largest step many times over.
+Fix: not made; listed in `signoff/pending`.
+
 ### Layout fault refused by its own build
 Cause: the fault first rebuilt with `make extract`, whose `signoff extract` runs the match and so
 stopped the build before `signoff run` could judge the fault, which counts as no catch (first
