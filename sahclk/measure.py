@@ -254,19 +254,35 @@ def pump_charges(corner, volts):
 def charge_slope(offsets, charges):
     """Offset of zero net charge and the charge's slope there, from a parabola through three points.
 
-    The charge is into the filter, so it rises with the feedback edge's offset.
+    The charge is into the filter, so it rises with the feedback edge's offset. The parabola is
+    fitted in ps and fC, and its small root taken as c/q, because coefficients in seconds and
+    coulombs span 20 decades and put the zero of a nearly straight table picoseconds off.
     """
-    if len(offsets) != 3 or len(charges) != 3 or not np.all(np.isfinite(charges)):
+    if len(offsets) != 3 or len(charges) != 3 or not np.all(np.isfinite(charges)) or not np.all(np.isfinite(offsets)):
         raise waveform.MeasurementError("the pump's slope needs three finite charges")
-    parabola = np.polynomial.Polynomial.fit(offsets, charges, 2).convert()
-    roots = [root.real for root in parabola.roots() if abs(root.imag) < 1e-18 and min(offsets) - 1e-10 <= root.real <= max(offsets) + 1e-10]
+    picoseconds = np.asarray(offsets, dtype=float) * 1e12
+    femtocoulombs = np.asarray(charges, dtype=float) * 1e15
+    if np.unique(picoseconds).size != 3:
+        raise waveform.MeasurementError("the pump's slope needs three distinct offsets")
+    c, b, a = np.polynomial.polynomial.polyfit(picoseconds, femtocoulombs, 2)
+
+    # Roots of a x^2 + b x + c without cancellation; a straight table has one root only
+    discriminant = b * b - 4 * a * c
+    if discriminant < 0:
+        raise waveform.MeasurementError("the net charge does not cross zero near the measured offsets")
+    q = -0.5 * (b + np.copysign(np.sqrt(discriminant), b))
+    roots = [c / q] if q != 0 else []
+    if a != 0 and q != 0:
+        roots.append(q / a)
+    margin = 100.0
+    roots = [root for root in roots if picoseconds.min() - margin <= root <= picoseconds.max() + margin]
     if not roots:
         raise waveform.MeasurementError("the net charge does not cross zero near the measured offsets")
-    offset = min(roots, key=lambda root: abs(root - np.mean(offsets)))
-    slope = float(parabola.deriv()(offset))
+    offset = min(roots, key=lambda root: abs(root - picoseconds.mean()))
+    slope = (b + 2 * a * offset) * 1e-3
     if slope <= 0:
         raise waveform.MeasurementError(f"a later feedback edge gives no more charge: slope {slope:.3g} C/s")
-    return float(offset), slope
+    return float(offset * 1e-12), float(slope)
 
 
 def divider_frequency(corner, code):

@@ -80,16 +80,45 @@ def test_charge_slope_of_a_known_pump():
     offsets = (-50e-12, 50e-12, 150e-12)
     charge = lambda offset: 1.8e-3 * (offset - 25e-12) + 2e6 * (offset - 25e-12) ** 2
     offset, slope = measure.charge_slope(offsets, [charge(value) for value in offsets])
-    assert offset == pytest.approx(25e-12, abs=1e-15)
-    assert slope == pytest.approx(1.8e-3, rel=1e-6)
+    assert offset * 1e12 == pytest.approx(25, abs=0.01)
+    assert slope * 1e3 == pytest.approx(1.8, rel=1e-6)
     with pytest.raises(MeasurementError):
         measure.charge_slope(offsets, [-charge(value) for value in offsets])
-    with pytest.raises(MeasurementError):
-        measure.charge_slope(offsets, [1e-13, 2e-13, 3e-13])
     with pytest.raises(MeasurementError):
         measure.charge_slope(offsets[:2], [1e-13, 2e-13])
     with pytest.raises(MeasurementError):
         measure.charge_slope(offsets, [1e-13, float("nan"), 3e-13])
+    with pytest.raises(MeasurementError):
+        measure.charge_slope((50e-12, 50e-12, 150e-12), [1e-13, 1e-13, 3e-13])
+
+
+@pytest.mark.parametrize("slope_ma", [0.9, 1.42, 2.3])
+@pytest.mark.parametrize("zero_ps", [13.0, -40.0, 0.0, 130.0, -130.0, 240.0])
+@pytest.mark.parametrize("bend", [0.0, 5e3])
+def test_charge_slope_of_a_nearly_straight_pump(zero_ps, slope_ma, bend):
+    # Straight and nearly straight tables, which put such zeros up to 100 ps off in seconds and coulombs
+    offsets = (-50e-12, 50e-12, 150e-12)
+    zero = zero_ps * 1e-12
+    charge = lambda offset: slope_ma * 1e-3 * (offset - zero) + bend * (offset - zero) ** 2
+    offset, slope = measure.charge_slope(offsets, [charge(value) for value in offsets])
+    assert offset * 1e12 == pytest.approx(zero_ps, abs=0.1)
+    assert slope * 1e3 == pytest.approx(slope_ma, rel=1e-6)
+
+
+@pytest.mark.parametrize("charges", [[1.2e-13, 2.2e-13, 3.2e-13], [-4.2e-13, -3.2e-13, -2.2e-13]])
+def test_charge_slope_refuses_a_zero_beyond_the_margin(charges):
+    # Straight tables whose zeros lie 20 ps below and 20 ps above the 100 ps margin around the table
+    with pytest.raises(MeasurementError):
+        measure.charge_slope((-50e-12, 50e-12, 150e-12), charges)
+
+
+def test_charge_slope_takes_the_root_near_the_table():
+    # Roots at +20 ps and -140 ps, both inside the margin; the one nearer the table's middle is the pump's
+    offsets = (-50e-12, 50e-12, 150e-12)
+    charge = lambda offset: 1e7 * (offset - 20e-12) * (offset + 140e-12)
+    offset, slope = measure.charge_slope(offsets, [charge(value) for value in offsets])
+    assert offset * 1e12 == pytest.approx(20, abs=0.01)
+    assert slope * 1e3 == pytest.approx(1e7 * 160e-12 * 1e3, rel=1e-6)
 
 
 def test_step_share_of_a_known_gate():
