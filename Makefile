@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= vco
 PYTHON ?= python3
 
-.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings signoff dev-loop logic-parameters clean
+.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings signoff dev-loop logic-parameters logic-timing logic-mutants clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt -r doc/plots/requirements.txt
@@ -69,5 +69,18 @@ dev-loop:
 logic-parameters: extract
 	PYTHONPATH=$(CURDIR) $(PYTHON) benches/logic/generate.py
 
+# Static timing of the synthesised logic at the slow and fast corners, outside the flow.
+# Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long, so it gets /tmp.
+LOGIC_TIMING_DIR := build/logic-timing
+logic-timing:
+	mkdir -p $(LOGIC_TIMING_DIR)
+	TMPDIR=/tmp LOGIC_TIMING_DIR=$(LOGIC_TIMING_DIR) yosys -q -l $(LOGIC_TIMING_DIR)/synth.log -c benches/logic/timing/synth.tcl
+	LOGIC_TIMING_DIR=$(LOGIC_TIMING_DIR) sta -no_init -no_splash -exit benches/logic/timing/sta.tcl > $(LOGIC_TIMING_DIR)/sta.log 2>&1; \
+	  status=$$?; cat $(LOGIC_TIMING_DIR)/sta.log; exit $$status
+
 clean:
 	rm -rf build
+
+# The logic bench on every single-line mutant of the RTL (about 15 minutes with four at once)
+logic-mutants:
+	PYTHONPATH=$(CURDIR) $(PYTHON) benches/logic/mutants.py --jobs 4 | tee build/logic-mutants.txt

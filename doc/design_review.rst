@@ -8,7 +8,9 @@ added cases C1 to C4. Each row below gives the failing case, how serious it was,
 and the test or run that covers it now. Where that test does not exist yet, the row says so, and
 the part stands in ``signoff/pending``. The first landing was then read again as netlists,
 benches, logs and waveforms, which gave D1 to D15 in the second table, and the benches built for
-those found B1 to B6 in the third.
+those found B1 to B6 in the third. After the divider was drawn, the cells, the model's rows, the
+RTL and the tests were read again, with the RTL timed at three sky130hd corners and single-line
+mutants run against the logic bench and the tests, which gave D16 to D26 in the fourth table.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +283,71 @@ The third holds what the new benches found.
      - serious
      - The follower's PMOS pair tail doubled and its output stage four times larger.
      - ``pfdcp`` bench, 20-sample mismatch run at tt (``make mismatch``).
+
+The fourth holds the findings from the review of the drawn divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D16
+     - On a fresh machine ``make setup test`` failed: ``charge_slope`` took a parabola's roots in seconds and coulombs, which put the zero of a straight table up to 100 ps off, and the test's zero sat on the 100 ps margin. The machine's numpy satisfied a version range, so it was never replaced.
+     - serious
+     - The parabola is fitted in ps and fC, its small root taken as c/q. Every package that ``make setup`` and CI install, dependencies included, has an exact version, and CI checks the tools' versions and installs its Debian packages at named versions.
+     - ``tests/test_measure.py`` (``test_charge_slope_of_a_nearly_straight_pump`` over 36 tables checked to 0.1 ps, ``test_charge_slope_refuses_a_zero_beyond_the_margin`` 20 ps past each side); a clean-clone ``.ci/run`` with an empty HOME.
+   * - D17
+     - A divider calibrated cold drifts out of lock as the die warms: its bias current rises with temperature, so the ring's free-running frequency at a fixed code moves 24 to 32 % from -40 to 125 C.
+     - serious
+     - Not built yet. A divider bias that holds the ring's frequency at a fixed code over temperature and supply.
+     - Not built yet: the ``ilfd_drift`` bench (``signoff/pending``).
+   * - D18
+     - The hold is a divider of about 9.6 kohm with no decoupling, so after a rail the line is still 35 to 40 mV off its level at the first band count at ss_hot.
+     - moderate
+     - Not built yet. A low-impedance hold or a wait, and band searches started from 0 V and vdd.
+     - Not built yet (``hold_recovery`` in ``signoff/pending``).
+   * - D19
+     - At ss_100C_1v60 with a 5 % derate the path from the falling-edge Gray sample through decode, subtraction, saturating add and compare into the rising-edge flops had half a period. The review's timing gave -10.7 ns, and ``make logic-timing`` on the old RTL -8.07 ns.
+     - serious for the flow
+     - The second sample and the registered difference run on the rising edge, and ``phase_ok`` is taken once a cycle on the falling edge. The fault patch ``tests/faults/logic_rising_edge_sampling.patch`` was made again for the new sampler.
+     - ``make logic-timing`` (Yosys and OpenSTA on the synthesised netlist, no placement): setup slack +1.565 ns at ss_100C_1v60 and +4.888 ns at ff_n40C_1v95, hold +0.269 and +0.175 ns, with ``rtl/sahclk_logic.sdc``. The flow bench is not built yet (``flow`` in ``signoff/pending``). The fault is caught by the ``logic`` bench (71 of 106 cases failed on it).
+   * - D20
+     - ``window_timer`` was never cleared, a loss of lock was counted in every bad window with ``auto_relock`` clear, an acquisition that never locked retried for ever, a reference above the oscillator's reach raised the dead oscillator's flag, ``locked`` ANDed a reference-domain flop with an unsynchronised ``fb``-domain flag, ``phase_ok`` fed several flops in one cycle, and both domains released reset asynchronously.
+     - moderate
+     - Timer cleared at each window's end. A loss counted once until lock returns. Three timeouts in a row on middle bands park the loop with ``acquire_fail`` (STATUS bit 6). ``vco_fail`` is stated to mean a dead oscillator or a reference beyond its reach, since flat counts cannot tell them apart, and the bench checks the exact flag in each case. ``locked`` is a flop of the ``fb`` domain, set through a synchroniser and cleared at once by the sequencer. ``phase_ok`` is taken once a cycle. One reset synchroniser a domain.
+     - ``logic`` bench cases ``lock_window_31`` (the RTL built with a 31-cycle window), ``loss_counted_once_without_relock``, ``loss_count_saturates``, ``acquisition_never_locks``, ``timeouts_cleared_by_lock``, ``reference_above_oscillator`` and ``dead_oscillator_*`` (``vco_fail`` alone), ``reference_below_oscillator``, ``end_band_{0,7}_cannot_acquire`` (``band_fail`` alone), ``reference_lost`` (lock cleared 12 or 13 ``fb`` cycles after the reference stops), ``phase_slip_in_one_cycle``, and the reset test.
+   * - D21
+     - A run with no case printed ``failures = 0``, and 15 of 25 single-line RTL mutants left the bench at no failure.
+     - moderate
+     - The bench writes its planned cases before it simulates, and fails on a planned case with no result, a result that was not planned, no planned case, and a case past its cycle limit. Cases and checks were added for the survivors, among them an assertion that the ``fb`` count changes one bit an edge and that the analog controls always form one of the sequencer's steps.
+     - ``tests/test_logic.py`` (summary tests), ``make logic-mutants`` on the 38 mutants of ``tests/cases/logic_mutants.toml``: MUTANT_RESULT.
+   * - D22
+     - The model's lock time counts three band steps and acquisitions up to 1024 cycles, while the sequencer adds the flat-count path, parks on a failure and restarts after 256 cycles; its worst path is 1488 cycles, 32.5 us at 45.8 MHz.
+     - moderate
+     - Not built yet. The model replays every path of the sequencer with the RTL's constants.
+     - Not built yet (``model_sequencer_paths`` in ``signoff/pending``).
+   * - D23
+     - ``pytest.approx`` keeps an absolute tolerance of 1e-12, larger than figures in seconds, farads and A²/Hz, so 18 of 23 single-line mutants in ``model/`` and ``sahclk/`` passed every test.
+     - moderate
+     - Not built yet, beyond the charge slope's tests, which compare in ps and fC.
+     - Not built yet (``test_tolerances`` in ``signoff/pending``).
+   * - D24
+     - A zero noise density is dropped or floored at 1e-300, three comparisons let a NaN through, and three output files are read without removing an old copy.
+     - minor
+     - Not built yet.
+     - Not built yet (``loud_failures`` in ``signoff/pending``).
+   * - D25
+     - Between about 41 and 53 MHz the divider centres and a band is found, so a reference of 48.5 MHz locks at 1.552 GHz with no flag.
+     - minor
+     - Stated in the README: a reference is flagged only outside the oscillator's reach, since the logic has no other yardstick.
+     - ``logic`` bench ``reference_48p5mhz``, which records the outcome and accepts either lock with no flag or the park with one flag: it locks at tt and ff_cold and ends in ``vco_fail`` at ss_hot.
+   * - D26
+     - In the locked transistor run at tt the control line swings 150 mV peak to peak at twice the oscillator frequency, because the varactor wells have only C3 and wire to ground.
+     - moderate
+     - Not built yet. Local decoupling of the wells, counted in C3 by the model.
+     - Not built yet (``vctrl_second_harmonic`` in ``signoff/pending``).
+

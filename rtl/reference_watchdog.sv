@@ -1,6 +1,6 @@
 // Watches for the reference from the fb domain. Eight fb cycles with no reference edge raise
-// missing, which gates the lock flag at once and stays up until the reference domain, running
-// again, has acknowledged it.
+// missing, which clears the lock flag on the next fb edge and stays up until the reference
+// domain, running again, has acknowledged it.
 //
 // The reference is seen through a 2-bit Gray count rather than a toggle. In lock the fb edges
 // fall on the reference edges, and a toggle sampled alternately just before and just after its
@@ -8,9 +8,11 @@
 // way still moves at least every other cycle.
 module reference_watchdog (
   input  logic ref_clk,
+  input  logic ref_rst_n,
   input  logic fb_clk,
-  input  logic rst_n,
+  input  logic fb_rst_n,
   output logic missing,
+  output logic missing_seen,
   output logic lost
 );
 
@@ -25,8 +27,8 @@ module reference_watchdog (
   logic       seen;
 
   // Reference side
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       count        <= '0;
       gray         <= '0;
       missing_sync <= '0;
@@ -40,13 +42,14 @@ module reference_watchdog (
   end
 
   assign next = count + 2'd1;
-  assign lost = missing_sync[1] & ~acknowledge;
+  assign lost         = missing_sync[1] & ~acknowledge;
+  assign missing_seen = missing_sync[1];
 
   // Feedback side
   assign seen = gray_sync[2] != gray_sync[1];
 
-  always_ff @(posedge fb_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
       gray_sync[0]     <= '0;
       gray_sync[1]     <= '0;
       gray_sync[2]     <= '0;

@@ -13,6 +13,7 @@ module registers (
   input  logic       ilfd_failed,
   input  logic       band_failed,
   input  logic       vco_failed,
+  input  logic       acquire_failed,
   input  logic       lock_lost,
   input  logic [5:0] ilfd_trim,
   input  logic [2:0] band,
@@ -39,6 +40,7 @@ module registers (
   logic       ilfd_fail;
   logic       band_fail;
   logic       vco_fail;
+  logic       acquire_fail;
   logic       lost_lock;
   logic [7:0] lol_count;
 
@@ -50,14 +52,15 @@ module registers (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      enable      <= 1'b0;
-      manual      <= 1'b0;
-      auto_relock <= 1'b1;
-      ilfd_fail   <= 1'b0;
-      band_fail   <= 1'b0;
-      vco_fail    <= 1'b0;
-      lost_lock   <= 1'b0;
-      lol_count   <= '0;
+      enable       <= 1'b0;
+      manual       <= 1'b0;
+      auto_relock  <= 1'b1;
+      ilfd_fail    <= 1'b0;
+      band_fail    <= 1'b0;
+      vco_fail     <= 1'b0;
+      acquire_fail <= 1'b0;
+      lost_lock    <= 1'b0;
+      lol_count    <= '0;
     end else begin
       if (write && paddr == Ctrl) begin
         enable      <= pwdata[0];
@@ -67,15 +70,17 @@ module registers (
 
       // Write 1 to clear, and a new event wins over the clear
       if (write && paddr == Status) begin
-        if (pwdata[2]) ilfd_fail <= 1'b0;
-        if (pwdata[3]) band_fail <= 1'b0;
-        if (pwdata[4]) vco_fail  <= 1'b0;
-        if (pwdata[5]) lost_lock <= 1'b0;
+        if (pwdata[2]) ilfd_fail    <= 1'b0;
+        if (pwdata[3]) band_fail    <= 1'b0;
+        if (pwdata[4]) vco_fail     <= 1'b0;
+        if (pwdata[5]) lost_lock    <= 1'b0;
+        if (pwdata[6]) acquire_fail <= 1'b0;
       end
-      if (ilfd_failed) ilfd_fail <= 1'b1;
-      if (band_failed) band_fail <= 1'b1;
-      if (vco_failed)  vco_fail  <= 1'b1;
-      if (lock_lost)   lost_lock <= 1'b1;
+      if (ilfd_failed)    ilfd_fail    <= 1'b1;
+      if (band_failed)    band_fail    <= 1'b1;
+      if (vco_failed)     vco_fail     <= 1'b1;
+      if (acquire_failed) acquire_fail <= 1'b1;
+      if (lock_lost)      lost_lock    <= 1'b1;
 
       if (lock_lost && lol_count != 8'hff) lol_count <= lol_count + 8'd1;
     end
@@ -86,7 +91,7 @@ module registers (
     if (psel) begin
       case (paddr)
         Ctrl:      prdata = {5'd0, auto_relock, manual, enable};
-        Status:    prdata = {2'd0, lost_lock, vco_fail, band_fail, ilfd_fail, busy, locked};
+        Status:    prdata = {1'b0, acquire_fail, lost_lock, vco_fail, band_fail, ilfd_fail, busy, locked};
         IlfdCode:  prdata = {2'd0, ilfd_trim};
         BandCode:  prdata = {5'd0, band};
         IlfdCount: prdata = ilfd_count;

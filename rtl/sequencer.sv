@@ -1,12 +1,16 @@
 // Runs the loop from enable to lock and watches it there. After the bias settles, a binary search
 // centres the divider's trim on the reference, a second one picks the oscillator band, and the
 // loop then acquires with the pump enabled. When the band search's three counts are flat, bands 0
-// and 7 are counted as well, because the divider may be injection-locked only at an end band. Lock detection judges back-to-back windows of 32
-// reference cycles, and a loss of lock reruns both searches when auto_relock is set.
+// and 7 are counted as well, because the divider may be injection-locked only at an end band.
+// Lock detection judges back-to-back windows of LockWindow reference cycles, and a loss of lock
+// reruns both searches when auto_relock is set. Acquisitions that time out AcquireAttempts times
+// in a row park the loop with acquire_fail.
 module sequencer #(
   parameter int StartupCycles    = 48,
   parameter int BandSettleCycles = 48,
-  parameter int AcquireCycles    = 256
+  parameter int AcquireCycles    = 256,
+  parameter int AcquireAttempts  = 3,
+  parameter int LockWindow       = 32
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -35,13 +39,13 @@ module sequencer #(
   output logic       ilfd_fail,
   output logic       band_fail,
   output logic       vco_fail,
+  output logic       acquire_fail,
   output logic       lock_lost
 );
 
   localparam int SettleCycles = 4;
   localparam int TrimWindow   = 64;
   localparam int BandWindow   = 128;
-  localparam int LockWindow   = 32;
   localparam int ConfirmStep  = 6;
 
   typedef enum logic [3:0] {
@@ -62,10 +66,13 @@ module sequencer #(
   logic [8:0] count_max;
   logic [9:0] flat_level;
   logic [8:0] end_count;
-  logic [4:0] window_timer;
-  logic [5:0] window_count;
-  logic [5:0] window_total;
+  logic [5:0] window_timer;
+  logic [6:0] window_count;
+  logic [6:0] window_total;
   logic       window_phase;
+  logic       phase_sampled;
+  logic [1:0] timeouts;
+  logic       loss_counted;
   logic       window_end;
   logic       window_good;
   logic       last_good;
@@ -86,12 +93,19 @@ module sequencer #(
   logic       tracking;
   logic       running;
 
+  // phase_ok moves 1.5 ns after the rising edge, so it is taken once a cycle on the falling edge
+  // and every flop that judges a window sees the same value.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) phase_sampled <= 1'b0;
+    else        phase_sampled <= phase_ok;
+  end
+
   // Counts with the current cycle, saturating
   always_comb begin
     total = (measure + 9'(fb_delta) < measure) ? 9'h1ff : measure + 9'(fb_delta);
-    window_total = (window_count + 6'(fb_delta) < window_count) ? 6'h3f : window_count + 6'(fb_delta);
-    window_end  = window_timer == 5'(LockWindow - 1);
-    window_good = window_total == 6'(LockWindow) && window_phase && phase_ok;
+    window_total = (window_count + 7'(fb_delta) < window_count) ? 7'h7f : window_count + 7'(fb_delta);
+    window_end  = window_timer == 6'(LockWindow - 1);
+    window_good = window_total == 7'(LockWindow) && window_phase && phase_sampled;
   end
 
   // Search steps
@@ -140,6 +154,8 @@ module sequencer #(
       window_phase <= 1'b0;
       last_good    <= 1'b0;
       last_bad     <= 1'b0;
+      timeouts     <= '0;
+      loss_counted <= 1'b0;
       ilfd_trim    <= 6'd31;
       band         <= 3'd3;
       ilfd_count   <= '0;
@@ -148,28 +164,34 @@ module sequencer #(
       ilfd_fail    <= 1'b0;
       band_fail    <= 1'b0;
       vco_fail     <= 1'b0;
+      acquire_fail <= 1'b0;
       lock_lost    <= 1'b0;
     end else begin
-      ilfd_fail <= 1'b0;
-      band_fail <= 1'b0;
-      vco_fail  <= 1'b0;
-      lock_lost <= 1'b0;
-      timer     <= timer + 9'd1;
+      ilfd_fail    <= 1'b0;
+      band_fail    <= 1'b0;
+      vco_fail     <= 1'b0;
+      acquire_fail <= 1'b0;
+      lock_lost    <= 1'b0;
+      timer        <= timer + 9'd1;
 
       if (trim_write && !searching) ilfd_trim <= trim_data;
       if (band_write && !searching) band <= band_data;
 
       // Lock windows, back to back from the start of acquisition
       if (tracking) begin
-        window_timer <= window_timer + 5'd1;
+        window_timer <= window_timer + 6'd1;
         window_count <= window_total;
-        window_phase <= window_phase & phase_ok;
+        window_phase <= window_phase & phase_sampled;
         if (window_end) begin
+          window_timer <= '0;
           window_count <= '0;
           window_phase <= 1'b1;
           last_good    <= window_good;
           last_bad     <= !window_good;
-          if (window_good && last_good) locked <= 1'b1;
+          if (window_good && last_good) begin
+            locked       <= 1'b1;
+            loss_counted <= 1'b0;
+          end
           if (!window_good) locked <= 1'b0;
         end
       end
@@ -287,20 +309,27 @@ module sequencer #(
 
         Acquire:
           if (window_end && window_good && last_good) begin
-            state <= Track;
+            state    <= Track;
+            timeouts <= '0;
           end else if (timer == 9'(AcquireCycles - 1)) begin
             if (band == 3'd0 || band == 3'd7) begin
               band_fail <= 1'b1;
               state     <= Park;
+            end else if (timeouts == 2'(AcquireAttempts - 1)) begin
+              acquire_fail <= 1'b1;
+              state        <= Park;
             end else begin
+              timeouts <= timeouts + 2'd1;
               restart();
             end
           end
 
-        // Two bad windows in a row are a loss of lock
+        // Two bad windows in a row are a loss of lock. A loss is counted once, however many bad
+        // windows or reference losses follow it before lock returns.
         Track:
-          if (window_end && !window_good && last_bad) begin
-            lock_lost <= 1'b1;
+          if (window_end && !window_good && last_bad && !loss_counted) begin
+            lock_lost    <= 1'b1;
+            loss_counted <= 1'b1;
             if (auto_relock) restart();
           end
 
@@ -310,15 +339,18 @@ module sequencer #(
       endcase
 
       if (reference_lost && running) begin
-        locked    <= 1'b0;
-        lock_lost <= 1'b1;
+        locked       <= 1'b0;
+        lock_lost    <= !loss_counted;
+        loss_counted <= 1'b1;
         if (auto_relock) restart();
       end
 
       if (start && (state == Idle || state == Park)) begin
-        state  <= Startup;
-        timer  <= '0;
-        locked <= 1'b0;
+        state        <= Startup;
+        timer        <= '0;
+        timeouts     <= '0;
+        loss_counted <= 1'b0;
+        locked       <= 1'b0;
       end
 
       if (stop) begin

@@ -240,27 +240,127 @@ def test_loop_rails_when_the_band_cannot_reach(tmp_path):
 
 
 # Bench summary
-def results(passed=(True, False), unknown=(), complete=True):
+def planned(names=("case0", "case1"), limit=2000):
+    return [{"corner": "tt", "name": name, "fref_mhz": 46.9, "build": "default", "limit_cycles": limit}
+            for name in names]
+
+
+def results(passed=(True, False), unknown=(), complete=True, cycles=1400):
     cases = [{"corner": "tt", "name": f"case{index}", "fref_mhz": 46.9, "passed": ok,
-              "failures": [] if ok else ["no lock within 30 us"], "figures": {"lock_us": 21.2}}
+              "failures": [] if ok else ["no lock within 30 us"], "figures": {"lock_us": 21.2, "cycles": cycles}}
              for index, ok in enumerate(passed)]
     return {"reset": {"unknown_outputs": list(unknown)}, "cases": cases, "complete": complete}
 
 
 def test_summary_counts_failures_and_unknown_outputs():
-    lines = bench.summary(results((True, False, False), ("locked",)), ["ff_cold"])
+    lines = bench.summary(planned(("case0", "case1", "case2")), results((True, False, False), ("locked",)), ["ff_cold"])
     assert "failures = 3" in lines
     assert "unknown_outputs = 1" in lines
     assert "cases = 3" in lines
     assert any("case tt case1" in line and "FAIL no lock" in line for line in lines)
-    assert bench.summary(results((True,)), [])[-2:] == ["failures = 0", "unknown_outputs = 0"]
+    assert bench.summary(planned(("case0",)), results((True,)), [])[-2:] == ["failures = 0", "unknown_outputs = 0"]
 
 
-def test_summary_refuses_an_incomplete_run():
+def test_summary_fails_a_planned_case_that_never_ran_and_one_that_was_not_planned():
+    lines = bench.summary(planned(("case0", "case1", "case9")), results((True, True)), [])
+    assert "failures = 1" in lines and any("case9: FAIL planned but never ran" in line for line in lines)
+    lines = bench.summary(planned(("case0",)), results((True, True)), [])
+    assert "failures = 1" in lines and any("case1: FAIL ran but was not planned" in line for line in lines)
+    # The same case twice is an error, whatever its verdicts
+    twice = results((True,))
+    twice["cases"].append(dict(twice["cases"][0]))
     with pytest.raises(RuntimeError):
-        bench.summary(results(complete=False), [])
+        bench.summary(planned(("case0",)), twice, [])
+
+
+def test_summary_fails_a_case_past_its_cycle_limit_or_without_a_count():
+    assert "failures = 2" in bench.summary(planned(limit=1000), results((True, True), cycles=1001), [])
+    assert "failures = 0" in bench.summary(planned(limit=1000), results((True, True), cycles=1000), [])
+    uncounted = results((True,))
+    del uncounted["cases"][0]["figures"]["cycles"]
+    assert "failures = 1" in bench.summary(planned(("case0",)), uncounted, [])
+
+
+def test_summary_refuses_an_incomplete_run_or_no_case():
     with pytest.raises(RuntimeError):
-        bench.summary({"cases": [], "complete": True}, [])
+        bench.summary(planned(), results(complete=False), [])
+    with pytest.raises(RuntimeError):
+        bench.summary(planned(), {"cases": [], "complete": True}, [])
+    with pytest.raises(RuntimeError):
+        bench.summary([], results((True,)), [])
+
+
+# Planned cases
+def test_every_planned_case_has_a_body_a_limit_and_a_unique_name(monkeypatch):
+    monkeypatch.syspath_prepend(str(FOLDER))
+    testbench = load(FOLDER / "testbench.py", "logic_testbench")
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        cases = testbench.case_plan.cases(corner)
+        assert len({case.name for case in cases}) == len(cases)
+        for case in cases:
+            assert case.body in testbench.BODIES, case.name
+            assert case.limit_cycles > 0 and case.build in testbench.case_plan.BUILDS
+    names = {case.name for case in testbench.case_plan.cases("tt")}
+    assert {"reference_48p5mhz", "acquisition_never_locks", "lock_window_31", "loss_counted_once_without_relock",
+            "clear_meets_new_event", "enable_dropped_in_each_step"} <= names
+
+
+def test_out_of_range_flag_follows_the_plant_rules(tmp_path, monkeypatch):
+    # Code 0 at 0.6 GHz and 1 % steps, bands 2.5 % apart from 1.3 GHz at 0.4 V
+    monkeypatch.syspath_prepend(str(FOLDER))
+    plan = load(FOLDER / "plan.py", "logic_plan")
+    params = write_params(tmp_path)
+    assert plan.out_of_range_flag(params, 0.55e9 / 16, 0) == "ilfd_fail"
+    assert plan.out_of_range_flag(params, 0.6e9 * 1.01 ** 70 / 16, 7) == "ilfd_fail"
+    band0 = params.oscillator(0, params.hold)
+    assert plan.out_of_range_flag(params, band0 / 32 * 0.95, 0) == "band_fail"
+    assert plan.out_of_range_flag(params, band0 / 32 * 0.90, 0) == "vco_fail"
+    band7 = params.oscillator(7, params.hold)
+    assert plan.out_of_range_flag(params, band7 / 32 * 1.05, 7) == "band_fail"
+    assert plan.out_of_range_flag(params, band7 / 32 * 1.12, 7) == "vco_fail"
+
+
+# Mutants
+mutants = load(FOLDER / "mutants.py", "logic_mutants")
+
+
+def test_every_mutant_applies_once_to_the_rtl_as_it_is():
+    listed = mutants.load()
+    assert len(listed) >= 25
+    for mutant in listed:
+        text = (ROOT / mutant["file"]).read_text()
+        changed = mutants.mutate(text, mutant)
+        difference = [pair for pair in zip(text.split("\n"), changed.split("\n")) if pair[0] != pair[1]]
+        assert difference == [(mutant["find"], mutant["replace"])], mutant["name"]
+
+
+def test_a_mutant_that_does_not_apply_is_refused():
+    text = "a\n  b\nc\n  b\n"
+    with pytest.raises(mutants.MutantError):
+        mutants.mutate(text, {"name": "twice", "file": "x", "find": "  b", "replace": "  d"})
+    with pytest.raises(mutants.MutantError):
+        mutants.mutate(text, {"name": "absent", "file": "x", "find": "e", "replace": "f"})
+    with pytest.raises(mutants.MutantError):
+        mutants.mutate(text, {"name": "same", "file": "x", "find": "a", "replace": "a"})
+    with pytest.raises(mutants.MutantError):
+        mutants.mutate(text, {"name": "third", "file": "x", "find": "  b", "replace": "  d", "occurrence": 3})
+    assert mutants.mutate(text, {"name": "second", "file": "x", "find": "  b", "replace": "  d",
+                                 "occurrence": 2}) == "a\n  b\nc\n  d\n"
+    # Indentation is part of the line
+    with pytest.raises(mutants.MutantError):
+        mutants.mutate(text, {"name": "unindented", "file": "x", "find": "b", "replace": "d"})
+
+
+def test_mutant_verdict_from_the_bench_lines():
+    lines = "case tt a: pass\ncases = 5\nfailures = 2\nunknown_outputs = 0\n"
+    assert mutants.verdict(lines, 0) == ("caught", 2)
+    assert mutants.verdict(lines.replace("failures = 2", "failures = 0"), 0) == ("survived", 0)
+    assert mutants.verdict(lines.replace("failures = 2", "failures = 0").replace("outputs = 0", "outputs = 3"), 0) == ("caught", 3)
+    # An error, a missing count or no case says nothing about the bench
+    assert mutants.verdict(lines, 1) == ("broken", None)
+    assert mutants.verdict("cases = 5\nunknown_outputs = 0\n", 0) == ("broken", None)
+    assert mutants.verdict(lines.replace("cases = 5", "cases = 0"), 0) == ("broken", None)
+    assert mutants.verdict("failures = two\ncases = 5\nunknown_outputs = 0\n", 0) == ("broken", None)
 
 
 def test_committed_parameters_say_where_they_came_from():

@@ -105,7 +105,7 @@ def test_charge_slope_of_a_nearly_straight_pump(zero_ps, slope_ma, bend):
     assert slope * 1e3 == pytest.approx(slope_ma, rel=1e-6)
 
 
-@pytest.mark.parametrize("charges", [[1.2e-13, 2.2e-13, 3.2e-13], [-4.2e-13, -3.2e-13, -2.2e-13]])
+@pytest.mark.parametrize("charges", [[1.2e-13, 2.2e-13, 3.2e-13], [-3.2e-13, -2.2e-13, -1.2e-13]])
 def test_charge_slope_refuses_a_zero_beyond_the_margin(charges):
     # Straight tables whose zeros lie 20 ps below and 20 ps above the 100 ps margin around the table
     with pytest.raises(MeasurementError):

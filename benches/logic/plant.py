@@ -72,11 +72,15 @@ class Plant:
     is type II with its crossover at BANDWIDTH and its zero at a quarter of it.
     """
 
-    def __init__(self, params, fref, seed=1, divider_scale=1.0, oscillator_scale=1.0, pulled_offset=None):
+    def __init__(self, params, fref, seed=1, divider_scale=1.0, oscillator_scale=1.0, pulled_offset=None,
+                 band_compression=1.0, phase_never_ok=False):
         self.params = params
         self.fref = fref
         self.divider_scale = divider_scale
         self.oscillator_scale = oscillator_scale
+        self.band_compression = band_compression
+        self.phase_never_ok = phase_never_ok
+        self.phase_bad_edges = set()
         self.random = random.Random(seed)
         self.vctrl = params.hold
         self.phase = 0.0
@@ -97,7 +101,10 @@ class Plant:
         return self.params.divider[trim] * self.divider_scale
 
     def oscillator(self, band, vctrl):
-        return self.params.oscillator(band, vctrl) * self.oscillator_scale
+        """The band's frequency, its distance from band 3 scaled by band_compression."""
+        middle = self.params.oscillator(3, vctrl)
+        frequency = middle + self.band_compression * (self.params.oscillator(band, vctrl) - middle)
+        return frequency * self.oscillator_scale
 
     def settling(self, time):
         if self.vco_on_time is None:
@@ -165,6 +172,8 @@ class Plant:
         slope = max(self.params.slope(band, self.vctrl) * self.oscillator_scale, 1e6)
         self.vctrl += self.integral * self.error * 32 * self.fref / slope
         self.vctrl = min(max(self.vctrl, WINDOW[0]), WINDOW[1])
+        if self.phase_never_ok or reference_edges in self.phase_bad_edges:
+            return False
         return abs(self.error) / self.fref < self.params.phase_window
 
     def reference_stopped(self):

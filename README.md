@@ -234,18 +234,49 @@ steps of 64 cycles on the trim code, a seventh count at an end code), a wait for
 (`BandSettleCycles`, 48 by default), the band search (three steps of 128 divided cycles),
 acquisition (256 cycles) and lock detection (two good 32-cycle windows, each with an exact count
 and `phase_ok` on every cycle). When the three band counts are flat, bands 0 and 7 are counted as
-well, and `vco_fail` is flagged only if all five are flat. Two bad windows in a row are a loss of
-lock and rerun the calibrations when `auto_relock` is set. A watchdog clocked by `fb` clears
-`locked` after eight `fb` cycles without a reference edge.
+well. Two bad windows in a row are a loss of lock and rerun the calibrations when `auto_relock` is
+set. A watchdog clocked by `fb` clears `locked` after eight `fb` cycles without a reference edge.
+
+The reference domain takes its first sample of the Gray count on the falling edge of `ref`, half a
+period away from the locked `fb` edges, and its second sample and the count's difference on rising
+edges, so the arithmetic after them has a whole period. `phase_ok` moves 1.5 ns after the rising
+edge and is taken once a cycle on the falling edge. Each clock domain releases its reset through
+its own two-flop synchroniser, so the `fb` domain leaves reset only once `fb` runs. The `locked`
+output is a flop of the `fb` domain, since `fb` keeps running when the reference stops: it rises
+three `fb` cycles after the sequencer's lock, falls at once when the sequencer drops it, and falls
+on the `fb` edge after the watchdog fires. `STATUS.locked` is the reference domain's view of it.
+
+An acquisition that times out on a middle band reruns both searches, and after three timeouts in
+a row the loop parks with `acquire_fail`. One that times out on an end band parks at once with
+`band_fail`. A loss of lock sets `lost_lock` and adds one to `LOL_COUNT` once, however many bad
+windows or reference losses follow it before lock returns. With `auto_relock` clear the loop stays
+in tracking after a loss, with its codes kept, and relocks by itself if the phase comes back.
+
+The failure flags mean:
+
+| Flag | Raised when | Usual cause |
+|---|---|---|
+| `ilfd_fail` | the divider's end code counts more than one off 64 | divider out of its trim range, or a reference so far off that 16 times it lies beyond the trim |
+| `vco_fail` | all five band counts are flat, so no band moved the divider | a dead oscillator, or a reference beyond the oscillator's reach; the logic cannot tell these apart |
+| `band_fail` | acquisition timed out on band 0 or band 7 | a reference just beyond an end band's reach |
+| `acquire_fail` | three acquisitions in a row timed out on middle bands | a loop that cannot acquire (pump or detector fault) |
+
+The logic has no yardstick but the reference, so "a reference outside the range" means one outside
+the oscillator's reach, about 40.7 to 53.3 MHz at tt (band 0 at 0.4 V and band 7 at 1.3 V, over
+32). A reference inside that reach but outside 45.8 to 48.0 MHz locks with no flag wherever the
+divider centres on it and a band pulls it in. In the logic bench's `reference_48p5mhz` case,
+48.5 MHz locks unflagged at tt and ff_cold. At ss_hot it ends in `vco_fail`: band 3 at the hold
+level lies outside the divider's lock range there, and band 7, the only band that pulls the
+divider, moves its count by less than two from the free-running count.
 
 | Addr | Register | Fields |
 |---|---|---|
 | 0 | CTRL | bit 0 enable, bit 1 manual (use written codes, skip both searches), bit 2 auto_relock (reset 1) |
-| 1 | STATUS | bit 0 locked, 1 busy, 2 ilfd_fail, 3 band_fail, 4 vco_fail, 5 lost_lock (flags 2 to 5 sticky, write 1 to clear) |
+| 1 | STATUS | bit 0 locked, 1 busy, 2 ilfd_fail, 3 band_fail, 4 vco_fail, 5 lost_lock, 6 acquire_fail (flags 2 to 6 sticky, write 1 to clear; a flag raised in the cycle of its clear stays set) |
 | 2 | ILFD_CODE | trim code, searched or written (writes are dropped while a search runs) |
 | 3 | BAND_CODE | band code, searched or written (writes are dropped while a search runs) |
 | 4, 5 | ILFD_COUNT, BAND_COUNT | last counts, read only |
-| 6 | LOL_COUNT | losses of lock, saturating |
+| 6 | LOL_COUNT | losses of lock, saturating at 255 |
 
 Writing `enable` as 0 stops everything with the control line held. A failure parks the loop with
 bias, oscillator and injection on, the detector off and the control line held, until `enable` is
@@ -266,11 +297,17 @@ make setup loop     # the loop bench at tt: fit, settling run and ten transistor
 make setup test     # the tests of the project's own code, netlists and logic
 ```
 
+`make setup` installs exact versions of every Python package it needs, dependencies included
+(`requirements.txt` and `doc/plots/requirements.txt`), over whatever the machine has, and the
+divider's layout environment pins its own in `layout/requirements.txt`. CI checks the versions of
+ngspice (45), Icarus Verilog (13.0), Yosys (0.69) and Python (3.11), and installs `make`, `rsync`
+and `patch` at the versions it names.
+
 `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner (mismatch samples left out),
 and its folder is `build/BENCH-CORNER`, so two corners can run side by side. Run times on one
 thread, with the machine shared by other runs: `vco` 3 to 5 minutes, `bias`, `tspc16` and
-`outbuf` 2 to 6, `pfdcp` about 10, `model` 7 to 11 (15 at tt with the noise runs), `logic` 2 (it
-has no corners). On the extracted divider (commit b65469e, with about twelve runs sharing eight
+`outbuf` 2 to 6, `pfdcp` about 10, `model` 7 to 11 (15 at tt with the noise runs), `logic` 2 to 3
+(it has no corners). On the extracted divider (commit b65469e, with about twelve runs sharing eight
 cores) `ilfd` took 22 to 29 minutes, `loop` 32 to 37 and the divider's own bench 13 to 18; in the
 clean-clone CI run of commit 207cb23 `loop` took 25 to 30 minutes a corner and `model` 9 to 13,
 and the whole run 75 minutes on 8 cores (`signoff/ilfd.toml` SIGNOFF PASS, `signoff/sahclk.toml`
@@ -280,6 +317,10 @@ sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minute
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
 one after another (several hours) and writes `doc/corners.md`, `make logic-parameters` measures
 the logic bench's plant at every corner again (about 30 minutes a corner),
+`make logic-timing` synthesises the logic with Yosys for the sky130_fd_sc_hd cells and times it
+with OpenSTA at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate and the constraints of
+`rtl/sahclk_logic.sdc` (a few seconds, no placement), `make logic-mutants` runs the logic bench on
+each single-line mutant of `tests/cases/logic_mutants.toml` (about 20 minutes with four at once),
 and `make dev-loop MODELS="vco ilfd"` runs the development loop with the named blocks swapped for
 the stand-ins in `benches/dev/models.spice`. `make extract` draws and extracts the divider (the
 targets that run signoff make it first). The development loop and `make whole-loop` build their decks from

@@ -557,6 +557,16 @@ clocks and the divide-by-16's own output, the pump's benches carry the routes, a
 outputs were widened. The `loop` bench runs of commit 25aae2f give 5.0, 5.9 and 8.1 % at tt,
 ss_hot and ff_cold (settling run 896, 750 and 873 ns against the model's 853, 708 and 808 ns).
 
+### Pump's zero-charge offset taken tens of picoseconds off
+Cause: `charge_slope` took the roots of a parabola in seconds and coulombs. Its coefficients span
+20 decades, and on a straight or nearly straight table the companion matrix put the zero up to
+100 ps off (13 ps came out at 58 ps, 130 ps at 233 ps, on this machine's numpy 2.4.6). The unit
+test's zero sat exactly on the 100 ps margin, so rounding decided whether it raised, and a fresh
+machine failed it.
+Fix: the parabola is fitted in ps and fC and its small root taken as c/q. Straight and nearly
+straight tables with known zeros are checked to 0.1 ps in `tests/test_measure.py`, and the tests'
+zeros sit 20 ps clear of the margin.
+
 ## Loop filter
 
 ### Phase margin near 30 degrees with the oscillator's load
@@ -635,4 +645,37 @@ five are flat, and otherwise the end band whose count moved off the flat level i
 ### Icarus 13 refuses `inside`
 Cause: the sequencer used `state inside {...}`.
 Fix: comparisons on the ordered state type.
+
+### Setup missed at the slow corner
+Cause: both Gray samples were taken on the falling edge of `ref`, so the decode, the subtraction,
+the saturating adds and the compares into the rising-edge sequencer flops had half a period. A
+quick OpenSTA run of the old RTL's synthesised netlist at ss_100C_1v60 with a 5 % derate gave
+-8.07 ns (`make logic-timing`, no placement).
+Fix: the second sample and the registered difference run on the rising edge. The same run now
+gives +1.565 ns, on the release of the reference domain's reset into the falling-edge sample
+flops, which have half a period and 177 loads on an unbuffered net; the worst data path has
++4.6 ns.
+
+### Lock windows lined up only through the counter's wrap
+Cause: `window_timer` was never cleared, so the 32-cycle windows matched only because 32 is the
+wrap of its five bits. A window of 31 cycles would never lock.
+Fix: the timer is cleared at each window's end. The logic bench builds the RTL a second time with
+a 31-cycle window and locks it (`lock_window_31`).
+
+### A loss of lock counted in every bad window
+Cause: with `auto_relock` clear the sequencer stayed in tracking and raised `lock_lost` at every
+second bad window, so `LOL_COUNT` read 9, 19 and 29 after 10, 20 and 30 windows.
+Fix: a loss is counted once until lock returns (`loss_counted_once_without_relock`,
+`loss_count_saturates`).
+
+### An acquisition that never locked retried for ever
+Cause: a timeout on a middle band reran both searches with no limit, with only `busy` to show.
+Fix: the third timeout in a row parks the loop with `acquire_fail` (`acquisition_never_locks`,
+`timeouts_cleared_by_lock`).
+
+### Lock flag made across two clock domains
+Cause: `locked` was a reference-domain flop ANDed with the `fb`-domain watchdog flag, and
+`phase_ok` fed several flops in the same cycle.
+Fix: `locked` is a flop of the `fb` domain, set through a synchroniser and cleared at once by the
+sequencer, and `phase_ok` is taken once a cycle on the falling edge.
 
