@@ -314,7 +314,7 @@ The fourth holds the findings from the review of the drawn divider.
      - At ss_100C_1v60 with a 5 % derate the path from the falling-edge Gray sample through decode, subtraction, saturating add and compare into the rising-edge flops had half a period. The review's timing gave -10.7 ns, and ``make logic-timing`` on the old RTL -8.07 ns.
      - serious for the flow
      - The second sample and the registered difference run on the rising edge, and ``phase_ok`` is taken once a cycle on the falling edge. The fault patch ``tests/faults/logic_rising_edge_sampling.patch`` was made again for the new sampler.
-     - ``make logic-timing`` (Yosys and OpenSTA on the synthesised netlist, no placement): setup slack +1.565 ns at ss_100C_1v60 and +4.888 ns at ff_n40C_1v95, hold +0.269 and +0.175 ns, with ``rtl/sahclk_logic.sdc``. The flow bench is not built yet (``flow`` in ``signoff/pending``). The fault is caught by the ``logic`` bench (71 of 106 cases failed on it).
+     - ``make logic-timing`` on commit e1575a1 (Yosys and OpenSTA on the synthesised netlist, no placement): setup slack +1.565 ns at ss_100C_1v60 and +4.888 ns at ff_n40C_1v95, hold +0.269 and +0.175 ns, with ``rtl/sahclk_logic.sdc``. The flow bench is not built yet (``flow`` in ``signoff/pending``). The fault is caught by the ``logic`` bench (73 of 108 cases failed on the same change as the mutant ``first_sample_on_rising_edge``, run of commit e1575a1).
    * - D20
      - ``window_timer`` was never cleared, a loss of lock was counted in every bad window with ``auto_relock`` clear, an acquisition that never locked retried for ever, a reference above the oscillator's reach raised the dead oscillator's flag, ``locked`` ANDed a reference-domain flop with an unsynchronised ``fb``-domain flag, ``phase_ok`` fed several flops in one cycle, and both domains released reset asynchronously.
      - moderate
@@ -324,7 +324,7 @@ The fourth holds the findings from the review of the drawn divider.
      - A run with no case printed ``failures = 0``, and 15 of 25 single-line RTL mutants left the bench at no failure.
      - moderate
      - The bench writes its planned cases before it simulates, and fails on a planned case with no result, a result that was not planned, no planned case, and a case past its cycle limit. Cases and checks were added for the survivors, among them an assertion that the ``fb`` count changes one bit an edge and that the analog controls always form one of the sequencer's steps.
-     - ``tests/test_logic.py`` (summary tests), ``make logic-mutants`` on the 38 mutants of ``tests/cases/logic_mutants.toml``: MUTANT_RESULT.
+     - ``tests/test_logic.py`` (summary tests), ``make logic-mutants`` on the 38 mutants of ``tests/cases/logic_mutants.toml`` (run of commit e1575a1): 37 caught, 1 survived. The survivor, ``phase_taken_unsampled``, judges the window on ``phase_ok`` itself rather than its falling-edge sample. In the RTL simulation ``phase_ok`` never moves near a rising edge, so the two are the same there; the sample matters only for the timing of the real detector's output.
    * - D22
      - The model's lock time counts three band steps and acquisitions up to 1024 cycles, while the sequencer adds the flat-count path, parks on a failure and restarts after 256 cycles; its worst path is 1488 cycles, 32.5 us at 45.8 MHz.
      - moderate

@@ -651,8 +651,8 @@ Cause: both Gray samples were taken on the falling edge of `ref`, so the decode,
 the saturating adds and the compares into the rising-edge sequencer flops had half a period. A
 quick OpenSTA run of the old RTL's synthesised netlist at ss_100C_1v60 with a 5 % derate gave
 -8.07 ns (`make logic-timing`, no placement).
-Fix: the second sample and the registered difference run on the rising edge. The same run now
-gives +1.565 ns, on the release of the reference domain's reset into the falling-edge sample
+Fix: the second sample and the registered difference run on the rising edge. The same run on
+commit e1575a1 gives +1.565 ns, on the release of the reference domain's reset into the falling-edge sample
 flops, which have half a period and 177 loads on an unbuffered net; the worst data path has
 +4.6 ns.
 
