@@ -36,8 +36,10 @@ a300d48 (53 minutes on 8 cores, SIGNOFF OPEN on the flow rows alone), which gave
 for the other rows of those benches. The `vco` rows come from the clean-clone CI run of commit
 0faee17 (`.ci/run`, 54 minutes on 8 cores); the oscillator's cell changed after that run only in
 the enable of its varactor ladder, which left every steady-state figure of the `vco` bench
-unchanged in the fifth digit. The logic rows come from a run of the `logic` bench on the plant
-parameters measured on the blocks of commit b65469e with the divider extracted.
+unchanged in the fifth digit. The logic rows come from the clean-clone CI run of commit ad04f70
+(71 minutes on 8 cores), whose `logic` bench ran the RTL on the plant parameters measured on the
+blocks of commit b65469e with the divider extracted. That run gave the same figures as the earlier
+runs for every row of the `vco`, `pfdcp`, `model` and `loop` benches that it shares with this table.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
@@ -60,8 +62,8 @@ parameters measured on the blocks of commit b65469e with the divider extracted.
 | Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.8 | 31.0 | 35.2 | `loop` bench, ten cycles on transistors, extracted divider | met |
 | Settling time, settling run against the model (%) | at most 20 | 7.7 (896 against 832 ns) | 5.9 (750 against 708 ns) | 8.1 (873 against 808 ns) | `loop` bench settling run, extracted divider, and model | met |
 | Overshoot, settling run against the model (%) | at most 20 | 7.6 (17.5 against 16.3 %) | 4.3 (10.7 against 10.2 %) | 4.3 (23.1 against 22.1 %) | `loop` bench settling run, extracted divider, and model | met |
-| Logic bench failures | 0 | 0 of 66 | | | `logic` bench, RTL in Icarus with the plant | met |
-| Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus | met |
+| Logic bench failures | 0 | 0 of 108 | | | `logic` bench, RTL in Icarus with the plant, CI run of commit ad04f70 | met |
+| Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus, CI run of commit ad04f70 | met |
 | Flow rows (violations, slack at slow and fast) | | | | | | not built, pending |
 
 The divider's edges are walked from the channel out to 1.4331 and 1.5755 GHz, the lock range that
@@ -126,7 +128,7 @@ bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 | `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 11,684 um2 |
 | `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
-| logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus) | no (the bench closes its loops around the plant) | flow not run |
+| logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus), `make logic-timing` (OpenSTA on the synthesised netlist) | no (the bench closes its loops around the plant) | flow not run |
 | loop model | Python in `model/` | `model` | fitted in `loop` | |
 
 Only the divider is drawn. Every other transistor figure comes from the schematic with
@@ -309,9 +311,10 @@ thread, with the machine shared by other runs: `vco` 3 to 5 minutes, `bias`, `ts
 `outbuf` 2 to 6, `pfdcp` about 10, `model` 7 to 11 (15 at tt with the noise runs), `logic` 2 to 3
 (it has no corners). On the extracted divider (commit b65469e, with about twelve runs sharing eight
 cores) `ilfd` took 22 to 29 minutes, `loop` 32 to 37 and the divider's own bench 13 to 18; in the
-clean-clone CI run of commit 207cb23 `loop` took 25 to 30 minutes a corner and `model` 9 to 13,
-and the whole run 75 minutes on 8 cores (`signoff/ilfd.toml` SIGNOFF PASS, `signoff/sahclk.toml`
-SIGNOFF OPEN on the flow rows alone, the layout fault and the PLL's two faults caught). `make mismatch` runs the detector
+clean-clone CI run of commit ad04f70 (empty HOME) `loop` took 23 to 27 minutes a corner and
+`model` 7 to 11, and the whole run 71 minutes on 8 cores (`signoff/ilfd.toml` SIGNOFF PASS,
+`signoff/sahclk.toml` SIGNOFF OPEN on the flow rows alone, the layout fault and the PLL's two
+faults caught). `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
