@@ -81,6 +81,6 @@ logic-timing:
 clean:
 	rm -rf build
 
-# The logic bench on every single-line mutant of the RTL (about 15 minutes with four at once)
+# The logic bench on every single-line mutant of the RTL (about 20 minutes with four at once)
 logic-mutants:
 	PYTHONPATH=$(CURDIR) $(PYTHON) benches/logic/mutants.py --jobs 4 | tee build/logic-mutants.txt
