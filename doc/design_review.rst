@@ -296,7 +296,7 @@ The fourth holds the findings from the review of the drawn divider.
      - Fix
      - Covered by
    * - D16
-     - On a fresh machine ``make setup test`` failed: ``charge_slope`` took a parabola's roots in seconds and coulombs, which put the zero of a straight table up to 100 ps off, and the test's zero sat on the 100 ps margin. The machine's numpy satisfied a version range, so it was never replaced.
+     - On a fresh machine ``make setup test`` failed: ``charge_slope`` took a parabola's roots in seconds and coulombs, which put the zero of a straight table up to 100 ps off (the code of commit dd658f8 on hand-made straight tables), and the test's zero sat on the 100 ps margin. The machine's numpy satisfied a version range, so it was never replaced.
      - serious
      - The parabola is fitted in ps and fC, its small root taken as c/q. Every package that ``make setup`` and CI install, dependencies included, has an exact version, and CI checks the tools' versions and installs its Debian packages at named versions.
      - ``tests/test_measure.py`` (``test_charge_slope_of_a_nearly_straight_pump`` over 36 tables checked to 0.1 ps, ``test_charge_slope_refuses_a_zero_beyond_the_margin`` 20 ps past each side); a clean-clone ``.ci/run`` with an empty HOME.
@@ -311,7 +311,7 @@ The fourth holds the findings from the review of the drawn divider.
      - Not built yet. A low-impedance hold or a wait, and band searches started from 0 V and vdd.
      - Not built yet (``hold_recovery`` in ``signoff/pending``).
    * - D19
-     - At ss_100C_1v60 with a 5 % derate the path from the falling-edge Gray sample through decode, subtraction, saturating add and compare into the rising-edge flops had half a period. The review's timing gave -10.7 ns, and ``make logic-timing`` on the old RTL -8.07 ns.
+     - At ss_100C_1v60 with a 5 % derate the path from the falling-edge Gray sample through decode, subtraction, saturating add and compare into the rising-edge flops had half a period. The review's timing gave -10.7 ns, and ``make logic-timing`` on the RTL of commit dd658f8 -8.07 ns.
      - serious for the flow
      - The second sample and the registered difference run on the rising edge, and ``phase_ok`` is taken once a cycle on the falling edge. The fault patch ``tests/faults/logic_rising_edge_sampling.patch`` was made again for the new sampler.
      - ``make logic-timing`` on commit e1575a1 (Yosys and OpenSTA on the synthesised netlist, no placement): setup slack +1.565 ns at ss_100C_1v60 and +4.888 ns at ff_n40C_1v95, hold +0.269 and +0.175 ns, with ``rtl/sahclk_logic.sdc``. The flow bench is not built yet (``flow`` in ``signoff/pending``). The fault is caught by the ``logic`` bench (73 of 108 cases failed on the same change as the mutant ``first_sample_on_rising_edge``, run of commit e1575a1).
@@ -319,7 +319,7 @@ The fourth holds the findings from the review of the drawn divider.
      - ``window_timer`` was never cleared, a loss of lock was counted in every bad window with ``auto_relock`` clear, an acquisition that never locked retried for ever, a reference above the oscillator's reach raised the dead oscillator's flag, ``locked`` ANDed a reference-domain flop with an unsynchronised ``fb``-domain flag, ``phase_ok`` fed several flops in one cycle, and both domains released reset asynchronously.
      - moderate
      - Timer cleared at each window's end. A loss counted once until lock returns. Three timeouts in a row on middle bands park the loop with ``acquire_fail`` (STATUS bit 6). ``vco_fail`` is stated to mean a dead oscillator or a reference beyond its reach, since flat counts cannot tell them apart, and the bench checks the exact flag in each case. ``locked`` is a flop of the ``fb`` domain, set through a synchroniser and cleared at once by the sequencer. ``phase_ok`` is taken once a cycle. One reset synchroniser a domain.
-     - ``logic`` bench cases ``lock_window_31`` (the RTL built with a 31-cycle window), ``loss_counted_once_without_relock``, ``loss_count_saturates``, ``acquisition_never_locks``, ``timeouts_cleared_by_lock``, ``reference_above_oscillator`` and ``dead_oscillator_*`` (``vco_fail`` alone), ``reference_below_oscillator``, ``end_band_{0,7}_cannot_acquire`` (``band_fail`` alone), ``reference_lost`` (lock cleared 12 or 13 ``fb`` cycles after the reference stops), ``phase_slip_in_one_cycle``, and the reset test.
+     - ``logic`` bench cases ``lock_window_31`` (the RTL built with a 31-cycle window), ``loss_counted_once_without_relock``, ``loss_count_saturates``, ``acquisition_never_locks``, ``timeouts_cleared_by_lock``, ``reference_above_oscillator`` and ``dead_oscillator_*`` (``vco_fail`` alone), ``reference_below_oscillator``, ``end_band_{0,7}_cannot_acquire`` (``band_fail`` alone), ``reference_lost`` (lock cleared 12 or 13 ``fb`` cycles after the reference stops), ``phase_slip_in_one_cycle``, and the reset test; all passed in the clean-clone CI run of commit ad04f70, on the plant parameters measured on the schematic blocks and the extracted divider of commit b65469e.
    * - D21
      - A run with no case printed ``failures = 0``, and 15 of 25 single-line RTL mutants left the bench at no failure.
      - moderate
@@ -344,7 +344,7 @@ The fourth holds the findings from the review of the drawn divider.
      - Between about 41 and 53 MHz the divider centres and a band is found, so a reference of 48.5 MHz locks at 1.552 GHz with no flag.
      - minor
      - Stated in the README: a reference is flagged only outside the oscillator's reach, since the logic has no other yardstick.
-     - ``logic`` bench ``reference_48p5mhz``, which records the outcome and accepts either lock with no flag or the park with one flag: it locks at tt and ff_cold and ends in ``vco_fail`` at ss_hot.
+     - ``logic`` bench ``reference_48p5mhz``, which records the outcome and accepts either lock with no flag or the park with one flag: in the clean-clone CI run of commit ad04f70 it locks at tt and ff_cold and ends in ``vco_fail`` at ss_hot.
    * - D26
      - In the locked transistor run at tt the control line swings 150 mV peak to peak at twice the oscillator frequency, because the varactor wells have only C3 and wire to ground.
      - moderate

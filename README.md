@@ -265,11 +265,13 @@ The failure flags mean:
 
 The logic has no yardstick but the reference, so "a reference outside the range" means one outside
 the oscillator's reach, about 40.7 to 53.3 MHz at tt (band 0 at 0.4 V and band 7 at 1.3 V, over
-32). A reference inside that reach but outside 45.8 to 48.0 MHz locks with no flag wherever the
-divider centres on it and a band pulls it in. In the logic bench's `reference_48p5mhz` case,
-48.5 MHz locks unflagged at tt and ff_cold. At ss_hot it ends in `vco_fail`: band 3 at the hold
-level lies outside the divider's lock range there, and band 7, the only band that pulls the
-divider, moves its count by less than two from the free-running count.
+32, from the logic bench's plant parameters, measured on the schematic blocks and the extracted
+divider of commit b65469e). A reference inside that reach but outside 45.8 to 48.0 MHz locks with
+no flag wherever the divider centres on it and a band pulls it in. In the `reference_48p5mhz` case
+of the logic bench (clean-clone CI run of commit ad04f70), 48.5 MHz locks unflagged at tt and
+ff_cold. At ss_hot it ends in `vco_fail`: band 3 at the hold level lies outside the divider's lock
+range there, and band 7, the only band that pulls the divider, moves its count by less than two
+from the free-running count.
 
 | Addr | Register | Fields |
 |---|---|---|

@@ -560,7 +560,9 @@ ss_hot and ff_cold (settling run 896, 750 and 873 ns against the model's 853, 70
 ### Pump's zero-charge offset taken tens of picoseconds off
 Cause: `charge_slope` took the roots of a parabola in seconds and coulombs. Its coefficients span
 20 decades, and on a straight or nearly straight table the companion matrix put the zero up to
-100 ps off (13 ps came out at 58 ps, 130 ps at 233 ps, on this machine's numpy 2.4.6). The unit
+100 ps off (13 ps came out at 58 ps, 130 ps at 233 ps: the code of commit dd658f8 on hand-made
+straight tables, numpy 2.4.6). The pump tables of the `model` bench are curved enough that the fix
+left every model row of the clean-clone CI run of commit ad04f70 equal to the earlier runs. The unit
 test's zero sat exactly on the 100 ps margin, so rounding decided whether it raised, and a fresh
 machine failed it.
 Fix: the parabola is fitted in ps and fC and its small root taken as c/q. Straight and nearly
@@ -649,8 +651,8 @@ Fix: comparisons on the ordered state type.
 ### Setup missed at the slow corner
 Cause: both Gray samples were taken on the falling edge of `ref`, so the decode, the subtraction,
 the saturating adds and the compares into the rising-edge sequencer flops had half a period. A
-quick OpenSTA run of the old RTL's synthesised netlist at ss_100C_1v60 with a 5 % derate gave
--8.07 ns (`make logic-timing`, no placement).
+quick OpenSTA run of the synthesised netlist of commit dd658f8 at ss_100C_1v60 with a 5 % derate
+gave -8.07 ns (`make logic-timing`, no placement).
 Fix: the second sample and the registered difference run on the rising edge. The same run on
 commit e1575a1 gives +1.565 ns, on the release of the reference domain's reset into the falling-edge sample
 flops, which have half a period and 177 loads on an unbuffered net; the worst data path has
@@ -678,4 +680,25 @@ Cause: `locked` was a reference-domain flop ANDed with the `fb`-domain watchdog 
 `phase_ok` fed several flops in the same cycle.
 Fix: `locked` is a flop of the `fb` domain, set through a synchroniser and cleared at once by the
 sequencer, and `phase_ok` is taken once a cycle on the falling edge.
+
+### The logic bench let five mutants through
+Cause: `make logic-mutants` on the first version of the new bench (38 single-line mutants) left a
+flat threshold of 3, a settling wait of one cycle, timeouts kept after a lock, a loss count that
+does not saturate and `phase_ok` read without its sample at no failure. No case counted the
+search's steps, took the loop through timeouts and a lock, or made 256 losses, and the weak-band
+case counted bands whose counts spread by three.
+Fix: every channel case checks the length of the start-up, the divider search and the band search
+in reference cycles, and the cases `timeouts_cleared_by_lock`, `loss_count_saturates` and a
+`weak_band_steps` whose search counts bands 3, 5 and 4 were added. The run of commit e1575a1
+caught 37 of 38. The survivor reads `phase_ok` directly, which is the same in the RTL simulation.
+
+### A pulled end band read as flat (stated)
+Cause: with the target 1 % above band 7 at the hold level at ss_hot, and with a 48.5 MHz
+reference at ss_hot, only band 7 pulls the centred divider, and its count lies within one of the
+free-running count of the other bands, so all five counts read as flat and `vco_fail` is raised
+where `band_fail` or a lock was meant (logic bench runs while the cases were written, and the
+`reference_48p5mhz` case of the clean-clone CI run of commit ad04f70).
+Fix: none in the logic, whose counts cannot see a pull of under two counts. The README states that
+`vco_fail` means a dead oscillator or a reference beyond the oscillator's reach, and the cases
+`end_band_{0,7}_cannot_acquire` put the target 2 % beyond the end band.
 
