@@ -316,7 +316,9 @@ cores) `ilfd` took 22 to 29 minutes, `loop` 32 to 37 and the divider's own bench
 clean-clone CI run of commit ad04f70 (empty HOME) `loop` took 23 to 27 minutes a corner and
 `model` 7 to 11, and the whole run 71 minutes on 8 cores (`signoff/ilfd.toml` SIGNOFF PASS,
 `signoff/sahclk.toml` SIGNOFF OPEN on the flow rows alone, the layout fault and the PLL's two
-faults caught). `make mismatch` runs the detector
+faults caught). A clean clone of commit 215aa35 with the locked files beside it, as CI runs, gave
+the same figures in 76 minutes, its lock check passed in both configurations, and `loop` took 24
+to 29 minutes a corner. `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
