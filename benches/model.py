@@ -41,8 +41,6 @@ LOAD_BAND = 4
 SETTLE_TOLERANCE = 1 / 1024
 SETTLE_ROUNDING = 16
 
-POWER_BLOCKS = ("vco", "outbuf", "ilfd", "tspc16", "pump", "pfd", "bias")
-
 
 @dataclass
 class Fit:
@@ -325,7 +323,7 @@ def main():
     response = fitted.step(300)
     band, vctrl = fitted.preset()
     loop = fitted.loop()
-    power = corner.vdd * sum(fitted.currents[block] for block in POWER_BLOCKS)
+    power = measure.supply_power(corner.vdd, fitted.currents)
 
     print(f"bandwidth_min_mhz = {min(row['bandwidth'] for row in locked) / 1e6:.4f}")
     print(f"bandwidth_max_mhz = {max(row['bandwidth'] for row in locked) / 1e6:.4f}")
@@ -362,7 +360,7 @@ def main():
     print(f"vco_settle_wait_cycles = {fitted.settle_cycles}")
     print(f"band_wait_cycles = {fitted.wait_cycles}")
     print(f"vco_enable_error_pct = {fitted.measurements['enable_error'] * 100:.3f}")
-    for block in POWER_BLOCKS:
+    for block in measure.POWER_BLOCKS:
         print(f"current_{block}_ma = {fitted.currents[block] * 1e3:.4f}")
 
     # Random jitter is specified at the typical corner alone, and its noise runs take minutes

@@ -142,13 +142,20 @@ def control_input(corner, points):
     for index in range(len(points)):
         table = ac_table(corner.folder / f"control_{index}.txt")
         f = table["frequency"]
-        admittance = -table["i(vcontrol)"]
-        capacitance = admittance.imag / (2 * np.pi * f)
+        capacitance = input_capacitance(f, -table["i(vcontrol)"])
         transfer = 1 - np.mean([table[f"v({gate})"] for gate in GATES], axis=0)
         fast, tau = step_share(f, transfer)
         found.append({"c_control": {mhz: float(np.interp(mhz * 1e6, f, capacitance)) for mhz in (1, 2, 4, 8)},
                       "fast_share": fast, "tau": tau})
     return found
+
+
+def input_capacitance(f, admittance):
+    """Capacitance (F) of a complex admittance (S) at each frequency (Hz)."""
+    f, admittance = np.asarray(f, dtype=float), np.asarray(admittance, dtype=complex)
+    if f.shape != admittance.shape or np.any(f <= 0) or not np.all(np.isfinite(admittance)):
+        raise waveform.MeasurementError("an input capacitance needs positive frequencies and a finite admittance at each")
+    return admittance.imag / (2 * np.pi * f)
 
 
 def ac_table(path):
@@ -233,6 +240,21 @@ def fit_filter(f, z_in, z_out):
     if worst > 0.05:
         raise waveform.MeasurementError(f"the filter does not fit a third-order ladder: {worst:.3f} off in log")
     return dict(zip(FILTER_NAMES, (float(value) for value in np.exp(best.x))))
+
+
+# Blocks on the supply, each measured in its own bench run
+POWER_BLOCKS = ("vco", "outbuf", "ilfd", "tspc16", "pump", "pfd", "bias")
+
+
+def supply_power(vdd, currents, blocks=POWER_BLOCKS):
+    """Power (W) drawn from vdd by the named blocks, each of whose supply currents (A) must be measured."""
+    missing = [block for block in blocks if block not in currents]
+    if missing:
+        raise waveform.MeasurementError(f"no supply current measured for {', '.join(missing)}")
+    values = np.array([currents[block] for block in blocks], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise waveform.MeasurementError("a block's supply current is negative or not finite")
+    return float(vdd * values.sum())
 
 
 def pump_charges(corner, volts):
