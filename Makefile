@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= vco
 PYTHON ?= python3
 
-.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings signoff dev-loop logic-parameters logic-timing logic-mutants clean
+.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings signoff dev-loop logic-parameters logic-timing logic-mutants model-mutants clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt -r doc/plots/requirements.txt
@@ -84,3 +84,8 @@ clean:
 # The logic bench on every single-line mutant of the RTL (about 20 minutes with four at once)
 logic-mutants:
 	PYTHONPATH=$(CURDIR) $(PYTHON) benches/logic/mutants.py --jobs 4 | tee build/logic-mutants.txt
+
+# The test suite on every single-line mutant of model/ and sahclk/, two copies of the tree at once
+# (about 9 minutes); the runner writes build/model-mutants.txt itself
+model-mutants:
+	PYTHONPATH=$(CURDIR) $(PYTHON) benches/python_mutants.py --jobs 2

@@ -69,6 +69,7 @@ def start(corner, name, supply, enable, stop, step, vectors):
     body = circuit(corner, supply, enable) + [".save " + " ".join(probes), ".option method=trap", spice.CONTROL,
                                               f"tran {step / 10:.3e} {stop:.4e} 0 {step:.3e}",
                                               f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
+    (corner.folder / f"{name}.txt").unlink(missing_ok=True)
     spice.run(corner, f"bias_{name}", corner.deck(f"sahclk bias start {name}", "\n".join(body)))
     return spice.read_table(corner.folder / f"{name}.txt")
 

@@ -76,7 +76,7 @@ class Fit:
 
     def bands(self, fref):
         """Every band the band search can end on at this reference."""
-        return calibration.band_search(self.calibration_curves(), fref)
+        return calibration.search_bands(self.calibration_curves(), fref)
 
     def preset(self, fref=None):
         """Band the search ends on with every count rounded down, and the control voltage at lock there."""
@@ -145,8 +145,19 @@ def fit(corner):
         timings[name] = now - clock
         clock = now
 
+    # The trim search first, so the dividers' currents are those at the code it ends on
+    divider = {}
+
+    def free_running(code):
+        if code not in divider:
+            divider[code] = measure.divider_frequency(corner, code)
+        return divider[code]
+
+    trim = search.lowest_code(lambda code: free_running(code) / 16 / corner.fref)
+    lap("divider_search")
+
     hold = calibration.HOLD_SHARE * corner.vdd
-    load, whole, whole_currents = measure.divider_load(corner, LOAD_BAND, hold)
+    load, whole, whole_currents = measure.divider_load(corner, LOAD_BAND, hold, trim)
     lap("divider_load")
 
     held = measure.tank_runs(corner, "held", [(band, hold) for band in range(8)], load)
@@ -205,8 +216,8 @@ def fit(corner):
     currents.update({"ilfd": whole_currents["ilfd"], "tspc16": whole_currents["tspc16"]})
     currents.update(detector_currents)
     result = Fit(corner, curves, hold_frequency, control, sweep_volts, slope * ratio, filter_values, delay, currents,
-                 settle_time, settle_cycles, pump_current=pump_current, charges=charges)
-    result.measurements = {"divider_load": load, "selected": selected, "enable_error": start_error, "band_here": band_here,
+                 settle_time, settle_cycles, pump_current=pump_current, charges=charges, divider=divider)
+    result.measurements = {"divider_load": load, "power_trim": trim, "selected": selected, "enable_error": start_error, "band_here": band_here,
                            "timings": timings, "icp_middle": slope,
                            "static_offset": static_offset}
     return result
@@ -335,13 +346,18 @@ def main():
     print(f"unlockable_band_channels = {len(unreachable)}")
     print(f"lock_time_us = {worst * 1e6:.3f}")
     for found in sequences:
-        print(f"lock_time_{found.fref / 1e6:.2f}_us = {found.lock_time(fitted.wait_cycles) * 1e6:.3f}".replace(".", "p", 1))
+        print(f"lock_time_{found.fref / 1e6:.2f}_us = {found.lock_time * 1e6:.3f}".replace(".", "p", 1))
+    print(f"lock_paths = {sum(len(found.paths) for found in sequences)}")
+    print(f"parked_paths = {sum(path.park is not None for found in sequences for path in found.paths)}")
+    for found in sequences:
+        print(f"Paths at {found.describe()}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"settling_time_ns = {response.settling_time * 1e9:.2f}")
     print(f"overshoot_pct = {response.overshoot * 100:.2f}")
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"ilfd_code = {fitted.trim()}")
+    print(f"power_ilfd_code = {fitted.measurements['power_trim']}")
     print(f"icp_ua = {loop.icp * 1e6:.1f}")
     print(f"icp_middle_ua = {fitted.measurements['icp_middle'] * 1e6:.1f}")
     print(f"charge_zero_offset_ps = {fitted.measurements['static_offset'] * 1e12:.2f}")

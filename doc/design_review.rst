@@ -328,18 +328,18 @@ The fourth holds the findings from the review of the drawn divider.
    * - D22
      - The model's lock time counts three band steps and acquisitions up to 1024 cycles, while the sequencer adds the flat-count path, parks on a failure and restarts after 256 cycles; its worst path is 1488 cycles, 32.5 us at 45.8 MHz.
      - moderate
-     - Not built yet. The model replays every path of the sequencer with the RTL's constants.
-     - Not built yet (``model_sequencer_paths`` in ``signoff/pending``).
+     - The model reads the sequencer's constants from ``rtl/sequencer.sv`` and the top's overrides from ``rtl/sahclk_logic.sv``, and replays every way the trim search, its confirming count, the band search and the count of both end bands can run over the starting phase, with the divider free-running beyond the plan's ±8.5 % injection range. Acquisition is judged at window ends up to the 256-cycle timeout. A timeout at an end band parks with ``band_fail``, and at a middle band both searches run again up to three attempts and then park with ``acquire_fail``. Every park counts as no lock, and the lock flag's three ``fb`` cycles are added. The power row measures both dividers at the code the search ends on, with the bias cell's ``iref_ilfd`` loaded in every run.
+     - ``tests/test_calibration.py``: constants read from the RTL and from a changed copy, both searches' ends worked by hand, the flat counts with either end band departing, a dead oscillator, the path lengths (1491 cycles, 32.6 us at 45.8 MHz for a confirmed end code, flat counts and a whole acquisition), and each park. The ``model`` bench prints the paths at each channel: at tt on the cells of commit 00f24eb with these changes every channel took ``trim > bands > locked`` (4 paths each, no park), lock 22.511 us and power 23.328 mW.
    * - D23
      - ``pytest.approx`` keeps an absolute tolerance of 1e-12, larger than figures in seconds, farads and A²/Hz, so 18 of 23 single-line mutants in ``model/`` and ``sahclk/`` passed every test.
      - moderate
-     - Not built yet, beyond the charge slope's tests, which compare in ps and fC.
-     - Not built yet (``test_tolerances`` in ``signoff/pending``).
+     - Every comparison of a figure in seconds, farads, coulombs, A²/Hz or V²/Hz compares in scaled units (ps, fs, fF, fC, us, mW) or with ``abs=0`` beside ``rel``. Tests with hand-worked answers were added for each survivor: every jitter row of a flat loop alone and all together, edge jitter from known node noise, the crossover where the gain last falls through unity, the control-input capacitance of a known admittance, the power sum with a block missing or negative, the hold check at ±12 mV, and more. One expected value that the old tolerance hid was wrong: the pump's window integral of a sin² current over 4 ns is 3064.5 fC, not 4000 fC, and the case now checks that figure.
+     - ``make model-mutants`` (``benches/python_mutants.py``) runs the suite on each single-line mutant of ``tests/cases/model_mutants.toml``: 45 in the noise, loop, step and measurement code, among them the jitter band from 1 kHz, a halved edge-jitter density, the oscillator or the pump row left out of the total, the control-input capacitance without its 2 pi, the farthest zero-charge root and the power sum without the detector and bias, and 10 in the replay of the sequencer (D22). Of the first 45, 22 were caught and 23 survived on the tree before the new tests. With them, the run on the tree that was committed as the fix caught all 55.
    * - D24
      - A zero noise density is dropped or floored at 1e-300, three comparisons let a NaN through, and three output files are read without removing an old copy.
      - minor
-     - Not built yet.
-     - Not built yet (``loud_failures`` in ``signoff/pending``).
+     - A noise density that is zero, negative or not a number at any frequency fails the jitter, the row's interpolation and the white and 1/f fit. Only a device that reads exactly zero at every frequency is left out, since its noise cannot reach that output. Seven guards are written so that a NaN fails them (the filter fit's ``worst``, the varactor transfer's misfit, the filter noise run's settled level, the hold level of the enable run, the pump's currents in two places and the third terminal of a device's noise). The filter's AC table, the pump's DC sweeps, each noise run's operating point and the bias bench's start tables are removed before their runs.
+     - ``tests/test_loud_failures.py``, 14 tests, each failing on the code before the change: zero, negative and NaN densities, a NaN from each guarded fit or run, and each run made with an ngspice that writes nothing beside a stale copy of its output.
    * - D25
      - Between about 41 and 53 MHz the divider centres and a band is found, so a reference of 48.5 MHz locks at 1.552 GHz with no flag.
      - minor

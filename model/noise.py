@@ -151,8 +151,11 @@ def rms_jitter(f, ssb, carrier, band=BAND):
 
 
 def jitter_of_psd(f, phase_psd, carrier, band=BAND):
-    """rms jitter (s) of a one-sided phase PSD on the carrier."""
-    return rms_jitter(f, ssb_dbc(np.maximum(phase_psd, 1e-300)), carrier, band)
+    """rms jitter (s) of a one-sided phase PSD on the carrier, which must be positive at every offset."""
+    phase_psd = np.asarray(phase_psd, dtype=float)
+    if not (np.all(np.isfinite(phase_psd)) and np.all(phase_psd > 0)):
+        raise ValueError("a phase PSD is zero, negative or not a number at some offset")
+    return rms_jitter(f, ssb_dbc(phase_psd), carrier, band)
 
 
 def rms_sum(values):
@@ -163,7 +166,7 @@ def rms_sum(values):
 def log_interp(f, frequency, psd):
     """A PSD known at some frequencies, interpolated in log-log onto f and held flat beyond its ends."""
     frequency, psd = np.asarray(frequency, dtype=float), np.asarray(psd, dtype=float)
-    if np.any(psd <= 0) or np.any(np.diff(frequency) <= 0):
+    if not (np.all(psd > 0) and np.all(np.isfinite(psd)) and np.all(np.diff(frequency) > 0)):
         raise ValueError("a PSD to interpolate must be positive at rising frequencies")
     return 10 ** np.interp(np.log10(np.asarray(f, dtype=float)), np.log10(frequency), np.log10(psd))
 

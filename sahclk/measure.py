@@ -62,14 +62,17 @@ def supply_currents(table, start, blocks):
     return currents
 
 
-def tank_lines(corner, blocks, load, band=0, control="pump_out"):
-    lines = loop.circuit(corner, (), band, 32, {}, initial=loop.state(corner, ()), blocks=blocks)
+def tank_lines(corner, blocks, load, band=0, control="pump_out", trim=32):
+    lines = loop.circuit(corner, (), band, trim, {}, initial=loop.state(corner, ()), blocks=blocks)
     lines.append(f"Vcontrol {control} 0 0.85")
     if load > 0:
         lines += [f"Cdivider_p tankp 0 {load:.4e}", f"Cdivider_n tankn 0 {load:.4e}"]
     if "chargepump" not in blocks:
         # The pump's reference input, 20 uA at about 0.4 V
         lines.append("Rpump_reference iref_cp 0 20k")
+    if "ilfd" not in blocks:
+        # The divider's reference input, its diode-connected mirror device, so the bias delivers that current too
+        lines.append("XMilfd_reference iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1")
     return supplied(lines)
 
 
@@ -77,9 +80,9 @@ def band_alters(corner, band, volts):
     return [f"alter vcontrol dc={volts:.5f}"] + [f"alter vb{bit} dc={corner.vdd * (band >> bit & 1)}" for bit in range(3)]
 
 
-def tank_runs(corner, name, runs, load, blocks=TUNING_BLOCKS):
+def tank_runs(corner, name, runs, load, blocks=TUNING_BLOCKS, trim=32):
     """Tank frequency and block supply currents for each (band, vctrl), the filter's input forced."""
-    lines = tank_lines(corner, blocks, load)
+    lines = tank_lines(corner, blocks, load, trim=trim)
     owners = sorted({block for block in SUPPLIED if block in blocks or (block == "vco" and "coil" in blocks)})
     probes = ["v(tankp)", "v(tankn)"] + [f"i(vsupply_{block})" for block in owners]
     tables = loop.transients(corner, name, lines, [band_alters(corner, band, volts) for band, volts in runs],
@@ -87,9 +90,12 @@ def tank_runs(corner, name, runs, load, blocks=TUNING_BLOCKS):
     return [(loop.tank_frequency(table, TANK_START, ""), supply_currents(table, TANK_START, owners)) for table in tables]
 
 
-def divider_load(corner, band, volts):
-    """The divide-by-2's tank load as a capacitor a side, from the whole set against the reduced one."""
-    (whole, currents), = tank_runs(corner, "whole", [(band, volts)], 0.0, blocks=loop.TANK)
+def divider_load(corner, band, volts, trim):
+    """The divide-by-2's tank load as a capacitor a side, from the whole set at a trim code against the reduced one.
+
+    The supply currents are the whole set's, so the dividers' are those at that code.
+    """
+    (whole, currents), = tank_runs(corner, "whole", [(band, volts)], 0.0, blocks=loop.TANK, trim=trim)
     (bare, _), (loaded, _) = [tank_runs(corner, f"trial{index}", [(band, volts)], load)[0]
                               for index, load in enumerate((0.0, TRIAL_LOAD))]
     if not bare > loaded:
@@ -191,7 +197,7 @@ def step_share(f, transfer):
     crossing = f[np.argmin(np.abs(transfer.real - (1 + guess_share) / 2))]
     fitted = optimize.least_squares(misfit, [guess_share, np.log(1 / (2 * np.pi * crossing))])
     share, log_tau = fitted.x
-    if np.max(np.abs(misfit(fitted.x))) > 0.05 or not 0 < share <= 1:
+    if not (np.max(np.abs(misfit(fitted.x))) <= 0.05 and 0 < share <= 1):
         raise waveform.MeasurementError("the varactor gates' transfer is not a single time constant")
     return float(share), float(np.exp(log_tau))
 
@@ -200,6 +206,7 @@ def filter_ac(corner):
     """Input and output impedance of the loop filter cell alone, from an ngspice .ac at the corner."""
     lines = ["Xfilter in vctrl 0 loopfilter", "Vbias bias 0 0.85", "Rbias bias in 1e12", "Iin 0 in dc 0 ac 1"]
     body = [*lines, spice.CONTROL, "ac dec 20 1k 3g", "wrdata filter_ac.txt v(in) v(vctrl)", "quit", ".endc"]
+    (corner.folder / "filter_ac.txt").unlink(missing_ok=True)
     spice.run(corner, "filter_ac", corner.deck("sahclk loop filter", "\n".join(body)))
     table = ac_table(corner.folder / "filter_ac.txt")
     return table["frequency"], table["v(in)"], table["v(vctrl)"]
@@ -237,7 +244,7 @@ def fit_filter(f, z_in, z_out):
                 best = fitted
     with np.errstate(all="ignore"):
         worst = float(np.max(np.abs(misfit(best.x))))
-    if worst > 0.05:
+    if not worst <= 0.05:
         raise waveform.MeasurementError(f"the filter does not fit a third-order ladder: {worst:.3f} off in log")
     return dict(zip(FILTER_NAMES, (float(value) for value in np.exp(best.x))))
 
@@ -392,7 +399,7 @@ def held_control(table, start=ENABLE_WINDOW[0], stop=ENABLE_WINDOW[1]):
     if np.count_nonzero(window) < 2:
         raise waveform.MeasurementError("the run holds no samples in the count window")
     vctrl, vmid = float(np.mean(table["v(vctrl)"][window])), float(np.mean(table["v(vmid)"][window]))
-    if abs(vctrl - vmid) > HOLD_TOLERANCE:
+    if not abs(vctrl - vmid) <= HOLD_TOLERANCE:
         raise waveform.MeasurementError(f"the pump's hold left the control line at {vctrl:.4f} V, its vmid is {vmid:.4f} V")
     return vctrl
 
@@ -408,6 +415,6 @@ def enable_settling(corner, band, load, start=ENABLE_WINDOW[0], stop=ENABLE_WIND
 def pump_current(corner):
     """Mean of the up and down currents over the window, from the pump's DC sweep."""
     volts, up, down = pump.pump_currents(corner)
-    if np.any(up <= 0) or np.any(down <= 0):
+    if not (np.all(up > 0) and np.all(down > 0)):
         raise waveform.MeasurementError("a pump current is not flowing the right way")
     return volts, (up + down) / 2

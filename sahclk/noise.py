@@ -101,11 +101,16 @@ def read_point(path):
 def white_and_flicker(f, density):
     """White level (A^2/Hz) and 1/f coefficient (A^2) of a noise density, least squares relative to the density."""
     f, power = np.asarray(f, dtype=float), np.asarray(density, dtype=float) ** 2
-    if f.size < 3 or np.any(power <= 0):
-        return 0.0, 0.0
+    if f.size < 3 or f.shape != power.shape:
+        raise NoiseError("a noise density needs three or more frequencies, one value at each")
+    if not (np.all(np.isfinite(power)) and np.all(power > 0)):
+        raise NoiseError("a noise density is zero, negative or not a number at some frequency")
     rows = np.stack([1 / power, 1 / (f * power)], axis=1)
     (white, flicker), *_ = np.linalg.lstsq(rows, np.ones(f.size), rcond=None)
-    return max(float(white), 0.0), max(float(flicker), 0.0)
+    white, flicker = max(float(white), 0.0), max(float(flicker), 0.0)
+    if not white + flicker > 0:
+        raise NoiseError("a noise density fits neither a white level nor a 1/f part")
+    return white, flicker
 
 
 # Bias points of edges
@@ -253,9 +258,10 @@ def device_parts(f, spectra):
     """White and 1/f parts of each device's whole contribution, from a per-device noise table."""
     parts = {}
     for name in device_names(spectra):
-        white, flicker = white_and_flicker(f, spectra[name])
-        if white or flicker:
-            parts[name.removeprefix("onoise").lstrip("._")] = (white, flicker)
+        # A device whose noise cannot reach the output reads exactly zero at every frequency
+        if np.all(spectra[name] == 0):
+            continue
+        parts[name.removeprefix("onoise").lstrip("._")] = white_and_flicker(f, spectra[name])
     return parts
 
 
@@ -343,11 +349,13 @@ def detector(corner):
 def spectra(corner, name, lines, output, source):
     """Output noise density and each device's part, from one .noise run on a bench with its own sources."""
     path = corner.folder / f"{name}_noise.txt"
+    point = corner.folder / f"{name}_op.txt"
     path.unlink(missing_ok=True)
+    point.unlink(missing_ok=True)
     body = [*lines, ".option sparse", spice.CONTROL, "op", f"wrdata {name}_op.txt all",
             f"noise {output} {source} {SWEEP} 1", "setplot noise1", f"wrdata {name}_noise.txt all", "quit", ".endc"]
     spice.run(corner, name, corner.deck(f"sahclk {name}", "\n".join(body)))
-    return read_noise(path), read_point(corner.folder / f"{name}_op.txt")
+    return read_noise(path), read_point(point)
 
 
 def parts_psd(table, select):
@@ -426,7 +434,7 @@ def filter_noise(corner, band=4, vctrl=0.85):
         "Xvco tankp tankn vctrl b0 b1 b2 en en iref_vco vdd 0 vco",
         f".nodeset v(out)={vctrl} v(vctrl)={vctrl} v(xfilter.zero)={vctrl}"]
     table, point = spectra(corner, "filter", lines, "v(vctrl)", "Vdd")
-    if abs(point["vctrl"] - vctrl) > 0.05:
+    if not abs(point["vctrl"] - vctrl) <= 0.05:
         raise NoiseError(f"the filter settled at {point['vctrl']} V, not near {vctrl} V")
     return {"frequency": table["frequency"], "psd": parts_psd(table, lambda device: ".xfilter." in device)}
 
@@ -607,7 +615,7 @@ def combine_devices(phases, sensitivity):
     combined = {}
     for device, found in devices.items():
         terminals = sorted(found, key=lambda node: -found[node][0].sum())
-        if len(terminals) > 2 and found[terminals[2]][0].sum() > 0.01 * found[terminals[1]][0].sum():
+        if len(terminals) > 2 and not found[terminals[2]][0].sum() <= 0.01 * found[terminals[1]][0].sum():
             raise NoiseError(f"{device} sends noise into {', '.join(terminals)}")
         terminals = sorted(terminals[:2])
         white, flicker = found[terminals[0]]
@@ -759,7 +767,7 @@ def phase_spectra(sources, loop, skew=10e-12, f=None):
     carrier = loop.n * fref
 
     def spectrum(entry):
-        return model.log_interp(f, entry["frequency"], np.maximum(entry["psd"], 1e-300))
+        return model.log_interp(f, entry["frequency"], entry["psd"])
 
     detector = sources["detector"]
     share = detector["on_time"] * fref

@@ -110,6 +110,8 @@ def pump_currents(corner):
                  f"alter vdn dc={vdd * down}", f"alter vdnb dc={vdd * (1 - down)}",
                  f"dc vout {low} {high + step / 2:.4f} {step}", f"wrdata currents_{index}.txt i(vout)", "destroy all"]
     body += ["quit", ".endc"]
+    for index in range(2):
+        (corner.folder / f"currents_{index}.txt").unlink(missing_ok=True)
     spice.run(corner, "currents", corner.deck("sahclk pump currents", "\n".join(body)))
     up, down = (spice.read_table(corner.folder / f"currents_{index}.txt") for index in range(2))
     volts = up["v-sweep"]
@@ -132,7 +134,7 @@ def mismatch_pct(up, down):
     up, down = np.asarray(up, float), np.asarray(down, float)
     if up.shape != down.shape or up.size == 0:
         raise waveform.MeasurementError("up and down sweeps differ in length or are empty")
-    if np.any(up <= 0) or np.any(down <= 0):
+    if not (np.all(up > 0) and np.all(down > 0)):
         raise waveform.MeasurementError("a pump current is not flowing the right way")
     share = (up - down) / ((up + down) / 2) * 100
     return float(share[np.argmax(np.abs(share))])

@@ -66,9 +66,10 @@ def test_device_voltage_fails_on_missing_input():
 def test_settle_time_of_exponential():
     time = np.linspace(0, 10e-6, 100001)
     current = 20e-6 * (1 - np.exp(-time / 1e-6))
-    assert settle_time(time, current, 20e-6, 0.05) == pytest.approx(1e-6 * np.log(20), rel=1e-3)
+    # Within 5 % after ln(20) time constants, 2.996 us
+    assert settle_time(time, current, 20e-6, 0.05) * 1e6 == pytest.approx(np.log(20), rel=1e-3)
     # Counted from a later origin
-    assert settle_time(time, current, 20e-6, 0.05, start=0.5e-6) == pytest.approx(1e-6 * np.log(20) - 0.5e-6, rel=1e-3)
+    assert settle_time(time, current, 20e-6, 0.05, start=0.5e-6) * 1e6 == pytest.approx(np.log(20) - 0.5, rel=1e-3)
 
 
 def test_settle_time_of_overshoot_counts_the_last_excursion():

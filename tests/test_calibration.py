@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from model import calibration, step
 
@@ -31,41 +32,186 @@ def test_lock_windows_hand_worked():
     assert calibration.lock_windows(references, np.array([]), period) is None
 
 
-def hand_curves(codes, bands, vdd=1.8, settle=32):
-    curves = calibration.Curves(dict(codes), bands, vdd, settle)
-    return curves
+def hand_curves(codes, bands, vdd=1.8, settle=48, lock_range=calibration.DIVIDER_LOCK_RANGE):
+    return calibration.Curves(dict(codes), bands, vdd, settle, lock_range=lock_range)
+
+
+FREF = 46.9e6
+HOLD = calibration.HOLD_SHARE * 1.8
+
+# Ring at 16 x 46.9 MHz x (1 + 0.02 (code - 40.3)): code 39 counts 62.3 -> 62 or 63,
+# code 40 63.6 -> 63 or 64, code 41 64.9 -> 64 or 65
+CENTRED = {code: 16 * FREF * (1 + 0.02 * (code - 40.3)) for code in range(64)}
+
+
+def spaced_bands(share_of_band):
+    return {band: step.Oscillator.line(32 * FREF * share_of_band(band), 150e6, HOLD) for band in range(8)}
+
+
+def test_constants_are_read_from_the_rtl(tmp_path):
+    constants = calibration.rtl_constants()
+    assert constants["AcquireCycles"] == calibration.ACQUIRE_CYCLES == 256
+    assert constants["AcquireAttempts"] == calibration.ACQUIRE_ATTEMPTS == 3
+    assert (calibration.START_CYCLES, calibration.SETTLE_CYCLES, calibration.DIVIDER_WINDOW, calibration.BAND_WINDOW) == (48, 4, 64, 128)
+    assert (calibration.DIVIDER_BITS, calibration.BAND_BITS, calibration.LOCKED_FLAG_CYCLES) == (6, 3, 3)
+
+    # A changed sequencer changes the model, and the top's parameters win over the sequencer's defaults
+    root = Path(__file__).resolve().parent.parent / "rtl"
+    sequencer = (root / "sequencer.sv").read_text()
+    top = (root / "sahclk_logic.sv").read_text()
+    (tmp_path / "sequencer.sv").write_text(sequencer.replace("AcquireCycles    = 256", "AcquireCycles    = 200"))
+    (tmp_path / "sahclk_logic.sv").write_text(top.replace("BandSettleCycles = 48", "BandSettleCycles = 64"))
+    changed = calibration.rtl_constants(tmp_path)
+    assert changed["AcquireCycles"] == 200 and changed["BandSettleCycles"] == 64
+
+    (tmp_path / "sequencer.sv").write_text(sequencer.replace("localparam int TrimWindow   = 64;", ""))
+    with pytest.raises(calibration.SequencerError):
+        calibration.rtl_constants(tmp_path)
+    (tmp_path / "sequencer.sv").write_text(sequencer.replace("logic [5:0] ilfd_trim,", "logic ilfd_trim,"))
+    with pytest.raises(calibration.SequencerError):
+        calibration.rtl_constants(tmp_path)
+    (tmp_path / "sequencer.sv").unlink()
+    with pytest.raises(FileNotFoundError):
+        calibration.rtl_constants(tmp_path)
 
 
 def test_divider_search_hand_worked():
-    # Ring at 16 x 46.9 MHz x (1 + 0.02 (code - 40.3)): code 39 counts 62.3 -> 62 or 63,
-    # code 40 63.6 -> 63 or 64, code 41 64.9 -> 64 or 65
-    fref = 46.9e6
-    codes = {code: 16 * fref * (1 + 0.02 * (code - 40.3)) for code in range(64)}
-    trims, confirm, fail = calibration.divider_search(hand_curves(codes, {}), fref)
-    assert trims == [40, 41]
-    assert not confirm and not fail
+    assert calibration.divider_search(hand_curves(CENTRED, {}), FREF) == [(40, False, False), (41, False, False)]
+
     # A ring too slow at every code ends on 63, confirmed, and flagged when more than a count short
-    slow = {code: 16 * fref * 0.9 for code in range(64)}
-    trims, confirm, fail = calibration.divider_search(hand_curves(slow, {}), fref)
-    assert trims == [63] and confirm and fail
-    nearly = {code: 16 * fref * 63 / 64 for code in range(64)}
-    trims, confirm, fail = calibration.divider_search(hand_curves(nearly, {}), fref)
-    assert trims == [63] and confirm and not fail
+    slow = {code: 16 * FREF * 0.9 for code in range(64)}
+    assert calibration.divider_search(hand_curves(slow, {}), FREF) == [(63, True, True)]
+    nearly = {code: 16 * FREF * 63 / 64 for code in range(64)}
+    assert calibration.divider_search(hand_curves(nearly, {}), FREF) == [(63, True, False)]
+
+    # Counting 62.5 confirms by phase: 62 fails, 63 passes; the same 1.5 counts over the target at code 0
+    straddling = {code: 16 * FREF * 62.5 / 64 for code in range(64)}
+    assert calibration.divider_search(hand_curves(straddling, {}), FREF) == [(63, True, False), (63, True, True)]
+    fast = {code: 16 * FREF * 65.5 / 64 for code in range(64)}
+    assert calibration.divider_search(hand_curves(fast, {}), FREF) == [(0, True, False), (0, True, True)]
 
 
-def test_band_search_and_cycle_count_hand_worked():
-    fref = 46.9e6
-    hold = calibration.HOLD_SHARE * 1.8
+def test_band_search_with_the_divider_following():
     # Bands 2.5 % apart at the held voltage; band 4 sits 0.2 % under the target, band 5 2.3 % over
-    bands = {band: step.Oscillator.line(32 * fref * (0.998 + 0.025 * (band - 4)), 150e6, hold) for band in range(8)}
-    codes = {code: 16 * fref * (1 + 0.01 * (code - 40.3)) for code in range(64)}
-    curves = hand_curves(codes, bands)
-    assert calibration.band_search(curves, fref) == [4, 5]
-    found = calibration.Sequence(fref, [40], [4, 5], False, False, {4: 64, 5: 96})
-    # 48 + 6 x 68 + 32 settling + 3 x 132 + 96
-    assert found.lock_cycles(32) == 48 + 408 + 32 + 396 + 96
-    confirmed = calibration.Sequence(fref, [63], [4], True, False, {4: 64})
-    assert confirmed.lock_cycles(0) == 48 + 7 * 68 + 396 + 64
+    curves = hand_curves(CENTRED, spaced_bands(lambda band: 0.998 + 0.025 * (band - 4)))
+    assert calibration.band_search(curves, FREF, 40) == [(4, False), (5, False)]
+    assert calibration.band_search(curves, FREF) == [(4, False), (5, False)]
+    assert calibration.search_bands(curves, FREF) == [4, 5]
+
+
+HIGH_ONLY = spaced_bands(lambda band: 0.70 + 0.02 * band if band < 7 else 1.04)
+
+
+def test_flat_counts_take_the_end_band_that_departs():
+    # Bands 0 to 6 sit 18 % and more under the target, beyond the divider's range, so the divider
+    # free-runs in every band the search counts (code 40 at 127.2 counts, code 41 at 129.8). Band 7
+    # runs 4 % fast and pulls the divider to 133.1 counts, departing 6 or more from the flat level,
+    # against at most 1 for band 0.
+    assert calibration.band_search(hand_curves(CENTRED, HIGH_ONLY), FREF, 40) == [(7, True)]
+    assert calibration.band_search(hand_curves(CENTRED, HIGH_ONLY), FREF, 41) == [(7, True)]
+
+    # The same with the ends swapped, on a ring at 0.99 of the target (126.7 counts, 126 or 127, so
+    # the search never counts band 0 itself). Band 0 runs 5 % slow and pulls the divider to 121.6
+    # counts, departing 10 or more, against at most 2 for band 7's free-running count.
+    ring = {40: 16 * FREF * 0.99}
+    low = spaced_bands(lambda band: 0.95 if band == 0 else 1.18 + 0.02 * band)
+    assert calibration.band_search(hand_curves(ring, low), FREF, 40) == [(0, True)]
+
+    # Every band beyond the divider's range: all five counts flat, a dead oscillator to the sequencer
+    far = spaced_bands(lambda band: 0.60 + 0.01 * band)
+    assert calibration.band_search(hand_curves(CENTRED, far), FREF, 40) == [(None, True)]
+
+
+def test_counts_spreading_by_two_are_not_flat(monkeypatch):
+    # Counts taken as whole: band 3 counts 127 and the search goes up, band 5 counts 129 and it comes
+    # back to band 4, which counts 128 and ends the search there. A spread of two is a live oscillator.
+    monkeypatch.setattr(calibration, "counts", lambda ratio, window: (round(ratio * window),))
+    shares = {3: 127 / 128, 4: 1.0, 5: 129 / 128}
+    bands = spaced_bands(lambda band: shares.get(band, 0.9 + 0.05 * band))
+    assert calibration.band_search(hand_curves(CENTRED, bands), FREF) == [(4, False)]
+    # One count less in band 5 leaves counts of 127, 128 and 128, and both end bands are counted
+    shares[5] = 128 / 128
+    bands = spaced_bands(lambda band: shares.get(band, 0.9 + 0.05 * band))
+    assert all(flat for _, flat in calibration.band_search(hand_curves(CENTRED, bands), FREF))
+
+
+def test_path_lengths_hand_counted():
+    # 48 start-up + 6 x 68 trim + 48 band wait + 3 x 132 bands + 96 acquisition + 3 for the flag
+    assert calibration.Path(40, False, 4, False, 96).cycles(48) == 48 + 408 + 48 + 396 + 96 + 3
+    # The longest path that locks: a confirmed end code, flat counts and the whole acquisition
+    longest = calibration.Path(63, True, 7, True, 256)
+    assert longest.cycles(48) == 48 + 476 + 48 + 660 + 256 + 3 == 1491
+    assert longest.cycles(48) / 45.8e6 * 1e6 == pytest.approx(32.555, abs=0.001)
+    # Two timeouts at a middle band: both searches three times, two whole acquisitions and the last one
+    retried = calibration.Path(40, False, 4, False, 128, timeouts=2)
+    assert retried.cycles(48) == 48 + 3 * (408 + 48 + 396) + 2 * 256 + 128 + 3
+    for park in calibration.PARKS:
+        assert calibration.Path(40, False, 4, False, park=park).cycles(48) == math.inf
+
+
+def fixed_acquisitions(monkeypatch, table):
+    """acquire() replaced by a table of band to cycles, one a starting phase."""
+    calls = []
+
+    def acquire(loop, oscillator, hold_volts, start_phase, **options):
+        calls.append(start_phase)
+        return table[loop][calibration.START_PHASES.index(start_phase)]
+
+    monkeypatch.setattr(calibration, "acquire", acquire)
+    return calls
+
+
+def test_sequence_paths_and_parks(monkeypatch):
+    curves = hand_curves(CENTRED, spaced_bands(lambda band: 0.998 + 0.025 * (band - 4)))
+    calls = fixed_acquisitions(monkeypatch, {4: [64, 96, 128, 64], 5: [64, 64, 64, 160]})
+    found = calibration.sequence(curves, FREF, lambda band: band)
+    assert found.parks == [] and found.bands == [4, 5]
+    assert found.lock_cycles == 48 + 408 + 48 + 396 + 160 + 3
+    assert found.lock_time == pytest.approx(found.lock_cycles / FREF, rel=1e-12)
+    assert len(calls) == 8
+    assert found.describe() == ("46.90 MHz: trim > bands > locked (4 paths, longest 1063 cycles); "
+                                "trim codes 40, 41, bands 4, 5")
+
+    # One starting phase past the timeout at a middle band: it can lock after reruns, or park
+    fixed_acquisitions(monkeypatch, {4: [64, math.inf, 128, 64], 5: [64, 64, 64, 64]})
+    found = calibration.sequence(curves, FREF, lambda band: band)
+    assert found.parks == ["acquire_fail"] and found.lock_time == math.inf
+    kinds = {" > ".join(path.kinds) for path in found.paths}
+    assert "trim > bands > 2 timeouts and reruns > locked" in kinds
+    assert "trim > bands > 3 timeouts > acquire_fail" in kinds
+
+
+def test_sequence_parks_at_an_end_band_and_on_a_failed_divider(monkeypatch):
+    fixed_acquisitions(monkeypatch, {7: [math.inf, 64, 64, 64]})
+    found = calibration.sequence(hand_curves(CENTRED, HIGH_ONLY), FREF, lambda band: band)
+    assert found.parks == ["band_fail"]
+    assert found.describe() == "46.90 MHz: trim > flat bands > band_fail (2 paths); trim codes 40, 41, bands 7"
+
+    fixed_acquisitions(monkeypatch, {7: [64, 64, 64, 64]})
+    found = calibration.sequence(hand_curves(CENTRED, HIGH_ONLY), FREF, lambda band: band)
+    assert found.parks == [] and found.lock_cycles == 48 + 408 + 48 + 660 + 64 + 3
+
+    slow = {code: 16 * FREF * 0.9 for code in range(64)}
+    found = calibration.sequence(hand_curves(slow, HIGH_ONLY), FREF, lambda band: band)
+    assert found.parks == ["ilfd_fail"] and found.lock_time == math.inf
+    assert found.paths[0].search_cycles(48) == 476
+
+    far = spaced_bands(lambda band: 0.60 + 0.01 * band)
+    found = calibration.sequence(hand_curves(CENTRED, far), FREF, lambda band: band)
+    assert found.parks == ["vco_fail"]
+
+    # A band the search ends on but whose curve misses the target never locks
+    short = spaced_bands(lambda band: 0.998 + 0.025 * (band - 4))
+    short[4] = step.Oscillator.line(32 * FREF * 0.998, 1e6, HOLD)
+    fixed_acquisitions(monkeypatch, {5: [64, 64, 64, 64]})
+    found = calibration.sequence(hand_curves(CENTRED, short), FREF, lambda band: band)
+    assert found.parks == ["acquire_fail"]
+    assert calibration.sequence(hand_curves(CENTRED, short), FREF, lambda band: band).lock_time == math.inf
+
+
+def test_no_path_is_an_error():
+    with pytest.raises(calibration.SequencerError):
+        calibration.Sequence(FREF, 48).lock_cycles
 
 
 def test_acquisition_from_the_held_voltage():
@@ -74,7 +220,12 @@ def test_acquisition_from_the_held_voltage():
     # The band runs 1 % fast at the held voltage and locks at 0.77 V
     curve = step.Oscillator.line(32 * loop.fref * 1.01, loop.kvco, hold)
     cycles = calibration.acquire(loop, curve, hold, 0.5)
-    assert 64 <= cycles <= 320
+    assert 64 <= cycles <= calibration.ACQUIRE_CYCLES and cycles % calibration.LOCK_WINDOW == 0
+    # A weak pump needs 480 cycles, past the sequencer's timeout, so the acquisition counts as none
+    slow = example_loop(icp=0.1e-3)
+    curve = step.Oscillator.line(32 * slow.fref * 1.01, slow.kvco, hold)
+    assert calibration.acquire(slow, curve, hold, 0.5) == math.inf
+    assert calibration.acquire(slow, curve, hold, 0.5, limit=1024) == 480
     # A band that cannot reach the target never locks
     stuck = step.Oscillator([0.0, 2.0], [32 * loop.fref * 1.05, 32 * loop.fref * 1.06])
     assert calibration.acquire(loop, stuck, hold, 0.0, limit=128) == math.inf

@@ -85,7 +85,8 @@ def test_stairs_walk_out_from_the_channel_and_step_on_the_rows():
 
 def test_phase_is_continuous_across_stairs():
     times, phases = divider.phase_points([1.5e9, 1.6e9, 1.7e9])
-    assert times == pytest.approx([0, divider.SETTLE, divider.SETTLE + divider.STAIR, divider.SETTLE + 2 * divider.STAIR])
+    assert times == pytest.approx([0, divider.SETTLE, divider.SETTLE + divider.STAIR, divider.SETTLE + 2 * divider.STAIR],
+                                  rel=1e-9, abs=0)
     assert np.diff(phases) / np.diff(times) == pytest.approx([1.5e9, 1.6e9, 1.7e9])
 
 
@@ -184,7 +185,7 @@ def test_circuit_puts_the_divider_on_its_own_supply_and_the_tank_on_the_stepped_
     # Code 5 sets bits 0 and 2
     assert "Vt0 t0 0 1.8" in deck and "Vt1 t1 0 0" in deck and "Vt2 t2 0 1.8" in deck
     assert "v(xilfd.outp)=1.17" in deck and "v(xtspc.gp)=0.9" in deck
-    assert times[-1] == pytest.approx(divider.SETTLE + divider.STAIR)
+    assert times[-1] * 1e9 == pytest.approx(30, rel=1e-9)
 
 
 def test_free_running_reads_the_divided_frequency(monkeypatch):
@@ -290,7 +291,7 @@ def test_alone_circuit_places_the_cell_on_bench_sources():
     assert "v(xilfd.stage1p)=1.62" in deck and "v(divp)=1.26" in deck
     # The netlist has no stage1n, so that preset is left out
     assert "stage1n" not in deck
-    assert times[-1] == pytest.approx(divider.SETTLE + divider.STAIR)
+    assert times[-1] * 1e9 == pytest.approx(30, rel=1e-9)
 
 
 def test_alone_circuit_needs_the_cell():

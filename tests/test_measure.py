@@ -19,7 +19,7 @@ def test_filter_fit_recovers_a_known_network():
     z_in, z_out = ladder(f, *KNOWN.values())
     found = measure.fit_filter(f, z_in, z_out)
     for name, value in KNOWN.items():
-        assert found[name] == pytest.approx(value, rel=1e-3), name
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=0), name
 
 
 def test_filter_fit_tells_the_elements_apart():
@@ -60,7 +60,7 @@ class Corner:
 def test_filter_fit_through_ngspice(tmp_path):
     found = measure.fit_filter(*measure.filter_ac(Corner(tmp_path)))
     for name, value in KNOWN.items():
-        assert found[name] == pytest.approx(value, rel=1e-3), name
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=0), name
 
 
 def test_ac_table_reads_complex_columns(tmp_path):
@@ -126,9 +126,49 @@ def test_step_share_of_a_known_gate():
     transfer = 0.82 + 0.18 / (1 + 2j * np.pi * f * 1.1e-6)
     share, tau = measure.step_share(f, transfer)
     assert share == pytest.approx(0.82, abs=1e-4)
-    assert tau == pytest.approx(1.1e-6, rel=1e-3)
+    assert tau * 1e6 == pytest.approx(1.1, rel=1e-3)
     with pytest.raises(MeasurementError):
         measure.step_share(f, 0.82 + 0.18 / (1 + 2j * np.pi * f * 1.1e-6) ** 3)
+
+
+def test_input_capacitance_of_a_known_admittance():
+    # 4.2 pF in parallel with 100 kohm: Y = 10 uS + j 2 pi f 4.2 pF, whose conductance does not count
+    f = np.array([1e6, 2e6, 4e6, 8e6])
+    admittance = 1e-5 + 2j * np.pi * f * 4.2e-12
+    assert measure.input_capacitance(f, admittance) * 1e12 == pytest.approx(np.full(4, 4.2), rel=1e-9)
+    # An inductive part reads as a negative capacitance
+    assert measure.input_capacitance([1e6], [1 / (2j * np.pi * 1e6 * 1e-3)])[0] * 1e12 == pytest.approx(-25.33, rel=1e-3)
+
+
+def test_input_capacitance_refuses_garbled_input():
+    f = np.array([1e6, 2e6])
+    admittance = 2j * np.pi * f * 4.2e-12
+    for bad_f, bad_admittance in ((f[:1], admittance), (np.array([0.0, 2e6]), admittance),
+                                  (f, np.array([np.nan, 1j])), (-f, admittance)):
+        with pytest.raises(MeasurementError):
+            measure.input_capacitance(bad_f, bad_admittance)
+
+
+# Supply currents of every block on vdd, in A
+CURRENTS = {"vco": 4.0e-3, "outbuf": 2.5e-3, "ilfd": 1.2e-3, "tspc16": 0.3e-3, "pump": 0.35e-3, "pfd": 0.05e-3,
+            "bias": 0.4e-3}
+
+
+def test_power_sums_every_block():
+    # 4.0 + 2.5 + 1.2 + 0.3 + 0.35 + 0.05 + 0.4 = 8.8 mA from 1.8 V: 15.84 mW
+    assert measure.supply_power(1.8, CURRENTS) * 1e3 == pytest.approx(15.84, rel=1e-9)
+    assert sorted(measure.POWER_BLOCKS) == sorted(CURRENTS)
+    # Only the blocks named are summed: 0.45 mA from 1.71 V
+    assert measure.supply_power(1.71, CURRENTS, blocks=("pfd", "bias")) * 1e3 == pytest.approx(0.7695, rel=1e-9)
+
+
+def test_power_refuses_a_missing_or_garbled_current():
+    for block in CURRENTS:
+        with pytest.raises(MeasurementError, match=block):
+            measure.supply_power(1.8, {name: value for name, value in CURRENTS.items() if name != block})
+    for bad in (-0.05e-3, float("nan"), float("inf")):
+        with pytest.raises(MeasurementError):
+            measure.supply_power(1.8, dict(CURRENTS, pfd=bad))
 
 
 def test_supplies_are_split_by_block():
@@ -143,7 +183,7 @@ def test_supplies_are_split_by_block():
 
 def test_supply_currents_need_their_probe():
     table = {"time": np.linspace(0, 1e-9, 11), "i(vsupply_vco)": np.full(11, 6e-3)}
-    assert measure.supply_currents(table, 0.0, ["vco"])["vco"] == pytest.approx(6e-3)
+    assert measure.supply_currents(table, 0.0, ["vco"])["vco"] * 1e3 == pytest.approx(6, rel=1e-9)
     with pytest.raises(MeasurementError):
         measure.supply_currents(table, 0.0, ["vco", "bias"])
 
@@ -190,7 +230,10 @@ def held_table(vctrl, vmid):
 def test_held_control_is_the_pump_vmid():
     assert measure.held_control(held_table(0.848, 0.846), 60e-9, 100e-9) == pytest.approx(0.848, abs=1e-3)
     assert measure.held_control(held_table(0.844, 0.846), 60e-9, 100e-9) == pytest.approx(0.844, abs=1e-3)
-    for vctrl, vmid in ((0.87, 0.846), (0.82, 0.846), (0.846, 0.87)):
+    # The hold may leave the line 10 mV from vmid and no more, either way
+    for vctrl, vmid in ((0.854, 0.846), (0.838, 0.846)):
+        assert measure.held_control(held_table(vctrl, vmid), 60e-9, 100e-9) == pytest.approx(vctrl, abs=1e-3)
+    for vctrl, vmid in ((0.87, 0.846), (0.82, 0.846), (0.846, 0.87), (0.858, 0.846), (0.834, 0.846), (0.846, 0.834)):
         with pytest.raises(MeasurementError):
             measure.held_control(held_table(vctrl, vmid), 60e-9, 100e-9)
     # The kick before the window is 50 mV, so a window over it fails

@@ -49,6 +49,45 @@ def test_half_period_delay_costs_its_phase():
     assert phase_margin(fast) - phase_margin(sampled) == pytest.approx(180 * crossover / 46.9e6, abs=0.05)
 
 
+class SteppedGain:
+    """An open loop of |G| = (200 kHz / f)^2 below 500 kHz and (2 MHz / f)^2 above, at -135 degrees throughout."""
+
+    fref = 46.9e6
+
+    def open_loop(self, f):
+        f = np.asarray(f, dtype=float)
+        return np.where(f < 500e3, (200e3 / f) ** 2, (2e6 / f) ** 2) * np.exp(-0.75j * np.pi)
+
+
+def test_crossover_is_the_last_fall_through_one():
+    # The gain falls through 1 at 200 kHz, steps back up to 16 at 500 kHz and falls through 1 again at 2 MHz
+    loop = SteppedGain()
+    assert unity_gain_frequency(loop) / 1e6 == pytest.approx(2.0, rel=1e-6)
+    assert phase_margin(loop) == pytest.approx(45, abs=1e-6)
+
+
+def test_margin_of_a_loop_whose_low_frequency_phase_wraps():
+    # A slow varactor bias (3 us, 44 % of the gain) lags more than the zero leads at the lowest
+    # offsets, so G sits just past -180 degrees there, where np.angle reads +180. The margin is
+    # still 180 degrees plus G's phase at crossover, near 45.8 degrees
+    loop = example_loop(kvco_fast=100e6, tau_control=3e-6)
+    crossover = unity_gain_frequency(loop)
+    assert np.degrees(np.angle(loop.open_loop(crossover * 1e-4))) > 179
+    margin = phase_margin(loop)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(loop.open_loop(crossover))), abs=1e-9)
+    assert 40 < margin < 50
+
+
+def test_rational_form_is_the_open_loop():
+    # The polynomials hold every element of the loop; below 3 MHz the order-4 Pade of its 11.7 ns
+    # delay is exact to 1e-13
+    loop = example_loop()
+    numerator, denominator = loop.rational()
+    for f in (1e4, 1e5, 1e6, 3e6):
+        s = 2j * math.pi * f
+        assert numerator(s) / denominator(s) == pytest.approx(loop.open_loop(f), rel=1e-9), f
+
+
 def test_filter_impedance_limits():
     c1, r2, c2, r3, c3 = 0.2e-12, 1.75e3, 250e-12, 500.0, 0.5e-12
     low, high = np.array([10.0]), np.array([1e11])
@@ -90,9 +129,9 @@ def test_cycle_model_follows_linear_model_for_a_small_step():
     response = step.phase_step(loop, cycles=160, step_degrees=1.0)
     period = 1 / loop.fref
     linear = loop.step_error(response.times - response.times[0] + period / 2, response.step)
-    assert response.errors[0] == pytest.approx(-response.step, rel=1e-6)
+    assert response.errors[0] == pytest.approx(-response.step, rel=1e-6, abs=0)
     assert np.max(np.abs(response.errors - linear)) < 0.1 * response.step
-    assert response.settling_time == pytest.approx(step.settling_time(response.times, linear, response.step), rel=0.1)
+    assert response.settling_time == pytest.approx(step.settling_time(response.times, linear, response.step), rel=0.1, abs=0)
     assert response.overshoot == pytest.approx(step.overshoot(linear, response.step), rel=0.2)
 
 
@@ -107,15 +146,27 @@ def test_cycle_model_gain_sets_the_pace():
 def test_settling_and_overshoot_of_known_errors():
     times = np.arange(8) * 10e-9
     errors = np.array([-100, -40, 20, 8, -6, 4, 1, 0]) * 1e-12
-    assert step.settling_time(times, errors, 100e-12) == pytest.approx(50e-9)
+    assert step.settling_time(times, errors, 100e-12) * 1e9 == pytest.approx(50, rel=1e-9)
     assert step.overshoot(errors, 100e-12) == pytest.approx(0.2)
     # A late first error turns the overshoot's side round
     assert step.overshoot(-errors, 100e-12) == pytest.approx(0.2)
     assert step.overshoot(errors * np.array([1, 1, 0.5, 1, 1, 1, 1, 1]), 100e-12) == pytest.approx(0.1)
     with pytest.raises(ValueError):
         step.settling_time(times, np.append(errors[:-1], 30e-12), 100e-12)
+    # The settled band is 5 % of the step: a last excursion of 6 ps counts, one of 4 ps does not
+    assert step.settling_time(times, errors * np.array([1, 1, 1, 1, 1, 1.5, 1, 1]), 100e-12) * 1e9 == pytest.approx(60, rel=1e-9)
     with pytest.raises(ValueError):
         step.settling_time(times, np.append(errors[:-1], np.nan), 100e-12)
+
+
+def test_overshoot_of_an_error_that_starts_at_zero():
+    # A late reference (positive step) drives the error negative, so the overshoot is the largest
+    # positive error, 20 ps of 100; an early one the reverse
+    errors = np.array([0, -40, 20, 8, -6, 4, 1, 0]) * 1e-12
+    assert step.overshoot(errors, 100e-12) == pytest.approx(0.2, rel=1e-9)
+    assert step.overshoot(-errors, -100e-12) == pytest.approx(0.2, rel=1e-9)
+    with pytest.raises(ValueError):
+        step.overshoot(errors, 0.0)
 
 
 def test_oscillator_curve_checks():
@@ -132,11 +183,11 @@ def test_oscillator_curve_checks():
 
 def test_pump_charge_table():
     pump = step.Pump(1.8e-3, [-50e-12, 50e-12, 150e-12], [-2.0e-13, 0.5e-13, 2.0e-13])
-    assert pump.charge(0.0) == pytest.approx(-0.75e-13)
+    assert pump.charge(0.0) * 1e15 == pytest.approx(-75, rel=1e-9)
     assert pump.zero() == pytest.approx(30e-12, abs=1e-16)
     # Beyond the table the slope is the pump's current
-    assert pump.charge(1e-9) - pump.charge(150e-12) == pytest.approx(1.8e-3 * 850e-12)
-    assert pump.correction(-1e-9) == pytest.approx(-2.0e-13 + 1.8e-3 * 50e-12)
+    assert (pump.charge(1e-9) - pump.charge(150e-12)) * 1e15 == pytest.approx(1530, rel=1e-9)
+    assert pump.correction(-1e-9) * 1e15 == pytest.approx(-110, rel=1e-9)
     assert step.Pump(1.8e-3).correction(1e-9) == 0
     with pytest.raises(ValueError):
         step.Pump(1.8e-3, [-50e-12, 50e-12], [2e-13, -2e-13])
@@ -153,7 +204,7 @@ def test_step_settles_on_the_pumps_offset():
     before = step.edge_errors(response.references[:5], response.feedback)
     assert before == pytest.approx(30e-12, abs=0.5e-12)
     plain = step.phase_step(loop, cycles=220, step_degrees=30.0)
-    assert response.settling_time == pytest.approx(plain.settling_time, rel=0.05)
+    assert response.settling_time == pytest.approx(plain.settling_time, rel=0.05, abs=0)
 
 
 def test_pump_output_stops_at_its_rails():
@@ -168,3 +219,20 @@ def test_pump_output_stops_at_its_rails():
     assert free.z[0] > 2.2
     assert held.z[0] == pytest.approx(1.8, abs=1e-9)
     assert held.z[1] < free.z[1]
+
+
+@pytest.mark.parametrize("feedback, reference, kick", [(2.1e-9, 2.0e-9, -0.1), (2.0e-9, 2.1e-9, 0.05)])
+def test_pump_table_kicks_c1_by_its_correction(feedback, reference, kick):
+    # The table gives 120 fC at a feedback edge 100 ps late, where 1.5 mA x 100 ps is 150 fC, so
+    # -30 fC lands on C1's 0.3 pF as the pulse ends, -0.1 V. At 100 ps early it gives -135 fC
+    # against -150 fC, +0.05 V. The state is read 10 fs later, when 8e-5 of the kick has leaked.
+    loop = example_loop()
+    plant = step.Plant(loop, step.Oscillator.line(32 * loop.fref, loop.kvco, 0.85))
+    table = step.Pump(loop.icp, [-50e-12, 50e-12, 150e-12], [-60e-15, 40e-15, 200e-15])
+    phase = -(feedback - loop.divider_delay) * 32 * loop.fref
+    stop = max(feedback, reference) + 10e-15
+    plain = step.Run(plant, [0.85] * 4, phase).advance([reference], stop)
+    measured = step.Run(plant, [0.85] * 4, phase, pump=table).advance([reference], stop)
+    assert plain.feedback == pytest.approx([feedback], rel=1e-9, abs=0)
+    assert not (plain.up or plain.down or measured.up or measured.down)
+    assert measured.z[0] - plain.z[0] == pytest.approx(kick, rel=1e-3)

@@ -9,8 +9,8 @@ TWO_PI = 2 * np.pi
 def test_white_and_flicker_parts_of_a_known_spectrum():
     f = np.geomspace(1e3, 1e10, 15)
     white, flicker = noise.white_and_flicker(f, np.sqrt(4e-24 + 2e-17 / f))
-    assert white == pytest.approx(4e-24, rel=1e-6)
-    assert flicker == pytest.approx(2e-17, rel=1e-6)
+    assert white == pytest.approx(4e-24, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(2e-17, rel=1e-6, abs=0)
 
 
 def test_phase_steps_of_known_delays_in_either_direction():
@@ -20,9 +20,9 @@ def test_phase_steps_of_known_delays_in_either_direction():
     delays = np.array([0.0, 2e-12, -1e-12, 0.5e-12])
     kicked = reference + delays[np.searchsorted(kicks, reference)]
     steps, found = noise.phase_steps(reference, kicked, kicks, settle=3 * period)
-    assert found == pytest.approx(period)
+    assert found == pytest.approx(period, rel=1e-6, abs=0)
     # A later edge is a phase lag
-    assert steps == pytest.approx(-TWO_PI * np.diff(delays) / period, rel=1e-9)
+    assert steps == pytest.approx(-TWO_PI * np.diff(delays) / period, rel=1e-9, abs=0)
 
 
 def test_phase_steps_refuse_a_lost_edge_or_crowded_kicks():
@@ -64,7 +64,7 @@ def test_binary_raw_file_reads_back(tmp_path):
     path = tmp_path / "run.raw"
     path.write_bytes(HEADER.encode() + np.array([0.0, 0.5, 1e-9, 1.25], dtype="<f8").tobytes())
     table = noise.read_raw(path)
-    assert table["time"] == pytest.approx([0.0, 1e-9])
+    assert table["time"] == pytest.approx([0.0, 1e-9], rel=1e-6, abs=0)
     assert table["xa.b"] == pytest.approx([0.5, 1.25])
 
 
@@ -100,7 +100,7 @@ def test_devices_between_two_sensed_nodes_take_the_difference():
                "xvco.tail": {"m1": (4e-24, 1e-18), "tail": (2e-24, 0.0)}} for _ in range(4)]
     combined = noise.combine_devices(phases, sensitivity)
     assert combined["m1"]["sensitivity"] == pytest.approx([0.5, 1.5, 2.5, 3.5])
-    assert combined["m1"]["white"] == pytest.approx([4e-24] * 4)
+    assert combined["m1"]["white"] == pytest.approx([4e-24] * 4, rel=1e-6, abs=0)
     assert combined["tail"]["sensitivity"] == pytest.approx([0.5] * 4)
     assert combined["gate"]["sensitivity"] == pytest.approx([1.0, 2.0, 3.0, 4.0])
 
@@ -127,15 +127,21 @@ class FlatLoop:
 
 
 def quiet_sources(grid=8):
+    """Sources that give every row a positive PSD, which the jitter integral needs, far below the rows under test.
+
+    A floor of 1e-40 in each unit (s^2 an edge, A^2/Hz, V^2/Hz) gives rows of zeptoseconds or
+    less, a millionth of the femtoseconds the tests look for.
+    """
+    floor = 1e-40
     f = np.array([1e3, 1e10])
-    tiny = np.full(2, 1e-300)
-    zero_path = {"variance": 0.0, "flicker": 0.0}
-    return {"detector": {"on_time": 0.0, **zero_path}, "pump": {"frequency": f, "psd": tiny, "white": 0.0},
-            "filter": {"frequency": f, "psd": tiny}, "oscillator": {},
-            "isf": {"grid": np.linspace(0, TWO_PI, grid, endpoint=False), "tankp": np.zeros(grid)},
-            "coil": {"tankp": 0.0, "tankn": 0.0}, "bias_gain": 0.0,
-            "bias": {side: {"frequency": f, "psd": tiny, "current": 20e-6} for side in ("cp", "vco")},
-            "dividers": {"dividers": dict(zero_path), "buffer": dict(zero_path)}}
+    flat = np.full(2, floor)
+    quiet_path = {"variance": floor, "flicker": 0.0}
+    return {"detector": {"on_time": 1e-9, **quiet_path}, "pump": {"frequency": f, "psd": flat, "white": floor},
+            "filter": {"frequency": f, "psd": flat}, "oscillator": {},
+            "isf": {"grid": np.linspace(0, TWO_PI, grid, endpoint=False), "tankp": np.ones(grid)},
+            "coil": {"tankp": floor, "tankn": floor}, "bias_gain": 0.0,
+            "bias": {side: {"frequency": f, "psd": flat, "current": 20e-6} for side in ("cp", "vco")},
+            "dividers": {"dividers": dict(quiet_path), "buffer": dict(quiet_path)}}
 
 
 def test_buffer_row_of_known_edge_jitter():
@@ -144,8 +150,9 @@ def test_buffer_row_of_known_edge_jitter():
     sources["dividers"]["buffer"]["variance"] = (100e-15) ** 2
     result = noise.jitter_from_sources(sources, FlatLoop())
     carrier = 32 * 46.9e6
-    assert result["buffer"] == pytest.approx(100e-15 * np.sqrt(2 * (20e6 - 10e3) / carrier), rel=1e-3)
-    assert result["total"] == pytest.approx(result["buffer"], rel=1e-6)
+    assert result["buffer"] == pytest.approx(100e-15 * np.sqrt(2 * (20e6 - 10e3) / carrier), rel=1e-3, abs=0)
+    assert result["buffer"] * 1e15 == pytest.approx(16.32, abs=0.01)
+    assert result["total"] == pytest.approx(result["buffer"], rel=1e-6, abs=0)
 
 
 def test_detector_and_divider_edges_share_one_transfer():
@@ -160,5 +167,143 @@ def test_detector_and_divider_edges_share_one_transfer():
         gain = 1000 / 1001
         carrier = 32 * 46.9e6
         expected = 32 * gain * 46.9e6 * 1e-12 * np.sqrt(2 * (20e6 - 10e3) / 46.9e6) / carrier
-        assert result[row] == pytest.approx(expected, rel=1e-3)
-        assert result["total"] == pytest.approx(result[row], rel=1e-6)
+        assert result[row] == pytest.approx(expected, rel=1e-3, abs=0)
+        assert result[row] * 1e15 == pytest.approx(922.4, abs=0.1)
+        assert result["total"] == pytest.approx(result[row], rel=1e-6, abs=0)
+
+
+CARRIER = 32 * 46.9e6
+
+# What the flat loop leaves of the oscillator's gain at every offset, Kvco / (1 + G) in Hz/V
+LEFT = 160e6 / 1001
+
+
+def falling_jitter(level):
+    """rms jitter (s) on the carrier of a phase PSD level / f^2 over 10 kHz to 20 MHz."""
+    return np.sqrt(level * (1 / 10e3 - 1 / 20e6)) / (TWO_PI * CARRIER)
+
+
+def loud_pump(sources):
+    # 100 pA/rtHz from the pump, on for 1 ns of each cycle (share 0.0469), through
+    # Z 2 pi Kvco / s / (1 + G) with Z = 1 kohm: 3.670 fs
+    f = sources["pump"]["frequency"]
+    sources["pump"] = {"frequency": f, "psd": np.full(f.size, 1e-20), "white": 1e-20}
+    return falling_jitter((1e3 * LEFT) ** 2 * 1e-20 * 1e-9 * 46.9e6)
+
+
+def loud_filter(sources):
+    # 100 nV/rtHz on vctrl through 2 pi Kvco / s / (1 + G): 16.95 fs
+    sources["filter"]["psd"] = np.full(2, 1e-14)
+    return falling_jitter(LEFT ** 2 * 1e-14)
+
+
+def loud_oscillator(sources):
+    # An ISF of 1e12 cos(theta) rad/C at tankp, the same half a cycle later at tankn, takes
+    # 4e-22 and 1e-22 A^2/Hz of coil noise as 200 + 50 rad^2 Hz / (2 pi f)^2, and a device of a
+    # flat 5e11 rad/C with 4e-22 A^2/Hz adds 100. What the loop leaves, 1/(1+G): 3.154 fs
+    sources["isf"]["tankp"] = 1e12 * np.cos(sources["isf"]["grid"])
+    sources["coil"] = {"tankp": 4e-22, "tankn": 1e-22}
+    count = sources["isf"]["grid"].size
+    sources["oscillator"] = {"m1": {"sensitivity": np.full(count, 5e11), "white": np.full(count, 4e-22),
+                                    "flicker": np.zeros(count)}}
+    return falling_jitter(350 / (TWO_PI ** 2 * 1001 ** 2))
+
+
+def loud_dividers(sources):
+    # 10 fs an edge at fref, times N in band: 9.224 fs
+    sources["dividers"]["dividers"]["variance"] = 1e-28
+    return 32 * 1000 / 1001 * 46.9e6 * 10e-15 * np.sqrt(2 * (20e6 - 10e3) / 46.9e6) / CARRIER
+
+
+def loud_bias(sources):
+    # 1 nA/rtHz on the pump's 20 uA bias, mirrored 75 times to the 1.5 mA pump, reaches the filter
+    # through 10 ps of up and down skew at fref: 5.961 fs. 10 pA/rtHz on the oscillator's bias at
+    # 1 MHz/uA is 10 Hz/rtHz of frequency noise, through 2 pi / s / (1 + G): 10.59 fs
+    f = sources["bias"]["cp"]["frequency"]
+    sources["bias"]["cp"]["psd"] = np.full(f.size, 1e-18)
+    sources["bias"]["vco"]["psd"] = np.full(f.size, 1e-22)
+    sources["bias_gain"] = 1e12
+    pump = falling_jitter((1e3 * LEFT) ** 2 * 1e-18 * 75 ** 2 * (10e-12 * 46.9e6) ** 2)
+    frequency = falling_jitter(1e-22 * 1e12 ** 2 / 1001 ** 2)
+    return np.hypot(pump, frequency)
+
+
+def loud_buffer(sources):
+    # 100 fs an edge at the carrier: 16.32 fs
+    sources["dividers"]["buffer"]["variance"] = (100e-15) ** 2
+    return 100e-15 * np.sqrt(2 * (20e6 - 10e3) / CARRIER)
+
+
+LOUD = {"detector_pump": loud_pump, "filter": loud_filter, "oscillator": loud_oscillator, "dividers": loud_dividers,
+        "bias": loud_bias, "buffer": loud_buffer}
+FEMTOSECONDS = {"detector_pump": 3.670, "filter": 16.946, "oscillator": 3.154, "dividers": 9.224, "bias": 12.154,
+                "buffer": 16.321}
+
+
+@pytest.mark.parametrize("row", list(LOUD))
+def test_each_row_of_known_noise_alone(row):
+    sources = quiet_sources()
+    expected = LOUD[row](sources)
+    assert expected * 1e15 == pytest.approx(FEMTOSECONDS[row], abs=1e-3)
+    result = noise.jitter_from_sources(sources, FlatLoop())
+    assert result[row] == pytest.approx(expected, rel=1e-3, abs=0)
+    assert result["total"] == pytest.approx(expected, rel=1e-3, abs=0)
+    for other in set(LOUD) - {row}:
+        assert result[other] < 1e-3 * expected
+
+
+def test_total_is_the_rms_sum_of_every_row():
+    # 3.670, 16.946, 3.154, 9.224, 12.154 and 16.321 fs together: 28.46 fs
+    sources = quiet_sources()
+    expected = {row: loud(sources) for row, loud in LOUD.items()}
+    result = noise.jitter_from_sources(sources, FlatLoop())
+    for row, value in expected.items():
+        assert result[row] == pytest.approx(value, rel=1e-3, abs=0), row
+    assert noise.ROWS == list(LOUD)
+    assert result["total"] * 1e15 == pytest.approx(28.46, abs=0.01)
+    # The crystal reference is beside the total, not in it
+    assert result["reference"] > 0
+
+
+def test_edge_jitter_of_known_node_noise(monkeypatch):
+    # Node a rises 1.8 V in 100 ps, 18 V/ns over a window of 100 ps. 1e-24 A^2/Hz into 10 fF
+    # gives 1e-24 x 100 ps / 2 = 5e-35 C^2 over the window, 0.707 mV, which is 39.28 fs at 18 V/ns.
+    # Its 1e-16 A^2 of 1/f noise gives 1e-16 / (10 fF)^2 x (100 ps)^2 / (18 V/ns)^2 = 3.086e-29 s^2.
+    # Node b falls 200 ps later with the same noise on 20 fF, a quarter of each.
+    time = np.linspace(0, 10e-9, 10001)
+    table = {"time": time, "a": np.clip((time - 3e-9) / 0.1e-9, 0, 1) * 1.8,
+             "b": 1.8 - np.clip((time - 3.2e-9) / 0.1e-9, 0, 1) * 1.8}
+    capacitance = {"a": 10e-15, "b": 20e-15}
+    jobs = []
+
+    def frozen(corner, name, instances, found):
+        jobs.extend(found)
+        return [{node: {"capacitance": capacitance[node], "white": 1e-24, "flicker": 1e-16} for node in nodes}
+                for _, nodes in found]
+
+    monkeypatch.setattr(noise, "frozen_noise", frozen)
+    result = noise.edge_jitter(None, "path", table, [], ["a", "b"], 3e-9)
+    first, second = result["crossings"]
+    assert first["window"] * 1e12 == pytest.approx(100, rel=1e-3)
+    assert np.sqrt(first["variance"]) * 1e15 == pytest.approx(39.28, rel=1e-3)
+    assert np.sqrt(second["variance"]) * 1e15 == pytest.approx(19.64, rel=1e-3)
+    assert first["flicker"] == pytest.approx(3.086e-29, rel=1e-3, abs=0)
+    assert second["flicker"] == pytest.approx(3.086e-29 / 4, rel=1e-3, abs=0)
+    assert result["variance"] == pytest.approx(1.25 * first["variance"], rel=1e-6, abs=0)
+    assert result["flicker"] == pytest.approx(1.25 * first["flicker"], rel=1e-6, abs=0)
+    # Each node is held at its own crossing
+    assert [nodes for _, nodes in jobs] == [("a",), ("b",)]
+    assert jobs[0][0]["a"] == pytest.approx(0.9, abs=1e-6) and jobs[1][0]["b"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_edge_jitter_of_a_differential_pair(monkeypatch):
+    # p rises and n falls 0.9 V each in 100 ps: the difference slews 18 V/ns over 1.8 V, and the
+    # noise of both sides adds, twice the variance of one 10 fF node, 55.55 fs
+    time = np.linspace(0, 10e-9, 10001)
+    ramp = np.clip((time - 3e-9) / 0.1e-9, 0, 1) * 0.9
+    table = {"time": time, "p": 0.45 + ramp, "n": 1.35 - ramp}
+    monkeypatch.setattr(noise, "frozen_noise", lambda corner, name, instances, jobs: [
+        {node: {"capacitance": 10e-15, "white": 1e-24, "flicker": 0.0} for node in nodes} for _, nodes in jobs])
+    result = noise.edge_jitter(None, "pair", table, [], [("p", "n")], 3e-9)
+    assert np.sqrt(result["variance"]) * 1e15 == pytest.approx(55.55, rel=1e-3)
+    assert result["crossings"][0]["capacitance"] == {"p": 10e-15, "n": 10e-15}

@@ -17,7 +17,7 @@ def corner(tmp_path):
 def test_kit_resistor_gives_4kt_over_r(corner):
     f, power, resistance = noise.resistor_noise(corner)
     assert 4e3 < resistance < 8e3
-    assert power == pytest.approx(np.full(f.size, 4 * BOLTZMANN * KELVIN / resistance), rel=1e-3)
+    assert power == pytest.approx(np.full(f.size, 4 * BOLTZMANN * KELVIN / resistance), rel=1e-3, abs=0)
 
 
 def test_edge_jitter_of_a_ramp_on_a_capacitor(corner):
@@ -28,10 +28,10 @@ def test_edge_jitter_of_a_ramp_on_a_capacitor(corner):
     result = noise.edge_jitter(corner, "ramp_edge", table, lines[1:], ["a"], 1.2e-9)
     crossing = result["crossings"][0]
     assert crossing["time"] == pytest.approx(1.5e-9, abs=5e-12)
-    assert crossing["capacitance"]["a"] == pytest.approx(100e-15, rel=1e-3)
+    assert crossing["capacitance"]["a"] * 1e15 == pytest.approx(100, rel=1e-3)
     expected = 4 * BOLTZMANN * KELVIN / 10e6 * 1e-9 / 2 / (100e-15) ** 2 / 1e9 ** 2
-    assert result["variance"] == pytest.approx(expected, rel=0.02)
-    assert np.sqrt(expected) == pytest.approx(9.1e-15, rel=0.01)
+    assert result["variance"] == pytest.approx(expected, rel=0.02, abs=0)
+    assert np.sqrt(expected) * 1e15 == pytest.approx(9.1, rel=0.01)
     assert result["flicker"] == pytest.approx(0, abs=1e-40)
 
 
@@ -59,5 +59,5 @@ def test_coil_noise_of_a_known_series_loss(corner):
     found = noise.coil_noise(corner, 1.5e9)
     reactance = 2 * np.pi * 1.5e9 * 2e-9
     expected = 4 * BOLTZMANN * KELVIN * 2 / (2 ** 2 + reactance ** 2)
-    assert found["tankp"] == pytest.approx(expected, rel=1e-3)
-    assert found["tankn"] == pytest.approx(expected, rel=1e-3)
+    assert found["tankp"] == pytest.approx(expected, rel=1e-3, abs=0)
+    assert found["tankn"] == pytest.approx(expected, rel=1e-3, abs=0)

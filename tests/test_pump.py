@@ -72,10 +72,10 @@ def test_null_ripple_interpolates_to_zero_charge():
     # tenths of the way to the second, and so does the ripple phasor
     delays, charges = (-20e-12, 20e-12), (36e-15, -84e-15)
     null, amplitude = pump.null_ripple(delays, charges, (300e-6 + 0j, -100e-6 + 400e-6j))
-    assert null == pytest.approx(-8e-12)
+    assert null * 1e12 == pytest.approx(-8, rel=1e-9)
     assert amplitude == pytest.approx(abs(300e-6 + 0.3 * (-400e-6 + 400e-6j)))
     swapped, again = pump.null_ripple(delays[::-1], charges[::-1], (-100e-6 + 400e-6j, 300e-6 + 0j))
-    assert (swapped, again) == pytest.approx((null, amplitude))
+    assert (swapped, again) == pytest.approx((null, amplitude), rel=1e-9, abs=0)
     with pytest.raises(MeasurementError):
         pump.null_ripple(delays, (36e-15, 36e-15), (0j, 0j))
 
@@ -83,9 +83,10 @@ def test_null_ripple_interpolates_to_zero_charge():
 def test_window_integral_of_a_known_current():
     time = np.linspace(0, 10e-9, 1001)
     current = 2e-3 * np.sin(2 * np.pi * time / 10e-9) ** 2
-    # Half of the 2 mA peak over 4 ns, with ends between samples
-    assert pump.window_integral(time, current, 3.005e-9, 7.005e-9) == pytest.approx(1e-3 * 4e-9, rel=1e-3)
-    assert pump.window_integral(time, 1e-3 * (time > 5e-9), 0, 10e-9) == pytest.approx(5e-12, rel=1e-2)
+    # 1 mA over 4 ns, less the part of sin^2's 5 ns period that the window leaves out, with ends
+    # between samples: 1 mA x (4 ns - (10 ns / 4 pi) (sin(4 pi 0.7005) - sin(4 pi 0.3005))) = 3064.5 fC
+    assert pump.window_integral(time, current, 3.005e-9, 7.005e-9) * 1e15 == pytest.approx(3064.5, rel=1e-3)
+    assert pump.window_integral(time, 1e-3 * (time > 5e-9), 0, 10e-9) * 1e15 == pytest.approx(5000, rel=1e-2)
     with pytest.raises(MeasurementError):
         pump.window_integral(time, current, 8e-9, 12e-9)
 
@@ -94,7 +95,7 @@ def test_counted_cycle_is_one_reference_period_after_two_edges():
     class Corner:
         fref = 50e6
     begin, end = pump.counted_cycle(Corner())
-    assert (begin, end) == pytest.approx((15e-9, 35e-9))
+    assert (begin * 1e9, end * 1e9) == pytest.approx((15, 35), rel=1e-9)
 
 
 def test_current_at_interpolates_and_refuses_outside_the_sweep():

@@ -78,4 +78,4 @@ def test_feedback_edge_takes_the_bench_clock_edge(tmp_path):
     high = waveform.crossings(table["time"], table["v(fb)"], 1.62, "rise")
     high = high[high > 1e-9]
     assert high.size
-    assert high[0] - low[low < high[0]][-1] == pytest.approx(80e-12, rel=0.1)
+    assert (high[0] - low[low < high[0]][-1]) * 1e12 == pytest.approx(80, rel=0.1)

@@ -29,6 +29,19 @@ def test_frequency_of_sine():
     assert frequency(time, value, 0.9, start=20e-9) == pytest.approx(1.5e9, rel=1e-5)
 
 
+def test_frequency_counts_rising_edges_only():
+    # Rising edges every 1 ns, while the pulses widen by 10 ps a cycle from 300 ps, so the
+    # falling edges come every 1.01 ns: the frequency is 1 GHz, not 990.1 MHz
+    rises = np.arange(20) * 1e-9 + 0.2e-9
+    falls = rises + 0.3e-9 + 10e-12 * np.arange(20)
+    corners = np.sort(np.concatenate([rises - 5e-12, rises + 5e-12, falls - 5e-12, falls + 5e-12]))
+    levels = np.tile([0.0, 1.8, 1.8, 0.0], 20)
+    time = np.linspace(0, 20e-9, 20001)
+    value = np.interp(time, corners, levels)
+    assert frequency(time, value, 0.9) / 1e9 == pytest.approx(1.0, rel=1e-9)
+    assert crossings(time, value, 0.9, "fall") == pytest.approx(falls, rel=1e-9, abs=0)
+
+
 def test_differential_peak():
     time = np.linspace(0, 10e-9, 10001)
     positive = 1.8 + 0.45 * np.sin(2 * np.pi * 1e9 * time)
@@ -54,11 +67,11 @@ def test_lock_error_takes_the_worst_in_either_order():
     feedback = reference.copy()
     feedback[-3] += 30e-12
     feedback[-7] -= 70e-12
-    assert lock_error(reference, feedback, period)[0] == pytest.approx(70e-12)
+    assert lock_error(reference, feedback, period)[0] * 1e12 == pytest.approx(70, rel=1e-6)
     feedback = reference.copy()
     feedback[-3] -= 70e-12
     feedback[-7] += 30e-12
-    assert lock_error(reference, feedback, period)[0] == pytest.approx(70e-12)
+    assert lock_error(reference, feedback, period)[0] * 1e12 == pytest.approx(70, rel=1e-6)
 
 
 def test_lock_error_refuses_a_skipped_or_extra_edge():
@@ -117,7 +130,7 @@ def test_step_response_scales_with_the_loop_and_sees_the_sign():
     _, fast = second_order_errors(step, 0.7, 2 * np.pi * 1.2e6, period, 150)
     slow_time = step_response(reference, reference + slow, period, 100e-9, step)["settling_time"]
     fast_time = step_response(reference, reference + fast, period, 100e-9, step)["settling_time"]
-    assert slow_time == pytest.approx(2 * fast_time, rel=0.1)
+    assert slow_time == pytest.approx(2 * fast_time, rel=0.1, abs=0)
     with pytest.raises(MeasurementError):
         step_response(reference, reference - fast, period, 100e-9, step)
 
@@ -142,7 +155,7 @@ def test_lock_error_looks_at_the_last_cycles_only():
     feedback = reference.copy()
     feedback[:12] -= 1.5e-9
     feedback[-4] += 25e-12
-    assert lock_error(reference, feedback, period)[0] == pytest.approx(25e-12)
+    assert lock_error(reference, feedback, period)[0] * 1e12 == pytest.approx(25, rel=1e-6)
 
 
 def test_frequency_and_peak_start_where_asked():

@@ -605,6 +605,42 @@ headroom.
 Cause: a 4 ns test clock in the delay run gave 1.9 ns.
 Fix: a 6 ns clock, which gives 0.8 to 1.0 ns.
 
+### Lock time counted on one path of the sequencer
+Cause: the model counted three band steps and accepted acquisitions of up to 1024 cycles, while
+the sequencer also counts both end bands after flat counts (264 cycles more), parks on
+`ilfd_fail`, `vco_fail`, `band_fail` and `acquire_fail`, and reruns both searches after 256
+cycles of acquisition. Its constants were copied by hand, except the band wait.
+Fix: the model reads the sequencer's constants from the RTL and replays every way both searches
+can end, count by count over the starting phase, with the divider free-running outside its
+injection range. A park counts as no lock, an acquisition is judged up to the timeout, and the
+lock flag's three `fb` cycles are added. The `model` bench prints the paths at each channel.
+
+### Power counted the dividers at trim code 32 and the bias unloaded
+Cause: the dividers' currents came from the whole-tank run at code 32, not the code the search
+ends on, and the runs without the divider left the bias cell's `iref_ilfd` output open.
+Fix: the trim search runs first and the whole-tank run uses its code, and a copy of the divider's
+reference device loads `iref_ilfd` in the other runs. The `model` bench at tt on the cells of
+commit 00f24eb with these changes gave 23.33 mW against 23.04 mW before (divide-by-2 1.97 against
+1.86 mA, divide-by-16 0.11 against 0.08 mA, bias 0.15 against 0.13 mA).
+
+### Tests blind to a factor of two
+Cause: `pytest.approx` keeps an absolute tolerance of 1e-12 beside its relative one, which is
+larger than any figure in seconds, farads or A²/Hz, so such comparisons passed whatever the
+value. Of 45 single-line mutants of `model/` and `sahclk/`, 23 passed every test, and one expected
+value (the pump's window integral, 4000 fC where the current gives 3064.5 fC) was wrong unseen.
+Fix: comparisons in scaled units or with `abs=0`, tests with hand-worked answers for each
+survivor, and `make model-mutants`, which caught all 45, and 55 with ten mutants of the sequencer's
+replay added (two of which needed a test of their own: counts spread by exactly two, and an
+acquisition that locks only after the timeout).
+
+### Failures that read as zero
+Cause: a zero noise density was floored at 1e-300 or dropped as a noiseless device, seven guards
+compared with `>` so that a NaN passed them, and four runs read their output files without
+removing an earlier copy, so a run that wrote nothing could be read as one that had.
+Fix: a density that is zero anywhere fails, except a device that reads zero at every frequency,
+which sends no noise to that output. The guards are written so that a NaN fails them, and every
+run removes its output files first (`tests/test_loud_failures.py`).
+
 ## Noise
 
 ### Impulse sensitivity of a sine came out skewed
