@@ -329,7 +329,7 @@ The fourth holds the findings from the review of the drawn divider.
      - The model's lock time counts three band steps and acquisitions up to 1024 cycles, while the sequencer adds the flat-count path, parks on a failure and restarts after 256 cycles; its worst path is 1488 cycles, 32.5 us at 45.8 MHz.
      - moderate
      - The model reads the sequencer's constants from ``rtl/sequencer.sv`` and the top's overrides from ``rtl/sahclk_logic.sv``, and replays every way the trim search, its confirming count, the band search and the count of both end bands can run over the starting phase, with the divider free-running beyond the plan's ±8.5 % injection range. Acquisition is judged at window ends up to the 256-cycle timeout. A timeout at an end band parks with ``band_fail``, and at a middle band both searches run again up to three attempts and then park with ``acquire_fail``. Every park counts as no lock, and the lock flag's three ``fb`` cycles are added. The power row measures both dividers at the code the search ends on, with the bias cell's ``iref_ilfd`` loaded in every run.
-     - ``tests/test_calibration.py``: constants read from the RTL and from a changed copy, both searches' ends worked by hand, the flat counts with either end band departing, a dead oscillator, the path lengths (1491 cycles, 32.6 us at 45.8 MHz for a confirmed end code, flat counts and a whole acquisition), and each park. The ``model`` bench prints the paths at each channel: at tt on the cells of commit 00f24eb with these changes every channel took ``trim > bands > locked`` (4 paths each, no park), lock 22.511 us and power 23.328 mW.
+     - ``tests/test_calibration.py``: constants read from the RTL and from a changed copy, both searches' ends worked by hand, the flat counts with either end band departing, a dead oscillator, the path lengths (1491 cycles, 32.6 us at 45.8 MHz for a confirmed end code, flat counts and a whole acquisition), and each park. The ``model`` bench prints the paths at each channel: in the clean-clone CI run of commit 860fd36 every channel at tt, ss_hot and ff_cold took ``trim > bands > locked`` on 2 to 6 paths with no park, the longest 1031 cycles (lock 22.511 us at each corner), and the power at tt was 23.328 mW.
    * - D23
      - ``pytest.approx`` keeps an absolute tolerance of 1e-12, larger than figures in seconds, farads and A²/Hz, so 18 of 23 single-line mutants in ``model/`` and ``sahclk/`` passed every test.
      - moderate

@@ -24,12 +24,14 @@ reference rate runs both calibrations, detects lock and its loss, and holds the 
 
 ## Results
 
-The divider is drawn, and the rows of the `ilfd` and `loop` benches and the divider's own row come
+The divider is drawn, and the rows of the `ilfd` bench and the divider's own row come
 from `signoff sim` runs of commit b65469e, one bench at one corner each (`make bench BENCH=...
 CORNER=...`, and `signoff sim signoff/ilfd.toml ilfd --corner ...`), which simulate the extracted
-divider with every other block on its schematic. The loop model in those rows is fitted to the
-same blocks. The rows of the `model` bench come from the clean-clone CI run of commit 207cb23, on
-the extracted divider. The `pfdcp` bench's static phase error comes from `signoff sim` runs of commit 25aae2f, before
+divider with every other block on its schematic. The rows of the `model` and `loop` benches come
+from the clean-clone CI run of commit 860fd36 (64 minutes on 8 cores, empty HOME, the locked files
+beside it), also on the extracted divider, with the loop model fitted to the same blocks. That run
+gave the same figures as the earlier runs for every row of the `vco`, `pfdcp`, `ilfd` and `logic`
+benches. The `pfdcp` bench's static phase error comes from `signoff sim` runs of commit 25aae2f, before
 the divider was drawn (the CI run of commit 207cb23 gave the same figures), its spur row from
 that CI run, and the mismatch row from the clean-clone CI run of commit
 a300d48 (53 minutes on 8 cores, SIGNOFF OPEN on the flow rows alone), which gave the same figures
@@ -52,16 +54,16 @@ runs for every row of the `vco`, `pfdcp`, `model` and `loop` benches that it sha
 | Static phase error (ps) | at most 50 | 12.9 | 6.7 | 13.9 | `pfdcp` bench, schematic | met |
 | Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 3.7 to 39.8 | | | `pfdcp` bench, schematic, clean-clone CI run of commit a300d48 | met |
 | Reference spur (dBc) | at most -40 (stretch -45) | -66.6 | -63.1 | -59.1 | `pfdcp` bench with the `vco` gain, schematic, CI run of commit 207cb23 | met, stretch met |
-| Loop bandwidth, least (MHz) | at least 1.5 | 1.96 | 2.25 | 1.78 | `model` bench, model, CI run of commit 207cb23 | met |
-| Loop bandwidth, largest (MHz) | at most 4 | 2.24 | 2.62 | 2.06 | `model` bench, model, CI run of commit 207cb23 | met |
-| Phase margin, least (degrees) | at least 50 | 60.3 | 59.5 | 57.9 | `model` bench, model, CI run of commit 207cb23 | met |
-| Lock time from enable, worst channel (us) | at most 30 | 22.4 | 22.4 | 22.4 | `model` bench, model, CI run of commit 207cb23 | met |
-| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.50 | | | `model` bench, model with simulated device noise, CI run of commit 207cb23 | met, stretch met |
-| Power (mW) | at most 36 | 23.0 | | | `model` bench, block currents with the divider extracted, CI run of commit 207cb23 | met |
-| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.8 | | | `loop` bench, ten cycles on transistors, extracted divider | met |
-| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.8 | 31.0 | 35.2 | `loop` bench, ten cycles on transistors, extracted divider | met |
-| Settling time, settling run against the model (%) | at most 20 | 7.7 (896 against 832 ns) | 5.9 (750 against 708 ns) | 8.1 (873 against 808 ns) | `loop` bench settling run, extracted divider, and model | met |
-| Overshoot, settling run against the model (%) | at most 20 | 7.6 (17.5 against 16.3 %) | 4.3 (10.7 against 10.2 %) | 4.3 (23.1 against 22.1 %) | `loop` bench settling run, extracted divider, and model | met |
+| Loop bandwidth, least (MHz) | at least 1.5 | 1.96 | 2.25 | 1.78 | `model` bench, model, CI run of commit 860fd36 | met |
+| Loop bandwidth, largest (MHz) | at most 4 | 2.24 | 2.62 | 2.06 | `model` bench, model, CI run of commit 860fd36 | met |
+| Phase margin, least (degrees) | at least 50 | 60.3 | 59.4 | 57.9 | `model` bench, model, CI run of commit 860fd36 | met |
+| Lock time from enable, worst channel and path (us) | at most 30 | 22.5 | 22.5 | 22.5 | `model` bench, model of every path of the sequencer, CI run of commit 860fd36 | met |
+| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.50 | | | `model` bench, model with simulated device noise, CI run of commit 860fd36 | met, stretch met |
+| Power (mW) | at most 36 | 23.3 | | | `model` bench, block currents with the divider extracted at its searched code, CI run of commit 860fd36 | met |
+| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.9 | | | `loop` bench, ten cycles on transistors, extracted divider, CI run of commit 860fd36 | met |
+| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.9 | 31.0 | 35.2 | `loop` bench, ten cycles on transistors, extracted divider, CI run of commit 860fd36 | met |
+| Settling time, settling run against the model (%) | at most 20 | 7.7 (896 against 832 ns) | 5.9 (750 against 708 ns) | 8.1 (873 against 808 ns) | `loop` bench settling run, extracted divider, and model, CI run of commit 860fd36 | met |
+| Overshoot, settling run against the model (%) | at most 20 | 8.0 (17.6 against 16.3 %) | 4.9 (10.7 against 10.2 %) | 4.3 (23.1 against 22.1 %) | `loop` bench settling run, extracted divider, and model, CI run of commit 860fd36 | met |
 | Logic bench failures | 0 | 0 of 108 | | | `logic` bench, RTL in Icarus with the plant, CI run of commit ad04f70 | met |
 | Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus, CI run of commit ad04f70 | met |
 | Flow rows (violations, slack at slow and fast) | | | | | | not built, pending |
@@ -78,15 +80,27 @@ device noise, since ngspice has no periodic noise analysis and its devices are s
 transient. The reference is noiseless in the row, and a typical 48 MHz crystal oscillator would
 add 0.20 ps beside it.
 
+The lock time replays the sequencer on the fitted blocks, with its constants read from the RTL.
+At each channel every way the trim search, its confirming count and the band search can end over
+the starting phase is followed into acquisition, judged at window ends up to the 256-cycle
+timeout, and a park counts as no lock. The divider is taken to free-run beyond the plan's ±8.5 %
+injection range, so flat band counts are possible. In the CI run of commit 860fd36 every channel
+at every corner took the plain path (searches without a confirming count or flat counts, lock on
+the first acquisition) on 2 to 6 paths, with no park. The longest took 1031 cycles, 22.5 us at
+45.8 MHz, of which 96 are acquisition and 3 the lock flag's `fb` synchroniser. The longest path
+that can still lock, with a confirmed end code, flat counts and a whole acquisition, would take
+1491 cycles, 32.6 us at 45.8 MHz, beyond the row; it did not occur.
+
 Jitter at tt by source, in ps rms (`model` bench, same run): detector and pump with their input
 buffers 0.29, filter resistors 0.12, oscillator 0.07, dividers 0.35, bias 0.16, output buffer
-0.03. Power at tt by block, in mA from 1.8 V: oscillator 5.29, output buffer 3.88, divide-by-2
-1.86, divide-by-16 0.08, pump 1.50, detector 0.06, bias 0.13.
+0.03. Power at tt by block, in mA from 1.8 V, with both dividers at the trim code the search ends
+on (28) and the bias cell feeding the divider's reference: oscillator 5.29, output buffer 3.88,
+divide-by-2 1.97, divide-by-16 0.11, pump 1.50, detector 0.06, bias 0.15.
 
 Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`), which no row of the
 specification holds. The divider's rows and its device voltage come from the `ilfd` runs of commit
 b65469e on the extracted divider, and the control voltage and the wait from the `model` bench of
-the CI run of commit 207cb23, also on the extracted divider. The detector's device voltage comes
+the CI run of commit 860fd36, also on the extracted divider. The detector's device voltage comes
 from runs of commit 25aae2f, the others from runs on the cells of commit da941ac, which commit
 25aae2f left unchanged in these figures (the `vco` bench equal to the fifth digit, the `bias`
 bench's iref_cp again 20.0, 17.1 and 23.7 uA), all on the schematic:
@@ -96,7 +110,7 @@ bench's iref_cp again 20.0, 17.1 and 23.7 uA), all on the schematic:
 | Tank swing, least and largest differential peak (V) | 0.957, 1.367 | 0.976, 1.420 | 0.994, 1.374 | 0.9 to 1.5 |
 | Band step, largest (%) | 2.46 | 2.79 | 2.14 | at most 2.5 |
 | Kvco, least to largest half-window slope (MHz/V) | 149 to 252 | 131 to 233 | 142 to 273 | at least 130 |
-| Control voltage at lock over channels (V), from the `model` bench runs above | 0.70 to 0.89 | 0.64 to 0.84 | 0.76 to 0.94 | inside 0.4 to 1.3 |
+| Control voltage at lock over channels (V), from the `model` bench runs above | 0.70 to 0.89 | 0.63 to 0.84 | 0.76 to 0.94 | inside 0.4 to 1.3 |
 | Divider free-running at codes 0 and 63 (GHz), extracted divider | 0.610, 1.043 | 0.655, 1.162 | 0.638, 1.067 | 63 over 0.79 at ss_hot, 0 under 0.71 at ff_cold |
 | Divider current (mA), extracted divider | 2.00 | 1.96 | 2.01 | 2.5 |
 | Output buffer swing, least peak-to-peak at the converter's load (V) | 1.20 | 1.10 | 1.24 | at least 0.8 |
@@ -318,7 +332,8 @@ clean-clone CI run of commit ad04f70 (empty HOME) `loop` took 23 to 27 minutes a
 `signoff/sahclk.toml` SIGNOFF OPEN on the flow rows alone, the layout fault and the PLL's two
 faults caught). A clean clone of commit 215aa35 with the locked files beside it, as CI runs, gave
 the same figures in 76 minutes, its lock check passed in both configurations, and `loop` took 24
-to 29 minutes a corner. `make mismatch` runs the detector
+to 29 minutes a corner. The clean-clone CI run of commit 860fd36, also with the locked files
+beside it, took 64 minutes, with `loop` 21 to 24 minutes a corner and `model` 8 to 11. `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
