@@ -233,8 +233,10 @@ def acquire(loop, oscillator, hold_volts, start_phase, limit=ACQUIRE_CYCLES, pum
     period = 1 / loop.fref
     plant = Plant(loop, oscillator)
     run = Run(plant, [hold_volts] * 4, -loop.n * start_phase, pump=pump, rails=rails)
-    for chunk in range(0, limit, LOCK_WINDOW):
-        references = [(k + 1) * period for k in range(chunk, min(chunk + LOCK_WINDOW, limit))]
+
+    # A window is judged at the edge after its last cycle, so the one ending at the limit needs one edge more
+    for chunk in range(0, limit + 1, LOCK_WINDOW):
+        references = [(k + 1) * period for k in range(chunk, min(chunk + LOCK_WINDOW, limit + 1))]
         run.advance(references, references[-1] + period / 2)
         locked = lock_windows(run.references, run.feedback, period)
         if locked is not None and locked <= limit:

@@ -239,3 +239,31 @@ def test_the_model_waits_as_long_as_the_sequencer():
     text = (root / "rtl" / "sahclk_logic.sv").read_text()
     found = re.search(r"parameter\s+int\s+BandSettleCycles\s*=\s*(\d+)", text)
     assert found and int(found[1]) == calibration.BAND_SETTLE_CYCLES
+
+
+class OnTimeFrom:
+    """A stand-in for the cycle model whose feedback edges sit on the reference from one cycle on."""
+
+    first = 0
+
+    def __init__(self, plant, state, phase, pump=None, rails=None):
+        self.references, self.feedback = [], []
+
+    def advance(self, references, stop):
+        self.references += references
+        self.feedback += [edge + 1e-10 for index, edge in enumerate(self.references) if index >= self.first][len(self.feedback):]
+
+
+def test_acquisition_locking_at_the_timeout_counts(monkeypatch):
+    # Feedback on time from cycle 192: the windows from 192 and 224 are good, so lock at 256, the
+    # sequencer's last window end before its timeout; from cycle 193 the second window is short
+    monkeypatch.setattr(calibration, "Plant", lambda loop, oscillator: None)
+    monkeypatch.setattr(calibration, "Run", OnTimeFrom)
+    loop = example_loop()
+    OnTimeFrom.first = 192
+    assert calibration.acquire(loop, None, 0.85, 0.0) == 256
+    OnTimeFrom.first = 193
+    assert calibration.acquire(loop, None, 0.85, 0.0) == math.inf
+    OnTimeFrom.first = 0
+    assert calibration.acquire(loop, None, 0.85, 0.0) == 64
+

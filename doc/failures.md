@@ -615,6 +615,13 @@ can end, count by count over the starting phase, with the divider free-running o
 injection range. A park counts as no lock, an acquisition is judged up to the timeout, and the
 lock flag's three `fb` cycles are added. The `model` bench prints the paths at each channel.
 
+### The last window before the timeout was never judged
+Cause: a window is judged at the reference edge after its last cycle, and the acquisition run
+stopped at the timeout's own edge, so a lock at cycle 256, which the sequencer accepts, read as a
+timeout (found on reading the replay again after the CI run of commit 860fd36, in which every
+acquisition locked by cycle 128).
+Fix: the run goes on for one more edge (`test_acquisition_locking_at_the_timeout_counts`).
+
 ### Power counted the dividers at trim code 32 and the bias unloaded
 Cause: the dividers' currents came from the whole-tank run at code 32, not the code the search
 ends on, and the runs without the divider left the bias cell's `iref_ilfd` output open.
