@@ -333,7 +333,9 @@ clean-clone CI run of commit ad04f70 (empty HOME) `loop` took 23 to 27 minutes a
 faults caught). A clean clone of commit 215aa35 with the locked files beside it, as CI runs, gave
 the same figures in 76 minutes, its lock check passed in both configurations, and `loop` took 24
 to 29 minutes a corner. The clean-clone CI run of commit 860fd36, also with the locked files
-beside it, took 64 minutes, with `loop` 21 to 24 minutes a corner and `model` 8 to 11. `make mismatch` runs the detector
+beside it, took 64 minutes, with `loop` 21 to 24 minutes a corner and `model` 8 to 11. The same
+run of commit 61ec786, which changes only the judging of the last window before the acquisition's
+timeout, gave identical figures in 65 minutes, with `loop` 25 to 28 minutes a corner. `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
