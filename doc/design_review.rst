@@ -329,12 +329,12 @@ The fourth holds the findings from the review of the drawn divider.
      - The model's lock time counts three band steps and acquisitions up to 1024 cycles, while the sequencer adds the flat-count path, parks on a failure and restarts after 256 cycles; its worst path is 1488 cycles, 32.5 us at 45.8 MHz.
      - moderate
      - The model reads the sequencer's constants from ``rtl/sequencer.sv`` and the top's overrides from ``rtl/sahclk_logic.sv``, and replays every way the trim search, its confirming count, the band search and the count of both end bands can run over the starting phase, with the divider free-running beyond the plan's ±8.5 % injection range. Acquisition is judged at window ends up to the 256-cycle timeout. A timeout at an end band parks with ``band_fail``, and at a middle band both searches run again up to three attempts and then park with ``acquire_fail``. Every park counts as no lock, and the lock flag's three ``fb`` cycles are added. The power row measures both dividers at the code the search ends on, with the bias cell's ``iref_ilfd`` loaded in every run.
-     - ``tests/test_calibration.py``: constants read from the RTL and from a changed copy, both searches' ends worked by hand, the flat counts with either end band departing, a dead oscillator, the path lengths (1491 cycles, 32.6 us at 45.8 MHz for a confirmed end code, flat counts and a whole acquisition), and each park. The ``model`` bench prints the paths at each channel: in the clean-clone CI run of commit 860fd36 every channel at tt, ss_hot and ff_cold took ``trim > bands > locked`` on 2 to 6 paths with no park, the longest 1031 cycles (lock 22.511 us at each corner), and the power at tt was 23.328 mW.
+     - ``tests/test_calibration.py``: constants read from the RTL and from a changed copy, both searches' ends worked by hand, the flat counts with either end band departing, a dead oscillator, the path lengths (1491 cycles, 32.6 us at 45.8 MHz for a confirmed end code, flat counts and a whole acquisition with no timeout), an acquisition locking at the timeout's last window, and each park. The ``model`` bench prints the paths at each channel: in the clean-clone CI run of commit 860fd36 (model fitted to the extracted divider and the schematic blocks, and the same in the run of commit 61ec786) every channel at tt, ss_hot and ff_cold took ``trim > bands > locked`` on 2 to 6 paths with no park, the longest 1031 cycles (lock 22.511 us at each corner), and the power at tt was 23.328 mW.
    * - D23
      - ``pytest.approx`` keeps an absolute tolerance of 1e-12, larger than figures in seconds, farads and A²/Hz, so 18 of 23 single-line mutants in ``model/`` and ``sahclk/`` passed every test.
      - moderate
      - Every comparison of a figure in seconds, farads, coulombs, A²/Hz or V²/Hz compares in scaled units (ps, fs, fF, fC, us, mW) or with ``abs=0`` beside ``rel``. Tests with hand-worked answers were added for each survivor: every jitter row of a flat loop alone and all together, edge jitter from known node noise, the crossover where the gain last falls through unity, the control-input capacitance of a known admittance, the power sum with a block missing or negative, the hold check at ±12 mV, and more. One expected value that the old tolerance hid was wrong: the pump's window integral of a sin² current over 4 ns is 3064.5 fC, not 4000 fC, and the case now checks that figure.
-     - ``make model-mutants`` (``benches/python_mutants.py``) runs the suite on each single-line mutant of ``tests/cases/model_mutants.toml``: 45 in the noise, loop, step and measurement code, among them the jitter band from 1 kHz, a halved edge-jitter density, the oscillator or the pump row left out of the total, the control-input capacitance without its 2 pi, the farthest zero-charge root and the power sum without the detector and bias, and 10 in the replay of the sequencer (D22). Of the first 45, 22 were caught and 23 survived on the tree before the new tests. With them, the run on the tree that was committed as the fix caught all 55.
+     - ``make model-mutants`` (``benches/python_mutants.py``) runs the suite on each single-line mutant of ``tests/cases/model_mutants.toml``: 45 in the noise, loop, step and measurement code, among them the jitter band from 1 kHz, a halved edge-jitter density, the oscillator or the pump row left out of the total, the control-input capacitance without its 2 pi, the farthest zero-charge root and the power sum without the detector and bias, and 10 in the replay of the sequencer (D22). Of the first 45, 22 were caught and 23 survived on the working tree after commit 00f24eb, before the new tests. With them, the run on the code of commit 860fd36 caught all 55, and a rerun of the three mutants of the acquisition and path lengths on commit d03bd7b caught all three.
    * - D24
      - A zero noise density is dropped or floored at 1e-300, three comparisons let a NaN through, and three output files are read without removing an old copy.
      - minor

@@ -84,14 +84,17 @@ The lock time replays the sequencer on the fitted blocks, with its constants rea
 At each channel every way the trim search, its confirming count and the band search can end over
 the starting phase is followed into acquisition, judged at window ends up to the 256-cycle
 timeout, and a park counts as no lock. The divider is taken to free-run beyond the plan's ±8.5 %
-injection range, so flat band counts are possible. In the CI run of commit 860fd36 every channel
-at every corner took the plain path (searches without a confirming count or flat counts, lock on
-the first acquisition) on 2 to 6 paths, with no park. The longest took 1031 cycles, 22.5 us at
-45.8 MHz, of which 96 are acquisition and 3 the lock flag's `fb` synchroniser. The longest path
-that can still lock, with a confirmed end code, flat counts and a whole acquisition, would take
-1491 cycles, 32.6 us at 45.8 MHz, beyond the row; it did not occur.
+injection range, so flat band counts are possible. In the CI run of commit 860fd36 (model, fitted
+to the extracted divider and the other blocks' schematics; the run of commit 61ec786 printed the
+same) every channel at every corner took the plain path (searches without a confirming count or
+flat counts, lock on the first acquisition) on 2 to 6 paths, with no park. The longest took 1031
+cycles, 22.5 us at 45.8 MHz, of which 128 are acquisition and 3 the lock flag's `fb`
+synchroniser. A path with no timeout but with a confirmed end code, flat counts and a whole
+acquisition would take 1491 cycles, 32.6 us at 45.8 MHz, beyond the row, and a path with a
+timeout longer still; none of them occurred.
 
-Jitter at tt by source, in ps rms (`model` bench, same run): detector and pump with their input
+Jitter at tt by source, in ps rms (`model` bench, same CI run, model with simulated device noise
+on the schematic blocks): detector and pump with their input
 buffers 0.29, filter resistors 0.12, oscillator 0.07, dividers 0.35, bias 0.16, output buffer
 0.03. Power at tt by block, in mA from 1.8 V, with both dividers at the trim code the search ends
 on (28) and the bias cell feeding the divider's reference: oscillator 5.29, output buffer 3.88,

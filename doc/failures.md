@@ -626,15 +626,18 @@ Fix: the run goes on for one more edge (`test_acquisition_locking_at_the_timeout
 Cause: the dividers' currents came from the whole-tank run at code 32, not the code the search
 ends on, and the runs without the divider left the bias cell's `iref_ilfd` output open.
 Fix: the trim search runs first and the whole-tank run uses its code, and a copy of the divider's
-reference device loads `iref_ilfd` in the other runs. The `model` bench at tt on the cells of
-commit 00f24eb with these changes gave 23.33 mW against 23.04 mW before (divide-by-2 1.97 against
-1.86 mA, divide-by-16 0.11 against 0.08 mA, bias 0.15 against 0.13 mA).
+reference device loads `iref_ilfd` in the other runs. The `model` bench at tt (a development
+`signoff sim` run on the working tree after commit 00f24eb, extracted divider, other blocks on
+their schematics) gave 23.33 mW against 23.04 mW in the clean-clone CI run of commit 215aa35
+(divide-by-2 1.97 against 1.86 mA, divide-by-16 0.11 against 0.08 mA, bias 0.15 against 0.13 mA),
+and the CI run of commit 860fd36 gave the same 23.33 mW.
 
 ### Tests blind to a factor of two
 Cause: `pytest.approx` keeps an absolute tolerance of 1e-12 beside its relative one, which is
 larger than any figure in seconds, farads or A²/Hz, so such comparisons passed whatever the
 value. Of 45 single-line mutants of `model/` and `sahclk/`, 23 passed every test, and one expected
-value (the pump's window integral, 4000 fC where the current gives 3064.5 fC) was wrong unseen.
+value (the pump's window integral, 4000 fC where the current gives 3064.5 fC) was wrong unseen
+(`make model-mutants` on the working tree after commit 00f24eb, before the new tests).
 Fix: comparisons in scaled units or with `abs=0`, tests with hand-worked answers for each
 survivor, and `make model-mutants`, which caught all 45, and 55 with ten mutants of the sequencer's
 replay added (two of which needed a test of their own: counts spread by exactly two, and an
