@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= vco
 PYTHON ?= python3
 
-.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings signoff dev-loop logic-parameters logic-timing logic-mutants model-mutants clean
+.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings signoff dev-loop logic-parameters logic-timing flow logic-mutants model-mutants clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt -r doc/plots/requirements.txt
@@ -77,6 +77,10 @@ logic-timing:
 	TMPDIR=/tmp LOGIC_TIMING_DIR=$(LOGIC_TIMING_DIR) yosys -q -l $(LOGIC_TIMING_DIR)/synth.log -c benches/logic/timing/synth.tcl
 	LOGIC_TIMING_DIR=$(LOGIC_TIMING_DIR) sta -no_init -no_splash -exit benches/logic/timing/sta.tcl > $(LOGIC_TIMING_DIR)/sta.log 2>&1; \
 	  status=$$?; cat $(LOGIC_TIMING_DIR)/sta.log; exit $$status
+
+# The logic through the stock OpenROAD flow, in build/flow (about 11 minutes on two threads)
+flow:
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build

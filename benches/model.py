@@ -300,6 +300,35 @@ def whole_loop(corner, fitted):
     print(f"whole_loop_lock_error_ps = {result['lock_error'] * 1e12:.2f}")
 
 
+def write_lock_sequence(path, sequences):
+    """The steps of the longest locking path at each reference frequency, in reference cycles."""
+    path.unlink(missing_ok=True)
+    lines = ["# written by benches/model.py: the longest path from enable to lock at each channel",
+             "fref_mhz step cycles"]
+    for found in sequences:
+        locking = [each for each in found.paths if each.park is None]
+        if not locking:
+            continue
+        longest = max(locking, key=lambda each: each.cycles(found.settle_cycles))
+        for name, cycles in longest.segments(found.settle_cycles):
+            lines.append(f"{found.fref / 1e6:.2f} {name.replace(' ', '_')} {cycles:.0f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_phase_noise(path, f, rows, reference):
+    """Single-sideband phase noise (dBc/Hz) at the output by source, their sum and the crystal reference's."""
+    from model import noise as model
+
+    names = list(noise.ROWS)
+    total = sum(rows[name] for name in names)
+    columns = [rows[name] for name in names] + [total, reference]
+    with open(path, "w") as table:
+        table.write("# written by benches/model.py: L(f) in dBc/Hz at the output by source\n")
+        table.write(" ".join(["f_hz"] + names + ["total", "reference"]) + "\n")
+        for k, frequency in enumerate(f):
+            table.write(f"{frequency:.6g} " + " ".join(f"{model.ssb_dbc(column[k]):.3f}" for column in columns) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="development corner (tt, ss_hot, ff_cold); default: signoff's")
@@ -331,6 +360,7 @@ def main():
     curves = fitted.calibration_curves()
     worst, sequences = calibration.lock_time(curves, LOCK_CHANNELS, lambda band, fref: fitted.loop(fref, band),
                                              pump=fitted.pump(fitted.hold_volts))
+    write_lock_sequence(corner.folder / "lock_sequence.txt", sequences)
     response = fitted.step(300)
     band, vctrl = fitted.preset()
     loop = fitted.loop()
@@ -382,7 +412,11 @@ def main():
     # Random jitter is specified at the typical corner alone, and its noise runs take minutes
     if corner.name == "tt":
         print("Jitter below is an estimate from simulated device noise, since ngspice devices are silent in transient.")
-        jitter = noise.jitter_by_source(corner, loop, band=band, vctrl=vctrl, trim=fitted.trim())
+        spectra = corner.folder / "phase_noise.txt"
+        spectra.unlink(missing_ok=True)
+        sources = noise.measure(corner, band=band, vctrl=vctrl, trim=fitted.trim())
+        jitter = noise.jitter_from_sources(sources, loop)
+        write_phase_noise(spectra, *noise.phase_spectra(sources, loop))
         for source in ("detector_pump", "filter", "oscillator", "dividers", "bias", "buffer", "reference"):
             print(f"jitter_{source}_ps = {jitter[source] * 1e12:.4f}")
         print(f"jitter_rms_ps = {jitter['total'] * 1e12:.4f}")

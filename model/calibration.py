@@ -255,13 +255,19 @@ class Path:
     park: str = None             # one of PARKS, or None for a path that locks
     timeouts: int = 0            # acquisitions timed out before this one, each followed by both searches again
 
+    def divider_cycles(self):
+        """Cycles of the trim search, with its confirming count."""
+        return (DIVIDER_BITS + self.confirmed) * (SETTLE_CYCLES + DIVIDER_WINDOW)
+
+    def band_cycles(self):
+        """Cycles of the band search, with the end bands' counts after flat counts."""
+        return (BAND_BITS + 2 * self.flat) * (SETTLE_CYCLES + BAND_WINDOW)
+
     def search_cycles(self, settle_cycles):
         """Cycles of both searches from the first trim count to the release of hold."""
-        divider = (DIVIDER_BITS + self.confirmed) * (SETTLE_CYCLES + DIVIDER_WINDOW)
         if self.park == "ilfd_fail":
-            return divider
-        bands = (BAND_BITS + 2 * self.flat) * (SETTLE_CYCLES + BAND_WINDOW)
-        return divider + settle_cycles + bands
+            return self.divider_cycles()
+        return self.divider_cycles() + settle_cycles + self.band_cycles()
 
     def cycles(self, settle_cycles):
         """Reference cycles from enable to the converter's lock flag; infinite for a park."""
@@ -270,6 +276,18 @@ class Path:
         attempts = self.timeouts + 1
         return (START_CYCLES + attempts * self.search_cycles(settle_cycles) + self.timeouts * ACQUIRE_CYCLES
                 + self.acquisition + LOCKED_FLAG_CYCLES)
+
+    def segments(self, settle_cycles):
+        """The path's steps in order as (name, cycles), summing to cycles(); None for a park."""
+        if self.park is not None:
+            return None
+        steps = [("start-up", START_CYCLES)]
+        for attempt in range(self.timeouts + 1):
+            steps += [("divider search", self.divider_cycles()), ("oscillator settling", settle_cycles),
+                      ("band search", self.band_cycles())]
+            steps.append(("acquisition", ACQUIRE_CYCLES if attempt < self.timeouts else self.acquisition))
+        steps.append(("lock flag", LOCKED_FLAG_CYCLES))
+        return steps
 
     @property
     def kinds(self):

@@ -1,8 +1,17 @@
 # sahclk_logic timing constraints
+# The reference runs at 45.8 to 48.0 MHz; its 20.0 ns period is 4 % shorter than 48.0 MHz's.
+# fb_clk is the oscillator divided by 32, its own asynchronous domain: 45.8 to 48.0 MHz at lock,
+# faster only while the searches run a band or trim code away from the channel; 15.0 ns (66.7 MHz)
+# is a third above the channel.
 
 # Clocks
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 create_clock -name fb_clk -period 15.0 [get_ports fb_clk]
+
+# On-chip variation: every delay 5 % longer on the late path and 5 % shorter on the early one,
+# at both corners.
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
 
 # Clock domain crossings
 # The clocks are asynchronous, but the Gray count and the synchronisers' first flops must still

@@ -149,6 +149,19 @@ def test_path_lengths_hand_counted():
         assert calibration.Path(40, False, 4, False, park=park).cycles(48) == math.inf
 
 
+def test_path_segments_in_order_and_summing_to_the_path():
+    plain = calibration.Path(40, False, 4, False, 96).segments(48)
+    assert plain == [("start-up", 48), ("divider search", 408), ("oscillator settling", 48),
+                     ("band search", 396), ("acquisition", 96), ("lock flag", 3)]
+    longest = calibration.Path(63, True, 7, True, 256).segments(40)
+    assert [cycles for _, cycles in longest] == [48, 476, 40, 660, 256, 3]
+    retried = calibration.Path(40, False, 4, False, 128, timeouts=2)
+    steps = retried.segments(48)
+    assert [cycles for name, cycles in steps if name == "acquisition"] == [256, 256, 128]
+    assert sum(cycles for _, cycles in steps) == retried.cycles(48)
+    assert calibration.Path(40, False, 4, False, park="band_fail").segments(48) is None
+
+
 def fixed_acquisitions(monkeypatch, table):
     """acquire() replaced by a table of band to cycles, one a starting phase."""
     calls = []

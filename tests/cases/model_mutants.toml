@@ -300,8 +300,8 @@ replace = '                    outcomes.add((0 if abs(2 * low - level) < abs(2 *
 [[mutant]]
 name = "flat_path_without_the_end_bands"
 file = "model/calibration.py"
-find = '        bands = (BAND_BITS + 2 * self.flat) * (SETTLE_CYCLES + BAND_WINDOW)'
-replace = '        bands = BAND_BITS * (SETTLE_CYCLES + BAND_WINDOW)'
+find = '        return (BAND_BITS + 2 * self.flat) * (SETTLE_CYCLES + BAND_WINDOW)'
+replace = '        return BAND_BITS * (SETTLE_CYCLES + BAND_WINDOW)'
 
 [[mutant]]
 name = "confirm_tolerance_of_two"
@@ -313,6 +313,7 @@ replace = 'CONFIRM_TOLERANCE = 2'
 name = "park_counted_as_lock"
 file = "model/calibration.py"
 find = '        if self.park is not None:'
+occurrence = 1
 replace = '        if self.park == "ilfd_fail":'
 
 [[mutant]]

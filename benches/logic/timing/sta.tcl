@@ -17,8 +17,6 @@ read_liberty -corner fast $cells/sky130_fd_sc_hd__ff_n40C_1v95.lib
 read_verilog [file join $build sahclk_logic.v]
 link_design sahclk_logic
 read_sdc [file join $root rtl sahclk_logic.sdc]
-set_timing_derate -late 1.05
-set_timing_derate -early 0.95
 
 # Constraint check
 if {![check_setup -verbose]} {

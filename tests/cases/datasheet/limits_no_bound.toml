@@ -1,0 +1,4 @@
+[[spec]]
+name = "error"
+figure = "pfdcp.error_ps"
+unit = "ps"

@@ -66,7 +66,11 @@ runs for every row of the `vco`, `pfdcp`, `model` and `loop` benches that it sha
 | Overshoot, settling run against the model (%) | at most 20 | 8.0 (17.6 against 16.3 %) | 4.9 (10.7 against 10.2 %) | 4.3 (23.1 against 22.1 %) | `loop` bench settling run, extracted divider, and model, CI run of commit 860fd36 | met |
 | Logic bench failures | 0 | 0 of 108 | | | `logic` bench, RTL in Icarus with the plant, CI run of commit ad04f70 | met |
 | Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus, CI run of commit ad04f70 | met |
-| Flow rows (violations, slack at slow and fast) | | | | | | not built, pending |
+| Logic's routing and antenna violations | 0 | 0 | | | `flow` bench, the logic's routed layout, run of this commit | met |
+| Logic's setup slack at the slow corner, 5 % derate (ns) | at least 0 | +1.589 | | | `flow` bench, same run | met |
+| Logic's hold slack at the slow corner, 5 % derate (ns) | at least 0 | +0.323 | | | `flow` bench, same run | met |
+| Logic's setup slack at the fast corner, 5 % derate (ns) | at least 0 | +5.080 | | | `flow` bench, same run | met |
+| Logic's hold slack at the fast corner, 5 % derate (ns) | at least 0 | +0.150 | | | `flow` bench, same run | met |
 
 The divider's edges are walked from the channel out to 1.4331 and 1.5755 GHz, the lock range that
 the search's error asks for, and every searchable code at both swings held lock to both ends, so
@@ -145,11 +149,11 @@ bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 | `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 11,684 um2 |
 | `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
-| logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus), `make logic-timing` (OpenSTA on the synthesised netlist) | no (the bench closes its loops around the plant) | flow not run |
+| logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus), `flow` (the stock OpenROAD flow), `make logic-timing` (OpenSTA on the synthesised netlist) | no (the bench closes its loops around the plant) | placed and routed by the `flow` bench, 14,687 um2 of cells; the flow's LVS is not run |
 | loop model | Python in `model/` | `model` | fitted in `loop` | |
 
-Only the divider is drawn. Every other transistor figure comes from the schematic with
-estimated wire loads.
+Of the analog blocks only the divider is drawn, and every other transistor figure comes from the
+schematic with estimated wire loads. The logic is placed and routed by the stock flow.
 
 ## Drawn divider
 
@@ -229,84 +233,25 @@ prefix `whole_loop_`. It is not part of CI.
 
 ## Interfaces
 
-The oscillator's frequency rises with `vctrl` and with the band code `b[2:0]` (a set bit removes
-bank capacitance), and the divider's free-running frequency rises with its trim code `t[5:0]`.
-Bit 0 is the least significant in both codes. The TSPC divider's input stage biases itself, so
-the bias cell has four outputs (pump, VCO, divide-by-2 and output buffer).
+`doc/datasheet.md` gives the pins, the power-up sequence and its timing, the logic's behaviour and
+flags, the register map, and every row of the specification at every corner with its margin.
 
-| Pin | Direction | Meaning |
+## Planted faults
+
+Each configuration's `[[fault]]` entries apply a deliberate test bug to a copy of the project and
+require the named row or check to fail there. `signoff run` runs them.
+
+| Patch | Slip | Caught by |
 |---|---|---|
-| `ref` | in | Reference clock, 45.8 to 48.0 MHz, CMOS |
-| `bias_en`, `vco_en`, `inj_en`, `pfd_en`, `hold` | in | Analog controls from the logic (`bias_en` also keeps the oscillator's varactor and bank bias on, so it has settled before `vco_en` rises; `hold` high opens the pump and ties the control line to 0.471 of vdd) |
-| `b0`..`b2`, `t0`..`t5` | in | Band and divider trim codes |
-| `clkp`, `clkn` | out | Converter clock, CML, 1.4656 to 1.536 GHz |
-| `fb` | out | Divided clock at the reference rate, to the logic |
-| `phase_ok` | out | Both `up` and `dn` seen low 1.5 ns after `ref` and after `fb` |
-| `pump_out`, `vctrl` | test | Filter input and control voltage |
-| `vdd`, `vss` | supply | 1.71 to 1.89 V |
-
-### Logic
-
-`rtl/sahclk_logic.sv` is the top of the logic, clocked by `ref_clk` with `fb_clk` counted in its
-own domain by a Gray counter. On `enable` it runs start-up (48 cycles), the divider search (six
-steps of 64 cycles on the trim code, a seventh count at an end code), a wait for the oscillator
-(`BandSettleCycles`, 48 by default), the band search (three steps of 128 divided cycles),
-acquisition (256 cycles) and lock detection (two good 32-cycle windows, each with an exact count
-and `phase_ok` on every cycle). When the three band counts are flat, bands 0 and 7 are counted as
-well. Two bad windows in a row are a loss of lock and rerun the calibrations when `auto_relock` is
-set. A watchdog clocked by `fb` clears `locked` after eight `fb` cycles without a reference edge.
-
-The reference domain takes its first sample of the Gray count on the falling edge of `ref`, half a
-period away from the locked `fb` edges, and its second sample and the count's difference on rising
-edges, so the arithmetic after them has a whole period. `phase_ok` moves 1.5 ns after the rising
-edge and is taken once a cycle on the falling edge. Each clock domain releases its reset through
-its own two-flop synchroniser, so the `fb` domain leaves reset only once `fb` runs. The `locked`
-output is a flop of the `fb` domain, since `fb` keeps running when the reference stops: it rises
-three `fb` cycles after the sequencer's lock, falls at once when the sequencer drops it, and falls
-on the `fb` edge after the watchdog fires. `STATUS.locked` is the reference domain's view of it.
-
-An acquisition that times out on a middle band reruns both searches, and after three timeouts in
-a row the loop parks with `acquire_fail`. One that times out on an end band parks at once with
-`band_fail`. A loss of lock sets `lost_lock` and adds one to `LOL_COUNT` once, however many bad
-windows or reference losses follow it before lock returns. With `auto_relock` clear the loop stays
-in tracking after a loss, with its codes kept, and relocks by itself if the phase comes back.
-
-The failure flags mean:
-
-| Flag | Raised when | Usual cause |
-|---|---|---|
-| `ilfd_fail` | the divider's end code counts more than one off 64 | divider out of its trim range, or a reference so far off that 16 times it lies beyond the trim |
-| `vco_fail` | all five band counts are flat, so no band moved the divider | a dead oscillator, or a reference beyond the oscillator's reach; the logic cannot tell these apart |
-| `band_fail` | acquisition timed out on band 0 or band 7 | a reference just beyond an end band's reach |
-| `acquire_fail` | three acquisitions in a row timed out on middle bands | a loop that cannot acquire (pump or detector fault) |
-
-The logic has no yardstick but the reference, so "a reference outside the range" means one outside
-the oscillator's reach, about 40.7 to 53.3 MHz at tt (band 0 at 0.4 V and band 7 at 1.3 V, over
-32, from the logic bench's plant parameters, measured on the schematic blocks and the extracted
-divider of commit b65469e). A reference inside that reach but outside 45.8 to 48.0 MHz locks with
-no flag wherever the divider centres on it and a band pulls it in. In the `reference_48p5mhz` case
-of the logic bench (clean-clone CI run of commit ad04f70), 48.5 MHz locks unflagged at tt and
-ff_cold. At ss_hot it ends in `vco_fail`: band 3 at the hold level lies outside the divider's lock
-range there, and band 7, the only band that pulls the divider, moves its count by less than two
-from the free-running count.
-
-| Addr | Register | Fields |
-|---|---|---|
-| 0 | CTRL | bit 0 enable, bit 1 manual (use written codes, skip both searches), bit 2 auto_relock (reset 1) |
-| 1 | STATUS | bit 0 locked, 1 busy, 2 ilfd_fail, 3 band_fail, 4 vco_fail, 5 lost_lock, 6 acquire_fail (flags 2 to 6 sticky, write 1 to clear; a flag raised in the cycle of its clear stays set) |
-| 2 | ILFD_CODE | trim code, searched or written (writes are dropped while a search runs) |
-| 3 | BAND_CODE | band code, searched or written (writes are dropped while a search runs) |
-| 4, 5 | ILFD_COUNT, BAND_COUNT | last counts, read only |
-| 6 | LOL_COUNT | losses of lock, saturating at 255 |
-
-Writing `enable` as 0 stops everything with the control line held. A failure parks the loop with
-bias, oscillator and injection on, the detector off and the control line held, until `enable` is
-written again.
+| `tests/faults/pump_units_not_halved.patch` | the pump's sources entered at 90 units a side, the count before halving | `loop_bandwidth_high` (`model` bench) |
+| `tests/faults/vco_varactor_reversed.patch` | every varactor placed the wrong way round, control line on its gate | `vco_band_overlap` (`vco` bench) at every corner |
+| `tests/faults/logic_rising_edge_sampling.patch` | the Gray count's first sample taken on the rising edge of `ref` | `logic_bench` (`logic` bench) |
+| `tests/faults/ilfd_cross_gate_via_missing.patch` | a via left out of the divider's cross-coupled load | LVS of `signoff/ilfd.toml` |
 
 ## Running it
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with
-`read_slang`, Python 3.11 and `signoff`, the sign-off command installed on the design machines.
+`read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and `signoff`, the sign-off command installed on the design machines.
 `signoff` is a tool of its own and not part of this repository. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed nothing outside
 `signoff/pending`, which lists every row not yet met and every part not yet built.
@@ -321,14 +266,15 @@ make setup test     # the tests of the project's own code, netlists and logic
 `make setup` installs exact versions of every Python package it needs, dependencies included
 (`requirements.txt` and `doc/plots/requirements.txt`), over whatever the machine has, and the
 divider's layout environment pins its own in `layout/requirements.txt`. CI checks the versions of
-ngspice (45), Icarus Verilog (13.0), Yosys (0.69) and Python (3.11), and installs `make`, `rsync`
+ngspice (45), Icarus Verilog (13.0), Yosys (0.69), OpenROAD (26Q2) and Python (3.11) and that
+`$FLOW_HOME` holds OpenROAD-flow-scripts, and installs `make`, `rsync`
 and `patch` at the versions it names.
 
 `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner (mismatch samples left out),
 and its folder is `build/BENCH-CORNER`, so two corners can run side by side. Run times on one
 thread, with the machine shared by other runs: `vco` 3 to 5 minutes, `bias`, `tspc16` and
 `outbuf` 2 to 6, `pfdcp` about 10, `model` 7 to 11 (15 at tt with the noise runs), `logic` 2 to 3
-(it has no corners). On the extracted divider (commit b65469e, with about twelve runs sharing eight
+and `flow` about 11 on two threads (these two have no corners). On the extracted divider (commit b65469e, with about twelve runs sharing eight
 cores) `ilfd` took 22 to 29 minutes, `loop` 32 to 37 and the divider's own bench 13 to 18; in the
 clean-clone CI run of commit ad04f70 (empty HOME) `loop` took 23 to 27 minutes a corner and
 `model` 7 to 11, and the whole run 71 minutes on 8 cores (`signoff/ilfd.toml` SIGNOFF PASS,
@@ -344,6 +290,7 @@ sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minute
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
 one after another (several hours) and writes `doc/corners.md`, `make logic-parameters` measures
 the logic bench's plant at every corner again (about 30 minutes a corner),
+`make flow` runs the `flow` bench outside signoff, in `build/flow`,
 `make logic-timing` synthesises the logic with Yosys for the sky130_fd_sc_hd cells and times it
 with OpenSTA at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate and the constraints of
 `rtl/sahclk_logic.sdc` (a few seconds, no placement), `make logic-mutants` runs the logic bench on

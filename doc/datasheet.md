@@ -1,0 +1,264 @@
+# sahclk datasheet
+
+sahclk is a 1.5 GHz integer-N charge-pump PLL on SKY130 that clocks a data converter. It takes a
+45.8 to 48.0 MHz reference, multiplies it by 32 to 1.4656 to 1.536 GHz in an NMOS LC oscillator of
+eight bands, and drives the converter's clock input through a CML buffer. The feedback path is an
+injection-locked divide-by-2, a two-stage ring that the tank pulls into lock, and a TSPC
+divide-by-16. A calibration centres the ring's free-running frequency on 16 times the reference
+before the oscillator starts, and the centred ring then counts the oscillator's bands. Logic at
+the reference rate runs both calibrations, detects lock and its loss, and holds the registers. It
+runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C.
+
+```
+ ref ──►┌─────┐ up/dn ┌──────┐   ┌─────────┐ vctrl ┌────────────┐ tank ┌────────┐
+        │ pfd ├──────►│ pump ├──►│  loop   ├──────►│ vco        ├─────►│ outbuf ├──► clkp, clkn
+  fb ──►└──┬──┘       └──┬───┘   │ filter  │       │ + coil     │      └────────┘
+     ▲     │ phase_ok    │ hold  └─────────┘       │ band[2:0]  │
+     │     │             │                         └─────┬──────┘
+     │   ┌─┴─────────────┴──────────────┐                │ injection
+     │   │ logic at fref (rtl/)          │ trim[5:0] ┌────▼──────┐    ┌─────────┐
+     │   │ sequencer, calibrations, lock ├──────────►│ ilfd ÷2   ├───►│ tspc ÷16├──┐
+     │   └──────────────────────────────┘ inj_en    └───────────┘    └─────────┘  │
+     └────────────────────────────────────────────────────────────────────────────┘ fb
+                   bias (beta multiplier) feeds pump, vco, ilfd and outbuf
+```
+
+Every figure below names the run that made it and whether it comes from the model, the
+schematic or an extracted layout. Only the divide-by-2 is drawn, so the other blocks' figures are
+schematic figures with estimated wire loads.
+
+## Pins
+
+The analog top level is the subcircuit `pll` in `cells/pll.spice`.
+
+The oscillator's frequency rises with `vctrl` and with the band code `b[2:0]` (a set bit removes
+bank capacitance), and the divider's free-running frequency rises with its trim code `t[5:0]`.
+Bit 0 is the least significant in both codes. The TSPC divider's input stage biases itself, so
+the bias cell has four outputs (pump, VCO, divide-by-2 and output buffer).
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| `ref` | in | Reference clock, 45.8 to 48.0 MHz, CMOS |
+| `bias_en`, `vco_en`, `inj_en`, `pfd_en`, `hold` | in | Analog controls from the logic (`bias_en` also keeps the oscillator's varactor and bank bias on, so it has settled before `vco_en` rises; `hold` high opens the pump and ties the control line to 0.471 of vdd) |
+| `b0`..`b2`, `t0`..`t5` | in | Band and divider trim codes |
+| `clkp`, `clkn` | out | Converter clock, CML, 1.4656 to 1.536 GHz |
+| `fb` | out | Divided clock at the reference rate, to the logic |
+| `phase_ok` | out | Both `up` and `dn` seen low 1.5 ns after `ref` and after `fb` |
+| `pump_out`, `vctrl` | test | Filter input and control voltage |
+| `vdd`, `vss` | supply | 1.71 to 1.89 V |
+
+The logic's top level is the module `sahclk_logic` in `rtl/sahclk_logic.sv`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `ref_clk`, `rst_n` | in | Reference clock, asynchronous reset (active low) |
+| `fb_clk`, `phase_ok` | in | From the analog top level's `fb` and `phase_ok` |
+| `psel`, `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]` | in | Register bus, APB-like, on `ref_clk` |
+| `prdata[7:0]` | out | Register read data |
+| `bias_en`, `vco_en`, `inj_en`, `pfd_en`, `vctrl_hold` | out | To the analog pins of the same names (`vctrl_hold` to `hold`) |
+| `ilfd_trim[5:0]`, `band[2:0]` | out | To `t0`..`t5` and `b0`..`b2` |
+| `locked` | out | Lock flag for the converter, a flop of the `fb_clk` domain |
+
+## Power-up sequence
+
+Writing 1 to `CTRL.enable` starts the sequence below, and the logic's outputs drive the analog
+controls and codes directly. Cycles are reference cycles, and the times are at 45.8 MHz, the
+slowest reference.
+
+| Step | Controls high | Cycles | Time (us) |
+|---|---|---|---|
+| Start-up | `bias_en`, `hold` | 48 | 1.05 |
+| Divider search, oscillator off | `bias_en`, `inj_en`, `hold` | 6 x (4 + 64), and 68 more to confirm an end code | 8.91 (10.39) |
+| Oscillator start | `bias_en`, `inj_en`, `vco_en`, `hold` | 48 (`BandSettleCycles`) | 1.05 |
+| Band search | `bias_en`, `inj_en`, `vco_en`, `hold` | 3 x (4 + 128), and 264 more after flat counts | 8.65 (14.41) |
+| Acquisition and lock detection | `bias_en`, `inj_en`, `vco_en`, `pfd_en` | up to 256, two good 32-cycle windows | up to 5.59 |
+| Lock flag | the above and `locked` | 3 `fb` cycles | 0.07 |
+
+With the oscillator off, the injection gate sits at its working bias, so the ring is searched
+with the load it has in operation.
+
+The model replays every path of this sequence on the fitted blocks at each corner
+(`doc/lock_sequence.png`). In the CI run of commit 860fd36 every channel at every corner took the
+plain path, with no confirming count, no flat counts and lock on the first acquisition, and the
+longest took 1031 cycles, 22.5 us at 45.8 MHz (model). A path with a confirming count, flat
+counts and a whole acquisition would take 1491 cycles, 32.6 us, over the specification's 30 us,
+but it did not occur at any corner or channel.
+
+## Logic
+
+`rtl/sahclk_logic.sv` is the top of the logic, clocked by `ref_clk` with `fb_clk` counted in its
+own domain by a Gray counter. On `enable` it runs start-up (48 cycles), the divider search (six
+steps of 64 cycles on the trim code, a seventh count at an end code), a wait for the oscillator
+(`BandSettleCycles`, 48 by default), the band search (three steps of 128 divided cycles),
+acquisition (256 cycles) and lock detection (two good 32-cycle windows, each with an exact count
+and `phase_ok` on every cycle). When the three band counts are flat, bands 0 and 7 are counted as
+well. Two bad windows in a row are a loss of lock and rerun the calibrations when `auto_relock` is
+set. A watchdog clocked by `fb` clears `locked` after eight `fb` cycles without a reference edge.
+
+The reference domain takes its first sample of the Gray count on the falling edge of `ref`, half a
+period away from the locked `fb` edges, and its second sample and the count's difference on rising
+edges, so the arithmetic after them has a whole period. `phase_ok` moves 1.5 ns after the rising
+edge and is taken once a cycle on the falling edge. Each clock domain releases its reset through
+its own two-flop synchroniser, so the `fb` domain leaves reset only once `fb` runs. The `locked`
+output is a flop of the `fb` domain, since `fb` keeps running when the reference stops: it rises
+three `fb` cycles after the sequencer's lock, falls at once when the sequencer drops it, and falls
+on the `fb` edge after the watchdog fires. `STATUS.locked` is the reference domain's view of it.
+
+An acquisition that times out on a middle band reruns both searches, and after three timeouts in
+a row the loop parks with `acquire_fail`. One that times out on an end band parks at once with
+`band_fail`. A loss of lock sets `lost_lock` and adds one to `LOL_COUNT` once, however many bad
+windows or reference losses follow it before lock returns. With `auto_relock` clear the loop stays
+in tracking after a loss, with its codes kept, and relocks by itself if the phase comes back.
+
+The failure flags mean:
+
+| Flag | Raised when | Usual cause |
+|---|---|---|
+| `ilfd_fail` | the divider's end code counts more than one off 64 | divider out of its trim range, or a reference so far off that 16 times it lies beyond the trim |
+| `vco_fail` | all five band counts are flat, so no band moved the divider | a dead oscillator, or a reference beyond the oscillator's reach; the logic cannot tell these apart |
+| `band_fail` | acquisition timed out on band 0 or band 7 | a reference just beyond an end band's reach |
+| `acquire_fail` | three acquisitions in a row timed out on middle bands | a loop that cannot acquire (pump or detector fault) |
+
+The logic has no yardstick but the reference, so "a reference outside the range" means one outside
+the oscillator's reach, about 40.7 to 53.3 MHz at tt (band 0 at 0.4 V and band 7 at 1.3 V, over
+32, from the logic bench's plant parameters, measured on the schematic blocks and the extracted
+divider of commit b65469e). A reference inside that reach but outside 45.8 to 48.0 MHz locks with
+no flag wherever the divider centres on it and a band pulls it in. In the `reference_48p5mhz` case
+of the logic bench (clean-clone CI run of commit ad04f70), 48.5 MHz locks unflagged at tt and
+ff_cold. At ss_hot it ends in `vco_fail`: band 3 at the hold level lies outside the divider's lock
+range there, and band 7, the only band that pulls the divider, moves its count by less than two
+from the free-running count.
+
+## Registers
+
+| Addr | Register | Fields |
+|---|---|---|
+| 0 | CTRL | bit 0 enable, bit 1 manual (use written codes, skip both searches), bit 2 auto_relock (reset 1) |
+| 1 | STATUS | bit 0 locked, 1 busy, 2 ilfd_fail, 3 band_fail, 4 vco_fail, 5 lost_lock, 6 acquire_fail (flags 2 to 6 sticky, write 1 to clear; a flag raised in the cycle of its clear stays set) |
+| 2 | ILFD_CODE | trim code, searched or written (writes are dropped while a search runs) |
+| 3 | BAND_CODE | band code, searched or written (writes are dropped while a search runs) |
+| 4, 5 | ILFD_COUNT, BAND_COUNT | last counts, read only |
+| 6 | LOL_COUNT | losses of lock, saturating at 255 |
+
+Writing `enable` as 0 stops everything with the control line held. A failure parks the loop with
+bias, oscillator and injection on, the detector off and the control line held, until `enable` is
+written again.
+
+## Electrical characteristics
+
+Each row of the specification at each corner: tt (1.8 V, 27 C), ss_hot (ss devices, 1.71 V,
+125 C, high R and C, reference 48.0 MHz) and ff_cold (ff devices, 1.89 V, -40 C, low R and C,
+reference 45.8 MHz). The figure at a corner is the worst that the bench printed there, over
+every band, channel and control point that it runs, and the margin is the least over the
+corners, in the row's unit. Rows held at tt alone are specified there. The table is written by
+`doc/datasheet.py` from the runs' `spec/values.csv`.
+
+<!-- rows: start -->
+<!-- rows: end -->
+
+Random jitter and phase noise are estimates from simulated device noise, since ngspice has no
+periodic noise analysis and its devices are silent in transient. The reference is noiseless in
+the jitter row. A typical 48 MHz crystal oscillator would add about 0.2 ps beside it.
+
+The specification's corners are not its whole range. At its crossings (slow devices and cold,
+fast devices hot at low supply, passives against transistors) some blocks miss their plan
+targets, and `doc/corners.md` records each run. These misses stand in `signoff/pending` with
+their figures, and the section on open items below lists them.
+
+## Power
+
+Supply current at tt by block, from the `model` bench of the CI run of commit 860fd36 (schematic
+blocks, divider extracted, both dividers at the trim code that the search ends on):
+
+| Block | Current (mA) |
+|---|---|
+| Oscillator and coil | 5.29 |
+| Output buffer at the converter's load | 3.88 |
+| Divide-by-2 | 1.97 |
+| Divide-by-16 | 0.11 |
+| Charge pump with its follower | 1.50 |
+| Detector | 0.06 |
+| Bias | 0.15 |
+| Analog total, 23.3 mW at 1.8 V | 12.96 |
+
+The logic's power, from the flow's own report at its slow and fast corners with the
+constraints' clock rates (50 MHz reference, 66.7 MHz divided clock) and the flow's default
+switching activity, is given under Logic implementation. It is well under 2 mW, so the whole
+clock stays inside the specification's 36 mW.
+
+## Logic implementation
+
+The logic in `rtl/` goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+sky130hd) by `benches/flow.py` with `benches/flow/config.mk`. The flow synthesises the
+SystemVerilog with Yosys's `read_slang`, places and routes it, and repairs and reports timing at
+two corners at once (ss_100C_1v60 and ff_n40C_1v95) with the 5 % derate of
+`rtl/sahclk_logic.sdc` on every late and early delay. The constraints time the reference at
+20 ns, 4 % faster than 48.0 MHz, and the divided clock as its own domain at 15 ns. The Gray
+count's crossings are bounded by a maximum delay of one divided period, since the count and the
+synchronisers' first flops must see their data within one period even though the clocks are
+asynchronous. The flow's `make lvs` fails as installed, so it is not run, and the logic's
+layout is not compared with its netlist here. The figures come from the routed layout with the
+flow's extracted parasitics:
+
+| Figure | Value | Limit |
+|---|---|---|
+| Routing and antenna violations | 0 | 0 |
+| Setup slack at ss_100C_1v60 (ns) | +1.589 | at least 0 |
+| Hold slack at ss_100C_1v60 (ns) | +0.323 | at least 0 |
+| Setup slack at ff_n40C_1v95 (ns) | +5.080 | at least 0 |
+| Hold slack at ff_n40C_1v95 (ns) | +0.150 | at least 0 |
+| Cell area, well taps and inserted buffers included, fill left out (um2) | 14,687 | |
+| Cells, well taps included | 1,984 | |
+| Power at ss_100C_1v60 and ff_n40C_1v95 (mW) | 1.01, 1.46 | |
+
+These come from the `flow` bench run on this commit's RTL and constraints (`python3
+benches/flow.py`, 11 minutes on two threads with the machine shared). The core is 194.5 um square at
+35 % utilisation. The worst setup path at the slow corner runs in the reference domain, from the
+registered count difference through the band search's sum into `flat_level`, in one whole
+period of 20 ns. The hold slack at the fast corner is what the flow's repair left above its
+50 ps margin.
+
+## Plots
+
+![Tuning curves](tuning_curves.png)
+
+Every band's frequency at 0.4, 0.85 and 1.3 V of control at the three corners, from this
+commit's cells (`vco` bench, schematic, drawn by `doc/plots/tuning_curves.py` from the runs'
+logs). The grey band is the channel, 1.4656 to 1.536 GHz.
+
+![Longest path to lock](lock_sequence.png)
+
+The longest path from `enable` to `locked` at each corner and at both ends of the reference
+range, as the model replays the sequencer (`model` bench, drawn by `doc/plots/lock_sequence.py`).
+
+![Phase error after the 30 degree step](lock_transient.png)
+
+The phase error and control voltage after a 30 degree reference step at tt, from the `loop`
+bench's settling run (transistor detector, pump, filter and bias, with the oscillator and
+dividers behavioural and fitted to their benches), drawn by `doc/plots/lock_transient.py`.
+
+![Phase noise by source](phase_noise.png)
+
+The output's phase noise at tt by source (`model` bench, estimate from simulated device noise,
+drawn by `doc/plots/phase_noise.py`). The shaded band is the specification's 10 kHz to 20 MHz.
+
+![Layout of the divide-by-2](ilfd_layout.png)
+
+The drawn divide-by-2 (`layout/ilfd.py`, drawn by `doc/plots/layout.py` from its GDS). Its area,
+the bounding box as signoff's LVS reports it, is 11,684 um2 (about 183 by 64 um), reported and not
+binding.
+
+## Open items
+
+`signoff/pending` lists every figure not yet met, with its cause. In short:
+
+- At the crossings of the specification's ranges, the divide-by-2 cannot be centred with ff
+  devices at 1.71 V and 125 C, the tank swing leaves 0.9 to 1.5 V, the least Kvco falls to
+  128.4 MHz/V, and the static phase error is 54.3 ps at ss_cold. The divider's and oscillator's
+  bias over temperature is the cause of the first three.
+- A divider calibrated at one temperature is not yet shown to stay locked at the other end of
+  the range.
+- The detector and the divide-by-16 put up to 2.29 V across some devices, over the plan's
+  1.95 V, and the divide-by-16 divides only to 1.3 GHz at ss_hot.
+- The hold's recovery from a rail and the ripple on the control line at twice the oscillator
+  frequency have no run yet.
