@@ -10,6 +10,10 @@ sys.path.insert(0, str(ROOT))
 from sahclk import datasheet  # noqa: E402
 
 
+# The divider's own configuration runs its bench on the extracted cell alone
+SOURCES = {"ilfd.limits.toml": {"ilfd": "`ilfd` bench of `signoff/ilfd.toml`, extracted divider alone"}}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("pairs", nargs="+", metavar="LIMITS=VALUES",
@@ -21,7 +25,8 @@ def main():
     lines = []
     for pair in arguments.pairs:
         limits, values = pair.split("=", 1)
-        found = datasheet.table(datasheet.read_limits(limits), datasheet.read_values(values), arguments.run)
+        found = datasheet.table(datasheet.read_limits(limits), datasheet.read_values(values), arguments.run,
+                                SOURCES.get(Path(limits).name))
         lines += found if not lines else found[2:]
     document = Path(arguments.document)
     document.write_text(datasheet.replace_section(document.read_text(), lines))

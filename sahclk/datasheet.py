@@ -17,6 +17,8 @@ SOURCES = {
     "loop": "`loop` bench, transistors (divider extracted)",
     "logic": "`logic` bench, RTL in Icarus",
     "flow": "`flow` bench, the logic's routed layout",
+    # Rows whose source differs from the rest of their bench's, by row name
+    "power": "`model` bench, supply currents of the schematic blocks with the divider extracted",
 }
 
 
@@ -96,12 +98,16 @@ def figure_text(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
 
 
-def table(rows, values, run):
-    """Markdown lines: every row with its limit, worst figure at each corner, least margin and source."""
+def table(rows, values, run, sources=None):
+    """Markdown lines: every row with its limit, worst figure at each corner, least margin and source.
+
+    sources names what each bench's figures come from, over SOURCES; a row's own name comes first.
+    """
+    sources = {**SOURCES, **(sources or {})}
     lines = ["| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         bench = row["figure"].split(".")[0]
-        source = SOURCES.get(bench, f"`{bench}` bench") + f", {run}"
+        source = sources.get(row["name"], sources.get(bench, f"`{bench}` bench")) + f", {run}"
         worst = worst_by_corner(row, values.get(row["name"], []))
         cells = [figure_text(worst[corner]) if corner in worst else "" for corner in CORNERS]
         if not worst:
@@ -112,7 +118,7 @@ def table(rows, values, run):
             status = f"{figure_text(least)}{unit}" + (" (missed)" if least < 0 else "")
         if row.get("samples"):
             source += f", worst of {row['samples']} mismatch samples"
-        about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
+        about = row.get("about", row["name"]) + f" (`{row['name']}`" + (", stretch)" if row.get("stretch") else ")")
         lines.append("| " + " | ".join([about, limit_text(row), *cells, status, source]) + " |")
     return lines
 

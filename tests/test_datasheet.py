@@ -32,7 +32,7 @@ def test_margin_sign_follows_the_bound():
 def test_table_shows_least_margin_and_unrun_rows():
     rows = datasheet.read_limits(CASES / "limits.toml")
     lines = datasheet.table(rows, datasheet.read_values(CASES / "values.csv"), "test run")
-    by_row = {line.split(" | ")[0].lstrip("| "): line for line in lines[2:]}
+    by_row = {line.split(" | ")[0].lstrip("| ").split(" (`")[0]: line for line in lines[2:]}
     assert "| 12.5 | 30 | 20 | 20 ps |" in by_row["Error"]
     assert "| 0.064 GHz |" in by_row["Top"]
     assert "| 0.1 MHz |" in by_row["Bandwidth"]
@@ -40,6 +40,10 @@ def test_table_shows_least_margin_and_unrun_rows():
     assert "no figure in this run" in by_row["Slack"]
     missed = datasheet.table(rows[:1], {"error": [("tt", 55.0)]}, "test run")[2]
     assert "-5 ps (missed)" in missed
+    named = datasheet.table(rows[:1], {"error": [("tt", 5.0)]}, "test run", {"pfdcp": "own bench"})[2]
+    assert named.startswith("| Error (`error`) |") and named.endswith("| own bench, test run |")
+    by_name = datasheet.table(rows[:1], {"error": [("tt", 5.0)]}, "test run", {"pfdcp": "own bench", "error": "row's own"})[2]
+    assert by_name.endswith("| row's own, test run |")
 
 
 @pytest.mark.parametrize("name", ["values_bad_header.csv", "values_unknown_corner.csv", "values_not_a_number.csv",

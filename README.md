@@ -24,24 +24,15 @@ reference rate runs both calibrations, detects lock and its loss, and holds the 
 
 ## Results
 
-The divider is drawn, and the rows of the `ilfd` bench and the divider's own row come
-from `signoff sim` runs of commit b65469e, one bench at one corner each (`make bench BENCH=...
-CORNER=...`, and `signoff sim signoff/ilfd.toml ilfd --corner ...`), which simulate the extracted
-divider with every other block on its schematic. The rows of the `model` and `loop` benches come
-from the clean-clone CI run of commit 860fd36 (64 minutes on 8 cores, empty HOME, the locked files
-beside it), also on the extracted divider, with the loop model fitted to the same blocks. That run
-gave the same figures as the earlier runs for every row of the `vco`, `pfdcp`, `ilfd` and `logic`
-benches. The `pfdcp` bench's static phase error comes from `signoff sim` runs of commit 25aae2f, before
-the divider was drawn (the CI run of commit 207cb23 gave the same figures), its spur row from
-that CI run, and the mismatch row from the clean-clone CI run of commit
-a300d48 (53 minutes on 8 cores, SIGNOFF OPEN on the flow rows alone), which gave the same figures
-for the other rows of those benches. The `vco` rows come from the clean-clone CI run of commit
-0faee17 (`.ci/run`, 54 minutes on 8 cores); the oscillator's cell changed after that run only in
-the enable of its varactor ladder, which left every steady-state figure of the `vco` bench
-unchanged in the fifth digit. The logic rows come from the clean-clone CI run of commit ad04f70
-(71 minutes on 8 cores), whose `logic` bench ran the RTL on the plant parameters measured on the
-blocks of commit b65469e with the divider extracted. That run gave the same figures as the earlier
-runs for every row of the `vco`, `pfdcp`, `model` and `loop` benches that it shares with this table.
+Every row below comes from the clean-clone CI run of commit e1a8ce6 (`.ci/run`, 73 minutes on 8
+cores, empty HOME, the locked files beside it), which ended SIGNOFF PASS for `signoff/sahclk.toml`
+and `signoff/ilfd.toml` with every planted fault caught. The `ilfd`, `model` and `loop` benches
+simulate the extracted divider with every other block on its schematic, and the loop model is
+fitted to the same blocks. The `logic` bench ran the RTL on the plant parameters measured on the
+blocks of commit b65469e with the divider extracted, which are the blocks of this commit. Every
+figure equals the one that the earlier clean-clone CI runs of commits 0faee17, a300d48, ad04f70
+and 860fd36 gave for the rows they shared. `doc/datasheet.md` gives the same rows with their
+margins.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
@@ -52,25 +43,25 @@ runs for every row of the `vco`, `pfdcp`, `model` and `loop` benches that it sha
 | Divider lock, highest input (GHz) | at least 1.5514 | 1.5755 or higher | 1.5755 or higher | 1.5755 or higher | `ilfd` bench, extracted divider | met |
 | Divider alone, least lock range beyond the channel (%) | at least 1 | 15 or more | 15 or more | 9.35 | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone | met |
 | Static phase error (ps) | at most 50 | 12.9 | 6.7 | 13.9 | `pfdcp` bench, schematic | met |
-| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 3.7 to 39.8 | | | `pfdcp` bench, schematic, clean-clone CI run of commit a300d48 | met |
-| Reference spur (dBc) | at most -40 (stretch -45) | -66.6 | -63.1 | -59.1 | `pfdcp` bench with the `vco` gain, schematic, CI run of commit 207cb23 | met, stretch met |
-| Loop bandwidth, least (MHz) | at least 1.5 | 1.96 | 2.25 | 1.78 | `model` bench, model, CI run of commit 860fd36 | met |
-| Loop bandwidth, largest (MHz) | at most 4 | 2.24 | 2.62 | 2.06 | `model` bench, model, CI run of commit 860fd36 | met |
-| Phase margin, least (degrees) | at least 50 | 60.3 | 59.4 | 57.9 | `model` bench, model, CI run of commit 860fd36 | met |
-| Lock time from enable, worst channel and path (us) | at most 30 | 22.5 | 22.5 | 22.5 | `model` bench, model of every path of the sequencer, CI run of commit 860fd36 | met |
-| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.50 | | | `model` bench, model with simulated device noise, CI run of commit 860fd36 | met, stretch met |
-| Power (mW) | at most 36 | 23.3 | | | `model` bench, block currents with the divider extracted at its searched code, CI run of commit 860fd36 | met |
-| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.9 | | | `loop` bench, ten cycles on transistors, extracted divider, CI run of commit 860fd36 | met |
-| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.9 | 31.0 | 35.2 | `loop` bench, ten cycles on transistors, extracted divider, CI run of commit 860fd36 | met |
-| Settling time, settling run against the model (%) | at most 20 | 7.7 (896 against 832 ns) | 5.9 (750 against 708 ns) | 8.1 (873 against 808 ns) | `loop` bench settling run, extracted divider, and model, CI run of commit 860fd36 | met |
-| Overshoot, settling run against the model (%) | at most 20 | 8.0 (17.6 against 16.3 %) | 4.9 (10.7 against 10.2 %) | 4.3 (23.1 against 22.1 %) | `loop` bench settling run, extracted divider, and model, CI run of commit 860fd36 | met |
-| Logic bench failures | 0 | 0 of 108 | | | `logic` bench, RTL in Icarus with the plant, CI run of commit ad04f70 | met |
-| Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus, CI run of commit ad04f70 | met |
-| Logic's routing and antenna violations | 0 | 0 | | | `flow` bench, the logic's routed layout, run of this commit | met |
-| Logic's setup slack at the slow corner, 5 % derate (ns) | at least 0 | +1.589 | | | `flow` bench, same run | met |
-| Logic's hold slack at the slow corner, 5 % derate (ns) | at least 0 | +0.323 | | | `flow` bench, same run | met |
-| Logic's setup slack at the fast corner, 5 % derate (ns) | at least 0 | +5.080 | | | `flow` bench, same run | met |
-| Logic's hold slack at the fast corner, 5 % derate (ns) | at least 0 | +0.150 | | | `flow` bench, same run | met |
+| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 3.7 to 39.8 | | | `pfdcp` bench, schematic | met |
+| Reference spur (dBc) | at most -40 (stretch -45) | -66.6 | -63.1 | -59.1 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
+| Loop bandwidth, least (MHz) | at least 1.5 | 1.96 | 2.25 | 1.78 | `model` bench, model | met |
+| Loop bandwidth, largest (MHz) | at most 4 | 2.24 | 2.62 | 2.06 | `model` bench, model | met |
+| Phase margin, least (degrees) | at least 50 | 60.3 | 59.4 | 57.9 | `model` bench, model | met |
+| Lock time from enable, worst channel and path (us) | at most 30 | 22.5 | 22.5 | 22.5 | `model` bench, model of every path of the sequencer | met |
+| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.50 | | | `model` bench, model with simulated device noise | met, stretch met |
+| Power (mW) | at most 36 | 23.3 | | | `model` bench, block currents with the divider extracted at its searched code | met |
+| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.9 | | | `loop` bench, ten cycles on transistors, extracted divider | met |
+| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.9 | 31.0 | 35.2 | `loop` bench, ten cycles on transistors, extracted divider | met |
+| Settling time, settling run against the model (%) | at most 20 | 7.7 (896 against 832 ns) | 5.9 (750 against 708 ns) | 8.1 (873 against 808 ns) | `loop` bench settling run, extracted divider, and model | met |
+| Overshoot, settling run against the model (%) | at most 20 | 8.0 (17.6 against 16.3 %) | 4.9 (10.7 against 10.2 %) | 4.3 (23.1 against 22.1 %) | `loop` bench settling run, extracted divider, and model | met |
+| Logic bench failures | 0 | 0 of 108 | | | `logic` bench, RTL in Icarus with the plant | met |
+| Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus | met |
+| Logic's routing and antenna violations | 0 | 0 | | | `flow` bench, the logic's routed layout | met |
+| Logic's setup slack at the slow corner, 5 % derate (ns) | at least 0 | +1.589 | | | `flow` bench, the logic's routed layout | met |
+| Logic's hold slack at the slow corner, 5 % derate (ns) | at least 0 | +0.323 | | | `flow` bench, the logic's routed layout | met |
+| Logic's setup slack at the fast corner, 5 % derate (ns) | at least 0 | +5.080 | | | `flow` bench, the logic's routed layout | met |
+| Logic's hold slack at the fast corner, 5 % derate (ns) | at least 0 | +0.150 | | | `flow` bench, the logic's routed layout | met |
 
 The divider's edges are walked from the channel out to 1.4331 and 1.5755 GHz, the lock range that
 the search's error asks for, and every searchable code at both swings held lock to both ends, so
@@ -88,9 +79,9 @@ The lock time replays the sequencer on the fitted blocks, with its constants rea
 At each channel every way the trim search, its confirming count and the band search can end over
 the starting phase is followed into acquisition, judged at window ends up to the 256-cycle
 timeout, and a park counts as no lock. The divider is taken to free-run beyond the plan's ±8.5 %
-injection range, so flat band counts are possible. In the CI run of commit 860fd36 (model, fitted
-to the extracted divider and the other blocks' schematics; the run of commit 61ec786 printed the
-same) every channel at every corner took the plain path (searches without a confirming count or
+injection range, so flat band counts are possible. In the CI run of commit e1a8ce6 (model, fitted
+to the extracted divider and the other blocks' schematics; the runs of commits 860fd36 and 61ec786
+printed the same) every channel at every corner took the plain path (searches without a confirming count or
 flat counts, lock on the first acquisition) on 2 to 6 paths, with no park. The longest took 1031
 cycles, 22.5 us at 45.8 MHz, of which 128 are acquisition and 3 the lock flag's `fb`
 synchroniser. A path with no timeout but with a confirmed end code, flat counts and a whole
@@ -284,7 +275,10 @@ the same figures in 76 minutes, its lock check passed in both configurations, an
 to 29 minutes a corner. The clean-clone CI run of commit 860fd36, also with the locked files
 beside it, took 64 minutes, with `loop` 21 to 24 minutes a corner and `model` 8 to 11. The same
 run of commit 61ec786, which changes only the judging of the last window before the acquisition's
-timeout, gave identical figures in 65 minutes, with `loop` 25 to 28 minutes a corner. `make mismatch` runs the detector
+timeout, gave identical figures in 65 minutes, with `loop` 25 to 28 minutes a corner. The
+clean-clone CI run of commit e1a8ce6, which added the `flow` bench and the oscillator's fault,
+took 73 minutes and ended SIGNOFF PASS in both configurations, with `loop` 23 to 27 minutes a
+corner, `model` 8 to 12 and `flow` 13 on two threads. `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges

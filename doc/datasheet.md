@@ -78,7 +78,7 @@ With the oscillator off, the injection gate sits at its working bias, so the rin
 with the load it has in operation.
 
 The model replays every path of this sequence on the fitted blocks at each corner
-(`doc/lock_sequence.png`). In the CI run of commit 860fd36 every channel at every corner took the
+(`doc/lock_sequence.png`). In the clean-clone CI run of commit e1a8ce6 every channel at every corner took the
 plain path, with no confirming count, no flat counts and lock on the first acquisition, and the
 longest took 1031 cycles, 22.5 us at 45.8 MHz (model). A path with a confirming count, flat
 counts and a whole acquisition would take 1491 cycles, 32.6 us, over the specification's 30 us,
@@ -124,7 +124,7 @@ the oscillator's reach, about 40.7 to 53.3 MHz at tt (band 0 at 0.4 V and band 7
 32, from the logic bench's plant parameters, measured on the schematic blocks and the extracted
 divider of commit b65469e). A reference inside that reach but outside 45.8 to 48.0 MHz locks with
 no flag wherever the divider centres on it and a band pulls it in. In the `reference_48p5mhz` case
-of the logic bench (clean-clone CI run of commit ad04f70), 48.5 MHz locks unflagged at tt and
+of the logic bench (clean-clone CI runs of commits ad04f70 and e1a8ce6), 48.5 MHz locks unflagged at tt and
 ff_cold. At ss_hot it ends in `vco_fail`: band 3 at the hold level lies outside the divider's lock
 range there, and band 7, the only band that pulls the divider, moves its count by less than two
 from the free-running count.
@@ -150,11 +150,49 @@ Each row of the specification at each corner: tt (1.8 V, 27 C), ss_hot (ss devic
 125 C, high R and C, reference 48.0 MHz) and ff_cold (ff devices, 1.89 V, -40 C, low R and C,
 reference 45.8 MHz). The figure at a corner is the worst that the bench printed there, over
 every band, channel and control point that it runs, and the margin is the least over the
-corners, in the row's unit. Rows held at tt alone are specified there. The table is written by
-`doc/datasheet.py` from the runs' `spec/values.csv`.
+corners, in the row's unit. Rows held at tt alone are specified there. The logic's and the flow's
+benches run once, the flow at its own slow and fast library corners, so their rows stand under
+tt. The table is written by `doc/datasheet.py` from the `spec/values.csv` of both configurations
+in the clean-clone CI run of commit e1a8ce6 (73 minutes on 8 cores, SIGNOFF PASS for `signoff/sahclk.toml` and
+`signoff/ilfd.toml`).
 
 <!-- rows: start -->
+| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
+|---|---|---|---|---|---|---|
+| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.301 | 1.282 | 1.321 | 0.1446 GHz | `vco` bench, schematic, clean-clone CI run of commit e1a8ce6 |
+| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.703 | 1.685 | 1.704 | 0.1492 GHz | `vco` bench, schematic, clean-clone CI run of commit e1a8ce6 |
+| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 8.906 | 7.698 | 9.316 | 7.698 % | `vco` bench, schematic, clean-clone CI run of commit e1a8ce6 |
+| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.433 | 1.433 | 1.433 | 0.0178 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit e1a8ce6 |
+| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.575 | 1.575 | 1.575 | 0.0241 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit e1a8ce6 |
+| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 12.94 | 6.69 | 13.9 | 36.1 ps | `pfdcp` bench, schematic, clean-clone CI run of commit e1a8ce6 |
+| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps | 39.83 |  |  | 10.17 ps | `pfdcp` bench, schematic, clean-clone CI run of commit e1a8ce6, worst of 20 mismatch samples |
+| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -66.59 | -63.11 | -59.11 | 19.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit e1a8ce6 |
+| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -66.59 | -63.11 | -59.11 | 14.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit e1a8ce6 |
+| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 1.956 | 2.25 | 1.78 | 0.2801 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
+| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.238 | 2.622 | 2.064 | 1.378 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
+| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 60.33 | 59.44 | 57.91 | 7.91 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
+| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.51 | 22.51 | 7.489 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
+| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.5041 |  |  | 0.9959 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
+| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.5041 |  |  | 0.6959 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
+| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 23.33 |  |  | 12.67 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit e1a8ce6 |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 34.87 |  |  | 65.13 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit e1a8ce6 |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 34.87 | 31.01 | 35.15 | 64.85 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit e1a8ce6 |
+| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 7.69 | 5.88 | 8.11 | 11.89 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit e1a8ce6 |
+| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 7.98 | 4.9 | 4.33 | 12.02 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit e1a8ce6 |
+| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit e1a8ce6 |
+| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit e1a8ce6 |
+| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit e1a8ce6 |
+| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 1.589 |  |  | 1.589 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit e1a8ce6 |
+| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.3226 |  |  | 0.3226 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit e1a8ce6 |
+| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.08 |  |  | 5.08 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit e1a8ce6 |
+| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1495 |  |  | 0.1495 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit e1a8ce6 |
+| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 15 | 9.345 | 8.345 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit e1a8ce6 |
 <!-- rows: end -->
+
+The divider's lock edges are walked outward from the channel only as far as the search's error
+asks for, to 1.4331 and 1.5755 GHz in the loop and to 15 % beyond the channel on the cell alone. A
+figure equal to the end of its walk means that the divider was still locked there, so its true
+margin is at least the one shown.
 
 Random jitter and phase noise are estimates from simulated device noise, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The reference is noiseless in
@@ -167,7 +205,7 @@ their figures, and the section on open items below lists them.
 
 ## Power
 
-Supply current at tt by block, from the `model` bench of the CI run of commit 860fd36 (schematic
+Supply current at tt by block, from the `model` bench of the clean-clone CI run of commit e1a8ce6 (schematic
 blocks, divider extracted, both dividers at the trim code that the search ends on):
 
 | Block | Current (mA) |
@@ -181,10 +219,10 @@ blocks, divider extracted, both dividers at the trim code that the search ends o
 | Bias | 0.15 |
 | Analog total, 23.3 mW at 1.8 V | 12.96 |
 
-The logic's power, from the flow's own report at its slow and fast corners with the
-constraints' clock rates (50 MHz reference, 66.7 MHz divided clock) and the flow's default
-switching activity, is given under Logic implementation. It is well under 2 mW, so the whole
-clock stays inside the specification's 36 mW.
+The logic draws 1.01 mW at ss_100C_1v60 and 1.46 mW at ff_n40C_1v95 by the flow's own power
+report (Logic implementation below), which takes the constraints' clock rates (50 MHz reference,
+66.7 MHz divided clock) and the flow's default switching activity. Analog and logic together stay
+under 25 mW, against the specification's 36 mW at tt.
 
 ## Logic implementation
 
@@ -211,8 +249,8 @@ flow's extracted parasitics:
 | Cells, well taps included | 1,984 | |
 | Power at ss_100C_1v60 and ff_n40C_1v95 (mW) | 1.01, 1.46 | |
 
-These come from the `flow` bench run on this commit's RTL and constraints (`python3
-benches/flow.py`, 11 minutes on two threads with the machine shared). The core is 194.5 um square at
+These come from the `flow` bench of the clean-clone CI run of commit e1a8ce6 (13 minutes on two threads
+beside the other benches). The core is 194.5 um square at
 35 % utilisation. The worst setup path at the slow corner runs in the reference domain, from the
 registered count difference through the band search's sum into `flat_level`, in one whole
 period of 20 ns. The hold slack at the fast corner is what the flow's repair left above its
@@ -222,25 +260,26 @@ period of 20 ns. The hold slack at the fast corner is what the flow's repair lef
 
 ![Tuning curves](tuning_curves.png)
 
-Every band's frequency at 0.4, 0.85 and 1.3 V of control at the three corners, from this
-commit's cells (`vco` bench, schematic, drawn by `doc/plots/tuning_curves.py` from the runs'
-logs). The grey band is the channel, 1.4656 to 1.536 GHz.
+Every band's frequency at 0.4, 0.85 and 1.3 V of control at the three corners (`vco` bench,
+schematic, clean-clone CI run of commit e1a8ce6, drawn by `doc/plots/tuning_curves.py` from the runs' logs). The grey band is the channel, 1.4656 to 1.536 GHz.
 
 ![Longest path to lock](lock_sequence.png)
 
-The longest path from `enable` to `locked` at each corner and at both ends of the reference
-range, as the model replays the sequencer (`model` bench, drawn by `doc/plots/lock_sequence.py`).
+The longest path from `enable` to `locked` at each corner and at five reference frequencies
+from 45.8 to 48.0 MHz, as the model replays the sequencer (`model` bench, clean-clone CI run of commit e1a8ce6, drawn by
+`doc/plots/lock_sequence.py`).
 
 ![Phase error after the 30 degree step](lock_transient.png)
 
 The phase error and control voltage after a 30 degree reference step at tt, from the `loop`
 bench's settling run (transistor detector, pump, filter and bias, with the oscillator and
-dividers behavioural and fitted to their benches), drawn by `doc/plots/lock_transient.py`.
+dividers behavioural and fitted to their benches, clean-clone CI run of commit e1a8ce6), drawn by
+`doc/plots/lock_transient.py`.
 
 ![Phase noise by source](phase_noise.png)
 
-The output's phase noise at tt by source (`model` bench, estimate from simulated device noise,
-drawn by `doc/plots/phase_noise.py`). The shaded band is the specification's 10 kHz to 20 MHz.
+The output's phase noise at tt by source (`model` bench, clean-clone CI run of commit e1a8ce6, an estimate
+from simulated device noise, drawn by `doc/plots/phase_noise.py`). The shaded band is the specification's 10 kHz to 20 MHz.
 
 ![Layout of the divide-by-2](ilfd_layout.png)
 

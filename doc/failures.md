@@ -748,3 +748,14 @@ Fix: none in the logic, whose counts cannot see a pull of under two counts. The 
 `vco_fail` means a dead oscillator or a reference beyond the oscillator's reach, and the cases
 `end_band_{0,7}_cannot_acquire` put the target 2 % beyond the end band.
 
+
+## Planted faults
+
+### A swap of two band bits that no row would see
+Cause: the first slip tried for the oscillator's fault wired the drivers of band bits 1 and 2 to
+each other's switch. Bands 1 and 2 then lie three band steps apart, but each band spans more than
+four steps (8.9 % overlap on a 2.5 % step at tt), so the bands still overlap and the `vco` bench's
+rows would all have passed (worked out from the tt figures before any run).
+Fix: the fault places every varactor the wrong way round, which turns each band's tuning over.
+In the clean-clone CI run of commit e1a8ce6 the `vco_band_overlap` row read -10.9 to -12.9 % on
+the faulty copy, outside its limit at every corner.
