@@ -278,7 +278,10 @@ run of commit 61ec786, which changes only the judging of the last window before 
 timeout, gave identical figures in 65 minutes, with `loop` 25 to 28 minutes a corner. The
 clean-clone CI run of commit e1a8ce6, which added the `flow` bench and the oscillator's fault,
 took 73 minutes and ended SIGNOFF PASS in both configurations, with `loop` 23 to 27 minutes a
-corner, `model` 8 to 12 and `flow` 13 on two threads. `make mismatch` runs the detector
+corner, `model` 8 to 12 and `flow` 13 on two threads. The same run of commit 85cdc2d, which
+changes the datasheet's generator and lets `.ci/run` default the kit's and the flow's folders,
+gave identical `values.csv` for both configurations in 64 minutes (SIGNOFF PASS in both, `loop`
+20 to 22 minutes a corner, `flow` 12). `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
@@ -305,9 +308,9 @@ prints `signoff/pending`.
 | `layout/` | The divider's layout script, its pinned requirements, the finger merge and the configuration that extracts it |
 | `rtl/` | The logic in SystemVerilog, one module a file |
 | `model/` | The loop model: open loop, cycle-by-cycle step, calibrations, noise |
-| `benches/` | The `vco` deck and the command benches; `benches/logic/` holds the cocotb bench, its plant and the plant's generated parameters with their generator |
+| `benches/` | The `vco` deck and the command benches; `benches/logic/` holds the cocotb bench, its plant and the plant's generated parameters with their generator, and `benches/flow/` the flow's design configuration and its report hook |
 | `benches/dev/` | Behavioural stand-ins for the development loop |
-| `sahclk/` | Python used by the benches: decks, edges and frequency, searches, lock range, block measurements, noise runs, the settling run |
+| `sahclk/` | Python used by the benches: decks, edges and frequency, searches, lock range, block measurements, noise runs, the settling run, the flow's reports and the datasheet's table |
 | `tests/` | Tests of that code, the netlists and the logic; `tests/faults/` holds the planted bugs |
 | `signoff/` | The sign-off configurations (the PLL and the divider alone), the locked limits and the pending list |
-| `doc/` | Design review, failure notes, plots and their scripts |
+| `doc/` | The datasheet and the generator of its table, design review, failure notes, crossing runs, plots and their scripts |
