@@ -3,7 +3,8 @@
 
 Runs OpenROAD-flow-scripts from $FLOW_HOME on rtl/ with benches/flow/config.mk, in a work folder
 of its own (signoff's run folder, or build/flow), and prints the route's violations and the worst
-setup and hold slack at each corner, read from the flow's own reports. The flow's `make lvs` fails
+setup and hold slack at each corner, read from the flow's own reports. The slow figures are the
+worse of the ss library at 100 C and at -40 C. The flow's `make lvs` fails
 as installed, so it is not run: the logic's netlist is not compared against its layout here.
 """
 
@@ -51,9 +52,12 @@ def figures(work):
     final = flow.metrics(logs / "6_report.json")
     power = flow.corner_power(reports / "6_finish.rpt")
     result = {"route_violations": flow.route_violations(logs / "5_2_route.json")}
+    # The slow rows take the worse of the ss library's two temperatures
+    result["setup_slack_slow_ns"], result["hold_slack_slow_ns"] = flow.slowest(slack)
+    result["setup_slack_fast_ns"], result["hold_slack_fast_ns"] = slack["fast"]
     for corner in flow.CORNERS:
-        result[f"setup_slack_{corner}_ns"] = slack[corner][0]
-        result[f"hold_slack_{corner}_ns"] = slack[corner][1]
+        result[f"setup_slack_{corner}_library_ns"] = slack[corner][0]
+        result[f"hold_slack_{corner}_library_ns"] = slack[corner][1]
     result["logic_area_um2"] = flow.metric(final, "finish__design__instance__area", "6_report.json")
     result["logic_cells"] = int(flow.metric(final, "finish__design__instance__count__stdcell", "6_report.json"))
     for corner in flow.CORNERS:

@@ -1,12 +1,12 @@
 # sahclk_logic timing constraints
 # The reference runs at 45.8 to 48.0 MHz; its 20.0 ns period is 4 % shorter than 48.0 MHz's.
-# fb_clk is the oscillator divided by 32, its own asynchronous domain: 45.8 to 48.0 MHz at lock,
-# faster only while the searches run a band or trim code away from the channel; 15.0 ns (66.7 MHz)
-# is a third above the channel.
+# fb_clk is the oscillator divided by 32, its own asynchronous domain: 45.8 to 48.0 MHz at lock.
+# During the trim search the divider free-runs, up to 1.22 GHz at code 63 (76 MHz at fb), so fb
+# is timed at 12.5 ns (80 MHz).
 
 # Clocks
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
-create_clock -name fb_clk -period 15.0 [get_ports fb_clk]
+create_clock -name fb_clk -period 12.5 [get_ports fb_clk]
 
 # On-chip variation: every delay 5 % longer on the late path and 5 % shorter on the early one,
 # at both corners.
@@ -18,8 +18,8 @@ set_timing_derate -early 0.95
 # see their data within one fb period, so the crossings are bounded rather than cut. OpenSTA has
 # no -datapath_only: its max delay already ignores the clock edges, and -ignore_clock_latency
 # drops the clock network delays once the clocks are propagated.
-set_max_delay 15.0 -ignore_clock_latency -from [get_clocks fb_clk] -to [get_clocks ref_clk]
-set_max_delay 15.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb_clk]
+set_max_delay 12.5 -ignore_clock_latency -from [get_clocks fb_clk] -to [get_clocks ref_clk]
+set_max_delay 12.5 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb_clk]
 set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb_clk]
 

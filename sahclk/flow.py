@@ -9,7 +9,10 @@ import math
 import re
 from pathlib import Path
 
-CORNERS = ("slow", "fast")
+# The flow's corners: ss cells at 1.60 V hot and cold (at low supply the cells are slower cold)
+# and ff cells at 1.95 V cold
+CORNERS = ("slow", "cold", "fast")
+SLOW = ("slow", "cold")
 
 # OpenSTA's worst slack with no constrained path is a huge number, not an error
 NO_PATH = 1e6
@@ -50,6 +53,11 @@ def corner_slack(path, corners=CORNERS):
     if missing:
         raise FlowReportError(f"{path}: no slack for corner {', '.join(missing)}")
     return {corner: found[corner] for corner in corners}
+
+
+def slowest(slack, corners=SLOW):
+    """(setup_ns, hold_ns), each the worst over the slow library's corners."""
+    return tuple(min(slack[corner][k] for corner in corners) for k in (0, 1))
 
 
 def metrics(path):

@@ -8,10 +8,12 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(SAHCLK_ROOT)/rtl/*.sv))
 export SDC_FILE      = $(SAHCLK_ROOT)/rtl/sahclk_logic.sdc
 
-# Both corners repaired and reported, as sign-off of the logic needs them; the supply is 1.71 to
-# 1.89 V, so the 1.60 V slow and 1.95 V fast views bound it on each side.
-export CORNERS        = slow fast
+# Every corner repaired and reported. The supply is 1.71 to 1.89 V, so the 1.60 V ss and 1.95 V
+# ff views bound it. At 1.60 V the ss cells are slower at -40 C than at 100 C (0.93 ns more on the
+# worst path), so the slow library is timed at both ends of the temperature range.
+export CORNERS        = slow cold fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export COLD_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # A small block: a loose floorplan routes at once and leaves room for hold buffers.
