@@ -314,7 +314,7 @@ The fourth holds the findings from the review of the drawn divider.
      - At ss_100C_1v60 with a 5 % derate the path from the falling-edge Gray sample through decode, subtraction, saturating add and compare into the rising-edge flops had half a period. The review's timing gave -10.7 ns, and ``make logic-timing`` on the RTL of commit dd658f8 -8.07 ns.
      - serious for the flow
      - The second sample and the registered difference run on the rising edge, and ``phase_ok`` is taken once a cycle on the falling edge. The fault patch ``tests/faults/logic_rising_edge_sampling.patch`` was made again for the new sampler.
-     - ``make logic-timing`` on commit e1575a1 (Yosys and OpenSTA on the synthesised netlist, no placement): setup slack +1.565 ns at ss_100C_1v60 and +4.888 ns at ff_n40C_1v95, hold +0.269 and +0.175 ns, with ``rtl/sahclk_logic.sdc``. The ``flow`` bench (the stock OpenROAD flow, routed, with the flow's extracted parasitics and the same 5 % derate) gives setup slack +1.589 and +5.080 ns and hold slack +0.323 and +0.150 ns at the slow and fast corners, with no routing or antenna violation (clean-clone CI run of commit e1a8ce6). The fault is caught by the ``logic`` bench (73 of 108 cases failed on the same change as the mutant ``first_sample_on_rising_edge``, run of commit e1575a1).
+     - ``make logic-timing`` on commit e1575a1 (Yosys and OpenSTA on the synthesised netlist, no placement): setup slack +1.565 ns at ss_100C_1v60 and +4.888 ns at ff_n40C_1v95, hold +0.269 and +0.175 ns, with ``rtl/sahclk_logic.sdc``. The ``flow`` bench (the stock OpenROAD flow, routed, with the flow's extracted parasitics and the same 5 % derate) gives setup slack +3.133, +0.682 and +5.079 ns and hold slack +0.328, +0.233 and +0.161 ns at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, with no routing or antenna violation (run of commit 5ff3fad). Without the cold library the routed logic of commit e1a8ce6 had -0.934 ns at ss_n40C_1v60, which the flow had not been asked to repair. The fault is caught by the ``logic`` bench (73 of 108 cases failed on the same change as the mutant ``first_sample_on_rising_edge``, run of commit e1575a1).
    * - D20
      - ``window_timer`` was never cleared, a loss of lock was counted in every bad window with ``auto_relock`` clear, an acquisition that never locked retried for ever, a reference above the oscillator's reach raised the dead oscillator's flag, ``locked`` ANDed a reference-domain flop with an unsynchronised ``fb``-domain flag, ``phase_ok`` fed several flops in one cycle, and both domains released reset asynchronously.
      - moderate

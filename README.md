@@ -24,15 +24,16 @@ reference rate runs both calibrations, detects lock and its loss, and holds the 
 
 ## Results
 
-Every row below comes from the clean-clone CI run of commit e1a8ce6 (`.ci/run`, 73 minutes on 8
+Every row below but the flow's comes from the clean-clone CI run of commit e1a8ce6 (`.ci/run`, 73 minutes on 8
 cores, empty HOME, the locked files beside it), which ended SIGNOFF PASS for `signoff/sahclk.toml`
 and `signoff/ilfd.toml` with every planted fault caught. The `ilfd`, `model` and `loop` benches
 simulate the extracted divider with every other block on its schematic, and the loop model is
 fitted to the same blocks. The `logic` bench ran the RTL on the plant parameters measured on the
 blocks of commit b65469e with the divider extracted, which are the blocks of this commit. Every
 figure equals the one that the earlier clean-clone CI runs of commits 0faee17, a300d48, ad04f70
-and 860fd36 gave for the rows they shared. `doc/datasheet.md` gives the same rows with their
-margins.
+and 860fd36 gave for the rows they shared. The flow's rows come from the `flow` bench run of
+commit 5ff3fad, which added the slow library's cold end and timed the divided clock at 12.5 ns.
+`doc/datasheet.md` gives the same rows with their margins.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
@@ -57,11 +58,11 @@ margins.
 | Overshoot, settling run against the model (%) | at most 20 | 8.0 (17.6 against 16.3 %) | 4.9 (10.7 against 10.2 %) | 4.3 (23.1 against 22.1 %) | `loop` bench settling run, extracted divider, and model | met |
 | Logic bench failures | 0 | 0 of 108 | | | `logic` bench, RTL in Icarus with the plant | met |
 | Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus | met |
-| Logic's routing and antenna violations | 0 | 0 | | | `flow` bench, the logic's routed layout | met |
-| Logic's setup slack at the slow corner, 5 % derate (ns) | at least 0 | +1.589 | | | `flow` bench, the logic's routed layout | met |
-| Logic's hold slack at the slow corner, 5 % derate (ns) | at least 0 | +0.323 | | | `flow` bench, the logic's routed layout | met |
-| Logic's setup slack at the fast corner, 5 % derate (ns) | at least 0 | +5.080 | | | `flow` bench, the logic's routed layout | met |
-| Logic's hold slack at the fast corner, 5 % derate (ns) | at least 0 | +0.150 | | | `flow` bench, the logic's routed layout | met |
+| Logic's routing and antenna violations | 0 | 0 | | | `flow` bench, the logic's routed layout, run of commit 5ff3fad | met |
+| Logic's setup slack at the slow corner, worse of ss at 100 and -40 C, 5 % derate (ns) | at least 0 | +0.682 | | | `flow` bench, same run | met |
+| Logic's hold slack at the slow corner, worse of ss at 100 and -40 C, 5 % derate (ns) | at least 0 | +0.233 | | | `flow` bench, same run | met |
+| Logic's setup slack at the fast corner, 5 % derate (ns) | at least 0 | +5.079 | | | `flow` bench, same run | met |
+| Logic's hold slack at the fast corner, 5 % derate (ns) | at least 0 | +0.161 | | | `flow` bench, same run | met |
 
 The divider's edges are walked from the channel out to 1.4331 and 1.5755 GHz, the lock range that
 the search's error asks for, and every searchable code at both swings held lock to both ends, so
@@ -140,7 +141,7 @@ bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 | `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 11,684 um2 |
 | `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
-| logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus), `flow` (the stock OpenROAD flow), `make logic-timing` (OpenSTA on the synthesised netlist) | no (the bench closes its loops around the plant) | placed and routed by the `flow` bench, 14,687 um2 of cells; the flow's LVS is not run |
+| logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus), `flow` (the stock OpenROAD flow), `make logic-timing` (OpenSTA on the synthesised netlist) | no (the bench closes its loops around the plant) | placed and routed by the `flow` bench, 14,882 um2 of cells; the flow's LVS is not run |
 | loop model | Python in `model/` | `model` | fitted in `loop` | |
 
 Of the analog blocks only the divider is drawn, and every other transistor figure comes from the
@@ -289,7 +290,7 @@ one after another (several hours) and writes `doc/corners.md`, `make logic-param
 the logic bench's plant at every corner again (about 30 minutes a corner),
 `make flow` runs the `flow` bench outside signoff, in `build/flow`,
 `make logic-timing` synthesises the logic with Yosys for the sky130_fd_sc_hd cells and times it
-with OpenSTA at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate and the constraints of
+with OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate and the constraints of
 `rtl/sahclk_logic.sdc` (a few seconds, no placement), `make logic-mutants` runs the logic bench on
 each single-line mutant of `tests/cases/logic_mutants.toml` (about 20 minutes with four at once),
 `make model-mutants` runs the test suite on each single-line mutant of `model/` and `sahclk/` in

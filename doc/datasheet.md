@@ -219,9 +219,9 @@ blocks, divider extracted, both dividers at the trim code that the search ends o
 | Bias | 0.15 |
 | Analog total, 23.3 mW at 1.8 V | 12.96 |
 
-The logic draws 1.01 mW at ss_100C_1v60 and 1.46 mW at ff_n40C_1v95 by the flow's own power
+The logic draws 1.04 mW at ss_100C_1v60 and 1.51 mW at ff_n40C_1v95 by the flow's own power
 report (Logic implementation below), which takes the constraints' clock rates (50 MHz reference,
-66.7 MHz divided clock) and the flow's default switching activity. Analog and logic together stay
+80 MHz divided clock) and the flow's default switching activity. Analog and logic together stay
 under 25 mW, against the specification's 36 mW at tt.
 
 ## Logic implementation
@@ -229,32 +229,36 @@ under 25 mW, against the specification's 36 mW at tt.
 The logic in `rtl/` goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
 sky130hd) by `benches/flow.py` with `benches/flow/config.mk`. The flow synthesises the
 SystemVerilog with Yosys's `read_slang`, places and routes it, and repairs and reports timing at
-two corners at once (ss_100C_1v60 and ff_n40C_1v95) with the 5 % derate of
-`rtl/sahclk_logic.sdc` on every late and early delay. The constraints time the reference at
-20 ns, 4 % faster than 48.0 MHz, and the divided clock as its own domain at 15 ns. The Gray
-count's crossings are bounded by a maximum delay of one divided period, since the count and the
-synchronisers' first flops must see their data within one period even though the clocks are
-asynchronous. The flow's `make lvs` fails as installed, so it is not run, and the logic's
-layout is not compared with its netlist here. The figures come from the routed layout with the
-flow's extracted parasitics:
+three library corners at once with the 5 % derate of `rtl/sahclk_logic.sdc` on every late and
+early delay: ss_100C_1v60 and ss_n40C_1v60 (the slow corner at both ends of the temperature range,
+since at 1.60 V the ss cells are slower cold) and ff_n40C_1v95. The slow rows of the table above
+take the worse of the two ss libraries. The constraints time the reference at 20 ns, 4 % faster
+than 48.0 MHz, and the divided clock as its own domain at 12.5 ns, because the divider free-runs
+up to 1.22 GHz (76 MHz at `fb`) at code 63 during the trim search. The Gray count's crossings are
+bounded by a maximum delay of one divided period, since the count and the synchronisers' first
+flops must see their data within one period even though the clocks are asynchronous. The flow's
+`make lvs` fails as installed, so it is not run, and the logic's layout is not compared with its
+netlist here. The figures come from the routed layout with the flow's extracted parasitics, in the
+`flow` bench run of commit 5ff3fad (`python3 benches/flow.py`, 12 minutes on two threads):
 
 | Figure | Value | Limit |
 |---|---|---|
 | Routing and antenna violations | 0 | 0 |
-| Setup slack at ss_100C_1v60 (ns) | +1.589 | at least 0 |
-| Hold slack at ss_100C_1v60 (ns) | +0.323 | at least 0 |
-| Setup slack at ff_n40C_1v95 (ns) | +5.080 | at least 0 |
-| Hold slack at ff_n40C_1v95 (ns) | +0.150 | at least 0 |
-| Cell area, well taps and inserted buffers included, fill left out (um2) | 14,687 | |
-| Cells, well taps included | 1,984 | |
-| Power at ss_100C_1v60 and ff_n40C_1v95 (mW) | 1.01, 1.46 | |
+| Setup slack at ss_100C_1v60 (ns) | +3.133 | at least 0 |
+| Setup slack at ss_n40C_1v60 (ns) | +0.682 | at least 0 |
+| Hold slack at ss_100C_1v60 (ns) | +0.328 | at least 0 |
+| Hold slack at ss_n40C_1v60 (ns) | +0.233 | at least 0 |
+| Setup slack at ff_n40C_1v95 (ns) | +5.079 | at least 0 |
+| Hold slack at ff_n40C_1v95 (ns) | +0.161 | at least 0 |
+| Cell area, well taps and inserted buffers included, fill left out (um2) | 14,882 | |
+| Cells, well taps included | 2,008 | |
+| Power at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 (mW) | 1.04, 1.02, 1.51 | |
 
-These come from the `flow` bench of the clean-clone CI run of commit e1a8ce6 (13 minutes on two threads
-beside the other benches). The core is 194.5 um square at
-35 % utilisation. The worst setup path at the slow corner runs in the reference domain, from the
-registered count difference through the band search's sum into `flat_level`, in one whole
-period of 20 ns. The hold slack at the fast corner is what the flow's repair left above its
-50 ps margin.
+The core is about 195 um square at 35 % utilisation. The worst setup path is at ss_n40C_1v60 and
+runs in the reference domain, from the registered count difference through the band search's sum
+into `flat_level`, in one whole period of 20 ns. Before routing the repair had brought it only to
++3 ps, so this is the logic's thinnest margin. The hold slack at the fast corner is what the flow's
+repair left above its 50 ps margin.
 
 ## Plots
 

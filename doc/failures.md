@@ -704,6 +704,16 @@ commit e1575a1 gives +1.565 ns, on the release of the reference domain's reset i
 flops, which have half a period and 177 loads on an unbuffered net; the worst data path has
 +4.6 ns.
 
+### Setup missed at the slow library's cold end
+Cause: the flow first timed the slow corner at ss_100C_1v60 alone. At 1.60 V the ss cells are
+slower at -40 C, and the routed logic of commit e1a8ce6, timed again with OpenSTA at
+ss_n40C_1v60 on its own SPEF, had -0.934 ns on the band search's path into `flat_level`, where
+the hot library gave +1.589 ns. The same reading found the divided clock constrained at 15 ns,
+although the trim search free-runs the divider to 1.22 GHz, 76 MHz at `fb`.
+Fix: the flow repairs and reports the ss library at both temperatures, and the slow rows take the
+worse; `fb` is timed at 12.5 ns with the crossings bounded to match. The `flow` bench of commit
+5ff3fad gives +0.682 ns at ss_n40C_1v60 and +3.133 ns at ss_100C_1v60.
+
 ### Lock windows lined up only through the counter's wrap
 Cause: `window_timer` was never cleared, so the 32-cycle windows matched only because 32 is the
 wrap of its five bits. A window of 31 cycles would never lock.
