@@ -32,7 +32,8 @@ fitted to the same blocks. The `logic` bench ran the RTL on the plant parameters
 blocks of commit b65469e with the divider extracted, which are the blocks of this commit. Every
 figure equals the one that the earlier clean-clone CI runs of commits 0faee17, a300d48, ad04f70
 and 860fd36 gave for the rows they shared. The flow's rows come from the `flow` bench run of
-commit 5ff3fad, which added the slow library's cold end and timed the divided clock at 12.5 ns.
+commit 5ff3fad, which added the slow library's cold end and timed the divided clock at 12.5 ns,
+and the clean-clone CI run of commit bab2fff printed the same.
 `doc/datasheet.md` gives the same rows with their margins.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
@@ -282,7 +283,10 @@ took 73 minutes and ended SIGNOFF PASS in both configurations, with `loop` 23 to
 corner, `model` 8 to 12 and `flow` 13 on two threads. The same run of commit 85cdc2d, which
 changes the datasheet's generator and lets `.ci/run` default the kit's and the flow's folders,
 gave identical `values.csv` for both configurations in 64 minutes (SIGNOFF PASS in both, `loop`
-20 to 22 minutes a corner, `flow` 12). `make mismatch` runs the detector
+20 to 22 minutes a corner, `flow` 12). The run of commit bab2fff, with the flow at three library
+corners and `fb` timed at 12.5 ns, took 69 minutes and ended SIGNOFF PASS in both; its figures
+differ from those runs only in the flow's rows, which equal the `flow` bench run of commit
+5ff3fad. `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges

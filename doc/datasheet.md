@@ -153,40 +153,42 @@ every band, channel and control point that it runs, and the margin is the least 
 corners, in the row's unit. Rows held at tt alone are specified there. The logic's and the flow's
 benches run once, the flow at its own slow and fast library corners, so their rows stand under
 tt. The table is written by `doc/datasheet.py` from the `spec/values.csv` of both configurations
-in the clean-clone CI run of commit e1a8ce6 (73 minutes on 8 cores, SIGNOFF PASS for `signoff/sahclk.toml` and
-`signoff/ilfd.toml`).
+in the clean-clone CI run of commit bab2fff (69 minutes on 8 cores, SIGNOFF PASS for
+`signoff/sahclk.toml` and `signoff/ilfd.toml`). Every figure in it but the flow's equals the one
+that the CI runs of commits e1a8ce6 and 85cdc2d gave, which the plots and the power table below
+come from.
 
 <!-- rows: start -->
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.301 | 1.282 | 1.321 | 0.1446 GHz | `vco` bench, schematic, clean-clone CI run of commit e1a8ce6 |
-| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.703 | 1.685 | 1.704 | 0.1492 GHz | `vco` bench, schematic, clean-clone CI run of commit e1a8ce6 |
-| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 8.906 | 7.698 | 9.316 | 7.698 % | `vco` bench, schematic, clean-clone CI run of commit e1a8ce6 |
-| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.433 | 1.433 | 1.433 | 0.0178 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit e1a8ce6 |
-| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.575 | 1.575 | 1.575 | 0.0241 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit e1a8ce6 |
-| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 12.94 | 6.69 | 13.9 | 36.1 ps | `pfdcp` bench, schematic, clean-clone CI run of commit e1a8ce6 |
-| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps | 39.83 |  |  | 10.17 ps | `pfdcp` bench, schematic, clean-clone CI run of commit e1a8ce6, worst of 20 mismatch samples |
-| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -66.59 | -63.11 | -59.11 | 19.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit e1a8ce6 |
-| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -66.59 | -63.11 | -59.11 | 14.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit e1a8ce6 |
-| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 1.956 | 2.25 | 1.78 | 0.2801 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
-| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.238 | 2.622 | 2.064 | 1.378 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
-| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 60.33 | 59.44 | 57.91 | 7.91 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
-| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.51 | 22.51 | 7.489 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
-| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.5041 |  |  | 0.9959 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
-| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.5041 |  |  | 0.6959 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit e1a8ce6 |
-| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 23.33 |  |  | 12.67 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit e1a8ce6 |
-| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 34.87 |  |  | 65.13 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit e1a8ce6 |
-| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 34.87 | 31.01 | 35.15 | 64.85 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit e1a8ce6 |
-| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 7.69 | 5.88 | 8.11 | 11.89 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit e1a8ce6 |
-| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 7.98 | 4.9 | 4.33 | 12.02 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit e1a8ce6 |
-| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit e1a8ce6 |
-| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit e1a8ce6 |
-| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit e1a8ce6 |
-| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 1.589 |  |  | 1.589 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit e1a8ce6 |
-| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.3226 |  |  | 0.3226 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit e1a8ce6 |
-| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.08 |  |  | 5.08 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit e1a8ce6 |
-| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1495 |  |  | 0.1495 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit e1a8ce6 |
-| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 15 | 9.345 | 8.345 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit e1a8ce6 |
+| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.301 | 1.282 | 1.321 | 0.1446 GHz | `vco` bench, schematic, clean-clone CI run of commit bab2fff |
+| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.703 | 1.685 | 1.704 | 0.1492 GHz | `vco` bench, schematic, clean-clone CI run of commit bab2fff |
+| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 8.906 | 7.698 | 9.316 | 7.698 % | `vco` bench, schematic, clean-clone CI run of commit bab2fff |
+| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.433 | 1.433 | 1.433 | 0.0178 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit bab2fff |
+| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.575 | 1.575 | 1.575 | 0.0241 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit bab2fff |
+| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 12.94 | 6.69 | 13.9 | 36.1 ps | `pfdcp` bench, schematic, clean-clone CI run of commit bab2fff |
+| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps | 39.83 |  |  | 10.17 ps | `pfdcp` bench, schematic, clean-clone CI run of commit bab2fff, worst of 20 mismatch samples |
+| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -66.59 | -63.11 | -59.11 | 19.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit bab2fff |
+| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -66.59 | -63.11 | -59.11 | 14.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit bab2fff |
+| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 1.956 | 2.25 | 1.78 | 0.2801 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
+| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.238 | 2.622 | 2.064 | 1.378 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
+| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 60.33 | 59.44 | 57.91 | 7.91 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
+| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.51 | 22.51 | 7.489 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
+| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.5041 |  |  | 0.9959 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
+| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.5041 |  |  | 0.6959 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
+| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 23.33 |  |  | 12.67 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit bab2fff |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 34.87 |  |  | 65.13 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit bab2fff |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 34.87 | 31.01 | 35.15 | 64.85 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit bab2fff |
+| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 7.69 | 5.88 | 8.11 | 11.89 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit bab2fff |
+| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 7.98 | 4.9 | 4.33 | 12.02 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit bab2fff |
+| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit bab2fff |
+| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit bab2fff |
+| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit bab2fff |
+| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 0.6822 |  |  | 0.6822 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit bab2fff |
+| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.2334 |  |  | 0.2334 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit bab2fff |
+| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.079 |  |  | 5.079 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit bab2fff |
+| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1609 |  |  | 0.1609 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit bab2fff |
+| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 15 | 9.345 | 8.345 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit bab2fff |
 <!-- rows: end -->
 
 The divider's lock edges are walked outward from the channel only as far as the search's error
@@ -239,7 +241,8 @@ bounded by a maximum delay of one divided period, since the count and the synchr
 flops must see their data within one period even though the clocks are asynchronous. The flow's
 `make lvs` fails as installed, so it is not run, and the logic's layout is not compared with its
 netlist here. The figures come from the routed layout with the flow's extracted parasitics, in the
-`flow` bench run of commit 5ff3fad (`python3 benches/flow.py`, 12 minutes on two threads):
+`flow` bench run of commit 5ff3fad (`python3 benches/flow.py`, 12 minutes on two threads); the
+clean-clone CI run of commit bab2fff printed the same:
 
 | Figure | Value | Limit |
 |---|---|---|
