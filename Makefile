@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= vco
 PYTHON ?= python3
 
-.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings signoff dev-loop logic-parameters logic-timing flow logic-mutants model-mutants clean
+.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings crossing-loop signoff dev-loop logic-parameters logic-timing flow logic-mutants model-mutants clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt -r doc/plots/requirements.txt
@@ -50,13 +50,23 @@ bench: extract
 mismatch: extract
 	signoff sim $(CONFIG) pfdcp --corner tt --samples 20 --out build/pfdcp-mismatch
 
-# Each block's shortest bench at the crossings of the specification's ranges (outside CI)
+# Each block's shortest bench at the crossings of the specification's ranges (outside CI), e.g.
+# make crossings CROSSING_BENCHES="bias vco ilfd". Each run folder keeps the commit it ran on, so
+# the sources must be committed first.
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
-CROSSING_BENCHES := vco bias tspc16 outbuf pfdcp ilfd
+CROSSING_BENCHES ?= vco bias tspc16 outbuf pfdcp ilfd
 crossings: extract
+	git diff --quiet HEAD -- cells layout benches sahclk model signoff || { echo "commit the sources before the crossing runs"; exit 1; }
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings-$$bench-$$corner; \
+	  git rev-parse --short HEAD > build/crossings-$$bench-$$corner/commit; \
 	done; done; $(PYTHON) doc/corners.py
+
+# The transistor loop once at the hot, fast, low-supply crossing (30 minutes or more)
+crossing-loop: extract
+	git diff --quiet HEAD -- cells layout benches sahclk model signoff || { echo "commit the sources before the crossing runs"; exit 1; }
+	signoff sim benches/crossings.toml loop --corner ff_hot_low --samples 0 --out build/crossings-loop-ff_hot_low; \
+	  status=$$?; git rev-parse --short HEAD > build/crossings-loop-ff_hot_low/commit; $(PYTHON) doc/corners.py; exit $$status
 
 signoff: extract
 	signoff run $(CONFIG)

@@ -49,6 +49,8 @@ at 125 C was made again on the extracted divider of commit b65469e, where it pri
 
 ## tspc16
 
+Runs of commit da941ac.
+
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | divide_low_ghz | 0.400 | 0.400 | 0.400 | 0.400 |
@@ -58,6 +60,8 @@ at 125 C was made again on the extracted divider of commit b65469e, where it pri
 
 ## outbuf
 
+Runs of commit da941ac.
+
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | swing_pp_least_v | 1.2140 | 0.9972 | 0.9182 | 1.2474 |
@@ -65,6 +69,8 @@ at 125 C was made again on the extracted divider of commit b65469e, where it pri
 | device_voltage_max_v | 1.6083 | 1.5426 | 1.5890 | 1.5950 |
 
 ## pfdcp
+
+Runs of commit 25aae2f, before the divider was drawn, so with its schematic.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|

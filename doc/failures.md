@@ -53,6 +53,35 @@ Cause: in the `bias` bench's enable toggle at ff_cold, the divider's own core (w
 Fix: a 0.42/0.15 um pull-down on that node while `enb` is high. The `bias` bench at ff_cold gives
 1.9125 V as the cell's largest device voltage, and every start still passes.
 
+### Divider core crept to its current for 2 us after an enable toggle
+Cause: after `en` rose, `iref_ilfd` needed 2.79 us at ss_hot and 1.69 us at tt to come within 5 %
+(`bias` bench), against the sequencer's 48-cycle start-up step of 1.0 us. The 1 Mohm pull-up lost
+to the sense device once the core carried a fifth of its current, which ended the kick, and the
+core crept the rest of the way on its own. Its loop gain sits near one, since the triode device's
+gate follows the core current, and its nodes carried about 12 pF of gate (128 fingers of 5/2 um).
+Fix: the core's devices at a quarter of the area with the same W/L, a 340 kohm pull-up (0.35/60 um
+xhigh poly) and a sense device of twice the diode's W/L, so the kick holds until the core carries
+about half the pull-up current. The PTAT core's start-up was changed the same way. The `bias` bench
+on the cells of this change gives `iref_ilfd` within 5 % after 0.40 us at tt, 0.63 us at ss_hot
+and 0.15 us at ff_cold, and `iref_vco` after 0.65 us at ss_hot where it took 1.25 us. The shorter
+devices also changed the core's temperature coefficient (next note).
+
+### Divider bias rose with temperature
+Cause: the divider's resistorless core gave a current that goes as mobility times Vt squared, and
+with its long devices it rose 20 to 27 % from -40 to 125 C (development operating points over tt,
+ss and ff devices, 1.71 and 1.89 V and every R corner). At a fixed code the ring followed it, by
+24 to 32 % (D17 of the review), so a divider searched cold lost its lock as the die warmed, and
+with ff devices at 1.71 V and 125 C even code 0 ran above the channel.
+Fix: the shorter devices of the previous note, which give a current 4 to 8 % lower at 125 C than at
+-40 C and about 9 % higher at 1.89 V than at 1.71 V, and `iref_ilfd` taken from this core alone
+(six 1.4/2 um fingers, 16.0 uA at tt). Mixes with the PTAT and Vgs/R parts were worked out first
+from free-running runs of the extracted divider alone at code 24 on an ideal bias (development
+runs over the same grid): every mix followed the poly's spread or left the drift above 12 %,
+because the ring's own frequency at a fixed current moves with temperature in a way that depends
+on the devices (-14 % from -40 to 125 C with ss devices at 1.71 V, +12 % with ff devices at
+1.89 V, within 3 % at tt). No share of currents that are the same over the device corners can
+cancel both. The drift that remains is in the `ilfd_drift` bench (Divide-by-2).
+
 ## Oscillator
 
 ### Varactor Q near 5
