@@ -171,6 +171,22 @@ def alone_circuit(corner, code, swing, frequencies):
     return lines, times
 
 
+# Route from the bias cell to the divider, as in the loop
+BIAS_ROUTE = "20f"
+
+
+def biased_circuit(corner, code, swing, frequencies):
+    """alone_circuit fed by the bias cell's iref_ilfd instead of the ideal source, the cell on a supply of its own."""
+    lines, times = alone_circuit(corner, code, swing, frequencies)
+    ideal = f"Iilfd 0 ibias {ALONE_BIAS}"
+    if ideal not in lines:
+        raise waveform.MeasurementError("the divider alone has no ideal bias to replace")
+    lines[lines.index(ideal)] = "Xbias vdd iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias"
+    lines += [f"Vdd vdd 0 {corner.vdd}", "Vbias iref_ilfd ibias 0", f"Cw_iref_ilfd iref_ilfd 0 {BIAS_ROUTE}",
+              "Rcp iref_cp 0 20k", "Rvco iref_vco 0 10k", "Rbuf iref_buf 0 20k"]
+    return lines, times
+
+
 def free_running(corner, code, build=circuit):
     """Free-running frequency at a code, with the oscillator off and the injection gate at its bias."""
     lines, _ = build(corner, code, 0.0, [1.5e9])

@@ -51,6 +51,22 @@ class Corner:
         self.header = _development_header(corner)
         self.netlist = "\n".join(path.read_text() for cell in CELLS if (path := ROOT / "cells" / f"{cell}.spice").exists())
 
+    @classmethod
+    def anywhere(cls, name, settings, folder, netlist):
+        """A corner of any process, supply, temperature and passives, with its own run folder and netlist.
+
+        settings holds the keys of CORNERS. Without fref the header defines
+        none, so a deck that needs one fails.
+        """
+        corner = cls.__new__(cls)
+        corner.name, corner.vdd, corner.temp = name, settings["vdd"], settings["temp"]
+        corner.fref = settings.get("fref", float("nan"))
+        corner.folder = Path(folder)
+        header = _development_header({"fref": corner.fref} | dict(settings))
+        corner.header = header if "fref" in settings else re.sub(r"(?m)^\.param fref=.*\n?", "", header)
+        corner.netlist = netlist
+        return corner
+
     def deck(self, title, body):
         """A whole deck: title, models, corner, cells and the bench's own lines."""
         return "\n".join([title, self.header, self.netlist, body, ".end", ""])

@@ -1,0 +1,3 @@
+[[cell]]
+name = "ilfd"
+extracted = "tests/cases/drift/ilfd_extracted.spice"
