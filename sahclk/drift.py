@@ -176,12 +176,22 @@ class Runs:
         return future.result()
 
     def walks(self, case, code, start):
-        """The low and the high edge's walks, run side by side."""
+        """The low and the high edge's walks, run side by side.
+
+        A side whose stairs are the start alone is not run, since the other
+        side's first stair shows the ring locked there.
+        """
         corner = self.corner(case.process, case.vdd, case.walked)
         reference = f"{case.reference / 1e6:.1f}".replace(".", "p")
-        futures = [self.pool.submit(walk, corner, code, start, case.channel, side, f"walk{code}_{reference}mhz_{word}")
-                   for side, word in ((-1, "low"), (+1, "high"))]
-        return [future.result() for future in futures]
+        sides = [(side, word, stairs(start, case.channel, side)) for side, word in ((-1, "low"), (+1, "high"))]
+        alone = [len(frequencies) == 1 for _, _, frequencies in sides]
+        results = []
+        for (side, word, frequencies), skipped in zip(sides, alone):
+            if skipped and not all(alone):
+                results.append({"frequencies": frequencies, "states": None, "edge": float(start), "held": True})
+            else:
+                results.append(self.pool.submit(walk, corner, code, start, case.channel, side, f"walk{code}_{reference}mhz_{word}"))
+        return [result if isinstance(result, dict) else result.result() for result in results]
 
     def close(self):
         self.pool.shutdown(cancel_futures=True)

@@ -164,6 +164,30 @@ def test_a_failed_case_fails_the_whole(monkeypatch):
     assert len(results) == 1 and list(results[0]["codes"]) == [20]
 
 
+def test_a_side_behind_its_end_is_not_run(monkeypatch, tmp_path):
+    run = []
+
+    def made_up_walk(corner, code, start, channel, side, name):
+        run.append(side)
+        return {"edge": start * (1 + side * 0.05), "held": False}
+
+    monkeypatch.setattr(drift, "walk", made_up_walk)
+    runs = drift.Runs("", tmp_path)
+    try:
+        case = drift.cases()[0]
+        low, high = runs.walks(case, 20, 1.2 * case.channel)
+        assert run == [-1] and (high["edge"] / case.channel, high["held"]) == (1.2, True)
+        assert low["edge"] / case.channel == pytest.approx(1.2 * 0.95, abs=1e-12)
+        run.clear()
+        low, high = runs.walks(case, 20, 0.8 * case.channel)
+        assert run == [+1] and (low["edge"] / case.channel, low["held"]) == (0.8, True)
+        run.clear()
+        runs.walks(case, 20, case.channel)
+        assert sorted(run) == [-1, 1]
+    finally:
+        runs.close()
+
+
 # Netlist
 
 def test_the_extracted_divider_passes():
