@@ -199,6 +199,49 @@ past each end of the channel. In the loop (`ilfd` bench, extracted), where the b
 the divider and the tank drives it, the search selects codes 23 to 29 at tt, 12 to 20 at ss_hot
 and 22 to 28 at ff_cold.
 
+## Divider drift over temperature
+
+Bench `ilfd_drift` of `signoff/sahclk.toml` (`benches/ilfd_drift.py`, `sahclk/drift.py`) asks
+whether a loop calibrated at one temperature end keeps the divider locked at the other. At each
+device corner (tt with typical passives, ss with high, ff with low) and supply (1.71 and 1.89 V)
+it replays the divider search at -40 C on the extracted divider fed by the bias cell's
+`iref_ilfd`, both at that temperature and the outputs loaded as in the loop, then walks the lock
+range at 125 C at every code the search can end on; and the reverse, at both reference ends, 24
+cases in all. Each walk starts at twice the ring's free-running frequency at the new temperature
+and steps 1.5 % outward at 0.9 V differential peak, the least tank swing, until it unlocks or
+passes the channel by 3 %. A case's margin is the channel's distance inside the lock range from
+its nearer edge, in percent of the channel, the worst over the case's codes; it is negative when
+the channel lies outside, and "3 or more" where both sides held. `drift_margin_min_pct` is the
+least over the cases, against the project's target of at least 1 %. The bench sets its own
+corners (`no_corners`), no row reads it, and it stops if the netlist's divider is not the
+extracted one. `signoff sim signoff/sahclk.toml ilfd_drift --corner tt --samples 0 --out
+build/ilfd_drift` runs it (the corner named is not used); with three ngspice runs at a time it
+took 17 minutes on the shared machine, and 25 with more runs beside it.
+
+Today's cells, run of commit fc23034 (`drift_margin_min_pct` = -28.25):
+
+| Corner | Supply (V) | Reference (MHz) | Codes, searched at -40 C | Margin at 125 C (%) | Codes, searched at 125 C | Margin at -40 C (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.71 | 45.8 | 32 to 34 | -7.43 | 2 to 6 | 3 or more |
+| tt | 1.71 | 48.0 | 38 to 40 | -3.83 | 10 to 12 | 3 or more |
+| tt | 1.89 | 45.8 | 31 to 32 | -12.00 | 0 to 6 | 3 or more |
+| tt | 1.89 | 48.0 | 36 to 38 | -7.61 | 11 to 12 | 3 or more |
+| ss | 1.71 | 45.8 | 37 to 38 | 3 or more | 14 to 15 | 3 or more |
+| ss | 1.71 | 48.0 | 42 to 44 | 3 or more | 20 to 22 | 3 or more |
+| ss | 1.89 | 45.8 | 39 to 42 | 3 or more | 18 to 20 | 3 or more |
+| ss | 1.89 | 48.0 | 46 to 47 | 3 or more | 23 to 24 | 3 or more |
+| ff | 1.71 | 45.8 | 24 | -24.91 | 0 | 3 or more |
+| ff | 1.71 | 48.0 | 28 to 30 | -22.18 | 0 | 3 or more |
+| ff | 1.89 | 45.8 | 22 to 24 | -28.25 | 0 | 3 or more |
+| ff | 1.89 | 48.0 | 27 to 28 | -23.21 | 0 | 3 or more |
+
+The bias cell's divider output rises with temperature, and the ring at a fixed code runs 21 to
+40 % faster at 125 C than at -40 C. Calibrated cold, the ring at tt and ff runs far above the
+channel when hot, and its lock range there reaches 9 to 19 % below its own centre at tt and 1.5
+to 6 % at ff, so the channel falls outside. At ss it reaches past the channel, 19 to 22 % below
+the centre. Calibrated hot, every case holds, but at ff the search at 125 C ends on code 0 with
+the ring 11 to 20 % above its target, so the trim cannot centre it there.
+
 ## The loop bench
 
 A whole transistor loop costs 8 to 30 ms a time step, and at 50 steps a VCO cycle the 30 degree
