@@ -446,10 +446,27 @@ Attempts, each on the extracted divider, judged by free-running runs of codes 0 
 3. Fixed tail of 40 fingers again and the capacitor trim 1.5 times larger, which slows code 0
    without taking current from the ring. Code 0 ran at 0.807 GHz at that crossing, still 10 %
    above the channel, and at 0.7005 GHz at ff_cold, within 1.3 % of the plan's 0.71 GHz.
-Fix: not made. The three attempts show that the trim cannot take the spread of code 0 between
-the crossings without weakening the ring. The divider needs a bias core whose current does not
-rise with temperature. The cell keeps its first drawn trim (40 fixed fingers, 1.2 um a step), and
-the row stays in `signoff/pending` with the best figure, 0.807 GHz.
+The three attempts showed that the trim cannot take the spread of code 0 between the crossings
+without weakening the ring, so the bias was changed next. Attempts 4 to 8 are development runs of
+the extracted divider in the `ilfd` bench's deck (the loop's bias cell, TSPC load and routes), a
+search at 45.8 MHz and walks at the lowest code it can end on, at tank swings given to the walk:
+4. The divider's bias from the short resistorless core alone (Bias, above). Code 0 now runs at
+   0.7138 GHz and code 63 at 0.9705 GHz at that crossing, and the search ends on codes 14 to 22
+   (`ilfd` bench on the cells of commit 291df5e), so the divider centres. At code 14 it locks from
+   1.4436 GHz to past 1.5755 GHz at 0.9 and 1.0 V of tank swing, but at 1.05 V and above it does
+   not lock at the channel at all. The ring's own swing there is 0.46 V differential at code 14
+   against 0.65 V at ss_hot, since the low-Vt loads clamp it at ff and 125 C, and the injector,
+   whose gate sits 0.37 V above the ring's common mode, pulls it into a small-swing mode near
+   1.2 GHz. The amplitude loop holds the tank at 1.17 to 1.26 V at that crossing.
+5. Three injector fingers instead of four: lock at 1.0 V, none at 1.25 V.
+6. Injector coupling capacitors 4 by 4 um instead of 5.4 by 5.4 um: the same as attempt 5.
+7. The injector's gate bias one diode lower: no lock even at 1.0 V.
+8. Injector length 0.25, 0.30 and 0.35 um instead of 0.15 um: lock at 1.25 V, none at 1.4 V, for
+   each length. At 1.25 V this leaves nothing for the 1.26 V that the tank reaches there.
+Fix: attempt 4 is kept, so the divider centres at every corner and crossing, and the cell is
+unchanged. The ring needs more swing of its own at ff and 125 C (a stronger latch, or more current
+with more capacitance at the same frequency) before it can lock at that crossing. The row stays in
+`signoff/pending` with the best figure, lock at up to 1.0 V of tank swing.
 
 ## Divider layout
 
