@@ -14,18 +14,60 @@ XMgaten ibias en mirror vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 XMgatep ibias enb mirror vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff mirror enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Tail, 89 units always on
-XMtail tail mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=89 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail, 40 units always on
+* The fixed part stays below what any corner needs, so the amplitude loop below always holds control
+XMtail tail mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Band-switched tail units, 5 a band step
 * The tank's parallel resistance falls with frequency, so each lower band gets 5 more units, binary
-* weighted like the bank. This holds the swing within 0.96 to 1.42 V over bands, window and corners
+* weighted like the bank
 XMtail0 tail_unit0 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtails0 tail bank_on0 tail_unit0 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMtail1 tail_unit1 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtails1 tail bank_on1 tail_unit1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMtail2 tail_unit2 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtails2 tail bank_on2 tail_unit2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* Amplitude loop
+* The PTAT reference follows the poly resistor, while the tank's loss rises with the varactor well
+* resistance and the MIM capacitance, so no mix of the bias outputs holds the swing at every crossing.
+* The loop measures the swing and takes back tail current above a threshold. It has no integrator:
+* the tank's envelope is its only slow pole, so it settles within a few ns of start-up
+
+* Peak detector, AC-coupled followers
+* The gates sit at vvar2 and the replica's at vvar3, so the threshold is a fixed share of vdd
+* and not a device voltage
+XCdetp tankp det_gatep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdetn tankn det_gaten sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XRdetp det_gatep vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XRdetn det_gaten vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+XMdetp vdd det_gatep peak vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdetn vdd det_gaten peak vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Small hold capacitor. A larger one holds the start-up overshoot and the loop rings for 10 ns
+XCpeak peak vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMpeaksink peak mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Replica follower
+* Narrower than a detector device at the same current, which sets the threshold near 1.15 V at tt
+XMrep vdd vvar3 level vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMrepsink level mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XClevel level vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Controlled current, one ibias
+XMagcsrc agc_pgate mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMagcpd agc_pgate agc_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMagcpo agc_gate agc_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Comparator, two ibias
+* Twice the controlled current, so a swing above the threshold can take all of it
+XMcmptail cmp_tail mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcmpp agc_gate peak cmp_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XMcmpl vdd level cmp_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+
+* Controlled tail, 120 units at most
+* Short devices keep the gate node fast. Their accuracy does not matter inside the loop
+XMagcd agc_gate agc_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMagc tail agc_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 nf=1 m=120 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * Cross-coupled pair
 * Wide for full current steering at 0.9 V swing in the slow corner. Its capacitance replaces fixed MIM
@@ -111,6 +153,13 @@ Cw_tail_unit2 tail_unit2 vss 2f
 Cw_mirror mirror vss 10f
 Cw_ibias ibias vss 5f
 Cw_ref_source ref_source vss 1f
+Cw_det_gatep det_gatep vss 2f
+Cw_det_gaten det_gaten vss 2f
+Cw_peak peak vss 2f
+Cw_level level vss 2f
+Cw_agc_pgate agc_pgate vss 2f
+Cw_agc_gate agc_gate vss 5f
+Cw_cmp_tail cmp_tail vss 3f
 Cw_enb enb vss 4f
 Cw_vctrl vctrl vss 20f
 Cw_varp1 varp1 vss 4f
