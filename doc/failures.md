@@ -138,6 +138,87 @@ Fix: not made yet. The tail wants a current that follows neither temperature nor
 strongly, for example the PTAT and Vgs/R parts in the share that flattens the swing rather than
 the current.
 
+### No flat current holds the swing at every crossing
+Cause: a scratch sweep (the schematic of commit 76a48e3, an ideal current into `ibias`, bands 0
+and 7 at 0.4 and 1.3 V, all seven corners; not in the repository) gives the windows of reference
+current for 0.9 to 1.5 V: tt 46.4 to 55.6 uA, ss_hot 49.1 to 57.6, ff_cold 43.5 to 53.5, ss_cold
+44.9 to 52.6, ff_hot_low 46.5 to 55.9, ss_fast_passives 38.6 to 48.2 and ff_slow_passives 54.9 to
+66.3. The swing is close to linear in the current, so the first reading from the bench figures
+was about right, and the two passive crossings do not overlap. The tail mirror is not the cause:
+at 55 uA the tail carries 7.2 to 7.5 mA in band 0 at every corner. The tank is: at ff, 1.89 V and
+-40 C with 55 uA, the least swing is 1.13 V with low passives, 0.97 V with high R alone, 1.05 V with
+high C alone and 0.90 V with both. High C lowers the frequency and with it the coil's parallel
+resistance, and the kit's high-R corner also raises the well resistance in series with the
+varactors. Within one corner the swing at 0.4 V of control is 0.72 to 0.80 of that at 1.3 V,
+widest in band 7, where the varactors are the largest share of the tank.
+Fix: the tail is set from the swing (below), since every current the bias cell can give falls
+with R where the tank wants more.
+
+### No mix of the bias cell's outputs fits either
+Cause: the PTAT and Vgs/R outputs both go as 1/R, and a unit finger of each gives 1.84 to 3.75 and
+1.15 to 1.86 uA over the seven corners, low at ff_slow_passives and high at ss_fast_passives, the
+reverse of what the tank wants. Fitted to the sweep above, the best mix (2 PTAT and 30 Vgs/R
+fingers) still leaves 0.73 to 1.67 V, and with tt, ss_hot and ff_cold kept inside, the best (16
+and 5 fingers) moves the crossings only from 0.57 to 1.96 V to 0.59 to 1.90 V. Shaping the tail
+with the control voltage as well (1.3 to 1.5 times more current at 0.4 V than at 1.3 V) leaves
+0.06 V outside at best. The 16 and 5 finger mix was started on the `vco` bench and stopped.
+Fix: the bias cell is left as it was.
+
+### Amplitude loop's threshold followed temperature
+Cause: in the first loop (detector gates at `vvar1`, replica at `vvar2`, PMOS comparator pair) the
+detector and replica sat near 0.2 V at ss, where their current sinks left saturation, and the
+comparator needed 0.2 V of input to move its whole current. The scratch sweep with the bias cell
+gave 0.85 to 1.60 V over the seven corners, lowest at ss_cold.
+Fix: detector gates at `vvar2` and replica at `vvar3`, so both sit near 0.6 to 0.9 V, and an NMOS
+pair that takes back a PMOS copy of `ibias` from the controlled units' diode: 1.06 to 1.53 V.
+
+### Amplitude loop rang for 10 ns after start-up
+Cause: with 72 fF on the detector output the detector held the start-up overshoot, cut the tail
+too far and let the swing ring on, so the bench's window from 5 to 14 ns caught the ringing (at tt
+in band 7 at 1.3 V: 1.45, 1.16, 1.28 and 1.23 V in successive 3 ns windows). Doubling the
+comparator's width and the controlled units made it worse, 1.05 to 1.67 V over the corners.
+Fix: 8 fF on the detector output, so it follows the envelope within a cycle, and the 40 um
+comparator pair. The scratch sweep gave 1.00 to 1.43 V over the seven corners with the bias cell
+as it was, 1.01 to 1.38 V with the cell's wire loads.
+
+### Swing at the crossings, closed by the amplitude loop
+Cause: see the open entry above and the three before this one.
+Fix: 40 tail units always on plus the band units, and up to 120 short units whose gate the loop
+drives. A follower pair AC-coupled to the tank and biased at `vvar2` gives the peak, a replica
+follower at `vvar3` the threshold, and an NMOS pair takes a copy of `ibias` away from the
+controlled units' diode when the peak passes it. The `vco` bench (schematic, commit e83a000, runs
+in `build/agc-*`) gives swing 1.089 to 1.214 V at tt, 1.023 to 1.138 at ss_hot, 1.245 to 1.384 at
+ff_cold, 1.015 to 1.176 at ss_cold, 1.165 to 1.261 at ff_hot_low, 1.252 to 1.379 at
+ss_fast_passives and 1.100 to 1.230 at ff_slow_passives, with 5.39 to 6.61 mA (5.69 at tt).
+
+### Gain under 130 MHz/V at ff_slow_passives (open)
+Cause: in band 0 the frequency at 0.4 V of control rises with the swing while at 0.85 V it does
+not, so the lower half's gain falls as the swing grows. With a fixed current (scratch sweep,
+commit 76a48e3, band 0) it is 128.5 MHz/V at 35 uA (about 0.6 V of swing), 119.9 at 55 uA (about
+0.95 V) and 117.6 at 65 and 75 uA. The first cut's 128.4 MHz/V came from a swing of 0.64 V, and
+the loop's 1.10 V gives 119.5 MHz/V (`vco` bench, ff_slow_passives, commit e83a000). No swing
+inside 0.9 to 1.5 V gives 130 MHz/V there.
+Fix: not made. It wants more gain in band 0's lower half from the varactors or the bank, not
+the tail.
+
+### Band-4 start at ff_cold ends 0.21 % off (open)
+Cause: the `vco` bench's start from `en` low reads -0.211 % at 1.5 us on the first cut (commit
+76a48e3, run in `build/base-ff_cold`) and -0.215 % with the amplitude loop (commit e83a000), just
+over the bench's 0.2 % window, so `enable_settled` is 0 in both. The loop is not the slow part: a
+150 ns scratch run at ff_cold in band 4 at 0.85 V reads 1.48271 GHz over the first ten cycles
+after 5 ns, 1.48194 GHz from 15 ns, and then falls 0.003 % every 10 ns as the varactor gates
+return to their taps. tt, ss_hot and the four crossings settle in 0 to 27 ns.
+Fix: not made. It is the varactor-gate drift of the entry above on the first microsecond.
+
+### Loop's control path missing from the noise sources (open)
+Cause: `noise.oscillator_sources` holds every node of the cell and senses only `tankp`, `tankn`
+and `xvco.tail`. The 120 controlled units (drains on `tail`) and the pair are counted, but the
+noise that the diode, the comparator, the detector and the replica put on `xvco.agc_gate` reaches
+the tail through the units' gain and is left out, as the first cut's tail reference noise on
+`mirror` already was.
+Fix: not made. `xvco.agc_gate` (and `xvco.mirror`) want to be sensed and kicked in
+`oscillator_isf` like the tail, so that each device on them gets a sensitivity.
+
 ## Charge pump
 
 ### Plain mirrors missed the 2 % match
