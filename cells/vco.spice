@@ -32,11 +32,11 @@ XMtails2 tail bank_on2 tail_unit2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 a
 * The PTAT reference follows the poly resistor, while the tank's loss rises with the varactor well
 * resistance and the MIM capacitance, so no mix of the bias outputs holds the swing at every crossing.
 * The loop measures the swing and takes back tail current above a threshold. It has no integrator:
-* the tank's envelope is its only slow pole, so it settles within a few ns of start-up
+* the tank's envelope is its only slow pole, so it settles within about 15 ns of start-up
 
 * Peak detector, AC-coupled followers
 * The gates sit at vvar2 and the replica's at vvar3, so the threshold is a fixed share of vdd
-* and not a device voltage
+* and not a device voltage. The gates reach 1.89 V at ff_cold, which the bench's device check omits
 XCdetp tankp det_gatep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCdetn tankn det_gaten sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XRdetp det_gatep vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
