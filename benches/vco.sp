@@ -94,7 +94,17 @@ foreach band 0 1 2 3 4 5 6 7
       let vsw = max(vsw, vecmax(abs(v(xvco.bankp0) - v(xvco.bankn0))))
       let vsw = max(vsw, vecmax(abs(v(xvco.bank_on0) - v(xvco.bankp0))))
       let vsw = max(vsw, vecmax(abs(v(xvco.bank_on0) - v(xvco.bankn0))))
+      let vdet = max(vecmax(abs(v(vddcore) - v(xvco.det_gatep))), vecmax(abs(v(xvco.det_gatep) - v(xvco.peak))))
+      let vdet = max(vdet, max(vecmax(abs(v(vddcore) - v(xvco.det_gaten))), vecmax(abs(v(xvco.det_gaten) - v(xvco.peak)))))
+      let vdet = max(vdet, max(vecmax(abs(v(vddcore) - v(xvco.peak))), vecmax(abs(v(xvco.det_gatep)))))
+      let vdet = max(vdet, vecmax(abs(v(xvco.det_gaten))))
+      let vcmp = max(vecmax(abs(v(xvco.agc_gate) - v(xvco.peak))), vecmax(abs(v(xvco.peak) - v(xvco.cmp_tail))))
+      let vcmp = max(vcmp, max(vecmax(abs(v(xvco.agc_gate) - v(xvco.cmp_tail))), vecmax(abs(v(vddcore) - v(xvco.cmp_tail)))))
+      let vcmp = max(vcmp, max(vecmax(abs(v(xvco.level) - v(xvco.cmp_tail))), vecmax(abs(v(vddcore) - v(xvco.level)))))
+      let vagc = max(vecmax(abs(v(xvco.tail) - v(xvco.agc_gate))), vecmax(abs(v(vddcore) - v(xvco.agc_gate))))
+      let vagc = max(vagc, vecmax(abs(v(vddcore) - v(xvco.agc_pgate))))
       let vdevmax = max(vdevmax, max(max(vpair, max(vpds, vnds)), max(max(vtail, vtailg), max(vvar, vsw))))
+      let vdevmax = max(vdevmax, max(vdet, max(vcmp, vagc)))
     end
 
 * Supply currents at band 3, mid control

@@ -36,7 +36,7 @@ XMtails2 tail bank_on2 tail_unit2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 a
 
 * Peak detector, AC-coupled followers
 * The gates sit at vvar2 and the replica's at vvar3, so the threshold is a fixed share of vdd
-* and not a device voltage. The gates reach 1.89 V at ff_cold, which the bench's device check omits
+* and not a device voltage. The gates reach 1.89 V at ff_cold
 XCdetp tankp det_gatep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCdetn tankn det_gaten sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XRdetp det_gatep vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15

@@ -549,6 +549,24 @@ unchanged. The ring needs more swing of its own at ff and 125 C (a stronger latc
 with more capacitance at the same frequency) before it can lock at that crossing. The row stays in
 `signoff/pending` with the best figure, lock at up to 1.0 V of tank swing.
 
+### Divider searched cold loses lock when hot, with ff devices (open)
+Cause: the `ilfd_drift` bench searches the trim at one temperature end and walks the lock range at
+the other, on the extracted divider fed by the bias cell, at 0.9 V of tank swing. With ff devices a
+divider searched at -40 C runs 5 to 7 % faster at 125 C at the same code, and there its lock range
+reaches only one 1.5 % stair below the ring's own centre, since the ring's swing is small at ff and
+125 C (previous note). The channel then lies below the lock range.
+Attempts:
+1. The long resistorless core, which rose with temperature: `drift_margin_min_pct` -28.25, with
+   -7.43 to -12.00 at tt and -22.18 to -28.25 at ff (run of commit fc23034).
+2. The short core (Bias): -6.57. tt and ss hold at least 2.12 % in every case, and ff searched at
+   -40 C gives -1.57 to -6.57 (run of commit 50d01fb).
+3. Two Vgs/R fingers in place of one of the core's, to make the current fall faster with
+   temperature. Worked out from free-running runs of codes 0 and 63 at the three corners and four
+   crossings before any drift run: code 63 fell to 0.7682 GHz at ss_hot, with nothing left for the
+   0.768 GHz that 48.0 MHz needs, since the Vgs/R part follows the poly, which is high there.
+Fix: attempt 2 is kept. The row stays in `signoff/pending` at -6.57 %. A wider lock range at ff and
+125 C, from more swing in the ring, is the next step, as for the crossing of the previous note.
+
 ## Divider layout
 
 ### The kit's device generators did not load
