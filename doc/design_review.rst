@@ -194,7 +194,7 @@ The second table holds the findings from the first landing.
    * - D6
      - Bias, TSPC divider and output buffer had no bench of their own.
      - serious
-     - ``bias`` bench (output currents, starts from 1 us and 100 us ramps and an enable toggle, with the pump as the load of ``iref_cp``), ``tspc16`` bench (division from 0.4 to 1.4 GHz), ``outbuf`` bench (swing at the converter's load). The bias bench found the pump's reference resting off after both ramps, mended with a start-up kick in the pump; the divider's bias core is still slower than the sequencer's start-up step after an enable toggle (``signoff/pending``).
+     - ``bias`` bench (output currents, starts from 1 us and 100 us ramps and an enable toggle, with the pump as the load of ``iref_cp``), ``tspc16`` bench (division from 0.4 to 1.4 GHz), ``outbuf`` bench (swing at the converter's load). The bias bench found the pump's reference resting off after both ramps, mended with a start-up kick in the pump; the divider's bias core was slower than the sequencer's start-up step after an enable toggle (2.79 us at ss_hot). Its devices are now a quarter of the area, and its start-up kick holds to about half the current, so ``iref_ilfd`` comes within 5 % in 0.40 us at tt, 0.63 us at ss_hot and 0.15 us at ff_cold (``bias`` bench on the cells of commit 291df5e).
      - Those three benches at every corner, and at the four crossings for the bias bench.
    * - D7
      - TSPC stack 2.22 V, detector flip-flop 2.03 V, divider park switch 2.02 V at ff_cold.
@@ -204,8 +204,8 @@ The second table holds the findings from the first landing.
    * - D8
      - Tank swing spread 0.89 to 1.53 V.
      - serious
-     - Oscillator tail from the PTAT part of the bias alone, with 5 tail units a band step.
-     - ``vco`` bench ``swing_min_v`` and ``swing_max_v`` over every band and the window at every corner.
+     - Oscillator tail from the PTAT part of the bias alone, with 5 tail units a band step. That still spread the swing over 0.57 to 1.96 V at the crossings of the specification's ranges, so the tail is now set by an amplitude loop in the oscillator: a peak detector against a replica at a fixed share of vdd takes back up to 120 tail units.
+     - ``vco`` bench ``swing_min_v`` and ``swing_max_v`` over every band and the window at every corner, and at the four crossings (``make crossings``, ``doc/corners.md``).
    * - D9
      - A failed ``meas`` left the run index as a frequency in the oscillator deck.
      - minor
@@ -303,8 +303,8 @@ The fourth holds the findings from the review of the drawn divider.
    * - D17
      - A divider calibrated cold drifts out of lock as the die warms: its bias current rises with temperature, so the ring's free-running frequency at a fixed code moves 24 to 32 % from -40 to 125 C.
      - serious
-     - Not built yet. A divider bias that holds the ring's frequency at a fixed code over temperature and supply.
-     - Not built yet: the ``ilfd_drift`` bench (``signoff/pending``).
+     - The divider's bias comes from a short resistorless core whose current is 4 to 8 % lower at 125 C than at -40 C and rises about 9 % with supply. At tt and ss the divider now keeps lock after the temperature move. With ff devices the ring still runs 5 to 7 % faster hot and its lock range at 125 C reaches only 1.5 % below its centre, so the margin is -6.57 % (``signoff/pending``, three attempts in ``doc/failures.md``).
+     - ``ilfd_drift`` bench (search at -40 C and walk at 125 C and the reverse, tt, ss and ff devices at 1.71 and 1.89 V, both reference ends, extracted divider): ``drift_margin_min_pct`` -6.57 on commit 50d01fb, -28.25 on the earlier bias (commit fc23034).
    * - D18
      - The hold is a divider of about 9.6 kohm with no decoupling, so after a rail the line is still 35 to 40 mV off its level at the first band count at ss_hot.
      - moderate

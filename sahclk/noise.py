@@ -509,11 +509,12 @@ def periodic(theta, values, grid):
     return np.interp(grid, np.asarray(theta)[order], np.asarray(values)[order], period=TWO_PI)
 
 
-def isf_runs(corner, name, lines, tank, kicks, guess, spacing=5, steps=200, charge=40e-15, start=6e-9):
+def isf_runs(corner, name, lines, tank, kicks, guess, spacing=5, steps=200, charge=40e-15, start=6e-9, charges=None):
     """Impulse sensitivity (rad/C) at each kicked node from small charge kicks in one transient.
 
     tank is the (positive, negative) pair whose rising zero sets phase 0, and
-    kicks gives the number of kicks at each node. A short run finds the
+    kicks gives the number of kicks at each node, and charges the charge of a
+    node's kicks where it differs from charge. A short run finds the
     period. Kicks then come every spacing cycles plus a share of a cycle, so
     their phases spread over the cycle, and a second run with the same kick
     sources at zero charge gives the edges they are judged against. Returns
@@ -535,44 +536,55 @@ def isf_runs(corner, name, lines, tank, kicks, guess, spacing=5, steps=200, char
         times[node] = moment + period * (spacing + 1 / count) * np.arange(1, count + 1)
         moment = times[node][-1]
     stop = moment + period * (spacing + 1)
+    amounts = {node: (charges or {}).get(node, charge) for node in kicks}
     runs = {}
-    for run, amount in (("reference", 0.0), ("kicked", charge)):
-        sources = [f"Ikick{index} 0 {node} {kick_wave(times[node], amount, width)}" for index, node in enumerate(kicks)]
+    for run, share in (("reference", 0.0), ("kicked", 1.0)):
+        sources = [f"Ikick{index} 0 {node} {kick_wave(times[node], share * amounts[node], width)}"
+                   for index, node in enumerate(kicks)]
         table = transient(corner, f"{name}_{run}", lines + sources, f"{stop:.6e}", f"{step:.4e}", save=tank)
         edges = waveform.crossings(table["time"], signal(table, tank), 0.0, "rise")
         runs[run] = (table, edges[edges > start])
     table, reference = runs["reference"]
     every = np.concatenate(list(times.values()))
     found, period = phase_steps(reference, runs["kicked"][1], every, settle=period * (spacing - 2))
+    found = found / np.concatenate([np.full(len(times[node]), amounts[node]) for node in kicks])
     # Each kick's phase is read from the kicked run, which earlier kicks have already moved
     theta = kick_phases(runs["kicked"][1], every, period)
     grid = np.linspace(0, TWO_PI, next(iter(kicks.values())), endpoint=False)
     result, offset = {}, 0
     for node, count in kicks.items():
-        result[node] = periodic(theta[offset:offset + count], found[offset:offset + count] / charge, grid)
+        result[node] = periodic(theta[offset:offset + count], found[offset:offset + count], grid)
         offset += count
     time = first["time"]
     first_kick = min(values[0] for values in times.values())
     quiet = (time > start) & (time < first_kick)
     peak = waveform.differential_peak(time[quiet], *(first[node][quiet] for node in tank))
     return {"grid": grid, "sensitivity": result, "period": period, "peak": peak, "table": first,
-            "first_kick": float(first_kick), "raw": (theta, found / charge)}
+            "first_kick": float(first_kick), "raw": (theta, found)}
 
 
-def oscillator_isf(corner, band=4, vctrl=0.85, ibias=50e-6, tank_kicks=20, tail_kicks=10, steps=ISF_STEPS):
-    """The oscillator's sensitivity at tankp and at its tail node, started from a large tank difference."""
+# The amplitude loop's gate, whose noise reaches the tail through its 120 units
+GATE = "xvco.agc_gate"
+
+
+def oscillator_isf(corner, band=4, vctrl=0.85, ibias=50e-6, tank_kicks=20, tail_kicks=10, gate_kicks=10,
+                   steps=ISF_STEPS):
+    """The oscillator's sensitivity at tankp, its tail node and the amplitude loop's gate, started from a large tank difference."""
     vdd = corner.vdd
     lines = oscillator_lines(corner, band, vctrl, ibias) + [f".ic v(tankp)={vdd + 0.4} v(tankn)={vdd - 0.4}"]
-    result = isf_runs(corner, "isf", lines, ("tankp", "tankn"), {"tankp": tank_kicks, "xvco.tail": tail_kicks},
-                      1 / (32 * corner.fref), steps=steps)
+    # The gate drives 120 tail units from one diode, so its kicks are a tenth of the others to stay small
+    result = isf_runs(corner, "isf", lines, ("tankp", "tankn"),
+                      {"tankp": tank_kicks, "xvco.tail": tail_kicks, GATE: gate_kicks},
+                      1 / (32 * corner.fref), steps=steps, charges={GATE: 4e-15})
     result["tankp"], result["tail"] = result["sensitivity"]["tankp"], result["sensitivity"]["xvco.tail"]
+    result["gate"] = result["sensitivity"][GATE]
     # Single-ended peak, which the dividers' tank source takes
     result["peak"] /= 2
     return result
 
 
 def oscillator_sources(corner, isf, instances=("xvco",), band=4, vctrl=0.85, ibias=50e-6):
-    """Device noise currents into tankp, tankn and the tail at phases over one cycle of the reference run.
+    """Device noise currents into tankp, tankn, the tail and the amplitude loop's gate at phases over one cycle of the reference run.
 
     Returns, for each device, its effective sensitivity (rad/C) and its white
     level and 1/f coefficient at each phase of the grid. A device between two
@@ -588,11 +600,12 @@ def oscillator_sources(corner, isf, instances=("xvco",), band=4, vctrl=0.85, ibi
     moments = edges[-1] + grid / TWO_PI * period
     lines = oscillator_lines(corner, band, vctrl, ibias)
     placed = instance_lines(lines, list(instances))
-    nodes = ("tankp", "tankn", "xvco.tail")
+    nodes = ("tankp", "tankn", "xvco.tail", GATE)
     results = frozen_noise(corner, "oscillator_sources", placed, [(snapshot(table, moment), nodes) for moment in moments],
                            devices=True)
     half = grid.size // 2
-    sensitivity = {"tankp": isf["tankp"], "tankn": np.roll(isf["tankp"], -half), "xvco.tail": isf["tail"]}
+    sensitivity = {"tankp": isf["tankp"], "tankn": np.roll(isf["tankp"], -half), "xvco.tail": isf["tail"],
+                   GATE: isf["gate"]}
     return combine_devices([{node: result[node]["devices"] for node in nodes} for result in results], sensitivity)
 
 
@@ -872,7 +885,8 @@ def describe(sources, loop):
     lines.append(f"# oscillator {1e-9 / sources['isf']['period']:.4f} GHz, tank peak {sources['isf']['peak']:.3f} V a side, "
                  f"bias gain {sources['bias_gain'] / 1e6 * 1e-6:.3f} MHz/uA")
     lines.append(f"# ISF at tankp, largest {np.max(np.abs(sources['isf']['tankp'])):.3g} rad/C, "
-                 f"at the tail {np.max(np.abs(sources['isf']['tail'])):.3g} rad/C")
+                 f"at the tail {np.max(np.abs(sources['isf']['tail'])):.3g} rad/C, "
+                 f"at the amplitude loop's gate {np.max(np.abs(sources['isf']['gate'])):.3g} rad/C")
     offsets = np.array([1e4, 1e5, 1e6, 1e7])
     free = model.ssb_dbc(oscillator_psd(offsets, sources))
     lines.append("# free-running oscillator L(f): " + ", ".join(f"{level:.1f} dBc/Hz at {offset:.0e} Hz"

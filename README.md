@@ -134,11 +134,11 @@ bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 
 | Part | Design | Own bench | In the loop bench | Layout |
 |---|---|---|---|---|
-| `bias` | schematic; the divider's current from a core of its own | `bias` | yes | not drawn |
+| `bias` | schematic; the divider's current from a resistorless core of its own | `bias` | yes | not drawn |
 | `pfd` | schematic | `pfdcp` | yes | not drawn |
 | `chargepump` | schematic, 45 units of 20 uA a side, class-AB follower | `pfdcp` | yes | not drawn |
 | `loopfilter` | schematic, R2 1.75 kohm, C2 250 pF | `pfdcp`, `model` | yes | not drawn |
-| `vco`, `coil` | schematic (the coil is a pi model) | `vco` | yes (behavioural in the settling run) | not drawn |
+| `vco`, `coil` | schematic (the coil is a pi model), tail set by an amplitude loop | `vco` | yes (behavioural in the settling run) | not drawn |
 | `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 11,684 um2 |
 | `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
@@ -218,29 +218,30 @@ extracted one. `signoff sim signoff/sahclk.toml ilfd_drift --corner tt --samples
 build/ilfd_drift` runs it (the corner named is not used); with three ngspice runs at a time it
 took 17 minutes on the shared machine, and 25 with more runs beside it.
 
-Today's cells, run of commit fc23034 (`drift_margin_min_pct` = -28.25):
+Run of commit 50d01fb, on the short resistorless core that now feeds the divider
+(`drift_margin_min_pct` = -6.57):
 
 | Corner | Supply (V) | Reference (MHz) | Codes, searched at -40 C | Margin at 125 C (%) | Codes, searched at 125 C | Margin at -40 C (%) |
 |---|---|---|---|---|---|---|
-| tt | 1.71 | 45.8 | 32 to 34 | -7.43 | 2 to 6 | 3 or more |
-| tt | 1.71 | 48.0 | 38 to 40 | -3.83 | 10 to 12 | 3 or more |
-| tt | 1.89 | 45.8 | 31 to 32 | -12.00 | 0 to 6 | 3 or more |
-| tt | 1.89 | 48.0 | 36 to 38 | -7.61 | 11 to 12 | 3 or more |
-| ss | 1.71 | 45.8 | 37 to 38 | 3 or more | 14 to 15 | 3 or more |
-| ss | 1.71 | 48.0 | 42 to 44 | 3 or more | 20 to 22 | 3 or more |
-| ss | 1.89 | 45.8 | 39 to 42 | 3 or more | 18 to 20 | 3 or more |
-| ss | 1.89 | 48.0 | 46 to 47 | 3 or more | 23 to 24 | 3 or more |
-| ff | 1.71 | 45.8 | 24 | -24.91 | 0 | 3 or more |
-| ff | 1.71 | 48.0 | 28 to 30 | -22.18 | 0 | 3 or more |
-| ff | 1.89 | 45.8 | 22 to 24 | -28.25 | 0 | 3 or more |
-| ff | 1.89 | 48.0 | 27 to 28 | -23.21 | 0 | 3 or more |
+| tt | 1.71 | 45.8 | 38 to 40 | 2.19 | 42 to 44 | 2.12 |
+| tt | 1.71 | 48.0 | 44 to 46 | 2.41 | 48 to 49 | 3 or more |
+| tt | 1.89 | 45.8 | 34 to 36 | 3 or more | 39 to 42 | 3 or more |
+| tt | 1.89 | 48.0 | 39 to 41 | 3 or more | 46 to 48 | 3 or more |
+| ss | 1.71 | 45.8 | 47 to 48 | 3 or more | 55 to 56 | 3 or more |
+| ss | 1.71 | 48.0 | 52 to 54 | 3 or more | 60 to 62 | 3 or more |
+| ss | 1.89 | 45.8 | 44 to 46 | 3 or more | 54 to 55 | 3 or more |
+| ss | 1.89 | 48.0 | 50 to 52 | 3 or more | 59 to 61 | 3 or more |
+| ff | 1.71 | 45.8 | 27 to 29 | -3.15 | 14 to 22 | 3 or more |
+| ff | 1.71 | 48.0 | 32 to 33 | -1.57 | 27 to 30 | 2.79 |
+| ff | 1.89 | 45.8 | 24 to 26 | -6.57 | 0 | 3 or more |
+| ff | 1.89 | 48.0 | 29 to 30 | -4.06 | 14 to 24 | 3 or more |
 
-The bias cell's divider output rises with temperature, and the ring at a fixed code runs 21 to
-40 % faster at 125 C than at -40 C. Calibrated cold, the ring at tt and ff runs far above the
-channel when hot, and its lock range there reaches 9 to 19 % below its own centre at tt and 1.5
-to 6 % at ff, so the channel falls outside. At ss it reaches past the channel, 19 to 22 % below
-the centre. Calibrated hot, every case holds, but at ff the search at 125 C ends on code 0 with
-the ring 11 to 20 % above its target, so the trim cannot centre it there.
+At tt and ss the divider keeps lock after the move in every case. With ff devices a divider
+searched at -40 C runs 5 to 7 % faster at 125 C, and its lock range there reaches only one 1.5 %
+stair below the ring's own centre, so the channel falls outside. With ff devices at 1.89 V and
+125 C the search ends on code 0, which runs at 0.7449 GHz, 1.6 % above what 45.8 MHz needs. Both
+stand in `signoff/pending`. The earlier bias, which rose with temperature, gave -28.25 (run of
+commit fc23034).
 
 ## The loop bench
 

@@ -200,7 +200,10 @@ Random jitter and phase noise are estimates from simulated device noise, since n
 periodic noise analysis and its devices are silent in transient. The reference is noiseless in
 the jitter row. A typical 48 MHz crystal oscillator would add about 0.2 ps beside it.
 
-The specification's corners are not its whole range. At its crossings (slow devices and cold,
+The oscillator's tail is set by an amplitude loop, which holds the tank's differential peak within
+about 1.0 to 1.4 V at every corner and crossing, and the divide-by-2 takes its bias from a core
+of its own whose current falls slightly with temperature and follows neither the poly nor the
+device corner. The specification's corners are not its whole range. At its crossings (slow devices and cold,
 fast devices hot at low supply, passives against transistors) some blocks miss their plan
 targets, and `doc/corners.md` records each run. These misses stand in `signoff/pending` with
 their figures, and the section on open items below lists them.
@@ -298,12 +301,13 @@ binding.
 
 `signoff/pending` lists every figure not yet met, with its cause. In short:
 
-- At the crossings of the specification's ranges, the divide-by-2 cannot be centred with ff
-  devices at 1.71 V and 125 C, the tank swing leaves 0.9 to 1.5 V, the least Kvco falls to
-  128.4 MHz/V, and the static phase error is 54.3 ps at ss_cold. The divider's and oscillator's
-  bias over temperature is the cause of the first three.
-- A divider calibrated at one temperature is not yet shown to stay locked at the other end of
-  the range.
+- With ff devices at 125 C the divide-by-2's ring swings little, and the injection collapses it
+  above 1.0 V of tank swing. At 1.71 V and low R and C it centres but does not lock at the tank's
+  1.17 to 1.26 V, and at 1.89 V its code 0 runs 1.6 % above the channel.
+- For the same reason a divider calibrated cold with ff devices loses lock as the die warms to
+  125 C (`ilfd_drift` bench, margin -6.57 %). At tt and ss it keeps lock in both directions.
+- At the crossings the least Kvco falls to 119.5 MHz/V with ff devices and slow passives, and
+  the static phase error is 54.3 ps at ss_cold.
 - The detector and the divide-by-16 put up to 2.29 V across some devices, over the plan's
   1.95 V, and the divide-by-16 divides only to 1.3 GHz at ss_hot.
 - The hold's recovery from a rail and the ripple on the control line at twice the oscillator
