@@ -3,7 +3,9 @@
 
 * Enable inverter
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* At half this width enb fell 71 mV below ground after en rose, with ff devices at 1.89 V, -40 C
+* and slow passives, which put 1.96 V across XMEP
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PTAT core
 XMP1 ptat_ngate ptat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58

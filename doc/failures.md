@@ -239,14 +239,18 @@ after 5 ns, 1.48194 GHz from 15 ns, and then falls 0.003 % every 10 ns as the va
 return to their taps. tt, ss_hot and the four crossings settle in 0 to 27 ns.
 Fix: not made. It is the varactor-gate drift of the entry above on the first microsecond.
 
-### Loop's control path missing from the noise sources (open)
+### Loop's control path missing from the noise sources (partly open)
 Cause: `noise.oscillator_sources` holds every node of the cell and senses only `tankp`, `tankn`
 and `xvco.tail`. The 120 controlled units (drains on `tail`) and the pair are counted, but the
 noise that the diode, the comparator, the detector and the replica put on `xvco.agc_gate` reaches
 the tail through the units' gain and is left out, as the first cut's tail reference noise on
 `mirror` already was.
-Fix: not made. `xvco.agc_gate` (and `xvco.mirror`) want to be sensed and kicked in
-`oscillator_isf` like the tail, so that each device on them gets a sensitivity.
+Fix: `xvco.agc_gate` is now sensed in `oscillator_sources` and kicked in `oscillator_isf`, with
+kicks of 4 fC where the others carry 40 fC, since the gate moves 120 tail units from one diode.
+The diode, the mirror into the gate and the comparator half that drives it now have a
+sensitivity. The `model` bench at tt on commit 4982779 gives 0.4979 ps in the jitter row. The
+detector, the replica and the comparator's other half and tail reach the gate only through the
+comparator and are still left out (`vco_loop_noise` in `signoff/pending`), as is `xvco.mirror`.
 
 ## Charge pump
 
