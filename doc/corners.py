@@ -104,9 +104,17 @@ def loop_section(old):
     state, found, commit = run("loop", corner)
     if state == "not run":
         return old.get(heading), 0
-    lines = [f"## {heading}", "", f"The transistor loop bench once at {corner}. Run of commit {commit}.", "",
-             "| Figure | Value |", "|---|---|"]
-    lines += [f"| {name} | {found.get(name, '') if state == 'done' else state} |" for name in names]
+    lines = [f"## {heading}", "", f"The transistor loop bench once at {corner}. Run of commit {commit}."]
+    if state == "failed":
+        log = ROOT / "build" / f"crossings-loop-{corner}" / "spec" / "loop" / corner / "command.log"
+        errors = [line for line in log.read_text(errors="replace").split("\n") if line.startswith("Error")]
+        lines.append(f"The run stopped with `{errors[-1] if errors else 'no error line'}`. A figure it had not "
+                     "printed by then reads `not reached`.")
+    lines += ["", "| Figure | Value |", "|---|---|"]
+    if state in ("done", "failed"):
+        lines += [f"| {name} | {found.get(name, 'not reached')} |" for name in names]
+    else:
+        lines += [f"| {name} | {state} |" for name in names]
     return "\n".join(lines), int(state != "done")
 
 

@@ -34,7 +34,7 @@ Runs of commit 10a4e79.
 
 ## bias
 
-Runs of commit 10a4e79.
+Runs of commit d4ee8a7.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
@@ -44,9 +44,9 @@ Runs of commit 10a4e79.
 | iref_buf_ua | 18.597 | 21.607 | 23.490 | 17.321 |
 | start_ramp1us_ok | 1 | 1 | 1 | 1 |
 | start_ramp100us_ok | 1 | 1 | 1 | 1 |
-| start_enable_us | 0.788 | 0.585 | 0.611 | 0.679 |
+| start_enable_us | 0.789 | 0.584 | 0.611 | 0.679 |
 | start_enable_ok | 1 | 1 | 1 | 1 |
-| device_voltage_max_v | 1.7747 | 1.7611 | 1.7331 | 1.9614 |
+| device_voltage_max_v | 1.7693 | 1.7567 | 1.7305 | 1.9112 |
 
 ## tspc16
 
@@ -100,17 +100,18 @@ Runs of commit 10a4e79.
 ## loop at ff_hot_low
 
 The transistor loop bench once at ff_hot_low. Run of commit 10a4e79.
+The run stopped with `Error: MeasurementError: the pump moved the filter against the edge error in the transistor cycles`. A figure it had not printed by then reads `not reached`.
 
 | Figure | Value |
 |---|---|
-| band | failed |
-| ilfd_code | failed |
-| vctrl_preset_v | failed |
-| settling_run_settled | failed |
-| settling_run_settling_time_ns | failed |
-| settling_run_overshoot_pct | failed |
-| settling_run_lock_error_ps | failed |
-| settling_error_pct | failed |
-| overshoot_error_pct | failed |
-| transistor_preset_error_pct | failed |
-| lock_error_ps | failed |
+| band | 3 |
+| ilfd_code | 22 |
+| vctrl_preset_v | 0.7965 |
+| settling_run_settled | 1 |
+| settling_run_settling_time_ns | 895.20 |
+| settling_run_overshoot_pct | 23.01 |
+| settling_run_lock_error_ps | 22.77 |
+| settling_error_pct | 20.59 |
+| overshoot_error_pct | 20.67 |
+| transistor_preset_error_pct | 0.000 |
+| lock_error_ps | not reached |

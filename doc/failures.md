@@ -66,6 +66,13 @@ on the cells of this change gives `iref_ilfd` within 5 % after 0.40 us at tt, 0.
 and 0.15 us at ff_cold, and `iref_vco` after 0.65 us at ss_hot where it took 1.25 us. The shorter
 devices also changed the core's temperature coefficient (next note).
 
+### Enable inverter's output below ground after the faster start-up
+Cause: on the cells with the faster start-ups, the `bias` bench's enable toggle with ff devices at
+1.89 V, -40 C and slow passives took `enb` 71 mV below ground after `en` rose, which put 1.96 V
+across `XMEP` (crossing run of commit 10a4e79). The earlier cells gave 1.913 V there.
+Fix: `XMEN` twice as wide (1/0.15 um). The same crossing then gives 1.911 V, on `XMN2` (run of
+commit d4ee8a7).
+
 ### Divider bias rose with temperature
 Cause: the divider's resistorless core gave a current that goes as mobility times Vt squared, and
 with its long devices it rose 20 to 27 % from -40 to 125 C (development operating points over tt,
@@ -158,14 +165,13 @@ mean over the count window, where it sits within 0.4 mV of the pump's `vmid` at 
 ff_cold (CI run of commit a300d48), since the line carries about 0.1 V of the tank's second
 harmonic.
 
-### Swing outside 0.9 to 1.5 V at the crossings (open)
+### Swing outside 0.9 to 1.5 V at the crossings
 Cause: the oscillator's bias is the PTAT part alone, which follows Vt over R. At the crossings of
 the specification's ranges (`make crossings`, doc/corners.md) it falls to 35 uA with high R at
 -40 C and the swing drops to 0.57 V with ff devices and slow passives, and it rises to 71 uA with
 low R at 125 C, where the swing reaches 1.96 V and a device sees 2.07 V.
-Fix: not made yet. The tail wants a current that follows neither temperature nor the poly as
-strongly, for example the PTAT and Vgs/R parts in the share that flattens the swing rather than
-the current.
+Fix: the amplitude loop of the notes below. The `vco` runs of `make crossings` on commit 10a4e79
+give 1.015 to 1.379 V at the four crossings.
 
 ### No flat current holds the swing at every crossing
 Cause: a scratch sweep (the schematic of commit 76a48e3, an ideal current into `ibias`, bands 0
