@@ -119,11 +119,12 @@ bench's iref_cp again 20.0, 17.1 and 23.7 uA), all on the schematic:
 | Largest device voltage: vco, ilfd, tspc16, pfd (V) | 1.54, 1.83, 2.19, 2.15 | 1.57, 1.75, 1.99, 2.01 | 1.64, 1.91, 2.26, 2.29 | at most 1.95 |
 | Oscillator after `vco_en` rises, wait to an eighth of a band count (us), `model` bench | 0.09 | 0.09 | 0.09 | under the logic's 48 cycles |
 
-At the crossings of the specification's ranges (`doc/corners.md`, schematic, each run naming the
-commit of its cells) the tank swing leaves 0.9 to 1.5 V where the oscillator's PTAT bias moves
-from 35 to 71 uA, the static phase error reaches 54.3 ps at ss_cold and 0.4 V, and the divider
-cannot be centred with ff devices at 1.71 V and 125 C. These stand in `signoff/pending`. Every
-start of the bias cell and the pump passes at all four.
+At the crossings of the specification's ranges (`doc/corners.md`, each section naming the commit
+of its runs) the amplitude loop holds the tank swing within 1.015 to 1.379 V, and the bias cell
+starts at all four, `iref_ilfd` within 5 % at most 0.64 us after an enable toggle. The divider
+centres with ff devices at 1.71 V and 125 C but does not lock at the tank's swing there, the least
+Kvco is 119.5 MHz/V with ff devices and slow passives, and the static phase error reaches 54.3 ps
+at ss_cold and 0.4 V. These stand in `signoff/pending`.
 
 ![Phase error and control voltage after the 30 degree step](doc/lock_transient.png)
 
