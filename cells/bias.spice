@@ -59,10 +59,10 @@ XMID ilfd_rgate ilfd_rgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 
 * Start-up, PTAT core
 * The pull-up is poly, not a long PMOS, because on a fast supply ramp the long device's
 * channel charge pulled its drain to -2 V as it turned on. The enb switch sits next to the start node
-XRS1 vdd ptat_pullup vss sky130_fd_pr__res_xhigh_po w=0.35 l=60
+XRS1 vdd ptat_pullup vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
 XMS2 ptat_start enb ptat_pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS3 ptat_start ptat_ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMS4 ptat_pgate ptat_start ptat_ngate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 ptat_start ptat_ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMS4 ptat_pgate ptat_start ptat_ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS5 ptat_start enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 50 fF keeps the falling enb edge from kicking the start node below vss
 XCSP ptat_start vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -77,7 +77,7 @@ XMS10 ctat_start enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 
 XCSC ctat_start vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Start-up, divider core
-* The PTAT core's start-up is sized the same way. The sense device is twice the diode's W/L, so the kick holds until the core carries about
+* The sense device is twice the diode's W/L, so the kick holds until the core carries about
 * half the pull-up current. A 1 Mohm pull-up released it at a fifth of the final current,
 * and the core crept the rest of the way for 2 us.
 XRIS1 vdd ilfd_pullup vss sky130_fd_pr__res_xhigh_po w=0.35 l=60

@@ -24,42 +24,42 @@ reference rate runs both calibrations, detects lock and its loss, and holds the 
 
 ## Results
 
-Every row below but the flow's comes from the clean-clone CI run of commit e1a8ce6 (`.ci/run`, 73 minutes on 8
-cores, empty HOME, the locked files beside it), which ended SIGNOFF PASS for `signoff/sahclk.toml`
-and `signoff/ilfd.toml` with every planted fault caught. The `ilfd`, `model` and `loop` benches
-simulate the extracted divider with every other block on its schematic, and the loop model is
-fitted to the same blocks. The `logic` bench ran the RTL on the plant parameters measured on the
-blocks of commit b65469e with the divider extracted, which are the blocks of this commit. Every
-figure equals the one that the earlier clean-clone CI runs of commits 0faee17, a300d48, ad04f70
-and 860fd36 gave for the rows they shared. The flow's rows come from the `flow` bench run of
-commit 5ff3fad, which added the slow library's cold end and timed the divided clock at 12.5 ns,
-and the clean-clone CI run of commit bab2fff printed the same.
-`doc/datasheet.md` gives the same rows with their margins.
+Every row below comes from the clean-clone CI run of commit deb2b51 (`.ci/run`, empty HOME, the
+locked files beside it), which ended SIGNOFF PASS for `signoff/ilfd.toml` and met 24 of the 25 rows
+of `signoff/sahclk.toml`, with every planted fault caught. The 25th, the static phase error over 20
+mismatch samples, had 19 values: sample 8 stopped at its first time step. The PTAT core's faster
+start-up of that commit was the cause (the same deck ran through with it put back), and it was put
+back after that run, so the final cells differ from that run's only in a start-up that is off once
+the bias has started (`doc/failures.md`); the 20 samples on the final cells are in the next
+paragraph. The `ilfd`, `model` and `loop` benches simulate the extracted divider with every other
+block on its schematic, and the loop model is fitted to the same blocks. The `logic` bench ran the
+RTL on the plant parameters measured on that commit's blocks. The flow's rows equal those of the
+`flow` bench run of commit 5ff3fad. `doc/datasheet.md` gives the same rows with their margins.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.4656 | 1.3006 | 1.2819 | 1.3210 | `vco` bench, schematic | met |
-| Highest frequency covered (GHz) | at least 1.536 | 1.7029 | 1.6852 | 1.7044 | `vco` bench, schematic | met |
-| Least overlap of adjacent bands (%) | at least 0 | 8.91 | 7.70 | 9.32 | `vco` bench, schematic | met |
+| Lowest frequency covered (GHz) | at most 1.4656 | 1.2981 | 1.2801 | 1.3189 | `vco` bench, schematic | met |
+| Highest frequency covered (GHz) | at least 1.536 | 1.7022 | 1.6911 | 1.6995 | `vco` bench, schematic | met |
+| Least overlap of adjacent bands (%) | at least 0 | 9.09 | 7.86 | 9.30 | `vco` bench, schematic | met |
 | Divider lock, lowest input (GHz) | at most 1.4509 | 1.4331 or lower | 1.4331 or lower | 1.4331 or lower | `ilfd` bench, extracted divider | met |
 | Divider lock, highest input (GHz) | at least 1.5514 | 1.5755 or higher | 1.5755 or higher | 1.5755 or higher | `ilfd` bench, extracted divider | met |
 | Divider alone, least lock range beyond the channel (%) | at least 1 | 15 or more | 15 or more | 9.35 | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone | met |
-| Static phase error (ps) | at most 50 | 12.9 | 6.7 | 13.9 | `pfdcp` bench, schematic | met |
-| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 3.7 to 39.8 | | | `pfdcp` bench, schematic | met |
-| Reference spur (dBc) | at most -40 (stretch -45) | -66.6 | -63.1 | -59.1 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
-| Loop bandwidth, least (MHz) | at least 1.5 | 1.96 | 2.25 | 1.78 | `model` bench, model | met |
-| Loop bandwidth, largest (MHz) | at most 4 | 2.24 | 2.62 | 2.06 | `model` bench, model | met |
-| Phase margin, least (degrees) | at least 50 | 60.3 | 59.4 | 57.9 | `model` bench, model | met |
-| Lock time from enable, worst channel and path (us) | at most 30 | 22.5 | 22.5 | 22.5 | `model` bench, model of every path of the sequencer | met |
+| Static phase error (ps) | at most 50 | 13.0 | 6.7 | 13.9 | `pfdcp` bench, schematic | met |
+| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 19 of 20 samples | | | `pfdcp` bench, schematic | no value in this run |
+| Reference spur (dBc) | at most -40 (stretch -45) | -64.4 | -64.0 | -66.5 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
+| Loop bandwidth, least (MHz) | at least 1.5 | 1.97 | 2.22 | 1.70 | `model` bench, model | met |
+| Loop bandwidth, largest (MHz) | at most 4 | 2.25 | 2.64 | 1.97 | `model` bench, model | met |
+| Phase margin, least (degrees) | at least 50 | 60.3 | 59.5 | 57.6 | `model` bench, model | met |
+| Lock time from enable, worst channel and path (us) | at most 30 | 22.5 | 22.9 | 22.5 | `model` bench, model of every path of the sequencer | met |
 | Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.50 | | | `model` bench, model with simulated device noise | met, stretch met |
-| Power (mW) | at most 36 | 23.3 | | | `model` bench, block currents with the divider extracted at its searched code | met |
-| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.9 | | | `loop` bench, ten cycles on transistors, extracted divider | met |
-| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.9 | 31.0 | 35.2 | `loop` bench, ten cycles on transistors, extracted divider | met |
-| Settling time, settling run against the model (%) | at most 20 | 7.7 (896 against 832 ns) | 5.9 (750 against 708 ns) | 8.1 (873 against 808 ns) | `loop` bench settling run, extracted divider, and model | met |
-| Overshoot, settling run against the model (%) | at most 20 | 8.0 (17.6 against 16.3 %) | 4.9 (10.7 against 10.2 %) | 4.3 (23.1 against 22.1 %) | `loop` bench settling run, extracted divider, and model | met |
+| Power (mW) | at most 36 | 22.7 | | | `model` bench, block currents with the divider extracted at its searched code | met |
+| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.7 | | | `loop` bench, ten cycles on transistors, extracted divider | met |
+| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.7 | 31.3 | 35.1 | `loop` bench, ten cycles on transistors, extracted divider | met |
+| Settling time, settling run against the model (%) | at most 20 | 5.1 (874 against 832 ns) | 2.9 (729 against 708 ns) | 5.1 (895 against 852 ns) | `loop` bench settling run, extracted divider, and model | met |
+| Overshoot, settling run against the model (%) | at most 20 | 6.8 (17.3 against 16.2 %) | 0.1 (10.1 against 10.1 %) | 4.0 (24.8 against 23.8 %) | `loop` bench settling run, extracted divider, and model | met |
 | Logic bench failures | 0 | 0 of 108 | | | `logic` bench, RTL in Icarus with the plant | met |
 | Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus | met |
-| Logic's routing and antenna violations | 0 | 0 | | | `flow` bench, the logic's routed layout, run of commit 5ff3fad | met |
+| Logic's routing and antenna violations | 0 | 0 | | | `flow` bench, the logic's routed layout | met |
 | Logic's setup slack at the slow corner, worse of ss at 100 and -40 C, 5 % derate (ns) | at least 0 | +0.682 | | | `flow` bench, same run | met |
 | Logic's hold slack at the slow corner, worse of ss at 100 and -40 C, 5 % derate (ns) | at least 0 | +0.233 | | | `flow` bench, same run | met |
 | Logic's setup slack at the fast corner, 5 % derate (ns) | at least 0 | +5.079 | | | `flow` bench, same run | met |
@@ -81,10 +81,11 @@ The lock time replays the sequencer on the fitted blocks, with its constants rea
 At each channel every way the trim search, its confirming count and the band search can end over
 the starting phase is followed into acquisition, judged at window ends up to the 256-cycle
 timeout, and a park counts as no lock. The divider is taken to free-run beyond the plan's ±8.5 %
-injection range, so flat band counts are possible. In the CI run of commit e1a8ce6 (model, fitted
-to the extracted divider and the other blocks' schematics; the runs of commits 860fd36 and 61ec786
-printed the same) every channel at every corner took the plain path (searches without a confirming count or
-flat counts, lock on the first acquisition) on 2 to 6 paths, with no park. The longest took 1031
+injection range, so flat band counts are possible. In the CI run of commit deb2b51 (model, fitted
+to the extracted divider and the other blocks' schematics) every channel at every corner took the
+plain path (searches without a confirming count or flat counts, lock on the first acquisition) on 1
+to 6 paths, with no park, except at ss_hot and 48.0 MHz, where the search can end on code 63 and
+one path takes the confirming count (1099 cycles, 22.9 us). The longest plain path took 1031
 cycles, 22.5 us at 45.8 MHz, of which 128 are acquisition and 3 the lock flag's `fb`
 synchroniser. A path with no timeout but with a confirmed end code, flat counts and a whole
 acquisition would take 1491 cycles, 32.6 us at 45.8 MHz, beyond the row, and a path with a
@@ -331,11 +332,14 @@ gave identical `values.csv` for both configurations in 64 minutes (SIGNOFF PASS 
 20 to 22 minutes a corner, `flow` 12). The run of commit bab2fff, with the flow at three library
 corners and `fb` timed at 12.5 ns, took 69 minutes and ended SIGNOFF PASS in both; its figures
 differ from those runs only in the flow's rows, which equal the `flow` bench run of commit
-5ff3fad. `make mismatch` runs the detector
+5ff3fad. The run of commit deb2b51, with the new divider bias and the oscillator's amplitude loop,
+took 64 minutes; `signoff/ilfd.toml` ended SIGNOFF PASS and `signoff/sahclk.toml` met 24 of 25
+rows, the mismatch row having 19 of its 20 samples (see Results). `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges
-one after another (several hours) and writes `doc/corners.md`, `make logic-parameters` measures
+one after another (several hours; `CROSSING_BENCHES="bias vco ilfd"` picks benches) and writes `doc/corners.md`, `make crossing-loop` runs the
+transistor loop bench once at the `ff_hot_low` crossing, `make logic-parameters` measures
 the logic bench's plant at every corner again (about 30 minutes a corner),
 `make flow` runs the `flow` bench outside signoff, in `build/flow`,
 `make logic-timing` synthesises the logic with Yosys for the sky130_fd_sc_hd cells and times it

@@ -78,9 +78,10 @@ With the oscillator off, the injection gate sits at its working bias, so the rin
 with the load it has in operation.
 
 The model replays every path of this sequence on the fitted blocks at each corner
-(`doc/lock_sequence.png`). In the clean-clone CI run of commit e1a8ce6 every channel at every corner took the
+(`doc/lock_sequence.png`). In the clean-clone CI run of commit deb2b51 every channel at every corner took the
 plain path, with no confirming count, no flat counts and lock on the first acquisition, and the
-longest took 1031 cycles, 22.5 us at 45.8 MHz (model). A path with a confirming count, flat
+longest took 1031 cycles, 22.5 us at 45.8 MHz (model), except at ss_hot and 48.0 MHz, where the
+search can end on code 63 and one path takes the confirming count, 1099 cycles or 22.9 us. A path with a confirming count, flat
 counts and a whole acquisition would take 1491 cycles, 32.6 us, over the specification's 30 us,
 but it did not occur at any corner or channel.
 
@@ -153,42 +154,43 @@ every band, channel and control point that it runs, and the margin is the least 
 corners, in the row's unit. Rows held at tt alone are specified there. The logic's and the flow's
 benches run once, the flow at its own slow and fast library corners, so their rows stand under
 tt. The table is written by `doc/datasheet.py` from the `spec/values.csv` of both configurations
-in the clean-clone CI run of commit bab2fff (69 minutes on 8 cores, SIGNOFF PASS for
-`signoff/sahclk.toml` and `signoff/ilfd.toml`). Every figure in it but the flow's equals the one
-that the CI runs of commits e1a8ce6 and 85cdc2d gave, which the plots and the power table below
-come from.
+in the clean-clone CI run of commit deb2b51 (SIGNOFF PASS for `signoff/ilfd.toml`; for
+`signoff/sahclk.toml` 24 of 25 rows, since mismatch sample 8 of the `pfdcp` bench at tt stopped at
+its first time step. The same deck ran through once the PTAT core's first start-up was put back,
+as it is now (`doc/failures.md`). The final cells differ from that run's only in that start-up, which is off
+once the bias has started. The plots and the power table below come from the same run.
 
 <!-- rows: start -->
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.301 | 1.282 | 1.321 | 0.1446 GHz | `vco` bench, schematic, clean-clone CI run of commit bab2fff |
-| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.703 | 1.685 | 1.704 | 0.1492 GHz | `vco` bench, schematic, clean-clone CI run of commit bab2fff |
-| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 8.906 | 7.698 | 9.316 | 7.698 % | `vco` bench, schematic, clean-clone CI run of commit bab2fff |
-| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.433 | 1.433 | 1.433 | 0.0178 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit bab2fff |
-| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.575 | 1.575 | 1.575 | 0.0241 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit bab2fff |
-| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 12.94 | 6.69 | 13.9 | 36.1 ps | `pfdcp` bench, schematic, clean-clone CI run of commit bab2fff |
-| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps | 39.83 |  |  | 10.17 ps | `pfdcp` bench, schematic, clean-clone CI run of commit bab2fff, worst of 20 mismatch samples |
-| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -66.59 | -63.11 | -59.11 | 19.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit bab2fff |
-| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -66.59 | -63.11 | -59.11 | 14.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit bab2fff |
-| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 1.956 | 2.25 | 1.78 | 0.2801 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
-| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.238 | 2.622 | 2.064 | 1.378 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
-| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 60.33 | 59.44 | 57.91 | 7.91 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
-| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.51 | 22.51 | 7.489 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
-| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.5041 |  |  | 0.9959 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
-| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.5041 |  |  | 0.6959 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit bab2fff |
-| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 23.33 |  |  | 12.67 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit bab2fff |
-| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 34.87 |  |  | 65.13 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit bab2fff |
-| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 34.87 | 31.01 | 35.15 | 64.85 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit bab2fff |
-| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 7.69 | 5.88 | 8.11 | 11.89 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit bab2fff |
-| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 7.98 | 4.9 | 4.33 | 12.02 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit bab2fff |
-| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit bab2fff |
-| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit bab2fff |
-| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit bab2fff |
-| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 0.6822 |  |  | 0.6822 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit bab2fff |
-| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.2334 |  |  | 0.2334 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit bab2fff |
-| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.079 |  |  | 5.079 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit bab2fff |
-| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1609 |  |  | 0.1609 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit bab2fff |
-| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 15 | 9.345 | 8.345 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit bab2fff |
+| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.298 | 1.28 | 1.319 | 0.1467 GHz | `vco` bench, schematic, clean-clone CI run of commit deb2b51 |
+| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.702 | 1.691 | 1.699 | 0.1551 GHz | `vco` bench, schematic, clean-clone CI run of commit deb2b51 |
+| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 9.093 | 7.862 | 9.297 | 7.862 % | `vco` bench, schematic, clean-clone CI run of commit deb2b51 |
+| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.433 | 1.433 | 1.433 | 0.0178 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit deb2b51 |
+| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.575 | 1.575 | 1.575 | 0.0241 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit deb2b51 |
+| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 13 | 6.69 | 13.9 | 36.1 ps | `pfdcp` bench, schematic, clean-clone CI run of commit deb2b51 |
+| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps |  |  |  | no figure in this run | `pfdcp` bench, schematic, clean-clone CI run of commit deb2b51, worst of 20 mismatch samples |
+| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -64.36 | -63.99 | -66.48 | 23.99 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit deb2b51 |
+| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -64.36 | -63.99 | -66.48 | 18.99 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit deb2b51 |
+| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 1.967 | 2.22 | 1.695 | 0.195 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
+| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.25 | 2.642 | 1.966 | 1.358 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
+| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 60.27 | 59.48 | 57.62 | 7.62 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
+| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.9 | 22.51 | 7.104 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
+| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.4979 |  |  | 1.002 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
+| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.4979 |  |  | 0.7021 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
+| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 22.7 |  |  | 13.3 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit deb2b51 |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 34.74 |  |  | 65.26 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit deb2b51 |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 34.74 | 31.29 | 35.09 | 64.91 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit deb2b51 |
+| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 5.13 | 2.94 | 5.13 | 14.87 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit deb2b51 |
+| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 6.77 | 0.09 | 3.97 | 13.23 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit deb2b51 |
+| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit deb2b51 |
+| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit deb2b51 |
+| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit deb2b51 |
+| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 0.6822 |  |  | 0.6822 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit deb2b51 |
+| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.2334 |  |  | 0.2334 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit deb2b51 |
+| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.079 |  |  | 5.079 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit deb2b51 |
+| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1609 |  |  | 0.1609 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit deb2b51 |
+| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 15 | 9.345 | 8.345 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit deb2b51 |
 <!-- rows: end -->
 
 The divider's lock edges are walked outward from the channel only as far as the search's error
@@ -210,19 +212,19 @@ their figures, and the section on open items below lists them.
 
 ## Power
 
-Supply current at tt by block, from the `model` bench of the clean-clone CI run of commit e1a8ce6 (schematic
+Supply current at tt by block, from the `model` bench of the clean-clone CI run of commit deb2b51 (schematic
 blocks, divider extracted, both dividers at the trim code that the search ends on):
 
 | Block | Current (mA) |
 |---|---|
-| Oscillator and coil | 5.29 |
-| Output buffer at the converter's load | 3.88 |
-| Divide-by-2 | 1.97 |
+| Oscillator and coil, amplitude loop included | 5.09 |
+| Output buffer at the converter's load | 3.85 |
+| Divide-by-2 | 1.86 |
 | Divide-by-16 | 0.11 |
 | Charge pump with its follower | 1.50 |
 | Detector | 0.06 |
 | Bias | 0.15 |
-| Analog total, 23.3 mW at 1.8 V | 12.96 |
+| Analog total, 22.7 mW at 1.8 V | 12.61 |
 
 The logic draws 1.04 mW at ss_100C_1v60 and 1.51 mW at ff_n40C_1v95 by the flow's own power
 report (Logic implementation below), which takes the constraints' clock rates (50 MHz reference,
@@ -245,7 +247,7 @@ flops must see their data within one period even though the clocks are asynchron
 `make lvs` fails as installed, so it is not run, and the logic's layout is not compared with its
 netlist here. The figures come from the routed layout with the flow's extracted parasitics, in the
 `flow` bench run of commit 5ff3fad (`python3 benches/flow.py`, 12 minutes on two threads); the
-clean-clone CI run of commit bab2fff printed the same:
+clean-clone CI runs of commits bab2fff and deb2b51 printed the same:
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -271,24 +273,24 @@ repair left above its 50 ps margin.
 ![Tuning curves](tuning_curves.png)
 
 Every band's frequency at 0.4, 0.85 and 1.3 V of control at the three corners (`vco` bench,
-schematic, clean-clone CI run of commit e1a8ce6, drawn by `doc/plots/tuning_curves.py` from the runs' logs). The grey band is the channel, 1.4656 to 1.536 GHz.
+schematic, clean-clone CI run of commit deb2b51, drawn by `doc/plots/tuning_curves.py` from the runs' logs). The grey band is the channel, 1.4656 to 1.536 GHz.
 
 ![Longest path to lock](lock_sequence.png)
 
 The longest path from `enable` to `locked` at each corner and at five reference frequencies
-from 45.8 to 48.0 MHz, as the model replays the sequencer (`model` bench, clean-clone CI run of commit e1a8ce6, drawn by
+from 45.8 to 48.0 MHz, as the model replays the sequencer (`model` bench, clean-clone CI run of commit deb2b51, drawn by
 `doc/plots/lock_sequence.py`).
 
 ![Phase error after the 30 degree step](lock_transient.png)
 
 The phase error and control voltage after a 30 degree reference step at tt, from the `loop`
 bench's settling run (transistor detector, pump, filter and bias, with the oscillator and
-dividers behavioural and fitted to their benches, clean-clone CI run of commit e1a8ce6), drawn by
+dividers behavioural and fitted to their benches, clean-clone CI run of commit deb2b51), drawn by
 `doc/plots/lock_transient.py`.
 
 ![Phase noise by source](phase_noise.png)
 
-The output's phase noise at tt by source (`model` bench, clean-clone CI run of commit e1a8ce6, an estimate
+The output's phase noise at tt by source (`model` bench, clean-clone CI run of commit deb2b51, an estimate
 from simulated device noise, drawn by `doc/plots/phase_noise.py`). The shaded band is the specification's 10 kHz to 20 MHz.
 
 ![Layout of the divide-by-2](ilfd_layout.png)

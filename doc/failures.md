@@ -61,13 +61,23 @@ core crept the rest of the way on its own. Its loop gain sits near one, since th
 gate follows the core current, and its nodes carried about 12 pF of gate (128 fingers of 5/2 um).
 Fix: the core's devices at a quarter of the area with the same W/L, a 340 kohm pull-up (0.35/60 um
 xhigh poly) and a sense device of twice the diode's W/L, so the kick holds until the core carries
-about half the pull-up current. The PTAT core's start-up was changed the same way. The `bias` bench
-on the cells of this change gives `iref_ilfd` within 5 % after 0.40 us at tt, 0.63 us at ss_hot
-and 0.15 us at ff_cold, and `iref_vco` after 0.65 us at ss_hot where it took 1.25 us. The shorter
-devices also changed the core's temperature coefficient (next note).
+about half the pull-up current. The `bias` bench on the cells of this change gives `iref_ilfd`
+within 5 % after 0.40 us at tt, 0.63 us at ss_hot and 0.15 us at ff_cold. The shorter devices also
+changed the core's temperature coefficient (see "Divider bias rose with temperature" below).
+
+### A mismatch sample stopped at its first time step after the PTAT start-up was changed
+Cause: the PTAT core's start-up had been given the same pull-up, sense and kick as the divider
+core's, which brought `iref_vco` within 5 % after 0.65 us at ss_hot where it took 1.25 us. In the
+clean-clone CI run of commit deb2b51 the `pfdcp` bench's mismatch sample 8 at tt then stopped at
+2.9e-16 s of its charge run with "Timestep too small", so `static_phase_error_mismatch` had 19 of
+20 values. The same deck run again with the divider core's start-up or the enable inverter put
+back still stopped, and with the PTAT core's start-up put back it ran through.
+Fix: the PTAT core keeps its first start-up (1 Mohm pull-up, 0.42/2 um kick). `iref_vco` again
+needs 1.25 us at ss_hot, which the oscillator does not use before `vco_en`, after the divider
+search.
 
 ### Enable inverter's output below ground after the faster start-up
-Cause: on the cells with the faster start-ups, the `bias` bench's enable toggle with ff devices at
+Cause: on the cells with the faster start-ups of both cores, the `bias` bench's enable toggle with ff devices at
 1.89 V, -40 C and slow passives took `enb` 71 mV below ground after `en` rose, which put 1.96 V
 across `XMEP` (crossing run of commit 10a4e79). The earlier cells gave 1.913 V there.
 Fix: `XMEN` twice as wide (1/0.15 um). The same crossing then gives 1.911 V, on `XMN2` (run of
