@@ -333,8 +333,9 @@ gave identical `values.csv` for both configurations in 64 minutes (SIGNOFF PASS 
 corners and `fb` timed at 12.5 ns, took 69 minutes and ended SIGNOFF PASS in both; its figures
 differ from those runs only in the flow's rows, which equal the `flow` bench run of commit
 5ff3fad. The run of commit deb2b51, with the new divider bias and the oscillator's amplitude loop,
-took 64 minutes; `signoff/ilfd.toml` ended SIGNOFF PASS and `signoff/sahclk.toml` met 24 of 25
-rows, the mismatch row having 19 of its 20 samples (see Results). `make mismatch` runs the detector
+took 92 minutes, 28 of them in the three planted faults of `signoff/sahclk.toml`, all caught;
+`signoff/ilfd.toml` ended SIGNOFF PASS and `signoff/sahclk.toml` SIGNOFF FAIL on one row, the
+mismatch row having 19 of its 20 samples (see Results). `make mismatch` runs the detector
 and pump's 20 mismatch samples at tt (about an hour on one core), `make signoff` the whole
 sign-off, `make whole-loop CORNER=tt` the whole loop through the step (35 minutes or more),
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges

@@ -34,19 +34,19 @@ Runs of commit 10a4e79.
 
 ## bias
 
-Runs of commit d4ee8a7.
+Runs of commit 39e70f8.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | iref_cp_ua | 18.617 | 21.627 | 23.529 | 17.327 |
-| iref_vco_ua | 34.899 | 70.708 | 71.235 | 35.690 |
+| iref_vco_ua | 34.899 | 70.708 | 71.234 | 35.690 |
 | iref_ilfd_ua | 16.115 | 16.550 | 15.518 | 19.040 |
 | iref_buf_ua | 18.597 | 21.607 | 23.490 | 17.321 |
 | start_ramp1us_ok | 1 | 1 | 1 | 1 |
 | start_ramp100us_ok | 1 | 1 | 1 | 1 |
-| start_enable_us | 0.789 | 0.584 | 0.611 | 0.679 |
+| start_enable_us | 1.286 | 0.881 | 1.053 | 0.685 |
 | start_enable_ok | 1 | 1 | 1 | 1 |
-| device_voltage_max_v | 1.7693 | 1.7567 | 1.7305 | 1.9112 |
+| device_voltage_max_v | 1.7691 | 1.7568 | 1.7304 | 1.9100 |
 
 ## tspc16
 
