@@ -30,8 +30,8 @@ of `signoff/sahclk.toml`, with every planted fault caught. The 25th, the static 
 mismatch samples, had 19 values: sample 8 stopped at its first time step. The PTAT core's faster
 start-up of that commit was the cause (the same deck ran through with it put back), and it was put
 back after that run, so the final cells differ from that run's only in a start-up that is off once
-the bias has started (`doc/failures.md`); the 20 samples on the final cells are in the next
-paragraph. The `ilfd`, `model` and `loop` benches simulate the extracted divider with every other
+the bias has started (`doc/failures.md`); the 20 samples on the final cells are in the paragraph
+after the table. The `ilfd`, `model` and `loop` benches simulate the extracted divider with every other
 block on its schematic, and the loop model is fitted to the same blocks. The `logic` bench ran the
 RTL on the plant parameters measured on that commit's blocks. The flow's rows equal those of the
 `flow` bench run of commit 5ff3fad. `doc/datasheet.md` gives the same rows with their margins.
@@ -64,6 +64,11 @@ RTL on the plant parameters measured on that commit's blocks. The flow's rows eq
 | Logic's hold slack at the slow corner, worse of ss at 100 and -40 C, 5 % derate (ns) | at least 0 | +0.233 | | | `flow` bench, same run | met |
 | Logic's setup slack at the fast corner, 5 % derate (ns) | at least 0 | +5.079 | | | `flow` bench, same run | met |
 | Logic's hold slack at the fast corner, 5 % derate (ns) | at least 0 | +0.161 | | | `flow` bench, same run | met |
+
+On the final cells, with the PTAT core's first start-up, the `pfdcp` bench's 20 mismatch samples at
+tt (`signoff sim signoff/sahclk.toml pfdcp --corner tt --samples 20`, cells of commit 39e70f8) all
+ran through and gave 3.50 to 39.83 ps of static phase error, sample 8 18.99 ps, against the
+specification's 50 ps. That is a `signoff sim` run, not the whole sign-off.
 
 The divider's edges are walked from the channel out to 1.4331 and 1.5755 GHz, the lock range that
 the search's error asks for, and every searchable code at both swings held lock to both ends, so

@@ -158,7 +158,8 @@ in the clean-clone CI run of commit deb2b51 (SIGNOFF PASS for `signoff/ilfd.toml
 `signoff/sahclk.toml` 24 of 25 rows, since mismatch sample 8 of the `pfdcp` bench at tt stopped at
 its first time step. The same deck ran through once the PTAT core's first start-up was put back,
 as it is now (`doc/failures.md`). The final cells differ from that run's only in that start-up, which is off
-once the bias has started. The plots and the power table below come from the same run.
+once the bias has started. On the final cells the 20 samples all ran through and gave 3.50 to
+39.83 ps (`signoff sim` of the `pfdcp` bench at tt with 20 samples, cells of commit 39e70f8). The plots and the power table below come from the same run.
 
 <!-- rows: start -->
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
