@@ -61,3 +61,18 @@ def test_coil_noise_of_a_known_series_loss(corner):
     expected = 4 * BOLTZMANN * KELVIN * 2 / (2 ** 2 + reactance ** 2)
     assert found["tankp"] == pytest.approx(expected, rel=1e-3, abs=0)
     assert found["tankn"] == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_isf_with_a_smaller_charge_on_one_node(corner):
+    # The same tank, with tankn kicked by a quarter of the charge: its sensitivity in rad/C must
+    # not change, so a sensitivity divided by the wrong charge reads four times off
+    lines = ["L1 tankp tankn 4n", "C1 tankp 0 2p", "C2 tankn 0 2p", "R1 tankp 0 1g", "R2 tankn 0 1g",
+             "Bsustain tankp tankn I = -1m * V(tankp, tankn) + 5.333m * V(tankp, tankn) ** 3",
+             "Istart 0 tankp PULSE(0 20m 0.1n 10p 10p 40p 1)"]
+    frequency = 1 / (2 * np.pi * np.sqrt(4e-9 * 1e-12))
+    result = noise.isf_runs(corner, "tank_quarter", lines, ("tankp", "tankn"), {"tankp": 16, "tankn": 16},
+                            1 / frequency, start=8e-9, charges={"tankn": 10e-15})
+    scale = 1 / (2e-12 * 0.5)
+    expected = np.cos(result["grid"]) * scale
+    assert np.max(np.abs(result["sensitivity"]["tankp"] - expected)) < 0.08 * scale
+    assert np.max(np.abs(result["sensitivity"]["tankn"] + expected)) < 0.1 * scale

@@ -86,14 +86,14 @@ commit d4ee8a7).
 ### Divider bias rose with temperature
 Cause: the divider's resistorless core gave a current that goes as mobility times Vt squared, and
 with its long devices it rose 20 to 27 % from -40 to 125 C (development operating points over tt,
-ss and ff devices, 1.71 and 1.89 V and every R corner). At a fixed code the ring followed it, by
+ss and ff devices, 1.71 and 1.89 V and every R corner, from scripts not kept in the repository). At a fixed code the ring followed it, by
 24 to 32 % (D17 of the review), so a divider searched cold lost its lock as the die warmed, and
 with ff devices at 1.71 V and 125 C even code 0 ran above the channel.
 Fix: the shorter devices of the previous note, which give a current 4 to 8 % lower at 125 C than at
 -40 C and about 9 % higher at 1.89 V than at 1.71 V, and `iref_ilfd` taken from this core alone
 (six 1.4/2 um fingers, 16.0 uA at tt). Mixes with the PTAT and Vgs/R parts were worked out first
 from free-running runs of the extracted divider alone at code 24 on an ideal bias (development
-runs over the same grid): every mix followed the poly's spread or left the drift above 12 %,
+runs over the same grid, scripts not kept): every mix followed the poly's spread or left the drift above 12 %,
 because the ring's own frequency at a fixed current moves with temperature in a way that depends
 on the devices (-14 % from -40 to 125 C with ss devices at 1.71 V, +12 % with ff devices at
 1.89 V, within 3 % at tt). No share of currents that are the same over the device corners can
