@@ -102,10 +102,20 @@ XMdrv_ud_p gate_up_dummy pre_up_dummy vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.1
 XMdrv_ud_n gate_up_dummy pre_up_dummy cascode_p vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=10 ad=13.05 as=13.05 pd=95.8 ps=95.8
 
 * Hold level and gate
-XRvmid_top vdd vmid vss sky130_fd_pr__res_high_po w=1 l=64
-XRvmid_bottom vmid vss vss sky130_fd_pr__res_high_po w=1 l=57
-XMhold_n out hold vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMhold_p out holdb vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The divider is five of the first cut's 9.6 kohm units in parallel, about 1.9 kohm, so that with
+* the switch and R2 the line comes back from a rail against C2 with about 1 us (the first cut
+* took 4 us at ss_hot). It draws about 230 uA, so it runs only while hold is asserted, and vmid
+* floats otherwise, which leaves the open switch nothing to leak into.
+* Header and footer are wide enough, and in about the ratio of the two resistors, to keep the
+* level within 1 mV of the first cut's 0.4716 of vdd at every corner and crossing.
+XMvmid_head vmid_top holdb vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=55.68 as=55.68 pd=402.56 ps=402.56
+XRvmid_top vmid_top vmid vss sky130_fd_pr__res_high_po w=1 l=64 m=5
+XRvmid_bottom vmid vmid_foot vss sky130_fd_pr__res_high_po w=1 l=57 m=5
+XMvmid_foot vmid_foot hold vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+* Near 0.85 V at 1.71 V and -40 C a regular-Vt pair hardly conducts (the line stayed 210 mV high
+* at ss_cold), so the NMOS is low-Vt
+XMhold_n out hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMhold_p out holdb vmid vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * Follower input pairs
 XMamp_n1 fold_a dummy tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
@@ -176,8 +186,10 @@ Cw_ibias ibias vss 6f
 Cw_cascode_n cascode_n vss 6f
 Cw_cascode_p cascode_p vss 6f
 Cw_start_gate start_gate vss 2f
-Cw_holdb holdb vss 3f
+Cw_holdb holdb vss 6f
 Cw_vmid vmid vss 4f
+Cw_vmid_top vmid_top vss 2f
+Cw_vmid_foot vmid_foot vss 2f
 Cw_drive_p drive_p vss 2f
 Cw_drive_n drive_n vss 2f
 Cw_mirror_top mirror_top vss 1f

@@ -203,6 +203,48 @@ def test_detector_slips_with_the_sign_of_the_error(tmp_path):
     assert model.error == 0
 
 
+def test_held_line_recovers_toward_the_hold_level_from_either_rail(tmp_path):
+    params = write_params(tmp_path)
+    tau = plant.HOLD_TIME_CONSTANT
+    for rail in (0.0, 1.8):
+        model = plant.Plant(params, 46.9e6)
+        model.run_to_rail(rail)
+        # Tracking leaves a pinned line at its rail, outside the window
+        model.controls(0.0, 1, 0)
+        model.reference_edge(0.0, 3, 0, 1)
+        model.reference_edge(0.0, 3, 0.3, 1)
+        assert model.vctrl == rail
+        # Hold rises: the first edge keeps the rail, and one time constant later 1/e of the error is left
+        model.controls(1e-6, 0, 1)
+        assert model.vctrl == rail
+        model.controls(1e-6 + tau / 2, 0, 1)
+        model.controls(1e-6 + tau, 0, 1)
+        assert (model.vctrl - params.hold) / (rail - params.hold) == pytest.approx(math.exp(-1), abs=1e-9)
+        model.controls(1e-6 + 10 * tau, 0, 1)
+        assert abs(model.vctrl - params.hold) * 1e3 == pytest.approx(abs(rail - params.hold) * 1e3 * math.exp(-10), abs=1e-6)
+    # The recovery is fast enough that 459 cycles at 48 MHz leave less than a tenth of a count
+    assert 0.95 * math.exp(-459 / 48e6 / tau) < 4e-3
+
+
+def test_released_line_keeps_its_value_and_a_new_hold_starts_afresh(tmp_path):
+    params = write_params(tmp_path)
+    model = plant.Plant(params, 46.9e6)
+    model.run_to_rail(0.0)
+    model.controls(0.0, 0, 1)
+    model.controls(plant.HOLD_TIME_CONSTANT, 0, 1)
+    held = model.vctrl
+    # Released for a long time, then held again: no recovery is counted over the released span
+    model.controls(1.0, 0, 0)
+    assert model.vctrl == held
+    model.controls(2.0, 0, 1)
+    assert model.vctrl == held
+    # Once held, the line follows the loop again
+    model.controls(2.0, 1, 0)
+    model.reference_edge(0.0, 3, 0, 1)
+    model.reference_edge(0.0, 3, 0.3, 1)
+    assert model.vctrl > held
+
+
 def closed_loop(params, fref, band, cycles):
     """The plant alone, fb edges integrated cycle by cycle against an ideal reference."""
     model = plant.Plant(params, fref)

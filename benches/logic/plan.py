@@ -18,6 +18,7 @@ LIMITS = {
     "confirm_count": 2 * LOCK_CYCLES + HELD_CYCLES,
     "straddle": LOCK_CYCLES + HELD_CYCLES + 200,
     "unlock": 2 * (LOCK_CYCLES + HELD_CYCLES) + 400,
+    "relock_from_rail": 2 * (LOCK_CYCLES + HELD_CYCLES) + 400,
     "loss_counted_once": LOCK_CYCLES + HELD_CYCLES + 40 * 32,
     "lost_reference": 2 * (LOCK_CYCLES + HELD_CYCLES) + 400,
     "dead_oscillator": 3600 + 32 * 16 + 200,
@@ -149,6 +150,11 @@ def cases(corner):
     for offset in (-0.008, 0.008):
         add(f"divider_unlocks_{offset * 100:+.1f}pct", MIDDLE, "unlock", arguments={"offset": offset})
     add("loss_counted_once_without_relock", MIDDLE, "loss_counted_once", arguments={"offset": -0.008})
+
+    # After a loss of lock the pump has run the line to a rail, and the held line must be back at the
+    # hold level by the first band count
+    for label, rail in (("0v", 0.0), ("vdd", params.vdd)):
+        add(f"relock_from_{label}", MIDDLE, "relock_from_rail", arguments={"rail": rail})
     add("reference_lost", MIDDLE, "lost_reference")
     add("phase_slip_in_one_cycle", MIDDLE, "phase_slip_in_window")
     for extra in (-1, 1):

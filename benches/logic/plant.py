@@ -23,6 +23,10 @@ PHASE_WINDOW = {"tt": 1.2e-9, "ss_hot": 1.2e-9, "ff_cold": 0.9e-9}
 SETTLE_DROP = 0.045
 SETTLE_TIME = 0.65e-6
 
+# The held line returns to the hold level with this time constant: the largest hold_time_constant_us
+# that the hold bench printed over tt, ss_hot, ff_cold and the four crossings (1.278 us at ss_cold)
+HOLD_TIME_CONSTANT = 1.28e-6
+
 
 class ParameterError(ValueError):
     """A parameter file that is missing, garbled or made from other cells."""
@@ -83,6 +87,8 @@ class Plant:
         self.phase_bad_edges = set()
         self.random = random.Random(seed)
         self.vctrl = params.hold
+        self.held_at = None
+        self.pinned = False
         self.phase = 0.0
         self.slip = 0
         self.error = 0.0
@@ -112,14 +118,24 @@ class Plant:
         return 1 - SETTLE_DROP * math.exp(-(time - self.vco_on_time) / SETTLE_TIME)
 
     def controls(self, time, vco_en, hold):
-        """Follow the logic's controls: varactor settling from vco_en and the held line."""
+        """Follow the logic's controls: varactor settling from vco_en, and the held line's recovery toward the hold level."""
         if vco_en and self.vco_on_time is None:
             self.vco_on_time = time
         if not vco_en:
             self.vco_on_time = None
             self.unlock_offset = None
         if hold:
-            self.vctrl = self.params.hold
+            elapsed = 0.0 if self.held_at is None else time - self.held_at
+            self.vctrl = self.params.hold + (self.vctrl - self.params.hold) * math.exp(-elapsed / HOLD_TIME_CONSTANT)
+            self.held_at = time
+            self.pinned = False
+        else:
+            self.held_at = None
+
+    def run_to_rail(self, volts):
+        """The pump drives the line to a rail and keeps it there until hold is asserted, as after a loss of lock."""
+        self.vctrl = volts
+        self.pinned = True
 
     def feedback(self, time, bias_en, vco_en, inj_en, trim, band):
         """fb frequency: the divider free-running by 16, or the oscillator by 32 when injection holds it."""
@@ -169,9 +185,10 @@ class Plant:
         self.error = self.phase - self.slip
 
         # Integral path through the band's local gain, clamped to the window
-        slope = max(self.params.slope(band, self.vctrl) * self.oscillator_scale, 1e6)
-        self.vctrl += self.integral * self.error * 32 * self.fref / slope
-        self.vctrl = min(max(self.vctrl, WINDOW[0]), WINDOW[1])
+        if not self.pinned:
+            slope = max(self.params.slope(band, self.vctrl) * self.oscillator_scale, 1e6)
+            self.vctrl += self.integral * self.error * 32 * self.fref / slope
+            self.vctrl = min(max(self.vctrl, WINDOW[0]), WINDOW[1])
         if self.phase_never_ok or reference_edges in self.phase_bad_edges:
             return False
         return abs(self.error) / self.fref < self.params.phase_window

@@ -20,6 +20,8 @@ RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.json"))
 LOCK_TIME = 30e-6
 HOLD_WINDOWS = 10
 STARTUP_CYCLES = 48
+BAND_SETTLE_CYCLES = 48
+SETTLE_CYCLES = 4
 ACQUIRE_ATTEMPTS = 3
 
 CTRL, STATUS, ILFD_CODE, BAND_CODE, ILFD_COUNT, BAND_COUNT, LOL_COUNT = range(7)
@@ -453,6 +455,38 @@ async def unlock(case, offset):
     case.check(not await case.read(STATUS) & LOST_LOCK, "lost_lock did not clear on writing 1")
 
 
+async def relock_from_rail(case, rail, offset=-0.008):
+    """A divider unlock with the line run to a rail: by the first band count the held line is back within a tenth of
+    a count of the hold level, and the search ends on a band that it can end on from the hold level.
+
+    The band itself is not compared with the first lock's, since the counts start at another phase of
+    fb after a restart and the middle channel can end on either of two bands from the hold level alone.
+    """
+    await case.enable()
+    if not await case.lock("first_lock"):
+        return
+    start = case.time
+    case.plant.unlock(offset)
+    case.plant.run_to_rail(rail)
+    restarted = await case.wait_for(lambda: int(case.dut.vctrl_hold.value) == 1, 3 * 32 / case.fref)
+    case.check(restarted is not None, "no restart within three windows after the divider unlocked")
+    started = await case.wait_for(lambda: int(case.dut.vco_en.value) == 1, LOCK_TIME)
+    case.check(started is not None, "the band search did not start after the loss")
+    if restarted is None or started is None:
+        return
+    # The oscillator's wait and the settling step come before the first count
+    await case.cycles(BAND_SETTLE_CYCLES + SETTLE_CYCLES)
+    params, band = case.params, int(case.dut.band.value)
+    error = case.plant.vctrl - params.hold
+    tenth = 0.1 / 128 * params.oscillator(band, params.hold) / params.slope(band, params.hold)
+    case.figures["line_error_mv"] = round(error * 1e3, 3)
+    case.check(abs(error) < tenth, f"the line is {error * 1e3:.2f} mV from the hold level at the first band count, "
+                                   f"more than a tenth of a count ({tenth * 1e3:.2f} mV)")
+    await case.lock("relock", since=start)
+    _, band = await case.codes()
+    case.check(band in case.band_codes(), f"band {band} is not one the search can end on from the hold level ({case.band_codes()})")
+
+
 async def loss_counted_once(case, offset):
     """With auto_relock off, one loss counts once however many bad windows follow, and nothing reruns."""
     await case.enable(ENABLE)
@@ -679,7 +713,8 @@ async def manual(case):
 
 BODIES = {
     "channel": channel, "outside_channel": outside_channel, "must_fail": must_fail, "divider_fails": divider_fails,
-    "confirm_count": confirm_count, "straddle": straddle, "unlock": unlock, "loss_counted_once": loss_counted_once,
+    "confirm_count": confirm_count, "straddle": straddle, "unlock": unlock, "relock_from_rail": relock_from_rail,
+    "loss_counted_once": loss_counted_once,
     "lost_reference": lost_reference, "phase_slip_in_window": phase_slip_in_window,
     "count_off_by_one": count_off_by_one, "dead_oscillator": dead_oscillator,
     "acquisition_never_locks": acquisition_never_locks, "writes_during_search": writes_during_search,
