@@ -70,7 +70,10 @@ XMhold_inv_p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 
 * so a switch turns on faster than its partner turns off, which keeps the source
 * drain from collapsing at each edge. The skew was set for zero net charge at a
 * 250 ps overlap, out at 0.85 V.
-XMdno_p1 pre_down_out dn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* At 3 um this pull-up turned the down output switch off 130 ps after the up one with ss
+* devices at 1.71 V and -40 C. At 0.4 V out the down switches are in triode and the dummy sits
+* 80 mV low at that edge, so the late turn-off drew charge from out into the dummy leg (54 ps).
+XMdno_p1 pre_down_out dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XMdno_p2 pre_down_out holdb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMdno_n1 pre_down_out dn dno_mid vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XMdno_n2 dno_mid holdb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16

@@ -291,6 +291,22 @@ def spur_dbc(ripple_volts, kvco_hz_per_volt, reference_hz):
 # Feedback delays of the two ripple runs, either side of the held-output null
 RIPPLE_SPREAD = 20e-12
 
+# Length of each ripple run in reference cycles from its preset state, the last two of them fitted.
+# With one cycle ahead of the fit the preset's transient reached it (4.4 mV of ripple against
+# 0.28 mV at ss_hot and 0.4 V), so two cycles go ahead. The whole bench takes about 18 minutes
+# at ss_cold on one thread.
+RIPPLE_CYCLES = 4
+RIPPLE_FITTED = 2
+
+
+def ripple_stop(fref, cycles=RIPPLE_CYCLES):
+    """End of a ripple run, a whole number of reference cycles after time zero."""
+    if int(cycles) != cycles or cycles < RIPPLE_FITTED + 2:
+        raise ValueError(f"a ripple run needs a whole number of at least {RIPPLE_FITTED + 2} cycles, not {cycles}")
+    if not fref > 0:
+        raise ValueError(f"no reference frequency: {fref}")
+    return cycles / fref
+
 
 def ripple(corner, band, volts, delay):
     """Control ripple at the reference rate in lock, the oscillator running in band on the filter's output.
@@ -314,11 +330,11 @@ def ripple(corner, band, volts, delay):
               f"Vfeedback fb_source 0 PULSE(0 {vdd} {{{start:.6e} + delay}} 100p 100p {width:.6e} {period:.6e})",
               "Rfeedback fb_source fb 200"]
     delays = (delay - RIPPLE_SPREAD, delay + RIPPLE_SPREAD)
-    stop = start + (CYCLES + 0.75) * period
+    stop = ripple_stop(corner.fref)
     # 13 ps holds 50 steps in a cycle of the tank
     tables = loop.transients(corner, f"ripple_{round(volts * 100)}", lines,
                              [[f"alterparam delay={one:.4e}", "reset"] for one in delays], f"{stop:.6e}", "13p",
                              ["v(vctrl)", "i(vsense)"])
     charges = [window_integral(table["time"], table["i(vsense)"], table["time"][-1] - period, table["time"][-1]) for table in tables]
-    phasors = [phasor(table["time"], table["v(vctrl)"], period) for table in tables]
+    phasors = [phasor(table["time"], table["v(vctrl)"], period, RIPPLE_FITTED) for table in tables]
     return null_ripple(delays, charges, phasors)

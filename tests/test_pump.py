@@ -98,6 +98,19 @@ def test_counted_cycle_is_one_reference_period_after_two_edges():
     assert (begin * 1e9, end * 1e9) == pytest.approx((15, 35), rel=1e-9)
 
 
+def test_ripple_run_is_a_count_of_reference_cycles():
+    # Four cycles at 48 MHz end at 83.33 ns, at 45.8 MHz later, and five cycles a quarter later again
+    assert pump.ripple_stop(48e6) * 1e9 == pytest.approx(83.333, rel=1e-4)
+    assert pump.ripple_stop(45.8e6) > pump.ripple_stop(48e6)
+    assert pump.ripple_stop(48e6, 5) / pump.ripple_stop(48e6) == pytest.approx(5 / 4, rel=1e-9)
+    for cycles in (3, 3.5, 0, -4):
+        with pytest.raises(ValueError):
+            pump.ripple_stop(48e6, cycles)
+    for fref in (float("nan"), 0.0, -48e6):
+        with pytest.raises(ValueError):
+            pump.ripple_stop(fref)
+
+
 def test_current_at_interpolates_and_refuses_outside_the_sweep():
     volts = np.array([0.4, 0.85, 1.3])
     assert pump.current_at(volts, np.array([1.8e-3, 1.7e-3, 1.5e-3]), 1.075) == pytest.approx(1.6e-3)
