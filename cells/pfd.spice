@@ -41,13 +41,10 @@ XN1 y   a mid vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.97 as=0.97 pd=
 XN2 mid b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.97 as=0.97 pd=7.88 ps=7.88
 XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=2 ad=0.73 as=0.73 pd=6.2 ps=6.2
 XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=2 ad=0.73 as=0.73 pd=6.2 ps=6.2
-* Ties the stack node to the output while b is low. A falling qb left it floating below ground.
-XR mid b y vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
 .ends pfd_nand2_strong
 
-* Clear driver, 1.68 um where it was 3.36 um, to soften the clear edge that kicks the flip-flop nodes
 .subckt pfd_inv_driver a y vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.97 as=0.97 pd=7.88 ps=7.88
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends pfd_inv_driver
 
@@ -57,10 +54,6 @@ XN1 y   a mid vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.73 as=0.73 pd=
 XN2 mid b vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.73 as=0.73 pd=6.2 ps=6.2
 XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* Both inputs fall together at the end of each pulse and pull the stack node below ground, so it
-* is restored to vdd while b is low. XD loads a as XR loads b, to keep up and down matched.
-XR mid b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XD vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends pfd_nand2_fall
 
 .subckt pfd_nand2_rise a b y vdd vss
@@ -76,22 +69,18 @@ XN2 mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 p
 XN3 mid2 c vss  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* Pull-up on the clear input, which ends the pump pulse. At 3.36 um its edge kicked q over 2 V.
-XP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* Stack nodes restored to vdd while the input below is low. The clock's falling edge left mid1
-* floating at -0.22 V under a high output.
-XR1 mid1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XR2 mid2 c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Wide pull-up on the clear input, which ends the pump pulse
+XP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.97 as=0.97 pd=7.88 ps=7.88
 .ends pfd_nand3_strong
 
-* Small on the q input to load the output gate lightly
+* Small on the q input to load the output gate lightly, wide on the clear pull-up
 .subckt pfd_nand3_clear a b c y vdd vss
 XN1 y    a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XN2 mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XN3 mid2 c vss  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.97 as=0.97 pd=7.88 ps=7.88
 .ends pfd_nand3_clear
 
 .subckt pfd_nor2 a b y vdd vss
@@ -99,26 +88,21 @@ XN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.
 XN2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XP2 y   b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* Both inputs rise together in lock and lift the stack node above vdd, so it is held low while a is high
-XR mid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends pfd_nor2
 
-* Sampling delay stage. A short inverter into a MOS load replaces the L = 0.7 um inverter, whose
-* gate coupled each fast input edge onto its weakly held output (2.16 V across a device at ff).
-.subckt pfd_delay_stage a y vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCN vss y vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-XCP vdd y vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=2 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-.ends pfd_delay_stage
+* Slow inverter for the sampling delay
+.subckt pfd_inv_slow a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends pfd_inv_slow
 
-* Sampling delay, 1.53 ns at tt, 2.06 ns at ss_hot and 1.20 ns at ff_cold from the input pin
+* Sampling delay, 1.46 ns at tt, 1.93 ns at ss and 1.10 ns at ff from the input pin
 .subckt pfd_delay a y vdd vss
 X1 a  n1 vdd vss pfd_inv
-X2 n1 n2 vdd vss pfd_delay_stage
-X3 n2 n3 vdd vss pfd_delay_stage
-X4 n3 n4 vdd vss pfd_delay_stage
-X5 n4 n5 vdd vss pfd_delay_stage
+X2 n1 n2 vdd vss pfd_inv_slow
+X3 n2 n3 vdd vss pfd_inv_slow
+X4 n3 n4 vdd vss pfd_inv_slow
+X5 n4 n5 vdd vss pfd_inv_slow
 * Sharpen the slow edge before it clocks a flip-flop
 X6 n5 y  vdd vss pfd_inv
 Cw_n1 n1 vss 1f
@@ -131,19 +115,13 @@ Cw_n5 n5 vss 1f
 * Edge-triggered D flip-flop with asynchronous clear
 .subckt pfd_dff d clk clrb q qb vdd vss
 * Input latches
-* s2 at the top, so s2 falling with s4 low leaves the stack node near the output, not below ground
-X1 s2 s4 s1 vdd vss pfd_nand2
+X1 s4 s2 s1 vdd vss pfd_nand2
 X2 s1 clk clrb s2 vdd vss pfd_nand3_strong
 X3 s2 clk s4 s3 vdd vss pfd_nand3
 X4 s3 d clrb s4 vdd vss pfd_nand3
 * Output latch
 X5 s2 qb q vdd vss pfd_nand2_strong
 X6 s3 q clrb qb vdd vss pfd_nand3_clear
-* MOS loads on s1 and s3, off the timing paths, hold the kick of the clear edge to under 0.07 V
-XC1N vss s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC1P vdd s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC3N vss s3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC3P vdd s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_s1 s1 vss 1f
 Cw_s2 s2 vss 1f
 Cw_s3 s3 vss 1f
@@ -189,9 +167,8 @@ XFU vdd ref_buf clear_b q_up q_up_b vdd vss pfd_dff
 XFD vdd fb_buf  clear_b q_dn q_dn_b vdd vss pfd_dff
 
 * Reset path
-* The reset loop's own delay of five gates gives pulses on up of 315 ps at tt, 262 ps at ff_cold and
-* 390 ps at ss_hot (width at half supply), so no separate delay stage is fitted. Its gates are skewed
-* to speed the edge that ends the pulse.
+* The reset loop's own delay of five gates gives the pump a 235 ps on-time at tt,
+* so no separate delay stage is fitted. Its gates are skewed to speed the edge that ends the pulse.
 XR1 q_up q_dn both_b vdd vss pfd_nand2_fall
 XR2 both_b en_buf reset vdd vss pfd_nand2_rise
 XR3 reset clear_b vdd vss pfd_inv_driver
@@ -227,9 +204,6 @@ Cw_ref_late ref_late vss 2f
 Cw_fb_late fb_late vss 2f
 Cw_ok_ref ok_ref vss 2f
 Cw_ok_fb ok_fb vss 2f
-* MOS load against the kick of both samples rising together
-XCLN vss phase_ok_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XCLP vdd phase_ok_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Cw_phase_ok_b phase_ok_b vss 1f
 Cw_phase_ok phase_ok vss 2f
 .ends pfd
