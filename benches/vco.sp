@@ -12,7 +12,10 @@ XMilfd_load iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4
 * Controls
 * Enable is a wave so that the start from en low can alter it
 Ven en 0 PWL(0 {vdd} 1 {vdd})
-Vctrl control 0 0.85
+Vctrl source 0 0.85
+* Forces the filter's input in the tuning runs, and stands for the idle pump in the ripple runs
+Rsource source control 1m
+Cpump control 0 0.25p
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
@@ -130,6 +133,63 @@ foreach band 0 1 2 3 4 5 6 7
   end
 end
 
+* Ripple at twice the tank frequency, the amplitude of its Fourier component over 10 tank cycles.
+* The tuning runs force the filter's input, which would hold that node free of ripple, so here the
+* source feeds it through 1 Mohm, as an idle pump would, and both ends of the filter float at 2f0
+alter rsource = 1meg
+let ripple_line = vector(9) * 0 - 1
+let ripple_input = vector(9) * 0 - 1
+let ripple_band = vector(9) * 0 - 1
+let ripple_volts = vector(9) * 0 - 1
+let run = 0
+foreach band 0 3 7
+  let bit0 = vsup * ($band % 2)
+  let bit1 = vsup * (floor($band / 2) % 2)
+  let bit2 = vsup * (floor($band / 4) % 2)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  foreach vc 0.4 0.85 1.3
+    alter vctrl dc = $vc
+    tran 13p 14n 0 13p
+    let vdiff = v(tankp) - v(tankn)
+    let tfirst = -1
+    let tlast = -1
+    meas tran tfirst when vdiff=0 rise=1 td=5n
+    meas tran tlast when vdiff=0 rise=11 td=5n
+    if ( tfirst <= 0 ) | ( tlast <= tfirst )
+      echo "Error: no 11 rising crossings after 5 ns in the ripple run of band $band at $vc V"
+      quit
+    end
+    let span = tlast - tfirst
+    let omega = 4 * pi * 10 / span
+    let amplitudes = vector(2) * 0 - 1
+    let k = 0
+    foreach node vctrl control
+      let level = 0
+      let inphase = 0
+      let quadrature = 0
+      meas tran level avg v($node) from=$&tfirst to=$&tlast
+      let cosine = (v($node) - level) * cos(omega * time)
+      let sine = (v($node) - level) * sin(omega * time)
+      meas tran inphase integ cosine from=$&tfirst to=$&tlast
+      meas tran quadrature integ sine from=$&tfirst to=$&tlast
+      let amplitudes[k] = 2 / span * sqrt(inphase * inphase + quadrature * quadrature) * 1000
+      let k = k + 1
+    end
+    let ripple_line[run] = amplitudes[0]
+    let ripple_input[run] = amplitudes[1]
+    let ripple_band[run] = $band
+    let ripple_volts[run] = $vc
+    let line_mv = amplitudes[0]
+    let input_mv = amplitudes[1]
+    echo "ripple $band $vc $&line_mv $&input_mv"
+    let run = run + 1
+    destroy all
+  end
+end
+alter rsource = 1m
+
 * Start from en low, in band 4 with the control line at the hold level, as the first band count
 * sees it. The varactor ladder stays on from the bias enable, so only the core starts when en rises
 * at 1 ns. Settled is the frequency that the same band and control give when started from the
@@ -209,6 +269,24 @@ let step_max = vecmax(step)
 let swing_min = vecmin(swing)
 let swing_max = vecmax(swing)
 let bufpp_min = vecmin(bufpp)
+let line_max = vecmax(ripple_line)
+let input_max = vecmax(ripple_input)
+let k = 0
+while k < 9
+  if ripple_line[k] = line_max
+    let line_band = ripple_band[k]
+    let line_volts = ripple_volts[k]
+  end
+  if ripple_input[k] = input_max
+    let input_band = ripple_band[k]
+    let input_volts = ripple_volts[k]
+  end
+  let k = k + 1
+end
+if ( vecmin(ripple_line) < 0 ) | ( vecmin(ripple_input) < 0 )
+  echo "Error: a ripple run was never measured"
+  quit
+end
 if ( vecmin(freq) <= 0 ) | ( swing_min <= 0 ) | ( bufpp_min <= 0 ) | ( vdevmax <= 0 ) | ( ivco <= 0 ) | ( ibuf <= 0 )
   echo "Error: a figure was never measured"
   quit
@@ -227,6 +305,12 @@ echo "device_voltage_max_v = $&vdevmax"
 echo "outbuf_swing_min_v = $&bufpp_min"
 echo "vco_current_ma = $&ivco"
 echo "outbuf_current_ma = $&ibuf"
+echo "vctrl_ripple_2f0_mv = $&line_max"
+echo "vctrl_ripple_band = $&line_band"
+echo "vctrl_ripple_control_v = $&line_volts"
+echo "filter_input_ripple_2f0_mv = $&input_max"
+echo "filter_input_ripple_band = $&input_band"
+echo "filter_input_ripple_control_v = $&input_volts"
 echo "enable_error_end_pct = $&enable_error_end"
 echo "enable_settle_ns = $&enable_settle"
 echo "enable_settled = $&enable_settled"
