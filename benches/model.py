@@ -48,7 +48,7 @@ class Fit:
     corner: object
     curves: dict                 # band to step.Oscillator, settled tuning
     hold_frequency: dict         # band to frequency at the held control voltage
-    control: dict                # band to {"volts", "c_control", "fast_share", "tau"}
+    control: dict                # band to {"volts", "c_control", "c_pin", "r_control", "fast_share", "tau"}
     icp_volts: np.ndarray
     icp: np.ndarray              # slope of charge against offset at lock, over icp_volts
     filter: dict
@@ -101,11 +101,12 @@ class Fit:
         volts = self.curves[band].volts_at(N * fref)
         control = self.control[band]
         kvco = self.curves[band].gain(volts)
+        at = lambda name: float(np.interp(volts, control["volts"], control[name]))
+        # The control pin's own capacitance sits on vctrl beside C3
         return Loop(icp=float(np.interp(volts, self.icp_volts, self.icp)), kvco=kvco, n=N, fref=fref,
                     c1=self.filter["c1"], r2=self.filter["r2"], c2=self.filter["c2"], r3=self.filter["r3"],
-                    c3=self.filter["c3"], c_control=float(np.interp(volts, control["volts"], control["c_control"])),
-                    kvco_fast=kvco * control["fast_share"], tau_control=float(np.interp(volts, control["volts"], control["tau"])),
-                    divider_delay=self.divider_delay(fref))
+                    c3=self.filter["c3"] + at("c_pin"), c_control=at("c_control"), r_control=at("r_control"),
+                    kvco_fast=kvco * control["fast_share"], tau_control=at("tau"), divider_delay=self.divider_delay(fref))
 
     def pump(self, volts):
         """The pump's charge against edge offset, its table scaled to the DC current at volts."""
@@ -184,9 +185,12 @@ def fit(corner):
         middle = float(np.median([curves[band].volts_at(N * fref) for fref in CHANNELS
                                   if band in search_bands(hold_frequency, fref)
                                   and curves[band].frequencies[0] <= N * fref <= curves[band].frequencies[-1]] or [hold]))
-        fast = measure.step_gain(corner, band, middle, load)
+        well_time = max(value["r_control"] * value["c_control"][2] for value in found)
+        fast = measure.step_gain(corner, band, middle, load, well_time)
         control[band] = {"volts": np.array(CONTROL_POINTS),
                          "c_control": np.array([value["c_control"][2] for value in found]),
+                         "c_pin": np.array([value["c_pin"] for value in found]),
+                         "r_control": np.array([value["r_control"] for value in found]),
                          "tau": np.array([value["tau"] for value in found]),
                          "fast_share": fast / curves[band].gain(middle),
                          "fast_share_ac": float(np.interp(middle, CONTROL_POINTS, [value["fast_share"] for value in found])),
@@ -255,7 +259,8 @@ def two_runs(corner, fitted):
     settle_cycles = transistor_loop.run_length(response.settling_time, period, allowance=2.0, judged=settling.FINAL_CYCLES)
     curve = fitted.curves[band]
     settled = settling.settling_run(corner, (curve.volts, curve.frequencies), loop.c_control,
-                                    1 - loop.kvco_fast / loop.kvco, loop.tau_control, settle_cycles)
+                                    1 - loop.kvco_fast / loop.kvco, loop.tau_control, settle_cycles,
+                                    well_resistance=loop.r_control, pin_capacitance=loop.c3 - fitted.filter["c3"])
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"model_settling_time_ns = {response.settling_time * 1e9:.2f}")
@@ -278,6 +283,11 @@ def two_runs(corner, fitted):
     print(f"transistor_first_error_ps = {cycles['first_error'] * 1e12:.2f}")
     print(f"transistor_last_error_ps = {cycles['errors'][-1] * 1e12:.2f}")
     print(f"transistor_charge_mv = {cycles['charge_step'] * 1e3:.4f}")
+    # Largest over the quiet part of each reference cycle: the amplitude at twice the tank frequency and the peak-to-peak
+    for name in ("vctrl", "filter_input", "well"):
+        amplitude, swing = cycles[f"{name}_ripple"]
+        print(f"transistor_{name}_ripple_2f0_mv = {amplitude * 1e3:.3f}")
+        print(f"transistor_{name}_ripple_pp_mv = {swing * 1e3:.3f}")
     if not cycles["correction_right"]:
         raise waveform.MeasurementError("the pump moved the filter against the edge error in the transistor cycles")
     print(f"lock_error_ps = {cycles['lock_error'] * 1e12:.2f}")
@@ -396,6 +406,9 @@ def main():
     print(f"control_tau_us = {loop.tau_control * 1e6:.3f}")
     print(f"fast_share_ac = {fitted.control[band]['fast_share_ac']:.4f}")
     print(f"c_control_pf = {loop.c_control * 1e12:.3f}")
+    print(f"c_control_pin_pf = {(loop.c3 - fitted.filter['c3']) * 1e12:.3f}")
+    print(f"r_control_kohm = {loop.r_control * 1e-3:.4f}")
+    print(f"control_well_time_ns = {loop.well_time * 1e9:.3f}")
     for name, scale, unit in (("c1", 1e12, "pf"), ("r2", 1e-3, "kohm"), ("c2", 1e12, "pf"), ("r3", 1e-3, "kohm"), ("c3", 1e12, "pf")):
         print(f"{name}_{unit} = {fitted.filter[name] * scale:.4f}")
     print(f"divider_delay_ns = {loop.divider_delay * 1e9:.3f}")

@@ -85,12 +85,12 @@ foreach band 0 1 2 3 4 5 6 7
       let vnds = vecmax(abs(v(tankn) - v(xvco.tail)))
       let vtail = vecmax(abs(v(xvco.tail)))
       let vtailg = max(vecmax(abs(v(xvco.mirror) - v(xvco.tail))), vecmax(abs(v(xvco.mirror))))
-      let vvar = vecmax(abs(v(xvco.varp1) - v(vctrl)))
-      let vvar = max(vvar, vecmax(abs(v(xvco.varp2) - v(vctrl))))
-      let vvar = max(vvar, vecmax(abs(v(xvco.varp3) - v(vctrl))))
-      let vvar = max(vvar, vecmax(abs(v(xvco.varn2) - v(vctrl))))
-      let vvar = max(vvar, vecmax(abs(v(xvco.varn1) - v(vctrl))))
-      let vvar = max(vvar, vecmax(abs(v(xvco.varn3) - v(vctrl))))
+      let vvar = vecmax(abs(v(xvco.varp1) - v(xvco.well)))
+      let vvar = max(vvar, vecmax(abs(v(xvco.varp2) - v(xvco.well))))
+      let vvar = max(vvar, vecmax(abs(v(xvco.varp3) - v(xvco.well))))
+      let vvar = max(vvar, vecmax(abs(v(xvco.varn2) - v(xvco.well))))
+      let vvar = max(vvar, vecmax(abs(v(xvco.varn1) - v(xvco.well))))
+      let vvar = max(vvar, vecmax(abs(v(xvco.varn3) - v(xvco.well))))
       let vsw = vecmax(abs(v(xvco.bankp2) - v(xvco.bankn2)))
       let vsw = max(vsw, vecmax(abs(v(xvco.bank_on2) - v(xvco.bankp2))))
       let vsw = max(vsw, vecmax(abs(v(xvco.bank_on2) - v(xvco.bankn2))))
@@ -139,6 +139,7 @@ end
 alter rsource = 1meg
 let ripple_line = vector(9) * 0 - 1
 let ripple_input = vector(9) * 0 - 1
+let ripple_well = vector(9) * 0 - 1
 let ripple_band = vector(9) * 0 - 1
 let ripple_volts = vector(9) * 0 - 1
 let run = 0
@@ -163,9 +164,9 @@ foreach band 0 3 7
     end
     let span = tlast - tfirst
     let omega = 4 * pi * 10 / span
-    let amplitudes = vector(2) * 0 - 1
+    let amplitudes = vector(3) * 0 - 1
     let k = 0
-    foreach node vctrl control
+    foreach node vctrl control xvco.well
       let level = 0
       let inphase = 0
       let quadrature = 0
@@ -179,11 +180,13 @@ foreach band 0 3 7
     end
     let ripple_line[run] = amplitudes[0]
     let ripple_input[run] = amplitudes[1]
+    let ripple_well[run] = amplitudes[2]
     let ripple_band[run] = $band
     let ripple_volts[run] = $vc
     let line_mv = amplitudes[0]
     let input_mv = amplitudes[1]
-    echo "ripple $band $vc $&line_mv $&input_mv"
+    let well_mv = amplitudes[2]
+    echo "ripple $band $vc $&line_mv $&input_mv $&well_mv"
     let run = run + 1
     destroy all
   end
@@ -271,6 +274,7 @@ let swing_max = vecmax(swing)
 let bufpp_min = vecmin(bufpp)
 let line_max = vecmax(ripple_line)
 let input_max = vecmax(ripple_input)
+let well_max = vecmax(ripple_well)
 let k = 0
 while k < 9
   if ripple_line[k] = line_max
@@ -283,7 +287,7 @@ while k < 9
   end
   let k = k + 1
 end
-if ( vecmin(ripple_line) < 0 ) | ( vecmin(ripple_input) < 0 )
+if ( vecmin(ripple_line) < 0 ) | ( vecmin(ripple_input) < 0 ) | ( vecmin(ripple_well) < 0 )
   echo "Error: a ripple run was never measured"
   quit
 end
@@ -311,6 +315,7 @@ echo "vctrl_ripple_control_v = $&line_volts"
 echo "filter_input_ripple_2f0_mv = $&input_max"
 echo "filter_input_ripple_band = $&input_band"
 echo "filter_input_ripple_control_v = $&input_volts"
+echo "well_ripple_2f0_mv = $&well_max"
 echo "enable_error_end_pct = $&enable_error_end"
 echo "enable_settle_ns = $&enable_settle"
 echo "enable_settled = $&enable_settled"

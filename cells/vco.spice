@@ -96,19 +96,29 @@ XCn3 tankn varn3 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 
 * Varactors, three pieces a side
 * Small HVT fingers (w = 4, l = 0.5) keep the varactor Q near 20. LVT of this size has Q near 5
-* The nwell terminal takes vctrl, so capacitance falls and frequency rises with vctrl
-XVp1 varp1 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
-XVp2 varp2 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
-XVp3 varp3 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
-XVn1 varn1 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
-XVn2 varn2 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
-XVn3 varn3 vctrl vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+* The nwell terminal takes the control voltage, so capacitance falls and frequency rises with it
+XVp1 varp1 well vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XVp2 varp2 well vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XVp3 varp3 well vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XVn1 varn1 well vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XVn2 varn2 well vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
+XVn3 varn3 well vss sky130_fd_pr__cap_var_hvt w=4 l=0.5 m=78
 XRp1 varp1 vvar1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
 XRp2 varp2 vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
 XRp3 varp3 vvar3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
 XRn1 varn1 vvar1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
 XRn2 varn2 vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
 XRn3 varn3 vvar3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
+
+* Well feed and control-pin decoupling
+* The varactors' common-mode charge puts 40 to 70 mV at twice the tank frequency on the wells.
+* 2 to 5 pF on the wells themselves raised that ripple in the lower bands, and 10 pF would cost
+* about 15 degrees of margin, so the wells are fed through 500 ohm and the pin is decoupled. The
+* control line keeps about a twentieth of the ripple
+XRwell vctrl well vss sky130_fd_pr__res_high_po w=2 l=1.85
+* 1 pF. Each pF on the pin costs about 1.5 degrees of margin beside the wells' 2.5, so it stays
+* at most 4 pF
+XCpin vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Fixed tank capacitance
 XCfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
@@ -161,7 +171,8 @@ Cw_agc_pgate agc_pgate vss 2f
 Cw_agc_gate agc_gate vss 5f
 Cw_cmp_tail cmp_tail vss 3f
 Cw_enb enb vss 4f
-Cw_vctrl vctrl vss 20f
+Cw_vctrl vctrl vss 4f
+Cw_well well vss 16f
 Cw_varp1 varp1 vss 4f
 Cw_varp2 varp2 vss 4f
 Cw_varp3 varp3 vss 4f

@@ -8,13 +8,17 @@ from scipy.interpolate import pade
 TWO_PI = 2 * np.pi
 
 
-def ladder(f, c1, r2, c2, r3, c3):
-    """Input and output impedance (V/A) of the filter: C1 shunt, R2 in series with C2, then R3 and C3."""
+def ladder(f, c1, r2, c2, r3, c3, r_control=0.0, c_control=0.0):
+    """Input and output impedance (V/A) of the filter: C1 shunt, R2 in series with C2, then R3 and C3.
+
+    A control input of c_control behind r_control may load the output beside C3.
+    """
     s = 1j * TWO_PI * np.asarray(f, dtype=float)
     zero_branch = s * c2 / (1 + s * r2 * c2)
-    output_branch = s * c3 / (1 + s * r3 * c3)
+    output_admittance = s * c3 + s * c_control / (1 + s * r_control * c_control)
+    output_branch = output_admittance / (1 + r3 * output_admittance)
     input_impedance = 1 / (s * c1 + zero_branch + output_branch)
-    return input_impedance, input_impedance / (1 + s * r3 * c3)
+    return input_impedance, input_impedance / (1 + r3 * output_admittance)
 
 
 class Loop:
@@ -23,28 +27,35 @@ class Loop:
     kvco is the oscillator's settled gain (Hz/V) at the lock point. Its
     AC-coupled varactors make the gain step: a control step moves the frequency
     by kvco_fast at once and by kvco after the varactor bias settles with
-    tau_control. The control input's capacitance sits across C3.
+    tau_control. The control input's capacitance (the varactor wells) hangs on
+    vctrl behind r_control, so the wells follow vctrl with a pole of their own.
+    Capacitance on the control pin itself belongs in c3.
     """
 
     def __init__(self, icp, kvco, n, fref, c1, r2, c2, r3, c3, c_control=0.0,
-                 kvco_fast=None, tau_control=0.0, divider_delay=0.0):
+                 kvco_fast=None, tau_control=0.0, divider_delay=0.0, r_control=0.0):
         self.icp, self.kvco, self.n, self.fref = icp, kvco, n, fref
         self.c1, self.r2, self.c2, self.r3, self.c3 = c1, r2, c2, r3, c3
-        self.c_control = c_control
+        self.c_control, self.r_control = c_control, r_control
         self.kvco_fast = kvco if kvco_fast is None else kvco_fast
         self.tau_control = tau_control
         self.divider_delay = divider_delay
-        values = [icp, kvco, n, fref, c1, r2, c2, r3, c3, c_control, self.kvco_fast, tau_control, divider_delay]
+        values = [icp, kvco, n, fref, c1, r2, c2, r3, c3, c_control, r_control, self.kvco_fast, tau_control, divider_delay]
         if not all(np.isfinite(value) for value in values):
             raise ValueError("every loop value must be finite")
         if min(icp, kvco, n, fref, c2, self.kvco_fast) <= 0:
             raise ValueError("pump current, gains, N, reference and C2 must be positive")
-        if min(c1, r2, r3, c3, c_control, tau_control, divider_delay) < 0:
+        if min(c1, r2, r3, c3, c_control, r_control, tau_control, divider_delay) < 0:
             raise ValueError("filter elements, control load and delays cannot be negative")
 
     @property
     def c3_total(self):
         return self.c3 + self.c_control
+
+    @property
+    def well_time(self):
+        """Time constant of the wells behind r_control."""
+        return self.r_control * self.c_control
 
     @property
     def delay(self):
@@ -53,12 +64,12 @@ class Loop:
 
     def filter_impedance(self, f):
         """vctrl over pump current (V/A) at frequencies f (Hz)."""
-        return ladder(f, self.c1, self.r2, self.c2, self.r3, self.c3_total)[1]
+        return ladder(f, self.c1, self.r2, self.c2, self.r3, self.c3, self.r_control, self.c_control)[1]
 
     def control_gain(self, f):
-        """Oscillator gain (Hz/V) seen by a control signal at frequency f."""
+        """Oscillator gain (Hz/V) seen by a control signal on vctrl at frequency f, through the wells' pole."""
         s = 1j * TWO_PI * np.asarray(f, dtype=float)
-        return self.kvco_fast + (self.kvco - self.kvco_fast) / (1 + s * self.tau_control)
+        return (self.kvco_fast + (self.kvco - self.kvco_fast) / (1 + s * self.tau_control)) / (1 + s * self.well_time)
 
     def open_loop(self, f):
         """Open-loop gain: Icp/2pi x Z x 2pi K/s / N, with the loop's delay."""
@@ -74,10 +85,13 @@ class Loop:
         """Open-loop gain as polynomials in s (numerator, denominator), the delay by a Pade approximant."""
         s = Polynomial([0, 1])
         one = Polynomial([1])
-        zero_time, output_time = self.r2 * self.c2, self.r3 * self.c3_total
+        zero_time, well_time = self.r2 * self.c2, self.well_time
+        # The wells' voltage over the pump current. The output node's admittance is
+        # output / (1 + s well_time), whose denominator cancels the wells' pole
+        output = s * (self.c3 * (one + well_time * s) + self.c_control)
+        branch = self.r3 * output + one + well_time * s
         impedance_numerator = one + zero_time * s
-        impedance_denominator = (s * self.c1 * (one + zero_time * s) * (one + output_time * s)
-                                 + s * self.c2 * (one + output_time * s) + s * self.c3_total * (one + zero_time * s))
+        impedance_denominator = (s * self.c1 * (one + zero_time * s) + s * self.c2) * branch + output * (one + zero_time * s)
         gain_numerator = self.kvco + self.kvco_fast * self.tau_control * s
         gain_denominator = one + self.tau_control * s
         taylor = [(-1) ** k / np.prod(range(1, k + 1)) for k in range(2 * pade_order + 1)]

@@ -9,6 +9,10 @@ from scipy.linalg import expm
 
 # Edge error that still counts as settled, as a share of the step, and the cycles that give the settled error
 SETTLED_SHARE = 0.05
+
+# Places in the plant's state of the oscillator phase, the constant 1 and the varactor wells
+PHASE, ONE, WELLS = 4, 5, 6
+SIZE = 7
 FINAL_CYCLES = 10
 
 
@@ -103,8 +107,9 @@ class Plant:
     """Filter, control input and oscillator phase as one affine system, integrated exactly over each interval.
 
     State: filter input, C2's node, vctrl, the varactor bias's slow follower of
-    vctrl, oscillator phase in cycles, and a constant 1 that carries the pump
-    current and the frequency offset.
+    the wells, oscillator phase in cycles, a constant 1 that carries the pump
+    current and the frequency offset, and the varactor wells behind the
+    control input's resistor (equal to vctrl when it has none).
     """
 
     def __init__(self, loop, oscillator):
@@ -113,18 +118,36 @@ class Plant:
         self.loop, self.oscillator = loop, oscillator
         # Without a varactor time constant the gain cannot step
         self.fast_share = loop.kvco_fast / loop.kvco if loop.tau_control > 0 else 1.0
-        c1, r2, c2, r3, c3 = loop.c1, loop.r2, loop.c2, loop.r3, loop.c3_total
-        network = np.zeros((4, 4))
-        network[0] = [-1 / (r2 * c1) - 1 / (r3 * c1), 1 / (r2 * c1), 1 / (r3 * c1), 0]
-        network[1] = [1 / (r2 * c2), -1 / (r2 * c2), 0, 0]
-        network[2] = [1 / (r3 * c3), 0, -1 / (r3 * c3), 0]
+        c1, r2, c2, r3 = loop.c1, loop.r2, loop.c2, loop.r3
+        network = np.zeros((SIZE, SIZE))
+        network[0, :3] = [-1 / (r2 * c1) - 1 / (r3 * c1), 1 / (r2 * c1), 1 / (r3 * c1)]
+        network[1, :2] = [1 / (r2 * c2), -1 / (r2 * c2)]
+        if loop.well_time > 0:
+            if loop.c3 <= 0:
+                raise ValueError("the cycle model needs C3 on vctrl when the wells sit behind a resistor")
+            well_rate = 1 / (loop.r_control * loop.c3)
+            network[2, [0, 2, WELLS]] = [1 / (r3 * loop.c3), -1 / (r3 * loop.c3) - well_rate, well_rate]
+            network[WELLS, [2, WELLS]] = [1 / loop.well_time, -1 / loop.well_time]
+        else:
+            network[2, [0, 2]] = [1 / (r3 * loop.c3_total), -1 / (r3 * loop.c3_total)]
+            # The wells start on vctrl and move with it
+            network[WELLS] = network[2]
         if loop.tau_control > 0:
-            network[3] = [0, 0, 1 / loop.tau_control, -1 / loop.tau_control]
+            network[3, [WELLS, 3]] = [1 / loop.tau_control, -1 / loop.tau_control]
         self.network = network
-        self.pump_input = np.array([1 / c1, 0, 0, 0])
+        self.pump_input = np.zeros(SIZE)
+        self.pump_input[0] = 1 / c1
+
+    @staticmethod
+    def initial(state, phase):
+        """The whole state from the filter's four voltages and the phase, the wells on vctrl."""
+        state = np.asarray(state, dtype=float)
+        if state.shape != (4,):
+            raise ValueError("the filter's state is four voltages")
+        return np.concatenate([state, [phase, 1.0, state[2]]])
 
     def effective_volts(self, state):
-        return self.fast_share * state[2] + (1 - self.fast_share) * state[3]
+        return self.fast_share * state[WELLS] + (1 - self.fast_share) * state[3]
 
     def matrix(self, state, current, clamped=False):
         """dz/dt = M z, with the oscillator's curve taken as a line at the interval's start.
@@ -133,15 +156,14 @@ class Plant:
         """
         volts = self.effective_volts(state)
         frequency, gain = self.oscillator.frequency(volts), self.oscillator.gain(volts)
-        matrix = np.zeros((6, 6))
-        matrix[:4, :4] = self.network
+        matrix = self.network.copy()
         if clamped:
             matrix[0] = 0.0
         else:
-            matrix[:4, 5] = self.pump_input * current
-        matrix[4, 2] = gain * self.fast_share
-        matrix[4, 3] = gain * (1 - self.fast_share)
-        matrix[4, 5] = frequency - gain * volts
+            matrix[:, ONE] += self.pump_input * current
+        matrix[PHASE, WELLS] = gain * self.fast_share
+        matrix[PHASE, 3] = gain * (1 - self.fast_share)
+        matrix[PHASE, ONE] = frequency - gain * volts
         return matrix
 
 
@@ -180,7 +202,7 @@ class Run:
         self.rails = rails or (-math.inf, math.inf)
         self.up_time = self.down_time = None
         self.interval = interval or 0.25 / self.loop.fref
-        self.z = np.concatenate([np.asarray(state, dtype=float), [phase, 1.0]])
+        self.z = plant.initial(state, phase)
         self.target = self.loop.n * (math.floor(phase / self.loop.n) + 1)
         self.time = 0.0
         self.up = self.down = False

@@ -28,6 +28,9 @@ STATE = {
 # The filter's integrating node, whose change over a run is the pump's net charge
 ZERO = "xpll.xfilter.zero"
 
+# The varactor wells, fed from vctrl inside the oscillator
+WELLS = "xpll.xvco.well"
+
 STEP_DEGREES = 30
 STEP_CYCLE = 5
 CYCLES = 90
@@ -259,7 +262,7 @@ def locked_run(corner, behavioural, band, trim, vctrl, slope, cycles=CYCLES, ste
     lines = circuit(corner, behavioural, band, trim, {"pfd_en": enable}, reference=reference,
                     initial=state(corner, behavioural, vctrl=vctrl))
     stop = first + (cycles - 0.25) * period
-    probes = ["v(ref)", "v(fb)", "v(vctrl)", f"v({ZERO})"]
+    probes = ["v(ref)", "v(fb)", "v(vctrl)", f"v({ZERO})", "v(pump_out)", f"v({WELLS})"]
     table = transients(corner, "locked", lines, [[]], f"{stop:.6e}", "13p", probes)[0]
     time = table["time"]
     references = waveform.crossings(time, table["v(ref)"], corner.vdd / 2, "rise")

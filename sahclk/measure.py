@@ -29,6 +29,10 @@ PUMP_OFFSETS = (-50e-12, 50e-12, 150e-12)
 
 # Varactor gate nodes inside the oscillator
 GATES = [f"xvco.var{side}{piece}" for side in "pn" for piece in (1, 2, 3)]
+WELLS = "xvco.well"
+
+# Band over which the control pin's capacitance is split between the pin and the wells behind their resistor
+WELL_BAND = (1e6, 100e6)
 
 
 def supplied(lines, blocks=SUPPLIED):
@@ -103,40 +107,46 @@ def divider_load(corner, band, volts, trim):
     return TRIAL_LOAD * (bare - whole) / (bare - loaded), whole, currents
 
 
-def step_gain(corner, band, volts, load):
+def step_gain(corner, band, volts, load, well_time=0.0):
     """Oscillator gain just after a control step, before the varactor bias moves (Hz/V).
 
     The control input is driven directly, stepped up and back down, and the
     frequency before, between and after is compared, so a slow drift of the
-    start-up cancels.
+    start-up cancels. Each level is held four of the wells' time constants
+    longer, so that the wells have followed the pin before its window opens.
     """
+    if not (np.isfinite(well_time) and 0 <= well_time < 20e-9):
+        raise waveform.MeasurementError(f"a wells' time constant of {well_time} s does not fit the step run")
     lines = tank_lines(corner, ["bias", "vco", "coil", "outbuf"], load, band, control="vctrl")
     high = volts + STEP_VOLTS
-    wave = (f"PWL(0 {volts} {STEP_UP:.4e} {volts} {STEP_UP + 50e-12:.4e} {high} {STEP_DOWN:.4e} {high} "
-            f"{STEP_DOWN + 50e-12:.4e} {volts})")
+    settle = 1.5e-9 + 4 * well_time
+    down = STEP_DOWN + 4 * well_time
+    end = STEP_END + 8 * well_time
+    wave = (f"PWL(0 {volts} {STEP_UP:.4e} {volts} {STEP_UP + 50e-12:.4e} {high} {down:.4e} {high} "
+            f"{down + 50e-12:.4e} {volts})")
     lines = [line if not line.startswith("Vcontrol ") else f"Vcontrol vctrl 0 {wave}" for line in lines]
     alters = [f"alter vb{bit} dc={corner.vdd * (band >> bit & 1)}" for bit in range(3)]
-    table = loop.transients(corner, f"step{band}", lines, [alters], f"{STEP_END:.4e}", TANK_STEP,
+    table = loop.transients(corner, f"step{band}", lines, [alters], f"{end:.4e}", TANK_STEP,
                             ["v(tankp)", "v(tankn)"])[0]
     time, difference = table["time"], table["v(tankp)"] - table["v(tankn)"]
-    settle = 1.5e-9
     before = waveform.frequency(time, difference, 0.0, TANK_START, STEP_UP)
-    between = waveform.frequency(time, difference, 0.0, STEP_UP + settle, STEP_DOWN)
-    after = waveform.frequency(time, difference, 0.0, STEP_DOWN + settle, STEP_END)
+    between = waveform.frequency(time, difference, 0.0, STEP_UP + settle, down)
+    after = waveform.frequency(time, difference, 0.0, down + settle, end)
     return (between - (before + after) / 2) / STEP_VOLTS
 
 
 def control_input(corner, points):
-    """Control input capacitance and varactor-gate transfer at each (band, vctrl), small signal at the bias point.
+    """Control input at each (band, vctrl), small signal at the bias point.
 
-    Returns, for each point, the capacitance at 1, 2, 4 and 8 MHz (F), and the
-    share of a control step that reaches the varactors at once and its time
+    Returns, for each point, the wells' capacitance at 1, 2, 4 and 8 MHz (F),
+    the pin's own capacitance and the wells' series resistance, and the share
+    of a step on the wells that reaches the varactors at once and its time
     constant, from the gates' transfer.
     """
     lines = loop.circuit(corner, (), 0, 32, {}, blocks=["bias", "vco", "coil"])
     lines.append("Vcontrol vctrl 0 dc 0.85 ac 1")
     body = [*lines, spice.CONTROL]
-    probes = ["i(vcontrol)"] + [f"v({gate})" for gate in GATES]
+    probes = ["i(vcontrol)", f"v({WELLS})"] + [f"v({gate})" for gate in GATES]
     for index, (band, volts) in enumerate(points):
         body += band_alters(corner, band, volts)
         body += ["ac dec 20 1k 100meg", f"wrdata {'control'}_{index}.txt {' '.join(probes)}", "destroy all"]
@@ -148,12 +158,46 @@ def control_input(corner, points):
     for index in range(len(points)):
         table = ac_table(corner.folder / f"control_{index}.txt")
         f = table["frequency"]
-        capacitance = input_capacitance(f, -table["i(vcontrol)"])
-        transfer = 1 - np.mean([table[f"v({gate})"] for gate in GATES], axis=0)
+        wells = table[f"v({WELLS})"]
+        c_pin, c_wells, r_control = well_split(f, -table["i(vcontrol)"], wells)
+        capacitance = input_capacitance(f, -table["i(vcontrol)"] - 2j * np.pi * f * c_pin)
+        transfer = 1 - np.mean([table[f"v({gate})"] for gate in GATES], axis=0) / wells
         fast, tau = step_share(f, transfer)
         found.append({"c_control": {mhz: float(np.interp(mhz * 1e6, f, capacitance)) for mhz in (1, 2, 4, 8)},
-                      "fast_share": fast, "tau": tau})
+                      "c_pin": c_pin, "r_control": r_control, "fast_share": fast, "tau": tau})
     return found
+
+
+def well_split(f, admittance, wells, band=WELL_BAND):
+    """Pin capacitance, wells' capacitance and their series resistance from the pin's admittance.
+
+    wells is the wells' voltage over the pin's. Over the band the admittance
+    must be j w (c_pin + c_wells wells) with wells = 1 / (1 + j w r c_wells);
+    wells equal to the pin's voltage leave everything on the pin's side of no
+    resistor.
+    """
+    f, admittance, wells = np.asarray(f, float), np.asarray(admittance, complex), np.asarray(wells, complex)
+    if not (f.shape == admittance.shape == wells.shape and np.all(f > 0) and np.all(np.isfinite(admittance))
+            and np.all(np.isfinite(wells)) and np.all(wells != 0)):
+        raise waveform.MeasurementError("the wells' split needs positive frequencies and a finite admittance and transfer at each")
+    inside = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(inside) < 4:
+        raise waveform.MeasurementError(f"fewer than four points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    f, admittance, wells = f[inside], admittance[inside], wells[inside]
+    omega = 2 * np.pi * f
+    capacitance = admittance / (1j * omega)
+    if np.max(np.abs(wells - 1)) < 1e-4:
+        return 0.0, float(np.median(capacitance.real)), 0.0
+    times = (1 / wells - 1) / (1j * omega)
+    well_time = float(np.median(times.real))
+    columns = np.column_stack([np.ones_like(wells), wells])
+    stacked = np.concatenate([columns.real, columns.imag])
+    (c_pin, c_wells), *_ = np.linalg.lstsq(stacked, np.concatenate([capacitance.real, capacitance.imag]), rcond=None)
+    pole = np.abs(wells * (1 + 1j * omega * well_time) - 1)
+    misfit = np.abs(c_pin + c_wells * wells - capacitance) / np.abs(capacitance)
+    if not (well_time > 0 and c_wells > 0 and c_pin >= -0.02 * c_wells and np.max(pole) <= 0.05 and np.max(misfit) <= 0.05):
+        raise waveform.MeasurementError("the control input is not a pin capacitance beside the wells behind one resistor")
+    return max(float(c_pin), 0.0), float(c_wells), well_time / float(c_wells)
 
 
 def input_capacitance(f, admittance):

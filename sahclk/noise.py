@@ -683,8 +683,10 @@ def cell_loop(corner, band, vctrl, ibias, span=0.1):
     low = oscillator_frequency(corner, "kvco_low", band, vctrl - span / 2, ibias)
     high = oscillator_frequency(corner, "kvco_high", band, vctrl + span / 2, ibias)
     kvco = (high - low) / span
+    filter_values["c3"] += control["c_pin"]
     return Loop(icp=float(np.interp(vctrl, volts, current)), kvco=kvco, n=32, fref=corner.fref, **filter_values,
-                c_control=control["c_control"][2], kvco_fast=kvco * control["fast_share"], tau_control=control["tau"])
+                c_control=control["c_control"][2], r_control=control["r_control"], kvco_fast=kvco * control["fast_share"],
+                tau_control=control["tau"])
 
 
 # Dividers and output buffer

@@ -21,14 +21,17 @@ FINAL_CYCLES = 10
 OFFSET = 40e-12
 
 
-def oscillator_divider(curve, target, control_capacitance, fast_share, time_constant, vdd):
+def oscillator_divider(curve, target, control_capacitance, fast_share, time_constant, vdd, well_resistance=0.0,
+                       pin_capacitance=0.0):
     """Behavioural oscillator and dividers as one subcircuit, fitted to the corner's benches.
 
     The excess phase x (node `excess`, in oscillator cycles) integrates the
     frequency's distance from 32 times the reference, so the node stays a few
     cycles large and the simulator's tolerances act on the error rather than on
     a growing total phase. The AC-coupled varactors make the gain step, so the
-    control voltage that tunes is vctrl less fast_share of its high-passed part.
+    control voltage that tunes is the wells' voltage less fast_share of its
+    high-passed part. The wells hang on vctrl behind well_resistance, beside the
+    pin's own capacitance.
     """
     volts, frequencies = (np.asarray(values, dtype=float) for values in curve)
     if volts.size < 2 or volts.shape != frequencies.shape or np.any(np.diff(volts) <= 0):
@@ -37,14 +40,20 @@ def oscillator_divider(curve, target, control_capacitance, fast_share, time_cons
         raise ValueError("the tuning curve must rise with the control voltage")
     if not (control_capacitance > 0 and 0 <= fast_share < 1 and time_constant > 0):
         raise ValueError("control capacitance and time constant must be positive and the fast share in [0, 1)")
+    if not (well_resistance >= 0 and pin_capacitance >= 0):
+        raise ValueError("the wells' resistance and the pin's capacitance cannot be negative")
     table = ", ".join(f"{v:.5g}, {(f - target) / 1e6:.6g}" for v, f in zip(volts, frequencies))
     reference = target / 32
+    wells = "wells" if well_resistance > 0 else "vctrl"
+    feed = [f"Rwells vctrl wells {well_resistance:.6g}"] if well_resistance > 0 else []
+    feed += [f"Cpin vctrl vss {pin_capacitance:.4g}"] if pin_capacitance > 0 else []
     return "\n".join([
         ".subckt oscillator_divider vctrl fb vss",
-        f"Cinput vctrl vss {control_capacitance:.4g}",
-        "Chighpass vctrl highpass 1p",
+        *feed,
+        f"Cinput {wells} vss {control_capacitance:.4g}",
+        f"Chighpass {wells} highpass 1p",
         f"Rhighpass highpass vss {time_constant / 1e-12:.6g}",
-        f"Btuning tuning vss V = v(vctrl, vss) - {fast_share:.4g} * v(highpass, vss)",
+        f"Btuning tuning vss V = v({wells}, vss) - {fast_share:.4g} * v(highpass, vss)",
         "Cexcess excess vss 1n",
         f"Bexcess vss excess I = 1e-3 * pwl(v(tuning, vss), {table})",
         f"Bfeedback fb vss V = {vdd / 2:.4g} * (1 + max(-1, min(1, {1 / (math.pi * reference * FEEDBACK_EDGE):.5g} * "
@@ -77,14 +86,16 @@ def settling_deck(corner, preset, first_edge, cycles, oscillator):
             "v(xoscillator.highpass)=0 v(xoscillator.excess)=0"]
 
 
-def settling_run(corner, curve, control_capacitance, fast_share, time_constant, settle_cycles):
+def settling_run(corner, curve, control_capacitance, fast_share, time_constant, settle_cycles, well_resistance=0.0,
+                 pin_capacitance=0.0):
     """The 30 degree step with the oscillator and dividers behavioural: edge errors and the step's figures."""
     period, target = 1 / corner.fref, 32 * corner.fref
     volts, frequencies = (np.asarray(values, dtype=float) for values in curve)
     preset = float(np.interp(target, frequencies, volts))
     first = 2 * period
     cycles = STEP_CYCLE + settle_cycles
-    oscillator = oscillator_divider(curve, target, control_capacitance, fast_share, time_constant, corner.vdd)
+    oscillator = oscillator_divider(curve, target, control_capacitance, fast_share, time_constant, corner.vdd,
+                                    well_resistance, pin_capacitance)
     lines = settling_deck(corner, preset, first, cycles + 1, oscillator)
     stop = first + (cycles - 0.25) * period
     table = loop.transients(corner, "settling", lines, [[]], f"{stop:.6e}", "100p", ["v(ref)", "v(fb)", "v(vctrl)"])[0]
@@ -133,4 +144,8 @@ def transistor_cycles(corner, band, trim, vctrl, slope, cycles=10):
     result["correction_right"] = correction(errors, charges)
     result["first_error"] = float(errors[0])
     result["charge_step"] = float(charges[-1] - charges[0])
+    # The loop is locked, so the tank runs at 32 times the reference
+    tone = 64 * corner.fref
+    for node, name in (("vctrl", "vctrl"), ("pump_out", "filter_input"), (loop.WELLS, "well")):
+        result[f"{name}_ripple"] = waveform.ripple_between_edges(table["time"], table[f"v({node})"], references, tone)
     return result

@@ -137,3 +137,47 @@ def step_response(reference_edges, feedback_edges, period, step_time, step, tole
             "overshoot": max(0.0, float(deviation.max()) / step),
             "settled_error": settled,
             "errors": errors, "times": after - after[0]}
+
+
+def tone_amplitude(time, value, frequency, start, stop, points_per_cycle=40):
+    """Amplitude of the component at frequency between start and stop, beside a level and a linear drift.
+
+    The window is resampled evenly and fitted by least squares, so it need not
+    hold a whole number of cycles.
+    """
+    time, value = _checked(time, value)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasurementError(f"a tone's frequency must be positive, not {frequency}")
+    cycles = (stop - start) * frequency
+    if not (start >= time[0] and stop <= time[-1] and cycles >= 3):
+        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s holds under three cycles or lies outside the run")
+    grid = np.linspace(start, stop, int(np.ceil(cycles * points_per_cycle)) + 1)
+    phase = 2 * np.pi * frequency * (grid - start)
+    columns = np.column_stack([np.ones_like(grid), (grid - start) / (stop - start), np.cos(phase), np.sin(phase)])
+    fitted, *_ = np.linalg.lstsq(columns, np.interp(grid, time, value), rcond=None)
+    return float(np.hypot(fitted[2], fitted[3]))
+
+
+def ripple_between_edges(time, value, edges, frequency, skip=0.25, keep=0.9):
+    """Largest tone amplitude and largest peak-to-peak swing over the quiet part of each interval between edges.
+
+    Each window runs from skip to keep of the interval after its edge, so the
+    pump's pulse at the edge and its settling stay out.
+    """
+    time, value = _checked(time, value)
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise MeasurementError("the ripple needs two or more finite edges")
+    if not 0 <= skip < keep <= 1:
+        raise MeasurementError(f"the window's shares {skip} and {keep} must rise within 0 to 1")
+    amplitudes, swings = [], []
+    for first, second in zip(edges[:-1], edges[1:]):
+        start, stop = first + skip * (second - first), first + keep * (second - first)
+        if start < time[0] or stop > time[-1]:
+            continue
+        amplitudes.append(tone_amplitude(time, value, frequency, start, stop))
+        inside = (time >= start) & (time <= stop)
+        swings.append(float(np.ptp(value[inside])))
+    if not amplitudes:
+        raise MeasurementError("no interval between edges lies inside the run")
+    return max(amplitudes), max(swings)

@@ -247,3 +247,47 @@ def test_held_control_needs_its_probes_before_the_enable():
         measure.held_control({"time": table["time"], "v(vctrl)": table["v(vctrl)"]})
     with pytest.raises(MeasurementError):
         measure.held_control(table, 200e-9, 300e-9)
+
+
+def wells_input(f, c_pin, c_wells, resistance):
+    omega = 2 * np.pi * np.asarray(f)
+    wells = 1 / (1 + 1j * omega * resistance * c_wells)
+    return 1j * omega * (c_pin + c_wells * wells), wells
+
+
+def test_well_split_of_a_known_input():
+    # 1 pF on the pin, 5 pF of wells behind 500 ohm
+    f = np.geomspace(1e3, 1e8, 101)
+    admittance, wells = wells_input(f, 1e-12, 5e-12, 500.0)
+    c_pin, c_wells, resistance = measure.well_split(f, admittance, wells)
+    assert c_pin * 1e12 == pytest.approx(1.0, rel=1e-6)
+    assert c_wells * 1e12 == pytest.approx(5.0, rel=1e-6)
+    assert resistance == pytest.approx(500.0, rel=1e-6)
+    # The other way round: more on the pin than on the wells
+    c_pin, c_wells, resistance = measure.well_split(f, *wells_input(f, 5e-12, 1e-12, 2e3))
+    assert (c_pin * 1e12, c_wells * 1e12, resistance / 1e3) == pytest.approx((5.0, 1.0, 2.0), rel=1e-6)
+
+
+def test_well_split_without_a_resistor():
+    f = np.geomspace(1e3, 1e8, 101)
+    admittance = 2j * np.pi * f * 4.2e-12
+    c_pin, c_wells, resistance = measure.well_split(f, admittance, np.ones_like(f, dtype=complex))
+    assert (c_pin, resistance) == (0.0, 0.0)
+    assert c_wells * 1e12 == pytest.approx(4.2, rel=1e-9)
+
+
+def test_well_split_refuses_garbled_input():
+    f = np.geomspace(1e3, 1e8, 101)
+    admittance, wells = wells_input(f, 1e-12, 5e-12, 500.0)
+    # Two poles on the wells are not one resistor
+    double = wells ** 2
+    for bad in ((f[:-1], admittance, wells), (f, admittance * np.nan, wells), (f, admittance, double),
+                (f, admittance, np.zeros_like(wells)), (np.geomspace(1e3, 1e5, 11), admittance[:11], wells[:11])):
+        with pytest.raises(MeasurementError):
+            measure.well_split(*bad)
+
+
+def test_step_gain_refuses_a_wells_time_it_cannot_hold():
+    for bad in (-1e-9, float("nan"), 1e-6):
+        with pytest.raises(MeasurementError):
+            measure.step_gain(None, 0, 0.85, 60e-15, bad)

@@ -236,3 +236,63 @@ def test_pump_table_kicks_c1_by_its_correction(feedback, reference, kick):
     assert plain.feedback == pytest.approx([feedback], rel=1e-9, abs=0)
     assert not (plain.up or plain.down or measured.up or measured.down)
     assert measured.z[0] - plain.z[0] == pytest.approx(kick, rel=1e-3)
+
+
+def test_rational_form_holds_the_wells_pole():
+    loop = example_loop(r_control=800.0)
+    numerator, denominator = loop.rational()
+    for f in (1e4, 1e5, 1e6, 3e6):
+        s = 2j * math.pi * f
+        assert numerator(s) / denominator(s) == pytest.approx(loop.open_loop(f), rel=1e-7), f
+
+
+def test_wells_behind_a_resistor():
+    c1, r2, c2, r3, c3 = 0.2e-12, 1.75e3, 250e-12, 500.0, 0.5e-12
+    # No resistor: the wells sit on vctrl beside C3
+    low = np.array([1e3, 2e6])
+    assert ladder(low, c1, r2, c2, r3, c3, 0.0, 5e-12)[1] == pytest.approx(ladder(low, c1, r2, c2, r3, c3 + 5e-12)[1], rel=1e-12)
+    # A huge resistor hides the wells at 2 MHz
+    hidden = ladder(low, c1, r2, c2, r3, c3, 1e12, 5e-12)[1]
+    assert hidden[1] == pytest.approx(ladder(low, c1, r2, c2, r3, c3)[1][1], rel=1e-3)
+    # The oscillator sees the wells 3 dB down and 45 degrees late at their own pole
+    loop = Loop(1e-3, 200e6, 32, 46.9e6, c1, r2, c2, r3, c3, c_control=5e-12, r_control=500.0)
+    assert loop.well_time * 1e9 == pytest.approx(2.5, rel=1e-12)
+    pole = 1 / (2 * math.pi * loop.well_time)
+    gain = loop.control_gain(pole)
+    assert abs(gain) / 200e6 == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert np.degrees(np.angle(gain)) == pytest.approx(-45, abs=1e-9)
+
+
+def test_wells_pole_costs_margin():
+    plain = example_loop()
+    behind = example_loop(r_control=1e3)
+    assert phase_margin(behind) < phase_margin(plain) - 1.0
+    # Far from the crossover the pole is all but free
+    assert phase_margin(example_loop(r_control=1.0)) == pytest.approx(phase_margin(plain), abs=0.01)
+
+
+@pytest.mark.parametrize("r_control", [-1.0, float("nan")])
+def test_garbled_wells_resistor_fails(r_control):
+    with pytest.raises(ValueError):
+        example_loop(r_control=r_control)
+
+
+def test_cycle_model_with_the_wells_behind_a_resistor():
+    # A tiny resistor leaves the run as it was, and one of 1 kohm follows the linear model
+    plain = step.phase_step(example_loop(), cycles=160, step_degrees=1.0)
+    tiny = step.phase_step(example_loop(r_control=1e-3), cycles=160, step_degrees=1.0)
+    assert np.max(np.abs(tiny.errors - plain.errors)) < 1e-3 * plain.step
+    loop = example_loop(r_control=1e3)
+    response = step.phase_step(loop, cycles=160, step_degrees=1.0)
+    linear = loop.step_error(response.times - response.times[0] + 0.5 / loop.fref, response.step)
+    assert np.max(np.abs(response.errors - linear)) < 0.1 * response.step
+    # The wells' lag shows as a slower first correction than without it
+    assert np.max(np.abs(response.errors - plain.errors)) > 1e-3 * plain.step
+
+
+def test_plant_refuses_a_state_of_the_wrong_size():
+    plant = step.Plant(example_loop(r_control=500.0), step.Oscillator.line(32 * 46.9e6, 180e6, 0.85))
+    with pytest.raises(ValueError):
+        plant.initial([0.85] * 5, 0.0)
+    state = plant.initial([0.8, 0.81, 0.82, 0.83], 3.0)
+    assert list(state) == [0.8, 0.81, 0.82, 0.83, 3.0, 1.0, 0.82]

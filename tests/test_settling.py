@@ -79,3 +79,16 @@ def test_feedback_edge_takes_the_bench_clock_edge(tmp_path):
     high = high[high > 1e-9]
     assert high.size
     assert (high[0] - low[low < high[0]][-1]) * 1e12 == pytest.approx(80, rel=0.1)
+
+
+def test_wells_behind_their_resistor_tune_the_oscillator():
+    text = settling.oscillator_divider(CURVE, TARGET, 4e-12, 0.2, 0.3e-6, 1.8, well_resistance=500.0, pin_capacitance=1e-12)
+    assert "Rwells vctrl wells 500" in text
+    assert "Cpin vctrl vss 1e-12" in text
+    assert "Cinput wells vss 4e-12" in text
+    assert "V = v(wells, vss) - 0.2 * v(highpass, vss)" in text
+    plain = settling.oscillator_divider(CURVE, TARGET, 4e-12, 0.2, 0.3e-6, 1.8)
+    assert "wells" not in plain and "Cinput vctrl vss 4e-12" in plain
+    for bad in ({"well_resistance": -1.0}, {"pin_capacitance": -1e-12}, {"well_resistance": float("nan")}):
+        with pytest.raises(ValueError):
+            settling.oscillator_divider(CURVE, TARGET, 4e-12, 0.2, 0.3e-6, 1.8, **bad)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sahclk.waveform import (MeasurementError, crossings, differential_peak, edge_errors, frequency,
-                             lock_error, step_response)
+                             lock_error, ripple_between_edges, step_response, tone_amplitude)
 
 
 def square(time, period, delay, low=0.0, high=1.8, edge=100e-12):
@@ -175,3 +175,42 @@ def test_an_unsettled_step_gives_the_run_as_a_lower_bound():
     result = step_response(reference, reference + errors, period, 0.0, step, unsettled_bound=True)
     assert not result["settled"]
     assert reference[30] <= result["settling_time"] <= reference[-1]
+
+
+def test_tone_amplitude_of_a_known_ripple():
+    # 3 mV at 3 GHz on 0.8 V with a 2 mV drift across the window, and a 1 mV tone at 1.5 GHz beside it
+    time = np.arange(0, 20e-9, 5e-12)
+    value = 0.8 + 0.1 * time / 1e-6 + 3e-3 * np.sin(2 * np.pi * 3e9 * time + 0.4) + 1e-3 * np.cos(2 * np.pi * 1.5e9 * time)
+    assert tone_amplitude(time, value, 3e9, 5e-9, 19e-9) * 1e3 == pytest.approx(3.0, rel=0.01)
+    assert tone_amplitude(time, value, 1.5e9, 5e-9, 19e-9) * 1e3 == pytest.approx(1.0, rel=0.02)
+
+
+def test_tone_amplitude_refuses_a_window_it_cannot_fit():
+    time = np.arange(0, 20e-9, 5e-12)
+    value = np.sin(2 * np.pi * 3e9 * time)
+    for start, stop, tone in ((5e-9, 25e-9, 3e9), (5e-9, 5.5e-9, 3e9), (5e-9, 19e-9, -3e9), (5e-9, 19e-9, float("nan"))):
+        with pytest.raises(MeasurementError):
+            tone_amplitude(time, value, tone, start, stop)
+    with pytest.raises(MeasurementError):
+        tone_amplitude(time, value * np.nan, 3e9, 5e-9, 19e-9)
+
+
+@pytest.mark.parametrize("order", [(2e-3, 5e-3), (5e-3, 2e-3)])
+def test_ripple_between_edges_takes_the_worst_interval(order):
+    # Two reference intervals with unequal ripple, and a pump kick at each edge that the windows leave out
+    period, tone = 20e-9, 3e9
+    time = np.arange(0, 2 * period + 1e-9, 5e-12)
+    amplitude = np.where(time < period, order[0], order[1])
+    kicks = 0.05 * (np.mod(time, period) < 0.5e-9)
+    value = 0.8 + amplitude * np.sin(2 * np.pi * tone * time) + kicks
+    worst, swing = ripple_between_edges(time, value, [0.0, period, 2 * period], tone)
+    assert worst * 1e3 == pytest.approx(5.0, rel=0.01)
+    assert swing * 1e3 == pytest.approx(10.0, rel=0.01)
+
+
+def test_ripple_between_edges_needs_edges_inside_the_run():
+    time = np.arange(0, 40e-9, 5e-12)
+    value = np.sin(2 * np.pi * 3e9 * time)
+    for edges in ([], [10e-9], [50e-9, 70e-9], [0.0, float("nan")]):
+        with pytest.raises(MeasurementError):
+            ripple_between_edges(time, value, edges, 3e9)

@@ -144,8 +144,8 @@ replace = '    peak = charge / width'
 [[mutant]]
 name = "ladder_output_pole_on_r2"
 file = "model/loop.py"
-find = '    output_branch = s * c3 / (1 + s * r3 * c3)'
-replace = '    output_branch = s * c3 / (1 + s * r2 * c3)'
+find = '    output_branch = output_admittance / (1 + r3 * output_admittance)'
+replace = '    output_branch = output_admittance / (1 + r2 * output_admittance)'
 
 [[mutant]]
 name = "sampling_delay_of_a_whole_period"
@@ -174,10 +174,22 @@ replace = '    phase -= np.round(phase[0] / TWO_PI) * TWO_PI'
 [[mutant]]
 name = "rational_gain_without_c3"
 file = "model/loop.py"
-find = '                                 + s * self.c2 * (one + output_time * s) + s * self.c3_total * (one + zero_time * s))'
-replace = '                                 + s * self.c2 * (one + output_time * s))'
+find = '        impedance_denominator = (s * self.c1 * (one + zero_time * s) + s * self.c2) * branch + output * (one + zero_time * s)'
+replace = '        impedance_denominator = (s * self.c1 * (one + zero_time * s) + s * self.c2) * branch'
+
+[[mutant]]
+name = "wells_pole_left_off_the_gain"
+file = "model/loop.py"
+find = '        return (self.kvco_fast + (self.kvco - self.kvco_fast) / (1 + s * self.tau_control)) / (1 + s * self.well_time)'
+replace = '        return self.kvco_fast + (self.kvco - self.kvco_fast) / (1 + s * self.tau_control)'
 
 # Cycle-by-cycle step
+
+[[mutant]]
+name = "wells_at_the_varactor_bias_pace"
+file = "model/step.py"
+find = '            network[WELLS, [2, WELLS]] = [1 / loop.well_time, -1 / loop.well_time]'
+replace = '            network[WELLS, [2, WELLS]] = [1 / loop.tau_control, -1 / loop.tau_control]'
 
 [[mutant]]
 name = "settling_time_to_the_last_edge_outside"
