@@ -21,7 +21,7 @@ def run_planted(tmp_path, old, new):
 
 def test_failed_frequency_measure_stops_the_deck(tmp_path):
     # Deliberate test bug: the frequency window asks for more crossings than a run holds
-    log = run_planted(tmp_path, "rise=11 td=5n", "rise=5000 td=5n")
+    log = run_planted(tmp_path, "targ vdiff val=0 rise=11 td=5n", "targ vdiff val=0 rise=5000 td=5n")
     assert re.search(r"(?m)^Error: no frequency in band 0 at 0.4 V", log)
     assert "f_low_ghz" not in log
     assert "run 0 0.4" not in log
