@@ -111,10 +111,10 @@ XRn2 varn2 vvar2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
 XRn3 varn3 vvar3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=15
 
 * Well feed and control-pin decoupling
-* The varactors' common-mode charge puts 40 to 70 mV at twice the tank frequency on the wells.
+* The varactors' common-mode charge puts 40 to 85 mV at twice the tank frequency on the wells.
 * 2 to 5 pF on the wells themselves raised that ripple in the lower bands, and 10 pF would cost
 * about 15 degrees of margin, so the wells are fed through 500 ohm and the pin is decoupled. The
-* control line keeps about a twentieth of the ripple
+* control line keeps under a tenth of the ripple
 XRwell vctrl well vss sky130_fd_pr__res_high_po w=2 l=1.85
 * 1 pF. Each pF on the pin costs about 1.5 degrees of margin beside the wells' 2.5, so it stays
 * at most 4 pF

@@ -11,6 +11,8 @@ benches, logs and waveforms, which gave D1 to D15 in the second table, and the b
 those found B1 to B6 in the third. After the divider was drawn, the cells, the model's rows, the
 RTL and the tests were read again, with the RTL timed at three sky130hd corners and single-line
 mutants run against the logic bench and the tests, which gave D16 to D26 in the fourth table.
+Later reviews of the bias over temperature and of the quadrature plan gave D27 to D36, which are
+listed with the work they belong to and are not built yet unless a row says so.
 
 .. list-table::
    :header-rows: 1
@@ -308,8 +310,8 @@ The fourth holds the findings from the review of the drawn divider.
    * - D18
      - The hold is a divider of about 9.6 kohm with no decoupling, so after a rail the line is still 35 to 40 mV off its level at the first band count at ss_hot.
      - moderate
-     - Not built yet. A low-impedance hold or a wait, and band searches started from 0 V and vdd.
-     - Not built yet (``hold_recovery`` in ``signoff/pending``).
+     - The hold's divider is about 1.9 kohm, switched on only while ``hold`` is asserted, and its switch is a 20 um low-Vt NMOS with a 20 um PMOS. A restart holds the line for 459 reference cycles before the first band count (9.56 us at 48.0 MHz), read from the RTL's constants. The old hold was 71 and 90 mV off there at ss_hot and up to 211 mV at ss_cold; the new one is at most 0.51 mV off (0.012 of a count) at every corner and crossing.
+     - ``hold`` bench (pump, filter, bias and the oscillator's control input, started at 0 V and at vdd, error at the first band count in mV and in counts, settling time, release step), run at tt, ss_hot, ff_cold and the four crossings on commit b3c55cf. ``logic`` bench cases ``relock_from_0v`` and ``relock_from_vdd``, whose plant returns the held line with the bench's largest time constant (1.28 us); with the old hold's 4.15 us the ss_hot case fails, 75.8 mV off. ``tests/test_hold.py``.
    * - D19
      - At ss_100C_1v60 with a 5 % derate the path from the falling-edge Gray sample through decode, subtraction, saturating add and compare into the rising-edge flops had half a period. The review's timing gave -10.7 ns, and ``make logic-timing`` on the RTL of commit dd658f8 -8.07 ns.
      - serious for the flow
@@ -348,6 +350,70 @@ The fourth holds the findings from the review of the drawn divider.
    * - D26
      - In the locked transistor run at tt the control line swings 150 mV peak to peak at twice the oscillator frequency, because the varactor wells have only C3 and wire to ground.
      - moderate
-     - Not built yet. Local decoupling of the wells, counted in C3 by the model.
-     - Not built yet (``vctrl_second_harmonic`` in ``signoff/pending``).
+     - The wells are fed from the ``vctrl`` pin through 500 ohm of the filter's poly, and the pin is decoupled inside the oscillator by 1 pF (ceiling 4 pF). A capacitor on the wells themselves raised the ripple in the lower bands up to about 10 pF. The model puts the pin's capacitance beside C3 and the wells behind the resistor with their own pole, 2.9 to 4.1 degrees in all.
+     - ``vco`` bench ``vctrl_ripple_2f0_mv`` and ``filter_input_ripple_2f0_mv`` (2f0 amplitude, worst over bands 0, 3 and 7 at 0.4, 0.85 and 1.3 V): 82 to 90 mV and 14 to 21 mV before, 3.5 to 6.6 mV and 0.75 to 1.8 mV after (runs of commits e8a8a7d and e8739d9 at the three corners). ``loop`` bench at tt on commit e8739d9: 10 mV peak to peak on ``vctrl`` in the locked transistor cycles (``transistor_vctrl_ripple_pp_mv``), every loop row met. ``model`` bench: least margin 55.5 to 57.0 degrees.
 
+
+The bias over temperature and the quadrature and drawn-oscillator plans were reviewed after that,
+which gave D27 to D36. Most belong to work not yet built, and their rows name the entry of
+``signoff/pending`` that holds them until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D27
+     - The ripple runs start from a preset state, and at ss_hot and 0.4 V with the extracted divider the fitted reference-rate ripple is the tail of a start-up jump (-54.8 dBc against -64.9 dBc with the schematic divider), so the spur figure moves 10 dB with the start state.
+     - moderate
+     - Not built yet. Ripple runs from a settled line and the searched code, run until the drift is under a bound, and two windows that must agree within 1 dB. The runs' length is now a count of reference cycles of its own (four), since three let the start transient into the fit.
+     - ``spur_start_state`` in ``signoff/pending``; ``tests/test_pump.py`` (``ripple_stop``).
+   * - D28
+     - The jitter estimate leaves out the divider's bias noise acting through the lock, about 0.38 ps rms by a locked run and the bias cell's ``.noise``.
+     - moderate
+     - Not built yet.
+     - ``ilfd_bias_noise`` in ``signoff/pending``.
+   * - D29
+     - The divider bias's mismatch (20.4 % sigma as written, 11.8 % with ``mult`` set) is several times the trim's headroom at ss_hot's top channel.
+     - serious
+     - Not built yet.
+     - ``sahclk:spec:ilfd_trim_cover_mismatch`` in ``signoff/pending``.
+   * - D30
+     - Code 63 at ss_hot is 0.7807 GHz, under the plan's 0.79 GHz, and the README's divider figures describe an earlier bias.
+     - moderate
+     - Not built yet.
+     - ``sahclk:spec:ilfd_trim_cover_mismatch`` in ``signoff/pending``.
+   * - D31
+     - No bench steps the band during a run or runs the amplitude loop where its comparator has least headroom.
+     - moderate
+     - Not built yet.
+     - ``vco_amplitude_loop_stability`` in ``signoff/pending``.
+   * - D32
+     - The quadrature loads would push code 63 below the top channel at ss_hot.
+     - serious
+     - Not built yet (the quadrature output is not built).
+     - ``quadbuf`` and ``sahclk:spec:ilfd_trim_cover_mismatch`` in ``signoff/pending``.
+   * - D33
+     - ``quad_en`` written after the search moves the ring by about one trim step.
+     - moderate
+     - Not built yet.
+     - ``quadbuf`` in ``signoff/pending``.
+   * - D34
+     - The drawn core's held swing would follow the detector gates' wiring, about 1.7 % a femtofarad.
+     - moderate
+     - Not built yet (the core is not drawn).
+     - ``vco_cover_extracted`` in ``signoff/pending``.
+   * - D35
+     - Local decoupling of the varactor wells sits across C1 and costs phase margin.
+     - serious
+     - The decoupling is 1 pF on the pin with the wells behind 500 ohm, ceiling 4 pF, and the model counts both (D26). The model run does not print the 2f0 ripple beside the margin yet.
+     - ``model`` bench least margin 55.5 to 57.0 degrees (commit e8739d9); ``tests/test_model.py`` for the wells' pole. The ripple beside the margin: ``vco_cover_extracted`` in ``signoff/pending``.
+   * - D36
+     - Capacitance-only extraction would hide the tank straps' resistance.
+     - risk
+     - Not built yet (the core is not drawn).
+     - ``vco_cover_extracted`` in ``signoff/pending``.

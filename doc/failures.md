@@ -268,6 +268,27 @@ sensitivity. The `model` bench at tt on commit 4982779 gives 0.4979 ps in the ji
 detector, the replica and the comparator's other half and tail reach the gate only through the
 comparator and are still left out (`vco_loop_noise` in `signoff/pending`), as is `xvco.mirror`.
 
+### Control line carried 90 mV of the tank's second harmonic
+Cause: the varactors' common-mode charge at twice the tank frequency flows into their n-wells,
+which took `vctrl` directly, and only C3 (0.49 pF behind R3) and wire sat there. The `vco` bench
+gave 82 to 90 mV of 2f0 amplitude on `vctrl` and 14 to 21 mV on the pump's side of the filter, and
+the locked transistor run at tt swung 152 mV peak to peak. A MIM capacitor on the wells made it
+worse in the lower bands (2 pF raised band 0 at 0.85 V from 63.9 to 85.7 mV in a scratch deck at
+tt), and only 10 pF or more lowered it everywhere, at 11 to 15 degrees of margin. The wells' few
+picofarads with the coil's common-mode path appear to resonate near 2f0. This was not analysed
+further.
+Fix: the wells are fed from the `vctrl` pin through 500 ohm (`XRwell`, the same poly as R3), and
+the pin is decoupled inside the cell by a 1 pF MIM (`XCpin`, ceiling 4 pF). The wells keep 40 to
+70 mV, but `vctrl` carries 3.5 to 6.6 mV and the filter's input 0.75 to 1.8 mV (`vco` bench,
+commit e8739d9), and the locked transistor run at tt 10 mV peak to peak. The model puts the pin's
+capacitance beside C3 and the wells behind the resistor with their own pole, which costs 2.9 to 4.1
+degrees. The least margin is 55.5 to 57.0 degrees (`model` bench at the three corners).
+
+### Fast gain read before the wells had settled
+Cause: `measure.step_gain` opened its window 1.5 ns after the control step, shorter than the
+wells' 2.2 to 2.4 ns behind the new resistor.
+Fix: each level is held four wells' time constants longer, and the window opens after them.
+
 ## Charge pump
 
 ### Plain mirrors missed the 2 % match
@@ -399,11 +420,69 @@ is off. Both ramps and the enable toggle start at tt, ss_hot and ff_cold (1.19 t
 
 ### Detector devices over 1.95 V (open)
 Cause: the `pfdcp` bench now checks every detector and pump transistor pairwise over a cycle. At
-ff_cold 136 device pairs in the detector are over 1.95 V: inner NAND stack nodes kicked below
-ground (2.29 V across `xr1.xn1`), the slow inverters of the `phase_ok` delay bumped to 2.16 V, and
-the flip-flop outputs at 2.02 V.
-Fix: not made yet. It needs a restoring device or a changed stack order on every NAND and an
-edge-rate stage ahead of each slow inverter, and the on-time and match measured again.
+ff_cold 130 to 136 device pairs in the detector are over 1.95 V: inner NAND stack nodes kicked
+below ground (2.29 V across `xr1.xn1`), the slow inverters of the `phase_ok` delay bumped to 2.16 V,
+and the flip-flop outputs at 2.02 V.
+Attempts (ff_cold, 0.85 V point, the bench's device check run alone): a PMOS restore on every NAND
+stack node moved the kicks above vdd (2.166 V, 167 pairs). Restores on the reset NAND and the lock
+NOR alone, with the sampling delay rebuilt as short inverters into MOS loads, gave 2.127 V. Stack
+orders changed in the flip-flop gave 2.439 V, since the clock on top of X2 left its stack nodes at
+-0.56 V at the start. The best cell (restores on the reset NAND, X2's stack nodes and X5, a dummy
+gate balancing the reset restore, the clear driver and its pull-ups halved, MOS loads on s1, s3 and
+`phase_ok_b`) gave 1.999 V at ff_cold with 91 pairs still over 1.95 V, 1.912 V at tt and 1.819 V at
+ss_hot, a static phase error of 7.9 to 14.8 ps and an up pulse of 262 to 388 ps (whole `pfdcp`
+bench at the three corners). The remaining pairs are at the reset gate, where `both_b` and its
+inner node are pushed to about 2.0 V when `q_up` and `q_dn` rise together in lock. The longer
+pulse left no fitted static phase error at ss_cold and 0.4 V (45.7 and 46.6 fC at -30 and +30 ps),
+so the cell was not taken.
+Fix: not made. A reset AND whose two inputs are not in one stack, or edge-rate control on `q_up`
+and `q_dn` ahead of the reset gate, is the next thing to try. Listed in `signoff/pending`.
+
+### Down switch turned off late at ss_cold
+Cause: with ss devices at 1.71 V and -40 C the static phase error was 54.3 ps at 0.4 V. The up and
+down DC currents differ by only 0.5 % there, worth about 1.5 ps. The down output switch turned off
+about 130 ps after the up output switch, because its turn-off runs through a 3 um PMOS
+(`XMdno_p1`) charging 81 um of driver gates. At 0.4 V the down switches are in triode and `dummy`
+sat up to 83 mV under `out` at that edge, so while both down switches conducted, charge ran from
+`out` into the dummy leg (331.5 fC of down charge against 281.3 fC of up at zero offset).
+Attempts at ss_cold, static phase error at 0.4, 0.85 and 1.3 V: the down driver's PMOS on
+`cascode_n` doubled, 210, 104 and 127 ps; the `cascode_n` rail lowered, -80, -76 and -64 ps;
+`XMdno_p1` at 4.5 um, -37, -12 and -16 ps; at 3.75 um every corner and crossing within 50 ps.
+Fix: `XMdno_p1` is 3.5 um. The `pfdcp` bench gives 11.9 ps at ss_cold, 5.5 ps at tt, 19.8 ps at
+ss_hot and 6.9 ps at ff_cold, pump mismatch -1.1 to -1.4 % (runs of commit 49cd11d, schematic).
+
+### Three-cycle ripple runs caught the start transient
+Cause: the ripple runs' length followed the charge runs' cycle count. Cut to three reference cycles,
+one ahead of the two fitted ones, the ripple at ss_hot and 0.4 V read 4.41 mV (spur -41.8 dBc)
+against 0.28 mV with four.
+Fix: the runs keep four cycles, as a count of their own (`RIPPLE_CYCLES`). The whole bench at
+ss_cold took 1079 s with two other runs beside it, so the earlier time-out there came from the
+machine's load during the crossing runs.
+
+### Hold left the line 71 to 90 mV off at the first band count
+Cause: `vmid` was a divider of about 9.6 kohm with no decoupling, and the hold switch (4 um NMOS,
+8 um PMOS, regular threshold) hardly conducts near 0.85 V at 1.71 V and -40 C. After a restart the
+sequencer holds the line for 459 reference cycles before the first band count (9.56 us at
+48.0 MHz; a restart skips the bias step). The `hold` bench started from 0 V and vdd gave errors of
+12 to 211 mV there, -71 and +90 mV at ss_hot (2.15 counts), up to 211 mV at ss_cold.
+Fix: the divider is five of the old units in parallel (about 1.9 kohm), switched on by a 192 um
+PMOS header and a 50 um NMOS footer only while hold is asserted, and the switch is a 20 um low-Vt
+NMOS with a 20 um PMOS. The worst error is 0.51 mV (0.012 of a count) at ss_cold, the level stays
+within 1 mV of 0.4716 of vdd, and the divider draws 178 to 280 uA only while held (`hold` bench at
+the three corners and four crossings, commit b3c55cf).
+
+### Hold bench's operating point stopped on the varactor model
+Cause: with the oscillator on the filter the operating point's first Newton steps overflowed the
+varactor model's cosh, and with the coil in place and the oscillator off the tank rang under 5 ns
+steps until it overflowed at 16.7 us at ss_cold.
+Fix: the operating point that sets the hold level leaves the oscillator out (its wells move the
+level by microvolts), and the tank nodes sit on sources at vdd, as the coil holds them at DC.
+
+### Hold's rise kicks a driver stack node below ground (open)
+Cause: when `holdb` falls, `upd_mid` in the up dummy driver is kicked about 0.15 V below ground, so
+`XMupd_n1` sees 2.038 V at ff_cold and ff_slow_passives (`hold` bench; 2.073 V on the first hold).
+A wider hold inverter brought tt to 1.954 V but made the corners worse, so it stayed at its size.
+Fix: not made. A restoring device on the stack node. Listed in `signoff/pending`.
 
 ## Detector
 
@@ -651,18 +730,35 @@ Fix: the fault rebuilds only the GDS (`make layout`), and lvs refuses it.
 ## Divide-by-16
 
 ### TSPC stages overshoot the device limit (open)
-Cause: clock edges kick the floating stack nodes of every stage 0.2 to 0.33 V past the rails, and
-the precharged node overshoots too. The `tspc16` bench gives 2.19 V at tt and 2.26 V at ff_cold
-(`XS1N2`), twelve devices over 1.95 V at ff_cold. A static master-slave version gave 2.03 V.
-A local supply 0.45 V below vdd with a level shifter held ff_cold to 1.57 V but stopped division
-above 1.1 GHz at ss_hot, so it was reverted.
-Fix: not made. A regulated local supply near 1.55 V would hold both, since every kick scales with
-the local swing. Listed in `signoff/pending`.
+Cause: clock and data edges couple through gate overlap onto nodes that float at a rail (the stack
+nodes and `x`, `y` of each stage), 0.1 to 0.35 V past it, and the input stage's outputs and `clk`
+overshoot by Miller current. The `tspc16` bench gives 2.19 V at tt and 2.26 V at ff_cold
+(`XS1N2`), twelve devices over 1.95 V at ff_cold. Each kick is a fixed share of the swing, so no
+sizing gets it under the 60 mV that 1.95 V leaves at 1.89 V.
+Attempts: a static master-slave version gave 2.03 V. A local supply 0.45 V below vdd with a level
+shifter held ff_cold to 1.57 V but stopped division above 1.1 GHz at ss_hot. A local rail `vlocal`
+at 0.86 of vdd from a poly divider with 1 pF of MOS decoupling, feeding the input stage and the
+toggle stages, with small pre-inverters ahead of the clock buffer and the output buffer on vdd,
+gave 1.857 V at tt, 1.762 V at ss_hot and 1.9485 V at ff_cold with division from 0.4 to 1.4 GHz at
+all three (bench step held to 20 ps, see below). At the crossings it gave 1.9549 V and one miscount
+at 1.2 GHz at ff_slow_passives, and at ss_cold `vlocal` sat at 1.30 to 1.36 V and division stopped
+above 1.0 GHz. It also raised the block's delay from 810 to 1429 ps at tt and its current from 0.11
+to 0.26 mA, and no loop bench ran on it, so it was not taken.
+Fix: not made. A local rail that follows the devices' thresholds rather than vdd, stiff enough for
+the input stage's bias to settle quickly, is the next thing to try. Listed in `signoff/pending`.
+
+### Trap ringing read as device voltage
+Cause: the `tspc16` bench's largest step was a fiftieth of the input cycle, 50 ps at 0.4 GHz, and
+trap integration rang for several steps after the input stage's 30 ps edges, about 0.1 V on `bp`,
+`bn` and the dummy output. The same deck read 2.060 V at 50 ps and 1.960 V at 20 ps.
+Fix: the 20 ps step goes with the local rail if that cell is taken. The committed cell and bench
+keep their 50 ps step, whose figures may read up to about 0.1 V high.
 
 ### One count short at 1.4 GHz at ss_hot (open)
 Cause: the `tspc16` bench drives 0.8 V a side, a little under the 0.88 V the divide-by-2 gives, and
-at ss_hot one 1.4 GHz period counts 15 input edges, so division reaches 1.3 GHz there.
-Fix: not made yet. Listed in `signoff/pending`.
+at ss_hot one 1.4 GHz period counts 15 input edges, so division reaches 1.3 GHz there. The local
+rail above divided to 1.4 GHz at ss_hot but not above 1.0 GHz at ss_cold.
+Fix: not made. Listed in `signoff/pending`.
 
 ### Slow output edge at ss
 Cause: the final PMOS was too weak (104 ps rise).
