@@ -3,7 +3,8 @@
 
 * Shunt capacitor
 * Only 0.2 pF, because the pump output adds about 0.25 pF and the oscillator's control input
-* 3 to 6 pF, all of which sits across C1 at crossover.
+* 5 to 6 pF (about 1 pF on its pin and the varactor wells behind 500 ohm), all of which sits
+* across C1 at crossover.
 XC1 in vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Zero, 1.75 kohm and 250 pF
