@@ -65,7 +65,18 @@ RTL on the plant parameters measured on that commit's blocks. The flow's rows eq
 | Logic's setup slack at the fast corner, 5 % derate (ns) | at least 0 | +5.079 | | | `flow` bench, same run | met |
 | Logic's hold slack at the fast corner, 5 % derate (ns) | at least 0 | +0.161 | | | `flow` bench, same run | met |
 
-On the final cells, with the PTAT core's first start-up, the `pfdcp` bench's 20 mismatch samples at
+Three cells changed after that run, and their figures come from the benches' own runs until a
+whole sign-off of them is recorded here. The oscillator's varactor wells are fed through 500 ohm
+from a control pin decoupled by 1 pF (commit e8739d9). With it the `model` bench gives a least
+phase margin of 56.95, 55.58 and 55.51 degrees at tt, ss_hot and ff_cold, bandwidths of 1.97 to
+2.22, 2.21 to 2.53 and 1.75 to 1.96 MHz, lock in 22.51, 22.90 and 22.51 us, 0.49 ps of jitter and
+22.85 mW at tt, and the `loop` bench at tt a largest edge error of 36.4 ps and settling and
+overshoot within 7.7 and 7.5 % of the model. The pump's hold is now a switched 1.9 kohm divider
+(commit b3c55cf), and its down driver's turn-off pull-up is 3.5 um (commit 49cd11d), which gives
+static phase errors of 5.5, 19.8 and 6.9 ps at tt, ss_hot and ff_cold and a spur of -55.3 dBc at
+ss_hot (`pfdcp` bench, schematic). These are `signoff sim` runs, not the whole sign-off.
+
+On the cells of commit 39e70f8, with the PTAT core's first start-up, the `pfdcp` bench's 20 mismatch samples at
 tt (`signoff sim signoff/sahclk.toml pfdcp --corner tt --samples 20`, cells of commit 39e70f8) all
 ran through and gave 3.50 to 39.83 ps of static phase error, sample 8 18.99 ps, against the
 specification's 50 ps. That is a `signoff sim` run, not the whole sign-off.
@@ -129,8 +140,9 @@ At the crossings of the specification's ranges (`doc/corners.md`, each section n
 of its runs) the amplitude loop holds the tank swing within 1.015 to 1.379 V, and the bias cell
 starts at all four, `iref_ilfd` within 5 % at most 0.64 us after an enable toggle. The divider
 centres with ff devices at 1.71 V and 125 C but does not lock at the tank's swing there, the least
-Kvco is 119.5 MHz/V with ff devices and slow passives, and the static phase error reaches 54.3 ps
-at ss_cold and 0.4 V. These stand in `signoff/pending`.
+Kvco is 119.5 MHz/V with ff devices and slow passives (121.7 MHz/V on the decoupled control
+input). These stand in `signoff/pending`. The static phase error, 54.3 ps at ss_cold and 0.4 V before the pump's down driver was
+widened, is 11.9 to 28.5 ps at the four crossings (`pfdcp` runs of commit a5bf92c).
 
 ![Phase error and control voltage after the 30 degree step](doc/lock_transient.png)
 
@@ -143,9 +155,9 @@ bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 |---|---|---|---|---|
 | `bias` | schematic; the divider's current from a resistorless core of its own | `bias` | yes | not drawn |
 | `pfd` | schematic | `pfdcp` | yes | not drawn |
-| `chargepump` | schematic, 45 units of 20 uA a side, class-AB follower | `pfdcp` | yes | not drawn |
+| `chargepump` | schematic, 45 units of 20 uA a side, class-AB follower, hold from a switched 1.9 kohm divider | `pfdcp`, `hold` | yes | not drawn |
 | `loopfilter` | schematic, R2 1.75 kohm, C2 250 pF | `pfdcp`, `model` | yes | not drawn |
-| `vco`, `coil` | schematic (the coil is a pi model), tail set by an amplitude loop | `vco` | yes (behavioural in the settling run) | not drawn |
+| `vco`, `coil` | schematic (the coil is a pi model), tail set by an amplitude loop, varactor wells behind 500 ohm from a decoupled control pin | `vco` | yes (behavioural in the settling run) | not drawn |
 | `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 11,684 um2 |
 | `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
@@ -250,6 +262,21 @@ stair below the ring's own centre, so the channel falls outside. With ff devices
 stand in `signoff/pending`. The earlier bias, which rose with temperature, gave -28.25 (run of
 commit fc23034).
 
+## The hold
+
+While `hold` is asserted the pump's output is tied to 0.4716 of vdd by a 20 um low-Vt NMOS and a
+20 um PMOS from a divider of about 1.9 kohm, which is switched on only then, so it draws 178 to
+280 uA while held and nothing otherwise. After a loss of lock the pump may have run the line to a
+rail, and the sequencer holds it for 459 reference cycles before the first band count (9.56 us at
+48.0 MHz, read from the RTL's constants). The `hold` bench (`benches/hold.py`, `sahclk/hold.py`)
+starts the filter's nodes at 0 V and at vdd with the pump, filter, bias and the oscillator's
+control input, and prints the line's error at that count in mV and in band counts, the time to
+settle within a tenth of a count and the step when hold is released. The worst error over the
+three corners and four crossings is 0.51 mV, 0.012 of a count, at ss_cold, where the earlier
+9.6 kohm hold left up to 211 mV (runs of commit b3c55cf). The logic bench's plant returns the held
+line with the largest of the bench's equivalent time constants, 1.28 us, and its cases
+`relock_from_0v` and `relock_from_vdd` start the band search after a loss of lock from each rail.
+
 ## The loop bench
 
 A whole transistor loop costs 8 to 30 ms a time step, and at 50 steps a VCO cycle the 30 degree
@@ -316,7 +343,7 @@ and `patch` at the versions it names.
 
 `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner (mismatch samples left out),
 and its folder is `build/BENCH-CORNER`, so two corners can run side by side. Run times on one
-thread, with the machine shared by other runs: `vco` 3 to 5 minutes, `bias`, `tspc16` and
+thread, with the machine shared by other runs: `vco` 9 to 12 minutes (with its nine ripple runs), `hold` about 1, `bias`, `tspc16` and
 `outbuf` 2 to 6, `pfdcp` about 10, `model` 7 to 11 (15 at tt with the noise runs), `logic` 2 to 3
 and `flow` about 11 on two threads (these two have no corners). On the extracted divider (commit b65469e, with about twelve runs sharing eight
 cores) `ilfd` took 22 to 29 minutes, `loop` 32 to 37 and the divider's own bench 13 to 18; in the
