@@ -19,18 +19,20 @@ written, and `not run` a run that is missing.
 
 ## vco
 
-Runs of commit 10a4e79.
+Runs of commit a5bf92c.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| f_low_ghz | 1.28 | 1.32642 | 1.39096 | 1.2188 |
-| f_high_ghz | 1.6906 | 1.73653 | 1.8076 | 1.59186 |
-| band_overlap_min_pct | 7.82251 | 10.5874 | 9.12728 | 8.1096 |
-| band_step_max_pct | 2.76305 | 2.14491 | 2.30138 | 2.4853 |
-| kvco_min_mhz_per_v | 136.658 | 163.423 | 164.587 | 119.472 |
-| swing_min_v | 1.01481 | 1.16526 | 1.25187 | 1.10016 |
-| swing_max_v | 1.17558 | 1.2608 | 1.37904 | 1.23011 |
-| device_voltage_max_v | 1.70249 | 1.77642 | 1.81082 | 1.8104 |
+| f_low_ghz | 1.28123 | 1.32708 | 1.39208 | 1.21932 |
+| f_high_ghz | 1.69587 | 1.73811 | 1.81071 | 1.59671 |
+| band_overlap_min_pct | 7.83732 | 10.6011 | 9.02748 | 8.23137 |
+| band_step_max_pct | 2.80595 | 2.15935 | 2.33297 | 2.5076 |
+| kvco_min_mhz_per_v | 135.375 | 165.546 | 160.791 | 121.693 |
+| swing_min_v | 1.01857 | 1.1643 | 1.25535 | 1.0976 |
+| swing_max_v | 1.18687 | 1.26425 | 1.37736 | 1.23387 |
+| vctrl_ripple_2f0_mv | 3.92947 | 5.87467 | 7.23353 | 3.9644 |
+| filter_input_ripple_2f0_mv | 0.885748 | 1.51645 | 1.9178 | 0.863146 |
+| device_voltage_max_v | 1.70248 | 1.76201 | 1.80653 | 1.8097 |
 
 ## bias
 
@@ -71,15 +73,32 @@ Runs of commit da941ac.
 
 ## pfdcp
 
-Runs of commit 25aae2f, before the divider was drawn, so with its schematic.
+Runs of commit a5bf92c.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| static_phase_error_ps | 54.27 | 31.61 | 22.80 | 11.48 |
-| spur_dbc |  | -60.45 | -57.94 | -62.48 |
+| static_phase_error_ps | 11.87 | 14.07 | 24.68 | 28.45 |
+| spur_dbc | -64.10 | -65.12 | -56.45 | -64.10 |
 | pump_current_ua | 840.9 | 980.9 | 1066.0 | 783.6 |
-| pump_mismatch_pct | -1.30 | -1.62 | -1.46 | -1.34 |
+| pump_mismatch_pct | -1.30 | -1.60 | -1.46 | -1.34 |
+| pfd_device_voltage_max_v | 2.069 | 2.016 | 2.009 | 2.289 |
+| pump_device_voltage_max_v | 1.777 | 1.755 | 1.760 | 1.942 |
 | device_voltage_max_v | 2.069 | 2.016 | 2.009 | 2.289 |
+
+## hold
+
+Runs of commit a5bf92c.
+
+| Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| hold_error_mv | 0.516 | 0.004 | 0.004 | 0.215 |
+| hold_error_counts | 0.0123 | 0.0001 | 0.0001 | 0.0051 |
+| hold_settle_us | 6.6884 | 3.8498 | 3.9426 | 5.9585 |
+| hold_settle_margin_us | 2.8741 | 5.7127 | 5.6199 | 3.6040 |
+| hold_time_constant_us | 1.2803 | 0.7702 | 0.7740 | 1.1327 |
+| release_step_mv | -0.0379 | 0.5847 | 0.0525 | -0.0441 |
+| hold_share | 0.47144 | 0.47218 | 0.47190 | 0.47146 |
+| device_voltage_max_v | 1.8248 | 1.8638 | 1.8526 | 2.0379 |
 
 ## ilfd
 
