@@ -74,7 +74,9 @@ phase margin of 56.95, 55.58 and 55.51 degrees at tt, ss_hot and ff_cold, bandwi
 overshoot within 7.7 and 7.5 % of the model. The pump's hold is now a switched 1.9 kohm divider
 (commit b3c55cf), and its down driver's turn-off pull-up is 3.5 um (commit 49cd11d), which gives
 static phase errors of 5.5, 19.8 and 6.9 ps at tt, ss_hot and ff_cold and a spur of -55.3 dBc at
-ss_hot (`pfdcp` bench, schematic). These are `signoff sim` runs, not the whole sign-off.
+ss_hot (`pfdcp` bench, schematic). The logic plant's parameters were measured again on these cells
+(commit 79971c4), and the `logic` bench on them gave 0 failures in 114 cases with no unknown output
+after reset. These are `signoff sim` runs, not the whole sign-off.
 
 On the cells of commit 39e70f8, with the PTAT core's first start-up, the `pfdcp` bench's 20 mismatch samples at
 tt (`signoff sim signoff/sahclk.toml pfdcp --corner tt --samples 20`, cells of commit 39e70f8) all
