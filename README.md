@@ -76,7 +76,16 @@ overshoot within 7.7 and 7.5 % of the model. The pump's hold is now a switched 1
 static phase errors of 5.5, 19.8 and 6.9 ps at tt, ss_hot and ff_cold and a spur of -55.3 dBc at
 ss_hot (`pfdcp` bench, schematic). The logic plant's parameters were measured again on these cells
 (commit 79971c4), and the `logic` bench on them gave 0 failures in 114 cases with no unknown output
-after reset. These are `signoff sim` runs, not the whole sign-off.
+after reset. The clean-clone CI run of commit 4cf111e (`.ci/run` with an empty HOME, 88 minutes)
+ended SIGNOFF PASS for `signoff/ilfd.toml`. In `signoff/sahclk.toml` every built row was met but
+the logic bench, whose plant parameters were then still those of the earlier cells (three
+stale-parameter failures, so the logic's planted fault could not be judged either). That run gave
+a least phase margin of 54.97 degrees (ss_hot), bandwidths of 1.91 to 2.61 MHz, largest edge
+errors of 29.9 to 32.3 ps in the transistor loop, settling and overshoot within 11.1 and 7.5 % of
+the model, static phase errors of 5.5 to 20.1 ps and 1.9 to 29.5 ps over the 20 mismatch samples,
+a worst spur of -56.0 dBc, 0.50 ps of jitter and 22.77 mW at tt, and caught the pump and
+oscillator faults. On commit 79971c4 the logic fault gives 78 failures of 114 cases (`signoff
+sim`, logic bench alone). No whole CI run of the final commit is recorded here.
 
 On the cells of commit 39e70f8, with the PTAT core's first start-up, the `pfdcp` bench's 20 mismatch samples at
 tt (`signoff sim signoff/sahclk.toml pfdcp --corner tt --samples 20`, cells of commit 39e70f8) all
