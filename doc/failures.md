@@ -284,6 +284,15 @@ commit e8739d9), and the locked transistor run at tt 10 mV peak to peak. The mod
 capacitance beside C3 and the wells behind the resistor with their own pole, which costs 2.9 to 4.1
 degrees. The least margin is 55.5 to 57.0 degrees (`model` bench at the three corners).
 
+### Varactor fault and two model mutants no longer applied
+Cause: the planted varactor fault and two single-line mutants of the model named lines that the
+wells' resistor rewrote, so the fault's patch and the mutants no longer found their text.
+Fix: the patch swaps the wells' feed and the coupling node on each varactor as before, on the new
+lines, and the two mutants were rewritten for the new lines with two more for the wells' pole.
+The fault was caught at every corner in the clean-clone CI run of commit 4cf111e. Each of the four
+mutants fails `tests/test_model.py` and `tests/test_measure.py`; the whole `make model-mutants` was
+not run.
+
 ### Fast gain read before the wells had settled
 Cause: `measure.step_gain` opened its window 1.5 ns after the control step, shorter than the
 wells' 2.2 to 2.4 ns behind the new resistor.
@@ -477,6 +486,14 @@ varactor model's cosh, and with the coil in place and the oscillator off the tan
 steps until it overflowed at 16.7 us at ss_cold.
 Fix: the operating point that sets the hold level leaves the oscillator out (its wells move the
 level by microvolts), and the tank nodes sit on sources at vdd, as the coil holds them at DC.
+
+### Relock cases compared the band with the first lock's
+Cause: the first `relock_from_0v` and `relock_from_vdd` cases asked the relock to end on the first
+lock's band. At ss_hot and ff_cold the relock ended one band lower even with an instant hold,
+because the counts start at another phase of `fb` after a restart and the middle channel sits near
+a count edge between two bands.
+Fix: the cases check the plant's line at the first band count against a tenth of a count at the
+band's local slope, and that the band is one the search can end on from the hold level.
 
 ### Hold's rise kicks a driver stack node below ground (open)
 Cause: when `holdb` falls, `upd_mid` in the up dummy driver is kicked about 0.15 V below ground, so
