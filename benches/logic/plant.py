@@ -24,7 +24,7 @@ SETTLE_DROP = 0.045
 SETTLE_TIME = 0.65e-6
 
 # The held line returns to the hold level with this time constant: the largest hold_time_constant_us
-# that the hold bench printed over tt, ss_hot, ff_cold and the four crossings (1.278 us at ss_cold)
+# that the hold bench printed over tt, ss_hot, ff_cold and the four crossings (1.271 us at ss_cold)
 HOLD_TIME_CONSTANT = 1.28e-6
 
 

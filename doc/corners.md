@@ -87,18 +87,18 @@ Runs of commit a5bf92c.
 
 ## hold
 
-Runs of commit a5bf92c.
+Runs of commit 875faf2.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| hold_error_mv | 0.516 | 0.004 | 0.004 | 0.215 |
-| hold_error_counts | 0.0123 | 0.0001 | 0.0001 | 0.0051 |
-| hold_settle_us | 6.6884 | 3.8498 | 3.9426 | 5.9585 |
-| hold_settle_margin_us | 2.8741 | 5.7127 | 5.6199 | 3.6040 |
-| hold_time_constant_us | 1.2803 | 0.7702 | 0.7740 | 1.1327 |
-| release_step_mv | -0.0379 | 0.5847 | 0.0525 | -0.0441 |
+| hold_error_mv | 0.488 | 0.003 | 0.004 | 0.216 |
+| hold_error_counts | 0.0116 | 0.0001 | 0.0001 | 0.0051 |
+| hold_settle_us | 6.6861 | 3.8498 | 3.9426 | 5.9585 |
+| hold_settle_margin_us | 2.8764 | 5.7127 | 5.6199 | 3.6040 |
+| hold_time_constant_us | 1.2710 | 0.7670 | 0.7723 | 1.1329 |
+| release_step_mv | -0.0214 | 0.5854 | 0.0529 | -0.0460 |
 | hold_share | 0.47144 | 0.47218 | 0.47190 | 0.47146 |
-| device_voltage_max_v | 1.8248 | 1.8638 | 1.8526 | 2.0379 |
+| device_voltage_max_v | 1.8291 | 1.8191 | 1.8093 | 2.0377 |
 
 ## ilfd
 

@@ -476,9 +476,10 @@ sequencer holds the line for 459 reference cycles before the first band count (9
 12 to 211 mV there, -71 and +90 mV at ss_hot (2.15 counts), up to 211 mV at ss_cold.
 Fix: the divider is five of the old units in parallel (about 1.9 kohm), switched on by a 192 um
 PMOS header and a 50 um NMOS footer only while hold is asserted, and the switch is a 20 um low-Vt
-NMOS with a 20 um PMOS. The worst error is 0.51 mV (0.012 of a count) at ss_cold, the level stays
+NMOS with a 20 um PMOS. The worst error is 0.49 mV (0.012 of a count) at ss_cold, the level stays
 within 1 mV of 0.4716 of vdd, and the divider draws 178 to 280 uA only while held (`hold` bench at
-the three corners and four crossings, commit b3c55cf).
+the three corners and four crossings, commit 875faf2, with `hold` fed through 200 ohm; 0.51 mV
+on commit b3c55cf with an ideal source).
 
 ### Hold bench's operating point stopped on the varactor model
 Cause: with the oscillator on the filter the operating point's first Newton steps overflowed the
