@@ -73,10 +73,13 @@ XMhold_inv_p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 
 * At 3 um this pull-up turned the down output switch off 130 ps after the up one with ss
 * devices at 1.71 V and -40 C. At 0.4 V out the down switches are in triode and the dummy sits
 * 80 mV low at that edge, so the late turn-off drew charge from out into the dummy leg (54 ps).
+* While hold is asserted up and dn rest low and the stack nodes under them float, so holdb's
+* fall kicked them 0.15 V under ground. A narrow restore lifts each to vdd while holdb is low.
 XMdno_p1 pre_down_out dn vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XMdno_p2 pre_down_out holdb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMdno_n1 pre_down_out dn dno_mid vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XMdno_n2 dno_mid holdb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMdno_restore dno_mid holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdnd_p1 dnd_mid dnb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMdnd_p2 pre_down_dummy hold dnd_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMdnd_n1 pre_down_dummy dnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -91,6 +94,7 @@ XMupd_p1 pre_up_dummy up vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32
 XMupd_p2 pre_up_dummy holdb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMupd_n1 pre_up_dummy up upd_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMupd_n2 upd_mid holdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMupd_restore upd_mid holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Down switch gates, vss to cascode_n
 XMdrv_do_p gate_down_out pre_down_out cascode_n vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=16 ad=20.88 as=20.88 pd=153.3 ps=153.3
@@ -190,6 +194,8 @@ Cw_cascode_n cascode_n vss 6f
 Cw_cascode_p cascode_p vss 6f
 Cw_start_gate start_gate vss 2f
 Cw_holdb holdb vss 6f
+Cw_upd_mid upd_mid vss 1f
+Cw_dno_mid dno_mid vss 1f
 Cw_vmid vmid vss 4f
 Cw_vmid_top vmid_top vss 2f
 Cw_vmid_foot vmid_foot vss 2f

@@ -496,11 +496,15 @@ a count edge between two bands.
 Fix: the cases check the plant's line at the first band count against a tenth of a count at the
 band's local slope, and that the band is one the search can end on from the hold level.
 
-### Hold's rise kicks a driver stack node below ground (open)
-Cause: when `holdb` falls, `upd_mid` in the up dummy driver is kicked about 0.15 V below ground, so
-`XMupd_n1` sees 2.038 V at ff_cold and ff_slow_passives (`hold` bench; 2.073 V on the first hold).
-A wider hold inverter brought tt to 1.954 V but made the corners worse, so it stayed at its size.
-Fix: not made. A restoring device on the stack node. Listed in `signoff/pending`.
+### Hold's rise kicked the drivers' stack nodes below ground
+Cause: while hold is asserted, `up` and `dn` rest low, so the stack nodes under them in the two
+drivers that fold in hold (`upd_mid`, `dno_mid`) float, and `holdb`'s fall kicked them about
+0.15 V below ground. `XMupd_n1` saw 2.038 V at ff_cold and ff_slow_passives (`hold` bench; 2.073 V
+on the first hold). A wider hold inverter brought tt to 1.954 V but made the corners worse.
+Fix: a narrow PMOS from vdd on each stack node, gated by `holdb`, lifts the node while hold is
+asserted and is off otherwise. With the first on `upd_mid` alone the worst moved to `XMdno_n1`
+(2.029 V at ff_cold). With both the pump's largest device voltage in the `hold` runs is 1.850,
+1.788 and 1.923 V at tt, ss_hot and ff_cold and 1.731 to 1.917 V at the four crossings.
 
 ## Detector
 
