@@ -310,8 +310,8 @@ The fourth holds the findings from the review of the drawn divider.
    * - D18
      - The hold is a divider of about 9.6 kohm with no decoupling, so after a rail the line is still 35 to 40 mV off its level at the first band count at ss_hot.
      - moderate
-     - The hold's divider is about 1.9 kohm, switched on only while ``hold`` is asserted, and its switch is a 20 um low-Vt NMOS with a 20 um PMOS. A restart holds the line for 459 reference cycles before the first band count (9.56 us at 48.0 MHz), read from the RTL's constants. The old hold was 71 and 90 mV off there at ss_hot and up to 211 mV at ss_cold; the new one is at most 0.49 mV off (0.012 of a count) at every corner and crossing.
-     - ``hold`` bench (pump, filter, bias and the oscillator's control input, started at 0 V and at vdd, error at the first band count in mV and in counts, settling time, release step), run at tt, ss_hot, ff_cold and the four crossings on commit 875faf2 (schematic). ``logic`` bench cases ``relock_from_0v`` and ``relock_from_vdd``, whose plant returns the held line with the bench's largest time constant (1.28 us); with the old hold's 4.15 us the ss_hot case fails, 75.8 mV off. ``tests/test_hold.py``.
+     - The hold's divider is about 1.9 kohm, switched on only while ``hold`` is asserted, and its switch is a 20 um low-Vt NMOS with a 20 um PMOS. A restart holds the line for 459 reference cycles before the first band count (9.56 us at 48.0 MHz), read from the RTL's constants. The old hold was 71 and 90 mV off there at ss_hot and up to 211 mV at ss_cold; the new one is at most 0.45 mV off (0.011 of a count) at every corner and crossing. The drivers that fold in ``hold`` restore their stack nodes while it is asserted, so its rise no longer kicks them below ground.
+     - ``hold`` bench (pump, filter, bias and the oscillator's control input, started at 0 V and at vdd, error at the first band count in mV and in counts, settling time, release step), run at tt, ss_hot, ff_cold and the four crossings on commit 137a70e (schematic), the pump's largest device voltage 1.731 to 1.923 V over those runs (2.038 V on commit 875faf2). ``logic`` bench cases ``relock_from_0v`` and ``relock_from_vdd``, whose plant returns the held line with the bench's largest time constant (1.28 us); with the old hold's 4.15 us the ss_hot case fails, 75.8 mV off. ``tests/test_hold.py``.
    * - D19
      - At ss_100C_1v60 with a 5 % derate the path from the falling-edge Gray sample through decode, subtraction, saturating add and compare into the rising-edge flops had half a period. The review's timing gave -10.7 ns, and ``make logic-timing`` on the RTL of commit dd658f8 -8.07 ns.
      - serious for the flow

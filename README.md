@@ -283,8 +283,10 @@ rail, and the sequencer holds it for 459 reference cycles before the first band 
 starts the filter's nodes at 0 V and at vdd with the pump, filter, bias and the oscillator's
 control input, and prints the line's error at that count in mV and in band counts, the time to
 settle within a tenth of a count and the step when hold is released. The worst error over the
-three corners and four crossings is 0.49 mV, 0.012 of a count, at ss_cold, where the earlier
-9.6 kohm hold left up to 211 mV (runs of commit 875faf2, schematic). The logic bench's plant returns the held
+three corners and four crossings is 0.45 mV, 0.011 of a count, at ss_cold, where the earlier
+9.6 kohm hold left up to 211 mV (runs of commit 137a70e, schematic). The bench also prints the
+pump's largest device voltage, 1.731 to 1.923 V over the same runs, with the drivers' stack nodes
+restored while hold is asserted. The logic bench's plant returns the held
 line with the largest of the bench's equivalent time constants, 1.28 us, and its cases
 `relock_from_0v` and `relock_from_vdd` start the band search after a loss of lock from each rail.
 

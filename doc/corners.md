@@ -87,18 +87,18 @@ Runs of commit a5bf92c.
 
 ## hold
 
-Runs of commit 875faf2.
+Runs of commit 137a70e.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| hold_error_mv | 0.488 | 0.003 | 0.004 | 0.216 |
-| hold_error_counts | 0.0116 | 0.0001 | 0.0001 | 0.0051 |
-| hold_settle_us | 6.6861 | 3.8498 | 3.9426 | 5.9585 |
-| hold_settle_margin_us | 2.8764 | 5.7127 | 5.6199 | 3.6040 |
-| hold_time_constant_us | 1.2710 | 0.7670 | 0.7723 | 1.1329 |
-| release_step_mv | -0.0214 | 0.5854 | 0.0529 | -0.0460 |
+| hold_error_mv | 0.454 | 0.003 | 0.004 | 0.216 |
+| hold_error_counts | 0.0108 | 0.0001 | 0.0001 | 0.0051 |
+| hold_settle_us | 6.6869 | 3.8498 | 3.9426 | 5.9585 |
+| hold_settle_margin_us | 2.8756 | 5.7127 | 5.6199 | 3.6040 |
+| hold_time_constant_us | 1.2588 | 0.7669 | 0.7720 | 1.1329 |
+| release_step_mv | -0.0460 | 0.5944 | 0.0578 | -0.0459 |
 | hold_share | 0.47144 | 0.47218 | 0.47190 | 0.47146 |
-| device_voltage_max_v | 1.8291 | 1.8191 | 1.8093 | 2.0377 |
+| device_voltage_max_v | 1.7314 | 1.7936 | 1.7958 | 1.9173 |
 
 ## ilfd
 
