@@ -19,7 +19,35 @@ SOURCE_RESISTANCE = 200
 EDGE = 100e-12
 
 SETTLE_PERIODS, WINDOW_PERIODS = 2, 4
+
+# Trap integration rings for several steps after the input stage's 30 ps edges when the step is
+# a fiftieth of a slow input cycle, and reads about 0.1 V of false overshoot, so the step is held
+# to 20 ps
+LARGEST_STEP = 20e-12
+
 PORTS = "inp inn out vdd vss"
+
+
+def counted_clock(time, clock, divided, level_divided, start):
+    """The clock, or its inverse, whose rising crossings lie farther from the divided output's rising edges.
+
+    The output edge can settle within a picosecond of an input crossing (ss_hot at 1.4 GHz). The
+    input stage's bias drifts for the first tens of nanoseconds and moves the edge a few picoseconds
+    across that crossing, so one period would count 15. The crossings half an input cycle away show
+    only a real miscount.
+    """
+    edges = waveform.crossings(time, divided, level_divided, "rise")
+    edges = edges[edges >= start]
+    if edges.size == 0:
+        raise waveform.MeasurementError(f"no divided edges after {start:.3g} s")
+    distance = {}
+    for sign, edge in ((1, "rise"), (-1, "fall")):
+        clock_edges = waveform.crossings(time, clock, 0.0, edge)
+        if clock_edges.size < 2:
+            raise waveform.MeasurementError(f"the clock has fewer than two {edge} crossings")
+        distance[sign] = np.min(np.abs(edges[:, None] - clock_edges[None, :]))
+    sign = max(distance, key=distance.get)
+    return sign * clock
 
 
 def clock(name, node, corner, frequency, delay):
@@ -43,7 +71,7 @@ def circuit(corner, frequency):
 
 
 def runs(frequencies, corner):
-    """Alter lines, largest step and stop of each run: 50 steps an input cycle, settling plus the judged periods."""
+    """Alter lines, largest step and stop of each run: 50 steps an input cycle and at most LARGEST_STEP, settling plus the judged periods."""
     vdd = corner.vdd
     high, low = vdd - HIGH_BELOW_VDD, vdd - LOW_BELOW_VDD
     found = []
@@ -52,7 +80,7 @@ def runs(frequencies, corner):
         pulse = f"{low:.4f} {high:.4f} {{}} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.5e} {period:.5e}"
         alters = [f"alter @vinp[pulse] = [ {pulse.format(0)} ]", f"alter @vinn[pulse] = [ {pulse.format(f'{period / 2:.5e}')} ]"]
         stop = (SETTLE_PERIODS + WINDOW_PERIODS + 0.5) * RATIO * period
-        found.append((alters, period / 50, stop))
+        found.append((alters, min(period / 50, LARGEST_STEP), stop))
     return found
 
 
@@ -72,7 +100,8 @@ def main():
         time, clock_wave = table["time"], table["v(inp)"] - table["v(inn)"]
         start = SETTLE_PERIODS * RATIO / frequency
         try:
-            counts = blocks.division_counts(time, clock_wave, table["v(fb)"], 0.0, corner.vdd / 2, start)
+            counted = counted_clock(time, clock_wave, table["v(fb)"], corner.vdd / 2, start)
+            counts = blocks.division_counts(time, counted, table["v(fb)"], 0.0, corner.vdd / 2, start)
             good = blocks.divides_by(counts, RATIO) and counts.size >= WINDOW_PERIODS - 1
         except waveform.MeasurementError as error:
             counts, good = str(error), False
