@@ -52,14 +52,14 @@ Runs of commit 39e70f8.
 
 ## tspc16
 
-Runs of commit da941ac.
+Runs of commit c642261.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | divide_low_ghz | 0.400 | 0.400 | 0.400 | 0.400 |
 | divide_high_ghz | 1.400 | 1.400 | 1.400 | 1.400 |
 | divide_failures | 0 | 0 | 0 | 0 |
-| device_voltage_max_v | 2.0260 | 1.9739 | 1.9608 | 2.2897 |
+| device_voltage_max_v | 1.7724 | 1.7476 | 1.7483 | 1.9408 |
 
 ## outbuf
 

@@ -444,8 +444,21 @@ bench at the three corners). The remaining pairs are at the reset gate, where `b
 inner node are pushed to about 2.0 V when `q_up` and `q_dn` rise together in lock. The longer
 pulse left no fitted static phase error at ss_cold and 0.4 V (45.7 and 46.6 fC at -30 and +30 ps),
 so the cell was not taken.
-Fix: not made. A reset AND whose two inputs are not in one stack, or edge-rate control on `q_up`
-and `q_dn` ahead of the reset gate, is the next thing to try. Listed in `signoff/pending`.
+A later attempt took `q_up` and `q_dn` each through an inverter of its own into a NOR split into
+two balanced halves, whose stack nodes are held at vdd by PMOS gated from `q_up` and `q_dn`, with
+a NAND of the NOR and the enable driving the clear. The inverters fall fast, so the clear starts
+early, and rise through a 0.42/0.22 um PMOS after the pulse has ended. Over 49 variants of this
+reset (`pfdcp` bench, schematic) the best reached 1.952 V at ff_cold and ff_slow_passives, 1.866 V
+at tt, 1.770 V at ss_hot and 1.806 V at ss_cold, with the static phase error fitted at every point
+and 6.4 to 32.1 ps, but its pulse in lock ran about 20 % longer than the committed cell's (294.6
+against 243.5 ps on up at tt) and its static phase error grew at the slow corners (ss_hot 20.1 to
+32.1 ps), so it was not taken either. At 1.89 V and -40 C five groups of nodes still sat 55 to
+65 mV past a rail (the reset inverters' outputs at clear, X2's stack node at the clock edge, the
+samplers' and output pairs' inner nodes and the lock NOR's stack node), and each change that
+cut one either lengthened the pulse, which lifted `q_dn` at clear, or moved the worst elsewhere.
+Fix: not made. The last attempt's analysis points at a clear that reaches `q` through one gate,
+and a pull-up on the reset inverters' outputs gated from `q` ahead of their weak PMOS. Listed in
+`signoff/pending`.
 
 ### Down switch turned off late at ss_cold
 Cause: with ss devices at 1.71 V and -40 C the static phase error was 54.3 ps at 0.4 V. The up and
@@ -751,36 +764,41 @@ Fix: the fault rebuilds only the GDS (`make layout`), and lvs refuses it.
 
 ## Divide-by-16
 
-### TSPC stages overshoot the device limit (open)
+### TSPC stages overshoot the device limit
 Cause: clock and data edges couple through gate overlap onto nodes that float at a rail (the stack
 nodes and `x`, `y` of each stage), 0.1 to 0.35 V past it, and the input stage's outputs and `clk`
-overshoot by Miller current. The `tspc16` bench gives 2.19 V at tt and 2.26 V at ff_cold
+overshoot by Miller current. The `tspc16` bench gave 2.19 V at tt and 2.26 V at ff_cold
 (`XS1N2`), twelve devices over 1.95 V at ff_cold. Each kick is a fixed share of the swing, so no
 sizing gets it under the 60 mV that 1.95 V leaves at 1.89 V.
 Attempts: a static master-slave version gave 2.03 V. A local supply 0.45 V below vdd with a level
 shifter held ff_cold to 1.57 V but stopped division above 1.1 GHz at ss_hot. A local rail `vlocal`
 at 0.86 of vdd from a poly divider with 1 pF of MOS decoupling, feeding the input stage and the
 toggle stages, with small pre-inverters ahead of the clock buffer and the output buffer on vdd,
-gave 1.857 V at tt, 1.762 V at ss_hot and 1.9485 V at ff_cold with division from 0.4 to 1.4 GHz at
-all three (bench step held to 20 ps, see below). At the crossings it gave 1.9549 V and one miscount
-at 1.2 GHz at ff_slow_passives, and at ss_cold `vlocal` sat at 1.30 to 1.36 V and division stopped
-above 1.0 GHz. It also raised the block's delay from 810 to 1429 ps at tt and its current from 0.11
-to 0.26 mA, and no loop bench ran on it, so it was not taken.
-Fix: not made. A local rail that follows the devices' thresholds rather than vdd, stiff enough for
-the input stage's bias to settle quickly, is the next thing to try. Listed in `signoff/pending`.
+gave 1.857 V at tt, 1.762 V at ss_hot and 1.9485 V at ff_cold, but 1.9549 V at ff_slow_passives,
+and at ss_cold `vlocal` sat at 1.30 to 1.36 V and division stopped above 1.0 GHz.
+Fix: the same rail, set instead by two diode-connected NMOS (10/0.5 um, eight each) fed from vdd
+through about 500 ohm, so it follows the NMOS threshold and sits at 1.50 to 1.58 V at ss_cold and
+1.57 to 1.63 V at ff_cold. Every device stays at or under 1.9426 V at the three corners and four
+crossings (worst `XN6` in the output buffer, which stays on vdd), with division from 0.4 to
+1.4 GHz at all seven. The price is the clamp's shunt current (0.17 to 0.38 mA in all, from 0.11 mA)
+and the delay, 809 to 1157 ps at tt.
 
 ### Trap ringing read as device voltage
 Cause: the `tspc16` bench's largest step was a fiftieth of the input cycle, 50 ps at 0.4 GHz, and
 trap integration rang for several steps after the input stage's 30 ps edges, about 0.1 V on `bp`,
 `bn` and the dummy output. The same deck read 2.060 V at 50 ps and 1.960 V at 20 ps.
-Fix: the 20 ps step goes with the local rail if that cell is taken. The committed cell and bench
-keep their 50 ps step, whose figures may read up to about 0.1 V high.
+Fix: the bench holds its step to 20 ps. The earlier figures of the cell on vdd were read at the
+50 ps step and may be up to about 0.1 V high.
 
-### One count short at 1.4 GHz at ss_hot (open)
-Cause: the `tspc16` bench drives 0.8 V a side, a little under the 0.88 V the divide-by-2 gives, and
-at ss_hot one 1.4 GHz period counts 15 input edges, so division reaches 1.3 GHz there. The local
-rail above divided to 1.4 GHz at ss_hot but not above 1.0 GHz at ss_cold.
-Fix: not made. Listed in `signoff/pending`.
+### One count short at 1.4 GHz at ss_hot
+Cause: not the divider. At ss_hot and 1.4 GHz every stage toggles every 1, 2, 4, 8 and 16 input
+cycles with full swing, and the same cell divides at 1.9 GHz there. The output's rising edge
+settled within 2 to 7 ps of a rising input crossing, and the input stage's AC-coupled bias, still
+drifting in the judged window, carried the edge across that crossing, so the bench counted 15
+rising input edges in one period of exactly 16 input cycles.
+Fix: the bench counts the input crossings of the direction that lies farther from the output's
+edges, half an input cycle from the ambiguous one, and its tests check that a divide-by-15 still
+reads 15.
 
 ### Slow output edge at ss
 Cause: the final PMOS was too weak (104 ps rise).
