@@ -124,6 +124,8 @@ buffers 0.29, filter resistors 0.12, oscillator 0.07, dividers 0.35, bias 0.16, 
 0.03. Power at tt by block, in mA from 1.8 V, with both dividers at the trim code the search ends
 on (28) and the bias cell feeding the divider's reference: oscillator 5.29, output buffer 3.88,
 divide-by-2 1.97, divide-by-16 0.11, pump 1.50, detector 0.06, bias 0.15.
+The divide-by-16 has since moved to a local rail held by a threshold clamp, which draws 0.30 mA
+at tt (`tspc16` bench, table below); the jitter and power above are from its cell on vdd.
 
 Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`), which no row of the
 specification holds. The divider's rows and its device voltage come from the `ilfd` runs of commit
@@ -142,9 +144,10 @@ bench's iref_cp again 20.0, 17.1 and 23.7 uA), all on the schematic:
 | Divider free-running at codes 0 and 63 (GHz), extracted divider | 0.610, 1.043 | 0.655, 1.162 | 0.638, 1.067 | 63 over 0.79 at ss_hot, 0 under 0.71 at ff_cold |
 | Divider current (mA), extracted divider | 2.00 | 1.96 | 2.01 | 2.5 |
 | Output buffer swing, least peak-to-peak at the converter's load (V) | 1.20 | 1.10 | 1.24 | at least 0.8 |
-| Divide-by-16, highest input divided (GHz) | 1.4 | 1.3 | 1.4 | 1.4 |
+| Divide-by-16, highest input divided (GHz), `tspc16` bench of commit af9761f | 1.4 | 1.4 | 1.4 | 1.4 |
 | Bias outputs iref_cp, iref_vco, iref_ilfd (uA) | 20.0, 49.2, 20.0 | 17.1, 53.3, 21.7 | 23.7, 47.9, 19.6 | |
-| Largest device voltage: vco, ilfd, tspc16, pfd (V) | 1.54, 1.83, 2.19, 2.15 | 1.57, 1.75, 1.99, 2.01 | 1.64, 1.91, 2.26, 2.29 | at most 1.95 |
+| Largest device voltage: vco, ilfd, pfd (V) | 1.54, 1.83, 2.15 | 1.57, 1.75, 2.01 | 1.64, 1.91, 2.29 | at most 1.95 |
+| Largest device voltage and current at 0.75 GHz of the divide-by-16, `tspc16` bench of commit af9761f (V, mA) | 1.8456, 0.302 | 1.7468, 0.256 | 1.9426, 0.377 | at most 1.95 |
 | Oscillator after `vco_en` rises, wait to an eighth of a band count (us), `model` bench | 0.09 | 0.09 | 0.09 | under the logic's 48 cycles |
 
 At the crossings of the specification's ranges (`doc/corners.md`, each section naming the commit
@@ -356,8 +359,8 @@ and `patch` at the versions it names.
 
 `make bench BENCH=vco CORNER=ss_hot` runs one bench at one corner (mismatch samples left out),
 and its folder is `build/BENCH-CORNER`, so two corners can run side by side. Run times on one
-thread, with the machine shared by other runs: `vco` 9 to 12 minutes (with its nine ripple runs), `hold` about 1, `bias`, `tspc16` and
-`outbuf` 2 to 6, `pfdcp` about 10, `model` 7 to 11 (15 at tt with the noise runs), `logic` 2 to 3
+thread, with the machine shared by other runs: `vco` 9 to 12 minutes (with its nine ripple runs), `hold` about 1, `bias` and
+`outbuf` 2 to 6, `tspc16` about 10, `pfdcp` about 10, `model` 7 to 11 (15 at tt with the noise runs), `logic` 2 to 3
 and `flow` about 11 on two threads (these two have no corners). On the extracted divider (commit b65469e, with about twelve runs sharing eight
 cores) `ilfd` took 22 to 29 minutes, `loop` 32 to 37 and the divider's own bench 13 to 18; in the
 clean-clone CI run of commit ad04f70 (empty HOME) `loop` took 23 to 27 minutes a corner and

@@ -309,9 +309,10 @@ binding.
   1.17 to 1.26 V, and at 1.89 V its code 0 runs 1.6 % above the channel.
 - For the same reason a divider calibrated cold with ff devices loses lock as the die warms to
   125 C (`ilfd_drift` bench, margin -6.57 %). At tt and ss it keeps lock in both directions.
-- At the crossings the least Kvco falls to 119.5 MHz/V with ff devices and slow passives, and
-  the static phase error is 54.3 ps at ss_cold.
-- The detector and the divide-by-16 put up to 2.29 V across some devices, over the plan's
-  1.95 V, and the divide-by-16 divides only to 1.3 GHz at ss_hot.
-- The hold's recovery from a rail and the ripple on the control line at twice the oscillator
-  frequency have no run yet.
+- At the crossings the least Kvco falls to 121.7 MHz/V with ff devices and slow passives, under
+  the plan's 130 MHz/V.
+- The detector puts up to 2.29 V across some devices at ff_cold, over the plan's 1.95 V. Its best
+  attempt reached 1.952 V with a longer pulse and was not taken.
+- The divider's bias is not yet sized for matching against its trim's headroom, and the jitter
+  leaves out the divider's bias noise acting through the lock.
+- The quadrature output and the drawn oscillator core are not built yet.
