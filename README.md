@@ -118,14 +118,14 @@ synchroniser. A path with no timeout but with a confirmed end code, flat counts 
 acquisition would take 1491 cycles, 32.6 us at 45.8 MHz, beyond the row, and a path with a
 timeout longer still; none of them occurred.
 
-Jitter at tt by source, in ps rms (`model` bench, same CI run, model with simulated device noise
-on the schematic blocks): detector and pump with their input
-buffers 0.29, filter resistors 0.12, oscillator 0.07, dividers 0.35, bias 0.16, output buffer
-0.03. Power at tt by block, in mA from 1.8 V, with both dividers at the trim code the search ends
-on (28) and the bias cell feeding the divider's reference: oscillator 5.29, output buffer 3.88,
-divide-by-2 1.97, divide-by-16 0.11, pump 1.50, detector 0.06, bias 0.15.
-The divide-by-16 has since moved to a local rail held by a threshold clamp, which draws 0.30 mA
-at tt (`tspc16` bench, table below); the jitter and power above are from its cell on vdd.
+Jitter at tt by source, in ps rms (`model` bench at tt of commit 41ba34f, model with simulated
+device noise on the schematic blocks and the extracted divider): detector and pump with their
+input buffers 0.30, filter resistors 0.11, oscillator 0.10, dividers 0.54, bias 0.09, output
+buffer 0.03, 0.65 in all. The dividers' share rose from 0.35 ps in the CI run of commit deb2b51
+when the divide-by-16 moved to its local rail, whose smaller swing gives slower edges. Power at tt
+by block from the same run, in mA from 1.8 V, with both dividers at the trim code the search ends
+on and the bias cell feeding the divider's reference: oscillator 5.15, output buffer 3.86,
+divide-by-2 1.86, divide-by-16 0.30, pump 1.45, detector 0.06, bias 0.15, 23.11 mW in all.
 
 Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`), which no row of the
 specification holds. The divider's rows and its device voltage come from the `ilfd` runs of commit
