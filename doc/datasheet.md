@@ -311,8 +311,9 @@ binding.
   125 C (`ilfd_drift` bench, margin -6.57 %). At tt and ss it keeps lock in both directions.
 - At the crossings the least Kvco falls to 121.7 MHz/V with ff devices and slow passives, under
   the plan's 130 MHz/V.
-- The detector puts up to 2.29 V across some devices at ff_cold, over the plan's 1.95 V. Its best
-  attempt reached 1.952 V with a longer pulse and was not taken.
+- The detector puts up to 2.29 V across some devices at ff_cold, over the plan's 1.95 V. A
+  detector with a faster clear reaches 1.949 V there but has not yet run at every crossing, with
+  mismatch or in the loop, so it is not in the design.
 - The divider's bias is not yet sized for matching against its trim's headroom, and the jitter
   leaves out the divider's bias noise acting through the lock.
 - The quadrature output and the drawn oscillator core are not built yet.

@@ -456,8 +456,17 @@ against 243.5 ps on up at tt) and its static phase error grew at the slow corner
 65 mV past a rail (the reset inverters' outputs at clear, X2's stack node at the clock edge, the
 samplers' and output pairs' inner nodes and the lock NOR's stack node), and each change that
 cut one either lengthened the pulse, which lifted `q_dn` at clear, or moved the worst elsewhere.
-Fix: not made. The last attempt's analysis points at a clear that reaches `q` through one gate,
-and a pull-up on the reset inverters' outputs gated from `q` ahead of their weak PMOS. Listed in
+A third attempt added, to that reset, a 0.42 um NMOS on each flip-flop's `q` gated by the NOR's
+output, so the clear reaches `q` one gate after the NOR and `q` is already falling when the latch's
+inputs rise, with MOS loads on X2's stack node, the samplers' `s2` and the lock NOR's stack node,
+which then became the worst. On the whole `pfdcp` bench (schematic) it gives 1.949 V at ff_cold
+and 1.842 V at ss_hot, with 4.6 and 24.5 ps of static phase error and a pulse 17 to 24 ps shorter
+than the second attempt's; at the four crossings it was run only at single window points
+(1.767 to 1.949 V, 5.0 to 26.4 ps). Its margin is 1 to 2 mV at 1.89 V and -40 C, on the flip-flops'
+`s1` and X5 stack node at the first clock edge, and `q` now turns near 1.66 V in lock at ff_cold
+before it reaches vdd.
+Fix: not taken yet. The third attempt needs the whole bench at tt and the four crossings, the
+pump's mismatch samples and the loop bench before it replaces the committed cell. Listed in
 `signoff/pending`.
 
 ### Down switch turned off late at ss_cold
