@@ -427,6 +427,16 @@ NMOS on `ibias`). In operation the gate sits at 1.664 V on a 1.71 V supply at ss
 is off. Both ramps and the enable toggle start at tt, ss_hot and ff_cold (1.19 to 1.73 us and
 74.6 to 75.4 us) and at the four crossings.
 
+### Mismatch sample 8 stopped at its first time step (open)
+Cause: in the clean-clone CI run of commit 7f81364 the `pfdcp` bench's tt sample 8 of 20 took a
+non-physical operating point (`xpump.vbias_p_ref` at 3.43 V, `vbias_p` diverged) and stopped on
+'Timestep too small', so the row had 19 values (1.91 to 25.26 ps). Each charge run sets its offset
+with `alterparam` and `reset`, and `reset` loads the circuit again, which likely draws the kit's
+mismatch again. The same deck with the output set and no reset takes a sound operating point
+(0.667 V on `vbias_p`). The same sample stopped in the same way in the CI run of commit deb2b51.
+Fix: not made. The feedback edge should move by altering its source's pulse, without `reset`, so
+one sample keeps one device set in all six runs. Listed in `signoff/pending`.
+
 ### Detector devices over 1.95 V (open)
 Cause: the `pfdcp` bench now checks every detector and pump transistor pairwise over a cycle. At
 ff_cold 130 to 136 device pairs in the detector are over 1.95 V: inner NAND stack nodes kicked
