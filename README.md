@@ -85,7 +85,17 @@ errors of 29.9 to 32.3 ps in the transistor loop, settling and overshoot within 
 the model, static phase errors of 5.5 to 20.1 ps and 1.9 to 29.5 ps over the 20 mismatch samples,
 a worst spur of -56.0 dBc, 0.50 ps of jitter and 22.77 mW at tt, and caught the pump and
 oscillator faults. On commit 79971c4 the logic fault gives 78 failures of 114 cases (`signoff
-sim`, logic bench alone). No whole CI run of the final commit is recorded here.
+sim`, logic bench alone).
+
+The clean-clone CI run of commit 7f81364 (`.ci/run` with an empty HOME, 80 minutes), with the
+divide-by-16 on its clamp rail, the pump's hold restores and the plant parameters measured again,
+ended SIGNOFF PASS for `signoff/ilfd.toml` and caught all three faults of `signoff/sahclk.toml`.
+Every built row was met except the static phase error over 20 mismatch samples, whose sample 8
+stopped on a non-physical operating point after the bench's `reset` (the other 19 gave 1.91 to
+25.26 ps; `signoff/pending` and `doc/failures.md`). It gave a least phase margin of 54.58 degrees,
+bandwidths of 1.91 to 2.61 MHz, edge errors of 30.18 to 32.73 ps in the transistor loop, static
+phase errors of 5.57 to 20.09 ps, a worst spur of -71.11 dBc, 0.6464 ps of jitter, 23.11 mW and a
+lock time of at most 22.9 us. No whole CI run of the final commit is recorded here.
 
 On the cells of commit 39e70f8, with the PTAT core's first start-up, the `pfdcp` bench's 20 mismatch samples at
 tt (`signoff sim signoff/sahclk.toml pfdcp --corner tt --samples 20`, cells of commit 39e70f8) all
