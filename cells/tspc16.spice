@@ -95,7 +95,8 @@ XS4N4 q4 q3 w4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd
 XS4N5 w4 y4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Output buffer
-* On vdd for the detector's input; q4 at vlocal leaves XP5 0.3 V short of its threshold
+* On vdd for the detector's input. With q4 high at vlocal, XP5 sees 0.3 to 0.45 V of gate
+* drive, under its threshold except with ff devices at 125 C, where it leaks 7 to 17 uA
 XN5 outb q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP5 outb q4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN6 out outb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 ad=0.73 as=0.73 pd=6.16 ps=6.16

@@ -312,7 +312,8 @@ binding.
 - At the crossings the least Kvco falls to 121.7 MHz/V with ff devices and slow passives, under
   the plan's 130 MHz/V.
 - The detector puts up to 2.29 V across some devices at ff_cold, over the plan's 1.95 V. A
-  detector with a faster clear reaches 1.949 V there but has not yet run at every crossing, with
+  detector with a faster clear reaches 1.949 V there (`pfdcp` bench, schematic, a cell not yet
+  committed) but has not yet run at every crossing, with
   mismatch or in the loop, so it is not in the design.
 - The divider's bias is not yet sized for matching against its trim's headroom, and the jitter
   leaves out the divider's bias noise acting through the lock.

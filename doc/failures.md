@@ -458,7 +458,7 @@ A later attempt took `q_up` and `q_dn` each through an inverter of its own into 
 two balanced halves, whose stack nodes are held at vdd by PMOS gated from `q_up` and `q_dn`, with
 a NAND of the NOR and the enable driving the clear. The inverters fall fast, so the clear starts
 early, and rise through a 0.42/0.22 um PMOS after the pulse has ended. Over 49 variants of this
-reset (`pfdcp` bench, schematic) the best reached 1.952 V at ff_cold and ff_slow_passives, 1.866 V
+reset (`pfdcp` bench on cells that were not committed, schematic) the best reached 1.952 V at ff_cold and ff_slow_passives, 1.866 V
 at tt, 1.770 V at ss_hot and 1.806 V at ss_cold, with the static phase error fitted at every point
 and 6.4 to 32.1 ps, but its pulse in lock ran about 20 % longer than the committed cell's (294.6
 against 243.5 ps on up at tt) and its static phase error grew at the slow corners (ss_hot 20.1 to
@@ -469,7 +469,7 @@ cut one either lengthened the pulse, which lifted `q_dn` at clear, or moved the 
 A third attempt added, to that reset, a 0.42 um NMOS on each flip-flop's `q` gated by the NOR's
 output, so the clear reaches `q` one gate after the NOR and `q` is already falling when the latch's
 inputs rise, with MOS loads on X2's stack node, the samplers' `s2` and the lock NOR's stack node,
-which then became the worst. On the whole `pfdcp` bench (schematic) it gives 1.949 V at ff_cold
+which then became the worst. On the whole `pfdcp` bench (schematic, on a cell that was not committed) it gives 1.949 V at ff_cold
 and 1.842 V at ss_hot, with 4.6 and 24.5 ps of static phase error and a pulse 17 to 24 ps shorter
 than the second attempt's; at the four crossings it was run only at single window points
 (1.767 to 1.949 V, 5.0 to 26.4 ps). Its margin is 1 to 2 mV at 1.89 V and -40 C, on the flip-flops'
@@ -536,7 +536,8 @@ on the first hold). A wider hold inverter brought tt to 1.954 V but made the cor
 Fix: a narrow PMOS from vdd on each stack node, gated by `holdb`, lifts the node while hold is
 asserted and is off otherwise. With the first on `upd_mid` alone the worst moved to `XMdno_n1`
 (2.029 V at ff_cold). With both the pump's largest device voltage in the `hold` runs is 1.850,
-1.788 and 1.923 V at tt, ss_hot and ff_cold and 1.731 to 1.917 V at the four crossings.
+1.788 and 1.923 V at tt, ss_hot and ff_cold and 1.731 to 1.917 V at the four crossings (`hold`
+bench, schematic, commit 137a70e).
 
 ## Detector
 
@@ -799,8 +800,10 @@ Fix: the same rail, set instead by two diode-connected NMOS (10/0.5 um, eight ea
 through about 500 ohm, so it follows the NMOS threshold and sits at 1.50 to 1.58 V at ss_cold and
 1.57 to 1.63 V at ff_cold. Every device stays at or under 1.9426 V at the three corners and four
 crossings (worst `XN6` in the output buffer, which stays on vdd), with division from 0.4 to
-1.4 GHz at all seven. The price is the clamp's shunt current (0.17 to 0.38 mA in all, from 0.11 mA)
-and the delay, 809 to 1157 ps at tt.
+1.4 GHz at all seven (`tspc16` bench, schematic, commit af9761f at the corners and c642261 at the
+crossings). The price is the clamp's shunt current (0.17 to 0.38 mA in all, from 0.11 mA)
+and the delay, 809 to 1157 ps at tt (summed stage by stage from the bench's tables by a script
+that is not committed).
 
 ### Trap ringing read as device voltage
 Cause: the `tspc16` bench's largest step was a fiftieth of the input cycle, 50 ps at 0.4 GHz, and
@@ -810,8 +813,9 @@ Fix: the bench holds its step to 20 ps. The earlier figures of the cell on vdd w
 50 ps step and may be up to about 0.1 V high.
 
 ### One count short at 1.4 GHz at ss_hot
-Cause: not the divider. At ss_hot and 1.4 GHz every stage toggles every 1, 2, 4, 8 and 16 input
-cycles with full swing, and the same cell divides at 1.9 GHz there. The output's rising edge
+Cause: not the divider. At ss_hot and 1.4 GHz every stage of the cell on vdd toggles every 1, 2,
+4, 8 and 16 input cycles with full swing, and that cell divides at 1.9 GHz there (decks built from
+the bench's own circuit, schematic, not committed). The output's rising edge
 settled within 2 to 7 ps of a rising input crossing, and the input stage's AC-coupled bias, still
 drifting in the judged window, carried the edge across that crossing, so the bench counted 15
 rising input edges in one period of exactly 16 input cycles.
