@@ -311,7 +311,7 @@ def supply_power(vdd, currents, blocks=POWER_BLOCKS):
 def pump_charges(corner, volts):
     """Net charge into the filter over one cycle at each of the offsets, and the mean detector and pump supply currents."""
     lines, _ = pump.blocks(corner, hold_output=True)
-    runs = [[f"alterparam delay={offset:.4e}", "reset", f"alter vout dc={volts}"] for offset in PUMP_OFFSETS]
+    runs = [[pump.feedback_delay(corner, offset), f"alter vout dc={volts}"] for offset in PUMP_OFFSETS]
     begin, end = pump.counted_cycle(corner)
     probes = ["i(vout)", "i(vdd_pfd)", "i(vdd_pump)"]
     # 20 ps steps: the edges are 100 ps and the detector's pulses fall on breakpoints, so the

@@ -23,16 +23,30 @@ RIPPLE_BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "coil", "ilfd
 RIPPLE_TRIM = 32
 
 
+def clock(corner, delay):
+    """Arguments of a PULSE source for a reference-rate clock with 100 ps edges, a quarter period plus delay after zero."""
+    period = 1 / corner.fref
+    return f"0 {corner.vdd} {period / 4 + delay:.6e} 1.0e-10 1.0e-10 {period / 2 - 100e-12:.6e} {period:.6e}"
+
+
+def feedback_delay(corner, delay):
+    """Alter line that moves the feedback clock by delay for the next run.
+
+    The source is altered rather than a parameter with reset, because reset loads the
+    circuit again and so draws the kit's mismatch again, and a mismatch sample's runs must
+    share one set of devices.
+    """
+    return f"alter @vfeedback[pulse] = [ {clock(corner, delay)} ]"
+
+
 def blocks(corner, hold_output):
-    """PFD and pump on their own supplies with their bias, clocks through 200 ohm with 100 ps edges, feedback late by {delay}."""
-    vdd, period = corner.vdd, 1 / corner.fref
-    width = period / 2 - 100e-12
-    start = period / 4
-    lines = [".param delay=0", f"Vdd vdd 0 {vdd}", f"Vdd_pfd vdd_pfd 0 {vdd}", f"Vdd_pump vdd_pump 0 {vdd}",
+    """PFD and pump on their own supplies with their bias, clocks through 200 ohm with 100 ps edges."""
+    vdd, start = corner.vdd, 1 / corner.fref / 4
+    lines = [f"Vdd vdd 0 {vdd}", f"Vdd_pfd vdd_pfd 0 {vdd}", f"Vdd_pump vdd_pump 0 {vdd}",
              f"Ven en 0 {vdd}", "Vhold hold 0 0",
-             f"Vreference ref_source 0 PULSE(0 {vdd} {start:.6e} 100p 100p {width:.6e} {period:.6e})",
+             f"Vreference ref_source 0 PULSE({clock(corner, 0)})",
              "Rreference ref_source ref 200",
-             f"Vfeedback fb_source 0 PULSE(0 {vdd} {{{start:.6e} + delay}} 100p 100p {width:.6e} {period:.6e})",
+             f"Vfeedback fb_source 0 PULSE({clock(corner, 0)})",
              "Rfeedback fb_source fb 200",
              "Xbias en iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias",
              "Rvco iref_vco 0 10k",
@@ -60,7 +74,7 @@ def net_charge(corner):
     """Net charge into a held output over one late reference cycle, for each window point and offset."""
     lines, _ = blocks(corner, hold_output=True)
     points = [(volts, offset) for volts in WINDOW for offset in OFFSETS]
-    runs = [[f"alterparam delay={offset:.4e}", "reset", f"alter vout dc={volts}"] for volts, offset in points]
+    runs = [[feedback_delay(corner, offset), f"alter vout dc={volts}"] for volts, offset in points]
     begin, end = counted_cycle(corner)
     stop = end + 0.05 / corner.fref
     # 20 ps steps: the edges are 100 ps and the detector's pulses fall on breakpoints, so the
@@ -317,23 +331,19 @@ def ripple(corner, band, volts, delay):
     filter over the last cycle, and the ripple is taken where that charge is zero, as the
     loop would settle. Returns that feedback delay and the ripple amplitude.
     """
-    period, vdd = 1 / corner.fref, corner.vdd
-    width = period / 2 - 100e-12
-    start = period / 4
-    reference = f"PULSE(0 {vdd} {start:.6e} 100p 100p {width:.6e} {period:.6e})"
+    period = 1 / corner.fref
+    reference = f"PULSE({clock(corner, 0)})"
     lines = loop.circuit(corner, (), band, RIPPLE_TRIM, {"pfd_en": 1}, reference=reference,
                          initial=loop.state(corner, (), vctrl=volts), blocks=RIPPLE_BLOCKS)
     lines = [re.sub(r"^(Xfilter) pump_out ", r"\1 filter_in ", line, flags=re.M) for line in lines]
     if not any(re.search(r"(?m)^Xfilter filter_in ", line) for line in lines):
         raise waveform.MeasurementError("the ripple deck has no filter instance on the pump output")
-    lines += [".param delay=0", "Vsense pump_out filter_in 0",
-              f"Vfeedback fb_source 0 PULSE(0 {vdd} {{{start:.6e} + delay}} 100p 100p {width:.6e} {period:.6e})",
-              "Rfeedback fb_source fb 200"]
+    lines += ["Vsense pump_out filter_in 0", f"Vfeedback fb_source 0 PULSE({clock(corner, 0)})", "Rfeedback fb_source fb 200"]
     delays = (delay - RIPPLE_SPREAD, delay + RIPPLE_SPREAD)
     stop = ripple_stop(corner.fref)
     # 13 ps holds 50 steps in a cycle of the tank
     tables = loop.transients(corner, f"ripple_{round(volts * 100)}", lines,
-                             [[f"alterparam delay={one:.4e}", "reset"] for one in delays], f"{stop:.6e}", "13p",
+                             [[feedback_delay(corner, one)] for one in delays], f"{stop:.6e}", "13p",
                              ["v(vctrl)", "i(vsense)"])
     charges = [window_integral(table["time"], table["i(vsense)"], table["time"][-1] - period, table["time"][-1]) for table in tables]
     phasors = [phasor(table["time"], table["v(vctrl)"], period, RIPPLE_FITTED) for table in tables]

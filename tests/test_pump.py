@@ -98,6 +98,22 @@ def test_counted_cycle_is_one_reference_period_after_two_edges():
     assert (begin * 1e9, end * 1e9) == pytest.approx((15, 35), rel=1e-9)
 
 
+def test_feedback_delay_moves_only_the_feedback_start():
+    class Corner:
+        fref, vdd = 50e6, 1.8
+    # A quarter of 20 ns is 5 ns, and 30 ps later is 5.03 ns
+    words = pump.feedback_delay(Corner(), 30e-12).split("[")[2].strip(" ]").split()
+    assert pump.feedback_delay(Corner(), 0).startswith("alter @vfeedback[pulse] = [ ")
+    assert float(words[2]) * 1e9 == pytest.approx(5.03, rel=1e-6)
+    assert float(pump.clock(Corner(), -30e-12).split()[2]) * 1e9 == pytest.approx(4.97, rel=1e-6)
+    assert [float(word) * 1e9 for word in words[3:]] == pytest.approx([0.1, 0.1, 9.9, 20], rel=1e-6)
+    assert float(words[1]) == pytest.approx(1.8, rel=1e-9)
+    # The bench's clock is the one the alter replaces, and no parameter needs a reset
+    lines, _ = pump.blocks(Corner(), hold_output=True)
+    assert f"Vfeedback fb_source 0 PULSE({pump.clock(Corner(), 0)})" in lines
+    assert not any("delay" in line for line in lines)
+
+
 def test_ripple_run_is_a_count_of_reference_cycles():
     # Four cycles at 48 MHz end at 83.33 ns, at 45.8 MHz later, and five cycles a quarter later again
     assert pump.ripple_stop(48e6) * 1e9 == pytest.approx(83.333, rel=1e-4)
