@@ -19,6 +19,9 @@ SWEEP = (0.4, 1.3, 0.05)
 # be driven from the bench.
 RIPPLE_BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "coil", "ilfd", "outbuf"]
 
+# Starting guess for the pump's PMOS bias, as a share of vdd
+BIAS_GUESS = 0.37
+
 # Divide-by-2 trim in the ripple run, mid-range, since only its load on the tank matters there
 RIPPLE_TRIM = 32
 
@@ -55,7 +58,11 @@ def blocks(corner, hold_output):
              "Xpump up upb dn dnb iref_cp hold vmid out vdd_pump 0 chargepump",
              # Routes between the blocks, as in the loop. Without them the bench read the charge's
              # slope near zero at 1.5 mA, with them 3.7 mA (ss_hot, smaller detector outputs).
-             "Cw_fb fb 0 20f", "Cw_up up 0 6f", "Cw_upb upb 0 6f", "Cw_dn dn 0 6f", "Cw_dnb dnb 0 6f"]
+             "Cw_fb fb 0 20f", "Cw_up up 0 6f", "Cw_upb upb 0 6f", "Cw_dn dn 0 6f", "Cw_dnb dnb 0 6f",
+             # One mismatch sample's operating point converged with the pump's PMOS bias at 3.43 V,
+             # above the supply, and every run after it stopped on its first step. A nodeset near
+             # the bias's own level (0.67 V at tt) keeps the solver off that false solution.
+             f".nodeset v(xpump.vbias_p_ref)={BIAS_GUESS * vdd:.3f} v(xpump.vbias_p)={BIAS_GUESS * vdd:.3f}"]
     if hold_output:
         lines.append("Vout out 0 0.85")
     else:
