@@ -19,9 +19,6 @@ SWEEP = (0.4, 1.3, 0.05)
 # be driven from the bench.
 RIPPLE_BLOCKS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "coil", "ilfd", "outbuf"]
 
-# Starting guess for the pump's PMOS bias, as a share of vdd
-BIAS_GUESS = 0.37
-
 # Divide-by-2 trim in the ripple run, mid-range, since only its load on the tank matters there
 RIPPLE_TRIM = 32
 
@@ -59,10 +56,11 @@ def blocks(corner, hold_output):
              # Routes between the blocks, as in the loop. Without them the bench read the charge's
              # slope near zero at 1.5 mA, with them 3.7 mA (ss_hot, smaller detector outputs).
              "Cw_fb fb 0 20f", "Cw_up up 0 6f", "Cw_upb upb 0 6f", "Cw_dn dn 0 6f", "Cw_dnb dnb 0 6f",
-             # One mismatch sample's operating point converged with the pump's PMOS bias at 3.43 V,
-             # above the supply, and every run after it stopped on its first step. A nodeset near
-             # the bias's own level (0.67 V at tt) keeps the solver off that false solution.
-             f".nodeset v(xpump.vbias_p_ref)={BIAS_GUESS * vdd:.3f} v(xpump.vbias_p)={BIAS_GUESS * vdd:.3f}"]
+             # In one mismatch sample dynamic gmin stepping ended on a false operating point, the
+             # pump's PMOS bias at 3.43 V and its filtered copy at -2e15 V, and every run stopped on
+             # its first step. A nodeset did not keep it off. Source stepping finds the sound point
+             # (0.665 V), and at tt it gives the same charges to the last printed digit.
+             ".option gminsteps=0"]
     if hold_output:
         lines.append("Vout out 0 0.85")
     else:

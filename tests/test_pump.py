@@ -112,7 +112,7 @@ def test_feedback_delay_moves_only_the_feedback_start():
     lines, _ = pump.blocks(Corner(), hold_output=True)
     assert f"Vfeedback fb_source 0 PULSE({pump.clock(Corner(), 0)})" in lines
     assert not any("delay" in line for line in lines)
-    assert ".nodeset v(xpump.vbias_p_ref)=0.666 v(xpump.vbias_p)=0.666" in lines
+    assert ".option gminsteps=0" in lines
 
 
 def test_ripple_run_is_a_count_of_reference_cycles():
