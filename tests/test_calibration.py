@@ -32,6 +32,17 @@ def test_lock_windows_hand_worked():
     assert calibration.lock_windows(references, np.array([]), period) is None
 
 
+def test_lock_windows_refuse_an_extra_feedback_edge():
+    period = 1.0
+    references = np.arange(1, 141) * period
+    on_time = references + 1e-10
+    # A stray edge mid-cycle makes the window from cycle 32 count 33, so locked waits for 96 and 128
+    stray = np.sort(np.append(on_time, references[45] + 0.3))
+    assert calibration.lock_windows(references, stray, period) == 128
+    stray = np.sort(np.append(on_time, references[5] + 0.3))
+    assert calibration.lock_windows(references, stray, period) == 96
+
+
 def hand_curves(codes, bands, vdd=1.8, settle=48, lock_range=calibration.DIVIDER_LOCK_RANGE):
     return calibration.Curves(dict(codes), bands, vdd, settle, lock_range=lock_range)
 

@@ -291,3 +291,97 @@ def test_step_gain_refuses_a_wells_time_it_cannot_hold():
     for bad in (-1e-9, float("nan"), 1e-6):
         with pytest.raises(MeasurementError):
             measure.step_gain(None, 0, 0.85, 60e-15, bad)
+
+
+def test_supply_currents_average_over_their_window_only():
+    # Start-up draws 20 mA before the window opens at 1 ns; inside it the oscillator ramps
+    # from 4 to 8 mA and the bias holds 2 mA
+    time = np.linspace(0, 3e-9, 301)
+    start = time[100]
+    late = time >= start
+    table = {"time": time, "i(vsupply_vco)": np.where(late, 4e-3 + 4e-3 * (time - start) / (time[-1] - start), 20e-3),
+             "i(vsupply_bias)": np.where(late, 2e-3, 20e-3)}
+    found = measure.supply_currents(table, start, ["vco", "bias"])
+    assert found["vco"] * 1e3 == pytest.approx(6, rel=1e-9)
+    assert found["bias"] * 1e3 == pytest.approx(2, rel=1e-9)
+
+
+def test_detector_and_pump_currents_are_drawn_from_their_supplies(monkeypatch):
+    # Each run carries a steady current into the held output, so its charge over the counted
+    # cycle is that current times the period. The supplies' sources deliver their current, which
+    # ngspice reads as negative; away from the counted cycle they draw 5 mA, which must not count.
+    corner = BandSearchCorner
+    period = 1 / corner.fref
+    begin = period / 4 + 0.5 * period
+    end = begin + period
+    into_filter = (-2e-6, 1e-6, 4e-6)
+    detector = (-0.2e-3, -0.3e-3, -0.4e-3)
+    seen = {}
+
+    def transients(corner, name, lines, runs, stop, step, probes):
+        seen.update(runs=runs, probes=probes)
+        time = np.arange(0, float(stop), 20e-12)
+        counted = (time > begin - 1e-9) & (time < end + 0.5e-9)
+        return [{"time": time, "i(vout)": np.full(time.size, current),
+                 "i(vdd_pfd)": np.where(counted, pfd, -5e-3), "i(vdd_pump)": np.where(counted, -1e-3, -5e-3)}
+                for current, pfd in zip(into_filter, detector)]
+
+    monkeypatch.setattr(measure.loop, "transients", transients)
+    charges, currents = measure.pump_charges(corner, 0.9)
+    assert measure.pump.counted_cycle(corner) == pytest.approx((begin, end), rel=1e-12)
+    assert charges * 1e15 == pytest.approx(np.array(into_filter) * period * 1e15, rel=1e-6)
+    assert currents["pfd"] * 1e3 == pytest.approx(0.3, rel=1e-6)
+    assert currents["pump"] * 1e3 == pytest.approx(1.0, rel=1e-6)
+    assert [run[1] for run in seen["runs"]] == ["alter vout dc=0.9"] * 3
+    assert seen["probes"] == ["i(vout)", "i(vdd_pfd)", "i(vdd_pump)"]
+
+
+def test_divider_load_from_the_trial_capacitor(monkeypatch):
+    # 60 fF a side lowers the bare tank from 1.500 to 1.450 GHz, so a whole set that runs at
+    # 1.470 GHz loads it with 36 fF, and one at 1.420 GHz with 96 fF
+    calls = []
+
+    def runs_at(whole):
+        def tank_runs(corner, name, runs, load, blocks=measure.TUNING_BLOCKS, trim=32):
+            calls.append((name, runs, load, blocks, trim))
+            if name == "whole":
+                return [(whole, {"ilfd": 1.1e-3, "tspc16": 0.4e-3})]
+            return [(1.5e9 - 50e6 * load / measure.TRIAL_LOAD, {})]
+        return tank_runs
+
+    monkeypatch.setattr(measure, "tank_runs", runs_at(1.47e9))
+    load, whole, currents = measure.divider_load(BandSearchCorner, 4, 0.85, 22)
+    assert load * 1e15 == pytest.approx(36, rel=1e-9)
+    assert (whole, currents) == (1.47e9, {"ilfd": 1.1e-3, "tspc16": 0.4e-3})
+    assert calls[0] == ("whole", [(4, 0.85)], 0.0, measure.loop.TANK, 22)
+    assert [(call[0], call[2] * 1e15, call[3]) for call in calls[1:]] == [("trial0", 0, measure.TUNING_BLOCKS),
+                                                                          ("trial1", 60, measure.TUNING_BLOCKS)]
+    monkeypatch.setattr(measure, "tank_runs", runs_at(1.42e9))
+    assert measure.divider_load(BandSearchCorner, 4, 0.85, 22)[0] * 1e15 == pytest.approx(96, rel=1e-9)
+
+
+def test_divider_load_refuses_a_trial_that_does_not_lower_the_tank(monkeypatch):
+    monkeypatch.setattr(measure, "tank_runs", lambda corner, name, runs, load, blocks=None, trim=32: [(1.5e9, {})])
+    with pytest.raises(MeasurementError):
+        measure.divider_load(BandSearchCorner, 4, 0.85, 22)
+
+
+def stepped_tank(gain, center=1.5e9):
+    """Stand-in for the step run: a tank whose frequency follows the control pin's PWL at gain (Hz/V)."""
+    def transients(corner, name, lines, runs, stop, step, probes):
+        control, = [line for line in lines if line.startswith("Vcontrol ")]
+        points = np.array(control.split("PWL(")[1].rstrip(")").split(), dtype=float)
+        time = np.arange(0, float(stop), 1e-12)
+        volts = np.interp(time, points[0::2], points[1::2])
+        frequency = center + gain * (volts - points[1])
+        phase = 2 * np.pi * np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+        return [{"time": time, "v(tankp)": 1.8 + 0.3 * np.sin(phase), "v(tankn)": 1.8 - 0.3 * np.sin(phase)}]
+    return transients
+
+
+@pytest.mark.parametrize("gain_mhz", [180.0, -60.0])
+@pytest.mark.parametrize("well_time", [0.0, 1e-9])
+def test_step_gain_of_a_known_tank(monkeypatch, gain_mhz, well_time):
+    monkeypatch.setattr(measure.loop, "transients", stepped_tank(gain_mhz * 1e6))
+    found = measure.step_gain(BandSearchCorner, 4, 0.85, 60e-15, well_time)
+    assert found / 1e6 == pytest.approx(gain_mhz, rel=1e-3)

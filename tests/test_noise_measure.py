@@ -307,3 +307,69 @@ def test_edge_jitter_of_a_differential_pair(monkeypatch):
     result = noise.edge_jitter(None, "pair", table, [], [("p", "n")], 3e-9)
     assert np.sqrt(result["variance"]) * 1e15 == pytest.approx(55.55, rel=1e-3)
     assert result["crossings"][0]["capacitance"] == {"p": 10e-15, "n": 10e-15}
+
+
+def pulses(time, pieces, low=0.0, high=1.8, edge=50e-12):
+    """Trapezoidal pulses (start, width at mid-swing) with 50 ps edges, on a line that idles at low."""
+    value = np.full(time.size, low)
+    for start, width in pieces:
+        rise = np.clip((time - start) / edge, 0, 1)
+        fall = np.clip((time - start - width) / edge, 0, 1)
+        value += (high - low) * (rise - fall)
+    return value
+
+
+def test_pump_on_time_of_the_first_pulse_after_the_edge():
+    time = np.linspace(0, 10e-9, 10001)
+    # A glitch before the edge is left out, and a later pulse is another cycle's
+    down = pulses(time, [(1e-9, 80e-12), (3e-9, 300e-12), (6e-9, 120e-12)])
+    assert noise.pulse_width(time, down, 2e-9) * 1e12 == pytest.approx(300, abs=0.01)
+    # The up switch's PMOS gate idles high and pulses low
+    assert noise.pulse_width(time, 1.8 - down, 2e-9) * 1e12 == pytest.approx(300, abs=0.01)
+    shorter_first = pulses(time, [(3e-9, 120e-12), (6e-9, 300e-12)])
+    assert noise.pulse_width(time, shorter_first, 2e-9) * 1e12 == pytest.approx(120, abs=0.01)
+
+
+def test_pump_on_time_needs_the_switch_to_turn_off():
+    time = np.linspace(0, 10e-9, 10001)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_width(time, np.full(time.size, 1.8), 2e-9)
+    stuck_on = np.clip((time - 3e-9) / 50e-12, 0, 1) * 1.8
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_width(time, stuck_on, 2e-9)
+
+
+def test_isf_kick_carries_its_charge():
+    wave = noise.kick_wave([2e-9, 5e-9], 40e-15, 20e-12)
+    values = np.array(wave.removeprefix("PWL(").removesuffix(")").split(), dtype=float)
+    time, current = values[0::2], values[1::2]
+    assert np.trapezoid(current, time) * 1e15 == pytest.approx(80, rel=1e-6)
+    assert current.max() * 1e3 == pytest.approx(4, rel=1e-6)
+    assert np.trapezoid(current[time < 3.5e-9], time[time < 3.5e-9]) * 1e15 == pytest.approx(40, rel=1e-6)
+
+
+class IsfCorner:
+    name, vdd, temp, fref = "tt", 1.8, 27, 46.9e6
+
+
+def test_dividers_get_the_oscillator_peak_of_one_side(monkeypatch):
+    # The dividers' bench drives each tank side with a sine of the given peak, so the tank's
+    # 0.9 V differential peak must reach it as 0.45 V a side
+    grid = np.linspace(0, TWO_PI, 20, endpoint=False)
+    shapes = {"tankp": np.cos(grid), "xvco.tail": 0.2 * np.sin(2 * grid), noise.GATE: 0.05 * np.cos(2 * grid)}
+    seen = {}
+
+    def runs(corner, name, lines, tank, kicks, guess, steps, charges):
+        seen.update(lines=lines, tank=tank, kicks=kicks, guess=guess, charges=charges)
+        return {"grid": grid, "sensitivity": shapes, "period": guess, "peak": 0.9, "table": {}, "first_kick": 6e-9}
+
+    monkeypatch.setattr(noise, "isf_runs", runs)
+    result = noise.oscillator_isf(IsfCorner)
+    assert result["peak"] * 1e3 == pytest.approx(450, abs=1e-6)
+    assert result["tankp"] is shapes["tankp"] and result["tail"] is shapes["xvco.tail"]
+    assert result["gate"] is shapes[noise.GATE]
+    assert seen["tank"] == ("tankp", "tankn")
+    assert seen["kicks"] == {"tankp": 20, "xvco.tail": 10, noise.GATE: 10}
+    assert seen["charges"] == {noise.GATE: 4e-15}
+    assert seen["guess"] * 32 * 46.9e6 == pytest.approx(1, rel=1e-12)
+    assert seen["lines"][-1] == ".ic v(tankp)=2.2 v(tankn)=1.4"

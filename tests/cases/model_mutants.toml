@@ -139,6 +139,18 @@ file = "sahclk/noise.py"
 find = '    peak = 2 * charge / width'
 replace = '    peak = charge / width'
 
+[[mutant]]
+name = "dividers_driven_by_the_differential_peak"
+file = "sahclk/noise.py"
+find = '    result["peak"] /= 2'
+replace = '    pass'
+
+[[mutant]]
+name = "pump_on_time_to_the_last_crossing"
+file = "sahclk/noise.py"
+find = '    return float(edges[1] - edges[0])'
+replace = '    return float(edges[-1] - edges[0])'
+
 # Small-signal loop
 
 [[mutant]]
@@ -254,6 +266,30 @@ find = 'HOLD_TOLERANCE = 0.01'
 replace = 'HOLD_TOLERANCE = 0.02'
 
 [[mutant]]
+name = "supply_current_over_the_whole_run"
+file = "sahclk/measure.py"
+find = '                                (table["time"][window][-1] - table["time"][window][0]))'
+replace = '                                (table["time"][-1] - table["time"][0]))'
+
+[[mutant]]
+name = "detector_supply_current_of_the_wrong_sign"
+file = "sahclk/measure.py"
+find = '    currents = {name: float(np.mean([-pump.window_integral(table["time"], table[f"i(vdd_{name})"], begin, end)'
+replace = '    currents = {name: float(np.mean([pump.window_integral(table["time"], table[f"i(vdd_{name})"], begin, end)'
+
+[[mutant]]
+name = "divider_load_share_inverted"
+file = "sahclk/measure.py"
+find = '    return TRIAL_LOAD * (bare - whole) / (bare - loaded), whole, currents'
+replace = '    return TRIAL_LOAD * (bare - loaded) / (bare - whole), whole, currents'
+
+[[mutant]]
+name = "fast_gain_step_of_twice_its_size"
+file = "sahclk/measure.py"
+find = '    high = volts + STEP_VOLTS'
+replace = '    high = volts + 2 * STEP_VOLTS'
+
+[[mutant]]
 name = "frequency_from_falling_edges"
 file = "sahclk/waveform.py"
 find = '    edges = crossings(time, value, level, "rise")'
@@ -327,6 +363,12 @@ file = "model/calibration.py"
 find = '        if self.park is not None:'
 occurrence = 1
 replace = '        if self.park == "ilfd_fail":'
+
+[[mutant]]
+name = "lock_count_of_at_least_the_window"
+file = "model/calibration.py"
+find = '        good = counted == window and np.all(nearest <= PHASE_OK_WINDOW)'
+replace = '        good = counted >= window and np.all(nearest <= PHASE_OK_WINDOW)'
 
 [[mutant]]
 name = "lock_flag_without_its_synchroniser"
