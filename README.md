@@ -406,7 +406,7 @@ with OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate an
 `rtl/sahclk_logic.sdc` (a few seconds, no placement), `make logic-mutants` runs the logic bench on
 each single-line mutant of `tests/cases/logic_mutants.toml` (about 20 minutes with four at once),
 `make model-mutants` runs the test suite on each single-line mutant of `model/` and `sahclk/` in
-`tests/cases/model_mutants.toml` (55 mutants, about 10 minutes with two at once), and `make dev-loop MODELS="vco ilfd"` runs the development loop with the named blocks swapped for
+`tests/cases/model_mutants.toml` (64 mutants, all caught in about 10 minutes with two at once on commit 8608a53), and `make dev-loop MODELS="vco ilfd"` runs the development loop with the named blocks swapped for
 the stand-ins in `benches/dev/models.spice`. `make extract` draws and extracts the divider (the
 targets that run signoff make it first). The development loop and `make whole-loop` build their decks from
 `cells/`, so they simulate the divider's schematic. CI (`.ci/run`) installs the Python packages,
