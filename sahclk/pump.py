@@ -55,12 +55,7 @@ def blocks(corner, hold_output):
              "Xpump up upb dn dnb iref_cp hold vmid out vdd_pump 0 chargepump",
              # Routes between the blocks, as in the loop. Without them the bench read the charge's
              # slope near zero at 1.5 mA, with them 3.7 mA (ss_hot, smaller detector outputs).
-             "Cw_fb fb 0 20f", "Cw_up up 0 6f", "Cw_upb upb 0 6f", "Cw_dn dn 0 6f", "Cw_dnb dnb 0 6f",
-             # In one mismatch sample dynamic gmin stepping ended on a false operating point, the
-             # pump's PMOS bias at 3.43 V and its filtered copy at -2e15 V, and every run stopped on
-             # its first step. A nodeset did not keep it off. Source stepping finds the sound point
-             # (0.665 V), and at tt it gives the same charges to the last printed digit.
-             ".option gminsteps=0"]
+             "Cw_fb fb 0 20f", "Cw_up up 0 6f", "Cw_upb upb 0 6f", "Cw_dn dn 0 6f", "Cw_dnb dnb 0 6f"]
     if hold_output:
         lines.append("Vout out 0 0.85")
     else:
@@ -82,10 +77,46 @@ def net_charge(corner):
     runs = [[feedback_delay(corner, offset), f"alter vout dc={volts}"] for volts, offset in points]
     begin, end = counted_cycle(corner)
     stop = end + 0.05 / corner.fref
-    # 20 ps steps: the edges are 100 ps and the detector's pulses fall on breakpoints, so the
-    # charge moves by under 1 % from a 10 ps run
-    tables = loop.transients(corner, "charge", lines, runs, f"{stop:.6e}", "20p", ["i(vout)"])
-    return {point: window_integral(table["time"], -table["i(vout)"], begin, end) for point, table in zip(points, tables)}
+    probes = ["i(vout)", *(f"v({node})" for node in BIAS_NODES)]
+    failures = []
+    for solver in SOLVERS:
+        # 20 ps steps: the edges are 100 ps and the detector's pulses fall on breakpoints, so the
+        # charge moves by under 1 % from a 10 ps run
+        try:
+            tables = loop.transients(corner, "charge", [*lines, *solver], runs, f"{stop:.6e}", "20p", probes)
+            for table in tables:
+                within_rails(table, BIAS_NODES, corner.vdd)
+        except (spice.SimulationError, waveform.MeasurementError) as error:
+            failures.append(f"{' '.join(solver) or 'default solver'}: {error}")
+            continue
+        return {point: window_integral(table["time"], -table["i(vout)"], begin, end) for point, table in zip(points, tables)}
+    raise waveform.MeasurementError("no solver gave a sound operating point; " + "; ".join(failures))
+
+
+# The pump's bias nodes, which a false operating point puts outside the rails
+BIAS_NODES = ("xpump.vbias_p_ref", "xpump.vbias_p", "xpump.vbias_n", "xpump.cascode_n", "xpump.cascode_p")
+
+# Operating-point solvers of the charge runs, in turn. The kit's poly resistors lose resistance
+# at tens of volts, so the solver can settle on a false point with a filtered bias node far
+# outside the rails. In one mismatch sample at tt gmin stepping did (3.43 V and -2e15 V), and in
+# another source stepping did (-1.42 V), so each is tried and the runs must stay in the rails.
+SOLVERS = ((), (".option gminsteps=0",))
+
+# How far a node may lie outside the rails
+RAIL_MARGIN = 0.3
+
+
+def within_rails(table, nodes, vdd, margin=RAIL_MARGIN):
+    """Raise unless every named node stays within the rails, less a margin, over the whole run."""
+    for node in nodes:
+        if f"v({node})" not in table:
+            raise waveform.MeasurementError(f"the run holds no v({node})")
+        values = np.asarray(table[f"v({node})"], float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise waveform.MeasurementError(f"v({node}) is empty or not finite")
+        low, high = float(values.min()), float(values.max())
+        if low < -margin or high > vdd + margin:
+            raise waveform.MeasurementError(f"v({node}) runs from {low:.3g} to {high:.3g} V, outside the rails")
 
 
 def window_integral(time, value, begin, end):

@@ -112,7 +112,6 @@ def test_feedback_delay_moves_only_the_feedback_start():
     lines, _ = pump.blocks(Corner(), hold_output=True)
     assert f"Vfeedback fb_source 0 PULSE({pump.clock(Corner(), 0)})" in lines
     assert not any("delay" in line for line in lines)
-    assert ".option gminsteps=0" in lines
 
 
 def test_ripple_run_is_a_count_of_reference_cycles():
@@ -200,3 +199,48 @@ def test_current_sweep_leaves_no_floating_node():
     assert "Vout out 0 0.85" in lines
     assert {"up", "upb", "dn", "dnb"} <= nodes
     assert any(line.startswith("Cw_up up 0") for line in lines)
+
+
+def test_within_rails_refuses_a_false_operating_point():
+    time = np.linspace(0, 1e-9, 11)
+    sound = {"time": time, "v(bias)": np.full(11, 0.67), "v(cascode)": np.linspace(0.0, 1.8, 11)}
+    pump.within_rails(sound, ["bias", "cascode"], 1.8)
+    for value in (-1.42, 3.43, -2e15, float("nan")):
+        false = dict(sound, **{"v(bias)": np.full(11, value)})
+        with pytest.raises(MeasurementError):
+            pump.within_rails(false, ["bias", "cascode"], 1.8)
+    # 0.3 V past either rail is still allowed, a little more is not
+    pump.within_rails(dict(sound, **{"v(bias)": np.full(11, 2.09)}), ["bias"], 1.8)
+    with pytest.raises(MeasurementError):
+        pump.within_rails(dict(sound, **{"v(bias)": np.full(11, -0.31)}), ["bias"], 1.8)
+    with pytest.raises(MeasurementError):
+        pump.within_rails(sound, ["missing"], 1.8)
+
+
+def test_net_charge_tries_the_next_solver_on_a_false_point(monkeypatch):
+    class Corner:
+        fref, vdd = 50e6, 1.8
+    begin, end = pump.counted_cycle(Corner())
+    time = np.linspace(0, end + 1e-9, 400)
+    calls = []
+
+    def transients(corner, name, lines, runs, stop, step, probes):
+        calls.append([line for line in lines if line.startswith(".option")])
+        bias = -1.42 if len(calls) == 1 else 0.67
+        tables = []
+        for alters in runs:
+            table = {"time": time, "i(vout)": np.full(time.size, -1e-6)}
+            table |= {probe: np.full(time.size, bias) for probe in probes if probe.startswith("v(")}
+            tables.append(table)
+        return tables
+
+    monkeypatch.setattr(pump.loop, "transients", transients)
+    charges = pump.net_charge(Corner())
+    assert calls == [[], [".option gminsteps=0"]]
+    # 1 uA out of the held source over the 20 ns cycle is 20 fC into the output
+    assert charges[0.85, pump.OFFSETS[0]] * 1e15 == pytest.approx(20, rel=1e-6)
+
+    calls.clear()
+    monkeypatch.setattr(pump.loop, "transients", lambda *args: (_ for _ in ()).throw(pump.spice.SimulationError("Timestep too small")))
+    with pytest.raises(MeasurementError):
+        pump.net_charge(Corner())
