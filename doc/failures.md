@@ -427,15 +427,25 @@ NMOS on `ibias`). In operation the gate sits at 1.664 V on a 1.71 V supply at ss
 is off. Both ramps and the enable toggle start at tt, ss_hot and ff_cold (1.19 to 1.73 us and
 74.6 to 75.4 us) and at the four crossings.
 
-### Mismatch sample 8 stopped at its first time step (open)
-Cause: in the clean-clone CI run of commit 7f81364 the `pfdcp` bench's tt sample 8 of 20 took a
-non-physical operating point (`xpump.vbias_p_ref` at 3.43 V, `vbias_p` diverged) and stopped on
-'Timestep too small', so the row had 19 values (1.91 to 25.26 ps). Each charge run sets its offset
-with `alterparam` and `reset`, and `reset` loads the circuit again, which likely draws the kit's
-mismatch again. The same deck with the output set and no reset takes a sound operating point
-(0.667 V on `vbias_p`). The same sample stopped in the same way in the CI run of commit deb2b51.
-Fix: not made. The feedback edge should move by altering its source's pulse, without `reset`, so
-one sample keeps one device set in all six runs. Listed in `signoff/pending`.
+### Mismatch sample 8 stopped at its first time step
+Cause: in the clean-clone CI runs of commits deb2b51 and 7f81364 the `pfdcp` bench's tt sample 8 of
+20 stopped on 'Timestep too small' with `xpump.vbias_p_ref` at 3.43 V and `vbias_p` at -2e15 V. The
+first suspect, the `reset` between charge runs, was not the cause: with the feedback edge moved by
+altering its source and no reset the sample stopped in the same way, and the other samples gave the
+same figures as before. Dynamic gmin stepping had ended on a false operating point. The kit's poly
+resistors lose resistance at tens of volts (a negative voltage coefficient), so the solver can
+settle with the filtered bias behind `XRfilter_p` far outside the rails. With gmin stepping off,
+source stepping found the sound point (0.665 V) for sample 8, but it put sample 18's `vbias_p_ref`
+at -1.42 V, and that sample then read 928.55 ps with no error (`signoff sim` at tt, 20 samples,
+commit 87161c4).
+Fix: the charge runs save the pump's bias nodes and must keep them within 0.3 V of the rails over
+the whole run. The default solver runs first and source stepping second, and a sample fails if
+neither keeps the rails. The 20 samples at tt gave 1.90 to 25.26 ps, sample 8 4.30 ps by the
+second solver (`signoff sim signoff/sahclk.toml pfdcp --corner tt --samples 20`, commit 825cf16).
+The feedback edge is still moved by altering its source, since `reset` loads the circuit again.
+With source stepping alone, three other samples read 0.6 to 3.6 ps from their default-solver
+figures (sample 7 7.74 against 11.36 ps), both within the rails, so a sample's figure depends on
+which sound operating point the solver finds. The cause was not traced.
 
 ### Detector devices over 1.95 V (open)
 Cause: the `pfdcp` bench now checks every detector and pump transistor pairwise over a cycle. At
