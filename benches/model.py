@@ -22,7 +22,7 @@ import numpy as np
 from model import calibration, step
 from model.loop import Loop, closed_loop_3db, phase_margin, unity_gain_frequency
 from sahclk import loop as transistor_loop
-from sahclk import measure, noise, search, settling, spice, waveform
+from sahclk import measure, noise_budget, search, settling, spice, waveform
 
 CHANNELS = tuple(np.round(np.linspace(45.8e6, 48.0e6, 12), -3))
 LOCK_CHANNELS = (45.8e6, 46.35e6, 46.9e6, 47.45e6, 48.0e6)
@@ -329,7 +329,7 @@ def write_phase_noise(path, f, rows, reference):
     """Single-sideband phase noise (dBc/Hz) at the output by source, their sum and the crystal reference's."""
     from model import noise as model
 
-    names = list(noise.ROWS)
+    names = list(noise_budget.ROWS)
     total = sum(rows[name] for name in names)
     columns = [rows[name] for name in names] + [total, reference]
     with open(path, "w") as table:
@@ -427,9 +427,9 @@ def main():
         print("Jitter below is an estimate from simulated device noise, since ngspice devices are silent in transient.")
         spectra = corner.folder / "phase_noise.txt"
         spectra.unlink(missing_ok=True)
-        sources = noise.measure(corner, band=band, vctrl=vctrl, trim=fitted.trim())
-        jitter = noise.jitter_from_sources(sources, loop)
-        write_phase_noise(spectra, *noise.phase_spectra(sources, loop))
+        sources = noise_budget.measure(corner, band=band, vctrl=vctrl, trim=fitted.trim())
+        jitter = noise_budget.jitter_from_sources(sources, loop)
+        write_phase_noise(spectra, *noise_budget.phase_spectra(sources, loop))
         for source in ("detector_pump", "filter", "oscillator", "dividers", "bias", "buffer", "reference"):
             print(f"jitter_{source}_ps = {jitter[source] * 1e12:.4f}")
         print(f"jitter_rms_ps = {jitter['total'] * 1e12:.4f}")

@@ -120,9 +120,9 @@ def placements(text, model):
 def test_every_oscillator_placement_has_the_cell_ports():
     ports = len(PORTS["vco"].split())
     found = []
-    for path in ("cells/pll.spice", "benches/vco.sp", "sahclk/noise.py"):
+    for path in ("cells/pll.spice", "benches/vco.sp", "sahclk/noise_runs.py"):
         found += [(path, words) for words in placements((ROOT / path).read_text(), "vco")]
-    assert {path for path, _ in found} == {"cells/pll.spice", "benches/vco.sp", "sahclk/noise.py"}
+    assert {path for path, _ in found} == {"cells/pll.spice", "benches/vco.sp", "sahclk/noise_runs.py"}
     for path, words in found:
         assert len(words) - 2 == ports, f"{path}: {' '.join(words)}"
     stand_in = subcircuits((ROOT / "benches" / "dev" / "models.spice").read_text())["vco_model"][0]

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import noise as model_noise
-from sahclk import measure, noise, pump, spice, waveform
+from sahclk import measure, noise_budget, noise_fits, noise_runs, pump, rawfile, spice, waveform
 
 from test_noise_measure import FlatLoop, quiet_sources
 
@@ -33,9 +33,9 @@ def test_a_zero_source_density_fails_the_rows():
         sources = quiet_sources()
         sources[key]["psd"] = np.array([1e-60, 0.0])
         with pytest.raises(ValueError):
-            noise.jitter_from_sources(sources, FlatLoop())
+            noise_budget.jitter_from_sources(sources, FlatLoop())
     # A source that is quiet but present gives a row, and the rows still sum
-    result = noise.jitter_from_sources(quiet_sources(), FlatLoop())
+    result = noise_budget.jitter_from_sources(quiet_sources(), FlatLoop())
     assert all(value > 0 for value in result.values())
 
 
@@ -43,29 +43,29 @@ def test_white_and_flicker_refuses_a_zero_density():
     f = np.geomspace(1e3, 1e8, 21)
     # 1e-24 A^2/Hz white plus 1e-20 A^2 of 1/f, read back exactly
     density = np.sqrt(1e-24 + 1e-20 / f)
-    white, flicker = noise.white_and_flicker(f, density)
+    white, flicker = noise_fits.white_and_flicker(f, density)
     assert (white * 1e24, flicker * 1e20) == pytest.approx((1.0, 1.0), rel=1e-6)
     for spoiled in (0.0, math.nan):
         broken = density.copy()
         broken[3] = spoiled
-        with pytest.raises(noise.NoiseError):
-            noise.white_and_flicker(f, broken)
-    with pytest.raises(noise.NoiseError):
-        noise.white_and_flicker(f, np.zeros(f.size))
-    with pytest.raises(noise.NoiseError):
-        noise.white_and_flicker(f[:2], density[:2])
+        with pytest.raises(rawfile.NoiseError):
+            noise_fits.white_and_flicker(f, broken)
+    with pytest.raises(rawfile.NoiseError):
+        noise_fits.white_and_flicker(f, np.zeros(f.size))
+    with pytest.raises(rawfile.NoiseError):
+        noise_fits.white_and_flicker(f[:2], density[:2])
 
 
 def test_device_parts_skip_only_a_device_silent_everywhere():
     f = np.geomspace(1e3, 1e8, 11)
     table = {"frequency": f, "onoise_spectrum": np.full(f.size, 2e-12),
              "onoise.m.xa.m1": np.full(f.size, 1e-12), "onoise.m.xa.m2": np.zeros(f.size)}
-    parts = noise.device_parts(f, table)
+    parts = noise_fits.device_parts(f, table)
     assert list(parts) == ["m.xa.m1"]
     assert parts["m.xa.m1"][0] * 1e24 == pytest.approx(1.0, rel=1e-6)
     table["onoise.m.xa.m2"] = np.where(f > 1e6, 0.0, 1e-12)
-    with pytest.raises(noise.NoiseError):
-        noise.device_parts(f, table)
+    with pytest.raises(rawfile.NoiseError):
+        noise_fits.device_parts(f, table)
 
 
 # Comparisons that a NaN must not pass
@@ -103,9 +103,9 @@ def test_held_control_with_no_number_fails():
 
 def test_filter_noise_settled_at_no_number_fails(monkeypatch):
     table = {"frequency": np.array([1e3, 1e6]), "onoise.r.xfilter.r2": np.array([1e-9, 1e-9])}
-    monkeypatch.setattr(noise, "spectra", lambda *arguments: (table, {"vctrl": math.nan}))
-    with pytest.raises(noise.NoiseError):
-        noise.filter_noise(SimpleNamespace(vdd=1.8), vctrl=0.85)
+    monkeypatch.setattr(noise_runs, "spectra", lambda *arguments: (table, {"vctrl": math.nan}))
+    with pytest.raises(rawfile.NoiseError):
+        noise_runs.filter_noise(SimpleNamespace(vdd=1.8), vctrl=0.85)
 
 
 def test_pump_current_with_no_number_fails(monkeypatch):
@@ -156,8 +156,8 @@ def test_pump_sweep_reads_no_old_table(silent_ngspice):
 def test_noise_run_reads_no_old_point(silent_ngspice):
     stale_table(silent_ngspice.folder / "bench_noise.txt", ("frequency", "onoise_spectrum"))
     (silent_ngspice.folder / "bench_op.txt").write_text("v(a)\n1.0\n")
-    with pytest.raises((spice.SimulationError, noise.NoiseError)):
-        noise.spectra(silent_ngspice, "bench", [], "v(a)", "V1")
+    with pytest.raises((spice.SimulationError, rawfile.NoiseError)):
+        noise_runs.spectra(silent_ngspice, "bench", [], "v(a)", "V1")
     assert not (silent_ngspice.folder / "bench_op.txt").exists()
 
 

@@ -75,67 +75,67 @@ replace = '    return TWO_PI * loop.fref * reference_gain(loop, f) / loop.n'
 
 [[mutant]]
 name = "total_without_the_oscillator"
-file = "sahclk/noise.py"
+file = "sahclk/noise_budget.py"
 find = 'ROWS = ["detector_pump", "filter", "oscillator", "dividers", "bias", "buffer"]'
 replace = 'ROWS = ["detector_pump", "filter", "dividers", "bias", "buffer"]'
 
 [[mutant]]
 name = "total_without_the_pump"
-file = "sahclk/noise.py"
+file = "sahclk/noise_budget.py"
 find = '    result["total"] = model.rms_sum(result[name] for name in ROWS)'
 replace = '    result["total"] = model.rms_sum(result[name] for name in ROWS if name != "detector_pump")'
 
 [[mutant]]
 name = "bias_to_pump_ratio_not_squared"
-file = "sahclk/noise.py"
+file = "sahclk/noise_budget.py"
 find = '    bias_pump = spectrum(bias["cp"]) * pump_ratio ** 2 * (skew * fref) ** 2'
 replace = '    bias_pump = spectrum(bias["cp"]) * pump_ratio * (skew * fref) ** 2'
 
 [[mutant]]
 name = "filter_noise_through_the_pump_gain"
-file = "sahclk/noise.py"
+file = "sahclk/noise_budget.py"
 find = '        "filter": model.shaped(model.control_gain(loop, f), spectrum(sources["filter"])),'
 replace = '        "filter": model.shaped(model.pump_gain(loop, f), spectrum(sources["filter"])),'
 
 [[mutant]]
 name = "buffer_edges_at_the_reference_rate"
-file = "sahclk/noise.py"
+file = "sahclk/noise_budget.py"
 find = '        "buffer": model.timing_to_phase(model.edge_timing_psd(f, buffer["variance"], buffer["flicker"], carrier), carrier),'
 replace = '        "buffer": model.timing_to_phase(model.edge_timing_psd(f, buffer["variance"], buffer["flicker"], fref), carrier),'
 
 [[mutant]]
 name = "pump_on_time_counted_twice"
-file = "sahclk/noise.py"
+file = "sahclk/noise_budget.py"
 find = '    share = detector["on_time"] * fref'
 replace = '    share = 2 * detector["on_time"] * fref'
 
 [[mutant]]
 name = "coil_noise_of_tankp_on_both_sides"
-file = "sahclk/noise.py"
+file = "sahclk/noise_budget.py"
 find = '        total += model.ltv_phase_psd(f, sensitivity, sources["coil"][node], 0.0)'
 replace = '        total += model.ltv_phase_psd(f, sensitivity, sources["coil"]["tankp"], 0.0)'
 
 [[mutant]]
 name = "noise_fit_on_density_not_power"
-file = "sahclk/noise.py"
+file = "sahclk/noise_fits.py"
 find = '    f, power = np.asarray(f, dtype=float), np.asarray(density, dtype=float) ** 2'
 replace = '    f, power = np.asarray(f, dtype=float), np.asarray(density, dtype=float)'
 
 [[mutant]]
 name = "edge_window_not_halved"
-file = "sahclk/noise.py"
+file = "sahclk/noise_runs.py"
 find = '        white = sum(result[node]["white"] / result[node]["capacitance"] ** 2 for node in nodes) * window / 2'
 replace = '        white = sum(result[node]["white"] / result[node]["capacitance"] ** 2 for node in nodes) * window'
 
 [[mutant]]
 name = "edge_flicker_window_not_squared"
-file = "sahclk/noise.py"
+file = "sahclk/noise_runs.py"
 find = '        flicker = sum(result[node]["flicker"] / result[node]["capacitance"] ** 2 for node in nodes) * window ** 2'
 replace = '        flicker = sum(result[node]["flicker"] / result[node]["capacitance"] ** 2 for node in nodes) * window'
 
 [[mutant]]
 name = "isf_kick_of_half_the_charge"
-file = "sahclk/noise.py"
+file = "sahclk/isf.py"
 find = '    peak = 2 * charge / width'
 replace = '    peak = charge / width'
 
