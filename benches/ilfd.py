@@ -28,9 +28,10 @@ def main():
     print(f"tank_swing_max_v = {swing['largest']:.4f}")
 
     # Divider search with the oscillator off and the injection gate biased
-    measured, channels = {}, {}
+    measured, channels, searched = {}, {}, {}
     for reference in REFERENCE_ENDS:
         found = divider.search(corner, reference, measured)
+        searched[reference] = sorted(found)
         for code in found:
             channels.setdefault(code, 32 * reference)
         print(f"code_low_{label(reference)}mhz = {min(found)}")
@@ -59,6 +60,21 @@ def main():
                 print(f"code{code}_{name}_{word}_held = {int(result['held'])}")
                 print(f"code{code}_{name}_{word}_pct = {(result['edge'] / channel - 1) * 100:.2f}")
             ranges.append((edges["low"]["edge"], edges["low"]["held"], edges["high"]["edge"], edges["high"]["held"]))
+
+    # Lock phase against the ring's bias current at the least swing, where the injection holds it least
+    slopes = {}
+    for reference, codes in searched.items():
+        for code in codes:
+            case = f"{label(reference)}mhz_code{code}"
+            result = divider.bias_step_run(corner, code, swing["least"], 32 * reference, f"slope_{case}")
+            slopes[case] = result["steps"]
+            for entry in result["steps"]:
+                word = "up" if entry["sign"] > 0 else "down"
+                print(f"bias_slope_{case}_{word}_ps_per_pct = {entry['slope'] * 1e12:.4f}")
+                print(f"bias_step_{case}_{word}_pct = {entry['percent']:.4f}")
+    slope, case = divider.largest_slope(slopes)
+    print(f"bias_slope_ps_per_pct = {slope * 1e12:.4f}")
+    print(f"Largest bias slope at {case}")
 
     low, low_held, high, high_held = divider.worst(ranges)
     print(f"lock_low_ghz = {low / 1e9:.4f}")

@@ -342,3 +342,156 @@ def device_voltage_max(netlist, cell, names, table):
             for second in range(first + 1, 3):
                 worst = max(worst, float(np.max(np.abs(waves[first] - waves[second]))))
     return worst
+
+
+# Bias steps in lock. A bench source beside the bias cell's output steps the ring's reference
+# current by SLOPE_STEP, up and back and then down, and the output edges are compared with the
+# injected sine's phase before and after each step. The ring's bias node settles with about 8 ns at
+# tt, and the lock phase follows within about 30 ns, so every window opens SLOPE_SETTLE after its step.
+SLOPE_STEP = 0.01
+SLOPE_LEVELS = (0, 1, 0, -1)
+SLOPE_FIRST = 60e-9
+SLOPE_SETTLE = 50e-9
+SLOPE_WINDOW = 40e-9
+SLOPE_RAMP = 0.5e-9
+
+# An edge average needs this many edges, and its window's two halves must agree within the larger
+# of SETTLED and SETTLED_SHARE of the shift, or the lock phase is taken as still moving
+LEAST_EDGES = 8
+SETTLED = 0.2e-12
+SETTLED_SHARE = 0.15
+
+SLOPE_PROBES = ["v(divp)", "v(divn)", "i(vbias)", "i(vstep)"]
+
+
+def slope_windows(levels=SLOPE_LEVELS):
+    """Step times and the (start, stop) window at the end of each level of the bias schedule."""
+    steps, windows = [], [(SLOPE_FIRST, SLOPE_FIRST + SLOPE_WINDOW)]
+    for _ in levels[1:]:
+        moment = windows[-1][1]
+        steps.append(moment)
+        windows.append((moment + SLOPE_SETTLE, moment + SLOPE_SETTLE + SLOPE_WINDOW))
+    return steps, windows
+
+
+def step_wave(amount, levels, steps):
+    """PWL current stepping through amount times each level, ramped over SLOPE_RAMP at each step time."""
+    if len(steps) != len(levels) - 1:
+        raise ValueError("one step time is needed between each two levels")
+    points = [(0.0, amount * levels[0])]
+    for moment, before, after in zip(steps, levels, levels[1:]):
+        points += [(moment, amount * before), (moment + SLOPE_RAMP, amount * after)]
+    return "PWL(" + " ".join(f"{time:.6e} {current:.6g}" for time, current in points) + ")"
+
+
+def edge_offset(time, divided, frequency, start, stop):
+    """Mean time of the divided output's rising edges within one output period, and the same over each half.
+
+    The input's phase is zero at time zero, so the offset is against the
+    input. The mean is taken on the circle of the output period, so edges
+    near its ends do not split.
+    """
+    period = 2 / frequency
+    edges = waveform.crossings(np.asarray(time, dtype=float), np.asarray(divided, dtype=float), 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < LEAST_EDGES:
+        raise waveform.MeasurementError(f"{edges.size} output edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, "
+                                        f"fewer than {LEAST_EDGES}")
+
+    def mean(chosen):
+        return float(np.angle(np.mean(np.exp(2j * np.pi * chosen / period)))) / (2 * np.pi) * period
+
+    half = edges.size // 2
+    return mean(edges), mean(edges[:half]), mean(edges[half:])
+
+
+def wrapped(shift, frequency):
+    """A time difference brought within half an output period of zero."""
+    period = 2 / frequency
+    return (shift + period / 2) % period - period / 2
+
+
+def edge_shift(time, divided, frequency, before, after):
+    """Shift (s) of the divided output's edges against the input from the before window to the after window.
+
+    Both windows must be locked, and the after window's halves must agree,
+    so a lock phase still settling or a slipped cycle fails.
+    """
+    for start, stop in (before, after):
+        if not is_locked(time, divided, frequency, start, stop):
+            raise waveform.MeasurementError(f"the divider is not locked from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    old, _, _ = edge_offset(time, divided, frequency, *before)
+    new, first, second = edge_offset(time, divided, frequency, *after)
+    shift = wrapped(new - old, frequency)
+    drift = abs(wrapped(second - first, frequency))
+    if drift > max(SETTLED, SETTLED_SHARE * abs(shift)):
+        raise waveform.MeasurementError(f"the lock phase moves {drift * 1e12:.3f} ps within the window after "
+                                        f"{after[0] * 1e9:.1f} ns")
+    return shift
+
+
+def window_mean(time, values, start, stop):
+    chosen = (time >= start) & (time <= stop)
+    if np.count_nonzero(chosen) < 2 or not np.all(np.isfinite(values[chosen])):
+        raise waveform.MeasurementError(f"no settled value from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return float(np.mean(values[chosen]))
+
+
+def bias_slopes(table, frequency, levels=SLOPE_LEVELS):
+    """Edge shift per percent of the ring's reference current (s per %) at each step away from the nominal current.
+
+    A step back to the nominal current only sets the next step's baseline.
+    The current is the bias cell's output and the step source's together,
+    each averaged over the windows. Returns, for each step, its direction,
+    the current's change in percent, the shift and their ratio.
+    """
+    time = table["time"]
+    divided = table["v(divp)"] - table["v(divn)"]
+    current = table["i(vbias)"] + table["i(vstep)"]
+    _, windows = slope_windows(levels)
+    results = []
+    for index in range(1, len(levels)):
+        if levels[index] == 0 or levels[index] == levels[index - 1]:
+            continue
+        before, after = windows[index - 1], windows[index]
+        old, new = window_mean(time, current, *before), window_mean(time, current, *after)
+        if not old > 0:
+            raise waveform.MeasurementError(f"the ring's reference current is {old:.3g} A")
+        percent = 100 * (new / old - 1)
+        shift = edge_shift(time, divided, frequency, before, after)
+        results.append({"sign": int(np.sign(levels[index])), "percent": percent, "shift": shift,
+                        "slope": shift / percent})
+    if not results:
+        raise waveform.MeasurementError("the schedule holds no step")
+    return results
+
+
+def bias_step_run(corner, code, swing, channel, name, build=biased_circuit, step=SLOPE_STEP):
+    """A locked run at one input with the ring's reference current stepped, and its slopes.
+
+    The step's size is a share of the bias cell's nominal output, taken from
+    a short locked run first, and every slope divides by the change the run
+    itself shows.
+    """
+    steps, windows = slope_windows()
+    stop = windows[-1][1]
+    count = int(np.ceil((stop - SETTLE) / STAIR)) + 2
+    lines, _ = build(corner, code, swing, [channel] * count)
+    if not any(line.startswith("Vbias iref_ilfd ibias") for line in lines):
+        raise waveform.MeasurementError("the divider's bias has no sense source to step beside")
+    period = f"{1 / channel / 50:.3e}"
+    first = loop.transients(corner, f"{name}_nominal", lines, [[]], f"{SLOPE_FIRST:.4e}", period, ["i(vbias)"])[0]
+    nominal = window_mean(first["time"], first["i(vbias)"], SLOPE_FIRST / 2, SLOPE_FIRST)
+    lines += [f"Istep 0 step_in {step_wave(step * nominal, SLOPE_LEVELS, steps)}", "Vstep step_in ibias 0"]
+    table = loop.transients(corner, name, lines, [[]], f"{stop + float(period):.6e}", period, SLOPE_PROBES)[0]
+    return {"current": nominal, "steps": bias_slopes(table, channel)}
+
+
+def largest_slope(cases):
+    """The slope of largest magnitude over {label: [step results]}, with its label."""
+    found = [(entry["slope"], label) for label, steps in cases.items() for entry in steps]
+    if not found:
+        raise waveform.MeasurementError("no bias slope to judge")
+    if not all(np.isfinite(slope) for slope, _ in found):
+        raise waveform.MeasurementError("a bias slope is not a number")
+    return max(found, key=lambda entry: abs(entry[0]))

@@ -321,3 +321,111 @@ def test_walk_runs_past_the_last_stair(monkeypatch):
     result = divider.walk(CellCorner, 20, 0.9, 1.536e9, +1, "walk", build=divider.alone_circuit, limits=divider.ALONE_LIMITS)
     assert result["held"] and result["edge"] == pytest.approx(1.15 * 1.536e9)
     assert "Xilfd injp injn" in "\n".join(seen["lines"])
+
+
+# Bias steps in lock
+
+def stepped_table(shift, percent=1.0, levels=divider.SLOPE_LEVELS, frequency=1.5e9, current=16e-6):
+    """A locked output whose edges move by shift and whose current moves by percent at each step away from nominal."""
+    steps, windows = divider.slope_windows(levels)
+    stop = windows[-1][1] + 1e-9
+    time = np.linspace(0, stop, int(stop / 1e-12) + 1)
+    # The level ramps over a nanosecond, as a settled lock phase would, so no step splits an edge
+    moments = [0.0] + [moment + ramp for moment in steps for ramp in (0.0, 1e-9)]
+    values = [levels[0]] + [value for before, after in zip(levels, levels[1:]) for value in (before, after)]
+    level = np.interp(time, moments, values)
+    wave = 0.3 * np.sin(2 * np.pi * frequency / 2 * (time - shift * level))
+    step = current * percent / 100 * level
+    return {"time": time, "v(divp)": wave / 2, "v(divn)": -wave / 2, "i(vbias)": np.full(time.size, current),
+            "i(vstep)": step}
+
+
+def test_bias_slopes_with_known_shifts_in_both_signs():
+    for shift in (-1.5e-12, 2.0e-12):
+        found = divider.bias_slopes(stepped_table(shift), 1.5e9)
+        assert [entry["sign"] for entry in found] == [1, -1]
+        for entry in found:
+            assert entry["percent"] == pytest.approx(entry["sign"] * 1.0, rel=1e-6)
+            assert entry["shift"] * 1e12 == pytest.approx(entry["sign"] * shift * 1e12, abs=0.02)
+            assert entry["slope"] * 1e12 == pytest.approx(shift * 1e12, abs=0.02)
+
+
+def test_bias_slope_divides_by_the_current_step_the_run_shows():
+    found = divider.bias_slopes(stepped_table(-1.5e-12, percent=0.5), 1.5e9)
+    assert found[0]["slope"] * 1e12 == pytest.approx(-3.0, abs=0.04)
+
+
+def test_edge_shift_across_a_period_end():
+    # A shift of a little under one output period reads as a small shift the other way
+    time, wave = divided(lambda time: 0.75e9 * time - 0.75e9 * 1.33e-9 * (time > 20e-9))
+    found = divider.edge_shift(time, wave, 1.5e9, (5e-9, 19e-9), (22e-9, 38e-9))
+    assert found * 1e12 == pytest.approx(-3.33, abs=0.05)
+
+
+def test_edge_shift_with_missing_edges_fails():
+    time, wave = divided(lambda time: 0.75e9 * time)
+    stopped = np.where(time > 22e-9, 0.3, wave)
+    with pytest.raises(MeasurementError):
+        divider.edge_shift(time, stopped, 1.5e9, (5e-9, 19e-9), (22e-9, 38e-9))
+    with pytest.raises(MeasurementError):
+        divider.edge_offset(time, wave, 1.5e9, 22e-9, 25e-9)
+
+
+def test_edge_shift_while_the_phase_still_moves_fails():
+    # 1 ps of drift over the after window, against a shift of about 1.5 ps
+    time, wave = divided(lambda time: 0.75e9 * (time - 1.5e-12 * (time > 20e-9) - 1e-12 * np.clip(time - 22e-9, 0, None) / 16e-9))
+    with pytest.raises(MeasurementError):
+        divider.edge_shift(time, wave, 1.5e9, (5e-9, 19e-9), (22e-9, 38e-9))
+
+
+def test_bias_slopes_without_the_step_current_fail():
+    table = stepped_table(-1.5e-12)
+    del table["i(vstep)"]
+    with pytest.raises(KeyError):
+        divider.bias_slopes(table, 1.5e9)
+    table = stepped_table(-1.5e-12)
+    table["i(vbias)"] = np.full(table["time"].size, np.nan)
+    with pytest.raises(MeasurementError):
+        divider.bias_slopes(table, 1.5e9)
+
+
+def test_largest_slope_in_both_orders():
+    small, large = [{"slope": -1.2e-12}], [{"slope": 1.6e-12}]
+    assert divider.largest_slope({"a": small, "b": large}) == (1.6e-12, "b")
+    assert divider.largest_slope({"b": large, "a": small}) == (1.6e-12, "b")
+    assert divider.largest_slope({"a": [{"slope": -2e-12}], "b": large}) == (-2e-12, "a")
+    with pytest.raises(MeasurementError):
+        divider.largest_slope({})
+    with pytest.raises(MeasurementError):
+        divider.largest_slope({"a": [{"slope": float("nan")}]})
+
+
+def test_step_wave_ramps_between_levels():
+    wave = divider.step_wave(1e-7, (0, 1, 0, -1), [1e-7, 2e-7, 3e-7])
+    values = [float(word) for word in wave.removeprefix("PWL(").removesuffix(")").split()]
+    times, currents = values[::2], values[1::2]
+    assert currents == pytest.approx([0, 0, 1e-7, 1e-7, 0, 0, -1e-7], abs=1e-15)
+    assert np.all(np.diff(times) > 0)
+    with pytest.raises(ValueError):
+        divider.step_wave(1e-7, (0, 1), [1e-7, 2e-7])
+
+
+def test_bias_step_run_steps_beside_the_bias_cell(monkeypatch):
+    decks = []
+
+    def transients(corner, name, lines, runs, stop, step, probes):
+        decks.append(lines)
+        if name.endswith("_nominal"):
+            return [{"time": np.linspace(0, divider.SLOPE_FIRST, 101), "i(vbias)": np.full(101, 16e-6)}]
+        return [stepped_table(-1.4e-12)]
+
+    monkeypatch.setattr(divider.loop, "transients", transients)
+    monkeypatch.setattr(divider, "biased_circuit", lambda corner, code, swing, frequencies: (
+        ["Xilfd ...", "Vbias iref_ilfd ibias 0"], []))
+    result = divider.bias_step_run(None, 50, 1.0, 1.5e9, "slope", build=divider.biased_circuit)
+    assert result["current"] == pytest.approx(16e-6, rel=1e-9)
+    assert [entry["slope"] * 1e12 for entry in result["steps"]] == pytest.approx([-1.4, -1.4], abs=0.02)
+    source = next(line for line in decks[1] if line.startswith("Istep"))
+    assert "1.6e-07" in source and "-1.6e-07" in source
+    with pytest.raises(MeasurementError):
+        divider.bias_step_run(None, 50, 1.0, 1.5e9, "slope", build=lambda *arguments: (["Xilfd ..."], []))
