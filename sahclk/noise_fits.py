@@ -77,3 +77,17 @@ def combine_devices(phases, sensitivity):
                             "sensitivity": sensitivity[terminals[0]]
                             - (sensitivity[terminals[1]] if len(terminals) == 2 else 0)}
     return combined
+
+
+def band_rms(f, psd, low, high, points=2001):
+    """rms of a one-sided density over low to high, interpolated in log-log between its frequencies."""
+    f, psd = np.asarray(f, dtype=float), np.asarray(psd, dtype=float)
+    if f.size < 2 or f.shape != psd.shape or not np.all(np.diff(f) > 0):
+        raise NoiseError("a density needs two or more rising frequencies, one value at each")
+    if not (np.all(np.isfinite(psd)) and np.all(psd > 0)):
+        raise NoiseError("a density is zero, negative or not a number at some frequency")
+    if not f[0] <= low < high <= f[-1]:
+        raise NoiseError(f"the density covers {f[0]:.3g} to {f[-1]:.3g} Hz, not {low:.3g} to {high:.3g} Hz")
+    grid = np.geomspace(low, high, points)
+    level = 10 ** np.interp(np.log10(grid), np.log10(f), np.log10(psd))
+    return float(np.sqrt(np.trapezoid(level, grid)))

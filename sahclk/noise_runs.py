@@ -9,7 +9,7 @@ import re
 import numpy as np
 
 from . import loop as loopdeck
-from . import pump, spice, waveform
+from . import divider, pump, spice, waveform
 from .noise_fits import device_parts, parts_psd, white_and_flicker
 from .rawfile import NoiseError, read_noise, read_point, read_raw
 
@@ -329,6 +329,100 @@ def resistor_noise(corner, model="sky130_fd_pr__res_high_po", width=1, length=15
     if not current:
         raise NoiseError("the resistor carries no current")
     return table["frequency"], table["onoise_spectrum"] ** 2, 1 / abs(current)
+
+
+
+# Ring's tail current
+
+# The pair gates are held at ground, so the pairs are off and the tails' current flows whole into
+# the source that holds both tail nodes at the free ring's operating point
+RING_GATES = ("xilfd.stage1p", "xilfd.stage1n", "divp", "divn")
+RING_TAILS = ("xilfd.tail1", "xilfd.tail2")
+
+# Ten points a decade, since the row integrates the density across the loop's band
+TAIL_SWEEP = "dec 10 1k 1g"
+
+
+def reference_devices(netlist, cell="ilfd", node="ibias"):
+    """Names (lower case) of the cell's diode-connected devices on its bias node."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", netlist)
+    if not found:
+        raise NoiseError(f"no subcircuit {cell} in the netlist")
+    names = []
+    for line in found[1].split("\n"):
+        words = line.lower().split()
+        if len(words) > 4 and words[0][0] == "x" and words[2] == node and node in (words[1], words[3]):
+            names.append(words[0])
+    if not names:
+        raise NoiseError(f"{cell} has no diode-connected device on {node}")
+    return names
+
+
+def ring_tail_lines(corner, code):
+    """The bias cell feeding the divider's bias node as in the loop, the injector's bias on and the tank at rest."""
+    vdd = corner.vdd
+    return bench_supply(corner) + loopdeck.code_sources("t", code, 6, vdd) + [
+        "Xbias en iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias",
+        "Rcp iref_cp 0 20k", "Rvco iref_vco 0 10k", "Rbuf iref_buf 0 20k",
+        "Vbias iref_ilfd ibias 0", "Cw_iref_ilfd iref_ilfd 0 20f",
+        f"Vtankp tankp 0 {vdd}", f"Vtankn tankn 0 {vdd}", f"Vinj inj_en 0 {vdd}",
+        "Xilfd tankp tankn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd 0 ilfd",
+        "Cw_divp divp 0 10f", "Cw_divn divn 0 10f"]
+
+
+def ring_tail_noise(corner, code):
+    """Relative noise density (1/Hz) of the ring's tail current, fed from the bias cell, at a trim code.
+
+    The ring's reference device, both tails at the code and the injector's
+    bias are in place. The tails are held at the free ring's operating
+    point. Returns the density, the tails' current and the parts of the
+    density from the bias cell, the ring's reference device and the rest.
+    """
+    lines = ring_tail_lines(corner, code)
+    point_path = corner.folder / "ring_tail_free_op.txt"
+    point_path.unlink(missing_ok=True)
+    body = [*lines, spice.CONTROL, "op", "wrdata ring_tail_free_op.txt " + " ".join(f"v({node})" for node in RING_TAILS),
+            "quit", ".endc"]
+    spice.run(corner, "ring_tail_free", corner.deck("sahclk ring_tail_free", "\n".join(body)))
+    free = read_point(point_path)
+    volts = np.mean([free[f"v({node})"] for node in RING_TAILS])
+    if not 0 < volts < corner.vdd:
+        raise NoiseError(f"the free ring's tails sit at {volts} V")
+
+    held = [f"Vgate{index} {node} 0 0" for index, node in enumerate(RING_GATES)]
+    held += [f"Vtail{index} {node} tails 0" for index, node in enumerate(RING_TAILS)]
+    held += [f"Vtails tails 0 dc {volts:.6g}", "Hsense sense 0 Vtails 1"]
+    path = corner.folder / "ring_tail_noise.txt"
+    point_path = corner.folder / "ring_tail_op.txt"
+    path.unlink(missing_ok=True)
+    point_path.unlink(missing_ok=True)
+    body = [*lines, *held, ".option sparse", spice.CONTROL, "op", "wrdata ring_tail_op.txt all",
+            f"noise v(sense) Vdd {TAIL_SWEEP} 1", "setplot noise1", "wrdata ring_tail_noise.txt all", "quit", ".endc"]
+    spice.run(corner, "ring_tail", corner.deck("sahclk ring_tail", "\n".join(body)))
+    table, point = read_noise(path), read_point(point_path)
+    current = abs(point["vtails#branch"])
+    reference = point["vbias#branch"]
+    if not (current > 0 and reference > 0):
+        raise NoiseError(f"the ring's tails carry {current:.3g} A from a reference of {reference:.3g} A")
+
+    references = [f".xilfd.{name}." for name in reference_devices(corner.netlist)]
+    groups = {"bias": lambda device: ".xbias." in device,
+              "reference": lambda device: any(name in device + "." for name in references)}
+    parts = {name: parts_psd(table, select) / current ** 2 for name, select in groups.items()}
+    total = table["onoise_spectrum"] ** 2 / current ** 2
+    parts["other"] = np.maximum(total - parts["bias"] - parts["reference"], 0.0)
+    return {"frequency": table["frequency"], "psd": total, "current": current, "reference_current": reference,
+            "tail_volts": float(volts), "parts": parts}
+
+
+def divider_bias_slope(corner, codes, swing):
+    """The lock phase's slope against the ring's bias current (s per %), the largest over {reference: code} and both steps."""
+    cases = {}
+    for reference, code in codes.items():
+        label = f"{reference / 1e6:.1f}".replace(".", "p") + f"mhz_code{code}"
+        cases[label] = divider.bias_step_run(corner, code, swing, 32 * reference, f"slope_{label}")["steps"]
+    slope, case = divider.largest_slope(cases)
+    return {"slope": slope, "case": case, "cases": cases, "swing": swing}
 
 
 # Oscillator

@@ -168,3 +168,12 @@ def test_bias_start_reads_no_old_table(silent_ngspice):
     stale_table(silent_ngspice.folder / "ramp.txt", ("time", "i(vmeasure_iref_cp)"))
     with pytest.raises(spice.SimulationError):
         bench.start(silent_ngspice, "ramp", "DC {vdd}", "supply", 1e-6, 1e-9, {})
+
+
+def test_ring_tail_run_reads_no_old_table(silent_ngspice):
+    for name in ("ring_tail_free_op.txt", "ring_tail_op.txt"):
+        (silent_ngspice.folder / name).write_text("v(xilfd.tail1) v(xilfd.tail2)\n0.4 0.4\n")
+    stale_table(silent_ngspice.folder / "ring_tail_noise.txt", ("frequency", "onoise_spectrum"))
+    with pytest.raises((spice.SimulationError, rawfile.NoiseError)):
+        noise_runs.ring_tail_noise(silent_ngspice, 50)
+    assert not (silent_ngspice.folder / "ring_tail_free_op.txt").exists()
