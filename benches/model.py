@@ -427,10 +427,23 @@ def main():
         print("Jitter below is an estimate from simulated device noise, since ngspice devices are silent in transient.")
         spectra = corner.folder / "phase_noise.txt"
         spectra.unlink(missing_ok=True)
-        sources = noise_budget.measure(corner, band=band, vctrl=vctrl, trim=fitted.trim())
+        # The divider's lock phase against its bias at the code the search ends on at each channel end
+        codes = {reference: fitted.trim(reference) for reference in (CHANNELS[0], CHANNELS[-1])}
+        sources = noise_budget.measure(corner, band=band, vctrl=vctrl, trim=fitted.trim(), codes=codes)
         jitter = noise_budget.jitter_from_sources(sources, loop)
         write_phase_noise(spectra, *noise_budget.phase_spectra(sources, loop))
-        for source in ("detector_pump", "filter", "oscillator", "dividers", "bias", "buffer", "reference"):
+        tail, slope = sources["ring_tail"], sources["bias_slope"]
+        for case, steps in slope["cases"].items():
+            for entry in steps:
+                word = "up" if entry["sign"] > 0 else "down"
+                print(f"divider_bias_slope_{case}_{word}_ps_per_pct = {entry['slope'] * 1e12:.4f}")
+        print(f"divider_bias_slope_ps_per_pct = {slope['slope'] * 1e12:.4f}")
+        print(f"divider_bias_slope_swing_v = {slope['swing']:.4f}")
+        print(f"divider_bias_noise_rms = {noise_budget.band_rms(tail['frequency'], tail['psd'], *noise_budget.TAIL_BAND):.4e}")
+        for part, share in noise_budget.divider_bias_shares(tail).items():
+            print(f"divider_bias_noise_{part}_share = {share:.4f}")
+        print(f"divider_tail_current_ma = {tail['current'] * 1e3:.4f}")
+        for source in ("detector_pump", "filter", "oscillator", "dividers", "bias", "divider_bias", "buffer", "reference"):
             print(f"jitter_{source}_ps = {jitter[source] * 1e12:.4f}")
         print(f"jitter_rms_ps = {jitter['total'] * 1e12:.4f}")
     for name, seconds in fitted.measurements["timings"].items():

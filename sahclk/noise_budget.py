@@ -13,8 +13,10 @@ import numpy as np
 
 from . import spice, waveform
 from .isf import ISF_STEPS, TWO_PI, oscillator_isf, oscillator_sources
-from .noise_runs import (bias_noise, cell_loop, coil_noise, detector, dividers_and_buffer, filter_noise,
-                         oscillator_bias_gain, pump_noise)
+from .noise_fits import band_rms
+from .noise_runs import (bias_noise, cell_loop, coil_noise, detector, divider_bias_slope, dividers_and_buffer,
+                         filter_noise, oscillator_bias_gain, pump_noise, ring_tail_noise)
+from .rawfile import NoiseError
 
 
 # Phase noise of a typical 48 MHz quartz crystal oscillator with CMOS output, of the low-jitter
@@ -22,13 +24,21 @@ from .noise_runs import (bias_noise, cell_loop, coil_noise, detector, dividers_a
 # at offsets in Hz
 CRYSTAL = ((1e2, -105.0), (1e3, -130.0), (1e4, -145.0), (1e5, -152.0), (1e6, -155.0), (1e7, -155.0))
 
-ROWS = ["detector_pump", "filter", "oscillator", "dividers", "bias", "buffer"]
+ROWS = ["detector_pump", "filter", "oscillator", "dividers", "bias", "divider_bias", "buffer"]
+
+# Band over which the ring's relative bias noise is quoted, about the loop's bandwidth either side
+TAIL_BAND = (10e3, 2e6)
 
 
 # Jitter by source
 
-def measure(corner, band=4, vctrl=0.85, trim=22, isf_steps=ISF_STEPS, log=print):
-    """Every noise source of the loop at one corner, from ngspice."""
+def measure(corner, band=4, vctrl=0.85, trim=22, isf_steps=ISF_STEPS, log=print, codes=None):
+    """Every noise source of the loop at one corner, from ngspice.
+
+    codes gives the divider's searched code at each reference for its lock
+    phase's slope against its bias, by default trim at the corner's own.
+    """
+    codes = codes or {corner.fref: trim}
     sources = {}
     for name, step in (("bias", lambda: bias_noise(corner, band, vctrl)),
                        ("pump", lambda: pump_noise(corner, vctrl)),
@@ -39,7 +49,9 @@ def measure(corner, band=4, vctrl=0.85, trim=22, isf_steps=ISF_STEPS, log=print)
                                                                  ibias=sources["bias"]["vco"]["current"])),
                        ("coil", lambda: coil_noise(corner, 1 / sources["isf"]["period"])),
                        ("bias_gain", lambda: oscillator_bias_gain(corner, band, vctrl, sources["bias"]["vco"]["current"])),
-                       ("dividers", lambda: dividers_and_buffer(corner, sources["isf"]["peak"], trim))):
+                       ("dividers", lambda: dividers_and_buffer(corner, sources["isf"]["peak"], trim)),
+                       ("ring_tail", lambda: ring_tail_noise(corner, trim)),
+                       ("bias_slope", lambda: divider_bias_slope(corner, codes, 2 * sources["isf"]["peak"]))):
         begun = clock.time()
         sources[name] = step()
         log(f"# {name}: {clock.time() - begun:.0f} s")
@@ -58,6 +70,19 @@ def oscillator_psd(f, sources):
     for node, sensitivity in (("tankp", isf["tankp"]), ("tankn", np.roll(isf["tankp"], -half))):
         total += model.ltv_phase_psd(f, sensitivity, sources["coil"][node], 0.0)
     return total
+
+
+def divider_bias_timing(f, sources):
+    """Timing PSD (s^2/Hz) of the feedback edge from the ring's relative bias noise through the lock phase's slope."""
+    from model import noise as model
+
+    tail, slope = sources.get("ring_tail"), sources.get("bias_slope")
+    if tail is None or slope is None:
+        raise NoiseError("the divider's bias row needs the ring's tail noise and the lock phase's slope")
+    if not np.isfinite(slope["slope"]):
+        raise NoiseError(f"a lock phase slope of {slope['slope']} s per percent")
+    # The slope is per percent and the density per unit of the current
+    return model.log_interp(f, tail["frequency"], tail["psd"]) * (100 * slope["slope"]) ** 2
 
 
 def phase_spectra(sources, loop, skew=10e-12, f=None):
@@ -94,6 +119,7 @@ def phase_spectra(sources, loop, skew=10e-12, f=None):
         "dividers": model.shaped(model.feedback_timing_gain(loop, f),
                                  model.edge_timing_psd(f, dividers["variance"], dividers["flicker"], fref)),
         "bias": model.shaped(model.pump_gain(loop, f), bias_pump) + model.shaped(model.frequency_gain(loop, f), bias_frequency),
+        "divider_bias": model.shaped(model.feedback_timing_gain(loop, f), divider_bias_timing(f, sources)),
         "buffer": model.timing_to_phase(model.edge_timing_psd(f, buffer["variance"], buffer["flicker"], carrier), carrier),
     }
     offsets, levels = zip(*CRYSTAL)
@@ -153,6 +179,14 @@ class StandInLoop:
 
 # Command line
 
+def divider_bias_shares(tail):
+    """Shares of the ring's relative bias noise over TAIL_BAND by part: bias cell, the ring's reference device, the rest."""
+    total = band_rms(tail["frequency"], tail["psd"], *TAIL_BAND) ** 2
+    floor = 1e-30 * np.max(tail["psd"])
+    return {name: band_rms(tail["frequency"], np.maximum(part, floor), *TAIL_BAND) ** 2 / total
+            for name, part in tail["parts"].items()}
+
+
 def describe(sources, loop):
     """Comment lines with the figures behind each row."""
     from model import noise as model
@@ -173,6 +207,14 @@ def describe(sources, loop):
         bias = sources["bias"][output]
         lines.append(f"# bias {output}: {bias['current'] * 1e6:.1f} uA, {np.sqrt(bias['white']) * 1e12:.2f} pA/rtHz white, "
                      f"1/f {bias['flicker']:.3g} A^2")
+    tail, slope = sources["ring_tail"], sources["bias_slope"]
+    relative = band_rms(tail["frequency"], tail["psd"], *TAIL_BAND)
+    shares = divider_bias_shares(tail)
+    lines.append(f"# ring tails {tail['current'] * 1e3:.3f} mA from {tail['reference_current'] * 1e6:.2f} uA, relative noise "
+                 f"{relative:.3e} rms over 10 kHz to 2 MHz, bias cell {shares['bias'] * 100:.0f} %, "
+                 f"ring's reference device {shares['reference'] * 100:.0f} %")
+    lines.append(f"# lock phase slope {slope['slope'] * 1e12:.4f} ps per % of bias current, largest at {slope['case']}, "
+                 f"{slope['swing']:.3f} V differential peak")
     lines.append(f"# oscillator {1e-9 / sources['isf']['period']:.4f} GHz, tank peak {sources['isf']['peak']:.3f} V a side, "
                  f"bias gain {sources['bias_gain'] / 1e6 * 1e-6:.3f} MHz/uA")
     lines.append(f"# ISF at tankp, largest {np.max(np.abs(sources['isf']['tankp'])):.3g} rad/C, "

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sahclk import isf, noise_budget, noise_fits, noise_runs, rawfile
 
+ROOT = Path(__file__).resolve().parent.parent
 TWO_PI = 2 * np.pi
 
 
@@ -141,7 +144,8 @@ def quiet_sources(grid=8):
             "isf": {"grid": np.linspace(0, TWO_PI, grid, endpoint=False), "tankp": np.ones(grid)},
             "coil": {"tankp": floor, "tankn": floor}, "bias_gain": 0.0,
             "bias": {side: {"frequency": f, "psd": flat, "current": 20e-6} for side in ("cp", "vco")},
-            "dividers": {"dividers": dict(quiet_path), "buffer": dict(quiet_path)}}
+            "dividers": {"dividers": dict(quiet_path), "buffer": dict(quiet_path)},
+            "ring_tail": {"frequency": f, "psd": flat}, "bias_slope": {"slope": 1e-12}}
 
 
 def test_buffer_row_of_known_edge_jitter():
@@ -228,6 +232,14 @@ def loud_bias(sources):
     return np.hypot(pump, frequency)
 
 
+def loud_divider_bias(sources):
+    # 1e-7 per rtHz of relative tail current at 1 ps per % is 1e-17 s/rtHz on the feedback edge,
+    # times N in band: 44.666 fs
+    sources["ring_tail"]["psd"] = np.full(2, 1e-14)
+    sources["bias_slope"]["slope"] = -1e-12
+    return 32 * 1000 / 1001 * 46.9e6 * 1e-17 * np.sqrt(20e6 - 10e3) / CARRIER
+
+
 def loud_buffer(sources):
     # 100 fs an edge at the carrier: 16.32 fs
     sources["dividers"]["buffer"]["variance"] = (100e-15) ** 2
@@ -235,9 +247,9 @@ def loud_buffer(sources):
 
 
 LOUD = {"detector_pump": loud_pump, "filter": loud_filter, "oscillator": loud_oscillator, "dividers": loud_dividers,
-        "bias": loud_bias, "buffer": loud_buffer}
+        "bias": loud_bias, "divider_bias": loud_divider_bias, "buffer": loud_buffer}
 FEMTOSECONDS = {"detector_pump": 3.670, "filter": 16.946, "oscillator": 3.154, "dividers": 9.224, "bias": 12.154,
-                "buffer": 16.321}
+                "divider_bias": 44.666, "buffer": 16.321}
 
 
 @pytest.mark.parametrize("row", list(LOUD))
@@ -253,16 +265,54 @@ def test_each_row_of_known_noise_alone(row):
 
 
 def test_total_is_the_rms_sum_of_every_row():
-    # 3.670, 16.946, 3.154, 9.224, 12.154 and 16.321 fs together: 28.46 fs
+    # 3.670, 16.946, 3.154, 9.224, 12.154, 44.666 and 16.321 fs together: 52.96 fs
     sources = quiet_sources()
     expected = {row: loud(sources) for row, loud in LOUD.items()}
     result = noise_budget.jitter_from_sources(sources, FlatLoop())
     for row, value in expected.items():
         assert result[row] == pytest.approx(value, rel=1e-3, abs=0), row
     assert noise_budget.ROWS == list(LOUD)
-    assert result["total"] * 1e15 == pytest.approx(28.46, abs=0.01)
+    assert result["total"] * 1e15 == pytest.approx(52.96, abs=0.01)
     # The crystal reference is beside the total, not in it
     assert result["reference"] > 0
+
+
+def test_divider_bias_row_needs_its_density_and_slope():
+    for key in ("ring_tail", "bias_slope"):
+        sources = quiet_sources()
+        del sources[key]
+        with pytest.raises(rawfile.NoiseError):
+            noise_budget.jitter_from_sources(sources, FlatLoop())
+    sources = quiet_sources()
+    sources["bias_slope"]["slope"] = float("nan")
+    with pytest.raises(rawfile.NoiseError):
+        noise_budget.jitter_from_sources(sources, FlatLoop())
+    sources = quiet_sources()
+    sources["ring_tail"]["psd"] = np.array([1e-14, 0.0])
+    with pytest.raises(ValueError):
+        noise_budget.jitter_from_sources(sources, FlatLoop())
+
+
+def test_band_rms_of_a_known_density():
+    f = np.geomspace(1e3, 1e9, 61)
+    # 1e-14 per Hz flat over 10 kHz to 2 MHz: 1e-7 x sqrt(1.99e6) = 1.411e-4
+    assert noise_fits.band_rms(f, np.full(f.size, 1e-14), 10e3, 2e6) == pytest.approx(1.4107e-4, rel=1e-4)
+    # 1e-10 / f: sqrt(1e-10 ln 200) = 2.302e-5
+    assert noise_fits.band_rms(f, 1e-10 / f, 10e3, 2e6) == pytest.approx(2.3018e-5, rel=1e-3)
+    with pytest.raises(rawfile.NoiseError):
+        noise_fits.band_rms(f, np.full(f.size, 1e-14), 10e3, 2e9)
+    with pytest.raises(rawfile.NoiseError):
+        noise_fits.band_rms(f, np.where(f > 1e5, 0.0, 1e-14), 10e3, 2e6)
+
+
+def test_divider_bias_shares_of_known_parts():
+    f = np.geomspace(1e3, 1e9, 61)
+    tail = {"frequency": f, "psd": np.full(f.size, 4e-14),
+            "parts": {"bias": np.full(f.size, 3e-14), "reference": np.full(f.size, 1e-14), "other": np.zeros(f.size)}}
+    shares = noise_budget.divider_bias_shares(tail)
+    assert shares["bias"] == pytest.approx(0.75, rel=1e-6)
+    assert shares["reference"] == pytest.approx(0.25, rel=1e-6)
+    assert shares["other"] < 1e-20
 
 
 def test_edge_jitter_of_known_node_noise(monkeypatch):
@@ -307,3 +357,15 @@ def test_edge_jitter_of_a_differential_pair(monkeypatch):
     result = noise_runs.edge_jitter(None, "pair", table, [], [("p", "n")], 3e-9)
     assert np.sqrt(result["variance"]) * 1e15 == pytest.approx(55.55, rel=1e-3)
     assert result["crossings"][0]["capacitance"] == {"p": 10e-15, "n": 10e-15}
+
+
+def test_reference_devices_by_their_bias_node():
+    netlist = "\n".join([".subckt ilfd a b ibias vss", "XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5",
+                         "X7 vss ibias ibias vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5",
+                         "XMfixed1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5", ".ends"])
+    assert noise_runs.reference_devices(netlist) == ["xmref", "x7"]
+    assert noise_runs.reference_devices((ROOT / "cells" / "ilfd.spice").read_text()) == ["xmref"]
+    with pytest.raises(rawfile.NoiseError):
+        noise_runs.reference_devices(netlist.replace("ibias ibias", "ibias bias"))
+    with pytest.raises(rawfile.NoiseError):
+        noise_runs.reference_devices("* no cell")

@@ -16,6 +16,7 @@ LABELS = {
     "oscillator": "oscillator",
     "dividers": "dividers",
     "bias": "bias",
+    "divider_bias": "divide-by-2 bias, through its lock phase",
     "buffer": "output buffer",
     "total": "sum",
     "reference": "48 MHz crystal (not in the sum)",

@@ -76,14 +76,32 @@ replace = '    return TWO_PI * loop.fref * reference_gain(loop, f) / loop.n'
 [[mutant]]
 name = "total_without_the_oscillator"
 file = "sahclk/noise_budget.py"
-find = 'ROWS = ["detector_pump", "filter", "oscillator", "dividers", "bias", "buffer"]'
-replace = 'ROWS = ["detector_pump", "filter", "dividers", "bias", "buffer"]'
+find = 'ROWS = ["detector_pump", "filter", "oscillator", "dividers", "bias", "divider_bias", "buffer"]'
+replace = 'ROWS = ["detector_pump", "filter", "dividers", "bias", "divider_bias", "buffer"]'
 
 [[mutant]]
 name = "total_without_the_pump"
 file = "sahclk/noise_budget.py"
 find = '    result["total"] = model.rms_sum(result[name] for name in ROWS)'
 replace = '    result["total"] = model.rms_sum(result[name] for name in ROWS if name != "detector_pump")'
+
+[[mutant]]
+name = "total_without_the_divider_bias"
+file = "sahclk/noise_budget.py"
+find = 'ROWS = ["detector_pump", "filter", "oscillator", "dividers", "bias", "divider_bias", "buffer"]'
+replace = 'ROWS = ["detector_pump", "filter", "oscillator", "dividers", "bias", "buffer"]'
+
+[[mutant]]
+name = "divider_bias_slope_left_per_percent"
+file = "sahclk/noise_budget.py"
+find = '    return model.log_interp(f, tail["frequency"], tail["psd"]) * (100 * slope["slope"]) ** 2'
+replace = '    return model.log_interp(f, tail["frequency"], tail["psd"]) * slope["slope"] ** 2'
+
+[[mutant]]
+name = "divider_bias_through_the_oscillator_gain"
+file = "sahclk/noise_budget.py"
+find = '        "divider_bias": model.shaped(model.feedback_timing_gain(loop, f), divider_bias_timing(f, sources)),'
+replace = '        "divider_bias": model.shaped(model.oscillator_gain(loop, f), divider_bias_timing(f, sources)),'
 
 [[mutant]]
 name = "bias_to_pump_ratio_not_squared"
