@@ -1,14 +1,17 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from sahclk import noise
+from sahclk import isf, noise_budget, noise_fits, noise_runs, rawfile
 
+ROOT = Path(__file__).resolve().parent.parent
 TWO_PI = 2 * np.pi
 
 
 def test_white_and_flicker_parts_of_a_known_spectrum():
     f = np.geomspace(1e3, 1e10, 15)
-    white, flicker = noise.white_and_flicker(f, np.sqrt(4e-24 + 2e-17 / f))
+    white, flicker = noise_fits.white_and_flicker(f, np.sqrt(4e-24 + 2e-17 / f))
     assert white == pytest.approx(4e-24, rel=1e-6, abs=0)
     assert flicker == pytest.approx(2e-17, rel=1e-6, abs=0)
 
@@ -19,7 +22,7 @@ def test_phase_steps_of_known_delays_in_either_direction():
     kicks = np.array([20.3, 60.6, 110.1]) * period
     delays = np.array([0.0, 2e-12, -1e-12, 0.5e-12])
     kicked = reference + delays[np.searchsorted(kicks, reference)]
-    steps, found = noise.phase_steps(reference, kicked, kicks, settle=3 * period)
+    steps, found = isf.phase_steps(reference, kicked, kicks, settle=3 * period)
     assert found == pytest.approx(period, rel=1e-6, abs=0)
     # A later edge is a phase lag
     assert steps == pytest.approx(-TWO_PI * np.diff(delays) / period, rel=1e-9, abs=0)
@@ -28,18 +31,18 @@ def test_phase_steps_of_known_delays_in_either_direction():
 def test_phase_steps_refuse_a_lost_edge_or_crowded_kicks():
     period = 1e-9
     reference = np.arange(50) * period
-    with pytest.raises(noise.NoiseError):
-        noise.phase_steps(reference, reference[:-1], np.array([20.5e-9]), settle=2e-9)
-    with pytest.raises(noise.NoiseError):
-        noise.phase_steps(reference, reference, np.array([20.5e-9, 21.5e-9]), settle=2e-9)
+    with pytest.raises(rawfile.NoiseError):
+        isf.phase_steps(reference, reference[:-1], np.array([20.5e-9]), settle=2e-9)
+    with pytest.raises(rawfile.NoiseError):
+        isf.phase_steps(reference, reference, np.array([20.5e-9, 21.5e-9]), settle=2e-9)
 
 
 def test_kick_phases_after_the_last_rising_edge():
     edges = np.arange(10) * 1e-9
-    phases = noise.kick_phases(edges, np.array([2.25e-9, 5.75e-9]), 1e-9)
+    phases = isf.kick_phases(edges, np.array([2.25e-9, 5.75e-9]), 1e-9)
     assert phases == pytest.approx([TWO_PI * 0.25, TWO_PI * 0.75])
-    with pytest.raises(noise.NoiseError):
-        noise.kick_phases(edges, np.array([-1e-9]), 1e-9)
+    with pytest.raises(rawfile.NoiseError):
+        isf.kick_phases(edges, np.array([-1e-9]), 1e-9)
 
 
 def test_path_crossings_walk_back_in_order():
@@ -47,13 +50,13 @@ def test_path_crossings_walk_back_in_order():
     first = np.clip((time - 3e-9) / 0.1e-9, 0, 1) * 1.8
     second = 1.8 - np.clip((time - 3.2e-9) / 0.1e-9, 0, 1) * 1.8
     table = {"time": time, "a": first, "b": second}
-    found = noise.path_crossings(table, ["a", "b"], 3e-9)
+    found = noise_runs.path_crossings(table, ["a", "b"], 3e-9)
     assert [c["time"] for c in found] == pytest.approx([3.05e-9, 3.25e-9], abs=1e-12)
     assert found[0]["slew"] == pytest.approx(18e9, rel=1e-3)
     assert found[1]["slew"] == pytest.approx(-18e9, rel=1e-3)
     # In the wrong order the first node has no crossing before the second
-    with pytest.raises(noise.NoiseError):
-        noise.path_crossings(table, ["b", "a"], 3e-9, span=0.1e-9)
+    with pytest.raises(rawfile.NoiseError):
+        noise_runs.path_crossings(table, ["b", "a"], 3e-9, span=0.1e-9)
 
 
 HEADER = ("Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n"
@@ -63,7 +66,7 @@ HEADER = ("Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2
 def test_binary_raw_file_reads_back(tmp_path):
     path = tmp_path / "run.raw"
     path.write_bytes(HEADER.encode() + np.array([0.0, 0.5, 1e-9, 1.25], dtype="<f8").tobytes())
-    table = noise.read_raw(path)
+    table = rawfile.read_raw(path)
     assert table["time"] == pytest.approx([0.0, 1e-9], rel=1e-6, abs=0)
     assert table["xa.b"] == pytest.approx([0.5, 1.25])
 
@@ -71,24 +74,24 @@ def test_binary_raw_file_reads_back(tmp_path):
 def test_garbled_raw_file_fails(tmp_path):
     path = tmp_path / "run.raw"
     path.write_bytes(HEADER.encode() + np.array([0.0, 0.5, 1e-9], dtype="<f8").tobytes())
-    with pytest.raises(noise.NoiseError):
-        noise.read_raw(path)
+    with pytest.raises(rawfile.NoiseError):
+        rawfile.read_raw(path)
     path.write_bytes(HEADER.replace("Binary:", "Values:").encode())
-    with pytest.raises(noise.NoiseError):
-        noise.read_raw(path)
-    with pytest.raises(noise.NoiseError):
-        noise.read_raw(tmp_path / "missing.raw")
+    with pytest.raises(rawfile.NoiseError):
+        rawfile.read_raw(path)
+    with pytest.raises(rawfile.NoiseError):
+        rawfile.read_raw(tmp_path / "missing.raw")
 
 
 def test_negative_noise_density_fails(tmp_path):
     path = tmp_path / "noise.txt"
     path.write_text(" frequency onoise_spectrum onoise.m.x1\n 1e3 1e-9 1e-9\n 1e4 1e-9 -1e-10\n")
-    with pytest.raises(noise.NoiseError):
-        noise.read_noise(path)
+    with pytest.raises(rawfile.NoiseError):
+        rawfile.read_noise(path)
 
 
 def test_stand_in_loop_crosses_where_it_says():
-    loop = noise.StandInLoop(46.9e6)
+    loop = noise_budget.StandInLoop(46.9e6)
     gain = loop.open_loop(2.4e6)
     assert abs(gain) == pytest.approx(1, rel=1e-9)
     assert 180 + np.degrees(np.angle(gain)) == pytest.approx(55, abs=1e-6)
@@ -98,7 +101,7 @@ def test_devices_between_two_sensed_nodes_take_the_difference():
     sensitivity = {"tankp": np.array([1.0, 2.0, 3.0, 4.0]), "xvco.tail": np.array([0.5, 0.5, 0.5, 0.5])}
     phases = [{"tankp": {"m1": (4e-24, 1e-18), "gate": (1e-30, 0.0)},
                "xvco.tail": {"m1": (4e-24, 1e-18), "tail": (2e-24, 0.0)}} for _ in range(4)]
-    combined = noise.combine_devices(phases, sensitivity)
+    combined = noise_fits.combine_devices(phases, sensitivity)
     assert combined["m1"]["sensitivity"] == pytest.approx([0.5, 1.5, 2.5, 3.5])
     assert combined["m1"]["white"] == pytest.approx([4e-24] * 4, rel=1e-6, abs=0)
     assert combined["tail"]["sensitivity"] == pytest.approx([0.5] * 4)
@@ -108,10 +111,10 @@ def test_devices_between_two_sensed_nodes_take_the_difference():
 def test_a_device_on_three_sensed_nodes_fails():
     sensitivity = {node: np.zeros(2) for node in ("tankp", "tankn", "xvco.tail")}
     phases = [{"tankp": {"m1": (4e-24, 0.0)}, "tankn": {"m1": (1e-24, 0.0)}, "xvco.tail": {"m1": (4e-24, 0.0)}}] * 2
-    with pytest.raises(noise.NoiseError):
-        noise.combine_devices(phases, sensitivity)
+    with pytest.raises(rawfile.NoiseError):
+        noise_fits.combine_devices(phases, sensitivity)
     phases = [{"tankp": {"m1": (4e-24, 0.0)}, "tankn": {"m1": (1e-28, 0.0)}, "xvco.tail": {"m1": (4e-24, 0.0)}}] * 2
-    assert noise.combine_devices(phases, sensitivity)["m1"]["nodes"] == ["tankp", "xvco.tail"]
+    assert noise_fits.combine_devices(phases, sensitivity)["m1"]["nodes"] == ["tankp", "xvco.tail"]
 
 
 class FlatLoop:
@@ -141,14 +144,15 @@ def quiet_sources(grid=8):
             "isf": {"grid": np.linspace(0, TWO_PI, grid, endpoint=False), "tankp": np.ones(grid)},
             "coil": {"tankp": floor, "tankn": floor}, "bias_gain": 0.0,
             "bias": {side: {"frequency": f, "psd": flat, "current": 20e-6} for side in ("cp", "vco")},
-            "dividers": {"dividers": dict(quiet_path), "buffer": dict(quiet_path)}}
+            "dividers": {"dividers": dict(quiet_path), "buffer": dict(quiet_path)},
+            "ring_tail": {"frequency": f, "psd": flat}, "bias_slope": {"slope": 1e-12}}
 
 
 def test_buffer_row_of_known_edge_jitter():
     # 100 fs of white jitter an edge at f0 keeps 2 (f2 - f1) / f0 of its variance in the band
     sources = quiet_sources()
     sources["dividers"]["buffer"]["variance"] = (100e-15) ** 2
-    result = noise.jitter_from_sources(sources, FlatLoop())
+    result = noise_budget.jitter_from_sources(sources, FlatLoop())
     carrier = 32 * 46.9e6
     assert result["buffer"] == pytest.approx(100e-15 * np.sqrt(2 * (20e6 - 10e3) / carrier), rel=1e-3, abs=0)
     assert result["buffer"] * 1e15 == pytest.approx(16.32, abs=0.01)
@@ -163,7 +167,7 @@ def test_detector_and_divider_edges_share_one_transfer():
         for key in path:
             entry = entry[key]
         entry["variance"] = 1e-24
-        result = noise.jitter_from_sources(sources, FlatLoop())
+        result = noise_budget.jitter_from_sources(sources, FlatLoop())
         gain = 1000 / 1001
         carrier = 32 * 46.9e6
         expected = 32 * gain * 46.9e6 * 1e-12 * np.sqrt(2 * (20e6 - 10e3) / 46.9e6) / carrier
@@ -228,6 +232,14 @@ def loud_bias(sources):
     return np.hypot(pump, frequency)
 
 
+def loud_divider_bias(sources):
+    # 1e-7 per rtHz of relative tail current at 1 ps per % is 1e-17 s/rtHz on the feedback edge,
+    # times N in band: 44.666 fs
+    sources["ring_tail"]["psd"] = np.full(2, 1e-14)
+    sources["bias_slope"]["slope"] = -1e-12
+    return 32 * 1000 / 1001 * 46.9e6 * 1e-17 * np.sqrt(20e6 - 10e3) / CARRIER
+
+
 def loud_buffer(sources):
     # 100 fs an edge at the carrier: 16.32 fs
     sources["dividers"]["buffer"]["variance"] = (100e-15) ** 2
@@ -235,9 +247,9 @@ def loud_buffer(sources):
 
 
 LOUD = {"detector_pump": loud_pump, "filter": loud_filter, "oscillator": loud_oscillator, "dividers": loud_dividers,
-        "bias": loud_bias, "buffer": loud_buffer}
+        "bias": loud_bias, "divider_bias": loud_divider_bias, "buffer": loud_buffer}
 FEMTOSECONDS = {"detector_pump": 3.670, "filter": 16.946, "oscillator": 3.154, "dividers": 9.224, "bias": 12.154,
-                "buffer": 16.321}
+                "divider_bias": 44.666, "buffer": 16.321}
 
 
 @pytest.mark.parametrize("row", list(LOUD))
@@ -245,7 +257,7 @@ def test_each_row_of_known_noise_alone(row):
     sources = quiet_sources()
     expected = LOUD[row](sources)
     assert expected * 1e15 == pytest.approx(FEMTOSECONDS[row], abs=1e-3)
-    result = noise.jitter_from_sources(sources, FlatLoop())
+    result = noise_budget.jitter_from_sources(sources, FlatLoop())
     assert result[row] == pytest.approx(expected, rel=1e-3, abs=0)
     assert result["total"] == pytest.approx(expected, rel=1e-3, abs=0)
     for other in set(LOUD) - {row}:
@@ -253,16 +265,54 @@ def test_each_row_of_known_noise_alone(row):
 
 
 def test_total_is_the_rms_sum_of_every_row():
-    # 3.670, 16.946, 3.154, 9.224, 12.154 and 16.321 fs together: 28.46 fs
+    # 3.670, 16.946, 3.154, 9.224, 12.154, 44.666 and 16.321 fs together: 52.96 fs
     sources = quiet_sources()
     expected = {row: loud(sources) for row, loud in LOUD.items()}
-    result = noise.jitter_from_sources(sources, FlatLoop())
+    result = noise_budget.jitter_from_sources(sources, FlatLoop())
     for row, value in expected.items():
         assert result[row] == pytest.approx(value, rel=1e-3, abs=0), row
-    assert noise.ROWS == list(LOUD)
-    assert result["total"] * 1e15 == pytest.approx(28.46, abs=0.01)
+    assert noise_budget.ROWS == list(LOUD)
+    assert result["total"] * 1e15 == pytest.approx(52.96, abs=0.01)
     # The crystal reference is beside the total, not in it
     assert result["reference"] > 0
+
+
+def test_divider_bias_row_needs_its_density_and_slope():
+    for key in ("ring_tail", "bias_slope"):
+        sources = quiet_sources()
+        del sources[key]
+        with pytest.raises(rawfile.NoiseError):
+            noise_budget.jitter_from_sources(sources, FlatLoop())
+    sources = quiet_sources()
+    sources["bias_slope"]["slope"] = float("nan")
+    with pytest.raises(rawfile.NoiseError):
+        noise_budget.jitter_from_sources(sources, FlatLoop())
+    sources = quiet_sources()
+    sources["ring_tail"]["psd"] = np.array([1e-14, 0.0])
+    with pytest.raises(ValueError):
+        noise_budget.jitter_from_sources(sources, FlatLoop())
+
+
+def test_band_rms_of_a_known_density():
+    f = np.geomspace(1e3, 1e9, 61)
+    # 1e-14 per Hz flat over 10 kHz to 2 MHz: 1e-7 x sqrt(1.99e6) = 1.411e-4
+    assert noise_fits.band_rms(f, np.full(f.size, 1e-14), 10e3, 2e6) == pytest.approx(1.4107e-4, rel=1e-4)
+    # 1e-10 / f: sqrt(1e-10 ln 200) = 2.302e-5
+    assert noise_fits.band_rms(f, 1e-10 / f, 10e3, 2e6) == pytest.approx(2.3018e-5, rel=1e-3)
+    with pytest.raises(rawfile.NoiseError):
+        noise_fits.band_rms(f, np.full(f.size, 1e-14), 10e3, 2e9)
+    with pytest.raises(rawfile.NoiseError):
+        noise_fits.band_rms(f, np.where(f > 1e5, 0.0, 1e-14), 10e3, 2e6)
+
+
+def test_divider_bias_shares_of_known_parts():
+    f = np.geomspace(1e3, 1e9, 61)
+    tail = {"frequency": f, "psd": np.full(f.size, 4e-14),
+            "parts": {"bias": np.full(f.size, 3e-14), "reference": np.full(f.size, 1e-14), "other": np.zeros(f.size)}}
+    shares = noise_budget.divider_bias_shares(tail)
+    assert shares["bias"] == pytest.approx(0.75, rel=1e-6)
+    assert shares["reference"] == pytest.approx(0.25, rel=1e-6)
+    assert shares["other"] < 1e-20
 
 
 def test_edge_jitter_of_known_node_noise(monkeypatch):
@@ -281,8 +331,8 @@ def test_edge_jitter_of_known_node_noise(monkeypatch):
         return [{node: {"capacitance": capacitance[node], "white": 1e-24, "flicker": 1e-16} for node in nodes}
                 for _, nodes in found]
 
-    monkeypatch.setattr(noise, "frozen_noise", frozen)
-    result = noise.edge_jitter(None, "path", table, [], ["a", "b"], 3e-9)
+    monkeypatch.setattr(noise_runs, "frozen_noise", frozen)
+    result = noise_runs.edge_jitter(None, "path", table, [], ["a", "b"], 3e-9)
     first, second = result["crossings"]
     assert first["window"] * 1e12 == pytest.approx(100, rel=1e-3)
     assert np.sqrt(first["variance"]) * 1e15 == pytest.approx(39.28, rel=1e-3)
@@ -302,9 +352,9 @@ def test_edge_jitter_of_a_differential_pair(monkeypatch):
     time = np.linspace(0, 10e-9, 10001)
     ramp = np.clip((time - 3e-9) / 0.1e-9, 0, 1) * 0.9
     table = {"time": time, "p": 0.45 + ramp, "n": 1.35 - ramp}
-    monkeypatch.setattr(noise, "frozen_noise", lambda corner, name, instances, jobs: [
+    monkeypatch.setattr(noise_runs, "frozen_noise", lambda corner, name, instances, jobs: [
         {node: {"capacitance": 10e-15, "white": 1e-24, "flicker": 0.0} for node in nodes} for _, nodes in jobs])
-    result = noise.edge_jitter(None, "pair", table, [], [("p", "n")], 3e-9)
+    result = noise_runs.edge_jitter(None, "pair", table, [], [("p", "n")], 3e-9)
     assert np.sqrt(result["variance"]) * 1e15 == pytest.approx(55.55, rel=1e-3)
     assert result["crossings"][0]["capacitance"] == {"p": 10e-15, "n": 10e-15}
 
@@ -323,24 +373,24 @@ def test_pump_on_time_of_the_first_pulse_after_the_edge():
     time = np.linspace(0, 10e-9, 10001)
     # A glitch before the edge is left out, and a later pulse is another cycle's
     down = pulses(time, [(1e-9, 80e-12), (3e-9, 300e-12), (6e-9, 120e-12)])
-    assert noise.pulse_width(time, down, 2e-9) * 1e12 == pytest.approx(300, abs=0.01)
+    assert noise_runs.pulse_width(time, down, 2e-9) * 1e12 == pytest.approx(300, abs=0.01)
     # The up switch's PMOS gate idles high and pulses low
-    assert noise.pulse_width(time, 1.8 - down, 2e-9) * 1e12 == pytest.approx(300, abs=0.01)
+    assert noise_runs.pulse_width(time, 1.8 - down, 2e-9) * 1e12 == pytest.approx(300, abs=0.01)
     shorter_first = pulses(time, [(3e-9, 120e-12), (6e-9, 300e-12)])
-    assert noise.pulse_width(time, shorter_first, 2e-9) * 1e12 == pytest.approx(120, abs=0.01)
+    assert noise_runs.pulse_width(time, shorter_first, 2e-9) * 1e12 == pytest.approx(120, abs=0.01)
 
 
 def test_pump_on_time_needs_the_switch_to_turn_off():
     time = np.linspace(0, 10e-9, 10001)
-    with pytest.raises(noise.NoiseError):
-        noise.pulse_width(time, np.full(time.size, 1.8), 2e-9)
+    with pytest.raises(rawfile.NoiseError):
+        noise_runs.pulse_width(time, np.full(time.size, 1.8), 2e-9)
     stuck_on = np.clip((time - 3e-9) / 50e-12, 0, 1) * 1.8
-    with pytest.raises(noise.NoiseError):
-        noise.pulse_width(time, stuck_on, 2e-9)
+    with pytest.raises(rawfile.NoiseError):
+        noise_runs.pulse_width(time, stuck_on, 2e-9)
 
 
 def test_isf_kick_carries_its_charge():
-    wave = noise.kick_wave([2e-9, 5e-9], 40e-15, 20e-12)
+    wave = isf.kick_wave([2e-9, 5e-9], 40e-15, 20e-12)
     values = np.array(wave.removeprefix("PWL(").removesuffix(")").split(), dtype=float)
     time, current = values[0::2], values[1::2]
     assert np.trapezoid(current, time) * 1e15 == pytest.approx(80, rel=1e-6)
@@ -356,20 +406,32 @@ def test_dividers_get_the_oscillator_peak_of_one_side(monkeypatch):
     # The dividers' bench drives each tank side with a sine of the given peak, so the tank's
     # 0.9 V differential peak must reach it as 0.45 V a side
     grid = np.linspace(0, TWO_PI, 20, endpoint=False)
-    shapes = {"tankp": np.cos(grid), "xvco.tail": 0.2 * np.sin(2 * grid), noise.GATE: 0.05 * np.cos(2 * grid)}
+    shapes = {"tankp": np.cos(grid), "xvco.tail": 0.2 * np.sin(2 * grid), isf.GATE: 0.05 * np.cos(2 * grid)}
     seen = {}
 
     def runs(corner, name, lines, tank, kicks, guess, steps, charges):
         seen.update(lines=lines, tank=tank, kicks=kicks, guess=guess, charges=charges)
         return {"grid": grid, "sensitivity": shapes, "period": guess, "peak": 0.9, "table": {}, "first_kick": 6e-9}
 
-    monkeypatch.setattr(noise, "isf_runs", runs)
-    result = noise.oscillator_isf(IsfCorner)
+    monkeypatch.setattr(isf, "isf_runs", runs)
+    result = isf.oscillator_isf(IsfCorner)
     assert result["peak"] * 1e3 == pytest.approx(450, abs=1e-6)
     assert result["tankp"] is shapes["tankp"] and result["tail"] is shapes["xvco.tail"]
-    assert result["gate"] is shapes[noise.GATE]
+    assert result["gate"] is shapes[isf.GATE]
     assert seen["tank"] == ("tankp", "tankn")
-    assert seen["kicks"] == {"tankp": 20, "xvco.tail": 10, noise.GATE: 10}
-    assert seen["charges"] == {noise.GATE: 4e-15}
+    assert seen["kicks"] == {"tankp": 20, "xvco.tail": 10, isf.GATE: 10}
+    assert seen["charges"] == {isf.GATE: 4e-15}
     assert seen["guess"] * 32 * 46.9e6 == pytest.approx(1, rel=1e-12)
     assert seen["lines"][-1] == ".ic v(tankp)=2.2 v(tankn)=1.4"
+
+
+def test_reference_devices_by_their_bias_node():
+    netlist = "\n".join([".subckt ilfd a b ibias vss", "XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5",
+                         "X7 vss ibias ibias vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5",
+                         "XMfixed1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5", ".ends"])
+    assert noise_runs.reference_devices(netlist) == ["xmref", "x7"]
+    assert noise_runs.reference_devices((ROOT / "cells" / "ilfd.spice").read_text()) == ["xmref"]
+    with pytest.raises(rawfile.NoiseError):
+        noise_runs.reference_devices(netlist.replace("ibias ibias", "ibias bias"))
+    with pytest.raises(rawfile.NoiseError):
+        noise_runs.reference_devices("* no cell")
