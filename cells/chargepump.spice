@@ -23,8 +23,8 @@ XRfilter_p vbias_p_ref vbias_p vss sky130_fd_pr__res_xhigh_po w=1.41 l=9
 * The switches stay sized for 90 units. Near lock the net charge rises 1.3 to 1.6 times as
 * fast as the DC current (switching charge of the source drains that grows with the
 * pulse width), so the unit count is halved to put the loop's crossover back in range.
-XMdown down_source vbias_n vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 m=45 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMup up_source vbias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=45 ad=23.2 as=23.2 pd=162.32 ps=162.32
+XMdown down_source vbias_n vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 m=45 mult=45 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMup up_source vbias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=45 mult=45 ad=23.2 as=23.2 pd=162.32 ps=162.32
 
 * Steering switches
 * The on level of each switch gate is a cascode rail, not the supply, so the switches
@@ -41,11 +41,11 @@ XMup_dummy dummy gate_up_dummy up_source vdd sky130_fd_pr__pfet_01v8 w=180 l=0.1
 * source that with its bias, so a 20 uA rail drifted 0.3 V and starved the sources
 * under a sustained offset. The rails run at 120 uA (cascode_n) and 240 uA
 * (cascode_p), which holds each within 30 mV of its idle level.
-XMrail_n_source cascode_n vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=6 ad=23.2 as=23.2 pd=162.32 ps=162.32
-XMrail_n cascode_n cascode_n rail_n_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRrail_n rail_n_foot vss vss sky130_fd_pr__res_high_po w=1 l=45 m=6
+XMrail_n_source cascode_n vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=6 mult=6 ad=23.2 as=23.2 pd=162.32 ps=162.32
+XMrail_n cascode_n cascode_n rail_n_foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRrail_n rail_n_foot vss vss sky130_fd_pr__res_high_po w=1 l=45 m=6 mult=6
 * 16 pF holds the rail within about 10 mV while a switch gate charges from it
-XCrail_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
+XCrail_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
 * Start-up
 * The reference leg and this rail hold each other up, and after a supply ramp the pump
 * could rest off for 35 us or more. The kick lifts the rail while ibias is present and
@@ -55,10 +55,10 @@ XCrail_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 XMstart_sense start_gate vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMstart_hold start_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMstart_kick cascode_n start_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrail_p_source cascode_p ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 m=12 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMrail_p cascode_p cascode_p rail_p_head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRrail_p vdd rail_p_head vss sky130_fd_pr__res_high_po w=1 l=55 m=12
-XCrail_p vdd cascode_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
+XMrail_p_source cascode_p ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 m=12 mult=12 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMrail_p cascode_p cascode_p rail_p_head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRrail_p vdd rail_p_head vss sky130_fd_pr__res_high_po w=1 l=55 m=12 mult=12
+XCrail_p vdd cascode_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9 mult=9
 
 * Hold inverter
 XMhold_inv_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -116,8 +116,8 @@ XMdrv_ud_n gate_up_dummy pre_up_dummy cascode_p vss sky130_fd_pr__nfet_01v8 w=45
 * Header and footer are wide enough, and in about the ratio of the two resistors, to keep the
 * level within 1 mV of the first cut's 0.4716 of vdd at every corner and crossing.
 XMvmid_head vmid_top holdb vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=55.68 as=55.68 pd=402.56 ps=402.56
-XRvmid_top vmid_top vmid vss sky130_fd_pr__res_high_po w=1 l=64 m=5
-XRvmid_bottom vmid vmid_foot vss sky130_fd_pr__res_high_po w=1 l=57 m=5
+XRvmid_top vmid_top vmid vss sky130_fd_pr__res_high_po w=1 l=64 m=5 mult=5
+XRvmid_bottom vmid vmid_foot vss sky130_fd_pr__res_high_po w=1 l=57 m=5 mult=5
 XMvmid_foot vmid_foot hold vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 * Near 0.85 V at 1.71 V and -40 C a regular-Vt pair hardly conducts (the line stayed 210 mV high
 * at ss_cold), so the NMOS is low-Vt
@@ -132,7 +132,7 @@ XMamp_p1 sink_a dummy tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=
 XMamp_p2 sink_b out tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * The PMOS pair alone works near 0.4 V, and its tail is all the current that pulls the drive
 * nodes back after the dummy leg has carried a long pulse, so it runs at 40 uA
-XMamp_tail_p tail_p vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=2 ad=23.2 as=23.2 pd=162.32 ps=162.32
+XMamp_tail_p tail_p vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=2 mult=2 ad=23.2 as=23.2 pd=162.32 ps=162.32
 
 * Follower folded cascode
 XMamp_fold_a fold_a vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6 ad=34.8 as=34.8 pd=243.48 ps=243.48
@@ -156,8 +156,8 @@ XMfloat_nb drive_p class_n drive_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad
 * The outer diode is one fifth of an output device, which sets the output stage's idle current.
 XMlevel_n_source class_n vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 XMlevel_n_upper class_n class_n level_n_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlevel_n_lower level_n_mid level_n_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlevel_p_upper level_p_mid level_p_mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlevel_n_lower level_n_mid level_n_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlevel_p_upper level_p_mid level_p_mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMlevel_p_lower class_p class_p level_p_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlevel_p_source class_p ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
@@ -166,8 +166,8 @@ XMlevel_p_source class_p ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=
 * acquisition pulse. At 25/10 um, after carrying 0.9 mA at 0.4 V, drive_p took 25 ns to
 * come back from 1.50 V and the dummy leg sat 60 to 170 mV under the output meanwhile, so
 * the devices are four times that.
-XMamp_drive dummy drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 m=4 ad=7.25 as=7.25 pd=52.9 ps=52.9
-XMamp_sink dummy drive_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 m=4 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMamp_drive dummy drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 m=4 mult=4 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMamp_sink dummy drive_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 m=4 mult=4 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XCamp_miller_p drive_p zero_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRamp_zero_p zero_p dummy vss sky130_fd_pr__res_high_po w=2 l=4
 XCamp_miller_n drive_n zero_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -51,36 +51,36 @@ XMcross1b stage1n stage1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=8 a
 * stays at 40. Extracted, the steps near the channel run 0.3 % to 1.9 %, widest
 * where bit 3 turns on. The injector, biased into conduction, shortens each latch's
 * hold more at high codes, which widens the steps at ss_hot.
-XMfixed1 tail1_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=40 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMfixedsw1 tail1 vdd tail1_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdac1_0 tail1_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMdacsw1_0 tail1 trim0 tail1_bit0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_1 tail1_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw1_1 tail1 trim1 tail1_bit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_2 tail1_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw1_2 tail1 trim2 tail1_bit2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_3 tail1_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw1_3 tail1 trim3 tail1_bit3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_4 tail1_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw1_4 tail1 trim4 tail1_bit4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_5 tail1_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=32 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw1_5 tail1 trim5 tail1_bit5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfixed1 tail1_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=40 mult=40 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMfixedsw1 tail1 vdd tail1_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdac1_0 tail1_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMdacsw1_0 tail1 trim0 tail1_bit0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac1_1 tail1_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=2 mult=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMdacsw1_1 tail1 trim1 tail1_bit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac1_2 tail1_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=4 mult=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMdacsw1_2 tail1 trim2 tail1_bit2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac1_3 tail1_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=8 mult=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMdacsw1_3 tail1 trim3 tail1_bit3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac1_4 tail1_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=16 mult=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMdacsw1_4 tail1 trim4 tail1_bit4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac1_5 tail1_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=32 mult=32 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMdacsw1_5 tail1 trim5 tail1_bit5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Stage 1 trim capacitors
 * Gate on the ring, channel on the trim line. A set bit holds the channel at vdd,
 * turns it off and so removes capacitance as the tail current rises.
 XMcap_stage1p_0 trim0 stage1p trim0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_stage1p_1 trim1 stage1p trim1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_stage1p_2 trim2 stage1p trim2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_stage1p_3 trim3 stage1p trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_stage1p_4 trim4 stage1p trim4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_stage1p_5 trim5 stage1p trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_stage1p_1 trim1 stage1p trim1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_stage1p_2 trim2 stage1p trim2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_stage1p_3 trim3 stage1p trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_stage1p_4 trim4 stage1p trim4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_stage1p_5 trim5 stage1p trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcap_stage1n_0 trim0 stage1n trim0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_stage1n_1 trim1 stage1n trim1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_stage1n_2 trim2 stage1n trim2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_stage1n_3 trim3 stage1n trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_stage1n_4 trim4 stage1n trim4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_stage1n_5 trim5 stage1n trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_stage1n_1 trim1 stage1n trim1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_stage1n_2 trim2 stage1n trim2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_stage1n_3 trim3 stage1n trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_stage1n_4 trim4 stage1n trim4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_stage1n_5 trim5 stage1n trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Stage 2, its outputs are the cell outputs
 XMpair2a outn stage1p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=27.8 as=27.8 pd=201 ps=201
@@ -91,34 +91,34 @@ XMcross2a outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=8 ad=3.92
 XMcross2b outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=8 ad=3.92 as=4.82 pd=31.9 ps=39.2
 
 * Stage 2 tail, fixed part and trim
-XMfixed2 tail2_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=40 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMfixedsw2 tail2 vdd tail2_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdac2_0 tail2_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMdacsw2_0 tail2 trim0 tail2_bit0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_1 tail2_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw2_1 tail2 trim1 tail2_bit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_2 tail2_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw2_2 tail2 trim2 tail2_bit2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_3 tail2_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw2_3 tail2 trim3 tail2_bit3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_4 tail2_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw2_4 tail2 trim4 tail2_bit4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_5 tail2_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=32 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw2_5 tail2 trim5 tail2_bit5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfixed2 tail2_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=40 mult=40 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMfixedsw2 tail2 vdd tail2_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdac2_0 tail2_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMdacsw2_0 tail2 trim0 tail2_bit0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac2_1 tail2_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=2 mult=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMdacsw2_1 tail2 trim1 tail2_bit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac2_2 tail2_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=4 mult=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMdacsw2_2 tail2 trim2 tail2_bit2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac2_3 tail2_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=8 mult=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMdacsw2_3 tail2 trim3 tail2_bit3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac2_4 tail2_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=16 mult=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMdacsw2_4 tail2 trim4 tail2_bit4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac2_5 tail2_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=32 mult=32 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMdacsw2_5 tail2 trim5 tail2_bit5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Stage 2 trim capacitors
 XMcap_outp_0 trim0 outp trim0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_outp_1 trim1 outp trim1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_outp_2 trim2 outp trim2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_outp_3 trim3 outp trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_outp_4 trim4 outp trim4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_outp_5 trim5 outp trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_outp_1 trim1 outp trim1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_outp_2 trim2 outp trim2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_outp_3 trim3 outp trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_outp_4 trim4 outp trim4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_outp_5 trim5 outp trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcap_outn_0 trim0 outn trim0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_outn_1 trim1 outn trim1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_outn_2 trim2 outn trim2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_outn_3 trim3 outn trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_outn_4 trim4 outn trim4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_outn_5 trim5 outn trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_outn_1 trim1 outn trim1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_outn_2 trim2 outn trim2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_outn_3 trim3 outn trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_outn_4 trim4 outn trim4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcap_outn_5 trim5 outn trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Injector gate bias
 * Two narrow diodes at 10 uA put the gate about 0.45 V over the ring common mode, so

@@ -12,7 +12,7 @@ XC1 in vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * pump's gain near lock gives. R2 is kept low so the pole that it makes with the oscillator's
 * load stays near 13 MHz at the largest load.
 XR2 in zero vss sky130_fd_pr__res_high_po w=2 l=9.55
-XC2 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=137
+XC2 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=137 mult=137
 
 * Third pole, 500 ohm and 0.5 pF
 * The oscillator's own control capacitance is most of C3, so the pole falls from 86 MHz at

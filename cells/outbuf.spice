@@ -15,7 +15,7 @@ XRgn gaten vgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=10
 * Tail mirror, 20 uA in, 4 mA out
 * LVT leaves the tail headroom under a 1.1 V gate bias and keeps ibias near 0.71 V
 XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtail tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 m=214 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 m=214 mult=214 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Differential pair
 XM1 outn gatep tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32

@@ -9,10 +9,10 @@
 * About 500 ohm, so the load drops 0.1 to 0.2 V at ss_cold
 XRfeed vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=1.6
 * W/L of 160 a device holds vlocal near 1.6 V at ff_cold and 1.5 V at tt
-XDtop vlocal vlocal vclamp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
-XDbottom vclamp vclamp vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+XDtop vlocal vlocal vclamp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+XDbottom vclamp vclamp vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
 * About 1 pF of gate, so a stage 1 edge moves vlocal by about 30 mV
-XCdecap vss vlocal vss vss sky130_fd_pr__nfet_01v8 w=12 l=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2
+XCdecap vss vlocal vss vss sky130_fd_pr__nfet_01v8 w=12 l=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2
 
 * Input coupling
 XCp inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -16,16 +16,16 @@ XMoff mirror enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 
 * Tail, 40 units always on
 * The fixed part stays below what any corner needs, so the amplitude loop below always holds control
-XMtail tail mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtail tail mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Band-switched tail units, 5 a band step
 * The tank's parallel resistance falls with frequency, so each lower band gets 5 more units, binary
 * weighted like the bank
-XMtail0 tail_unit0 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtail0 tail_unit0 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtails0 tail bank_on0 tail_unit0 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMtail1 tail_unit1 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtail1 tail_unit1 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtails1 tail bank_on1 tail_unit1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMtail2 tail_unit2 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtail2 tail_unit2 mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtails2 tail bank_on2 tail_unit2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * Amplitude loop
@@ -60,14 +60,14 @@ XMagcpo agc_gate agc_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad
 
 * Comparator, two ibias
 * Twice the controlled current, so a swing above the threshold can take all of it
-XMcmptail cmp_tail mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcmptail cmp_tail mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcmpp agc_gate peak cmp_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 XMcmpl vdd level cmp_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 
 * Controlled tail, 120 units at most
 * Short devices keep the gate node fast. Their accuracy does not matter inside the loop
 XMagcd agc_gate agc_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMagc tail agc_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 nf=1 m=120 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMagc tail agc_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 nf=1 m=120 mult=120 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * Cross-coupled pair
 * Wide for full current steering at 0.9 V swing in the slow corner. Its capacitance replaces fixed MIM
@@ -133,15 +133,15 @@ XMb2n bank_on2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=
 
 * Capacitor bank, binary weighted
 * The 60 um switch per unit gives about 12 ohm, which keeps the bank Q above 60 at 1.3 GHz
-XCb0p tankp bankp0 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=1
-XCb0n tankn bankn0 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=1
-XMs0 bankp0 bank_on0 bankn0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 m=1 ad=17.4 as=17.4 pd=126.96 ps=126.96
-XCb1p tankp bankp1 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=2
-XCb1n tankn bankn1 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=2
-XMs1 bankp1 bank_on1 bankn1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 m=2 ad=17.4 as=17.4 pd=126.96 ps=126.96
-XCb2p tankp bankp2 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=4
-XCb2n tankn bankn2 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=4
-XMs2 bankp2 bank_on2 bankn2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 m=4 ad=17.4 as=17.4 pd=126.96 ps=126.96
+XCb0p tankp bankp0 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=1 mult=1
+XCb0n tankn bankn0 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=1 mult=1
+XMs0 bankp0 bank_on0 bankn0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 m=1 mult=1 ad=17.4 as=17.4 pd=126.96 ps=126.96
+XCb1p tankp bankp1 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=2 mult=2
+XCb1n tankn bankn1 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=2 mult=2
+XMs1 bankp1 bank_on1 bankn1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 m=2 mult=2 ad=17.4 as=17.4 pd=126.96 ps=126.96
+XCb2p tankp bankp2 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=4 mult=4
+XCb2n tankn bankn2 sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 m=4 mult=4
+XMs2 bankp2 bank_on2 bankn2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 m=4 mult=4 ad=17.4 as=17.4 pd=126.96 ps=126.96
 
 * Bank node bias
 * At 0.55 V an off node swinging about 0.7 V neither forward-biases its junction nor turns the

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Merges the parallel fingers of an extracted netlist into single instances with m, keeping every capacitor.
+"""Merges the parallel fingers of an extracted netlist into single instances with m and mult, keeping every capacitor.
 
 Magic writes one instance a finger, which makes the divider's netlist many
 times slower to simulate than its schematic. Fingers with the same model,
 size, gate and body between the same two nets are one device in parallel,
 and their junction areas and perimeters are summed over the group before
-they are shared out again per finger.
+they are shared out again per finger. The kit's mismatch terms divide by
+the device's own mult and never see the instance's m, so both carry the
+finger count.
 """
 
 import argparse
@@ -44,7 +46,7 @@ def merge(text):
             lines.append(line)
             continue
         name, drain, gate, source, body, model, parameters = device
-        if "m" in parameters:
+        if "m" in parameters or "mult" in parameters:
             raise ValueError(f"a finger already multiplied: {line}")
         key = (model, parameters["w"], parameters["l"], gate, body, frozenset((drain, source)))
         if key not in groups:
@@ -68,7 +70,7 @@ def merge(text):
                 totals[key] += float(values.get(side, 0.0))
         count = len(fingers)
         shared = " ".join(f"{key}={totals[key] / count:.6g}" for key in JUNCTION)
-        merged.append(f"{name} {drain} {gate} {source} {body} {model} {shared} w={parameters['w']} l={parameters['l']} m={count}")
+        merged.append(f"{name} {drain} {gate} {source} {body} {model} {shared} w={parameters['w']} l={parameters['l']} m={count} mult={count}")
     return "\n".join(merged) + "\n"
 
 

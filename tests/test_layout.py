@@ -26,6 +26,7 @@ def test_parallel_fingers_become_one_instance_with_their_areas():
     [device] = devices(merged)
     values = dict(word.split("=") for word in device[6:])
     assert device[:6] == ["X0", "a", "g", "b", "vss", MODEL] and values["m"] == "2"
+    assert values["mult"] == "2"
     # X1 runs the other way round, so its source area joins X0's drain: (0.3 + 0.5) / 2 and (4.2 + 0.1) / 2
     assert float(values["ad"]) == pytest.approx(0.4) and float(values["as"]) == pytest.approx(2.15)
     assert float(values["pd"]) == pytest.approx(2.65) and float(values["ps"]) == pytest.approx(15.5)
@@ -42,7 +43,7 @@ def test_fingers_on_other_nets_or_sizes_stay_apart():
         ".ends ilfd"]) + "\n"
     merged = merge_fingers.merge(text)
     assert [words[0] for words in devices(merged)] == ["X0", "X1", "X2", "X3", "X4"]
-    assert all("m=1" in line for line in merged.splitlines() if "nfet" in line)
+    assert all(" m=1 mult=1" in line for line in merged.splitlines() if "nfet" in line)
 
 
 def test_garbled_netlists_fail():
@@ -54,3 +55,5 @@ def test_garbled_netlists_fail():
         merge_fingers.merge(HEADER + f"X0 a g b vss {MODEL} ad=1 bare w=2 l=0.15\n.ends ilfd\n")
     with pytest.raises(ValueError):
         merge_fingers.merge(HEADER + f"X0 a g b vss {MODEL} w=2 l=0.15 m=2\n.ends ilfd\n")
+    with pytest.raises(ValueError):
+        merge_fingers.merge(HEADER + f"X0 a g b vss {MODEL} w=2 l=0.15 mult=2\n.ends ilfd\n")

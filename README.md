@@ -191,13 +191,21 @@ bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 Of the analog blocks only the divider is drawn, and every other transistor figure comes from the
 schematic with estimated wire loads. The logic is placed and routed by the stock flow.
 
+Every transistor, poly resistor and MIM capacitor of the cells that is entered with `m` also
+carries `mult` of the same value, and so does every merged device of the extracted divider. The
+kit's mismatch terms divide by the device's own `mult` and never see the instance's `m`, so
+without it a device of many fingers draws the mismatch of one. Nominal results do not change. The
+oscillator's varactors keep `m` alone, because their own multiplier (`vm`) also scales their
+capacitance.
+
 ## Drawn divider
 
 The injection-locked divide-by-2 is drawn by `layout/ilfd.py`, a klayout.db script that places
 the kit's KLayout device cells and wires them itself. `make layout` writes `build/gds/ilfd.gds`
 (the kit's device cells need gdsfactory, so the script runs in a virtual environment of its own
 under `~/.cache/sahclk`). `make extract` has signoff extract it with Magic (capacitance only) and
-`layout/merge_fingers.py` merge its parallel fingers into single instances, since Magic writes
+`layout/merge_fingers.py` merge its parallel fingers into single instances (`m` and `mult` both
+set to the finger count), since Magic writes
 one instance a finger (705 in all) and that netlist simulated about 15 times slower than the
 schematic. The merged netlist keeps every capacitor, and signoff checks that it matches the
 schematic and holds at least half of Magic's capacitance (it holds all of it) before every bench
