@@ -187,6 +187,47 @@ def biased_circuit(corner, code, swing, frequencies):
     return lines, times
 
 
+# Free-running frequencies that the reference range needs at the trim's ends, 16 times 45.8 and
+# 48.0 MHz
+TRIM_NEEDS = {0: 16 * 45.8e6, 63: 16 * 48.0e6}
+
+
+def trim_ends(corner, build=biased_circuit):
+    """Free-running frequency at codes 0 and 63 and the bias current into the divider, as {code: (hz, amperes)}.
+
+    Both codes run in one ngspice session, the second after its code sources
+    are altered, so that a mismatch sample is one device set in both.
+    """
+    lines, _ = build(corner, 0, 0.0, [1.5e9])
+    if not any(line.startswith("Vbias ") for line in lines):
+        raise waveform.MeasurementError("the divider's deck has no meter on its bias input")
+    alters = [[], [f"alter vt{bit} dc={corner.vdd * (63 >> bit & 1)}" for bit in range(6)]]
+    step = f"{1 / 1.25e9 / 50:.3e}"
+    tables = loop.transients(corner, "trim", lines, alters, f"{FREE_STOP:.4e}", step, PROBES + ["i(vbias)"])
+    ends = {}
+    for code, table in zip(TRIM_NEEDS, tables):
+        hertz = waveform.frequency(table["time"], table["v(divp)"] - table["v(divn)"], 0.0, start=FREE_START)
+        window = table["time"] >= FREE_START
+        ends[code] = (hertz, float(np.mean(table["i(vbias)"][window])))
+    return ends
+
+
+def trim_cover(code0, code63):
+    """Margins of code 0 under and code 63 over what the reference range needs, in percent of that, and the lesser.
+
+    Raises MeasurementError on a frequency that is missing, not finite or not
+    positive, or a trim whose top runs no faster than its bottom.
+    """
+    for code, hertz in ((0, code0), (63, code63)):
+        if hertz is None or not np.isfinite(hertz) or hertz <= 0:
+            raise waveform.MeasurementError(f"code {code} has no free-running frequency ({hertz})")
+    if code63 <= code0:
+        raise waveform.MeasurementError(f"code 63 at {code63 / 1e9:.4f} GHz is not above code 0 at {code0 / 1e9:.4f} GHz")
+    low = 100 * (TRIM_NEEDS[0] - code0) / TRIM_NEEDS[0]
+    high = 100 * (code63 - TRIM_NEEDS[63]) / TRIM_NEEDS[63]
+    return {"code0_margin_pct": low, "code63_margin_pct": high, "cover_pct": min(low, high)}
+
+
 def free_running(corner, code, build=circuit):
     """Free-running frequency at a code, with the oscillator off and the injection gate at its bias."""
     lines, _ = build(corner, code, 0.0, [1.5e9])

@@ -321,3 +321,54 @@ def test_walk_runs_past_the_last_stair(monkeypatch):
     result = divider.walk(CellCorner, 20, 0.9, 1.536e9, +1, "walk", build=divider.alone_circuit, limits=divider.ALONE_LIMITS)
     assert result["held"] and result["edge"] == pytest.approx(1.15 * 1.536e9)
     assert "Xilfd injp injn" in "\n".join(seen["lines"])
+
+
+def test_trim_cover_with_known_frequencies():
+    # Code 0 at 0.7181 GHz is 2.00 % under 0.7328 GHz, code 63 at 0.7872 GHz 2.50 % over 0.768 GHz
+    cover = divider.trim_cover(0.718144e9, 0.7872e9)
+    assert cover["code0_margin_pct"] == pytest.approx(2.00, abs=1e-3)
+    assert cover["code63_margin_pct"] == pytest.approx(2.50, abs=1e-3)
+    assert cover["cover_pct"] == pytest.approx(2.00, abs=1e-3)
+    # A code 63 under what 48.0 MHz needs is a negative cover
+    assert divider.trim_cover(0.70e9, 0.76032e9)["cover_pct"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_trim_cover_takes_the_lesser_end_in_both_orders():
+    # Code 0 short: 0.5 % under 0.7328 GHz against 3 % over 0.768 GHz
+    assert divider.trim_cover(0.729136e9, 0.79104e9)["cover_pct"] == pytest.approx(0.5, abs=1e-3)
+    # Code 63 short: 4 % under against 1.2 % over
+    assert divider.trim_cover(0.703488e9, 0.777216e9)["cover_pct"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_trim_cover_refuses_missing_or_garbled_frequencies():
+    for code0, code63 in ((None, 0.79e9), (0.70e9, None), (np.nan, 0.79e9), (0.70e9, np.inf),
+                          (0.0, 0.79e9), (-0.70e9, 0.79e9), (0.79e9, 0.70e9)):
+        with pytest.raises(MeasurementError):
+            divider.trim_cover(code0, code63)
+
+
+def test_trim_ends_runs_both_codes_in_one_session(monkeypatch):
+    def tables(seen):
+        out = []
+        for frequency, current in ((0.71e9, 15e-6), (0.79e9, 16e-6)):
+            time = np.linspace(0, seen["stop"], 30001)
+            wave = np.sin(2 * np.pi * frequency * time)
+            out.append({"time": time, "v(divp)": wave / 2, "v(divn)": -wave / 2,
+                        "i(vilfd)": np.full(time.size, -2e-3), "i(vbias)": np.full(time.size, current)})
+        return out
+    run, seen = fake_transients(tables)
+    monkeypatch.setattr(divider.loop, "transients", run)
+    ends = divider.trim_ends(CellCorner)
+    assert ends[0][0] == pytest.approx(0.71e9, rel=1e-4) and ends[63][0] == pytest.approx(0.79e9, rel=1e-4)
+    assert ends[0][1] * 1e6 == pytest.approx(15.0) and ends[63][1] * 1e6 == pytest.approx(16.0)
+    # The first run is code 0 as built, the second sets every bit
+    assert "Vt5 t5 0 0.0" in seen["lines"] and seen["runs"][0] == []
+    assert seen["runs"][1] == [f"alter vt{bit} dc=1.8" for bit in range(6)]
+    assert "Xbias vdd iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias" in seen["lines"]
+
+
+def test_trim_ends_needs_the_bias_meter():
+    def build(corner, code, swing, frequencies):
+        return ["Xilfd a b ilfd"], [0.0, 30e-9]
+    with pytest.raises(MeasurementError):
+        divider.trim_ends(CellCorner, build)
