@@ -49,10 +49,11 @@ FREE_START = 16e-9
 PRESETS = [("xpll.xilfd.outp", 0.65), ("xpll.xilfd.outn", 0.65)]
 PRESETS += [(f"xpll.xtspc.{node}", 0.5) for node in ("gp", "gn", "ap", "an")]
 
-# The divider alone: the bias cell's iref_ilfd at tt into its bias port, and on each output the
-# TSPC divider's input and the loop's 10 fF route. The TSPC input is 3 um of gate at 0.9 fF/um
-# (the kit's model at tt), raised to 6 fF by its inverter's Miller gain (an AC run gives 6.1 fF).
-ALONE_BIAS = 20e-6
+# The divider alone: the bias cell's iref_ilfd at each corner into its bias port (`bias` bench on
+# the cells of commit c8d18ba), and on each output the TSPC divider's input and the loop's 10 fF
+# route. The TSPC input is 3 um of gate at 0.9 fF/um (the kit's model at tt), raised to 6 fF by its
+# inverter's Miller gain (an AC run gives 6.1 fF).
+ALONE_BIAS = {"tt": 16.00e-6, "ss_hot": 15.52e-6, "ff_cold": 19.04e-6}
 TSPC_INPUT = "6f"
 ROUTE = "10f"
 ALONE_PORTS = "injp injn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd_ilfd 0"
@@ -149,11 +150,20 @@ def stepped_sine(vdd, swing, frequencies, positive, negative):
     return lines, times
 
 
-def alone_circuit(corner, code, swing, frequencies):
+def alone_bias(corner):
+    """The bias cell's iref_ilfd at the corner, for the divider alone."""
+    if getattr(corner, "name", None) not in ALONE_BIAS:
+        raise waveform.MeasurementError(f"no bias current of the bias cell for corner {getattr(corner, 'name', None)!r}; "
+                                        f"there are {', '.join(ALONE_BIAS)}")
+    return ALONE_BIAS[corner.name]
+
+
+def alone_circuit(corner, code, swing, frequencies, source=None):
     """The divider cell alone on bench sources, its outputs loaded as in the loop, injected like circuit().
 
-    Inner presets that the netlist lacks are left out, and the lopsided
-    outputs still start the ring.
+    The bias input takes the bias cell's current at the corner from an ideal
+    source unless another source line is given. Inner presets that the
+    netlist lacks are left out, and the lopsided outputs still start the ring.
     """
     vdd = corner.vdd
     body = re.search(r"(?ims)^\.subckt\s+ilfd\b.*?^\.ends", corner.netlist)
@@ -161,7 +171,8 @@ def alone_circuit(corner, code, swing, frequencies):
         raise waveform.MeasurementError("no subcircuit ilfd in the netlist")
     presets = [(node, vdd * share) for node, share in ALONE_PRESETS
                if "." not in node or re.search(rf"\s{node.split('.')[1]}\s", body[0])]
-    lines = [f"Xilfd {ALONE_PORTS} ilfd", f"Vilfd vdd_ilfd 0 {vdd}", f"Iilfd 0 ibias {ALONE_BIAS}",
+    source = source or f"Iilfd 0 ibias {alone_bias(corner):.4e}"
+    lines = [f"Xilfd {ALONE_PORTS} ilfd", f"Vilfd vdd_ilfd 0 {vdd}", source,
              f"Vinj_en inj_en 0 {vdd}", *loop.code_sources("t", code, 6, vdd),
              f"Ctspc_p divp 0 {TSPC_INPUT}", f"Ctspc_n divn 0 {TSPC_INPUT}",
              f"Cw_divp divp 0 {ROUTE}", f"Cw_divn divn 0 {ROUTE}"]
@@ -177,11 +188,7 @@ BIAS_ROUTE = "20f"
 
 def biased_circuit(corner, code, swing, frequencies):
     """alone_circuit fed by the bias cell's iref_ilfd instead of the ideal source, the cell on a supply of its own."""
-    lines, times = alone_circuit(corner, code, swing, frequencies)
-    ideal = f"Iilfd 0 ibias {ALONE_BIAS}"
-    if ideal not in lines:
-        raise waveform.MeasurementError("the divider alone has no ideal bias to replace")
-    lines[lines.index(ideal)] = "Xbias vdd iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias"
+    lines, times = alone_circuit(corner, code, swing, frequencies, "Xbias vdd iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias")
     lines += [f"Vdd vdd 0 {corner.vdd}", "Vbias iref_ilfd ibias 0", f"Cw_iref_ilfd iref_ilfd 0 {BIAS_ROUTE}",
               "Rcp iref_cp 0 20k", "Rvco iref_vco 0 10k", "Rbuf iref_buf 0 20k"]
     return lines, times

@@ -161,6 +161,7 @@ def test_device_voltage_needs_every_node_and_the_cell():
 
 class Corner:
     """Just what the deck builders read from a corner."""
+    name = "tt"
     vdd = 1.8
     fref = 46.9e6
 
@@ -282,7 +283,7 @@ def test_alone_circuit_places_the_cell_on_bench_sources():
     lines, times = divider.alone_circuit(CellCorner, 33, 1.5, [1.5e9, 1.6e9])
     deck = "\n".join(lines)
     assert "Xilfd injp injn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd_ilfd 0 ilfd" in deck
-    assert "Vilfd vdd_ilfd 0 1.8" in deck and "Iilfd 0 ibias 2e-05" in deck and "Vinj_en inj_en 0 1.8" in deck
+    assert "Vilfd vdd_ilfd 0 1.8" in deck and "Iilfd 0 ibias 1.6000e-05" in deck and "Vinj_en inj_en 0 1.8" in deck
     # Code 33 sets bits 0 and 5
     assert "Vt0 t0 0 1.8" in deck and "Vt1 t1 0 0" in deck and "Vt5 t5 0 1.8" in deck
     assert "Btankp source_p 0 V = 1.8 + 0.7500 * sin(2 * pi * v(phase))" in deck
@@ -292,6 +293,22 @@ def test_alone_circuit_places_the_cell_on_bench_sources():
     # The netlist has no stage1n, so that preset is left out
     assert "stage1n" not in deck
     assert times[-1] * 1e9 == pytest.approx(30, rel=1e-9)
+
+
+def test_alone_circuit_feeds_the_bias_cells_current_at_each_corner():
+    for name, line in (("ss_hot", "Iilfd 0 ibias 1.5520e-05"), ("ff_cold", "Iilfd 0 ibias 1.9040e-05")):
+        class Named(CellCorner):
+            pass
+        Named.name = name
+        lines, _ = divider.alone_circuit(Named, 0, 0.9, [1.5e9])
+        assert line in lines
+    # A corner the bias bench has not measured has no current
+    class Crossing(CellCorner):
+        name = "ff_hot_low"
+    with pytest.raises(MeasurementError):
+        divider.alone_circuit(Crossing, 0, 0.9, [1.5e9])
+    lines, _ = divider.biased_circuit(Crossing, 0, 0.9, [1.5e9])
+    assert not any(line.startswith("Iilfd") for line in lines)
 
 
 def test_alone_circuit_needs_the_cell():
