@@ -161,6 +161,7 @@ def test_device_voltage_needs_every_node_and_the_cell():
 
 class Corner:
     """Just what the deck builders read from a corner."""
+    name = "tt"
     vdd = 1.8
     fref = 46.9e6
 
@@ -282,7 +283,7 @@ def test_alone_circuit_places_the_cell_on_bench_sources():
     lines, times = divider.alone_circuit(CellCorner, 33, 1.5, [1.5e9, 1.6e9])
     deck = "\n".join(lines)
     assert "Xilfd injp injn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd_ilfd 0 ilfd" in deck
-    assert "Vilfd vdd_ilfd 0 1.8" in deck and "Iilfd 0 ibias 2e-05" in deck and "Vinj_en inj_en 0 1.8" in deck
+    assert "Vilfd vdd_ilfd 0 1.8" in deck and "Iilfd 0 ibias 1.6000e-05" in deck and "Vinj_en inj_en 0 1.8" in deck
     # Code 33 sets bits 0 and 5
     assert "Vt0 t0 0 1.8" in deck and "Vt1 t1 0 0" in deck and "Vt5 t5 0 1.8" in deck
     assert "Btankp source_p 0 V = 1.8 + 0.7500 * sin(2 * pi * v(phase))" in deck
@@ -292,6 +293,22 @@ def test_alone_circuit_places_the_cell_on_bench_sources():
     # The netlist has no stage1n, so that preset is left out
     assert "stage1n" not in deck
     assert times[-1] * 1e9 == pytest.approx(30, rel=1e-9)
+
+
+def test_alone_circuit_feeds_the_bias_cells_current_at_each_corner():
+    for name, line in (("ss_hot", "Iilfd 0 ibias 1.5520e-05"), ("ff_cold", "Iilfd 0 ibias 1.9040e-05")):
+        class Named(CellCorner):
+            pass
+        Named.name = name
+        lines, _ = divider.alone_circuit(Named, 0, 0.9, [1.5e9])
+        assert line in lines
+    # A corner the bias bench has not measured has no current
+    class Crossing(CellCorner):
+        name = "ff_hot_low"
+    with pytest.raises(MeasurementError):
+        divider.alone_circuit(Crossing, 0, 0.9, [1.5e9])
+    lines, _ = divider.biased_circuit(Crossing, 0, 0.9, [1.5e9])
+    assert not any(line.startswith("Iilfd") for line in lines)
 
 
 def test_alone_circuit_needs_the_cell():
@@ -429,3 +446,54 @@ def test_bias_step_run_steps_beside_the_bias_cell(monkeypatch):
     assert "1.6e-07" in source and "-1.6e-07" in source
     with pytest.raises(MeasurementError):
         divider.bias_step_run(None, 50, 1.0, 1.5e9, "slope", build=lambda *arguments: (["Xilfd ..."], []))
+
+
+def test_trim_cover_with_known_frequencies():
+    # Code 0 at 0.7181 GHz is 2.00 % under 0.7328 GHz, code 63 at 0.7872 GHz 2.50 % over 0.768 GHz
+    cover = divider.trim_cover(0.718144e9, 0.7872e9)
+    assert cover["code0_margin_pct"] == pytest.approx(2.00, abs=1e-3)
+    assert cover["code63_margin_pct"] == pytest.approx(2.50, abs=1e-3)
+    assert cover["cover_pct"] == pytest.approx(2.00, abs=1e-3)
+    # A code 63 under what 48.0 MHz needs is a negative cover
+    assert divider.trim_cover(0.70e9, 0.76032e9)["cover_pct"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_trim_cover_takes_the_lesser_end_in_both_orders():
+    # Code 0 short: 0.5 % under 0.7328 GHz against 3 % over 0.768 GHz
+    assert divider.trim_cover(0.729136e9, 0.79104e9)["cover_pct"] == pytest.approx(0.5, abs=1e-3)
+    # Code 63 short: 4 % under against 1.2 % over
+    assert divider.trim_cover(0.703488e9, 0.777216e9)["cover_pct"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_trim_cover_refuses_missing_or_garbled_frequencies():
+    for code0, code63 in ((None, 0.79e9), (0.70e9, None), (np.nan, 0.79e9), (0.70e9, np.inf),
+                          (0.0, 0.79e9), (-0.70e9, 0.79e9), (0.79e9, 0.70e9)):
+        with pytest.raises(MeasurementError):
+            divider.trim_cover(code0, code63)
+
+
+def test_trim_ends_runs_both_codes_in_one_session(monkeypatch):
+    def tables(seen):
+        out = []
+        for frequency, current in ((0.71e9, 15e-6), (0.79e9, 16e-6)):
+            time = np.linspace(0, seen["stop"], 30001)
+            wave = np.sin(2 * np.pi * frequency * time)
+            out.append({"time": time, "v(divp)": wave / 2, "v(divn)": -wave / 2,
+                        "i(vilfd)": np.full(time.size, -2e-3), "i(vbias)": np.full(time.size, current)})
+        return out
+    run, seen = fake_transients(tables)
+    monkeypatch.setattr(divider.loop, "transients", run)
+    ends = divider.trim_ends(CellCorner)
+    assert ends[0][0] == pytest.approx(0.71e9, rel=1e-4) and ends[63][0] == pytest.approx(0.79e9, rel=1e-4)
+    assert ends[0][1] * 1e6 == pytest.approx(15.0) and ends[63][1] * 1e6 == pytest.approx(16.0)
+    # The first run is code 0 as built, the second sets every bit
+    assert "Vt5 t5 0 0.0" in seen["lines"] and seen["runs"][0] == []
+    assert seen["runs"][1] == [f"alter vt{bit} dc=1.8" for bit in range(6)]
+    assert "Xbias vdd iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias" in seen["lines"]
+
+
+def test_trim_ends_needs_the_bias_meter():
+    def build(corner, code, swing, frequencies):
+        return ["Xilfd a b ilfd"], [0.0, 30e-9]
+    with pytest.raises(MeasurementError):
+        divider.trim_ends(CellCorner, build)
