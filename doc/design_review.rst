@@ -375,18 +375,18 @@ which gave D27 to D36. Most belong to work not yet built, and their rows name th
    * - D28
      - The jitter estimate leaves out the divider's bias noise acting through the lock, about 0.38 ps rms by a locked run and the bias cell's ``.noise``.
      - moderate
-     - Not built yet.
-     - ``ilfd_bias_noise`` in ``signoff/pending``.
+     - The model's jitter by source has a row for the divider's bias: the relative tail-current density of a ``.noise`` run of the ring's tails fed from the bias cell, times the lock-phase slope of a locked run with a 1 % step of the ring's bias each way, shaped like reference noise. The phase-noise plot shows it. The source is second in the budget (0.447 ps of 0.786 ps at tt); a filter on the ring's tail gates was not designed.
+     - ``ilfd`` bench ``bias_slope_ps_per_pct`` at the searched codes and both channel ends: -1.856, -1.928 and -1.964 ps/% at tt, ss_hot and ff_cold (commit 14f8d37, extracted divider). ``model`` bench at tt: slope -1.44 ps/%, bias noise 2.654e-3 rms over 10 kHz to 2 MHz, row 0.447 ps, jitter 0.786 ps (commit 5698fc3). ``tests/test_divider.py`` (``test_bias_slopes_with_known_shifts_in_both_signs``, ``test_edge_shift_with_missing_edges_fails``) and ``tests/test_noise_measure.py`` (``test_band_rms_of_a_known_density``, ``test_divider_bias_row_needs_its_density_and_slope``).
    * - D29
      - The divider bias's mismatch (20.4 % sigma as written, 11.8 % with ``mult`` set) is several times the trim's headroom at ss_hot's top channel.
      - serious
-     - Not built yet.
-     - ``sahclk:spec:ilfd_trim_cover_mismatch`` in ``signoff/pending``.
+     - ``mult`` is set with ``m`` on every multiplied device of every cell and of the merged extracted divider. The ``ilfd_trim`` bench gives the cover at codes 0 and 63 on the bias cell in one session a sample. A core at 16 times the area met the row over 20 samples at both corners (2.125 % and 2.577 %) but took 4.8 to 5.9 us to start against the 48-cycle step, so it was not taken; three attempts are in the failure notes.
+     - ``ilfd_trim`` bench, 20 samples at ss_hot and ff_cold: least cover -17.783 % and -1.347 % on the committed cells (commit 2985b89); ``tests/test_divider.py`` (``test_trim_cover_*``, ``test_trim_ends_*``); ``sahclk:spec:ilfd_trim_cover_mismatch`` in ``signoff/pending``.
    * - D30
      - Code 63 at ss_hot is 0.7807 GHz, under the plan's 0.79 GHz, and the README's divider figures describe an earlier bias.
      - moderate
-     - Not built yet.
-     - ``sahclk:spec:ilfd_trim_cover_mismatch`` in ``signoff/pending``.
+     - The divider-alone bench feeds the bias cell's own current at each corner (16.00, 15.52 and 19.04 uA at tt, ss_hot and ff_cold). Code 63 at ss_hot is listed with its figure under the trim row. The README's divider and bias figures come from one run of the final cells.
+     - ``ilfd_trim`` bench at ss_hot nominal: code 63 at 0.7766 GHz, cover 1.116 % (commit 2985b89); ``tests/test_divider.py`` (``test_alone_circuit_feeds_the_bias_cells_current_at_each_corner``); ``sahclk:spec:ilfd_trim_cover_mismatch`` in ``signoff/pending``.
    * - D31
      - No bench steps the band during a run or runs the amplitude loop where its comparator has least headroom.
      - moderate

@@ -731,6 +731,38 @@ Attempts:
 Fix: attempt 2 is kept. The row stays in `signoff/pending` at -6.57 %. A wider lock range at ff and
 125 C, from more swing in the ring, is the next step, as for the crossing of the previous note.
 
+### Bias mismatch wider than the trim (open)
+Cause: with `mult` set with `m` the bias cell's `iref_ilfd` spreads 8.9 % (sigma) at ss_hot and
+13.2 % at ff_cold, and the ring follows it 0.91 % for 1 %. The LVT PMOS mirror of the divider core
+sets most of it (`XMIP2` 8.1 %, `XMIR` 5.7 %, `XMID` 4.8 % alone at tt). The committed cells give
+`cover_pct` 1.116 % at ss_hot nominal, and the least of 20 samples is -17.783 % at ss_hot and
+-1.347 % at ff_cold (`ilfd_trim` bench, commit 2985b89). Attempts, each with 20 samples at both
+corners on the extracted divider:
+1. The core at 16 times the area (`XMIP1` to `XMIP3` w=6 l=8, `XMIR` w=22.6 l=8, `XMID` w=16 l=8)
+   and the output at w=3.0 l=4: sigma 2.7 and 4.0 %, least cover -0.355 % and 4.560 %.
+2. The same with the output at w=3.08: 2.125 % and 2.577 %, which meets the row. The core then
+   needs 4.8 us at tt and 5.9 us at ss_hot to start after enable, against the sequencer's 48-cycle
+   step (about 1.0 us).
+3. As 2 with the NMOS pair and its start-up sense doubled, so the current is nearly flat in
+   temperature: 2.69 % and 8.88 % (scratch copy of the bench that matched signoff's figures on two
+   samples). Its start-up was not run; the core capacitance is that of attempt 2.
+The margins at the two ends add up to what the bias current's ratio between ff_cold and ss_hot
+leaves (1.22 with attempt 2), and the divider alone, with the bias cell's mismatch taken out, still
+spreads code 63 by 2.2 % (its reference diode is one device against forty tail fingers). Three
+sigma beyond 2 % at both ends needs about 29 %, so it is out of reach with this core and ring.
+Fix: not taken. The committed core stays, and the row stays in `signoff/pending`. The next step is
+attempt 2 with a start-up step of 256 reference cycles, which adds about 4.4 us to the 22.9 us lock
+time, or more fingers on the ring's reference device in the layout.
+
+### Enlarged divider core crept to its current
+Cause: at 16 times the area the core's node capacitance grew while its currents stayed, and the
+resistorless loop's gain near its operating point is close to one. After the start-up kick
+released at about two thirds of the final current the core crept for 2 to 3 us.
+Fix: not found. A follower onto `ilfd_rgate` while the kick is on gave 3.85, 4.66 and 3.04 us at
+tt, ss_hot and ff_cold, a kick four times wider 3.75 and 4.55 us, and a later release 2.73 and
+3.43 us (scratch runs of the `bias` bench's enable toggle). The committed core starts in 0.15 to
+0.64 us at every corner and crossing (`bias` bench, commit 2985b89).
+
 ## Divider layout
 
 ### The kit's device generators did not load
@@ -1006,6 +1038,17 @@ Fix: nodes inside the kit's devices stay free.
 Cause: a 100 Mohm resistor held the filter's open DC level so loosely that Newton steps threw
 vctrl far enough to overflow the varactor model.
 Fix: a 100 H inductor sets the DC level, noiseless, a short at DC and under 1 % load at 10 kHz.
+
+### Divider bias steps counted three ways
+Cause: the locked run steps the ring's bias 0, +1 %, 0, -1 %, and the first measurement counted
+every change of level, so the return from +1 % to nominal read as a third case labelled -1 %.
+Fix: only steps away from nominal are cases, and each return sets the next baseline.
+
+### Synthetic bias step split an edge
+Cause: the first test signal stepped the phase of a square wave at one sample, which split one
+edge into three and failed the lock check.
+Fix: the test's phase ramps over 1 ns on a sine, so the crossings interpolate well inside the
+0.02 ps tolerance.
 
 ## Logic
 
