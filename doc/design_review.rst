@@ -370,7 +370,7 @@ which gave D27 to D36. Most belong to work not yet built, and their rows name th
    * - D27
      - The ripple runs start from a preset state, and at ss_hot and 0.4 V with the extracted divider the fitted reference-rate ripple is the tail of a start-up jump (-54.8 dBc against -64.9 dBc with the schematic divider), so the spur figure moves 10 dB with the start state.
      - moderate
-     - Not built yet. Ripple runs from a settled line and the searched code, run until the drift is under a bound, and two windows that must agree within 1 dB. The runs' length is now a count of reference cycles of its own (four), since three let the start transient into the fit.
+     - Not taken. A settled start (searched code, held first cycle, drift bound, two windows within 1 dB) met at tt but its windows differed by 1.34 to 2.70 dB at ss_hot and 1.10 dB at ff_cold, so the bench would fail there; three attempts are in the failure notes. The jump itself was not reproduced on these cells (61.9 uV at ss_hot, 0.4 V). The runs' length stays a count of reference cycles (four).
      - ``spur_start_state`` in ``signoff/pending``; ``tests/test_pump.py`` (``ripple_stop``).
    * - D28
      - The jitter estimate leaves out the divider's bias noise acting through the lock, about 0.38 ps rms by a locked run and the bias cell's ``.noise``.

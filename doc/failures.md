@@ -549,6 +549,35 @@ asserted and is off otherwise. With the first on `upd_mid` alone the worst moved
 1.788 and 1.923 V at tt, ss_hot and ff_cold and 1.731 to 1.917 V at the four crossings (`hold`
 bench, schematic, commit 137a70e).
 
+### Spur figure from a preset start (open)
+Cause: the ripple runs start from preset states and fit the last two of four reference cycles, so
+the fitted reference tone can hold the tail of the start (D27). On these cells the 0.715 V jump of
+the review was not reproduced: at ss_hot and 0.4 V with the extracted divider the line rises about
+20 mV in the first 4 ns as the tank starts, and the bench gives 61.9 uV (commit d32bd2f). Refitted
+over two and three periods the same tables give 61.9 and 132.4 uV, 6.6 dB apart. Attempts, each
+with the divider at its searched code and the filter's input held through the first cycle, the
+line preset from R2 times the pump current, and runs of one ngspice session that stop once the
+change of the line's drift over the last two periods is under 100 uV (at most six cycles):
+1. Last-cycle charges against both windows' phasors: ss_hot 0.4 V 26.4 and 29.4 uV (0.94 dB), tt
+   0.4 V 41.8 and 50.4 uV (1.63 dB), refitted from runs that stopped on a varactor model error in
+   an `op` between runs.
+2. Each window's phasor paired with the charge over the same window, runs 20 ps either side of the
+   held-output null: tt within 0.44 dB at every point (-75.28 dBc), ss_hot 1.34 and 2.70 dB at
+   0.4 and 0.85 V, ff_cold 1.10 dB at 0.4 V (`pfdcp` bench of the settled start, extracted divider).
+3. The second run placed at the null that the first run's charge predicts: ss_hot 0.4 V 2.45 dB,
+   since the held-output slope is steeper than the filter's and the null became an extrapolation.
+Fix: not taken, since the bench would fail its 1 dB check at ss_hot and ff_cold and leave the
+static phase error there unjudged. At zero charge only 15 to 45 uV are left, a small difference of
+phasors of 300 to 1200 uV, while the pump's charge drifts 0.5 to 1 fC a cycle for about a
+microsecond as its source gates settle. Listed as `spur_start_state`.
+
+### Divider presets on port names
+Cause: `loop.STATE` presets `xpll.xilfd.outp` and `xpll.xilfd.outn`, which are the cell's ports
+(`divp` and `divn` above it), so ngspice ignores both in every deck with either divider.
+Fix: not made. The ring locks within the first reference cycle without them (divided frequency
+within 0.05 % of half the tank's over the first 20 ns at ss_hot), and the `loop`, `model` and
+`ilfd` benches that share the presets were not run again.
+
 ## Detector
 
 ### On-time of 760 ps
