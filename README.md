@@ -128,14 +128,18 @@ synchroniser. A path with no timeout but with a confirmed end code, flat counts 
 acquisition would take 1491 cycles, 32.6 us at 45.8 MHz, beyond the row, and a path with a
 timeout longer still; none of them occurred.
 
-Jitter at tt by source, in ps rms (`model` bench at tt of commit 41ba34f, model with simulated
+Jitter at tt by source, in ps rms (`model` bench at tt of commit 5698fc3, model with simulated
 device noise on the schematic blocks and the extracted divider): detector and pump with their
-input buffers 0.30, filter resistors 0.11, oscillator 0.10, dividers 0.54, bias 0.09, output
-buffer 0.03, 0.65 in all. The dividers' share rose from 0.35 ps in the CI run of commit deb2b51
-when the divide-by-16 moved to its local rail, whose smaller swing gives slower edges. Power at tt
-by block from the same run, in mA from 1.8 V, with both dividers at the trim code the search ends
-on and the bias cell feeding the divider's reference: oscillator 5.15, output buffer 3.86,
-divide-by-2 1.86, divide-by-16 0.30, pump 1.45, detector 0.06, bias 0.15, 23.11 mW in all.
+input buffers 0.30, filter resistors 0.11, oscillator 0.10, dividers 0.54, bias 0.09, the
+divide-by-2's bias acting through its lock phase 0.45, output buffer 0.03, 0.79 in all. The
+divide-by-2's row is the relative noise of the ring's tail current (2.65e-3 rms over 10 kHz to
+2 MHz, 86 % from the bias cell's core and 14 % from the ring's reference device) times the lock
+phase's slope against that current (-1.44 ps for 1 %, from locked runs with a 1 % bias step each
+way at the searched codes), shaped like reference noise by the loop. At the `ilfd` bench's least
+tank swing the slope is up to -1.96 ps for 1 % (ff_cold), which would make the row about 0.58 ps.
+Power at tt by block from the same run, in mA from 1.8 V, with both dividers at the trim code the
+search ends on and the bias cell feeding the divider's reference: oscillator 5.15, output buffer
+3.86, divide-by-2 1.86, divide-by-16 0.30, pump 1.45, detector 0.06, bias 0.15, 23.11 mW in all.
 
 Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`), which no row of the
 specification holds. The divider's rows and its device voltage come from the `ilfd` runs of commit
@@ -232,23 +236,33 @@ The extraction adds 61 to 67 fF to each ring node, 6.6 fF of it between outp and
 it, is 11,684 um2 (about 183 by 64 um); it is reported, not binding. `doc/ilfd_layout.png` is
 drawn from the GDS by `doc/plots/layout.py`.
 
-The divider's own bench on the schematic and on the extracted layout, commit b65469e
-(`signoff sim signoff/ilfd.toml ilfd --corner C --samples 0`, with `--schematic` for the
-schematic). The extraction slows the ring by 7 to 9 %, so the search settles about ten codes
-higher, on more tail current, and the lock range at ff_cold widens:
+The divider's own bench on the extracted layout alone, fed the bias cell's `iref_ilfd` at each
+corner as the `bias` bench measures it (`signoff sim signoff/ilfd.toml ilfd --corner C --samples 0`,
+commit 2985b89):
 
-| Figure | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
-|---|---|---|---|---|---|---|
-| Codes the search selects at 45.8 MHz | 13 to 14 | 23 to 24 | 15 to 17 | 24 to 26 | 6 to 8 | 20 to 22 |
-| Codes the search selects at 48.0 MHz | 18 to 20 | 28 to 30 | 21 to 22 | 29 to 31 | 12 to 14 | 24 to 26 |
-| Free-running at codes 0 and 63 (GHz) | 0.651, 1.132 | 0.608, 1.034 | 0.634, 1.101 | 0.598, 1.018 | 0.701, 1.219 | 0.648, 1.089 |
-| Least lock range beyond the channel (%) | 15 or more | 15 or more | 15 or more | 15 or more | 4.50 | 9.35 |
-| Current (mA) | 1.88 | 2.02 | 1.85 | 1.96 | 1.83 | 2.03 |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Bias (uA) | 16.00 | 15.52 | 19.04 |
+| Codes the search selects at 45.8 MHz | 46 to 48 | 55 to 56 | 24 to 26 |
+| Codes the search selects at 48.0 MHz | 52 to 54 | 60 to 62 | 29 to 30 |
+| Free-running at codes 0 and 63 (GHz) | 0.5028, 0.8380 | 0.4762, 0.7757 | 0.6232, 1.0429 |
+| Least lock range beyond the channel (%) | 15 or more | 15 or more | 10.92 |
+| Current (mA) | 1.92 | 1.86 | 2.00 |
 
 "15 or more" means every searchable code at both swings held lock to the end of the walk, 15 %
-past each end of the channel. In the loop (`ilfd` bench, extracted), where the bias cell feeds
-the divider and the tank drives it, the search selects codes 23 to 29 at tt, 12 to 20 at ss_hot
-and 22 to 28 at ff_cold.
+past each end of the channel. On the schematic the ring runs 7 to 9 % faster (runs of commit
+b65469e on an ideal 20 uA).
+
+## Divider trim cover
+
+Bench `ilfd_trim` (`benches/ilfd_trim.py`) runs the extracted divider free at codes 0 and 63 in one
+ngspice session, fed by the bias cell and loaded as in the loop, so both codes of a mismatch sample
+see the same devices. `cover_pct` is the lesser of code 63's margin over 768 MHz (16 times 48.0 MHz)
+and code 0's margin under 732.8 MHz (16 times 45.8 MHz), in percent. Its row, at least 2 % over 20
+samples at ss_hot and at ff_cold, is not met. The nominal cover is 1.116 % at ss_hot and 14.972 % at
+ff_cold, and the least of 20 samples is -17.783 % and -1.347 % (commit 2985b89). A divider core of
+16 times the area meets the row but takes 4.8 to 5.9 us to start, against the sequencer's 48-cycle
+step. The attempts are in `doc/failures.md`.
 
 ## Divider drift over temperature
 
