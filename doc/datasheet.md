@@ -291,8 +291,9 @@ dividers behavioural and fitted to their benches, clean-clone CI run of commit d
 
 ![Phase noise by source](phase_noise.png)
 
-The output's phase noise at tt by source (`model` bench, clean-clone CI run of commit deb2b51, an estimate
-from simulated device noise, drawn by `doc/plots/phase_noise.py`). The shaded band is the specification's 10 kHz to 20 MHz.
+The output's phase noise at tt by source (`model` bench at tt of commit 5698fc3, an estimate
+from simulated device noise, drawn by `doc/plots/phase_noise.py`). The divide-by-2's bias, acting through its lock phase, is
+the second source after the dividers' edges. The shaded band is the specification's 10 kHz to 20 MHz.
 
 ![Layout of the divide-by-2](ilfd_layout.png)
 
@@ -315,6 +316,10 @@ binding.
   detector with a faster clear reaches 1.949 V there (`pfdcp` bench, schematic, a cell not yet
   committed) but has not yet run at every crossing, with
   mismatch or in the loop, so it is not in the design.
-- The divider's bias is not yet sized for matching against its trim's headroom, and the jitter
-  leaves out the divider's bias noise acting through the lock.
+- The divide-by-2's trim does not cover the channel over mismatch. Its bias spreads 8.9 % (sigma)
+  at ss_hot, and the least of 20 samples leaves code 63 17.8 % short of 768 MHz there
+  (`ilfd_trim` bench). A core of 16 times the area meets the row but starts too slowly for the
+  sequencer's 48-cycle step.
+- The reference spur is taken from runs that start from preset states. A settled start whose two
+  fit windows agree within 1 dB was built, and it did not agree at ss_hot and ff_cold.
 - The quadrature output and the drawn oscillator core are not built yet.
