@@ -19,6 +19,8 @@ FIGURES = {
               "pump_device_voltage_max_v", "device_voltage_max_v"],
     "hold": ["hold_error_mv", "hold_error_counts", "hold_settle_us", "hold_settle_margin_us", "hold_time_constant_us",
              "release_step_mv", "hold_share", "device_voltage_max_v"],
+    "ilfd_trim": ["free_running_code0_ghz", "free_running_code63_ghz", "iref_ilfd_code0_ua", "code0_margin_pct",
+                  "code63_margin_pct", "cover_pct"],
     "ilfd": ["code_low_45p8mhz", "code_high_48p0mhz", "free_running_code0_ghz", "free_running_code63_ghz",
              "lock_low_ghz", "lock_high_ghz", "tank_swing_min_v", "tank_swing_max_v", "device_voltage_max_v"],
 }

@@ -36,7 +36,7 @@ Runs of commit a5bf92c.
 
 ## bias
 
-Runs of commit 39e70f8.
+Runs of commit 2985b89.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ Runs of commit 39e70f8.
 | iref_buf_ua | 18.597 | 21.607 | 23.490 | 17.321 |
 | start_ramp1us_ok | 1 | 1 | 1 | 1 |
 | start_ramp100us_ok | 1 | 1 | 1 | 1 |
-| start_enable_us | 1.286 | 0.881 | 1.053 | 0.685 |
+| start_enable_us | 1.285 | 0.879 | 1.053 | 0.685 |
 | start_enable_ok | 1 | 1 | 1 | 1 |
 | device_voltage_max_v | 1.7691 | 1.7568 | 1.7304 | 1.9100 |
 
@@ -99,6 +99,19 @@ Runs of commit 137a70e.
 | release_step_mv | -0.0460 | 0.5944 | 0.0578 | -0.0459 |
 | hold_share | 0.47144 | 0.47218 | 0.47190 | 0.47146 |
 | device_voltage_max_v | 1.7314 | 1.7936 | 1.7958 | 1.9173 |
+
+## ilfd_trim
+
+Runs of commit 2985b89.
+
+| Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| free_running_code0_ghz | 0.4962 | 0.7097 | 0.4767 | 0.6230 |
+| free_running_code63_ghz | 0.8237 | 0.9678 | 0.7789 | 1.0400 |
+| iref_ilfd_code0_ua | 16.124 | 16.549 | 15.531 | 19.036 |
+| code0_margin_pct | 32.293 | 3.146 | 34.945 | 14.979 |
+| code63_margin_pct | 7.259 | 26.020 | 1.425 | 35.419 |
+| cover_pct | 7.259 | 3.146 | 1.425 | 14.979 |
 
 ## ilfd
 
