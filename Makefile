@@ -54,7 +54,7 @@ mismatch: extract
 # make crossings CROSSING_BENCHES="bias vco ilfd". Each run folder keeps the commit it ran on, so
 # the sources must be committed first.
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
-CROSSING_BENCHES ?= vco bias tspc16 outbuf pfdcp hold ilfd
+CROSSING_BENCHES ?= vco bias tspc16 outbuf pfdcp hold ilfd ilfd_trim
 crossings: extract
 	git diff --quiet HEAD -- cells layout benches sahclk model signoff || { echo "commit the sources before the crossing runs"; exit 1; }
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
