@@ -24,90 +24,61 @@ reference rate runs both calibrations, detects lock and its loss, and holds the 
 
 ## Results
 
-Every row below comes from the clean-clone CI run of commit deb2b51 (`.ci/run`, empty HOME, the
-locked files beside it), which ended SIGNOFF PASS for `signoff/ilfd.toml` and met 24 of the 25 rows
-of `signoff/sahclk.toml`, with every planted fault caught. The 25th, the static phase error over 20
-mismatch samples, had 19 values: sample 8 stopped at its first time step. The PTAT core's faster
-start-up of that commit was the cause (the same deck ran through with it put back), and it was put
-back after that run, so the final cells differ from that run's only in a start-up that is off once
-the bias has started (`doc/failures.md`); the 20 samples on the final cells are in the paragraph
-after the table. The `ilfd`, `model` and `loop` benches simulate the extracted divider with every other
-block on its schematic, and the loop model is fitted to the same blocks. The `logic` bench ran the
-RTL on the plant parameters measured on that commit's blocks. The flow's rows equal those of the
-`flow` bench run of commit 5ff3fad. `doc/datasheet.md` gives the same rows with their margins.
+Every row below comes from the clean-clone CI run of commit 22cbe96 (`.ci/run`, empty HOME, the
+locked files beside it, 65 minutes). It ended SIGNOFF PASS for `signoff/ilfd.toml`. In
+`signoff/sahclk.toml` every built row was met but the divider's trim cover over mismatch, which
+stands in `signoff/pending` with the quadrature rows that are not built yet, and the run ended
+SIGNOFF FAIL on its planted faults. The logic and oscillator faults were caught, but the pump's
+fault patch no longer applied once `mult` was added to the lines it changes, so that fault was
+never planted. The patch was mended, and a test now checks that every fault patch applies. The `ilfd`,
+`ilfd_trim`, `model` and `loop` benches simulate the extracted divider with every other block on
+its schematic, and the loop model is fitted to the same blocks. The `logic` bench ran the RTL on
+the plant parameters measured on that commit's blocks. `doc/datasheet.md` gives the same rows with
+their margins.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.4656 | 1.2981 | 1.2801 | 1.3189 | `vco` bench, schematic | met |
-| Highest frequency covered (GHz) | at least 1.536 | 1.7022 | 1.6911 | 1.6995 | `vco` bench, schematic | met |
-| Least overlap of adjacent bands (%) | at least 0 | 9.09 | 7.86 | 9.30 | `vco` bench, schematic | met |
+| Lowest frequency covered (GHz) | at most 1.4656 | 1.2989 | 1.2812 | 1.3195 | `vco` bench, schematic | met |
+| Highest frequency covered (GHz) | at least 1.536 | 1.7064 | 1.6942 | 1.7034 | `vco` bench, schematic | met |
+| Least overlap of adjacent bands (%) | at least 0 | 9.13 | 7.84 | 9.40 | `vco` bench, schematic | met |
 | Divider lock, lowest input (GHz) | at most 1.4509 | 1.4331 or lower | 1.4331 or lower | 1.4331 or lower | `ilfd` bench, extracted divider | met |
 | Divider lock, highest input (GHz) | at least 1.5514 | 1.5755 or higher | 1.5755 or higher | 1.5755 or higher | `ilfd` bench, extracted divider | met |
-| Divider alone, least lock range beyond the channel (%) | at least 1 | 15 or more | 15 or more | 9.35 | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone | met |
-| Static phase error (ps) | at most 50 | 13.0 | 6.7 | 13.9 | `pfdcp` bench, schematic | met |
-| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 19 of 20 samples | | | `pfdcp` bench, schematic | no value in this run |
-| Reference spur (dBc) | at most -40 (stretch -45) | -64.4 | -64.0 | -66.5 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
-| Loop bandwidth, least (MHz) | at least 1.5 | 1.97 | 2.22 | 1.70 | `model` bench, model | met |
-| Loop bandwidth, largest (MHz) | at most 4 | 2.25 | 2.64 | 1.97 | `model` bench, model | met |
-| Phase margin, least (degrees) | at least 50 | 60.3 | 59.5 | 57.6 | `model` bench, model | met |
+| Divider alone, least lock range beyond the channel (%) | at least 1 | 15 or more | 15 or more | 10.92 | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone on the bias cell's current | met |
+| Divider trim cover, least of 20 mismatch samples (%) | at least 2 | | -17.78 | -1.35 | `ilfd_trim` bench, extracted divider on the bias cell | not met |
+| Static phase error (ps) | at most 50 | 5.56 | 20.09 | 7.61 | `pfdcp` bench, schematic | met |
+| Static phase error, 20 mismatch samples at tt (ps) | at most 50 | 22.9 (0.6 to 22.9) | | | `pfdcp` bench, schematic | met |
+| Reference spur (dBc) | at most -40 (stretch -45) | -71.11 | -74.56 | -71.21 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
+| Loop bandwidth, least (MHz) | at least 1.5 | 2.08 | 2.28 | 1.91 | `model` bench, model | met |
+| Loop bandwidth, largest (MHz) | at most 4 | 2.35 | 2.61 | 2.15 | `model` bench, model | met |
+| Phase margin, least (degrees) | at least 50 | 55.97 | 54.58 | 54.91 | `model` bench, model | met |
 | Lock time from enable, worst channel and path (us) | at most 30 | 22.5 | 22.9 | 22.5 | `model` bench, model of every path of the sequencer | met |
-| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.50 | | | `model` bench, model with simulated device noise | met, stretch met |
-| Power (mW) | at most 36 | 22.7 | | | `model` bench, block currents with the divider extracted at its searched code | met |
-| Transistor loop at tt, largest edge error over ten cycles (ps) | at most 100 | 34.7 | | | `loop` bench, ten cycles on transistors, extracted divider | met |
-| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 34.7 | 31.3 | 35.1 | `loop` bench, ten cycles on transistors, extracted divider | met |
-| Settling time, settling run against the model (%) | at most 20 | 5.1 (874 against 832 ns) | 2.9 (729 against 708 ns) | 5.1 (895 against 852 ns) | `loop` bench settling run, extracted divider, and model | met |
-| Overshoot, settling run against the model (%) | at most 20 | 6.8 (17.3 against 16.2 %) | 0.1 (10.1 against 10.1 %) | 4.0 (24.8 against 23.8 %) | `loop` bench settling run, extracted divider, and model | met |
-| Logic bench failures | 0 | 0 of 108 | | | `logic` bench, RTL in Icarus with the plant | met |
+| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.79 | | | `model` bench, model with simulated device noise | met, stretch met |
+| Power (mW) | at most 36 | 23.1 | | | `model` bench, block currents with the divider extracted at its searched code | met |
+| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 32.73 | 30.18 | 32.47 | `loop` bench, ten cycles on transistors, extracted divider | met |
+| Settling time, settling run against the model (%) | at most 20 | 7.9 (873 against 786 ns) | 0.0 (708 against 708 ns) | 11.1 (874 against 810 ns) | `loop` bench settling run, extracted divider, and model | met |
+| Overshoot, settling run against the model (%) | at most 20 | 5.9 | 3.1 | 5.9 | `loop` bench settling run, extracted divider, and model | met |
+| Logic bench failures | 0 | 0 of 114 | | | `logic` bench, RTL in Icarus with the plant | met |
 | Unknown outputs after reset | 0 | 0 | | | `logic` bench, RTL in Icarus | met |
 | Logic's routing and antenna violations | 0 | 0 | | | `flow` bench, the logic's routed layout | met |
 | Logic's setup slack at the slow corner, worse of ss at 100 and -40 C, 5 % derate (ns) | at least 0 | +0.682 | | | `flow` bench, same run | met |
 | Logic's hold slack at the slow corner, worse of ss at 100 and -40 C, 5 % derate (ns) | at least 0 | +0.233 | | | `flow` bench, same run | met |
 | Logic's setup slack at the fast corner, 5 % derate (ns) | at least 0 | +5.079 | | | `flow` bench, same run | met |
 | Logic's hold slack at the fast corner, 5 % derate (ns) | at least 0 | +0.161 | | | `flow` bench, same run | met |
+| Quadrature phase error, duty cycle | | | | | not built | not built |
 
-Three cells changed after that run, and their figures come from the benches' own runs until a
-whole sign-off of them is recorded here. The oscillator's varactor wells are fed through 500 ohm
-from a control pin decoupled by 1 pF (commit e8739d9). With it the `model` bench gives a least
-phase margin of 56.95, 55.58 and 55.51 degrees at tt, ss_hot and ff_cold, bandwidths of 1.97 to
-2.22, 2.21 to 2.53 and 1.75 to 1.96 MHz, lock in 22.51, 22.90 and 22.51 us, 0.49 ps of jitter and
-22.85 mW at tt, and the `loop` bench at tt a largest edge error of 36.4 ps and settling and
-overshoot within 7.7 and 7.5 % of the model. The pump's hold is now a switched 1.9 kohm divider
-(commit b3c55cf), and its down driver's turn-off pull-up is 3.5 um (commit 49cd11d), which gives
-static phase errors of 5.5, 19.8 and 6.9 ps at tt, ss_hot and ff_cold and a spur of -55.3 dBc at
-ss_hot (`pfdcp` bench, schematic). The logic plant's parameters were measured again on these cells
-(commit 79971c4), and the `logic` bench on them gave 0 failures in 114 cases with no unknown output
-after reset. The clean-clone CI run of commit 4cf111e (`.ci/run` with an empty HOME, 88 minutes)
-ended SIGNOFF PASS for `signoff/ilfd.toml`. In `signoff/sahclk.toml` every built row was met but
-the logic bench, whose plant parameters were then still those of the earlier cells (three
-stale-parameter failures, so the logic's planted fault could not be judged either). That run gave
-a least phase margin of 54.97 degrees (ss_hot), bandwidths of 1.91 to 2.61 MHz, largest edge
-errors of 29.9 to 32.3 ps in the transistor loop, settling and overshoot within 11.1 and 7.5 % of
-the model, static phase errors of 5.5 to 20.1 ps and 1.9 to 29.5 ps over the 20 mismatch samples,
-a worst spur of -56.0 dBc, 0.50 ps of jitter and 22.77 mW at tt, and caught the pump and
-oscillator faults. On commit 79971c4 the logic fault gives 78 failures of 114 cases (`signoff
-sim`, logic bench alone).
-
-The clean-clone CI run of commit 7f81364 (`.ci/run` with an empty HOME, 80 minutes), with the
-divide-by-16 on its clamp rail, the pump's hold restores and the plant parameters measured again,
-ended SIGNOFF PASS for `signoff/ilfd.toml` and caught all three faults of `signoff/sahclk.toml`.
-Every built row was met except the static phase error over 20 mismatch samples, whose sample 8
-stopped on a non-physical operating point after the bench's `reset` (the other 19 gave 1.91 to
-25.26 ps; `signoff/pending` and `doc/failures.md`). It gave a least phase margin of 54.58 degrees,
-bandwidths of 1.91 to 2.61 MHz, edge errors of 30.18 to 32.73 ps in the transistor loop, static
-phase errors of 5.57 to 20.09 ps, a worst spur of -71.11 dBc, 0.6464 ps of jitter, 23.11 mW and a
-lock time of at most 22.9 us. No whole CI run of the final commit is recorded here.
-
-On the cells of commit 39e70f8, with the PTAT core's first start-up, the `pfdcp` bench's 20 mismatch samples at
-tt (`signoff sim signoff/sahclk.toml pfdcp --corner tt --samples 20`, cells of commit 39e70f8) all
-ran through and gave 3.50 to 39.83 ps of static phase error, sample 8 18.99 ps, against the
-specification's 50 ps. That is a `signoff sim` run, not the whole sign-off.
+The transistor loop's row at tt alone is the same run's 32.73 ps. The static phase error's
+mismatch samples are judged with `mult` set on the pump's devices, so a device of many fingers
+draws its own averaged mismatch. Before that, in the runs of commit 825cf16, they gave 1.90 to
+25.26 ps. The commits after 22cbe96 change only documents, `doc/corners.py` and the Makefile's
+list of crossing benches.
 
 The divider's edges are walked from the channel out to 1.4331 and 1.5755 GHz, the lock range that
 the search's error asks for, and every searchable code at both swings held lock to both ends, so
 "or lower" and "or higher" mean the divider was still locked at the end of the walk. On its own
-(20 uA of bias, the TSPC input and route as load, 0.9 and 1.5 V through the tank's resistance) the
-divider is walked 15 % past each end of the channel, and at tt and ss_hot every searchable code
-held to both ends of that walk. At ff_cold its low edge is 1.3286 GHz, 9.35 % below 1.4656 GHz. The bandwidth
+(the bias cell's current at each corner, the TSPC input and route as load, 0.9 and 1.5 V through
+the tank's resistance) the divider is walked 15 % past each end of the channel, and at tt and
+ss_hot every searchable code held to both ends of that walk. At ff_cold its low edge is
+1.3056 GHz, 10.92 % below 1.4656 GHz. The bandwidth
 is the open loop's unity-gain frequency over every band and channel that the loop can lock at (the
 closed loop's -3 dB frequency is 3.3 to 3.9 MHz at tt). Jitter is an estimate from simulated
 device noise, since ngspice has no periodic noise analysis and its devices are silent in
@@ -128,7 +99,7 @@ synchroniser. A path with no timeout but with a confirmed end code, flat counts 
 acquisition would take 1491 cycles, 32.6 us at 45.8 MHz, beyond the row, and a path with a
 timeout longer still; none of them occurred.
 
-Jitter at tt by source, in ps rms (`model` bench at tt of commit 5698fc3, model with simulated
+Jitter at tt by source, in ps rms (`model` bench at tt of the CI run of commit 22cbe96, model with simulated
 device noise on the schematic blocks and the extracted divider): detector and pump with their
 input buffers 0.30, filter resistors 0.11, oscillator 0.10, dividers 0.54, bias 0.09, the
 divide-by-2's bias acting through its lock phase 0.45, output buffer 0.03, 0.79 in all. The
@@ -142,8 +113,8 @@ search ends on and the bias cell feeding the divider's reference: oscillator 5.1
 3.86, divide-by-2 1.86, divide-by-16 0.30, pump 1.45, detector 0.06, bias 0.15, 23.11 mW in all.
 
 Other figures, from the benches' own runs (`make bench BENCH=... CORNER=...`), which no row of the
-specification holds. The divider's rows and its device voltage come from the `ilfd` runs of commit
-b65469e on the extracted divider, and the control voltage and the wait from the `model` bench of
+specification holds. A row that names a run comes from that run. The divider's device voltage
+comes from the `ilfd` runs of commit b65469e on the extracted divider, and the control voltage and the wait from the `model` bench of
 the CI run of commit 860fd36, also on the extracted divider. The detector's device voltage comes
 from runs of commit 25aae2f, the others from runs on the cells of commit da941ac, which commit
 25aae2f left unchanged in these figures (the `vco` bench equal to the fifth digit, the `bias`
@@ -155,11 +126,11 @@ bench's iref_cp again 20.0, 17.1 and 23.7 uA), all on the schematic:
 | Band step, largest (%) | 2.46 | 2.79 | 2.14 | at most 2.5 |
 | Kvco, least to largest half-window slope (MHz/V) | 149 to 252 | 131 to 233 | 142 to 273 | at least 130 |
 | Control voltage at lock over channels (V), from the `model` bench runs above | 0.70 to 0.89 | 0.63 to 0.84 | 0.76 to 0.94 | inside 0.4 to 1.3 |
-| Divider free-running at codes 0 and 63 (GHz), extracted divider | 0.610, 1.043 | 0.655, 1.162 | 0.638, 1.067 | 63 over 0.79 at ss_hot, 0 under 0.71 at ff_cold |
-| Divider current (mA), extracted divider | 2.00 | 1.96 | 2.01 | 2.5 |
+| Divider free-running at codes 0 and 63 (GHz), extracted divider, `ilfd` bench of the CI run of commit 22cbe96 | 0.5033, 0.8396 | 0.4778, 0.7830 | 0.6248, 1.0424 | 63 over 0.79 at ss_hot, 0 under 0.71 at ff_cold |
+| Divider current (mA), extracted divider, same run | 1.91 | 1.86 | 1.99 | 2.5 |
 | Output buffer swing, least peak-to-peak at the converter's load (V) | 1.20 | 1.10 | 1.24 | at least 0.8 |
 | Divide-by-16, highest input divided (GHz), `tspc16` bench of commit af9761f | 1.4 | 1.4 | 1.4 | 1.4 |
-| Bias outputs iref_cp, iref_vco, iref_ilfd (uA) | 20.0, 49.2, 20.0 | 17.1, 53.3, 21.7 | 23.7, 47.9, 19.6 | |
+| Bias outputs iref_cp, iref_vco, iref_ilfd (uA), `bias` bench of commit 2985b89 | 20.0, 49.2, 16.0 | 17.1, 53.3, 15.5 | 23.7, 47.9, 19.0 | |
 | Largest device voltage: vco, ilfd, pfd (V) | 1.54, 1.83, 2.15 | 1.57, 1.75, 2.01 | 1.64, 1.91, 2.29 | at most 1.95 |
 | Largest device voltage and current at 0.75 GHz of the divide-by-16, `tspc16` bench of commit af9761f (V, mA) | 1.8456, 0.302 | 1.7468, 0.256 | 1.9426, 0.377 | at most 1.95 |
 | Oscillator after `vco_en` rises, wait to an eighth of a band count (us), `model` bench | 0.09 | 0.09 | 0.09 | under the logic's 48 cycles |
@@ -251,7 +222,9 @@ commit 2985b89):
 
 "15 or more" means every searchable code at both swings held lock to the end of the walk, 15 %
 past each end of the channel. On the schematic the ring runs 7 to 9 % faster (runs of commit
-b65469e on an ideal 20 uA).
+b65469e on an ideal 20 uA). In the loop (`ilfd` bench, extracted), where the bias cell feeds the
+divider and the tank drives it, the search selects codes 46 to 54 at tt, 54 to 61 at ss_hot and 24
+to 30 at ff_cold (CI run of commit 22cbe96).
 
 ## Divider trim cover
 

@@ -154,44 +154,47 @@ every band, channel and control point that it runs, and the margin is the least 
 corners, in the row's unit. Rows held at tt alone are specified there. The logic's and the flow's
 benches run once, the flow at its own slow and fast library corners, so their rows stand under
 tt. The table is written by `doc/datasheet.py` from the `spec/values.csv` of both configurations
-in the clean-clone CI run of commit deb2b51 (SIGNOFF PASS for `signoff/ilfd.toml`; for
-`signoff/sahclk.toml` 24 of 25 rows, since mismatch sample 8 of the `pfdcp` bench at tt stopped at
-its first time step. The same deck ran through once the PTAT core's first start-up was put back,
-as it is now (`doc/failures.md`). The final cells differ from that run's only in that start-up, which is off
-once the bias has started. On the final cells the 20 samples all ran through and gave 3.50 to
-39.83 ps (`signoff sim` of the `pfdcp` bench at tt with 20 samples, cells of commit 39e70f8). The plots and the power table below come from the same run.
+in the clean-clone CI run of commit 22cbe96. That run ended SIGNOFF PASS for `signoff/ilfd.toml`,
+and in `signoff/sahclk.toml` every built row was met but the divider's trim cover over mismatch
+(its pump fault could not be planted, which the README describes).
+The power table below comes from the same run, and the plots name their own runs.
 
 <!-- rows: start -->
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.298 | 1.28 | 1.319 | 0.1467 GHz | `vco` bench, schematic, clean-clone CI run of commit deb2b51 |
-| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.702 | 1.691 | 1.699 | 0.1551 GHz | `vco` bench, schematic, clean-clone CI run of commit deb2b51 |
-| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 9.093 | 7.862 | 9.297 | 7.862 % | `vco` bench, schematic, clean-clone CI run of commit deb2b51 |
-| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.433 | 1.433 | 1.433 | 0.0178 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit deb2b51 |
-| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.575 | 1.575 | 1.575 | 0.0241 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit deb2b51 |
-| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 13 | 6.69 | 13.9 | 36.1 ps | `pfdcp` bench, schematic, clean-clone CI run of commit deb2b51 |
-| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps |  |  |  | no figure in this run | `pfdcp` bench, schematic, clean-clone CI run of commit deb2b51, worst of 20 mismatch samples |
-| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -64.36 | -63.99 | -66.48 | 23.99 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit deb2b51 |
-| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -64.36 | -63.99 | -66.48 | 18.99 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit deb2b51 |
-| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 1.967 | 2.22 | 1.695 | 0.195 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
-| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.25 | 2.642 | 1.966 | 1.358 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
-| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 60.27 | 59.48 | 57.62 | 7.62 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
-| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.9 | 22.51 | 7.104 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
-| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.4979 |  |  | 1.002 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
-| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.4979 |  |  | 0.7021 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit deb2b51 |
-| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 22.7 |  |  | 13.3 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit deb2b51 |
-| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 34.74 |  |  | 65.26 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit deb2b51 |
-| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 34.74 | 31.29 | 35.09 | 64.91 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit deb2b51 |
-| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 5.13 | 2.94 | 5.13 | 14.87 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit deb2b51 |
-| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 6.77 | 0.09 | 3.97 | 13.23 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit deb2b51 |
-| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit deb2b51 |
-| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit deb2b51 |
-| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit deb2b51 |
-| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 0.6822 |  |  | 0.6822 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit deb2b51 |
-| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.2334 |  |  | 0.2334 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit deb2b51 |
-| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.079 |  |  | 5.079 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit deb2b51 |
-| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1609 |  |  | 0.1609 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit deb2b51 |
-| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 15 | 9.345 | 8.345 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit deb2b51 |
+| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.299 | 1.281 | 1.319 | 0.1461 GHz | `vco` bench, schematic, clean-clone CI run of commit 22cbe96 |
+| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.706 | 1.694 | 1.703 | 0.1582 GHz | `vco` bench, schematic, clean-clone CI run of commit 22cbe96 |
+| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 9.13 | 7.842 | 9.396 | 7.842 % | `vco` bench, schematic, clean-clone CI run of commit 22cbe96 |
+| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.433 | 1.433 | 1.433 | 0.0178 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit 22cbe96 |
+| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.575 | 1.575 | 1.575 | 0.0241 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit 22cbe96 |
+| Least margin of the divider's free-running range beyond what the reference range needs, code 63 over 768 MHz and code 0 under 732.8 MHz, nominal and in the mismatch run (extracted divider on its bias cell) (`ilfd_trim_cover_mismatch`) | at least 2 % |  | -17.78 | -1.347 | -19.78 % (missed) | `ilfd_trim` bench, clean-clone CI run of commit 22cbe96, worst of 20 mismatch samples |
+| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 5.56 | 20.09 | 7.61 | 29.91 ps | `pfdcp` bench, schematic, clean-clone CI run of commit 22cbe96 |
+| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps | 22.9 |  |  | 27.1 ps | `pfdcp` bench, schematic, clean-clone CI run of commit 22cbe96, worst of 20 mismatch samples |
+| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -71.11 | -74.56 | -71.21 | 31.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit 22cbe96 |
+| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -71.11 | -74.56 | -71.21 | 26.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit 22cbe96 |
+| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 2.083 | 2.283 | 1.911 | 0.4107 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
+| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.345 | 2.61 | 2.15 | 1.39 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
+| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 55.97 | 54.58 | 54.91 | 4.58 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
+| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.9 | 22.51 | 7.104 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
+| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.7859 |  |  | 0.7141 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
+| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.7859 |  |  | 0.4141 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
+| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 23.11 |  |  | 12.89 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit 22cbe96 |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 32.73 |  |  | 67.27 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 22cbe96 |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 32.73 | 30.18 | 32.47 | 67.27 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 22cbe96 |
+| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 7.89 | 0 | 11.11 | 8.89 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 22cbe96 |
+| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 5.85 | 3.1 | 5.93 | 14.07 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 22cbe96 |
+| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit 22cbe96 |
+| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit 22cbe96 |
+| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit 22cbe96 |
+| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 0.6822 |  |  | 0.6822 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 22cbe96 |
+| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.2334 |  |  | 0.2334 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 22cbe96 |
+| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.079 |  |  | 5.079 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 22cbe96 |
+| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1609 |  |  | 0.1609 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 22cbe96 |
+| Largest departure from 90 degrees between the I and Q clocks at the converter's inputs, at both channel ends with the searched trim code (extracted divider, quadrature buffers loaded by the converter) (`quadrature_phase_error`) | at most 2 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 22cbe96 |
+| Largest departure from 90 degrees between the I and Q clocks in the mismatch run (`quadrature_phase_error_mismatch`) | at most 3 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 22cbe96, worst of 20 mismatch samples |
+| I/Q phase error, stretch goal (`quadrature_phase_error_stretch`, stretch) | at most 1 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 22cbe96 |
+| Largest departure of either quadrature clock's duty cycle from 50 %, in percentage points, at both channel ends (`quadrature_duty_error`) | at most 2 % |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 22cbe96 |
+| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 15 | 10.92 | 9.917 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit 22cbe96 |
 <!-- rows: end -->
 
 The divider's lock edges are walked outward from the channel only as far as the search's error
@@ -213,19 +216,19 @@ their figures, and the section on open items below lists them.
 
 ## Power
 
-Supply current at tt by block, from the `model` bench of the clean-clone CI run of commit deb2b51 (schematic
-blocks, divider extracted, both dividers at the trim code that the search ends on):
+Supply current at tt by block, from the `model` bench of the clean-clone CI run of commit 22cbe96
+(schematic blocks, divider extracted, both dividers at the trim code that the search ends on):
 
 | Block | Current (mA) |
 |---|---|
-| Oscillator and coil, amplitude loop included | 5.09 |
-| Output buffer at the converter's load | 3.85 |
+| Oscillator and coil, amplitude loop included | 5.15 |
+| Output buffer at the converter's load | 3.86 |
 | Divide-by-2 | 1.86 |
-| Divide-by-16 | 0.11 |
-| Charge pump with its follower | 1.50 |
+| Divide-by-16 | 0.30 |
+| Charge pump with its follower | 1.45 |
 | Detector | 0.06 |
 | Bias | 0.15 |
-| Analog total, 22.7 mW at 1.8 V | 12.61 |
+| Analog total, 23.1 mW at 1.8 V | 12.84 |
 
 The logic draws 1.04 mW at ss_100C_1v60 and 1.51 mW at ff_n40C_1v95 by the flow's own power
 report (Logic implementation below), which takes the constraints' clock rates (50 MHz reference,
