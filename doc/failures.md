@@ -1167,6 +1167,13 @@ Fix: none in the logic, whose counts cannot see a pull of under two counts. The 
 
 ## Planted faults
 
+### The pump's fault was never planted
+Cause: the pump's planted fault replaces its two source lines whole, and `mult` was added to those
+lines, so in the clean-clone CI run of commit 22cbe96 the patch did not apply and the fault check
+ended in an error (the logic and oscillator faults were caught).
+Fix: the patch carries `mult` with `m` on both lines, and `tests/test_faults.py` checks that every
+fault patch applies to the tree, so a cell edit that breaks one fails the test suite.
+
 ### A swap of two band bits that no row would see
 Cause: the first slip tried for the oscillator's fault wired the drivers of band bits 1 and 2 to
 each other's switch. Bands 1 and 2 then lie three band steps apart, but each band spans more than
