@@ -31,8 +31,8 @@ stands in `signoff/pending` with the quadrature rows that are not built yet, and
 SIGNOFF FAIL on its planted faults. The logic and oscillator faults were caught, but the pump's
 fault patch no longer applied once `mult` was added to the lines it changes, so that fault was
 never planted. The patch was mended, and a test now checks that every fault patch applies. A second
-clean-clone CI run, of commit 77518e2, met the same rows with the same pending items and planted
-the mended pump fault, and its fault checks had not finished when this was written. The `ilfd`,
+clean-clone CI run, of commit 77518e2, met the same rows with the same pending items, caught all
+three planted faults and exited 0 (SIGNOFF OPEN for `signoff/sahclk.toml`, 69 minutes). The `ilfd`,
 `ilfd_trim`, `model` and `loop` benches simulate the extracted divider with every other block on
 its schematic, and the loop model is fitted to the same blocks. The `logic` bench ran the RTL on
 the plant parameters measured on that commit's blocks. `doc/datasheet.md` gives the same rows with
