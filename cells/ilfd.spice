@@ -1,4 +1,4 @@
-* Injection-locked divide-by-2, two-stage differential ring
+* Injection-locked divide-by-2, two-stage ring of CML latches with its swing held by common-mode feedback
 .subckt ilfd injp injn inj_en t0 t1 t2 t3 t4 t5 ibias outp outn vdd vss
 
 * Trim bit buffers
@@ -29,42 +29,39 @@ XMbuf5p1 trim5_b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 
 XMbuf5n2 trim5 trim5_b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.731 pd=3.94 ps=5.9
 XMbuf5p2 trim5 trim5_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.46 pd=7.3 ps=10.9
 
-* Bias reference, one finger as wide as a fixed tail finger
-XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* Bias reference, four fingers placed among the tail fingers
+* One finger alone spread code 63 by 2.2 % in mismatch
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=4 mult=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * Stage 1, driven crosswise by stage 2
-* Low-threshold pair and loads keep the tail node near 0.3 V at 1.71 V, 125 C
-XMpair1a stage1n outn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-XMpair1b stage1p outp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-* Cross-coupled loads four times the diodes make each stage a latch, so the ring
-* runs at full swing. With equal sizes the ring can settle in a small-swing mode.
-* Every load finger is 3 um, so the four loads of a stage share one row.
-XMdiode1a stage1p stage1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=13.2 ps=13.2
-XMdiode1b stage1n stage1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=13.2 ps=13.2
-XMcross1a stage1p stage1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=8 ad=3.92 as=4.82 pd=31.9 ps=39.2
-XMcross1b stage1n stage1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=8 ad=3.92 as=4.82 pd=31.9 ps=39.2
+* Tracking and latch pairs share the tail. Equal widths keep the latch strong, so
+* the stage switches fully and the held common mode holds the peak swing too. A
+* weaker latch let the waveform round off at 125 C, and the ring ran 21 % faster there.
+XMtrack1a stage1n outn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMtrack1b stage1p outp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMlatch1a stage1p stage1n tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMlatch1b stage1n stage1p tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+* Triode loads, their gate set by the common-mode loop so the swing is I R, not a threshold
+XMload1a stage1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMload1b stage1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * Stage 1 tail, fixed part and trim
-* 40 fixed fingers of 2.8 um against 1.2 um a trim step (bit 0 two 0.6 um fingers,
-* one in each sub-row of the layout). With 24 fixed fingers and a 1.8 um step the
-* injector stopped the ring under the largest swing at ff_cold, so the fixed part
-* stays at 40. Extracted, the steps near the channel run 0.3 % to 1.9 %, widest
-* where bit 3 turns on. The injector, biased into conduction, shortens each latch's
-* hold more at high codes, which widens the steps at ss_hot.
-XMfixed1 tail1_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=40 mult=40 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMfixedsw1 tail1 vdd tail1_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdac1_0 tail1_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMdacsw1_0 tail1 trim0 tail1_bit0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_1 tail1_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=2 mult=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw1_1 tail1 trim1 tail1_bit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_2 tail1_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=4 mult=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw1_2 tail1 trim2 tail1_bit2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_3 tail1_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=8 mult=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw1_3 tail1 trim3 tail1_bit3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_4 tail1_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=16 mult=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw1_4 tail1 trim4 tail1_bit4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_5 tail1_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=32 mult=32 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw1_5 tail1 trim5 tail1_bit5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 24 fixed fingers of 2.8 um against 1.6 um a trim step, so the current spans 1.75
+* and the capacitor trim the rest of about 2.7 from code 0 to 63
+XMfixed1 tail1_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=24 mult=24 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMfixedsw1 tail1 vdd tail1_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdac1_0 tail1_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMdacsw1_0 tail1 trim0 tail1_bit0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac1_1 tail1_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdacsw1_1 tail1 trim1 tail1_bit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac1_2 tail1_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=2 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdacsw1_2 tail1 trim2 tail1_bit2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac1_3 tail1_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=4 mult=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdacsw1_3 tail1 trim3 tail1_bit3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac1_4 tail1_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=8 mult=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdacsw1_4 tail1 trim4 tail1_bit4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac1_5 tail1_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=16 mult=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdacsw1_5 tail1 trim5 tail1_bit5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Stage 1 trim capacitors
 * Gate on the ring, channel on the trim line. A set bit holds the channel at vdd,
@@ -83,28 +80,28 @@ XMcap_stage1n_4 trim4 stage1n trim4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m
 XMcap_stage1n_5 trim5 stage1n trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Stage 2, its outputs are the cell outputs
-XMpair2a outn stage1p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-XMpair2b outp stage1n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-XMdiode2a outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=13.2 ps=13.2
-XMdiode2b outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=13.2 ps=13.2
-XMcross2a outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=8 ad=3.92 as=4.82 pd=31.9 ps=39.2
-XMcross2b outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=8 ad=3.92 as=4.82 pd=31.9 ps=39.2
+XMtrack2a outn stage1p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMtrack2b outp stage1n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMlatch2a outp outn tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMlatch2b outn outp tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMload2a outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMload2b outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * Stage 2 tail, fixed part and trim
-XMfixed2 tail2_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=40 mult=40 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMfixedsw2 tail2 vdd tail2_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdac2_0 tail2_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 nf=1 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMdacsw2_0 tail2 trim0 tail2_bit0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_1 tail2_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=2 mult=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw2_1 tail2 trim1 tail2_bit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_2 tail2_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=4 mult=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw2_2 tail2 trim2 tail2_bit2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_3 tail2_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=8 mult=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw2_3 tail2 trim3 tail2_bit3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_4 tail2_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=16 mult=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw2_4 tail2 trim4 tail2_bit4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_5 tail2_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 m=32 mult=32 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMdacsw2_5 tail2 trim5 tail2_bit5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfixed2 tail2_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=24 mult=24 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMfixedsw2 tail2 vdd tail2_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdac2_0 tail2_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMdacsw2_0 tail2 trim0 tail2_bit0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac2_1 tail2_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdacsw2_1 tail2 trim1 tail2_bit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac2_2 tail2_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=2 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdacsw2_2 tail2 trim2 tail2_bit2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac2_3 tail2_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=4 mult=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdacsw2_3 tail2 trim3 tail2_bit3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac2_4 tail2_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=8 mult=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdacsw2_4 tail2 trim4 tail2_bit4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac2_5 tail2_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=16 mult=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdacsw2_5 tail2 trim5 tail2_bit5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Stage 2 trim capacitors
 XMcap_outp_0 trim0 outp trim0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,35 +117,56 @@ XMcap_outn_3 trim3 outn trim3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=4 mul
 XMcap_outn_4 trim4 outn trim4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcap_outn_5 trim5 outn trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Injector gate bias
-* Two narrow diodes at 10 uA put the gate about 0.45 V over the ring common mode, so
-* the injector conducts over most of the cycle and its average conductance moves little
-* with the tank's swing. Biased just below conduction, the ring centred higher under
-* injection than in the search. The bias comes from ibias alone and holds with the
-* oscillator off.
-XMinjref inj_mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMinjmirror inj_mirror inj_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMinjsource inj_bias inj_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMinjdiode1 inj_bias inj_bias inj_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMinjdiode2 inj_mid inj_mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* Parking the bias node, not the gates, keeps the tank swing off the switch. Each gate
-* follows it through its bias resistor to ground.
-XMpark inj_bias inj_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Common-mode feedback
+* Equal 80 kohm units everywhere, so the held common mode is 10/12 of vdd by resistor
+* ratios alone and the swing follows vdd. The sense takes about 10 uA from each ring node.
+XRsense_stage1p stage1p sense vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRsense_stage1n stage1n sense vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRsense_outp outp sense vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRsense_outn outn sense vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRsense_half sense vss vss sky130_fd_pr__res_xhigh_po w=1 l=40 m=4 mult=4
+XCsense sense vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Reference at 5/12 of vdd
+XRupper0 vdd upper1 vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRupper1 upper1 upper2 vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRupper2 upper2 upper3 vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRupper3 upper3 upper4 vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRupper4 upper4 upper5 vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRupper5 upper5 upper6 vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRupper6 upper6 vref vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRlower0 vref lower1 vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRlower1 lower1 lower2 vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRlower2 lower2 lower3 vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRlower3 lower3 lower4 vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRlower4 lower4 vss vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XCref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Amplifier, its output follows the sensed level
+XMamp_sense amp_mirror sense amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMamp_ref vbp vref amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMamp_diode amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMamp_out vbp amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMamp_tail amp_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=2 mult=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* The load gates' own capacitance sets the loop's dominant pole with this one
+XCvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* Injection enable
-XMenablen inj_off inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMenablep inj_off inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Injector gate bias
+* The injectors take vref, which sits 0.75 V under the ring's common mode, so they conduct
+* all through the cycle. Their conductance then moves nearly linearly with the tank, and its
+* average under the swing stays what the search saw. Biased off, as NMOS injectors were,
+* the average rose with the swing and the ring's centre in lock ran 3 to 16 % above its
+* searched frequency.
+XMbias_pass vref inj_en inj_bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbias_park inj_bias inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Injector across stage 1
-* The coupling capacitor stays under 60 fF so the tank load stays in budget with the
-* gate parked. Stage 2 takes the opposite tank side, being half an input cycle later.
-XCinj1 injp inj_gate1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+* Stage 2 takes the opposite tank side, being half an input cycle later.
+XCinj1 injp inj_gate1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRinj1 inj_bias inj_gate1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=18
-XMinj1 stage1p inj_gate1 stage1n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.3 ps=26.3
+XMinj1 stage1p inj_gate1 stage1n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Injector across stage 2
-XCinj2 injn inj_gate2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+XCinj2 injn inj_gate2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRinj2 inj_bias inj_gate2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=18
-XMinj2 outp inj_gate2 outn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.3 ps=26.3
+XMinj2 outp inj_gate2 outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ilfd
