@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout of the injection-locked divide-by-2 (cell ilfd), written to build/gds/ilfd.gds."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -10,15 +11,26 @@ import klayout.db as db
 sys.modules.setdefault("pya", db)
 sys.path.insert(0, os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/pymacros"))
 from cells import sky130  # noqa: E402  the kit's device generators
+from cells.pdk import take_component  # noqa: E402
+from cells.res_poly_child import res_poly_draw  # noqa: E402
+
+# Sizes still being tuned on the extracted netlist
+FIXED_FINGERS = 24          # fixed tail fingers of a stage, 2.8 um each
+FIXED_SWITCHES = 6          # their switches, 4 um each
+DAC_WIDTH = 1.6             # a DAC finger; bit 0 has one of half this width
+CAP_WIDTH = 2.0             # a trim capacitor finger; bit 0 has one of half this width
+INJECTOR_WIDTH = 2.0
+INJECTION_MIM = 8.0         # side of each injection capacitor
+SENSE_MIM, REF_MIM, VBP_MIM = 5.0, 10.0, 8.0
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
-    "psdm": (94, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "urpm": (79, 20),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 NFET, NFET_LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 PFET, PFET_LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
@@ -41,14 +53,15 @@ class Canvas:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.transform = db.DTrans()
+        self.units = {}
 
     def rect(self, name, x1, y1, x2, y2):
         x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(self.transform)
         self.top.shapes(self.layout.layer(*LAYERS[name])).insert(box)
 
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), self.transform * db.DTrans(x, y)))
+    def place(self, cell, x, y, rotation=db.DTrans.R0):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), self.transform * db.DTrans(rotation, x, y)))
 
     def pin(self, name, text, x1, y1, x2, y2):
         box = db.DBox(x1, y1, x2, y2).transformed(self.transform)
@@ -75,6 +88,17 @@ class Canvas:
         self.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         self.rect("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
+    def via4(self, x, y):
+        x, y = snap(x), snap(y)
+        self.rect("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+        self.rect("met4", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+        self.rect("met5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+
+    def stack(self, x, y, top):
+        """Vias from met1 up to metal number top."""
+        for level in range(1, top):
+            getattr(self, f"via{level}")(x, y)
+
     def vertical(self, name, x, y1, y2, width):
         self.rect(name, x - width / 2, y1, x + width / 2, y2)
 
@@ -84,10 +108,7 @@ class Canvas:
     # Substrate and well ties along a strip, contacted every 0.5 um
     def tap(self, x1, x2, y, well=False):
         self.rect("tap", x1, y, x2, y + 0.5)
-        if well:
-            self.rect("nsdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.625)
-        else:
-            self.rect("psdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.625)
+        self.rect("nsdm" if well else "psdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.625)
         self.rect("li", x1 + 0.05, y + 0.08, x2 - 0.05, y + 0.42)
         self.rect("met1", x1 + 0.05, y + 0.09, x2 - 0.05, y + 0.41)
         count = int((x2 - x1 - 0.5) / 0.5) + 1
@@ -96,6 +117,41 @@ class Canvas:
             x = start + index * 0.5
             self.rect("licon", x - 0.085, y + 0.165, x + 0.085, y + 0.335)
             self.rect("mcon", x - 0.085, y + 0.165, x + 0.085, y + 0.335)
+
+    # The same tie standing upright, from (x, y1) to (x + 0.5, y2)
+    def tap_column(self, x, y1, y2, well=False):
+        self.rect("tap", x, y1, x + 0.5, y2)
+        self.rect("nsdm" if well else "psdm", x - 0.125, y1 - 0.125, x + 0.625, y2 + 0.125)
+        self.rect("li", x + 0.08, y1 + 0.05, x + 0.42, y2 - 0.05)
+        self.rect("met1", x + 0.09, y1 + 0.05, x + 0.41, y2 - 0.05)
+        count = int((y2 - y1 - 0.5) / 0.5) + 1
+        start = (y1 + y2) / 2 - (count - 1) * 0.25
+        for index in range(count):
+            y = start + index * 0.5
+            self.rect("licon", x + 0.165, y - 0.085, x + 0.335, y + 0.085)
+            self.rect("mcon", x + 0.165, y - 0.085, x + 0.335, y + 0.085)
+
+    def mim(self, side, x, y):
+        """A MIM capacitor with its plate's lower left corner at (x, y); the bottom plate's met4 strip is on the right."""
+        key = ("mim", side)
+        if key not in self.units:
+            self.units[key] = self.layout.create_cell("mim_cap", "skywater130",
+                                                      {"type": "sky130_fd_pr__model__cap_mim", "l": side, "w": side})
+        self.place(self.units[key], x, y)
+
+    def resistor(self, width, length, x, y, rotation=db.DTrans.R0):
+        """An xhigh_po resistor centred on (x, y), upright unless rotated; its terminals sit length/2 + 1 um either side.
+
+        The kit's generator offers only its fixed widths as a PCell, so other widths call its drawing routine.
+        """
+        key = ("res", width, length)
+        if key not in self.units:
+            cell = self.layout.create_cell(f"res_xhigh_{width:g}x{length:g}")
+            draw = res_poly_draw("sky130_fd_pr__res_xhigh_po")
+            draw.poly_res(length - 0.12, width, 0, 0, 0.46 if width < 0.5 else 0.2, 1)
+            take_component(draw.get_c(), cell)
+            self.units[key] = cell
+        self.place(self.units[key], x, y, rotation)
 
 
 class Device:
@@ -106,8 +162,11 @@ class Device:
 
     def __init__(self, canvas, model, w, l, nf, x, y, gates="top", spacing=0.3):
         kind = "pfet" if "pfet" in model else "nfet"
-        params = {"type": model, "w": w, "l": l, "nf": nf, "gate_con_pos": gates, "inter_sd_l": spacing}
-        cell = canvas.layout.create_cell(kind, "skywater130", params)
+        key = (model, w, l, nf, gates, spacing)
+        if key not in canvas.units:
+            params = {"type": model, "w": w, "l": l, "nf": nf, "gate_con_pos": gates, "inter_sd_l": spacing}
+            canvas.units[key] = canvas.layout.create_cell(kind, "skywater130", params)
+        cell = canvas.units[key]
         canvas.place(cell, x, y)
         layout = canvas.layout
         diff = [shape.dbbox() for shape in cell.shapes(layout.layer(65, 20)).each()]
@@ -126,10 +185,11 @@ class Device:
     def right(self):
         return self.diff.right
 
-    def gate_bar(self, canvas):
-        """One met1 bar over every gate pad, which ties the fingers' gates."""
-        box = self.pads[0]
-        for pad in self.pads[1:]:
+    def gate_bar(self, canvas, first=0, last=None):
+        """One met1 bar over the gate pads of fingers first to last, which ties their gates."""
+        pads = self.pads[first:last]
+        box = pads[0]
+        for pad in pads[1:]:
             box = box + pad
         canvas.rect("met1", box.left, box.bottom, box.right, box.top)
         return box
@@ -145,39 +205,65 @@ class Device:
             canvas.rect("met1", box.left, min(box.bottom, y), box.right, max(box.top, y))
             canvas.via1(x, y)
 
+    def vias(self, canvas, parity, y):
+        for x in self.centres(parity):
+            canvas.via1(x, y)
+
 
 # Tail current source, one sub-row of a stage
 # Each bit's units sit in two slices placed mirror-wise about the row's centre,
-# so a gradient along the row moves each bit's centroid alike. A slice is a
-# mirror (0.5 um long, gates on ibias below) under its switch (gates above),
-# with the node between them on a met2 plate. The four sub-rows of the two
-# stages are one drawing, mirrored.
+# so a gradient along the row moves each bit's centroid alike; bit 2 and the
+# reference finger take the centre, and bits 1 and 0 flank it in one sub-row
+# each. A slice is a mirror (0.5 um long, gates on ibias below) under its
+# switch (gates above), with the node between them on a met2 plate. The four
+# sub-rows of the two stages are one drawing, mirrored.
 MIRROR_Y, SWITCH_Y = 2.0, 5.5
 VSS_BUS, TAIL_BUS = 2.35, 7.15
 MIRROR_VIA, SWITCH_VIA = 2.96, 5.85
 BIT_LINES = {"fixed": 5.2, "bit5": 5.9, "bit4": 6.6, "bit3": 7.3, "bit2": 8.0, "bit1": 8.7, "bit0": 9.4}
-DROP_Y = 4.4
-# mirror finger width, switch finger width
-UNITS = {"fixed": (2.8, 4.0), "bit5": (1.2, 2.0), "bit4": (1.2, 2.0), "bit3": (1.2, 2.0),
-         "bit2": (1.2, 2.0), "bit1": (1.2, 2.0), "bit0": (0.6, 2.0)}
-TAIL_ORDER = [("fixed", 10), ("bit5", 8), ("bit4", 4), ("bit3", 2), ("bit2", 1)]
-TAIL_ORDER = TAIL_ORDER + [("bit1", 1), ("bit0", 1)] + TAIL_ORDER[::-1]
+DROP_Y, IBIAS_Y = 4.4, 1.285
+MIRROR_WIDTH = {"fixed": 2.8, "ref": 2.8, "bit0": DAC_WIDTH / 2, **{f"bit{bit}": DAC_WIDTH for bit in range(1, 6)}}
+SWITCH_WIDTH = {"fixed": 4.0, **{f"bit{bit}": 2.0 for bit in range(6)}}
 
 
-def tail_subrow(canvas, centre):
+def halves(count):
+    return (count + 1) // 2, count // 2
+
+
+def subrow_slices(upper):
+    """(net, mirror fingers, switch fingers) from left to right; upper is the sub-row nearer the core."""
+    fixed = FIXED_FINGERS // 2 if upper else FIXED_FINGERS - FIXED_FINGERS // 2
+    switches = FIXED_SWITCHES // 2 if upper else FIXED_SWITCHES - FIXED_SWITCHES // 2
+    ends = list(zip(halves(fixed), halves(switches)))
+    if upper:
+        ends.reverse()
+    side = [(f"bit{bit}", 2 ** (bit - 3), 2 ** (bit - 3)) for bit in (5, 4, 3)]
+    centre = [("bit2", 1, 1), ("ref", 1, 0), ("bit1", 1, 1)] if upper else [("bit0", 1, 1), ("ref", 1, 0), ("bit2", 1, 1)]
+    return [("fixed", *ends[0])] + side + centre + side[::-1] + [("fixed", *ends[1])]
+
+
+def subrow_length():
+    fingers = sum(mirror for _, mirror, _ in subrow_slices(False))
+    return 0.6 + 0.8 * fingers + 0.8 * len(subrow_slices(False)) + 0.1
+
+
+def tail_subrow(canvas, upper, centre):
     """One sub-row in design coordinates from x = 0; returns its slices and length."""
     slices, x = [], 0.6
-    for net, fingers in TAIL_ORDER:
-        mirror_w, switch_w = UNITS[net]
-        mirror = Device(canvas, NFET, mirror_w, 0.5, fingers, x, MIRROR_Y, gates="bottom")
-        switch = Device(canvas, NFET, switch_w, 0.15, fingers, x, SWITCH_Y, gates="top")
-        for strip in mirror.centres(0):
-            canvas.via1(strip, VSS_BUS)
+    for net, fingers, switches in subrow_slices(upper):
+        mirror = Device(canvas, NFET, MIRROR_WIDTH[net], 0.5, fingers, x, MIRROR_Y, gates="bottom")
+        mirror.vias(canvas, 0, VSS_BUS)
+        mirror.gate_bar(canvas)
+        x = mirror.right + 0.5
+        if net == "ref":
+            # The diode's drain is its own gate line
+            strip = mirror.strips[1]
+            canvas.rect("met1", strip.left, 1.7, strip.right, strip.bottom + 0.1)
+            continue
+        switch = Device(canvas, NFET, SWITCH_WIDTH[net], 0.15, switches, mirror.left, SWITCH_Y, gates="top")
         mirror.extend(canvas, 1, MIRROR_VIA)
-        for strip in switch.centres(1):
-            canvas.via1(strip, SWITCH_VIA)
-        for strip in switch.centres(0):
-            canvas.via1(strip, TAIL_BUS)
+        switch.vias(canvas, 1, SWITCH_VIA)
+        switch.vias(canvas, 0, TAIL_BUS)
         odd = mirror.centres(1) + switch.centres(1)
         plate = (min(odd) - 0.13, MIRROR_VIA - 0.16, max(odd) + 0.13, SWITCH_VIA + 0.16)
         canvas.rect("met2", *plate)
@@ -186,10 +272,7 @@ def tail_subrow(canvas, centre):
         canvas.via3(drop, DROP_Y)
         canvas.vertical("met4", drop, DROP_Y, BIT_LINES[net], 0.5)
         canvas.via3(drop, BIT_LINES[net])
-        bar = switch.gate_bar(canvas)
-        mirror.gate_bar(canvas)
-        slices.append({"net": net, "bar": bar})
-        x = mirror.right + 0.5
+        slices.append({"net": net, "bar": switch.gate_bar(canvas)})
     length = x + 0.1
     canvas.tap(0.0, length, 0.0)
     canvas.rect("nsdm", 0.475, MIRROR_Y - 0.125, length - 0.475, SWITCH_Y + 4.125)
@@ -197,232 +280,502 @@ def tail_subrow(canvas, centre):
     for x in (0.3, length - 0.2):
         canvas.rect("met1", x - 0.13, 0.105, x + 0.13, VSS_BUS + 0.16)
         canvas.via1(x, VSS_BUS)
-    canvas.horizontal("met2", VSS_BUS, -7.5, length, 0.32)
-    canvas.horizontal("met2", TAIL_BUS, 0.6, centre - 0.35, 0.32)
-    for line in BIT_LINES.values():
-        canvas.horizontal("met3", line, -6.0, length - 0.5, 0.3)
+    canvas.horizontal("met2", VSS_BUS, VSS_RISER - 0.3, centre + 0.2, 0.32)
+    canvas.horizontal("met2", TAIL_BUS, 0.6, centre - TAIL_DROP + 0.25, 0.32)
+    for net in {piece["net"] for piece in slices}:
+        canvas.horizontal("met3", BIT_LINES[net], -6.0, length - 0.5, 0.3)
     return slices, length
 
 
 # Tail band: sub-rows A (upright) and B (upside down) of each stage, with the
-# switch gate lines between them.
+# switch gate lines between them. The risers left of each band join the two
+# sub-rows; further left, one riser a bit takes the trim line up to the core.
 TRIM_LINES = {"fixed": 11.3, "bit5": 11.9, "bit4": 12.5, "bit3": 13.1, "bit2": 13.7, "bit1": 14.3, "bit0": 14.9}
 SUBROW_B = 26.2
 BIT_RISERS = {net: -1.0 - 0.8 * index for index, net in enumerate(BIT_LINES)}
 VSS_RISER, IBIAS_RISER = -7.2, -8.0
+CAP_RISERS = {f"bit{bit}": -8.8 - 0.8 * (5 - bit) for bit in range(6)}
+VBP_RISER = -13.6
 
 
 def tail_band(canvas, mirror, centre):
     base = db.DTrans(db.DTrans.M90, 2 * centre, 0) if mirror else db.DTrans()
+    nets = []
     for flipped in (False, True):
         canvas.transform = base * (db.DTrans(db.DTrans.M0, 0, SUBROW_B) if flipped else db.DTrans())
-        slices, length = tail_subrow(canvas, centre)
+        slices, length = tail_subrow(canvas, not flipped, centre)
+        nets.append({piece["net"] for piece in slices})
         for piece in slices:
+            # The two sub-rows meet their lines half a micron apart, so that
+            # different bits in one column never overlap between the lines.
             bar = piece["bar"]
-            x = bar.center().x
+            x = bar.left + (0.7 if flipped else 0.2)
+            canvas.rect("met1", bar.left, bar.bottom, x + 0.13, bar.top)
             line = SUBROW_B - TRIM_LINES[piece["net"]] if flipped else TRIM_LINES[piece["net"]]
             canvas.rect("met1", x - 0.13, bar.top, x + 0.13, line)
             canvas.via1(x, line)
         # ibias gate bar out to its riser
-        canvas.via1(0.9, 1.285)
-        canvas.horizontal("met2", 1.285, IBIAS_RISER, 0.9, 0.32)
-        canvas.via2(IBIAS_RISER, 1.285)
+        canvas.via1(0.9, IBIAS_Y)
+        canvas.horizontal("met2", IBIAS_Y, IBIAS_RISER, 0.9, 0.32)
+        canvas.via2(IBIAS_RISER, IBIAS_Y)
         canvas.horizontal("met1", 0.25, VSS_RISER, 0.3, 0.29)
     canvas.transform = base
-    for net, x in BIT_RISERS.items():
+    for net in nets[0] & nets[1]:
+        x = BIT_RISERS[net]
         canvas.via3(x, BIT_LINES[net])
         canvas.via3(x, SUBROW_B - BIT_LINES[net])
         canvas.vertical("met4", x, BIT_LINES[net], SUBROW_B - BIT_LINES[net], 0.5)
-    canvas.vertical("met1", VSS_RISER, 0.1, CORE_Y + SUPPLY["vss"], 0.3)
-    canvas.via1(VSS_RISER, CORE_Y + SUPPLY["vss"])
-    canvas.vertical("met3", IBIAS_RISER, 1.285, IBIAS_JOG, 0.5)
-    canvas.via3(IBIAS_RISER, IBIAS_JOG)
+    canvas.vertical("met1", VSS_RISER, 0.1, SUBROW_B - 0.1, 0.3)
+    canvas.vertical("met3", IBIAS_RISER, IBIAS_Y, SUBROW_B - IBIAS_Y, 0.5)
+    canvas.via3(IBIAS_RISER, IBIAS_Y)
     canvas.transform = db.DTrans()
     return length
 
 
-# Core of a stage: trim capacitors, pair and injector, loads, in design
-# coordinates from the block's outer edge towards its centre line. Pair A and
-# its loads sit on the outer side, pair B on the inner side, the injector
-# between them. DA and DB are the stage's outputs, GA and GB the pair's gates.
-CORE_Y = SUBROW_B + 1.0
-CENTRE = 54.6
-CAP_TRACKS = {f"bit{bit}": 0.6 + 0.6 * bit for bit in range(6)}
-CAP_TOP, CAP_TAP = 7.0, 8.7
-CAP_ORDER = [("bit5", 16, 2.0), ("bit4", 8, 2.0), ("bit3", 4, 2.0), ("bit2", 2, 2.0), ("bit1", 1, 2.0), ("bit0", 1, 1.0)]
-PAIR_Y, SOURCE_BUS, DRAIN_BUS = 10.2, 10.6, 15.8
-INJECTOR_Y, INJECTOR_A, INJECTOR_B = 11.6, 12.0, 13.2
-LOAD_Y, LOAD_DRAIN, WELL_TAP = 19.0, 19.4, 22.9
-# Complementary nodes are kept apart, and the rails 1.2 um apart, to keep the
-# coupling between ring nodes low
-RAILS = {"stage1n": 11.4, "outn": 12.6, "stage1p": 13.8, "outp": 15.0}
-SUPPLY = {"vss": CAP_TAP + 0.25, "vdd": WELL_TAP + 0.25}
-INJECTOR_X, PAIR_A_X, PAIR_B_X = 25.95, 15.35, 28.75
-RISERS = {"DA": 24.0, "DB": 30.0, "GA": 17.0, "GB": 37.0, "cross_a": 20.0, "cross_b": 33.0, "gate": 27.0}
-MIM_X, MIM_Y = 24.3, 25.0
-RESISTOR_Y, INJ_BIAS_LINE = 32.0, 34.0
-INJP_LINE, INJN_LINE = 27.7, 31.2
-RAIL_POINTS = {}
+CENTRE = snap(subrow_length() + 2.6)
+CORE_Y = SUBROW_B + 12.6
 
 
-def cap_row(canvas, x, order):
-    right = x
-    bars = []
-    for net, fingers, width in order:
-        device = Device(canvas, NFET, width, 0.4, fingers, right, CAP_TOP - width, gates="top")
-        device.extend(canvas, 0, CAP_TRACKS[net])
-        device.extend(canvas, 1, CAP_TRACKS[net])
-        bars.append(device.gate_bar(canvas))
-        right = device.right + 0.4
-    bar = bars[0]
-    for box in bars[1:]:
-        bar = bar + box
-    canvas.rect("met1", bar.left, CAP_TOP + 0.25, bar.right, CAP_TOP + 1.18)
-    return right - 0.4
+# Core of a stage, drawn for stage 2's upper half in (u, v) from the block's
+# centre line and the core's middle line; the other three quarters are its
+# mirror images. From the centre line outward: the latch's NMOS (tracking
+# pair inside, latch pair outside), the trim capacitors in two rows with their
+# gates on one bar between them, and the n-well with the load, the injector
+# and the well tie. D is the quarter's output node, G the tracking gate's
+# node from the other stage and X the latch gate's node from the other half.
+CENTRE_GAP, TAIL_DROP = 1.0, 2.2
+PAIR_FINGER = 3.0
+NMOS_Y, TRACK_U, LATCH_U = 0.8, 3.0, 5.6
+TAIL_V, DRAIN_V, GATE_V = 1.3, 3.3, 4.5
+INNER_STACK, GATE_STACK, CROSS = 3.05, 4.1, {"A": 6.2, "B": 7.2}
+CAP_U, CAP_Y = 8.3, 0.8
+CAP_ROW = (5, 16)
+CAP_GROUPS = [(4, 8), (3, 4), (2, 2), (1, 1), (0, 1)]
+LOAD_Y, VDD_V, VBP_V = 1.4, 2.0, 5.1
+OUTER_V = 4.0
+# Inter-stage lines on met4: P carries stage 2's output to stage 1 and on to
+# the sense resistors, Q1 and Q2 take stage 1's output across the centre line,
+# where the two crossing risers run either side of a vss riser.
+P_LINE, Q1_LINE, Q2_LINE = 2.4, 5.8, 6.6
+CAP_LINES = {f"bit{bit}": -8.4 - 0.6 * (5 - bit) for bit in range(6)}
+VBP_LINE = -12.0
+MIM_GAP, MIM_V = 1.35, 6.0
+RINJ_V, VDD_LINE, BIAS_LINE = 16.0, 18.3, 19.0
 
 
-def stage(canvas, mirror, centre, nets):
-    """One stage; nets maps DA, DB, GA, GB to ring nodes."""
-    canvas.transform = db.DTrans(db.DTrans.M90, 2 * centre, CORE_Y) if mirror else db.DTrans(0, CORE_Y)
-    inner = centre - 0.9
+def cap_width(bit):
+    return CAP_WIDTH / 2 if bit == 0 else CAP_WIDTH
 
-    # Trim capacitors, outer row on DA
-    end_a = cap_row(canvas, 0.3, CAP_ORDER)
-    end_b = cap_row(canvas, end_a + 0.6, CAP_ORDER[::-1])
-    if end_b > inner:
-        raise RuntimeError(f"the capacitor rows end at {end_b:.2f}, past the centre line")
-    canvas.rect("nsdm", 0.175, CAP_TOP - 3.125, inner, CAP_TOP + 0.125)
-    canvas.tap(0.3, inner, CAP_TAP)
 
-    # Pair and injector
-    pair_a = Device(canvas, NFET_LVT, 6.0, 0.3, 16, PAIR_A_X, PAIR_Y, gates="top")
-    pair_b = Device(canvas, NFET_LVT, 6.0, 0.3, 16, PAIR_B_X, PAIR_Y, gates="top")
-    injector = Device(canvas, NFET, 3.0, 0.15, 4, INJECTOR_X, INJECTOR_Y, gates="top")
-    for pair in (pair_a, pair_b):
-        for centre_x in pair.centres(0):
-            canvas.via1(centre_x, SOURCE_BUS)
-        for centre_x in pair.centres(1):
-            canvas.via1(centre_x, DRAIN_BUS)
-        canvas.horizontal("met2", DRAIN_BUS, pair.left, pair.right, 0.32)
-        pair.gate_bar(canvas)
-    canvas.horizontal("met2", SOURCE_BUS, PAIR_A_X, centre - 0.35, 0.32)
-    for centre_x in injector.centres(0):
-        canvas.via1(centre_x, INJECTOR_A)
-    for centre_x in injector.centres(1):
-        canvas.via1(centre_x, INJECTOR_B)
-    canvas.horizontal("met2", INJECTOR_A, RISERS["DA"] - 0.14, injector.right, 0.32)
-    canvas.horizontal("met2", INJECTOR_B, injector.left, RISERS["DB"] + 0.14, 0.32)
-    gate_bar = injector.gate_bar(canvas)
-    canvas.rect("nsdm", PAIR_A_X - 0.125, PAIR_Y - 0.125, pair_b.right + 0.125, PAIR_Y + 6.125)
+def cap_layout():
+    """u of each row 2 group, the trim risers' u, and the outer end of the capacitors."""
+    groups, u = {}, CAP_U
+    for bit, fingers in CAP_GROUPS:
+        groups[bit] = u
+        u += fingers * 0.7 + 0.3 + 0.4
+    end = max(u - 0.4, CAP_U + CAP_ROW[1] * 0.7 + 0.3)
+    risers = {f"bit{bit}": groups[bit] + (CAP_GROUPS[index][1] * 0.7 + 0.3) / 2 for index, (bit, _) in enumerate(CAP_GROUPS)}
+    risers["bit4"] += 1.0
+    risers["bit5"] = CAP_U + 0.9
+    return groups, risers, end
 
-    # Loads, diode-connected beside cross-coupled
-    cross_a = Device(canvas, PFET_LVT, 3.0, 0.35, 8, PAIR_A_X + 2.2, LOAD_Y, gates="bottom")
-    diode_a = Device(canvas, PFET_LVT, 3.0, 0.35, 2, pair_a.right - 1.6, LOAD_Y, gates="bottom")
-    diode_b = Device(canvas, PFET_LVT, 3.0, 0.35, 2, PAIR_B_X, LOAD_Y, gates="bottom")
-    cross_b = Device(canvas, PFET_LVT, 3.0, 0.35, 8, PAIR_B_X + 2.2, LOAD_Y, gates="bottom")
-    loads = (cross_a, diode_a, diode_b, cross_b)
-    for load in loads:
-        load.extend(canvas, 0, WELL_TAP + 0.25)
-        for centre_x in load.centres(1):
-            canvas.via1(centre_x, LOAD_DRAIN)
-    canvas.horizontal("met2", LOAD_DRAIN, cross_a.left, diode_a.right, 0.32)
-    canvas.horizontal("met2", LOAD_DRAIN, diode_b.left, cross_b.right, 0.32)
-    bars = {name: load.gate_bar(canvas) for name, load in zip(("cross_a", "diode_a", "diode_b", "cross_b"), loads)}
-    canvas.tap(cross_a.left, cross_b.right, WELL_TAP, well=True)
-    canvas.rect("nwell", PAIR_A_X, LOAD_Y - 1.5, pair_b.right, WELL_TAP + 0.9)
-    canvas.rect("psdm", cross_a.left - 0.125, LOAD_Y - 0.125, cross_b.right + 0.125, LOAD_Y + 3.125)
 
-    # Ring nodes: a riser on met3 per node, joined to the block's rails
-    def riser(x, bottom, top, stops, rail):
-        point = canvas.transform * db.DPoint(x, rail)
-        RAIL_POINTS.setdefault(point.y, []).append(point.x)
-        canvas.vertical("met3", x, min(bottom, rail), max(top, rail), 0.5)
-        for y, depth in stops:
-            if depth == 1:
-                canvas.via1(x, y)
-            canvas.via2(x, y)
-        canvas.via3(x, rail)
+CAP_GROUP_U, TRIM_RISERS, CAP_END = cap_layout()
+CAP_Y2 = snap(CAP_Y + CAP_WIDTH + 2.8)
+NTAP_U = snap(CAP_END + 0.7)
+LOAD_U = snap(NTAP_U + 0.8)
+INJECTOR_U = snap(LOAD_U + 2.9 + 0.45)
+INJECTOR_GATE = snap(INJECTOR_U + 1.5)
+MIM_U = snap(INJECTOR_GATE + MIM_GAP)
+NWELL = (NTAP_U - 0.25, INJECTOR_U + 1.3)
 
-    bar_y = CAP_TOP + 0.715
-    riser(RISERS["DA"], bar_y, LOAD_DRAIN, [(bar_y, 1), (INJECTOR_A, 2), (DRAIN_BUS, 2), (bars["diode_a"].center().y, 1),
-                                          (LOAD_DRAIN, 2)], RAILS[nets["DA"]])
-    riser(RISERS["DB"], bar_y, LOAD_DRAIN, [(bar_y, 1), (INJECTOR_B, 2), (DRAIN_BUS, 2), (bars["diode_b"].center().y, 1),
-                                          (LOAD_DRAIN, 2)], RAILS[nets["DB"]])
-    riser(RISERS["cross_a"], bars["cross_a"].center().y, bars["cross_a"].center().y,
-          [(bars["cross_a"].center().y, 1)], RAILS[nets["DB"]])
-    riser(RISERS["cross_b"], bars["cross_b"].center().y, bars["cross_b"].center().y,
-          [(bars["cross_b"].center().y, 1)], RAILS[nets["DA"]])
-    gate_y = (pair_a.pads[0].bottom + pair_a.pads[-1].top) / 2
-    riser(RISERS["GA"], gate_y, gate_y, [(gate_y, 1)], RAILS[nets["GA"]])
-    riser(RISERS["GB"], gate_y, gate_y, [(gate_y, 1)], RAILS[nets["GB"]])
 
-    # Tail node down to the tail band
-    tail_x = centre - 0.6
-    canvas.via2(tail_x, SOURCE_BUS)
-    canvas.vertical("met3", tail_x, TAIL_BUS - CORE_Y, SOURCE_BUS, 0.5)
-    canvas.via2(tail_x, TAIL_BUS - CORE_Y)
-    canvas.via2(tail_x, SUBROW_B - TAIL_BUS - CORE_Y)
+def quarter(canvas, half):
+    """One quarter; returns its points of contact."""
+    track = Device(canvas, NFET_LVT, PAIR_FINGER, 0.15, 4, TRACK_U, NMOS_Y, gates="top")
+    latch = Device(canvas, NFET_LVT, PAIR_FINGER, 0.15, 4, LATCH_U, NMOS_Y, gates="top")
+    for device in (track, latch):
+        device.vias(canvas, 0, TAIL_V)
+        device.vias(canvas, 1, DRAIN_V)
+    canvas.horizontal("met2", TAIL_V, TAIL_DROP - 0.14, latch.right - 0.1, 0.32)
+    canvas.via2(TAIL_DROP, TAIL_V)
+    track.gate_bar(canvas)
+    latch.gate_bar(canvas)
 
-    # Supplies along the taps
-    x = 0.7
-    while x < inner - 0.4:
-        canvas.via1(x, SUPPLY["vss"])
-        x += 2.0
+    # Tracking gate up to met4, latch gate across to the other half's drain
+    canvas.stack(GATE_STACK, GATE_V, 4)
+    cross = CROSS[half]
+    canvas.via1(cross, GATE_V)
+    canvas.via2(cross, GATE_V)
+    canvas.vertical("met3", cross, -DRAIN_V, GATE_V, 0.3)
+    canvas.via2(cross, -DRAIN_V)
 
-    # Injection: capacitor, gate and bias resistor
-    gate_x = RISERS["gate"]
-    canvas.via1(gate_x, gate_bar.center().y)
-    canvas.via2(gate_x, gate_bar.center().y)
-    canvas.vertical("met3", gate_x, gate_bar.center().y, MIM_Y + 1.0, 0.5)
-    mim = canvas.layout.create_cell("mim_cap", "skywater130", {"type": "sky130_fd_pr__model__cap_mim", "l": 5.4, "w": 5.4})
-    canvas.place(mim, MIM_X, MIM_Y)
-    resistor = canvas.layout.create_cell("res_poly", "skywater130",
-                                         {"type": "sky130_fd_pr__res_xhigh_po_0p35", "len": 17.88, "w": 0.35, "gr": 0})
-    canvas.top.insert(db.DCellInstArray(resistor.cell_index(), canvas.transform * db.DTrans(db.DTrans.R90, gate_x, RESISTOR_Y)))
-    # R90 puts the resistor's upper terminal on the left: that one takes the bias
-    bias_x, gate_end = gate_x - 10.08, gate_x + 10.08
-    canvas.via1(bias_x, RESISTOR_Y)
-    canvas.rect("met2", bias_x - 0.13, RESISTOR_Y, bias_x + 0.13, INJ_BIAS_LINE)
-    canvas.via1(gate_end, RESISTOR_Y)
-    canvas.via2(gate_end, RESISTOR_Y)
-    canvas.vertical("met3", gate_end, MIM_Y + 2.7, RESISTOR_Y, 0.5)
-    canvas.horizontal("met3", MIM_Y + 2.7, MIM_X + 6.5, gate_end + 0.25, 0.5)
+    # Trim capacitors: row 1 all bit 5, row 2 the smaller bits, gates on one bar
+    row = Device(canvas, NFET, CAP_WIDTH, 0.4, CAP_ROW[1], CAP_U, CAP_Y, gates="top")
+    track_one = CAP_Y + CAP_WIDTH / 2
+    row.vias(canvas, 0, track_one)
+    row.vias(canvas, 1, track_one)
+    canvas.horizontal("met2", track_one, row.left, row.right, 0.32)
+    canvas.via2(TRIM_RISERS["bit5"], track_one)
+    track_two = CAP_Y2 + CAP_WIDTH / 4
+    for bit, fingers in CAP_GROUPS:
+        group = Device(canvas, NFET, cap_width(bit), 0.4, fingers, CAP_GROUP_U[bit], CAP_Y2, gates="bottom")
+        group.vias(canvas, 0, track_two)
+        group.vias(canvas, 1, track_two)
+        canvas.horizontal("met2", track_two, group.left + 0.05, group.right - 0.05, 0.32)
+        canvas.via2(TRIM_RISERS[f"bit{bit}"], track_two)
+    bar = (CAP_Y + CAP_WIDTH + 0.25, CAP_Y2 - 0.25)
+    canvas.rect("met1", CAP_U, bar[0], CAP_END, bar[1])
+    u = CAP_U + 0.5
+    while u < CAP_END - 0.3:
+        canvas.via1(u, sum(bar) / 2)
+        canvas.rect("met2", u - 0.13, DRAIN_V, u + 0.13, sum(bar) / 2)
+        u += 1.4
+    canvas.rect("nsdm", TRACK_U - 0.125, NMOS_Y - 0.125, CAP_END + 0.125, CAP_Y2 + CAP_WIDTH + 0.125)
+
+    # Load, its well tie and supply
+    load = Device(canvas, PFET_LVT, PAIR_FINGER, 0.35, 4, LOAD_U, LOAD_Y, gates="top")
+    load.vias(canvas, 0, VDD_V)
+    load.vias(canvas, 1, DRAIN_V)
+    canvas.via1(NTAP_U + 0.25, VDD_V)
+    canvas.horizontal("met2", VDD_V, NTAP_U + 0.12, load.right - 0.1, 0.32)
+    bar = load.gate_bar(canvas)
+    centre = (load.left + load.right) / 2
+    canvas.via1(centre, VBP_V)
+    canvas.via2(centre, VBP_V)
+    canvas.horizontal("met2", DRAIN_V, INNER_STACK - 0.14, INJECTOR_U + 0.95, 0.32)
+    return {"vbp": centre}
+
+
+def injector(canvas):
+    """The injector across the stage's two output nodes, at the middle line."""
+    device = Device(canvas, PFET_LVT, INJECTOR_WIDTH, 0.35, 1, INJECTOR_U, -INJECTOR_WIDTH / 2, gates="top")
+    reach = INJECTOR_WIDTH / 2 - 0.5
+    for strip, sign in zip(device.centres(0) + device.centres(1), (1, -1)):
+        canvas.via1(strip, sign * reach)
+        canvas.rect("met2", strip - 0.13, sign * reach, strip + 0.13, sign * DRAIN_V)
+    pad = device.pads[0]
+    canvas.rect("met1", pad.left, pad.bottom, INJECTOR_GATE + 0.13, pad.top)
+    gate_v = pad.center().y
+    canvas.via1(INJECTOR_GATE, gate_v)
+    canvas.via2(INJECTOR_GATE, gate_v)
+    return device, gate_v
+
+
+def stage(canvas, mirror):
+    """One stage about the block's centre line CENTRE and the core's middle line CORE_Y."""
+    base = db.DTrans(db.DTrans.M90, CENTRE, CORE_Y) if mirror else db.DTrans(CENTRE, CORE_Y)
+    for half, flip in (("A", db.DTrans()), ("B", db.DTrans(db.DTrans.M0, 0, 0))):
+        canvas.transform = base * flip
+        points = quarter(canvas, half)
+    canvas.transform = base
+
+    # Substrate tie along the middle line, on the vss line
+    canvas.tap(TRACK_U, CAP_END, -0.25)
+    u = TRACK_U + 0.4
+    while u < CAP_END - 0.3:
+        canvas.via1(u, 0.0)
+        u += 1.2
+    canvas.horizontal("met2", 0.0, -0.3, CAP_END - 0.2, 0.32)
+
+    # Well, its tie, and the load's gate line down to vbp
+    device, gate_v = injector(canvas)
+    canvas.rect("nwell", NWELL[0], -6.0, NWELL[1], 6.0)
+    canvas.rect("psdm", LOAD_U - 0.125, -LOAD_Y - 3.125, INJECTOR_U + 1.075, LOAD_Y + 3.125)
+    canvas.tap_column(NTAP_U, -LOAD_Y - 3.0, LOAD_Y + 3.0, well=True)
+    canvas.vertical("met3", points["vbp"], VBP_LINE, VBP_V, 0.3)
+    canvas.via2(points["vbp"], VBP_LINE)
+    vdd_u = NTAP_U + 0.25
+    canvas.via2(vdd_u, VDD_V)
+    canvas.via2(vdd_u, -VDD_V)
+    canvas.vertical("met3", vdd_u, -VDD_V, VDD_LINE, 0.3)
+    canvas.via2(vdd_u, VDD_LINE)
+
+    # Trim lines down to theirs under the core, tail node down to the tail band
+    for net, u in TRIM_RISERS.items():
+        top = CAP_Y2 + CAP_WIDTH / 4
+        canvas.vertical("met3", u, CAP_LINES[net], top, 0.3)
+        canvas.via2(u, CAP_LINES[net])
+    canvas.vertical("met3", TAIL_DROP, TAIL_BUS - CORE_Y, TAIL_V, 0.5)
+    canvas.via2(TAIL_DROP, TAIL_BUS - CORE_Y)
+    canvas.via2(TAIL_DROP, SUBROW_B - TAIL_BUS - CORE_Y)
+
+    # Outputs up to met4 at the outer end, for the sense resistors or the ports
+    outer = device.centres(0)[0]
+    for sign in (1, -1):
+        canvas.via2(outer, sign * DRAIN_V)
+        canvas.via3(outer, sign * DRAIN_V)
+        canvas.vertical("met4", outer, sign * DRAIN_V, sign * OUTER_V, 0.5)
+
+    # Injection: gate to the capacitor's plate, which the bias resistor feeds from above
+    # The bottom plate is widened towards the gate, since met3 that does not
+    # surround the capacitor must keep 1.34 um from it.
+    canvas.vertical("met3", INJECTOR_GATE, gate_v, MIM_V, 0.5)
+    canvas.rect("met3", INJECTOR_GATE - 0.25, MIM_V - 0.2, MIM_U, MIM_V + INJECTION_MIM + 0.2)
+    canvas.mim(INJECTION_MIM, MIM_U, MIM_V)
+    strip = MIM_U + INJECTION_MIM + 1.4
+    resistor_u = strip - 10.02
+    canvas.resistor(0.35, 18.0, resistor_u, RINJ_V, db.DTrans.R90)
+    canvas.stack(strip, RINJ_V, 4)
+    canvas.vertical("met4", strip, MIM_V + INJECTION_MIM, RINJ_V, 0.48)
+    bias_u = resistor_u - 10.02
+    canvas.stack(bias_u, RINJ_V, 3)
+    canvas.vertical("met3", bias_u, RINJ_V, BIAS_LINE, 0.3)
+    canvas.via2(bias_u, BIAS_LINE)
     canvas.transform = db.DTrans()
-    return {"outer": pair_a.left, "top": CORE_Y + RESISTOR_Y}
+    return {"outer": outer, "top": MIM_U + INJECTION_MIM / 2, "bias": bias_u, "vdd": vdd_u, "vbp": points["vbp"]}
 
 
-# Left column: trim buffers and the injector's gate bias, in two rows of
+# Common-mode sense and reference: one array of equal units, each row with
+# the nets at its left and right ends, from the top. The sense units take the
+# middle rows, where the ring nodes arrive on met4. The other groups sit in
+# pairs mirrored about the middle (the odd units of the two strings at its
+# two centre rows), so a gradient moves every group's centroid alike, and a
+# dummy closes each end. The ends join on met2 tracks beside the array.
+UNIT_WIDTH, UNIT_LENGTH, UNIT_PITCH = 1.0, 40.0, 1.6
+ARRAY_ROWS = [
+    ("vss", "vss"), ("lower4", "vss"), ("upper1", "vdd"), ("sense", "vss"), ("upper1", "upper2"),
+    ("lower4", "lower3"), ("upper3", "upper2"), ("sense", "vss"), ("sense", "stage1n"), ("sense", "outn"),
+    ("upper3", "upper4"), ("lower2", "lower3"), ("sense", "outp"), ("sense", "stage1p"), ("sense", "vss"),
+    ("upper5", "upper4"), ("lower2", "lower1"), ("upper5", "upper6"), ("sense", "vss"), ("vref", "upper6"),
+    ("vref", "lower1"), ("vss", "vss"),
+]
+RING = ("stage1n", "stage1p", "outn", "outp")
+END = UNIT_LENGTH / 2 + 1.02
+ARRAY_TAP, ARRAY_FOOT = -18.45, -19.0
+
+
+def row_v(index):
+    return (len(ARRAY_ROWS) / 2 - 0.5 - index) * UNIT_PITCH
+
+
+def side_tracks(side, order, reach):
+    """Track index of each net on one side, sharing a track where spans are 1 um apart."""
+    spans = {}
+    for index, ends in enumerate(ARRAY_ROWS):
+        v = row_v(index)
+        low, high = spans.get(ends[side], (v, v))
+        spans[ends[side]] = (min(low, v), max(high, v))
+    for net, (low, high) in reach.items():
+        spans[net] = (min(spans[net][0], low if low is not None else spans[net][0]),
+                      max(spans[net][1], high if high is not None else spans[net][1]))
+    tracks, taken = {}, []
+    for net in order:
+        low, high = spans[net]
+        index = 0
+        while index < len(taken) and any(low < other[1] + 1.0 and high > other[0] - 1.0 for other in taken[index]):
+            index += 1
+        # vref takes the outermost track, so the amplifier's two inputs leave without crossing
+        if net == "vref":
+            index = len(taken)
+        if index == len(taken):
+            taken.append([])
+        taken[index].append((low, high))
+        tracks[net] = (index, low, high)
+    return tracks
+
+
+LEFT_TRACKS = side_tracks(0, ["upper1", "upper3", "upper5", "lower4", "lower2", "sense", "vref"],
+                          {"sense": (ARRAY_FOOT, None), "vref": (ARRAY_FOOT, -12.0)})
+RIGHT_TRACKS = side_tracks(1, ["upper2", "upper4", "upper6", "lower3", "lower1", "vss", "vdd"],
+                           {"vss": (ARRAY_TAP, None), "vdd": (None, VDD_LINE)})
+ARRAY_X = snap(VBP_RISER - 1.0 - 0.7 * max(index for index, _, _ in RIGHT_TRACKS.values()) - 0.45 - END - 1.05)
+
+
+def track_x(side, net):
+    index = (LEFT_TRACKS if side == 0 else RIGHT_TRACKS)[net][0]
+    reach = END + 1.05 + 0.45 + 0.7 * index
+    return snap(ARRAY_X - reach if side == 0 else ARRAY_X + reach)
+
+
+def resistor_array(canvas):
+    canvas.transform = db.DTrans(ARRAY_X, CORE_Y)
+    body = UNIT_LENGTH / 2 + 2.3
+    canvas.rect("urpm", -body, row_v(len(ARRAY_ROWS) - 1) - 0.7, body, row_v(0) + 0.7)
+    for index, ends in enumerate(ARRAY_ROWS):
+        v = row_v(index)
+        canvas.resistor(UNIT_WIDTH, UNIT_LENGTH, 0.0, v, db.DTrans.R90)
+        for side, net in enumerate(ends):
+            end = END if side else -END
+            if (side, net) == (0, "vss"):
+                continue
+            if net in RING:
+                canvas.stack(end, v, 4)
+                continue
+            x = track_x(side, net) - ARRAY_X
+            canvas.horizontal("met1", v, end, x, 0.3)
+            canvas.via1(x, v)
+        if ends == ("vss", "vss"):
+            canvas.via1(-END, v)
+            canvas.via1(END, v)
+            canvas.horizontal("met2", v, -END, END, 0.32)
+    for side, tracks in enumerate((LEFT_TRACKS, RIGHT_TRACKS)):
+        for net, (index, low, high) in tracks.items():
+            canvas.vertical("met2", track_x(side, net) - ARRAY_X, low - 0.16, high + 0.16, 0.3)
+
+    # Substrate tie under the array, and the vss line that the capacitors drop to
+    tie_right = track_x(1, "vss") - ARRAY_X + 0.35
+    canvas.tap(-END - 0.5, tie_right, ARRAY_TAP - 0.25)
+    x = -END
+    while x < tie_right - 0.3:
+        canvas.via1(x, ARRAY_TAP)
+        x += 2.0
+    canvas.via1(tie_right - 0.35, ARRAY_TAP)
+    canvas.horizontal("met2", ARRAY_TAP, -END, tie_right - 0.2, 0.32)
+    canvas.transform = db.DTrans()
+
+
+# Loop capacitors over the array's lower rows, reference, sense and vbp from
+# the left; each bottom plate is widened down to its supply line.
+LOOP_MIM_V = -16.5
+LOOP_MIMS = {"ref": (REF_MIM, -19.0), "sense": (SENSE_MIM, -19.0 + REF_MIM + 3.5),
+             "vbp": (VBP_MIM, -19.0 + REF_MIM + SENSE_MIM + 7.0)}
+
+
+def loop_capacitors(canvas):
+    """The three capacitors; returns the x where vbp comes down to the amplifier."""
+    canvas.transform = db.DTrans(ARRAY_X, CORE_Y)
+    for name, (side, x) in LOOP_MIMS.items():
+        canvas.mim(side, x, LOOP_MIM_V)
+        strip = x + side + 1.4
+        if name == "vbp":
+            canvas.rect("met3", strip - 0.25, TRIM_LINES["fixed"] - CORE_Y, strip + 0.25, LOOP_MIM_V)
+            canvas.via2(strip, TRIM_LINES["fixed"] - CORE_Y)
+        else:
+            canvas.rect("met3", strip - 0.25, ARRAY_TAP, strip + 0.25, LOOP_MIM_V)
+            canvas.via2(strip, ARRAY_TAP)
+    side, x = LOOP_MIMS["ref"]
+    left = track_x(0, "vref") - ARRAY_X
+    canvas.horizontal("met4", -12.0, left, x + 0.5, 0.5)
+    canvas.via3(left, -12.0)
+    canvas.via2(left, -12.0)
+    side, x = LOOP_MIMS["sense"]
+    left = track_x(0, "sense") - ARRAY_X
+    canvas.vertical("met4", x + side / 2, LOOP_MIM_V + side - 0.5, -5.0, 0.5)
+    canvas.horizontal("met4", -5.0, left, x + side / 2 + 0.25, 0.5)
+    canvas.via3(left, -5.0)
+    canvas.via2(left, -5.0)
+    side, x = LOOP_MIMS["vbp"]
+    feed = x + side + 4.0
+    canvas.vertical("met4", x + side / 2, LOOP_MIM_V + side - 0.5, -6.0, 0.5)
+    canvas.horizontal("met4", -6.0, x + side / 2 - 0.25, feed, 0.5)
+    canvas.via3(feed, -6.0)
+    canvas.transform = db.DTrans()
+    return snap(ARRAY_X + feed)
+
+
+# Amplifier under the array: tail and input pair in one row, the input pair
+# interdigitated (sense, reference, reference, sense, two fingers each), the
+# PMOS mirror in its own well on the right.
+AMP_Y = 4.0
+AMP_TAIL_V, AMP_MIRROR_V, AMP_OUT_V = 4.4, 5.0, 5.6
+VREF_RUN, SENSE_RUN, VBP_RUN = 9.0, 9.8, 10.0
+
+
+def amplifier(canvas, feed):
+    canvas.transform = db.DTrans()
+    x = feed - 15.15
+    tail = Device(canvas, NFET, 2.8, 0.5, 2, x, AMP_Y, gates="top")
+    pair = Device(canvas, NFET_LVT, 2.0, 1.0, 8, x + 2.4, AMP_Y, gates="top")
+    mirror = Device(canvas, PFET_LVT, 2.0, 1.0, 2, x + 15.0, AMP_Y, gates="top")
+    canvas.rect("nsdm", tail.left - 0.125, AMP_Y - 0.125, pair.right + 0.125, AMP_Y + 2.925)
+
+    # Sources, drains and ties
+    canvas.tap(tail.left, pair.right, AMP_Y - 1.1)
+    for strip in tail.strips[0::2]:
+        canvas.rect("met1", strip.left, AMP_Y - 0.8, strip.right, strip.bottom)
+    canvas.via1(tail.left + 0.3, AMP_Y - 0.85)
+    canvas.vertical("met2", tail.left + 0.3, N_TRACKS["vss"], AMP_Y - 0.85, 0.26)
+    canvas.via1(tail.left + 0.3, N_TRACKS["vss"])
+    canvas.via1(tail.centres(1)[0], AMP_TAIL_V)
+    pair.vias(canvas, 0, AMP_TAIL_V)
+    canvas.horizontal("met2", AMP_TAIL_V, tail.centres(1)[0] - 0.13, pair.right - 0.1, 0.32)
+    odd = pair.centres(1)
+    for strip in (odd[0], odd[3]):
+        canvas.via1(strip, AMP_MIRROR_V)
+    for strip in (odd[1], odd[2]):
+        canvas.via1(strip, AMP_OUT_V)
+    out, supply, diode = mirror.centres(0)[0], mirror.centres(1)[0], mirror.centres(0)[1]
+    canvas.via1(out, AMP_OUT_V)
+    canvas.via1(diode, AMP_MIRROR_V)
+    canvas.via1(supply, AMP_TAIL_V)
+    canvas.horizontal("met2", AMP_MIRROR_V, odd[0] - 0.13, diode + 0.13, 0.32)
+    canvas.horizontal("met2", AMP_OUT_V, odd[1] - 0.13, out + 0.13, 0.32)
+    well_tie = mirror.right + 0.3
+    canvas.tap_column(well_tie, AMP_Y, AMP_Y + 2.0, well=True)
+    canvas.rect("nwell", mirror.left - 0.31, AMP_Y - 0.4, well_tie + 0.7, AMP_Y + 2.75)
+    canvas.via1(well_tie + 0.25, AMP_TAIL_V)
+    canvas.horizontal("met2", AMP_TAIL_V, supply - 0.13, well_tie + 0.38, 0.32)
+    canvas.via2(supply, AMP_TAIL_V)
+    canvas.vertical("met3", supply, AMP_TAIL_V, TRIM_LINES["fixed"], 0.3)
+    canvas.via2(supply, TRIM_LINES["fixed"])
+
+    # Gates: the mirror's diode, ibias on the tail, the pair's two inputs
+    bar = mirror.gate_bar(canvas)
+    strip = mirror.strips[2]
+    canvas.rect("met1", strip.left, strip.bottom, strip.right, bar.top)
+    canvas.rect("met1", bar.left, bar.bottom, strip.right, bar.top)
+    bar = tail.gate_bar(canvas)
+    canvas.stack(bar.center().x, bar.center().y, 4)
+    canvas.vertical("met4", bar.center().x, IBIAS_Y, bar.center().y, 0.5)
+    canvas.via3(bar.center().x, IBIAS_Y)
+    sense = [pair.gate_bar(canvas, 0, 2), pair.gate_bar(canvas, 6, 8)]
+    reference = pair.gate_bar(canvas, 2, 6)
+    bridge = sense[0].top + 0.5
+    for box in sense:
+        canvas.rect("met1", box.center().x - 0.13, box.top, box.center().x + 0.13, bridge)
+        canvas.via1(box.center().x, bridge)
+    canvas.horizontal("met2", bridge, sense[0].center().x - 0.13, sense[1].center().x + 0.13, 0.32)
+    runs = ((reference.center().x, reference.center().y, VREF_RUN, "vref"), (sense[1].center().x, bridge, SENSE_RUN, "sense"))
+    for x, y, run, net in runs:
+        if net == "vref":
+            canvas.via1(x, y)
+        canvas.via2(x, y)
+        canvas.vertical("met3", x, y, run + 0.15, 0.3)
+        track = track_x(0, net)
+        foot = CORE_Y + ARRAY_FOOT + (1.0 if net == "sense" else 0.0)
+        canvas.horizontal("met3", run, track - 0.15, x + 0.15, 0.3)
+        canvas.vertical("met3", track, run - 0.15, foot, 0.3)
+        canvas.via2(track, foot)
+
+    # Output to the capacitor above and to the cores' vbp line
+    canvas.via2(out, AMP_OUT_V)
+    canvas.vertical("met3", out, AMP_OUT_V, CORE_Y - 6.0, 0.3)
+    canvas.via2(out, VBP_RUN)
+    canvas.horizontal("met2", VBP_RUN, out - 0.14, VBP_RISER + 0.14, 0.3)
+    canvas.via2(VBP_RISER, VBP_RUN)
+    canvas.vertical("met3", VBP_RISER, VBP_RUN, CORE_Y + VBP_LINE, 0.3)
+    canvas.via2(VBP_RISER, CORE_Y + VBP_LINE)
+    if abs(out - feed) > 0.01:
+        raise RuntimeError(f"the amplifier's output at {out:.3f} misses the capacitor's feed at {feed:.3f}")
+
+
+# Left column: trim buffers and the injector bias switches, in two rows of
 # devices with their wiring tracks on met2 and a met3 riser for every net
 # that leaves its channel.
 BITS = range(6)
 NFETS = [spec for bit in BITS for spec in ((NFET, 0.42, 0.15, 1, "vss", f"trim_b{bit}", f"t{bit}"),
                                            (NFET, 1.68, 0.15, 2, "vss", f"trim{bit}", f"trim_b{bit}"))]
-NFETS += [(NFET, 0.42, 0.15, 1, "vss", "inj_off", "inj_en"), (NFET, 0.42, 0.15, 1, "vss", "inj_bias", "inj_off"),
-          (NFET, 2.8, 0.5, 1, "vss", "ibias", "ibias"), (NFET, 1.4, 0.5, 1, "vss", "inj_mirror", "ibias"),
-          (NFET, 1.5, 1.0, 1, "vss", "inj_mid", "inj_mid"), (NFET, 1.5, 1.0, 1, "inj_mid", "inj_bias", "inj_bias")]
+NFETS += [(NFET, 0.42, 0.15, 1, "vref", "inj_bias", "inj_en")]
 PFETS = [spec for bit in BITS for spec in ((PFET, 0.84, 0.15, 1, "vdd", f"trim_b{bit}", f"t{bit}"),
                                            (PFET, 3.36, 0.15, 2, "vdd", f"trim{bit}", f"trim_b{bit}"))]
-PFETS += [(PFET, 0.84, 0.15, 1, "vdd", "inj_off", "inj_en"), (PFET, 2.0, 1.0, 1, "vdd", "inj_mirror", "inj_mirror"),
-          (PFET, 2.0, 1.0, 1, "vdd", "inj_bias", "inj_mirror")]
+PFETS += [(PFET, 0.84, 0.15, 1, "vdd", "inj_bias", "inj_en")]
 
 
 def tracks(nets, bottom):
     return {net: bottom + 0.6 * index for index, net in enumerate(nets)}
 
 
-N_TRACKS = tracks(["vss"] + [f"trim_b{bit}" for bit in BITS] + [f"trim{bit}" for bit in BITS]
-                  + ["inj_off", "inj_bias", "ibias", "inj_mirror", "inj_mid"], 0.6)
-N_TAP, N_ROW = 11.4, 12.4
-G_TRACKS = tracks([f"t{bit}" for bit in BITS] + [f"trim_b{bit}" for bit in BITS]
-                  + ["inj_en", "inj_off", "ibias", "inj_mid", "inj_bias", "inj_mirror"], 16.9)
-P_ROW, P_TAP = 28.7, 32.6
-P_TRACKS = tracks(["vdd"] + [f"trim_b{bit}" for bit in BITS] + [f"trim{bit}" for bit in BITS]
-                  + ["inj_off", "inj_mirror", "inj_bias"], 33.7)
-COLUMN_RISERS = [f"trim{bit}" for bit in BITS] + [f"trim_b{bit}" for bit in BITS] + [
-    "vdd", "ibias", "inj_bias", "inj_off", "inj_mirror", "inj_mid"]
-RISER_X = {net: -16.5 - 0.8 * index for index, net in enumerate(COLUMN_RISERS)}
-COLUMN_LEFT = -64.0
-IBIAS_JOG = 63.4
+N_TRACKS = tracks(["vss"] + [f"trim_b{bit}" for bit in BITS] + [f"trim{bit}" for bit in BITS] + ["vref", "inj_bias"], 0.6)
+N_TAP, N_ROW = 10.2, 11.2
+G_TRACKS = tracks([f"t{bit}" for bit in BITS] + [f"trim_b{bit}" for bit in BITS] + ["inj_en", "ibias"], 14.7)
+P_ROW, P_TAP = 24.1, 28.0
+P_TRACKS = tracks(["vdd"] + [f"trim_b{bit}" for bit in BITS] + [f"trim{bit}" for bit in BITS] + ["inj_bias"], 29.1)
+COLUMN_RISERS = ["vref", "ibias", "inj_bias", "vdd"] + [f"trim{bit}" for bit in BITS] + [f"trim_b{bit}" for bit in BITS]
+COLUMN_RIGHT = snap(ARRAY_X - END - 1.05 - 0.45 - 0.7 * max(index for index, _, _ in LEFT_TRACKS.values()) - 1.2)
+RISER_X = {net: COLUMN_RIGHT - 0.8 * index for index, net in enumerate(COLUMN_RISERS)}
+COLUMN_LEFT = snap(min(RISER_X.values()) - 24.0)
+VREF_JOIN = CORE_Y - 16.8
 
 
 def device_row(canvas, specs, y, gates, strip_tracks, gate_tracks):
@@ -454,12 +807,13 @@ def tie_ends(canvas, left, right, tap_y, track_y):
 
 
 def column(canvas):
+    canvas.transform = db.DTrans()
     n_end = device_row(canvas, NFETS, N_ROW, "top", N_TRACKS, G_TRACKS)
     p_end = device_row(canvas, PFETS, P_ROW, "bottom", P_TRACKS, G_TRACKS)
     right = max(n_end, p_end) + 1.0
     if right > min(RISER_X.values()) - 0.6:
         raise RuntimeError(f"the column's devices reach {right:.2f}, into the risers")
-    canvas.rect("nsdm", COLUMN_LEFT + 0.875, N_ROW - 0.125, right - 0.9, N_ROW + 2.925)
+    canvas.rect("nsdm", COLUMN_LEFT + 0.875, N_ROW - 0.125, right - 0.9, N_ROW + 1.805)
     canvas.rect("psdm", COLUMN_LEFT + 0.875, P_ROW - 0.125, right - 0.9, P_ROW + 3.485)
     canvas.rect("nwell", COLUMN_LEFT + 0.2, P_ROW - 1.6, right, P_TAP + 0.9)
     tie_ends(canvas, COLUMN_LEFT + 0.4, right - 0.4, N_TAP, N_TRACKS["vss"])
@@ -479,10 +833,11 @@ def column(canvas):
     canvas.via1(VSS_RISER, N_TRACKS["vss"])
 
     # Risers, with their stops outside the column
-    stops = {f"trim{bit}": [TRIM_LINES[f"bit{bit}"], CORE_Y + CAP_TRACKS[f"bit{bit}"]] for bit in BITS}
-    stops["vdd"] = [TRIM_LINES["fixed"], CORE_Y + SUPPLY["vdd"]]
-    stops["ibias"] = [IBIAS_JOG]
-    stops["inj_bias"] = [CORE_Y + INJ_BIAS_LINE]
+    stops = {f"trim{bit}": [TRIM_LINES[f"bit{bit}"]] for bit in BITS}
+    stops["vdd"] = [TRIM_LINES["fixed"], CORE_Y + VDD_LINE]
+    stops["inj_bias"] = [CORE_Y + BIAS_LINE]
+    stops["vref"] = [VREF_JOIN]
+    stops["ibias"] = [IBIAS_Y]
     for net, x in RISER_X.items():
         ys = [y for channel in (N_TRACKS, G_TRACKS, P_TRACKS) for name, y in channel.items() if name == net]
         ys += stops.get(net, [])
@@ -490,7 +845,9 @@ def column(canvas):
         for y in stops.get(net, []):
             if net != "ibias":
                 canvas.via2(x, y)
-    canvas.via3(RISER_X["ibias"], IBIAS_JOG)
+    canvas.via3(RISER_X["ibias"], IBIAS_Y)
+    canvas.horizontal("met3", VREF_JOIN, RISER_X["vref"], track_x(0, "vref"), 0.3)
+    canvas.via2(track_x(0, "vref"), VREF_JOIN)
 
     # Ports of the column
     for net in [f"t{bit}" for bit in BITS] + ["inj_en", "ibias"]:
@@ -500,46 +857,90 @@ def column(canvas):
 
 def main():
     canvas = Canvas("ilfd")
-    centre = CENTRE
-    length = tail_band(canvas, False, centre)
-    if length > centre - 2.0:
+    length = tail_band(canvas, False, CENTRE)
+    if length > CENTRE - TAIL_DROP - 0.3:
         raise RuntimeError(f"the tail sub-row is {length:.2f} um long, too long for the centre line")
-    tail_band(canvas, True, centre)
-    for line in TRIM_LINES.values():
-        canvas.horizontal("met2", line, min(RISER_X.values()) - 0.3, 2 * centre, 0.3)
-    stage(canvas, False, centre, {"DA": "stage1n", "DB": "stage1p", "GA": "outn", "GB": "outp"})
-    stage(canvas, True, centre, {"DA": "outn", "DB": "outp", "GA": "stage1p", "GB": "stage1n"})
-    right = 2 * centre + 16.0
-    for net, y in RAILS.items():
-        xs = RAIL_POINTS[CORE_Y + y]
-        canvas.horizontal("met4", CORE_Y + y, min(xs) - 0.25, max(xs) + 0.25, 0.3)
-    for net, y in CAP_TRACKS.items():
-        canvas.horizontal("met2", CORE_Y + y, RISER_X[f"trim{net[3:]}"] - 0.14, 2 * centre, 0.3)
-    canvas.horizontal("met2", CORE_Y + SUPPLY["vss"], VSS_RISER - 0.15, 2 * centre - VSS_RISER + 0.15, 0.32)
-    canvas.horizontal("met2", CORE_Y + SUPPLY["vdd"], RISER_X["vdd"] - 0.14, 2 * centre, 0.32)
-    column(canvas)
-    canvas.horizontal("met4", IBIAS_JOG, RISER_X["ibias"], 2 * centre - IBIAS_RISER, 0.5)
+    tail_band(canvas, True, CENTRE)
+    points = stage(canvas, False)
+    stage(canvas, True)
 
-    # Injection inputs on the left, outputs on the right
-    mim_centre = MIM_X + 2.7
-    canvas.horizontal("met4", CORE_Y + INJP_LINE, COLUMN_LEFT, mim_centre, 0.5)
-    canvas.horizontal("met4", CORE_Y + INJN_LINE, COLUMN_LEFT, 2 * centre - mim_centre + 0.25, 0.5)
-    canvas.vertical("met4", 2 * centre - mim_centre, CORE_Y + INJP_LINE, CORE_Y + INJN_LINE, 0.5)
-    canvas.pin("met4", "injp", COLUMN_LEFT, CORE_Y + INJP_LINE - 0.25, COLUMN_LEFT + 1.0, CORE_Y + INJP_LINE + 0.25)
-    canvas.pin("met4", "injn", COLUMN_LEFT, CORE_Y + INJN_LINE - 0.25, COLUMN_LEFT + 1.0, CORE_Y + INJN_LINE + 0.25)
-    edge = 2 * centre + 10.0
-    for net in ("outp", "outn"):
-        y = CORE_Y + RAILS[net]
-        canvas.horizontal("met4", y, max(RAIL_POINTS[y]), edge, 0.3)
+    def at(side, u, v):
+        return CENTRE + side * u, CORE_Y + v
+
+    # Ring nodes between the stages: stage 2's outputs on P, stage 1's across on Q1 and Q2
+    for side, sign, drain_to, gate_to in ((-1, 1, Q1_LINE, P_LINE), (-1, -1, Q1_LINE, P_LINE),
+                                          (1, 1, P_LINE, Q2_LINE), (1, -1, P_LINE, Q2_LINE)):
+        x, y = at(side, INNER_STACK, sign * DRAIN_V)
+        canvas.via2(x, y)
+        canvas.via3(x, y)
+        canvas.vertical("met4", x, y, CORE_Y + sign * drain_to, 0.5)
+        x, y = at(side, GATE_STACK, sign * GATE_V)
+        canvas.vertical("met4", x, y, CORE_Y + sign * gate_to, 0.5)
+    left, right = at(-1, INNER_STACK, 0)[0], at(1, INNER_STACK, 0)[0]
+    gate_right = at(1, GATE_STACK, 0)[0]
+    terminal = ARRAY_X + END
+    for sign in (1, -1):
+        canvas.horizontal("met4", CORE_Y + sign * P_LINE, terminal, right + 0.25, 0.3)
+        canvas.horizontal("met4", CORE_Y + sign * Q1_LINE, left - 0.25, CENTRE - sign * CENTRE_GAP + 0.25, 0.3)
+        canvas.horizontal("met4", CORE_Y - sign * Q2_LINE, CENTRE - sign * CENTRE_GAP - 0.25, gate_right + 0.25, 0.3)
+        x = CENTRE - sign * CENTRE_GAP
+        canvas.vertical("met3", x, CORE_Y - Q2_LINE if sign > 0 else CORE_Y - Q1_LINE,
+                        CORE_Y + Q1_LINE if sign > 0 else CORE_Y + Q2_LINE, 0.3)
+        canvas.via3(x, CORE_Y + sign * Q1_LINE)
+        canvas.via3(x, CORE_Y - sign * Q2_LINE)
+        canvas.horizontal("met4", CORE_Y + sign * OUTER_V, terminal, CENTRE - points["outer"] + 0.25, 0.3)
+
+    # vss riser on the centre line, between the two crossing risers
+    canvas.via2(CENTRE, CORE_Y)
+    canvas.vertical("met3", CENTRE, SUBROW_B - VSS_BUS, CORE_Y, 0.3)
+    canvas.via2(CENTRE, SUBROW_B - VSS_BUS)
+
+    # Trim lines under the core, fed from the tail band's lines; vbp beside them
+    for net, v in CAP_LINES.items():
+        x = CAP_RISERS[net]
+        canvas.via2(x, TRIM_LINES[net])
+        canvas.vertical("met3", x, TRIM_LINES[net], CORE_Y + v, 0.3)
+        canvas.via2(x, CORE_Y + v)
+        canvas.horizontal("met2", CORE_Y + v, x - 0.14, CENTRE + TRIM_RISERS[net] + 0.14, 0.3)
+    canvas.horizontal("met2", CORE_Y + VBP_LINE, VBP_RISER - 0.14, CENTRE + points["vbp"] + 0.14, 0.3)
+
+    # Common-mode loop and the column
+    resistor_array(canvas)
+    feed = loop_capacitors(canvas)
+    amplifier(canvas, feed)
+    column(canvas)
+    vss_x = track_x(1, "vss")
+    canvas.via2(vss_x, CORE_Y + ARRAY_TAP)
+    canvas.vertical("met3", vss_x, N_TRACKS["vss"], CORE_Y + ARRAY_TAP, 0.3)
+    canvas.via2(vss_x, N_TRACKS["vss"])
+
+    # Lines across the block: switch gates, supplies, bias
+    for net, y in TRIM_LINES.items():
+        riser = RISER_X["vdd" if net == "fixed" else "trim" + net[3:]]
+        canvas.horizontal("met2", y, riser - 0.14, 2 * CENTRE, 0.3)
+    canvas.horizontal("met2", CORE_Y + VDD_LINE, RISER_X["vdd"] - 0.14, CENTRE + points["vdd"] + 0.14, 0.4)
+    canvas.horizontal("met2", CORE_Y + BIAS_LINE, RISER_X["inj_bias"] - 0.14, CENTRE + points["bias"] + 0.14, 0.3)
+    canvas.horizontal("met4", IBIAS_Y, RISER_X["ibias"] - 0.25, 2 * CENTRE - IBIAS_RISER + 0.25, 0.5)
+
+    # Tank inputs on met5 from the left, outputs on met4 to the right
+    edge = snap(max(2 * CENTRE - IBIAS_RISER, CENTRE + MIM_U + INJECTION_MIM + 1.66) + 1.0)
+    for net, side, v in (("injp", -1, MIM_V + 2.0), ("injn", 1, MIM_V + INJECTION_MIM - 2.0)):
+        x = CENTRE + side * (MIM_U + INJECTION_MIM / 2)
+        canvas.horizontal("met5", CORE_Y + v, COLUMN_LEFT, x + 0.8, 1.6)
+        canvas.via4(x, CORE_Y + v)
+        canvas.pin("met5", net, COLUMN_LEFT, CORE_Y + v - 0.8, COLUMN_LEFT + 2.0, CORE_Y + v + 0.8)
+    for net, sign in (("outn", 1), ("outp", -1)):
+        y = CORE_Y + sign * OUTER_V
+        canvas.horizontal("met4", y, CENTRE + points["outer"] - 0.25, edge, 0.3)
         canvas.pin("met4", net, edge - 1.0, y - 0.15, edge, y + 0.15)
-    bias_x = RISERS["gate"] - 10.08
-    canvas.horizontal("met2", CORE_Y + INJ_BIAS_LINE, RISER_X["inj_bias"] - 0.14, 2 * centre - bias_x + 0.13, 0.3)
-    canvas.via2(RISER_X["inj_bias"], CORE_Y + INJ_BIAS_LINE)
-    for net, y in SUPPLY.items():
-        canvas.pin("met2", net, 0.0, CORE_Y + y - 0.16, 1.0, CORE_Y + y + 0.16)
+    canvas.pin("met2", "vdd", 0.0, CORE_Y + VDD_LINE - 0.2, 1.0, CORE_Y + VDD_LINE + 0.2)
+    canvas.pin("met2", "vss", 0.0, SUBROW_B - VSS_BUS - 0.16, 1.0, SUBROW_B - VSS_BUS + 0.16)
+
     output = Path("build/gds/ilfd.gds")
     output.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(output))
+    box = canvas.top.dbbox()
+    print(f"ilfd: {box.width():.2f} by {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
 
 if __name__ == "__main__":
