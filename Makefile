@@ -27,10 +27,12 @@ $(LAYOUT_VENV)/installed: layout/requirements.txt
 layout: $(LAYOUT_VENV)/installed
 	$(LAYOUT_PYTHON) layout/ilfd.py
 
-# Magic's netlist of the drawn divider, with its parallel fingers merged for the benches
+# Magic's netlist of the drawn divider, with its parallel fingers merged for the benches, and
+# the wiring on each ring node
 extract: layout
 	signoff extract layout/magic.toml ilfd
 	$(PYTHON) layout/merge_fingers.py build/extracted/ilfd.spice build/extracted/ilfd_merged.spice
+	$(PYTHON) layout/ring_loads.py build/extracted/ilfd.spice
 
 # Transistor loop at one corner, through signoff's own corner set-up
 loop: extract

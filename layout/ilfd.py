@@ -232,29 +232,31 @@ def halves(count):
 
 def subrow_slices(upper):
     """(net, mirror fingers, switch fingers) from left to right; upper is the sub-row nearer the core."""
-    fixed = FIXED_FINGERS // 2 if upper else FIXED_FINGERS - FIXED_FINGERS // 2
-    switches = FIXED_SWITCHES // 2 if upper else FIXED_SWITCHES - FIXED_SWITCHES // 2
-    ends = list(zip(halves(fixed), halves(switches)))
-    if upper:
-        ends.reverse()
+    fixed = halves(FIXED_FINGERS // 2 if upper else FIXED_FINGERS - FIXED_FINGERS // 2)
+    switches = halves(FIXED_SWITCHES // 2 if upper else FIXED_SWITCHES - FIXED_SWITCHES // 2)
+    ends = list(zip(fixed, switches if upper else switches[::-1]))
     side = [(f"bit{bit}", 2 ** (bit - 3), 2 ** (bit - 3)) for bit in (5, 4, 3)]
     centre = [("bit2", 1, 1), ("ref", 1, 0), ("bit1", 1, 1)] if upper else [("bit0", 1, 1), ("ref", 1, 0), ("bit2", 1, 1)]
     return [("fixed", *ends[0])] + side + centre + side[::-1] + [("fixed", *ends[1])]
 
 
+def slots():
+    """x of each slice, the same in both sub-rows so that their gate risers line up."""
+    pitches = [max(upper[1], lower[1]) * 0.8 + 0.8 for upper, lower in zip(subrow_slices(True), subrow_slices(False))]
+    return [0.6 + sum(pitches[:index]) for index in range(len(pitches) + 1)]
+
+
 def subrow_length():
-    fingers = sum(mirror for _, mirror, _ in subrow_slices(False))
-    return 0.6 + 0.8 * fingers + 0.8 * len(subrow_slices(False)) + 0.1
+    return slots()[-1] + 0.1
 
 
 def tail_subrow(canvas, upper, centre):
     """One sub-row in design coordinates from x = 0; returns its slices and length."""
-    slices, x = [], 0.6
-    for net, fingers, switches in subrow_slices(upper):
+    slices = []
+    for (net, fingers, switches), x in zip(subrow_slices(upper), slots()):
         mirror = Device(canvas, NFET, MIRROR_WIDTH[net], 0.5, fingers, x, MIRROR_Y, gates="bottom")
         mirror.vias(canvas, 0, VSS_BUS)
         mirror.gate_bar(canvas)
-        x = mirror.right + 0.5
         if net == "ref":
             # The diode's drain is its own gate line
             strip = mirror.strips[1]
@@ -273,7 +275,7 @@ def tail_subrow(canvas, upper, centre):
         canvas.vertical("met4", drop, DROP_Y, BIT_LINES[net], 0.5)
         canvas.via3(drop, BIT_LINES[net])
         slices.append({"net": net, "bar": switch.gate_bar(canvas)})
-    length = x + 0.1
+    length = subrow_length()
     canvas.tap(0.0, length, 0.0)
     canvas.rect("nsdm", 0.475, MIRROR_Y - 0.125, length - 0.475, SWITCH_Y + 4.125)
     canvas.rect("met1", 0.6, 0.82, length - 0.6, 1.75)
@@ -333,7 +335,6 @@ def tail_band(canvas, mirror, centre):
 
 
 CENTRE = snap(subrow_length() + 2.6)
-CORE_Y = SUBROW_B + 12.6
 
 
 # Core of a stage, drawn for stage 2's upper half in (u, v) from the block's
@@ -357,10 +358,8 @@ OUTER_V = 4.0
 # the sense resistors, Q1 and Q2 take stage 1's output across the centre line,
 # where the two crossing risers run either side of a vss riser.
 P_LINE, Q1_LINE, Q2_LINE = 2.4, 5.8, 6.6
-CAP_LINES = {f"bit{bit}": -8.4 - 0.6 * (5 - bit) for bit in range(6)}
-VBP_LINE = -12.0
 MIM_GAP, MIM_V = 1.35, 6.0
-RINJ_V, VDD_LINE, BIAS_LINE = 16.0, 18.3, 19.0
+RINJ_V = MIM_V + INJECTION_MIM + 2.0
 
 
 def cap_width(bit):
@@ -382,6 +381,10 @@ def cap_layout():
 
 CAP_GROUP_U, TRIM_RISERS, CAP_END = cap_layout()
 CAP_Y2 = snap(CAP_Y + CAP_WIDTH + 2.8)
+CORE_EDGE = CAP_Y2 + CAP_WIDTH
+CAP_LINES = {f"bit{bit}": -(CORE_EDGE + 0.8 + 0.6 * (5 - bit)) for bit in range(6)}
+VBP_LINE = -(CORE_EDGE + 0.8 + 3.6)
+CORE_Y = snap(SUBROW_B - VBP_LINE + 0.6)
 NTAP_U = snap(CAP_END + 0.7)
 LOAD_U = snap(NTAP_U + 0.8)
 INJECTOR_U = snap(LOAD_U + 2.9 + 0.45)
@@ -543,6 +546,8 @@ ARRAY_ROWS = [
 RING = ("stage1n", "stage1p", "outn", "outp")
 END = UNIT_LENGTH / 2 + 1.02
 ARRAY_TAP, ARRAY_FOOT = -18.45, -19.0
+VDD_LINE = max(RINJ_V + 2.3, len(ARRAY_ROWS) / 2 * UNIT_PITCH + 0.7)
+BIAS_LINE = VDD_LINE + 0.7
 
 
 def row_v(index):
@@ -924,7 +929,9 @@ def main():
 
     # Tank inputs on met5 from the left, outputs on met4 to the right
     edge = snap(max(2 * CENTRE - IBIAS_RISER, CENTRE + MIM_U + INJECTION_MIM + 1.66) + 1.0)
-    for net, side, v in (("injp", -1, MIM_V + 2.0), ("injn", 1, MIM_V + INJECTION_MIM - 2.0)):
+    if INJECTION_MIM < 5.4:
+        raise RuntimeError("the injection capacitors are too small to take both tank lines on met5")
+    for net, side, v in (("injp", -1, MIM_V + 1.4), ("injn", 1, MIM_V + 4.6)):
         x = CENTRE + side * (MIM_U + INJECTION_MIM / 2)
         canvas.horizontal("met5", CORE_Y + v, COLUMN_LEFT, x + 0.8, 1.6)
         canvas.via4(x, CORE_Y + v)
