@@ -43,10 +43,11 @@ LEAST_SWING = 0.1
 FREE_STOP = 30e-9
 FREE_START = 16e-9
 
-# Outputs at the ring's common mode and the TSPC input at its own bias, as shares of vdd, so the
-# run starts nearer its final state than from the loop's presets (outputs at 0.75). The first
-# cycles are still lopsided, and the TSPC input takes that as an offset it sheds over about 20 ns.
-PRESETS = [("xpll.xilfd.outp", 0.65), ("xpll.xilfd.outn", 0.65)]
+# Outputs a little apart about the common mode that the ring's own loop holds (10/12 of vdd), and
+# the TSPC input at its own bias, as shares of vdd. Presets far from that level hold the loop's
+# amplifier at a rail through the operating point, and the ring then runs fast for about 10 ns
+# while the loads' gate recovers.
+PRESETS = [("xpll.xilfd.outp", 0.86), ("xpll.xilfd.outn", 0.81)]
 PRESETS += [(f"xpll.xtspc.{node}", 0.5) for node in ("gp", "gn", "ap", "an")]
 
 # The divider alone: the bias cell's iref_ilfd at each corner into its bias port (`bias` bench on
@@ -58,8 +59,8 @@ TSPC_INPUT = "6f"
 ROUTE = "10f"
 ALONE_PORTS = "injp injn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd_ilfd 0"
 
-# A lopsided start on the outputs too, since an extracted netlist need not keep the ring's inner names
-ALONE_PRESETS = [("xilfd.stage1p", 0.9), ("xilfd.stage1n", 0.6), ("divp", 0.7), ("divn", 0.6)]
+# The same start on the output ports, which every netlist of the cell has
+ALONE_PRESETS = [("divp", 0.86), ("divn", 0.81)]
 
 # Blocks of the loop's deck that the divider runs need
 BLOCKS = ["bias", "ilfd", "tspc16"]
