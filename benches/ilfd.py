@@ -81,6 +81,7 @@ def main():
     print(f"lock_low_held = {int(low_held)}")
     print(f"lock_high_ghz = {high / 1e9:.4f}")
     print(f"lock_high_held = {int(high_held)}")
+    print(f"lock_excess_pct = {divider.lock_excess((low, high) for low, _, high, _ in ranges):.3f}")
     print(f"device_voltage_max_v = {voltage:.4f}")
     print(f"ilfd_current_ma = {current * 1e3:.4f}")
 

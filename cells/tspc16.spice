@@ -6,7 +6,8 @@
 * floating TSPC nodes 0.2 to 0.35 V past their rails and that overshoot must fit under the 1.95 V
 * device limit. A two-diode NMOS clamp sets vlocal, so the rail follows the thresholds and stays
 * higher at ss_cold, where the stages are slowest, than a fixed share of vdd would.
-* About 500 ohm, so the load drops 0.1 to 0.2 V at ss_cold
+* About 900 ohm by the kit's model (300 ohm of head, 600 of body), 1.05 kohm at ss_hot, so the
+* load drops 0.2 to 0.3 V at the slow corners
 XRfeed vdd vlocal vss sky130_fd_pr__res_high_po w=1 l=1.6
 * W/L of 160 a device holds vlocal near 1.6 V at ff_cold and 1.5 V at tt
 XDtop vlocal vlocal vclamp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8

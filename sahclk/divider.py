@@ -10,10 +10,11 @@ from .search import reachable_codes
 # The tank's parallel resistance a side, 377 ohm differential for Q = 10
 TANK_RESISTANCE = 190
 
-# Sweep limits: the lock range that the search's error asks for, 7.5 % above the channel at
-# 45.8 MHz and 6.7 % below the one at 48.0 MHz. The rows' own edges are stepped on by every walk
-# that passes them.
-LOWEST, HIGHEST = 1.4331e9, 1.5755e9
+# Sweep limits: 8 % beyond the ends of the output range, which every searchable code must hold so
+# that a search step and the drift after calibration fit inside its lock range. The rows' own
+# edges are stepped on by every walk that passes them.
+BEYOND_BAND = 0.08
+LOWEST, HIGHEST = (1 - BEYOND_BAND) * 1.4656e9, (1 + BEYOND_BAND) * 1.536e9
 ROW_EDGES = (1.4509e9, 1.5514e9)
 
 # Output range of the loop, 32 times 45.8 and 48.0 MHz, and the divider alone's wider sweep, which
