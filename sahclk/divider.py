@@ -48,7 +48,7 @@ FREE_START = 16e-9
 # the TSPC input at its own bias, as shares of vdd. Presets far from that level hold the loop's
 # amplifier at a rail through the operating point, and the ring then runs fast for about 10 ns
 # while the loads' gate recovers.
-PRESETS = [("xpll.xilfd.outp", 0.86), ("xpll.xilfd.outn", 0.81)]
+PRESETS = [("xpll.divp", 0.86), ("xpll.divn", 0.81)]
 PRESETS += [(f"xpll.xtspc.{node}", 0.5) for node in ("gp", "gn", "ap", "an")]
 
 # The divider alone: the bias cell's iref_ilfd at each corner into its bias port (`bias` bench on

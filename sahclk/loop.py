@@ -21,7 +21,7 @@ HOLD_VOLTS = 0.85
 # Presets inside the blocks, as (node in the top level, share of vdd)
 STATE = {
     # Outputs a little apart about the level that the divider's common-mode loop holds
-    "ilfd": [("xpll.xilfd.outp", 0.86), ("xpll.xilfd.outn", 0.81)],
+    "ilfd": [("xpll.divp", 0.86), ("xpll.divn", 0.81)],
     # The toggle stages run from the divider's local rail, about 0.85 of vdd
     "tspc16": [("xpll.xtspc.vlocal", 0.85)]
               + [(f"xpll.xtspc.{node}{stage}", share) for stage in range(1, 5) for node, share in (("q", 0), ("x", 0.85), ("y", 0.85))],

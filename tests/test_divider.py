@@ -185,7 +185,7 @@ def test_circuit_puts_the_divider_on_its_own_supply_and_the_tank_on_the_stepped_
     assert "Btankn source_n 0 V = 1.8 - 0.6000 * sin(2 * pi * v(phase))" in deck
     # Code 5 sets bits 0 and 2
     assert "Vt0 t0 0 1.8" in deck and "Vt1 t1 0 0" in deck and "Vt2 t2 0 1.8" in deck
-    assert "v(xilfd.outp)=1.548" in deck and "v(xilfd.outn)=1.458" in deck and "v(xtspc.gp)=0.9" in deck
+    assert "v(divp)=1.548" in deck and "v(divn)=1.458" in deck and "v(xtspc.gp)=0.9" in deck
     assert times[-1] * 1e9 == pytest.approx(30, rel=1e-9)
 
 
