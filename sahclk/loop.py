@@ -117,20 +117,37 @@ def state(corner, behavioural, vco=True, vctrl=None):
     return nodes
 
 
+# Operating-point solvers, in turn. From the divider's presets, dynamic gmin stepping can end on a
+# point from which ngspice cannot take the first time step, while source stepping starts the same
+# run. Only that failure moves on to the next solver.
+SOLVERS = ((), (".option gminsteps=0",))
+FIRST_STEP_FAILED = "Timestep too small; initial timepoint"
+
+
 def transients(corner, name, lines, runs, stop, step, probes):
     """Several transients in one ngspice session, each after its own alter lines, as tables.
 
     Tables of an earlier session are removed first, so every figure comes from this run.
     """
-    for old in corner.folder.glob(f"{name}_*.txt") if corner.folder.exists() else []:
-        old.unlink()
-    body = [*lines, ".save " + " ".join(probes), ".option method=trap", spice.CONTROL]
-    for index, alters in enumerate(runs):
-        body += alters
-        body += [f"tran {step} {stop} 0 {step}", f"wrdata {name}_{index}.txt {' '.join(probes)}", "destroy all"]
-    body += ["quit", ".endc"]
-    spice.run(corner, name, corner.deck(f"sahclk {name}", "\n".join(body)))
-    return [spice.read_table(corner.folder / f"{name}_{index}.txt") for index in range(len(runs))]
+    failures = []
+    for solver in SOLVERS:
+        for old in corner.folder.glob(f"{name}_*.txt") if corner.folder.exists() else []:
+            old.unlink()
+        body = [*lines, ".save " + " ".join(probes), ".option method=trap", *solver, spice.CONTROL]
+        for index, alters in enumerate(runs):
+            body += alters
+            body += [f"tran {step} {stop} 0 {step}", f"wrdata {name}_{index}.txt {' '.join(probes)}", "destroy all"]
+        body += ["quit", ".endc"]
+        try:
+            spice.run(corner, name, corner.deck(f"sahclk {name}", "\n".join(body)))
+        except spice.SimulationError as error:
+            log = corner.folder / f"{name}.log"
+            if not (log.exists() and FIRST_STEP_FAILED in log.read_text(errors="replace")):
+                raise
+            failures.append(f"{' '.join(solver) or 'default solver'}: {error}")
+            continue
+        return [spice.read_table(corner.folder / f"{name}_{index}.txt") for index in range(len(runs))]
+    raise spice.SimulationError("no solver took the first time step; " + "; ".join(failures))
 
 
 def tank_frequency(table, start, prefix="xpll."):

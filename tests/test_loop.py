@@ -86,3 +86,49 @@ def test_run_length_follows_the_model():
     assert loop.run_length(800e-9, period) == 47 + 10
     with pytest.raises(ValueError):
         loop.run_length(-1e-9, period)
+
+
+def first_step_failure(tmp_path, failing):
+    """A stand-in for ngspice whose first failing runs leave the log that a failed first time step leaves."""
+    decks = []
+
+    def run(corner, name, deck):
+        decks.append(deck)
+        if len(decks) <= failing:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.\n")
+            raise spice.SimulationError("ngspice printed 'Timestep too small'")
+        (tmp_path / f"{name}_0.txt").write_text(" time v(fb)\n 0 0\n 1e-9 1.8\n")
+        return ""
+
+    return run, decks
+
+
+def test_a_failed_first_time_step_moves_on_to_source_stepping(tmp_path, monkeypatch):
+    run, decks = first_step_failure(tmp_path, failing=1)
+    monkeypatch.setattr(spice, "run", run)
+    table = loop.transients(Corner(tmp_path), "free", [], [[]], "1n", "1p", ["v(fb)"])[0]
+    assert table["v(fb)"][-1] == pytest.approx(1.8)
+    assert len(decks) == 2
+    assert "gminsteps=0" not in decks[0] and ".option gminsteps=0" in decks[1]
+
+
+def test_every_solver_failing_the_first_step_fails(tmp_path, monkeypatch):
+    run, decks = first_step_failure(tmp_path, failing=2)
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="no solver"):
+        loop.transients(Corner(tmp_path), "free", [], [[]], "1n", "1p", ["v(fb)"])
+    assert len(decks) == 2
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    decks = []
+
+    def run(corner, name, deck):
+        decks.append(deck)
+        (tmp_path / f"{name}.log").write_text("Timestep too small at 3.2e-09\n")
+        raise spice.SimulationError("ngspice printed 'Timestep too small'")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        loop.transients(Corner(tmp_path), "free", [], [[]], "1n", "1p", ["v(fb)"])
+    assert len(decks) == 1
