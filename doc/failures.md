@@ -792,6 +792,52 @@ tt, ss_hot and ff_cold, a kick four times wider 3.75 and 4.55 us, and a later re
 3.43 us (scratch runs of the `bias` bench's enable toggle). The committed core starts in 0.15 to
 0.64 us at every corner and crossing (`bias` bench, commit 2985b89).
 
+### Held-swing ring: amplifier without headroom at the ring's common mode
+Cause: the first common-mode loop compared the ring's common mode (vdd less 0.25 V) directly. An
+NMOS pair there needs its drains above its sources, and its PMOS load (regular threshold, 1 V)
+left them at 0.6 V, so both inputs sat in triode and `vbp` stuck at 0.6 V (scratch deck, tt).
+Fix: the level is sensed through equal 80 kohm units to a node at half the common mode, and the
+reference is 5/12 of vdd from the same units, so the held common mode is 10/12 of vdd by ratio.
+
+### Held-swing ring: the peak swing followed temperature
+Cause: with saturated loads and a latch pair 60 % of the tracking pair, the loop held the average
+level but the waveform rounded off when hot, so the peak swing fell from 0.49 to 0.37 V and code 0
+ran 21 % faster at 125 C than at -40 C at a fixed bias current (scratch runs, tt, 1.8 V).
+Fix: triode loads and a latch pair as wide as the tracking pair, so each stage switches fully and
+the held average holds the peak too. Code 0 then moved 4 % and code 63 -4 % over temperature.
+
+### Held-swing ring: the trim ran out of headroom behind a current split
+Cause: a pair of devices under each stage split the tail between the tracking and latch pairs,
+and left the tail node at 0.19 V at ss_hot, so code 63 delivered 30 % less current than at ff_cold
+for the same bias (scratch runs).
+Fix: both pairs share the tail node. The split follows their widths while both gates are high.
+
+### Off-biased NMOS injectors moved the ring's centre in lock
+Cause: an NMOS across the outputs, biased below conduction as in the first ring, conducts only
+near the tank's peaks, and its average conductance grows with the swing. The ring then ran 3 %
+(tt) to 16 % (ff_cold) above its searched frequency under 0.9 V of swing, and at ff_cold it did
+not lock at the channel from the preset at all (48 um injector, scratch runs on the cell alone).
+Fix: PMOS injectors that conduct all through the cycle, their gates biased from the loop's
+reference about 0.75 V under the common mode, so their conductance follows the tank nearly
+linearly and its average under the swing stays what the search saw. At 2 um the lock range beyond
+the output range was 4.6 % at ss_hot's least swing, at 3 um 10.9 % (scratch runs, schematic).
+
+### Presets away from the held level railed the loop's amplifier
+Cause: the benches preset both stages' nodes lopsided. The operating point then saw a common
+mode a few millivolts off and put `vbp` at its lower rail, and the ring ran at 1.3 GHz for about
+10 ns while the gate recovered, so the first stair of a walk was still unlocked at 22 ns.
+Fix: only the outputs are preset, 0.86 and 0.81 of vdd about the held 10/12, so stage 1 and the
+loop settle where they will stay. The earlier presets named `xilfd.outp`, a port, which ngspice
+ignores with a warning, so they had never been applied.
+
+### First time step failed after gmin stepping
+Cause: from the output presets, dynamic gmin stepping sometimes ended on a point from which
+ngspice could not take the first time step ("Timestep too small; initial timepoint"), in about
+one run of twenty, depending on the preset to a millivolt. Source stepping (`gminsteps=0`) or more
+Newton iterations started every such run.
+Fix: transient runs try the default solver and then source stepping, and only that failure moves
+on (`sahclk/loop.py`, `tests/test_loop.py`).
+
 ## Divider layout
 
 ### The kit's device generators did not load
