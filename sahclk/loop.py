@@ -117,10 +117,10 @@ def state(corner, behavioural, vco=True, vctrl=None):
     return nodes
 
 
-# Operating-point solvers, in turn. From the divider's presets, dynamic gmin stepping can end on a
-# point from which ngspice cannot take the first time step, while source stepping starts the same
-# run. Only that failure moves on to the next solver.
-SOLVERS = ((), (".option gminsteps=0",))
+# Solver settings, in turn. From the divider's output presets ngspice fails its first time step in
+# about one run of twenty, depending on the preset to a millivolt, and a run that fails with the
+# default settings starts with source stepping or a smaller gmin. Only that failure moves on.
+SOLVERS = ((), (".option gminsteps=0",), (".option gmin=1e-13",))
 FIRST_STEP_FAILED = "Timestep too small; initial timepoint"
 
 

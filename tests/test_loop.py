@@ -113,11 +113,11 @@ def test_a_failed_first_time_step_moves_on_to_source_stepping(tmp_path, monkeypa
 
 
 def test_every_solver_failing_the_first_step_fails(tmp_path, monkeypatch):
-    run, decks = first_step_failure(tmp_path, failing=2)
+    run, decks = first_step_failure(tmp_path, failing=3)
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError, match="no solver"):
         loop.transients(Corner(tmp_path), "free", [], [[]], "1n", "1p", ["v(fb)"])
-    assert len(decks) == 2
+    assert len(decks) == 3 and ".option gmin=1e-13" in decks[2]
 
 
 def test_other_failures_are_not_retried(tmp_path, monkeypatch):

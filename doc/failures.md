@@ -833,10 +833,10 @@ ignores with a warning, so they had never been applied.
 ### First time step failed after gmin stepping
 Cause: from the output presets, dynamic gmin stepping sometimes ended on a point from which
 ngspice could not take the first time step ("Timestep too small; initial timepoint"), in about
-one run of twenty, depending on the preset to a millivolt. Source stepping (`gminsteps=0`) or more
-Newton iterations started every such run.
-Fix: transient runs try the default solver and then source stepping, and only that failure moves
-on (`sahclk/loop.py`, `tests/test_loop.py`).
+one run of twenty, depending on the preset to a millivolt. Source stepping (`gminsteps=0`) started
+most such runs, and a gmin of 1e-13 the one bias-step run that source stepping did not.
+Fix: transient runs try the default settings, then source stepping, then the smaller gmin, and only
+that failure moves on (`sahclk/loop.py`, `tests/test_loop.py`).
 
 ## Divider layout
 
