@@ -8,7 +8,7 @@ import sys
 from sahclk import blocks, spice
 
 # Design value of each output, and its load in the bench
-OUTPUTS = {"iref_cp": 20e-6, "iref_vco": 50e-6, "iref_ilfd": 20e-6, "iref_buf": 20e-6}
+OUTPUTS = {"iref_cp": 20e-6, "iref_vco": 50e-6, "iref_ilfd": 64e-6, "iref_buf": 20e-6}
 PORTS = "en iref_cp iref_vco iref_ilfd iref_buf vdd vss"
 
 TOLERANCE = 0.05
@@ -40,7 +40,7 @@ def circuit(corner, supply, enable):
         "XMvco_ref iref_vco_load iref_vco_load vco_source 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "XMvco_enable vco_source vdd 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32",
         # Divide-by-2 reference diode, as in the divider
-        "XMilfd_ref iref_ilfd_load iref_ilfd_load 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98",
+        "XMilfd_ref iref_ilfd_load iref_ilfd_load 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=4 mult=4 ad=0.812 as=0.812 pd=6.18 ps=6.18",
         # Output buffer with its tank inputs at the supply
         "Xbuffer vdd vdd iref_buf_load clkp clkn vdd 0 outbuf",
         "Cclkp clkp 0 250f", "Cclkn clkn 0 250f",

@@ -26,7 +26,7 @@ def circuit(corner, hold_wave):
         f"Vdd vdd 0 {vdd}", "Vpump_supply vdd vdd_pump 0", f"Vhold hold_source 0 {hold_wave}", "Rhold hold_source hold 200",
         "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
         "Xbias vdd iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias",
-        "XMilfd_load iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98",
+        "XMilfd_load iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=4 mult=4 ad=0.812 as=0.812 pd=6.18 ps=6.18",
         "XMbuf_load iref_buf iref_buf 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98",
         "Xpump up upb dn dnb iref_cp hold vmid pump_out vdd_pump 0 chargepump",
         "Xfilter pump_out vctrl 0 loopfilter",

@@ -24,7 +24,7 @@ def circuit(corner):
             "Xbias vdd iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias",
             "XMcp_load iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98",
             "XMvco_load iref_vco iref_vco 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "XMilfd_load iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98",
+            "XMilfd_load iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=4 mult=4 ad=0.812 as=0.812 pd=6.18 ps=6.18",
             "Xbuffer tankp tankn iref_buf clkp clkn vdd_buffer 0 outbuf",
             f"Cload_p clkp 0 {loop.CONVERTER_LOAD}", f"Cload_n clkn 0 {loop.CONVERTER_LOAD}",
             "Cw_tankp tankp 0 20f", "Cw_tankn tankn 0 20f", "Cw_iref_buf iref_buf 0 20f"]

@@ -76,7 +76,7 @@ def tank_lines(corner, blocks, load, band=0, control="pump_out", trim=32):
         lines.append("Rpump_reference iref_cp 0 20k")
     if "ilfd" not in blocks:
         # The divider's reference input, its diode-connected mirror device, so the bias delivers that current too
-        lines.append("XMilfd_reference iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1")
+        lines.append("XMilfd_reference iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=4 mult=4 ad=0.812 as=0.812 pd=6.18 ps=6.18")
     return supplied(lines)
 
 
