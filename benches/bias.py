@@ -5,7 +5,7 @@ import argparse
 import re
 import sys
 
-from sahclk import blocks, spice
+from sahclk import blocks, hold, spice
 
 # Design value of each output, and its load in the bench
 OUTPUTS = {"iref_cp": 20e-6, "iref_vco": 50e-6, "iref_ilfd": 64e-6, "iref_buf": 20e-6}
@@ -88,20 +88,27 @@ def main():
     connections = dict(zip(PORTS.split(), ["en_bias", *OUTPUTS, "vdd_bias", "0"]))
     vectors = blocks.probes(corner.netlist, "bias", "xbias", connections)
     device_max, device = 0.0, None
+    # The enable toggle is judged against the sequencer's start-up step at this corner's reference
+    limit = blocks.startup_limit(corner.fref, hold.sequencer_constants())
     for name, supply, enable, stop, step, origin in RUNS:
         table = start(corner, name, supply, enable, stop, step, vectors)
-        times, passed = [], 1
+        times = {}
         for output, nominal in OUTPUTS.items():
             final = settled[output]
             # An operating point far below design is a core resting off, and no start counts against it
-            time = blocks.settle_time(table["time"], table[f"i(vmeasure_{output})"], final, TOLERANCE, origin) \
+            times[output] = blocks.settle_time(table["time"], table[f"i(vmeasure_{output})"], final, TOLERANCE, origin) \
                 if final > nominal / 2 else None
-            if time is None:
-                passed, time = 0, stop - origin
-            times.append(time)
-            print(f"* {name}: {output} within {TOLERANCE:.0%} after {time * 1e6:.3f} us" + " (never)" * (time == stop - origin))
-        print(f"start_{name}_us = {max(times) * 1e6:.3f}")
-        print(f"start_{name}_ok = {passed}")
+            after = "never" if times[output] is None else f"after {times[output] * 1e6:.3f} us"
+            print(f"* {name}: {output} within {TOLERANCE:.0%} {after}")
+        slowest, time = blocks.slowest_start(times)
+        print(f"start_{name}_us = {(stop - origin if time is None else time) * 1e6:.3f}")
+        if name == "enable":
+            print(f"* enable: slowest output {slowest}")
+            print(f"start_limit_us = {limit * 1e6:.3f}")
+            passed = blocks.start_passes(times, limit)
+        else:
+            passed = blocks.start_passes(times)
+        print(f"start_{name}_ok = {int(passed)}")
         volts, where = blocks.device_voltage_max(corner.netlist, "bias", vectors, table)
         if volts > device_max:
             device_max, device = volts, f"{where} in the {name} run"

@@ -93,6 +93,40 @@ def settle_time(time, value, final, tolerance=0.05, start=0.0):
     return max(float(last) - start, 0.0)
 
 
+def startup_limit(fref, constants):
+    """Time that the sequencer's start-up step gives the bias outputs, StartupCycles reference cycles at fref in Hz."""
+    if "StartupCycles" not in constants:
+        raise MeasurementError("the RTL defines no StartupCycles")
+    cycles = constants["StartupCycles"]
+    if not cycles > 0:
+        raise MeasurementError(f"StartupCycles is {cycles}, not positive")
+    if not (np.isfinite(fref) and fref > 0):
+        raise MeasurementError(f"the reference frequency {fref} is not positive")
+    return cycles / fref
+
+
+def slowest_start(times):
+    """(output, time) of the output that comes within its tolerance last. A time of None, an output that never does, is slowest."""
+    if not times:
+        raise MeasurementError("no start time to pick the slowest from")
+    for name, time in times.items():
+        if time is not None and not (np.isfinite(time) and time >= 0):
+            raise MeasurementError(f"the start time of {name} is {time}")
+    never = [name for name, time in times.items() if time is None]
+    if never:
+        return never[0], None
+    name = max(times, key=times.get)
+    return name, times[name]
+
+
+def start_passes(times, limit=None):
+    """Whether every output came within its tolerance, and by limit (s) when one is given."""
+    _, time = slowest_start(times)
+    if limit is not None and not (np.isfinite(limit) and limit > 0):
+        raise MeasurementError(f"the start limit {limit} is not positive")
+    return time is not None and (limit is None or time <= limit)
+
+
 def division_counts(time, clock, divided, level_clock, level_divided, start=0.0):
     """Clock edges in each full period of the divided output after start."""
     clock_edges = crossings(time, clock, level_clock, "rise")

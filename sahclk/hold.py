@@ -52,13 +52,18 @@ def restart_cycles(constants):
     return count_start - 1, release
 
 
-def sequencer_cycles(folder=RTL):
-    """restart_cycles from the RTL itself, the top level's parameters taking precedence over the sequencer's defaults."""
+def sequencer_constants(folder=RTL):
+    """rtl_constants of the top level and the sequencer, the top level's parameters taking precedence over the sequencer's defaults."""
     paths = [Path(folder) / "sahclk_logic.sv", Path(folder) / "sequencer.sv"]
     for path in paths:
         if not path.exists():
             raise MeasurementError(f"no RTL source {path}")
-    return restart_cycles(rtl_constants(*(path.read_text() for path in paths)))
+    return rtl_constants(*(path.read_text() for path in paths))
+
+
+def sequencer_cycles(folder=RTL):
+    """restart_cycles from the RTL itself."""
+    return restart_cycles(sequencer_constants(folder))
 
 
 def counts_per_volt(gain, frequency, window=128):

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from sahclk.blocks import (device_voltage_max, division_counts, divides_by, mean, probes, settle_time,
-                           transistors)
+from sahclk import hold
+from sahclk.blocks import (device_voltage_max, division_counts, divides_by, mean, probes, settle_time, slowest_start,
+                           start_passes, startup_limit, transistors)
 from sahclk.waveform import MeasurementError
 
 NETLIST = """* two devices
@@ -86,6 +87,56 @@ def test_settle_time_rest_off_is_no_time():
         settle_time(time, np.zeros_like(time), 0.0)
     with pytest.raises(MeasurementError):
         settle_time(time[:1], time[:1], 1.0)
+
+
+# Start-up limit
+def test_startup_limit_known_answer():
+    # 48 reference cycles take 1 us at 48 MHz and 1.048 us at 45.8 MHz
+    assert startup_limit(48e6, {"StartupCycles": 48}) * 1e6 == pytest.approx(1.0, rel=1e-12)
+    assert startup_limit(45.8e6, {"StartupCycles": 48}) * 1e6 == pytest.approx(1.04803, rel=1e-5)
+
+
+def test_startup_limit_from_the_rtl_and_the_top_level_first():
+    assert startup_limit(48e6, hold.sequencer_constants()) * 1e6 == pytest.approx(1.0, rel=1e-12)
+    constants = hold.rtl_constants("module top #(parameter int StartupCycles = 96) ();",
+                                   "module sequencer #(parameter int StartupCycles = 48) ();")
+    assert startup_limit(48e6, constants) * 1e6 == pytest.approx(2.0, rel=1e-12)
+
+
+def test_startup_limit_refuses_a_missing_constant_or_a_garbled_reference(tmp_path):
+    with pytest.raises(MeasurementError):
+        startup_limit(48e6, {"BandSettleCycles": 48})
+    with pytest.raises(MeasurementError):
+        startup_limit(48e6, {"StartupCycles": 0})
+    for fref in (0.0, -48e6, float("nan"), float("inf")):
+        with pytest.raises(MeasurementError):
+            startup_limit(fref, {"StartupCycles": 48})
+    with pytest.raises(MeasurementError):
+        hold.sequencer_constants(tmp_path)
+
+
+def test_slowest_start_in_either_order():
+    assert slowest_start({"iref_cp": 0.3e-6, "iref_ilfd": 0.9e-6}) == ("iref_ilfd", 0.9e-6)
+    assert slowest_start({"iref_ilfd": 0.9e-6, "iref_cp": 0.3e-6}) == ("iref_ilfd", 0.9e-6)
+    # An output that never comes within its tolerance is slower than any that does
+    assert slowest_start({"iref_cp": 5e-6, "iref_vco": None}) == ("iref_vco", None)
+    assert slowest_start({"iref_vco": None, "iref_cp": 5e-6}) == ("iref_vco", None)
+
+
+def test_slowest_start_refuses_garbled_times():
+    for times in ({}, {"iref_cp": float("nan")}, {"iref_cp": -1e-9, "iref_vco": 1e-6}):
+        with pytest.raises(MeasurementError):
+            slowest_start(times)
+
+
+def test_start_passes_only_with_every_output_by_the_limit():
+    times = {"iref_cp": 0.687e-6, "iref_vco": 1.248e-6, "iref_ilfd": 0.292e-6}
+    assert start_passes(times)
+    assert not start_passes(times, 1.0e-6)
+    assert start_passes(times, 1.3e-6)
+    assert not start_passes(dict(times, iref_buf=None))
+    with pytest.raises(MeasurementError):
+        start_passes(times, 0.0)
 
 
 def clock(time, period, delay=0.0):
