@@ -262,7 +262,7 @@ def pump_noise(corner, vctrl=0.85):
     vdd = corner.vdd
     lines = bench_supply(corner) + [
         "Xbias en iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias",
-        "Rvco iref_vco 0 10k", "Rilfd iref_ilfd 0 20k", "Rbuf iref_buf 0 20k",
+        "Rvco iref_vco 0 10k", "Rilfd iref_ilfd 0 5k", "Rbuf iref_buf 0 20k",
         f"Vup up 0 {vdd}", "Vupb upb 0 0", f"Vdn dn 0 {vdd}", "Vdnb dnb 0 0", "Vhold hold 0 0",
         "Xpump up upb dn dnb iref_cp hold vmid out vdd 0 chargepump",
         f"Vout out 0 {vctrl}", "Hsense sense 0 Vout 1"]
@@ -278,7 +278,7 @@ def bias_noise(corner, band=4, vctrl=0.85):
     vdd = corner.vdd
     lines = bench_supply(corner) + loopdeck.code_sources("b", band, 3, vdd) + [
         "Xbias en iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias",
-        "Rilfd iref_ilfd 0 20k", "Rbuf iref_buf 0 20k",
+        "Rilfd iref_ilfd 0 5k", "Rbuf iref_buf 0 20k",
         "Vsense_cp iref_cp pump_bias 0", "Vsense_vco iref_vco vco_bias 0",
         "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}", "Vhold hold 0 0",
         "Xpump up upb dn dnb pump_bias hold vmid out vdd 0 chargepump", f"Vout out 0 {vctrl}",
@@ -308,7 +308,7 @@ def filter_noise(corner, band=4, vctrl=0.85):
     vdd = corner.vdd
     lines = bench_supply(corner) + loopdeck.code_sources("b", band, 3, vdd) + [
         "Xbias en iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias",
-        "Rilfd iref_ilfd 0 20k", "Rbuf iref_buf 0 20k",
+        "Rilfd iref_ilfd 0 5k", "Rbuf iref_buf 0 20k",
         "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}", "Vhold hold 0 0",
         "Xpump up upb dn dnb iref_cp hold vmid out vdd 0 chargepump",
         "Xfilter out vctrl 0 loopfilter", f"Vlevel level 0 {vctrl}", "Llevel vctrl level 100",

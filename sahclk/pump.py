@@ -50,7 +50,7 @@ def blocks(corner, hold_output):
              "Rfeedback fb_source fb 200",
              "Xbias en iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias",
              "Rvco iref_vco 0 10k",
-             "Rilfd iref_ilfd 0 20k", "Rbuf iref_buf 0 20k",
+             "Rilfd iref_ilfd 0 5k", "Rbuf iref_buf 0 20k",
              "Xpfd ref fb en up upb dn dnb phase_ok vdd_pfd 0 pfd",
              "Xpump up upb dn dnb iref_cp hold vmid out vdd_pump 0 chargepump",
              # Routes between the blocks, as in the loop. Without them the bench read the charge's

@@ -75,7 +75,7 @@ def settling_deck(corner, preset, first_edge, cycles, oscillator):
             f"Vdd vdd 0 {vdd}", f"Vbias_en bias_en 0 {vdd}", "Vhold hold 0 0", f"Vpfd_en pfd_en 0 {enable}",
             f"Vreference ref_source 0 {reference}", "Rreference ref_source ref 200",
             "Xbias bias_en iref_cp iref_vco iref_ilfd iref_buf vdd 0 bias",
-            "Rvco iref_vco 0 10k", "Rilfd iref_ilfd 0 20k", "Rbuf iref_buf 0 20k",
+            "Rvco iref_vco 0 10k", "Rilfd iref_ilfd 0 5k", "Rbuf iref_buf 0 20k",
             "Xpfd ref fb pfd_en up upb dn dnb phase_ok vdd 0 pfd",
             "Xpump up upb dn dnb iref_cp hold vmid pump_out vdd 0 chargepump",
             "Xfilter pump_out vctrl 0 loopfilter",
