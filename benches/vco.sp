@@ -7,7 +7,7 @@ Vcore vdd vddcore 0
 Vbuf vdd vddbuf 0
 Xbias vdd iref_cp ibvco iref_ilfd ibbuf vdd 0 bias
 XMcp_load iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMilfd_load iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMilfd_load iref_ilfd iref_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=4 mult=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * Controls
 * Enable is a wave so that the start from en low can alter it
