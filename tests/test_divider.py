@@ -283,7 +283,7 @@ def test_alone_circuit_places_the_cell_on_bench_sources():
     lines, times = divider.alone_circuit(CellCorner, 33, 1.5, [1.5e9, 1.6e9])
     deck = "\n".join(lines)
     assert "Xilfd injp injn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd_ilfd 0 ilfd" in deck
-    assert "Vilfd vdd_ilfd 0 1.8" in deck and "Iilfd 0 ibias 1.6000e-05" in deck and "Vinj_en inj_en 0 1.8" in deck
+    assert "Vilfd vdd_ilfd 0 1.8" in deck and "Iilfd 0 ibias 6.3850e-05" in deck and "Vinj_en inj_en 0 1.8" in deck
     # Code 33 sets bits 0 and 5
     assert "Vt0 t0 0 1.8" in deck and "Vt1 t1 0 0" in deck and "Vt5 t5 0 1.8" in deck
     assert "Btankp source_p 0 V = 1.8 + 0.7500 * sin(2 * pi * v(phase))" in deck
