@@ -296,7 +296,7 @@ def test_alone_circuit_places_the_cell_on_bench_sources():
 
 
 def test_alone_circuit_feeds_the_bias_cells_current_at_each_corner():
-    for name, line in (("ss_hot", "Iilfd 0 ibias 1.5520e-05"), ("ff_cold", "Iilfd 0 ibias 1.9040e-05")):
+    for name, line in (("ss_hot", "Iilfd 0 ibias 5.8440e-05"), ("ff_cold", "Iilfd 0 ibias 6.9310e-05")):
         class Named(CellCorner):
             pass
         Named.name = name
