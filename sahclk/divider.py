@@ -10,10 +10,11 @@ from .search import reachable_codes
 # The tank's parallel resistance a side, 377 ohm differential for Q = 10
 TANK_RESISTANCE = 190
 
-# Sweep limits: the lock range that the search's error asks for, 7.5 % above the channel at
-# 45.8 MHz and 6.7 % below the one at 48.0 MHz. The rows' own edges are stepped on by every walk
-# that passes them.
-LOWEST, HIGHEST = 1.4331e9, 1.5755e9
+# Sweep limits: 8 % beyond the ends of the output range, which every searchable code must hold so
+# that a search step and the drift after calibration fit inside its lock range. The rows' own
+# edges are stepped on by every walk that passes them.
+BEYOND_BAND = 0.08
+LOWEST, HIGHEST = (1 - BEYOND_BAND) * 1.4656e9, (1 + BEYOND_BAND) * 1.536e9
 ROW_EDGES = (1.4509e9, 1.5514e9)
 
 # Output range of the loop, 32 times 45.8 and 48.0 MHz, and the divider alone's wider sweep, which
@@ -43,23 +44,24 @@ LEAST_SWING = 0.1
 FREE_STOP = 30e-9
 FREE_START = 16e-9
 
-# Outputs at the ring's common mode and the TSPC input at its own bias, as shares of vdd, so the
-# run starts nearer its final state than from the loop's presets (outputs at 0.75). The first
-# cycles are still lopsided, and the TSPC input takes that as an offset it sheds over about 20 ns.
-PRESETS = [("xpll.xilfd.outp", 0.65), ("xpll.xilfd.outn", 0.65)]
+# Outputs a little apart about the common mode that the ring's own loop holds (10/12 of vdd), and
+# the TSPC input at its own bias, as shares of vdd. Presets far from that level hold the loop's
+# amplifier at a rail through the operating point, and the ring then runs fast for about 10 ns
+# while the loads' gate recovers.
+PRESETS = [("xpll.divp", 0.86), ("xpll.divn", 0.81)]
 PRESETS += [(f"xpll.xtspc.{node}", 0.5) for node in ("gp", "gn", "ap", "an")]
 
 # The divider alone: the bias cell's iref_ilfd at each corner into its bias port (`bias` bench on
-# the cells of commit c8d18ba), and on each output the TSPC divider's input and the loop's 10 fF
+# the cells of commit 808d528), and on each output the TSPC divider's input and the loop's 10 fF
 # route. The TSPC input is 3 um of gate at 0.9 fF/um (the kit's model at tt), raised to 6 fF by its
 # inverter's Miller gain (an AC run gives 6.1 fF).
-ALONE_BIAS = {"tt": 16.00e-6, "ss_hot": 15.52e-6, "ff_cold": 19.04e-6}
+ALONE_BIAS = {"tt": 63.85e-6, "ss_hot": 58.44e-6, "ff_cold": 69.31e-6}
 TSPC_INPUT = "6f"
 ROUTE = "10f"
 ALONE_PORTS = "injp injn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd_ilfd 0"
 
-# A lopsided start on the outputs too, since an extracted netlist need not keep the ring's inner names
-ALONE_PRESETS = [("xilfd.stage1p", 0.9), ("xilfd.stage1n", 0.6), ("divp", 0.7), ("divn", 0.6)]
+# The same start on the output ports, which every netlist of the cell has
+ALONE_PRESETS = [("divp", 0.86), ("divn", 0.81)]
 
 # Blocks of the loop's deck that the divider runs need
 BLOCKS = ["bias", "ilfd", "tspc16"]

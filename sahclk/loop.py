@@ -20,7 +20,8 @@ HOLD_VOLTS = 0.85
 
 # Presets inside the blocks, as (node in the top level, share of vdd)
 STATE = {
-    "ilfd": [("xpll.xilfd.stage1p", 0.9), ("xpll.xilfd.stage1n", 0.6), ("xpll.xilfd.outp", 0.75), ("xpll.xilfd.outn", 0.75)],
+    # Outputs a little apart about the level that the divider's common-mode loop holds
+    "ilfd": [("xpll.divp", 0.86), ("xpll.divn", 0.81)],
     # The toggle stages run from the divider's local rail, about 0.85 of vdd
     "tspc16": [("xpll.xtspc.vlocal", 0.85)]
               + [(f"xpll.xtspc.{node}{stage}", share) for stage in range(1, 5) for node, share in (("q", 0), ("x", 0.85), ("y", 0.85))],
@@ -116,20 +117,37 @@ def state(corner, behavioural, vco=True, vctrl=None):
     return nodes
 
 
+# Solver settings, in turn. From the divider's output presets ngspice fails its first time step in
+# about one run of twenty, depending on the preset to a millivolt, and a run that fails with the
+# default settings starts with source stepping or a smaller gmin. Only that failure moves on.
+SOLVERS = ((), (".option gminsteps=0",), (".option gmin=1e-13",))
+FIRST_STEP_FAILED = "Timestep too small; initial timepoint"
+
+
 def transients(corner, name, lines, runs, stop, step, probes):
     """Several transients in one ngspice session, each after its own alter lines, as tables.
 
     Tables of an earlier session are removed first, so every figure comes from this run.
     """
-    for old in corner.folder.glob(f"{name}_*.txt") if corner.folder.exists() else []:
-        old.unlink()
-    body = [*lines, ".save " + " ".join(probes), ".option method=trap", spice.CONTROL]
-    for index, alters in enumerate(runs):
-        body += alters
-        body += [f"tran {step} {stop} 0 {step}", f"wrdata {name}_{index}.txt {' '.join(probes)}", "destroy all"]
-    body += ["quit", ".endc"]
-    spice.run(corner, name, corner.deck(f"sahclk {name}", "\n".join(body)))
-    return [spice.read_table(corner.folder / f"{name}_{index}.txt") for index in range(len(runs))]
+    failures = []
+    for solver in SOLVERS:
+        for old in corner.folder.glob(f"{name}_*.txt") if corner.folder.exists() else []:
+            old.unlink()
+        body = [*lines, ".save " + " ".join(probes), ".option method=trap", *solver, spice.CONTROL]
+        for index, alters in enumerate(runs):
+            body += alters
+            body += [f"tran {step} {stop} 0 {step}", f"wrdata {name}_{index}.txt {' '.join(probes)}", "destroy all"]
+        body += ["quit", ".endc"]
+        try:
+            spice.run(corner, name, corner.deck(f"sahclk {name}", "\n".join(body)))
+        except spice.SimulationError as error:
+            log = corner.folder / f"{name}.log"
+            if not (log.exists() and FIRST_STEP_FAILED in log.read_text(errors="replace")):
+                raise
+            failures.append(f"{' '.join(solver) or 'default solver'}: {error}")
+            continue
+        return [spice.read_table(corner.folder / f"{name}_{index}.txt") for index in range(len(runs))]
+    raise spice.SimulationError("no solver took the first time step; " + "; ".join(failures))
 
 
 def tank_frequency(table, start, prefix="xpll."):

@@ -185,7 +185,7 @@ def test_circuit_puts_the_divider_on_its_own_supply_and_the_tank_on_the_stepped_
     assert "Btankn source_n 0 V = 1.8 - 0.6000 * sin(2 * pi * v(phase))" in deck
     # Code 5 sets bits 0 and 2
     assert "Vt0 t0 0 1.8" in deck and "Vt1 t1 0 0" in deck and "Vt2 t2 0 1.8" in deck
-    assert "v(xilfd.outp)=1.17" in deck and "v(xtspc.gp)=0.9" in deck
+    assert "v(divp)=1.548" in deck and "v(divn)=1.458" in deck and "v(xtspc.gp)=0.9" in deck
     assert times[-1] * 1e9 == pytest.approx(30, rel=1e-9)
 
 
@@ -283,20 +283,20 @@ def test_alone_circuit_places_the_cell_on_bench_sources():
     lines, times = divider.alone_circuit(CellCorner, 33, 1.5, [1.5e9, 1.6e9])
     deck = "\n".join(lines)
     assert "Xilfd injp injn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd_ilfd 0 ilfd" in deck
-    assert "Vilfd vdd_ilfd 0 1.8" in deck and "Iilfd 0 ibias 1.6000e-05" in deck and "Vinj_en inj_en 0 1.8" in deck
+    assert "Vilfd vdd_ilfd 0 1.8" in deck and "Iilfd 0 ibias 6.3850e-05" in deck and "Vinj_en inj_en 0 1.8" in deck
     # Code 33 sets bits 0 and 5
     assert "Vt0 t0 0 1.8" in deck and "Vt1 t1 0 0" in deck and "Vt5 t5 0 1.8" in deck
     assert "Btankp source_p 0 V = 1.8 + 0.7500 * sin(2 * pi * v(phase))" in deck
     assert "Rtankp source_p injp 190" in deck and "Rtankn source_n injn 190" in deck
     assert "Ctspc_p divp 0 6f" in deck and "Cw_divn divn 0 10f" in deck
-    assert "v(xilfd.stage1p)=1.62" in deck and "v(divp)=1.26" in deck
-    # The netlist has no stage1n, so that preset is left out
-    assert "stage1n" not in deck
+    assert "v(divp)=1.548" in deck and "v(divn)=1.458" in deck
+    # Only the ports are preset, so an extracted netlist without the inner names runs too
+    assert "stage1" not in deck
     assert times[-1] * 1e9 == pytest.approx(30, rel=1e-9)
 
 
 def test_alone_circuit_feeds_the_bias_cells_current_at_each_corner():
-    for name, line in (("ss_hot", "Iilfd 0 ibias 1.5520e-05"), ("ff_cold", "Iilfd 0 ibias 1.9040e-05")):
+    for name, line in (("ss_hot", "Iilfd 0 ibias 5.8440e-05"), ("ff_cold", "Iilfd 0 ibias 6.9310e-05")):
         class Named(CellCorner):
             pass
         Named.name = name
