@@ -19,7 +19,7 @@ FIXED_FINGERS = 24          # fixed tail fingers of a stage, 2.8 um each
 FIXED_SWITCHES = 6          # their switches, 4 um each
 DAC_WIDTH = 1.6             # a DAC finger; bit 0 has one of half this width
 CAP_WIDTH = 2.0             # a trim capacitor finger; bit 0 has one of half this width
-INJECTOR_WIDTH = 2.0
+INJECTOR_WIDTH = 3.0
 INJECTION_MIM = 8.0         # side of each injection capacitor
 SENSE_MIM, REF_MIM, VBP_MIM = 5.0, 10.0, 8.0
 
