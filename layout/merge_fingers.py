@@ -7,7 +7,8 @@ size, gate and body between the same two nets are one device in parallel,
 and their junction areas and perimeters are summed over the group before
 they are shared out again per finger. The kit's mismatch terms divide by
 the device's own mult and never see the instance's m, so both carry the
-finger count.
+finger count. Poly resistors and MIM capacitors pass through as drawn, so
+each unit keeps its own mismatch.
 """
 
 import argparse

@@ -57,3 +57,37 @@ def test_garbled_netlists_fail():
         merge_fingers.merge(HEADER + f"X0 a g b vss {MODEL} w=2 l=0.15 m=2\n.ends ilfd\n")
     with pytest.raises(ValueError):
         merge_fingers.merge(HEADER + f"X0 a g b vss {MODEL} w=2 l=0.15 mult=2\n.ends ilfd\n")
+
+
+def test_resistors_and_mim_capacitors_pass_through():
+    lines = ["X5 sense outn vss sky130_fd_pr__res_xhigh_po w=1 l=40",
+             "X6 vss vss vss sky130_fd_pr__res_xhigh_po w=1 l=40",
+             "X7 injn inj_gate2 sky130_fd_pr__cap_mim_m3_1 l=8 w=8"]
+    merged = merge_fingers.merge(HEADER + "\n".join(lines) + "\n.ends ilfd\n")
+    assert all(line in merged.splitlines() for line in lines)
+
+
+loads_spec = importlib.util.spec_from_file_location("ring_loads", ROOT / "layout" / "ring_loads.py")
+ring_loads = importlib.util.module_from_spec(loads_spec)
+loads_spec.loader.exec_module(ring_loads)
+
+
+def test_ring_loads_sum_each_node_by_neighbour():
+    text = "\n".join([
+        ".subckt ilfd outp outn stage1p stage1n vdd vss",
+        "C0 outp vss 2.5e-15",
+        "C1 vss outp 0.5f",
+        "C2 outp outn 3.1e-15",
+        "C3 stage1p outp 1e-15",
+        "C4 outp vdd 400a",
+        "X0 outp g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        ".ends ilfd"])
+    loads = ring_loads.loads(text)["outp"]
+    assert loads["vss"] == pytest.approx(3.0) and loads["partner"] == pytest.approx(3.1)
+    assert loads["ring"] == pytest.approx(1.0) and loads["total"] == pytest.approx(7.5)
+    assert ring_loads.loads(text)["outn"]["partner"] == pytest.approx(3.1)
+
+
+def test_ring_loads_refuse_a_capacitor_without_a_value():
+    with pytest.raises(ValueError):
+        ring_loads.loads("C0 outp vss big\n")

@@ -14,7 +14,7 @@ import matplotlib.image as image  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 
 # Layers shown, so that the devices and the wiring above them stay readable
-SHOWN = ["64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "89/44"]
+SHOWN = ["64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "72/20", "89/44"]
 
 
 def main():
@@ -40,8 +40,8 @@ def main():
     figure, axes = plt.subplots(figsize=(7, 3.6), dpi=110)
     axes.imshow(pixels)
     axes.set_axis_off()
-    axes.set_title("ilfd layout: trim buffers and injection bias (left), tail DAC (bottom),\n"
-                   "capacitor trim, pairs, injectors and loads (middle), injection capacitors (top)", fontsize=7)
+    axes.set_title("ilfd layout: trim buffers (left), common-mode resistor array, its capacitors and amplifier,\n"
+                   "the two stages with trim capacitors, loads and injection capacitors (right), tail DAC (bottom)", fontsize=7)
     figure.tight_layout()
     figure.savefig(arguments.out, metadata={"Software": "doc/plots/layout.py", "Description": "generated from build/gds/ilfd.gds"})
 

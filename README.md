@@ -159,7 +159,7 @@ bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 | `chargepump` | schematic, 45 units of 20 uA a side, class-AB follower, hold from a switched 1.9 kohm divider | `pfdcp`, `hold` | yes | not drawn |
 | `loopfilter` | schematic, R2 1.75 kohm, C2 250 pF | `pfdcp`, `model` | yes | not drawn |
 | `vco`, `coil` | schematic (the coil is a pi model), tail set by an amplitude loop, varactor wells behind 500 ohm from a decoupled control pin | `vco` | yes (behavioural in the settling run) | not drawn |
-| `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 11,684 um2 |
+| `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 10,468 um2 |
 | `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
 | logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus), `flow` (the stock OpenROAD flow), `make logic-timing` (OpenSTA on the synthesised netlist) | no (the bench closes its loops around the plant) | placed and routed by the `flow` bench, 14,882 um2 of cells; the flow's LVS is not run |
@@ -182,9 +182,10 @@ the kit's KLayout device cells and wires them itself. `make layout` writes `buil
 (the kit's device cells need gdsfactory, so the script runs in a virtual environment of its own
 under `~/.cache/sahclk`). `make extract` has signoff extract it with Magic (capacitance only) and
 `layout/merge_fingers.py` merge its parallel fingers into single instances (`m` and `mult` both
-set to the finger count), since Magic writes
-one instance a finger (705 in all) and that netlist simulated about 15 times slower than the
-schematic. The merged netlist keeps every capacitor, and signoff checks that it matches the
+set to the finger count), since Magic writes one instance a finger (449 in all, 127 after the
+merge) and the first drawing's per-finger netlist simulated about 15 times slower than the
+schematic. Poly resistors and MIM capacitors pass through unmerged, each drawn unit with its own
+mismatch. The merged netlist keeps every capacitor, and signoff checks that it matches the
 schematic and holds at least half of Magic's capacitance (it holds all of it) before every bench
 of `signoff/sahclk.toml` simulates it in place of the schematic. The divider also has a
 configuration of its own, `signoff/ilfd.toml`, whose one row is the lock range beyond the channel
@@ -193,21 +194,35 @@ on the extracted cell alone.
 ![Layout of the divider](doc/ilfd_layout.png)
 
 The two stages are mirror images about the block's centre line, stage 1 on the left and stage 2
-on the right. Each stage has its pair in the middle of its half with the injector between the
-two halves of the pair and the loads above them in one n-well, and the injection capacitor and
-its bias resistor above the loads. The four ring nodes run on met4 rails across both stages,
-complementary nodes apart, and outp and outn leave on the right edge. The tank inputs enter on
-the left edge. Under the stages are the capacitor trim rows, and under those the tail current
-DAC in four sub-rows, two a stage, upright and upside down about the trim lines between them.
-Each bit's units sit in two slices placed mirror-wise about the sub-row's centre, so a gradient
-along the row moves every bit's centroid alike. The trim buffers, the injection bias and the
-ibias reference sit in the column on the left, where the trim and control inputs are labelled.
-Every row of devices has its substrate or well tap beside it.
+on the right, and each stage's two halves are mirror images about the core's middle line, one
+output node to a half. From the centre line outward a half holds its tracking and latch
+transistors, its six trim capacitors in two rows with their gates on one bar, and an n-well with
+its load, while the stage's injector sits on the middle line at the well's outer end with its
+injection capacitor beside it and the bias resistor above. Stage 2's outputs reach stage 1 on
+met4 at the same height, and stage 1's outputs cross the centre line on two risers either side of
+a vss riser, so each node and its partner have wires of the same length, with complementary nodes
+on opposite halves. Under the stages is the tail DAC in four sub-rows, two a stage, each bit's units
+placed mirror-wise about the sub-row's centre with one reference finger at every centre. The
+common-mode loop's 22 resistor units are one array left of stage 1, the sense units in the middle
+rows where the ring nodes arrive and a dummy at each end, with the loop's three MIM capacitors
+over it and the amplifier under it, its input pair interdigitated. The trim buffers and the
+injection switches sit in the column on the left with the trim and control inputs, and the tank
+inputs enter on met5 at the left edge while outp and outn leave on met4 at the right edge.
 
-The extraction adds 61 to 67 fF to each ring node, 6.6 fF of it between outp and outn
-(`signoff extract signoff/sahclk.toml ilfd`). The area, the bounding box as signoff's LVS reports
-it, is 11,684 um2 (about 183 by 64 um); it is reported, not binding. `doc/ilfd_layout.png` is
-drawn from the GDS by `doc/plots/layout.py`.
+The sizes still being tuned (the fixed tail fingers, the DAC finger, the capacitor trim unit, the
+injector and the injection capacitors) are constants at the top of the script, and the drawing
+follows them. `make extract` prints the wiring on each ring node from Magic's netlist:
+
+| Node | Total (fF) | To vss (fF) | To its partner (fF) | To the other ring nodes (fF) |
+|---|---|---|---|---|
+| stage1p | 35.38 | 12.10 | 2.56 | 3.71 |
+| stage1n | 35.64 | 11.81 | 2.56 | 3.56 |
+| outp | 36.48 | 11.93 | 3.23 | 3.65 |
+| outn | 36.61 | 11.52 | 3.23 | 3.62 |
+
+The rest of each total goes to the tail node, the supplies and the trim lines. The area, the
+bounding box as signoff's LVS reports it, is 10,468 um2 (179.9 by 58.2 um); it is reported, not
+binding. `doc/ilfd_layout.png` is drawn from the GDS by `doc/plots/layout.py`.
 
 The divider's own bench on the extracted layout alone, fed the bias cell's `iref_ilfd` at each
 corner as the `bias` bench measures it (`signoff sim signoff/ilfd.toml ilfd --corner C --samples 0`,
@@ -340,7 +355,7 @@ require the named row or check to fail there. `signoff run` runs them.
 | `tests/faults/pump_units_not_halved.patch` | the pump's sources entered at 90 units a side, the count before halving | `loop_bandwidth_high` (`model` bench) |
 | `tests/faults/vco_varactor_reversed.patch` | every varactor placed the wrong way round, control line on its gate | `vco_band_overlap` (`vco` bench) at every corner |
 | `tests/faults/logic_rising_edge_sampling.patch` | the Gray count's first sample taken on the rising edge of `ref` | `logic_bench` (`logic` bench) |
-| `tests/faults/ilfd_cross_gate_via_missing.patch` | a via left out of the divider's cross-coupled load | LVS of `signoff/ilfd.toml` |
+| `tests/faults/ilfd_cross_gate_via_missing.patch` | a via left out of the divider's cross-coupled latch gates | LVS of `signoff/ilfd.toml` |
 
 ## Running it
 

@@ -969,6 +969,50 @@ stopped the build before `signoff run` could judge the fault, which counts as no
 clean-clone CI run of this change).
 Fix: the fault rebuilds only the GDS (`make layout`), and lvs refuses it.
 
+### Resistor width outside the kit's generator
+Cause: the common-mode loop's units are `res_xhigh_po` 1 um wide, and the kit's resistor PCell
+offers only its fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um).
+Fix: the script calls the generator's own drawing routine with the 1 um width, and Magic
+extracts the unit as w=1 l=40 (a three-unit test cell, DRC and LVS clean). Units 1.6 um apart
+failed urpm.2 (0.84 um) until one urpm rectangle covered the whole array.
+
+### Injection capacitor's gate tab near the plate
+Cause: the met3 from the injector's gate to the capacitor's bottom plate ran within 1.34 um of the
+capm edge, and Magic counted it as unrelated metal (capm.11, first DRC of the redrawn stages).
+Fix: the bottom plate is widened on met3 towards the gate, so the tab is part of the metal that
+surrounds the capacitor.
+
+### Well tie too close to the trim capacitors
+Cause: the load's n-well tie stood 0.55 um from the last trim capacitor, which left 0.3 um of
+nsdm spacing (nsdm.1) and 0.3 um from n-diffusion to the well (diff/tap.9), first DRC of the
+redrawn stages.
+Fix: the tie moved 0.15 um outward.
+
+### Trim bits 1 and 2 shorted between the tail's sub-rows
+Cause: the two sub-rows hold different bits in the two centre slots beside the reference finger,
+and their switch gates rose to the trim lines on met1 at the same x, so bit 1 of the upper sub-row
+overlapped bit 2 of the lower one between their lines. LVS of the first whole drawing found bit 1
+and bit 2 on one net, and DRC found two fixed-slice vias 0.1 um apart (via.2).
+Fix: the lower sub-row's gate risers stand 0.5 um to the right of the upper one's.
+
+### Crossing line of stage1p short of its riser
+Cause: the Q1 line's end took the wrong sign, so stage1p's line stopped left of the centre line
+and never reached its riser, and the tracking gate of stage 2's upper half floated (LVS of the
+first whole drawing).
+Fix: the line ends at its own riser.
+
+### Amplifier input runs on met3
+Cause: the runs from the amplifier's inputs to the array's tracks began at the track's centre
+line, which left a 0.15 um step at each corner (m3.1), and the two vias at the tracks' feet stood
+0.2 um apart (m3.2), first DRC of the whole drawing.
+Fix: each run covers its riser's width, and the sense via sits 1 um above the vref via.
+
+### Sub-rows out of step with an odd fixed count
+Cause: with 13 or 15 fixed fingers in a sub-row the two sub-rows split them differently, every
+later slice moved by one finger, and the gate risers of the two sub-rows met (m1.2), found by
+drawing the block with other sizes.
+Fix: both sub-rows place their slices on common slots, each as wide as the larger of the two.
+
 ## Divide-by-16
 
 ### TSPC stages overshoot the device limit
