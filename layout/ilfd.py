@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Layout of the injection-locked divide-by-2 (cell ilfd), written to build/gds/ilfd.gds."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -341,8 +340,8 @@ CENTRE = snap(subrow_length() + 2.6)
 # centre line and the core's middle line; the other three quarters are its
 # mirror images. From the centre line outward: the latch's NMOS (tracking
 # pair inside, latch pair outside), the trim capacitors in two rows with their
-# gates on one bar between them, and the n-well with the load, the injector
-# and the well tie. D is the quarter's output node, G the tracking gate's
+# gates on one bar between them, and the n-well with its tie, the load and
+# the injector. D is the quarter's output node, G the tracking gate's
 # node from the other stage and X the latch gate's node from the other half.
 CENTRE_GAP, TAIL_DROP = 1.0, 2.2
 PAIR_FINGER = 3.0
@@ -526,7 +525,7 @@ def stage(canvas, mirror):
     canvas.vertical("met3", bias_u, RINJ_V, BIAS_LINE, 0.3)
     canvas.via2(bias_u, BIAS_LINE)
     canvas.transform = db.DTrans()
-    return {"outer": outer, "top": MIM_U + INJECTION_MIM / 2, "bias": bias_u, "vdd": vdd_u, "vbp": points["vbp"]}
+    return {"outer": outer, "bias": bias_u, "vdd": vdd_u, "vbp": points["vbp"]}
 
 
 # Common-mode sense and reference: one array of equal units, each row with
