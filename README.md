@@ -222,7 +222,11 @@ follows them. `make extract` prints the wiring on each ring node from Magic's ne
 
 The rest of each total goes to the tail node, the supplies and the trim lines. The area, the
 bounding box as signoff's LVS reports it, is 10,468 um2 (179.9 by 58.2 um); it is reported, not
-binding. `doc/ilfd_layout.png` is drawn from the GDS by `doc/plots/layout.py`.
+binding. `doc/ilfd_layout.png` is drawn from the GDS by `doc/plots/layout.py`. On this drawing
+`signoff run signoff/ilfd.toml` ended SIGNOFF PASS (commit 9fd2d4b, bench 10 minutes with two
+cores), with the least lock range beyond the channel 10.917 % at ss_hot and 15 % or more at tt and
+ff_cold, codes 28 to 32 at tt, 37 to 41 at ss_hot and 17 to 21 at ff_cold. The table below is
+from the first drawing.
 
 The divider's own bench on the extracted layout alone, fed the bias cell's `iref_ilfd` at each
 corner as the `bias` bench measures it (`signoff sim signoff/ilfd.toml ilfd --corner C --samples 0`,
