@@ -120,25 +120,27 @@ XMcap_outn_5 trim5 outn trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m=16 mu
 * Common-mode feedback
 * Equal 80 kohm units everywhere, so the held common mode is 10/12 of vdd by resistor
 * ratios alone and the swing follows vdd. The sense takes about 10 uA from each ring node.
-XRsense_stage1p stage1p sense vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRsense_stage1n stage1n sense vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRsense_outp outp sense vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRsense_outn outn sense vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRsense_half sense vss vss sky130_fd_pr__res_xhigh_po w=1 l=40 m=4 mult=4
+* High poly, not xhigh, because the xhigh model's voltage term overflowed during the solver's
+* gmin stepping and allows false operating points at hundreds of volts.
+XRsense_stage1p stage1p sense vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRsense_stage1n stage1n sense vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRsense_outp outp sense vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRsense_outn outn sense vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRsense_half sense vss vss sky130_fd_pr__res_high_po w=0.35 l=78 m=4 mult=4
 XCsense sense vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * Reference at 5/12 of vdd
-XRupper0 vdd upper1 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRupper1 upper1 upper2 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRupper2 upper2 upper3 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRupper3 upper3 upper4 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRupper4 upper4 upper5 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRupper5 upper5 upper6 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRupper6 upper6 vref vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRlower0 vref lower1 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRlower1 lower1 lower2 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRlower2 lower2 lower3 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRlower3 lower3 lower4 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRlower4 lower4 vss vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRupper0 vdd upper1 vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRupper1 upper1 upper2 vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRupper2 upper2 upper3 vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRupper3 upper3 upper4 vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRupper4 upper4 upper5 vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRupper5 upper5 upper6 vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRupper6 upper6 vref vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRlower0 vref lower1 vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRlower1 lower1 lower2 vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRlower2 lower2 lower3 vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRlower3 lower3 lower4 vss sky130_fd_pr__res_high_po w=0.35 l=78
+XRlower4 lower4 vss vss sky130_fd_pr__res_high_po w=0.35 l=78
 XCref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Amplifier, its output follows the sensed level
 XMamp_sense amp_mirror sense amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -162,12 +164,12 @@ XMbias_park inj_bias inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 a
 * At 3 um the lock range reaches 11 % past the channel's ends at ss_hot's least swing, against 5 %
 * at 2 um. Stage 2 takes the opposite tank side, being half an input cycle later.
 XCinj1 injp inj_gate1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XRinj1 inj_bias inj_gate1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=18
+XRinj1 inj_bias inj_gate1 vss sky130_fd_pr__res_high_po w=0.35 l=78
 XMinj1 stage1p inj_gate1 stage1n vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Injector across stage 2
 XCinj2 injn inj_gate2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XRinj2 inj_bias inj_gate2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=18
+XRinj2 inj_bias inj_gate2 vss sky130_fd_pr__res_high_po w=0.35 l=78
 XMinj2 outp inj_gate2 outn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends ilfd

@@ -12,7 +12,7 @@ FIGURES = {
     "vco": ["f_low_ghz", "f_high_ghz", "band_overlap_min_pct", "band_step_max_pct", "kvco_min_mhz_per_v",
             "swing_min_v", "swing_max_v", "vctrl_ripple_2f0_mv", "filter_input_ripple_2f0_mv", "device_voltage_max_v"],
     "bias": ["iref_cp_ua", "iref_vco_ua", "iref_ilfd_ua", "iref_buf_ua", "start_ramp1us_ok", "start_ramp100us_ok",
-             "start_enable_us", "start_enable_ok", "device_voltage_max_v"],
+             "start_enable_us", "start_limit_us", "start_enable_ok", "device_voltage_max_v"],
     "tspc16": ["divide_low_ghz", "divide_high_ghz", "divide_failures", "device_voltage_max_v"],
     "outbuf": ["swing_pp_least_v", "swing_pp_largest_v", "device_voltage_max_v"],
     "pfdcp": ["static_phase_error_ps", "spur_dbc", "pump_current_ua", "pump_mismatch_pct", "pfd_device_voltage_max_v",
@@ -22,7 +22,8 @@ FIGURES = {
     "ilfd_trim": ["free_running_code0_ghz", "free_running_code63_ghz", "iref_ilfd_code0_ua", "code0_margin_pct",
                   "code63_margin_pct", "cover_pct"],
     "ilfd": ["code_low_45p8mhz", "code_high_48p0mhz", "free_running_code0_ghz", "free_running_code63_ghz",
-             "lock_low_ghz", "lock_high_ghz", "tank_swing_min_v", "tank_swing_max_v", "device_voltage_max_v"],
+             "lock_low_ghz", "lock_high_ghz", "lock_excess_pct", "tank_swing_min_v", "tank_swing_max_v",
+             "bias_slope_ps_per_pct", "device_voltage_max_v"],
 }
 # The transistor loop's figures, once at one crossing
 LOOP = ("ff_hot_low", ["band", "ilfd_code", "vctrl_preset_v", "settling_run_settled", "settling_run_settling_time_ns",
