@@ -21,12 +21,14 @@ CAP_WIDTH = 2.0             # a trim capacitor finger; bit 0 has one of half thi
 INJECTOR_WIDTH = 3.0
 INJECTION_MIM = 8.0         # side of each injection capacitor
 SENSE_MIM, REF_MIM, VBP_MIM = 5.0, 10.0, 8.0
+LOOP_RESISTOR = (0.35, 78.0)  # width and length of every common-mode loop unit
+BIAS_RESISTOR = (0.35, 78.0)  # each injector's gate bias
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "urpm": (79, 20),
+    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "npc": (95, 20),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
@@ -139,15 +141,16 @@ class Canvas:
         self.place(self.units[key], x, y)
 
     def resistor(self, width, length, x, y, rotation=db.DTrans.R0):
-        """An xhigh_po resistor centred on (x, y), upright unless rotated; its terminals sit length/2 + 1 um either side.
+        """A high_po resistor centred on (x, y), upright unless rotated; its terminals sit length/2 + 1 um either side.
 
-        The kit's generator offers only its fixed widths as a PCell, so other widths call its drawing routine.
+        The kit's generator offers only its fixed widths as a PCell, so its drawing routine is called
+        directly and any width can be drawn.
         """
         key = ("res", width, length)
         if key not in self.units:
-            cell = self.layout.create_cell(f"res_xhigh_{width:g}x{length:g}")
-            draw = res_poly_draw("sky130_fd_pr__res_xhigh_po")
-            draw.poly_res(length - 0.12, width, 0, 0, 0.46 if width < 0.5 else 0.2, 1)
+            cell = self.layout.create_cell(f"res_high_{width:g}x{length:g}")
+            draw = res_poly_draw("sky130_fd_pr__res_high_po")
+            draw.poly_res(length - 0.12, width, 0, 0, 0.46 if width < 0.5 else 0.2, 0)
             take_component(draw.get_c(), cell)
             self.units[key] = cell
         self.place(self.units[key], x, y, rotation)
@@ -358,7 +361,10 @@ OUTER_V = 4.0
 # where the two crossing risers run either side of a vss riser.
 P_LINE, Q1_LINE, Q2_LINE = 2.4, 5.8, 6.6
 MIM_GAP, MIM_V = 1.35, 6.0
-RINJ_V = MIM_V + INJECTION_MIM + 2.0
+# The two bias resistors lie side by side over both stages, each from its own
+# capacitor's plate to its bias end beyond the other stage.
+RINJ_V, RINJ_PITCH = MIM_V + INJECTION_MIM + 2.0, max(0.8, snap(BIAS_RESISTOR[0] + 0.45))
+RINJ_END = BIAS_RESISTOR[1] / 2 + 1.02
 
 
 def cap_width(bit):
@@ -516,13 +522,14 @@ def stage(canvas, mirror):
     canvas.rect("met3", INJECTOR_GATE - 0.25, MIM_V - 0.2, MIM_U, MIM_V + INJECTION_MIM + 0.2)
     canvas.mim(INJECTION_MIM, MIM_U, MIM_V)
     strip = MIM_U + INJECTION_MIM + 1.4
-    resistor_u = strip - 10.02
-    canvas.resistor(0.35, 18.0, resistor_u, RINJ_V, db.DTrans.R90)
-    canvas.stack(strip, RINJ_V, 4)
-    canvas.vertical("met4", strip, MIM_V + INJECTION_MIM, RINJ_V, 0.48)
-    bias_u = resistor_u - 10.02
-    canvas.stack(bias_u, RINJ_V, 3)
-    canvas.vertical("met3", bias_u, RINJ_V, BIAS_LINE, 0.3)
+    row = RINJ_V + (RINJ_PITCH if mirror else 0.0)
+    canvas.resistor(*BIAS_RESISTOR, strip - RINJ_END, row, db.DTrans.R90)
+    canvas.stack(strip, row, 4)
+    canvas.vertical("met4", strip, MIM_V + INJECTION_MIM, row, 0.48)
+    # The bias end's via stands 0.6 um out on its terminal, clear of the other resistor's plate end
+    bias_u = strip - 2 * RINJ_END - 0.6
+    canvas.stack(bias_u, row, 3)
+    canvas.vertical("met3", bias_u, row, BIAS_LINE, 0.3)
     canvas.via2(bias_u, BIAS_LINE)
     canvas.transform = db.DTrans()
     return {"outer": outer, "bias": bias_u, "vdd": vdd_u, "vbp": points["vbp"]}
@@ -534,7 +541,8 @@ def stage(canvas, mirror):
 # pairs mirrored about the middle (the odd units of the two strings at its
 # two centre rows), so a gradient moves every group's centroid alike, and a
 # dummy closes each end. The ends join on met2 tracks beside the array.
-UNIT_WIDTH, UNIT_LENGTH, UNIT_PITCH = 1.0, 40.0, 1.6
+UNIT_WIDTH, UNIT_LENGTH = LOOP_RESISTOR
+UNIT_PITCH = max(0.8, snap(UNIT_WIDTH + 0.45))
 ARRAY_ROWS = [
     ("vss", "vss"), ("lower4", "vss"), ("upper1", "vdd"), ("sense", "vss"), ("upper1", "upper2"),
     ("lower4", "lower3"), ("upper3", "upper2"), ("sense", "vss"), ("sense", "stage1n"), ("sense", "outn"),
@@ -542,11 +550,22 @@ ARRAY_ROWS = [
     ("upper5", "upper4"), ("lower2", "lower1"), ("upper5", "upper6"), ("sense", "vss"), ("vref", "upper6"),
     ("vref", "lower1"), ("vss", "vss"),
 ]
-RING = ("stage1n", "stage1p", "outn", "outp")
 END = UNIT_LENGTH / 2 + 1.02
+# Where each ring node's met4 line comes down to its unit: x from the terminal's centre, and the line
+RING = {"stage1n": (-0.5, OUTER_V), "stage1p": (-0.5, -OUTER_V), "outn": (0.5, P_LINE), "outp": (0.5, -P_LINE)}
 ARRAY_TAP, ARRAY_FOOT = -18.45, -19.0
-VDD_LINE = max(RINJ_V + 2.3, len(ARRAY_ROWS) / 2 * UNIT_PITCH + 0.7)
+VDD_LINE = max(RINJ_V + RINJ_PITCH + 1.5, len(ARRAY_ROWS) / 2 * UNIT_PITCH + 0.7)
 BIAS_LINE = VDD_LINE + 0.7
+
+
+def implant(canvas, left, right, low, high):
+    """One marker, implant and poly cut over resistors side by side, their bodies from left to right.
+
+    Drawn per resistor they would stand 0.23 um apart, under the implants' own spacing.
+    """
+    canvas.rect("rpm", left - 2.3, low - 0.7, right + 2.3, high + 0.7)
+    canvas.rect("psdm", left - 2.3, low - 0.3, right + 2.3, high + 0.3)
+    canvas.rect("npc", left - 2.3, low - 0.3, right + 2.3, high + 0.3)
 
 
 def row_v(index):
@@ -594,8 +613,7 @@ def track_x(side, net):
 
 def resistor_array(canvas):
     canvas.transform = db.DTrans(ARRAY_X, CORE_Y)
-    body = UNIT_LENGTH / 2 + 2.3
-    canvas.rect("urpm", -body, row_v(len(ARRAY_ROWS) - 1) - 0.7, body, row_v(0) + 0.7)
+    implant(canvas, -UNIT_LENGTH / 2, UNIT_LENGTH / 2, row_v(len(ARRAY_ROWS) - 1), row_v(0))
     for index, ends in enumerate(ARRAY_ROWS):
         v = row_v(index)
         canvas.resistor(UNIT_WIDTH, UNIT_LENGTH, 0.0, v, db.DTrans.R90)
@@ -604,7 +622,7 @@ def resistor_array(canvas):
             if (side, net) == (0, "vss"):
                 continue
             if net in RING:
-                canvas.stack(end, v, 4)
+                canvas.stack(end + RING[net][0], v, 4)
                 continue
             x = track_x(side, net) - ARRAY_X
             canvas.horizontal("met1", v, end, x, 0.3)
@@ -882,9 +900,13 @@ def main():
         canvas.vertical("met4", x, y, CORE_Y + sign * gate_to, 0.5)
     left, right = at(-1, INNER_STACK, 0)[0], at(1, INNER_STACK, 0)[0]
     gate_right = at(1, GATE_STACK, 0)[0]
+    for net, (offset, v) in RING.items():
+        x = ARRAY_X + END + offset
+        row = row_v([ends[1] for ends in ARRAY_ROWS].index(net))
+        canvas.vertical("met4", x, CORE_Y + min(v, row) - 0.15, CORE_Y + max(v, row) + 0.15, 0.3)
     terminal = ARRAY_X + END
     for sign in (1, -1):
-        canvas.horizontal("met4", CORE_Y + sign * P_LINE, terminal, right + 0.25, 0.3)
+        canvas.horizontal("met4", CORE_Y + sign * P_LINE, terminal + RING["outn"][0] - 0.15, right + 0.25, 0.3)
         canvas.horizontal("met4", CORE_Y + sign * Q1_LINE, left - 0.25, CENTRE - sign * CENTRE_GAP + 0.25, 0.3)
         canvas.horizontal("met4", CORE_Y - sign * Q2_LINE, CENTRE - sign * CENTRE_GAP - 0.25, gate_right + 0.25, 0.3)
         x = CENTRE - sign * CENTRE_GAP
@@ -892,7 +914,8 @@ def main():
                         CORE_Y + Q1_LINE if sign > 0 else CORE_Y + Q2_LINE, 0.3)
         canvas.via3(x, CORE_Y + sign * Q1_LINE)
         canvas.via3(x, CORE_Y - sign * Q2_LINE)
-        canvas.horizontal("met4", CORE_Y + sign * OUTER_V, terminal, CENTRE - points["outer"] + 0.25, 0.3)
+        canvas.horizontal("met4", CORE_Y + sign * OUTER_V, terminal + RING["stage1n"][0] - 0.15,
+                          CENTRE - points["outer"] + 0.25, 0.3)
 
     # vss riser on the centre line, between the two crossing risers
     canvas.via2(CENTRE, CORE_Y)
@@ -923,7 +946,13 @@ def main():
         riser = RISER_X["vdd" if net == "fixed" else "trim" + net[3:]]
         canvas.horizontal("met2", y, riser - 0.14, 2 * CENTRE, 0.3)
     canvas.horizontal("met2", CORE_Y + VDD_LINE, RISER_X["vdd"] - 0.14, CENTRE + points["vdd"] + 0.14, 0.4)
-    canvas.horizontal("met2", CORE_Y + BIAS_LINE, RISER_X["inj_bias"] - 0.14, CENTRE + points["bias"] + 0.14, 0.3)
+    canvas.horizontal("met2", CORE_Y + BIAS_LINE, RISER_X["inj_bias"] - 0.14, CENTRE + abs(points["bias"]) + 0.14, 0.3)
+
+    # Bias resistors' implants, over both rows
+    centre = MIM_U + INJECTION_MIM + 1.4 - RINJ_END
+    canvas.transform = db.DTrans(CENTRE, CORE_Y)
+    implant(canvas, -centre - BIAS_RESISTOR[1] / 2, centre + BIAS_RESISTOR[1] / 2, RINJ_V, RINJ_V + RINJ_PITCH)
+    canvas.transform = db.DTrans()
     canvas.horizontal("met4", IBIAS_Y, RISER_X["ibias"] - 0.25, 2 * CENTRE - IBIAS_RISER + 0.25, 0.5)
 
     # Tank inputs on met5 from the left, outputs on met4 to the right
