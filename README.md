@@ -159,7 +159,7 @@ bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 | `chargepump` | schematic, 45 units of 20 uA a side, class-AB follower, hold from a switched 1.9 kohm divider | `pfdcp`, `hold` | yes | not drawn |
 | `loopfilter` | schematic, R2 1.75 kohm, C2 250 pF | `pfdcp`, `model` | yes | not drawn |
 | `vco`, `coil` | schematic (the coil is a pi model), tail set by an amplitude loop, varactor wells behind 500 ohm from a decoupled control pin | `vco` | yes (behavioural in the settling run) | not drawn |
-| `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 10,468 um2 |
+| `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 12,679 um2 |
 | `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
 | logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus), `flow` (the stock OpenROAD flow), `make logic-timing` (OpenSTA on the synthesised netlist) | no (the bench closes its loops around the plant) | placed and routed by the `flow` bench, 14,882 um2 of cells; the flow's LVS is not run |
@@ -198,13 +198,14 @@ on the right, and each stage's two halves are mirror images about the core's mid
 output node to a half. From the centre line outward a half holds its tracking and latch
 transistors, its six trim capacitors in two rows with their gates on one bar, and an n-well with
 its load, while the stage's injector sits on the middle line at the well's outer end with its
-injection capacitor beside it and the bias resistor above. Stage 2's outputs reach stage 1 on
+injection capacitor beside it. The two injection bias resistors (78 um long) lie side by side
+above both stages, each from its own capacitor's plate to its bias end beyond the other stage. Stage 2's outputs reach stage 1 on
 met4 at the same height, and stage 1's outputs cross the centre line on two risers either side of
 a vss riser, so each node and its partner have wires of the same length, with complementary nodes
 on opposite halves. Under the stages is the tail DAC in four sub-rows, two a stage, each bit's units
 placed mirror-wise about the sub-row's centre with one reference finger at every centre. The
-common-mode loop's 22 resistor units are one array left of stage 1, the sense units in the middle
-rows where the ring nodes arrive and a dummy at each end, with the loop's three MIM capacitors
+common-mode loop's 22 resistor units, straight high-poly strips 78 um long, are one array left of
+stage 1, the sense units in the middle rows where the ring nodes arrive and a dummy at each end, with the loop's three MIM capacitors
 over it and the amplifier under it, its input pair interdigitated. The trim buffers and the
 injection switches sit in the column on the left with the trim and control inputs, and the tank
 inputs enter on met5 at the left edge while outp and outn leave on met4 at the right edge.
@@ -215,17 +216,17 @@ follows them. `make extract` prints the wiring on each ring node from Magic's ne
 
 | Node | Total (fF) | To vss (fF) | To its partner (fF) | To the other ring nodes (fF) |
 |---|---|---|---|---|
-| stage1p | 35.38 | 12.10 | 2.56 | 3.71 |
-| stage1n | 35.64 | 11.81 | 2.56 | 3.56 |
-| outp | 36.48 | 11.93 | 3.23 | 3.65 |
-| outn | 36.61 | 11.52 | 3.23 | 3.62 |
+| stage1p | 35.57 | 12.18 | 2.59 | 3.79 |
+| stage1n | 35.84 | 11.89 | 2.59 | 3.63 |
+| outp | 36.53 | 11.85 | 3.24 | 3.73 |
+| outn | 36.67 | 11.44 | 3.24 | 3.69 |
 
 The rest of each total goes to the tail node, the supplies and the trim lines. The area, the
-bounding box as signoff's LVS reports it, is 10,468 um2 (179.9 by 58.2 um); it is reported, not
+bounding box as signoff's LVS reports it, is 12,679 um2 (217.9 by 58.2 um); it is reported, not
 binding. `doc/ilfd_layout.png` is drawn from the GDS by `doc/plots/layout.py`. On this drawing
-`signoff run signoff/ilfd.toml` ended SIGNOFF PASS (commit 9fd2d4b, bench 10 minutes with two
-cores), with the least lock range beyond the channel 10.917 % at ss_hot and 15 % or more at tt and
-ff_cold, codes 28 to 32 at tt, 37 to 41 at ss_hot and 17 to 21 at ff_cold. The table below is
+`signoff run signoff/ilfd.toml` ended SIGNOFF PASS (commit 681ce81, bench 6 minutes with two
+cores), with the least lock range beyond the channel 12.489 % at ss_hot and 15 % or more at tt and
+ff_cold, codes 28 to 32 at tt, 36 to 40 at ss_hot and 16 to 20 at ff_cold. The table below is
 from the first drawing.
 
 The divider's own bench on the extracted layout alone, fed the bias cell's `iref_ilfd` at each

@@ -1013,6 +1013,12 @@ later slice moved by one finger, and the gate risers of the two sub-rows met (m1
 drawing the block with other sizes.
 Fix: both sub-rows place their slices on common slots, each as wide as the larger of the two.
 
+### Bias resistors' vias 0.64 um apart
+Cause: after the bias resistors became 78 um of high poly they lie side by side over both stages,
+and one resistor's bias-end via stack fell 0.64 um from the other's plate-end stack (m3.2, first
+DRC of that drawing).
+Fix: the bias end's via stands 0.6 um further out on its terminal.
+
 ## Divide-by-16
 
 ### TSPC stages overshoot the device limit
