@@ -34,33 +34,34 @@ XMbuf5p2 trim5 trim5_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.9
 XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=4 mult=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * Stage 1, driven crosswise by stage 2
-* Tracking and latch pairs share the tail. Equal widths keep the latch strong, so
-* the stage switches fully and the held common mode holds the peak swing too. A
-* weaker latch let the waveform round off at 125 C, and the ring ran 21 % faster there.
+* Tracking and latch pairs share the tail. The latch is 1.5 times the tracking pair so
+* the stage switches fully and the held common mode holds the peak swing too. At equal
+* widths the ring at code 0 barely swung at ff and 125 C, 1.71 V, with the injectors on,
+* and a latch 0.6 times the pair let the waveform round off and run 21 % faster when hot.
 XMtrack1a stage1n outn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 XMtrack1b stage1p outp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XMlatch1a stage1p stage1n tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XMlatch1b stage1n stage1p tail1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMlatch1a stage1p stage1n tail1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48
+XMlatch1b stage1n stage1p tail1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48
 * Triode loads, their gate set by the common-mode loop so the swing is I R, not a threshold
 XMload1a stage1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 XMload1b stage1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * Stage 1 tail, fixed part and trim
-* 24 fixed fingers of 2.8 um against 1.6 um a trim step, so the current spans 1.75
-* and the capacitor trim the rest of about 2.7 from code 0 to 63
-XMfixed1 tail1_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=24 mult=24 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMfixedsw1 tail1 vdd tail1_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdac1_0 tail1_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* 28 fixed fingers of 2.8 um against 1.9 um a trim step, so the current spans 1.77
+* and the capacitor trim the rest of about 2.9 from code 0 to 63
+XMfixed1 tail1_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=28 mult=28 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMfixedsw1 tail1 vdd tail1_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdac1_0 tail1_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
 XMdacsw1_0 tail1 trim0 tail1_bit0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_1 tail1_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdac1_1 tail1_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.5 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMdacsw1_1 tail1 trim1 tail1_bit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_2 tail1_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=2 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdac1_2 tail1_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.5 nf=1 m=2 mult=2 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMdacsw1_2 tail1 trim2 tail1_bit2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_3 tail1_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=4 mult=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdac1_3 tail1_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.5 nf=1 m=4 mult=4 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMdacsw1_3 tail1 trim3 tail1_bit3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_4 tail1_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=8 mult=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdac1_4 tail1_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.5 nf=1 m=8 mult=8 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMdacsw1_4 tail1 trim4 tail1_bit4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac1_5 tail1_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=16 mult=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdac1_5 tail1_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.5 nf=1 m=16 mult=16 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMdacsw1_5 tail1 trim5 tail1_bit5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Stage 1 trim capacitors
@@ -82,25 +83,25 @@ XMcap_stage1n_5 trim5 stage1n trim5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 m
 * Stage 2, its outputs are the cell outputs
 XMtrack2a outn stage1p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 XMtrack2b outp stage1n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XMlatch2a outp outn tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XMlatch2b outn outp tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMlatch2a outp outn tail2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48
+XMlatch2b outn outp tail2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48
 XMload2a outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 XMload2b outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
 * Stage 2 tail, fixed part and trim
-XMfixed2 tail2_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=24 mult=24 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMfixedsw2 tail2 vdd tail2_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdac2_0 tail2_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMfixed2 tail2_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=28 mult=28 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMfixedsw2 tail2 vdd tail2_fixed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdac2_0 tail2_bit0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.5 nf=1 ad=0.276 as=0.276 pd=2.48 ps=2.48
 XMdacsw2_0 tail2 trim0 tail2_bit0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_1 tail2_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdac2_1 tail2_bit1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.5 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMdacsw2_1 tail2 trim1 tail2_bit1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_2 tail2_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=2 mult=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdac2_2 tail2_bit2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.5 nf=1 m=2 mult=2 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMdacsw2_2 tail2 trim2 tail2_bit2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_3 tail2_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=4 mult=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdac2_3 tail2_bit3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.5 nf=1 m=4 mult=4 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMdacsw2_3 tail2 trim3 tail2_bit3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_4 tail2_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=8 mult=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdac2_4 tail2_bit4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.5 nf=1 m=8 mult=8 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMdacsw2_4 tail2 trim4 tail2_bit4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdac2_5 tail2_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 nf=1 m=16 mult=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdac2_5 tail2_bit5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.5 nf=1 m=16 mult=16 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMdacsw2_5 tail2 trim5 tail2_bit5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Stage 2 trim capacitors
@@ -152,12 +153,16 @@ XMamp_tail amp_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 m=2 m
 XCvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * Injector gate bias
-* The injectors take vref, which sits 0.75 V under the ring's common mode, so they conduct
-* all through the cycle. Their conductance then moves nearly linearly with the tank, and its
-* average under the swing stays what the search saw. Biased off, as NMOS injectors were,
-* the average rose with the swing and the ring's centre in lock ran 3 to 16 % above its
-* searched frequency.
-XMbias_pass vref inj_en inj_bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The injectors take the loads' gate, so each conducts like a quarter of a load while one side
+* of its stage is high. Their conductance then follows the current and threshold that the
+* common-mode loop sets, and moves nearly linearly with the tank, so its average under the
+* swing stays what the search saw. NMOS injectors biased off made the ring run 3 to 16 % above
+* its searched frequency in lock, and a fixed 0.75 V under the common mode stopped the ring at
+* ff and 125 C, where the low-threshold PMOS threshold is lowest.
+XMbias_invn inj_enb inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbias_invp inj_enb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMbias_passn vbp inj_en inj_bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbias_passp vbp inj_enb inj_bias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMbias_park inj_bias inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Injector across stage 1
