@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= vco
 PYTHON ?= python3
 
-.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings crossing-loop signoff dev-loop logic-parameters logic-timing flow logic-mutants model-mutants clean
+.PHONY: setup test layout layout-env extract loop whole-loop bench mismatch crossings crossing-trim crossing-loop signoff dev-loop logic-parameters logic-timing flow logic-mutants model-mutants clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt -r doc/plots/requirements.txt
@@ -63,6 +63,14 @@ crossings: extract
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings-$$bench-$$corner; \
 	  git rev-parse --short HEAD > build/crossings-$$bench-$$corner/commit; \
 	done; done; $(PYTHON) doc/corners.py
+
+# The divider's trim cover over the 20 mismatch samples of its row at each crossing, four at a time
+crossing-trim: extract
+	git diff --quiet HEAD -- cells layout benches sahclk model signoff || { echo "commit the sources before the crossing runs"; exit 1; }
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml ilfd_trim --corner $$corner --samples 20 -j 4 --out build/crossings-trim-$$corner; \
+	  git rev-parse --short HEAD > build/crossings-trim-$$corner/commit; \
+	done; $(PYTHON) doc/corners.py
 
 # The transistor loop once at the hot, fast, low-supply crossing (30 minutes or more)
 crossing-loop: extract

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes doc/corners.md from the crossing runs that `make crossings` and `make crossing-loop` leave in build/."""
 
+import csv
 import re
 import sys
 from pathlib import Path
@@ -29,6 +30,9 @@ FIGURES = {
 LOOP = ("ff_hot_low", ["band", "ilfd_code", "vctrl_preset_v", "settling_run_settled", "settling_run_settling_time_ns",
                        "settling_run_overshoot_pct", "settling_run_lock_error_ps", "settling_error_pct",
                        "overshoot_error_pct", "transistor_preset_error_pct", "lock_error_ps"])
+# The divider's trim cover over its row's mismatch samples, from `make crossing-trim`
+TRIM_ROW = "ilfd_trim_cover_mismatch"
+TRIM_LEAST = 2.0
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$", re.M)
 DESCRIPTION = {
     "ss_cold": "ss devices, 1.71 V, -40 C, high R and C, 48.0 MHz",
@@ -124,6 +128,64 @@ def loop_section(old):
     return "\n".join(lines), int(state != "done")
 
 
+def trim_samples(corner):
+    """(state, covers by sample, commit) of the trim cover's mismatch run at a crossing."""
+    top = ROOT / "build" / f"crossings-trim-{corner}"
+    commit = (top / "commit").read_text().strip() if (top / "commit").exists() else "unknown"
+    values = top / "spec" / "values.csv"
+    if not top.exists():
+        return "not run", {}, commit
+    if not values.exists():
+        return "unfinished", {}, commit
+    covers = {}
+    with values.open() as handle:
+        for entry in csv.DictReader(handle):
+            if entry["row"] != TRIM_ROW or "sample" not in entry["where"]:
+                continue
+            sample = int(entry["where"].rsplit(" ", 1)[1])
+            try:
+                covers[sample] = float(entry["value"])
+            except ValueError:
+                covers[sample] = None
+    return ("done" if covers else "failed"), covers, commit
+
+
+def trim_section(old):
+    heading = "ilfd_trim over 20 mismatch samples"
+    runs = {corner: trim_samples(corner) for corner in CORNERS}
+    if all(state == "not run" for state, _, _ in runs.values()):
+        return old.get(heading), 0
+    lines = [f"## {heading}", "", commits_line({corner: entry[2] for corner, entry in runs.items()}),
+             f"`signoff sim benches/crossings.toml ilfd_trim --corner C --samples 20`, the 20 fixed-seed samples of "
+             f"`{TRIM_ROW}`, whose row asks at least {TRIM_LEAST:g} % in every sample. A sample that printed no "
+             "figure reads `failed`.", "",
+             "| Figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    rows = {"samples": [], "failed samples": [], "least cover_pct": [], "least sample": [], "largest cover_pct": [],
+            f"samples under {TRIM_LEAST:g} %": []}
+    missing = 0
+    for corner in CORNERS:
+        state, covers, _ = runs[corner]
+        if state != "done":
+            for cells in rows.values():
+                cells.append(state)
+            missing += 1
+            continue
+        good = {sample: value for sample, value in covers.items() if value is not None}
+        rows["samples"].append(str(len(covers)))
+        rows["failed samples"].append(str(len(covers) - len(good)))
+        if good:
+            least = min(good, key=good.get)
+            rows["least cover_pct"].append(f"{good[least]:.3f}")
+            rows["least sample"].append(str(least))
+            rows["largest cover_pct"].append(f"{max(good.values()):.3f}")
+            rows[f"samples under {TRIM_LEAST:g} %"].append(str(sum(value < TRIM_LEAST for value in good.values())))
+        else:
+            for name in ("least cover_pct", "least sample", "largest cover_pct", f"samples under {TRIM_LEAST:g} %"):
+                rows[name].append("failed")
+    lines += [f"| {name} | " + " | ".join(cells) + " |" for name, cells in rows.items()]
+    return "\n".join(lines), missing
+
+
 def main():
     old = previous_sections()
     parts = [HEAD, "| Corner | Devices, supply, temperature, passives, reference |\n|---|---|\n"
@@ -131,6 +193,10 @@ def main():
     missing = 0
     for bench, names in FIGURES.items():
         section, count = bench_section(bench, names, old)
+        parts.append(section)
+        missing += count
+    section, count = trim_section(old)
+    if section:
         parts.append(section)
         missing += count
     section, count = loop_section(old)
