@@ -14,15 +14,18 @@ from cells.pdk import take_component  # noqa: E402
 from cells.res_poly_child import res_poly_draw  # noqa: E402
 
 # Sizes still being tuned on the extracted netlist
-FIXED_FINGERS = 24          # fixed tail fingers of a stage, 2.8 um each
-FIXED_SWITCHES = 6          # their switches, 4 um each
-DAC_WIDTH = 1.6             # a DAC finger; bit 0 has one of half this width
+TRACK_FINGERS = 4           # tracking pair, 3 um fingers
+LATCH_FINGERS = 6           # latch pair, 3 um fingers
+FIXED_FINGERS = 28          # fixed tail fingers of a stage, 2.8 um each
+FIXED_SWITCHES = 7          # their switches, 4 um each
+DAC_WIDTH = 1.9             # a DAC finger; bit 0 has one of half this width
 CAP_WIDTH = 2.0             # a trim capacitor finger; bit 0 has one of half this width
 INJECTOR_WIDTH = 3.0
 INJECTION_MIM = 8.0         # side of each injection capacitor
 SENSE_MIM, REF_MIM, VBP_MIM = 5.0, 10.0, 8.0
 LOOP_RESISTOR = (0.35, 78.0)  # width and length of every common-mode loop unit
 BIAS_RESISTOR = (0.35, 78.0)  # each injector's gate bias
+BIAS_GATE = (0.42, 0.84)    # NMOS and PMOS width of the injectors' bias gate, its park PMOS as wide
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -348,10 +351,19 @@ CENTRE = snap(subrow_length() + 2.6)
 # node from the other stage and X the latch gate's node from the other half.
 CENTRE_GAP, TAIL_DROP = 1.0, 2.2
 PAIR_FINGER = 3.0
-NMOS_Y, TRACK_U, LATCH_U = 0.8, 3.0, 5.6
+
+
+def finger_length(fingers):
+    """Diffusion length of a transistor of 0.15 um fingers as the kit draws it."""
+    return 0.3 + 0.45 * fingers
+
+
+NMOS_Y, TRACK_U = 0.8, 3.0
+LATCH_U = snap(TRACK_U + finger_length(TRACK_FINGERS) + 0.5)
 TAIL_V, DRAIN_V, GATE_V = 1.3, 3.3, 4.5
-INNER_STACK, GATE_STACK, CROSS = 3.05, 4.1, {"A": 6.2, "B": 7.2}
-CAP_U, CAP_Y = 8.3, 0.8
+INNER_STACK, GATE_STACK = 3.05, 4.1
+CROSS = {"A": LATCH_U + 0.6, "B": LATCH_U + 1.6}
+CAP_U, CAP_Y = snap(LATCH_U + finger_length(LATCH_FINGERS) + 0.6), 0.8
 CAP_ROW = (5, 16)
 CAP_GROUPS = [(4, 8), (3, 4), (2, 2), (1, 1), (0, 1)]
 LOAD_Y, VDD_V, VBP_V = 1.4, 2.0, 5.1
@@ -400,8 +412,8 @@ NWELL = (NTAP_U - 0.25, INJECTOR_U + 1.3)
 
 def quarter(canvas, half):
     """One quarter; returns its points of contact."""
-    track = Device(canvas, NFET_LVT, PAIR_FINGER, 0.15, 4, TRACK_U, NMOS_Y, gates="top")
-    latch = Device(canvas, NFET_LVT, PAIR_FINGER, 0.15, 4, LATCH_U, NMOS_Y, gates="top")
+    track = Device(canvas, NFET_LVT, PAIR_FINGER, 0.15, TRACK_FINGERS, TRACK_U, NMOS_Y, gates="top")
+    latch = Device(canvas, NFET_LVT, PAIR_FINGER, 0.15, LATCH_FINGERS, LATCH_U, NMOS_Y, gates="top")
     for device in (track, latch):
         device.vias(canvas, 0, TAIL_V)
         device.vias(canvas, 1, DRAIN_V)
@@ -526,13 +538,79 @@ def stage(canvas, mirror):
     canvas.resistor(*BIAS_RESISTOR, strip - RINJ_END, row, db.DTrans.R90)
     canvas.stack(strip, row, 4)
     canvas.vertical("met4", strip, MIM_V + INJECTION_MIM, row, 0.48)
-    # The bias end's via stands 0.6 um out on its terminal, clear of the other resistor's plate end
-    bias_u = strip - 2 * RINJ_END - 0.6
+    # The bias end's via stands 0.9 um along its terminal on the side away from the other
+    # resistor's plate end, which moves across this terminal as the stages grow.
+    reach = 2 * strip - 2 * RINJ_END
+    bias_u = strip - 2 * RINJ_END - (0.9 if reach < 0 else -0.9)
     canvas.stack(bias_u, row, 3)
     canvas.vertical("met3", bias_u, row, BIAS_LINE, 0.3)
     canvas.via2(bias_u, BIAS_LINE)
     canvas.transform = db.DTrans()
     return {"outer": outer, "bias": bias_u, "vdd": vdd_u, "vbp": points["vbp"]}
+
+
+# Injector bias gate over stage 1's load: the pass pair from vbp to inj_bias and
+# the park PMOS, above the tank lines and clear of the ring. vbp comes straight
+# up from the load's gate, vdd from the stage's own riser, and inj_bias goes up
+# to its line over the resistors. The enable and its inverse come from the
+# inverter in the column on lines along the top.
+GROUP_V = 13.3
+GROUP_VBP, GROUP_BIAS, GROUP_ENABLE = GROUP_V - 0.6, GROUP_V - 1.2, GROUP_V + 1.8
+
+
+def bias_gate(canvas, points):
+    """Returns the x of the enable's and the inverse enable's drops from their lines."""
+    canvas.transform = db.DTrans(db.DTrans.M90, CENTRE, CORE_Y)
+    tap = points["vdd"] - 0.25
+    park = Device(canvas, PFET, BIAS_GATE[1], 0.15, 1, snap(tap - 0.35 - finger_length(1)), GROUP_V, gates="top")
+    passp = Device(canvas, PFET, BIAS_GATE[1], 0.15, 1, snap(tap + 0.85), GROUP_V, gates="top")
+    passn = Device(canvas, NFET, BIAS_GATE[0], 0.15, 1, snap(park.left - 0.7 - finger_length(1)), GROUP_V, gates="top")
+    if passp.right > points["vbp"] - 0.4:
+        raise RuntimeError(f"the bias gate's PMOS reaches {passp.right:.2f}, over the vbp riser")
+
+    # Well and its tie on the stage's vdd riser
+    canvas.rect("nwell", park.left - 0.305, GROUP_V - 0.38, passp.right + 0.305, GROUP_V + BIAS_GATE[1] + 0.72)
+    canvas.tap_column(tap, GROUP_V, GROUP_V + BIAS_GATE[1], well=True)
+    middle = GROUP_V + BIAS_GATE[1] / 2
+    canvas.via1(points["vdd"], middle)
+    canvas.via2(points["vdd"], middle)
+    strip = park.strips[1]
+    canvas.rect("met1", strip.left, middle - 0.15, tap + 0.25, middle + 0.15)
+
+    # vbp and inj_bias tracks under the row
+    passn.extend(canvas, 0, GROUP_VBP)
+    passp.extend(canvas, 1, GROUP_VBP)
+    passn.extend(canvas, 1, GROUP_BIAS)
+    park.extend(canvas, 0, GROUP_BIAS)
+    passp.extend(canvas, 0, GROUP_BIAS)
+    canvas.vertical("met3", points["vbp"], VBP_V, GROUP_VBP, 0.3)
+    canvas.via2(points["vbp"], GROUP_VBP)
+    canvas.horizontal("met2", GROUP_VBP, passn.centres(0)[0] - 0.13, points["vbp"] + 0.14, 0.3)
+    riser = snap(passn.left - 0.6)
+    canvas.horizontal("met2", GROUP_BIAS, riser - 0.14, passp.centres(0)[0] + 0.13, 0.3)
+    canvas.via2(riser, GROUP_BIAS)
+    canvas.vertical("met3", riser, GROUP_BIAS, BIAS_LINE, 0.3)
+    canvas.via2(riser, BIAS_LINE)
+
+    # Gates: inj_en on passn and the park, inj_enb on passp
+    enable = snap((passn.right + park.left) / 2)
+    for device in (passn, park):
+        bar = device.gate_bar(canvas)
+        centre = bar.center().x
+        canvas.rect("met1", centre - 0.13, bar.bottom, centre + 0.13, GROUP_ENABLE)
+        canvas.via1(centre, GROUP_ENABLE)
+    canvas.horizontal("met2", GROUP_ENABLE, passn.pads[0].center().x - 0.13, park.pads[0].center().x + 0.13, 0.3)
+    canvas.via2(enable, GROUP_ENABLE)
+    canvas.vertical("met3", enable, GROUP_ENABLE, ENABLE_LINE, 0.3)
+    canvas.via2(enable, ENABLE_LINE)
+    bar = passp.gate_bar(canvas)
+    inverse = snap(bar.center().x)
+    canvas.via1(inverse, bar.center().y)
+    canvas.via2(inverse, bar.center().y)
+    canvas.vertical("met3", inverse, bar.center().y, ENABLE_LINE, 0.3)
+    canvas.via3(inverse, ENABLE_LINE)
+    canvas.transform = db.DTrans()
+    return CENTRE - enable, CENTRE - inverse
 
 
 # Common-mode sense and reference: one array of equal units, each row with
@@ -554,8 +632,11 @@ END = UNIT_LENGTH / 2 + 1.02
 # Where each ring node's met4 line comes down to its unit: x from the terminal's centre, and the line
 RING = {"stage1n": (-0.5, OUTER_V), "stage1p": (-0.5, -OUTER_V), "outn": (0.5, P_LINE), "outp": (0.5, -P_LINE)}
 ARRAY_TAP, ARRAY_FOOT = -18.45, -19.0
-VDD_LINE = max(RINJ_V + RINJ_PITCH + 1.5, len(ARRAY_ROWS) / 2 * UNIT_PITCH + 0.7)
-BIAS_LINE = VDD_LINE + 0.7
+# Lines along the top: inj_bias over the resistors, vdd, then the enable on met2
+# with its inverse on met4 over it
+BIAS_LINE = RINJ_V + RINJ_PITCH + 1.5
+VDD_LINE = max(BIAS_LINE + 0.7, len(ARRAY_ROWS) / 2 * UNIT_PITCH + 0.7)
+ENABLE_LINE = VDD_LINE + 0.7
 
 
 def implant(canvas, left, right, low, high):
@@ -772,32 +853,31 @@ def amplifier(canvas, feed):
         raise RuntimeError(f"the amplifier's output at {out:.3f} misses the capacitor's feed at {feed:.3f}")
 
 
-# Left column: trim buffers and the injector bias switches, in two rows of
+# Left column: trim buffers and the enable's inverter, in two rows of
 # devices with their wiring tracks on met2 and a met3 riser for every net
 # that leaves its channel.
 BITS = range(6)
 NFETS = [spec for bit in BITS for spec in ((NFET, 0.42, 0.15, 1, "vss", f"trim_b{bit}", f"t{bit}"),
                                            (NFET, 1.68, 0.15, 2, "vss", f"trim{bit}", f"trim_b{bit}"))]
-NFETS += [(NFET, 0.42, 0.15, 1, "vref", "inj_bias", "inj_en")]
+NFETS += [(NFET, BIAS_GATE[0], 0.15, 1, "vss", "inj_enb", "inj_en")]
 PFETS = [spec for bit in BITS for spec in ((PFET, 0.84, 0.15, 1, "vdd", f"trim_b{bit}", f"t{bit}"),
                                            (PFET, 3.36, 0.15, 2, "vdd", f"trim{bit}", f"trim_b{bit}"))]
-PFETS += [(PFET, 0.84, 0.15, 1, "vdd", "inj_bias", "inj_en")]
+PFETS += [(PFET, BIAS_GATE[1], 0.15, 1, "vdd", "inj_enb", "inj_en")]
 
 
 def tracks(nets, bottom):
     return {net: bottom + 0.6 * index for index, net in enumerate(nets)}
 
 
-N_TRACKS = tracks(["vss"] + [f"trim_b{bit}" for bit in BITS] + [f"trim{bit}" for bit in BITS] + ["vref", "inj_bias"], 0.6)
+N_TRACKS = tracks(["vss"] + [f"trim_b{bit}" for bit in BITS] + [f"trim{bit}" for bit in BITS] + ["inj_enb"], 0.6)
 N_TAP, N_ROW = 10.2, 11.2
 G_TRACKS = tracks([f"t{bit}" for bit in BITS] + [f"trim_b{bit}" for bit in BITS] + ["inj_en", "ibias"], 14.7)
 P_ROW, P_TAP = 24.1, 28.0
-P_TRACKS = tracks(["vdd"] + [f"trim_b{bit}" for bit in BITS] + [f"trim{bit}" for bit in BITS] + ["inj_bias"], 29.1)
-COLUMN_RISERS = ["vref", "ibias", "inj_bias", "vdd"] + [f"trim{bit}" for bit in BITS] + [f"trim_b{bit}" for bit in BITS]
+P_TRACKS = tracks(["vdd"] + [f"trim_b{bit}" for bit in BITS] + [f"trim{bit}" for bit in BITS] + ["inj_enb"], 29.1)
+COLUMN_RISERS = ["ibias", "inj_enb", "inj_en", "vdd"] + [f"trim{bit}" for bit in BITS] + [f"trim_b{bit}" for bit in BITS]
 COLUMN_RIGHT = snap(ARRAY_X - END - 1.05 - 0.45 - 0.7 * max(index for index, _, _ in LEFT_TRACKS.values()) - 1.2)
 RISER_X = {net: COLUMN_RIGHT - 0.8 * index for index, net in enumerate(COLUMN_RISERS)}
 COLUMN_LEFT = snap(min(RISER_X.values()) - 24.0)
-VREF_JOIN = CORE_Y - 16.8
 
 
 def device_row(canvas, specs, y, gates, strip_tracks, gate_tracks):
@@ -857,19 +937,18 @@ def column(canvas):
     # Risers, with their stops outside the column
     stops = {f"trim{bit}": [TRIM_LINES[f"bit{bit}"]] for bit in BITS}
     stops["vdd"] = [TRIM_LINES["fixed"], CORE_Y + VDD_LINE]
-    stops["inj_bias"] = [CORE_Y + BIAS_LINE]
-    stops["vref"] = [VREF_JOIN]
+    stops["inj_en"] = stops["inj_enb"] = [CORE_Y + ENABLE_LINE]
     stops["ibias"] = [IBIAS_Y]
     for net, x in RISER_X.items():
         ys = [y for channel in (N_TRACKS, G_TRACKS, P_TRACKS) for name, y in channel.items() if name == net]
         ys += stops.get(net, [])
         canvas.vertical("met3", x, min(ys) - 0.25, max(ys) + 0.25, 0.5)
         for y in stops.get(net, []):
-            if net != "ibias":
+            if net == "inj_enb":
+                canvas.via3(x, y)
+            elif net != "ibias":
                 canvas.via2(x, y)
     canvas.via3(RISER_X["ibias"], IBIAS_Y)
-    canvas.horizontal("met3", VREF_JOIN, RISER_X["vref"], track_x(0, "vref"), 0.3)
-    canvas.via2(track_x(0, "vref"), VREF_JOIN)
 
     # Ports of the column
     for net in [f"t{bit}" for bit in BITS] + ["inj_en", "ibias"]:
@@ -884,7 +963,7 @@ def main():
         raise RuntimeError(f"the tail sub-row is {length:.2f} um long, too long for the centre line")
     tail_band(canvas, True, CENTRE)
     points = stage(canvas, False)
-    stage(canvas, True)
+    enable, inverse = bias_gate(canvas, stage(canvas, True))
 
     def at(side, u, v):
         return CENTRE + side * u, CORE_Y + v
@@ -946,7 +1025,9 @@ def main():
         riser = RISER_X["vdd" if net == "fixed" else "trim" + net[3:]]
         canvas.horizontal("met2", y, riser - 0.14, 2 * CENTRE, 0.3)
     canvas.horizontal("met2", CORE_Y + VDD_LINE, RISER_X["vdd"] - 0.14, CENTRE + points["vdd"] + 0.14, 0.4)
-    canvas.horizontal("met2", CORE_Y + BIAS_LINE, RISER_X["inj_bias"] - 0.14, CENTRE + abs(points["bias"]) + 0.14, 0.3)
+    canvas.horizontal("met2", CORE_Y + BIAS_LINE, CENTRE - abs(points["bias"]) - 0.14, CENTRE + abs(points["bias"]) + 0.14, 0.3)
+    canvas.horizontal("met2", CORE_Y + ENABLE_LINE, RISER_X["inj_en"] - 0.14, enable + 0.14, 0.3)
+    canvas.horizontal("met4", CORE_Y + ENABLE_LINE, RISER_X["inj_enb"] - 0.25, inverse + 0.25, 0.3)
 
     # Bias resistors' implants, over both rows
     centre = MIM_U + INJECTION_MIM + 1.4 - RINJ_END
