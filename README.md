@@ -159,7 +159,7 @@ bench's settling run of commit 25aae2f (`make bench BENCH=loop CORNER=tt`).
 | `chargepump` | schematic, 45 units of 20 uA a side, class-AB follower, hold from a switched 1.9 kohm divider | `pfdcp`, `hold` | yes | not drawn |
 | `loopfilter` | schematic, R2 1.75 kohm, C2 250 pF | `pfdcp`, `model` | yes | not drawn |
 | `vco`, `coil` | schematic (the coil is a pi model), tail set by an amplitude loop, varactor wells behind 500 ohm from a decoupled control pin | `vco` | yes (behavioural in the settling run) | not drawn |
-| `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 12,679 um2 |
+| `ilfd` | drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 13,020 um2 |
 | `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
 | logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus), `flow` (the stock OpenROAD flow), `make logic-timing` (OpenSTA on the synthesised netlist) | no (the bench closes its loops around the plant) | placed and routed by the `flow` bench, 14,882 um2 of cells; the flow's LVS is not run |
@@ -182,7 +182,7 @@ the kit's KLayout device cells and wires them itself. `make layout` writes `buil
 (the kit's device cells need gdsfactory, so the script runs in a virtual environment of its own
 under `~/.cache/sahclk`). `make extract` has signoff extract it with Magic (capacitance only) and
 `layout/merge_fingers.py` merge its parallel fingers into single instances (`m` and `mult` both
-set to the finger count), since Magic writes one instance a finger (449 in all, 127 after the
+set to the finger count), since Magic writes one instance a finger (470 in all, 130 after the
 merge) and the first drawing's per-finger netlist simulated about 15 times slower than the
 schematic. Poly resistors and MIM capacitors pass through unmerged, each drawn unit with its own
 mismatch. The merged netlist keeps every capacitor, and signoff checks that it matches the
@@ -193,41 +193,50 @@ on the extracted cell alone.
 
 ![Layout of the divider](doc/ilfd_layout.png)
 
-The two stages are mirror images about the block's centre line, stage 1 on the left and stage 2
-on the right, and each stage's two halves are mirror images about the core's middle line, one
-output node to a half. From the centre line outward a half holds its tracking and latch
-transistors, its six trim capacitors in two rows with their gates on one bar, and an n-well with
-its load, while the stage's injector sits on the middle line at the well's outer end with its
+The two stages are mirror images about the block's centre line, stage 1 on the left and stage 2 on
+the right, and each stage's two halves are mirror images about the core's middle line, one output
+node to a half. From the centre line outward a half holds its tracking and latch transistors (4
+and 6 fingers), its six trim capacitors in two rows with their gates on one bar, and an n-well
+with its load, while the stage's injector sits on the middle line at the well's outer end with its
 injection capacitor beside it. The two injection bias resistors (78 um long) lie side by side
-above both stages, each from its own capacitor's plate to its bias end beyond the other stage. Stage 2's outputs reach stage 1 on
-met4 at the same height, and stage 1's outputs cross the centre line on two risers either side of
-a vss riser, so each node and its partner have wires of the same length, with complementary nodes
-on opposite halves. Under the stages is the tail DAC in four sub-rows, two a stage, each bit's units
-placed mirror-wise about the sub-row's centre with one reference finger at every centre. The
-common-mode loop's 22 resistor units, straight high-poly strips 78 um long, are one array left of
-stage 1, the sense units in the middle rows where the ring nodes arrive and a dummy at each end, with the loop's three MIM capacitors
-over it and the amplifier under it, its input pair interdigitated. The trim buffers and the
-injection switches sit in the column on the left with the trim and control inputs, and the tank
-inputs enter on met5 at the left edge while outp and outn leave on met4 at the right edge.
+above both stages, each from its own capacitor's plate to its bias end beyond the other stage.
+Stage 2's outputs reach stage 1 on met4 at the same height, and stage 1's outputs cross the centre
+line on two risers either side of a vss riser, so each node and its partner have wires of the same
+length, with complementary nodes on opposite halves. Under the stages is the tail DAC in four
+sub-rows, two a stage, each bit's units placed mirror-wise about the sub-row's centre with one
+reference finger at every centre. The common-mode loop's 22 resistor units, straight high-poly
+strips 78 um long, are one array left of stage 1, the sense units in the middle rows where the
+ring nodes arrive and a dummy at each end, with the loop's three MIM capacitors over it and the
+amplifier under it, its input pair interdigitated. The trim buffers and the enable's inverter sit
+in the column on the left with the trim and control inputs, and the tank inputs enter on met5 at
+the left edge while outp and outn leave on met4 at the right edge. The injectors' bias gate (the
+pass pair and the park PMOS) sits above stage 1's load and the tank line to stage 2. vbp reaches it
+straight up from the load's gate, so the vbp wire is a few microns long, crosses one tank line at
+right angles and runs nowhere near a ring node. inj_bias leaves it on a line of its own along the
+top, over the bias resistors, and the enable and its inverse come from the column on two lines
+above vdd.
 
-The sizes still being tuned (the fixed tail fingers, the DAC finger, the capacitor trim unit, the
-injector and the injection capacitors) are constants at the top of the script, and the drawing
+The sizes still being tuned (the finger counts of the tracking and latch pairs, the fixed tail
+fingers and their switches, the DAC finger, the capacitor trim unit, the injector, the injection
+capacitors and the bias gate's widths) are constants at the top of the script, and the drawing
 follows them. `make extract` prints the wiring on each ring node from Magic's netlist:
 
 | Node | Total (fF) | To vss (fF) | To its partner (fF) | To the other ring nodes (fF) |
 |---|---|---|---|---|
-| stage1p | 35.57 | 12.18 | 2.59 | 3.79 |
-| stage1n | 35.84 | 11.89 | 2.59 | 3.63 |
-| outp | 36.53 | 11.85 | 3.24 | 3.73 |
-| outn | 36.67 | 11.44 | 3.24 | 3.69 |
+| stage1p | 37.44 | 12.58 | 2.85 | 3.84 |
+| stage1n | 37.67 | 12.29 | 2.85 | 3.69 |
+| outp | 38.50 | 12.29 | 3.54 | 3.78 |
+| outn | 38.58 | 11.88 | 3.54 | 3.75 |
 
-The rest of each total goes to the tail node, the supplies and the trim lines. The area, the
-bounding box as signoff's LVS reports it, is 12,679 um2 (217.9 by 58.2 um); it is reported, not
-binding. `doc/ilfd_layout.png` is drawn from the GDS by `doc/plots/layout.py`. On this drawing
-`signoff run signoff/ilfd.toml` ended SIGNOFF PASS (commit 681ce81, bench 6 minutes with two
-cores), with the least lock range beyond the channel 12.489 % at ss_hot and 15 % or more at tt and
-ff_cold, codes 28 to 32 at tt, 36 to 40 at ss_hot and 16 to 20 at ff_cold. The table below is
-from the first drawing.
+The rest of each total goes to the tail node, the supplies and the trim lines. The latch pair's 6
+fingers add about 1.9 fF a node against 4, 1.1 fF of it to the tail. The area, the bounding box as
+signoff's LVS reports it, is 13,020 um2 (221.1 by 58.9 um); it is reported, not binding.
+`doc/ilfd_layout.png` is drawn from the GDS by `doc/plots/layout.py`. On this drawing
+`signoff run signoff/ilfd.toml` ended SIGNOFF PASS (commit 0373a7a, 5 minutes with two cores, the
+bench 284 s), with the least lock range beyond the channel 11.16 % at ss_hot, where code 47 driven
+at 0.9 V lost lock above 1.707 GHz, and 15 % or more at tt and ff_cold. The search selected codes
+36 to 40 at tt, 43 to 47 at ss_hot and 28 to 31 at ff_cold. The table below is from the first
+drawing.
 
 The divider's own bench on the extracted layout alone, fed the bias cell's `iref_ilfd` at each
 corner as the `bias` bench measures it (`signoff sim signoff/ilfd.toml ilfd --corner C --samples 0`,

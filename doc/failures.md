@@ -1019,6 +1019,13 @@ and one resistor's bias-end via stack fell 0.64 um from the other's plate-end st
 DRC of that drawing).
 Fix: the bias end's via stands 0.6 um further out on its terminal.
 
+### Bias resistor's via beside the other plate end again
+Cause: the latch pairs of 6 fingers moved the capacitors 0.9 um outward, which carried stage 2's
+bias-end via across stage 1's plate-end stack to 0.56 um from it (m3.2, first DRC after the
+latch change).
+Fix: the via stands 0.9 um along its terminal on whichever side is away from the other plate end,
+so it stays clear as the stages grow or shrink.
+
 ## Divide-by-16
 
 ### TSPC stages overshoot the device limit
