@@ -373,6 +373,7 @@ OUTER_V = 4.0
 # where the two crossing risers run either side of a vss riser.
 P_LINE, Q1_LINE, Q2_LINE = 2.4, 5.8, 6.6
 MIM_GAP, MIM_V = 1.35, 6.0
+TANK_V = {"injp": MIM_V + 1.4, "injn": MIM_V + 4.6}  # the tank lines' centres on met5, 1.6 um wide
 # The two bias resistors lie side by side over both stages, each from its own
 # capacitor's plate to its bias end beyond the other stage.
 RINJ_V, RINJ_PITCH = MIM_V + INJECTION_MIM + 2.0, max(0.8, snap(BIAS_RESISTOR[0] + 0.45))
@@ -554,7 +555,7 @@ def stage(canvas, mirror):
 # up from the load's gate, vdd from the stage's own riser, and inj_bias goes up
 # to its line over the resistors. The enable and its inverse come from the
 # inverter in the column on lines along the top.
-GROUP_V = 13.3
+GROUP_V = TANK_V["injn"] + 0.8 + 1.9
 GROUP_VBP, GROUP_BIAS, GROUP_ENABLE = GROUP_V - 0.6, GROUP_V - 1.2, GROUP_V + 1.8
 
 
@@ -567,6 +568,8 @@ def bias_gate(canvas, points):
     passn = Device(canvas, NFET, BIAS_GATE[0], 0.15, 1, snap(park.left - 0.7 - finger_length(1)), GROUP_V, gates="top")
     if passp.right > points["vbp"] - 0.4:
         raise RuntimeError(f"the bias gate's PMOS reaches {passp.right:.2f}, over the vbp riser")
+    if GROUP_V + BIAS_GATE[1] + 0.72 > RINJ_V - 1.0:
+        raise RuntimeError("the bias gate's well reaches the bias resistors' implant")
 
     # Well and its tie on the stage's vdd riser
     canvas.rect("nwell", park.left - 0.305, GROUP_V - 0.38, passp.right + 0.305, GROUP_V + BIAS_GATE[1] + 0.72)
@@ -1040,7 +1043,8 @@ def main():
     edge = snap(max(2 * CENTRE - IBIAS_RISER, CENTRE + MIM_U + INJECTION_MIM + 1.66) + 1.0)
     if INJECTION_MIM < 5.4:
         raise RuntimeError("the injection capacitors are too small to take both tank lines on met5")
-    for net, side, v in (("injp", -1, MIM_V + 1.4), ("injn", 1, MIM_V + 4.6)):
+    for net, side in (("injp", -1), ("injn", 1)):
+        v = TANK_V[net]
         x = CENTRE + side * (MIM_U + INJECTION_MIM / 2)
         canvas.horizontal("met5", CORE_Y + v, COLUMN_LEFT, x + 0.8, 1.6)
         canvas.via4(x, CORE_Y + v)
