@@ -36,19 +36,19 @@ Runs of commit a5bf92c.
 
 ## bias
 
-Runs of commit 2985b89.
+Runs of commit b491f5a.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | iref_cp_ua | 18.617 | 21.627 | 23.529 | 17.327 |
-| iref_vco_ua | 34.899 | 70.708 | 71.234 | 35.690 |
-| iref_ilfd_ua | 16.115 | 16.550 | 15.518 | 19.040 |
+| iref_vco_ua | 34.899 | 70.708 | 71.235 | 35.690 |
+| iref_ilfd_ua | 58.768 | 65.067 | 59.592 | 68.237 |
 | iref_buf_ua | 18.597 | 21.607 | 23.490 | 17.321 |
 | start_ramp1us_ok | 1 | 1 | 1 | 1 |
 | start_ramp100us_ok | 1 | 1 | 1 | 1 |
-| start_enable_us | 1.285 | 0.879 | 1.053 | 0.685 |
+| start_enable_us | 0.381 | 0.444 | 0.462 | 0.409 |
 | start_enable_ok | 1 | 1 | 1 | 1 |
-| device_voltage_max_v | 1.7691 | 1.7568 | 1.7304 | 1.9100 |
+| device_voltage_max_v | 1.7705 | 1.7561 | 1.7217 | 1.9063 |
 
 ## tspc16
 

@@ -153,21 +153,121 @@ Fix: 120 um of 0.35 um high_po, whose model has no voltage coefficient. Operatin
 ss and ff devices, -40, 27 and 125 C, 1.71, 1.8 and 1.89 V and every R corner then all have the
 start node within 14 mV of ground and the pull-up between 1.16 V and the supply.
 
-### Pump, oscillator and buffer outputs start after the sequencer's step (open)
+### Pump, oscillator and buffer outputs started after the sequencer's step
 Cause: the `bias` bench now judges the enable toggle against the sequencer's 48-cycle start-up step
-(1.000 us at 48.0 MHz). The PTAT and Vgs/R cores bring `iref_vco` within 5 % after 1.248 us at
+(1.000 us at 48.0 MHz). The PTAT and Vgs/R cores brought `iref_vco` within 5 % after 1.248 us at
 ss_hot, 1.286 us at ss_cold and 1.053 us at ss_fast_passives, and `iref_cp` and `iref_buf` after
-1.026 and 1.028 us at ss_hot, so `start_enable_ok` is 0 there (`bias` bench, runs of commit 808d528).
-The divider's output is within 5 % after 0.29 us at most.
-Fix: not taken. The oscillator takes its current only at `vco_en`, after the divider search.
+1.026 and 1.028 us at ss_hot, so `start_enable_ok` was 0 there (`bias` bench, runs of commit 808d528).
+Both start-ups pulled up through 1.3 Mohm from a node that the enable switch holds about 1 V above
+ground, so their start nodes rose at about 3 V/us, and the PTAT kick let go with the core at 60 % of
+its current, from where the core settles on its slowest mode (0.21 us, scratch small-signal step
+runs). In the Vgs/R core the kick holds the resistor node, and the follower crept up on the core's
+own current into `XCC` (2.5 V/us at ss_hot).
+Fix: 150 and 300 kohm high_po pull-ups (`XRS1`, `XRS6`). The PTAT kick is a 3.5/1 um device that
+mirrors seven times the current a 0.5/1 um diode (`XMS6`) passes from the start node into the pair's
+gate, beside a sense device of twice the diode's W/L. 4 pF across `XRP` (`XCP`) shortens the slowest
+mode by a third. A 1/0.5 um low-threshold device (`XMS11`) charges the follower from the start node,
+and the Vgs/R sense device has XMC1's 5/1 um. The outputs' values are those of the earlier cell
+within 1 nA at every corner, and the start nodes rest at 15 to 37 mV. The `bias` bench on commit
+b491f5a gives these times after `en` rose, in us:
 
-### PTAT start-up pull-up at -2.68 kV in a mismatch sample (open)
+| Corner | iref_cp | iref_vco | iref_buf | Limit |
+|---|---|---|---|---|
+| tt | 0.335 | 0.149 | 0.333 | 1.023 |
+| ss_hot | 0.434 | 0.362 | 0.434 | 1.000 |
+| ff_cold | 0.259 | 0.165 | 0.259 | 1.048 |
+| ss_cold | 0.381 | 0.237 | 0.381 | 1.000 |
+| ff_hot_low | 0.386 | 0.444 | 0.386 | 1.048 |
+| ss_fast_passives | 0.384 | 0.462 | 0.382 | 1.000 |
+| ff_slow_passives | 0.327 | 0.409 | 0.327 | 1.048 |
+
+`iref_vco` still overshoots after the kick, while the oscillator is still off: by 10 % at tt, 46 % at
+ff_cold and 38 % at ss_cold for 25 to 80 ns, and by 68 % at ff_slow_passives, where it comes back
+within 5 % from above after 0.41 us. The 1 us ramp now starts in
+1.07 to 1.22 us instead of 1.31 to 2.08 us, and the largest device voltage is 1.9063 V (`XMEP`,
+ff_slow_passives). The cell draws 3.6 to 5.0 uA more, through the lower pull-ups. `XCP` raises the
+oscillator output's noise density by up to 24 % between 1 and 3 MHz and leaves the white and flicker
+fits of the noise runs within 1 % (scratch `bias_noise` runs at tt and ss_hot).
+
+### PTAT start-up pull-up at -2.68 kV in a mismatch sample
 Cause: in sample 3 at ff_cold of a 20-sample run of the `bias` bench (commit 808d528), the
 ramps' first operating point, at 0 V of supply, converged with `ptat_pullup` at -2680 V, the
 solution that the xhigh model's voltage coefficient allows (see the divider's pull-up above). The
 PTAT start-up never kicked, `iref_cp`, `iref_vco` and `iref_buf` stayed short of their values in both
 ramps, and the bench gave 2681.87 V on XMS2. The nominal corners and the other 39 samples are clean.
-Fix: not taken. The same high_po pull-up as the divider core's would remove that solution.
+Fix: both pull-ups are high_po (previous entry). In 20-sample runs of the `bias` bench at ss_hot and
+ff_cold (commit b491f5a, a scratch configuration with the specification's corners) every sample
+starts from both ramps and the enable toggle, sample 3 at ff_cold included. The slowest enable start
+is 0.442 us (ss_hot sample 10) and the largest device voltage 1.909 V (ff_cold). Operating points
+from nodesets with every core off land on the normal point at all seven corners, with the pull-ups
+between 1.09 and 1.38 V. The new devices come last in the cell, so every other device keeps its
+mismatch draws, and the output spreads are those of commit 808d528 (sigma 0.14, 0.58 and 0.18 uA
+for `iref_cp`, `iref_vco` and `iref_buf` at ss_hot, 0.20, 0.66 and 0.26 uA at ff_cold). Placed
+among the cores, the same devices shifted every later draw, and the samples read sigma 0.21 uA for
+`iref_cp` at ss_hot with no change in the circuit at its operating point.
+
+### Pump's mismatch samples drawn afresh by the bias cell (open)
+Cause: the `pfdcp` bench places the bias cell ahead of the detector and pump, so a device added to the
+bias cell, or a pull-up moved to another poly model, shifts every later fixed-seed mismatch draw. The
+20 samples at tt (`signoff sim signoff/sahclk.toml pfdcp --corner tt --samples 20 --schematic`) gave
+a largest static phase error of 36.63 ps on commit b2f3c85, 28.83 ps with only the two pull-ups
+moved to high_po, 26.42 ps with three unconnected devices added to the old cell, and 50.88 ps
+(sample 15, sigma 12.1 ps) on commit b491f5a, so `static_phase_error_mismatch` misses its 50 ps by
+one sample. The nominal figure is 5.56 ps in all four, and none of the runs stopped on its first time
+step. The row's sample maximum thus moves between 26 and 51 ps with the draws alone.
+Fix: not taken. The margin belongs to the pump's row.
+
+### Strong PTAT kick on the start node's whole swing overshot at -40 C
+Cause: a 1/0.5 um kick gated by the start node, a 5/1 um sense device (16 fingers) and a 300 kohm
+pull-up brought every output within 5 % after 0.54 us at most, but the kick pulled the PMOS gate far
+past its value before the sense device could discharge the start node. `iref_vco` overshot by 91 %
+at tt, 207 % at ff_cold and 247 % at ff_slow_passives. With the enable switch on the supply side of
+the pull-up it was 0.50 us and up to 262 %, and the start nodes rested at up to 0.34 V (scratch
+enable runs of the `bias` bench's deck, schematic).
+Fix: the mirrored kick of the first of these entries.
+
+### Kick from the supply into the PTAT pair's gate was slower
+Cause: with the kick's drain at vdd instead of the PMOS gate, the kick charged `ptat_ngate` alone and
+the PMOS gate followed only through the degenerated wide device. `iref_vco` came within 5 % after
+1.40 us at ss_cold and 1.10 us at ss_hot, and XMN2 saw 2.04 V at ff_cold (scratch enable runs).
+Fix: not used.
+
+### Mirrored PTAT kick without the resistor's capacitor crept
+Cause: the mirrored kick lets go while the core carries about 80 % of its current at ss_hot, and
+the core settled from there on its slowest mode. At ten times the diode's current `iref_vco` took
+0.59 us at ss_hot, and at five times 0.72 us (scratch enable runs).
+Fix: 4 pF across `XRP` and the kick at seven times.
+
+### Larger capacitor across the PTAT resistor rang
+Cause: the capacitor takes the degeneration off the wide device at high frequency, which raises the
+loop gain there. A 0.2 uA step into `ptat_ngate` overshot by 12.7 % with 10 pF and 56.6 % with
+20 pF, and the AC response from that node to the PMOS gate peaked by 1.2 dB at 10 pF (ss_hot), with
+none up to 7 pF (scratch step and AC runs at ss_hot, ss_cold and ff_cold).
+Fix: 4 pF.
+
+### Twice the PTAT core's current settled little faster
+Cause: with every core device doubled and the resistor halved, the outputs keep their value, but
+the slowest mode settled to 2 % in 0.65 us instead of 0.83 us, for 11 uA and about 1500 um^2 of
+gate more (scratch step runs at ss_hot and ss_cold).
+Fix: not used.
+
+### Short sense device with a strong pull-up left the kick on
+Cause: a 5/0.5 um sense device (16 fingers) with a 40 kohm pull-up held the PTAT start node at 1.04
+to 1.25 V in operation at tt, ff_cold, ss_cold and ff_slow_passives, so the kick stayed on. With
+80 kohm it rested at 0.69 V at ff_slow_passives (scratch enable runs).
+Fix: a 5/1 um sense device and 150 kohm.
+
+### Start nodes without their capacitors
+Cause: with `XCSP` and `XCSC` removed the falling `enb` edge put 1.988 V on `XMS5` at ff_cold
+(scratch enable run).
+Fix: both kept.
+
+### Smaller compensation capacitor on the Vgs/R follower
+Cause: once the follower is precharged, 0.5 and 0.25 pF for `XCC` moved `iref_cp`'s start at
+ss_hot by 5 and 7 % only, while the follower loop's phase margin fell from 86 to 89 degrees to 72
+to 77 degrees at 0.25 pF (scratch runs with the loop broken at XMC2's gate, ss_hot, ff_cold,
+ss_cold and ff_hot_low).
+Fix: `XCC` stays at 1 pF. The start of `iref_cp` shows no ringing, and it overshoots by under 1 %.
 
 ## Oscillator
 
