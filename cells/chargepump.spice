@@ -125,11 +125,13 @@ XMhold_n out hold vmid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 a
 XMhold_p out holdb vmid vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * Follower input pairs
+* Near 0.4 V the PMOS pair alone sets the dummy's offset from out, which the triode down switches
+* turn into charge, so it is 40 by 1 um. At 20 by 0.5 um one mismatch sample read 50.9 ps there.
 XMamp_n1 fold_a dummy tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMamp_n2 fold_b out tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMamp_tail_n tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMamp_p1 sink_a dummy tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMamp_p2 sink_b out tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMamp_p1 sink_a dummy tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XMamp_p2 sink_b out tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 * The PMOS pair alone works near 0.4 V, and its tail is all the current that pulls the drive
 * nodes back after the dummy leg has carried a long pulse, so it runs at 40 uA
 XMamp_tail_p tail_p vbias_p_ref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 m=2 mult=2 ad=23.2 as=23.2 pd=162.32 ps=162.32
