@@ -206,7 +206,7 @@ for `iref_cp`, `iref_vco` and `iref_buf` at ss_hot, 0.20, 0.66 and 0.26 uA at ff
 among the cores, the same devices shifted every later draw, and the samples read sigma 0.21 uA for
 `iref_cp` at ss_hot with no change in the circuit at its operating point.
 
-### Pump's mismatch samples drawn afresh by the bias cell (open)
+### Pump's mismatch samples drawn afresh by the bias cell
 Cause: the `pfdcp` bench places the bias cell ahead of the detector and pump, so a device added to the
 bias cell, or a pull-up moved to another poly model, shifts every later fixed-seed mismatch draw. The
 20 samples at tt (`signoff sim signoff/sahclk.toml pfdcp --corner tt --samples 20 --schematic`) gave
@@ -215,7 +215,10 @@ moved to high_po, 26.42 ps with three unconnected devices added to the old cell,
 (sample 15, sigma 12.1 ps) on commit b491f5a, so `static_phase_error_mismatch` misses its 50 ps by
 one sample. The nominal figure is 5.56 ps in all four, and none of the runs stopped on its first time
 step. The row's sample maximum thus moves between 26 and 51 ps with the draws alone.
-Fix: not taken. The margin belongs to the pump's row.
+Fix: sample 15 missed at 0.4 V only (50.88 ps there, -2.4 ps at 0.85 and 1.3 V), where the follower's
+PMOS input pair alone sets the dummy's offset from `out`, and that pair is made 40 by 1 um in place of
+20 by 0.5 um (Charge pump, below). The same draws then give 2.23 to 39.45 ps (sigma 9.8 ps) and the
+row is met; the nominal figure is 7.06 ps.
 
 ### Strong PTAT kick on the start node's whole swing overshot at -40 C
 Cause: a 1/0.5 um kick gated by the start node, a 5/1 um sense device (16 fingers) and a 300 kohm
@@ -741,12 +744,22 @@ static phase error there unjudged. At zero charge only 15 to 45 uV are left, a s
 phasors of 300 to 1200 uV, while the pump's charge drifts 0.5 to 1 fC a cycle for about a
 microsecond as its source gates settle. Listed as `spur_start_state`.
 
+### Follower offset set the static phase error at 0.4 V
+Cause: near 0.4 V only the follower's low-Vt PMOS pair works, and at 20 by 0.5 um its offset left
+the dummy leg away from `out` while the down switches are in triode, which the switches turn into
+charge. With the bias cell's new devices shifting the draws, tt mismatch sample 15 read 50.88 ps at
+0.4 V against -2.4 ps at 0.85 and 1.3 V (sigma at 0.4 V 16.4 ps against 9.4 ps mid-window).
+Fix: the pair is 40 by 1 um, four times the area. The same 20 samples give 2.23 to 39.45 ps, sigma
+14.1 ps at 0.4 V (`signoff sim signoff/sahclk.toml pfdcp --corner tt --samples 20` on the cells of
+commit 6d7d2f4, schematic). Nominal static phase error 7.06, 20.99 and 8.54 ps at tt, ss_hot and
+ff_cold, spur -71.44, -77.58 and -70.73 dBc, and the pump's largest device voltage 1.942 V at ff_cold
+(`pfdcp` runs on the same cells).
+
 ### Divider presets on port names
 Cause: `loop.STATE` presets `xpll.xilfd.outp` and `xpll.xilfd.outn`, which are the cell's ports
 (`divp` and `divn` above it), so ngspice ignores both in every deck with either divider.
-Fix: not made. The ring locks within the first reference cycle without them (divided frequency
-within 0.05 % of half the tank's over the first 20 ns at ss_hot), and the `loop`, `model` and
-`ilfd` benches that share the presets were not run again.
+Fix: the presets name the output nets (`xpll.divp`, `xpll.divn`), which exist in every deck (Divide-by-2,
+"Presets away from the held level railed the loop's amplifier").
 
 ## Detector
 
