@@ -38,11 +38,8 @@ PERIOD_TOLERANCE = 3e-3
 EDGE_SCATTER = 8e-12
 LEAST_SWING = 0.1
 
-# Free-running runs for the search: length, and the start of the counted window. The TSPC input
-# stage biases itself through 290 kohm and moves the ring by 0.8 % as it settles, which is within
-# 0.1 % of its end by 16 ns.
-FREE_STOP = 30e-9
-FREE_START = 16e-9
+# Free-running runs for the search: the loop's window (sahclk.loop)
+FREE_START, FREE_STOP = loop.DIVIDER_FREE_START, loop.DIVIDER_FREE_STOP
 
 # Outputs a little apart about the common mode that the ring's own loop holds (10/12 of vdd), and
 # the TSPC input at its own bias, as shares of vdd. Presets far from that level hold the loop's

@@ -206,12 +206,20 @@ def control_voltage(corner, behavioural, band):
     return vctrl, slope
 
 
+# The divider's free-running runs: the start of the counted window, and the run's length. From the presets
+# the ring's common-mode loop, the injector gates behind their bias resistors and the TSPC input,
+# which biases itself through 290 kohm, settle over 20 to 30 ns and move the ring by up to 3 %
+# meanwhile. From 34 ns the count is within about 0.3 % of the settled frequency. The sequencer
+# itself waits four reference cycles after each code before it counts.
+DIVIDER_FREE_START, DIVIDER_FREE_STOP = 34e-9, 50e-9
+
+
 def free_running(corner, behavioural, band, code):
     """Divider's free-running frequency at a trim code, with the VCO off and the injection gate biased."""
     lines = circuit(corner, behavioural, band, code, {"vco_en": 0}, initial=state(corner, behavioural, vco=False), blocks=TANK)
     lines.append(f"Vcontrol pump_out 0 {HOLD_VOLTS}")
-    table = transients(corner, f"trim{code}", lines, [[]], "32n", "20p", ["v(divp)", "v(divn)"])[0]
-    return divider_frequency(table, 12e-9, "")
+    table = transients(corner, f"trim{code}", lines, [[]], f"{DIVIDER_FREE_STOP:.4e}", "20p", ["v(divp)", "v(divn)"])[0]
+    return divider_frequency(table, DIVIDER_FREE_START, "")
 
 
 def divider_search(corner, behavioural, band, reachable=False, measured=None):
