@@ -165,7 +165,11 @@ def fit(corner):
     hold_frequency = {band: frequency for band, (frequency, _) in enumerate(held)}
     if abs(hold_frequency[LOAD_BAND] / whole - 1) > 1e-3:
         raise waveform.MeasurementError(f"the reduced tank runs {hold_frequency[LOAD_BAND] / whole - 1:.2%} off the whole set")
-    selected = sorted(set().union(*(search_bands(hold_frequency, fref) for fref in (*CHANNELS, *LOCK_CHANNELS, corner.fref))))
+    # Every band either search can end on, with the ring following or free-running at the trim code
+    # the search leaves: the control input and the dense tuning points are measured on each
+    frefs = (*CHANNELS, *LOCK_CHANNELS, corner.fref)
+    selected = sorted(set().union(*(search_bands(hold_frequency, fref) for fref in frefs),
+                                  calibration.held_bands(hold_frequency, divider, corner.vdd, frefs, measure=free_running)))
     lap("held")
 
     # A point within 50 mV of the hold point, which every curve has, would only add noise to the slope

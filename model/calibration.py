@@ -201,6 +201,34 @@ def search_bands(curves, fref):
     return sorted(found)
 
 
+class HeldTank:
+    """A band known only at the held control voltage, which is all that the band search reads."""
+
+    def __init__(self, volts, frequency):
+        self.volts, self.hertz = volts, frequency
+
+    def frequency(self, volts):
+        if abs(volts - self.volts) > 1e-9:
+            raise SequencerError(f"a band measured at {self.volts} V only was read at {volts} V")
+        return self.hertz
+
+
+def held_bands(hold_frequency, divider, vdd, frefs, measure=None):
+    """Every band the band search can end on at any of frefs, from each band's held frequency.
+
+    Both searches are replayed: without a trim code, and at each code the trim
+    search can end on, where a band beyond the ring's range counts the ring's
+    own frequency. hold_frequency maps band to its frequency at the held voltage.
+    """
+    curves = Curves(divider, {band: HeldTank(HOLD_SHARE * vdd, hertz) for band, hertz in hold_frequency.items()},
+                    vdd, 0, measure=measure)
+    found = set()
+    for fref in frefs:
+        found.update(band for band, _ in band_search(curves, fref) if band is not None)
+        found.update(search_bands(curves, fref))
+    return sorted(found)
+
+
 def lock_windows(references, feedback, period, window=LOCK_WINDOW):
     """Index of the reference cycle at whose end two good windows in a row set locked, or None.
 

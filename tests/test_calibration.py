@@ -110,6 +110,21 @@ def test_band_search_with_the_divider_following():
     assert calibration.search_bands(curves, FREF) == [4, 5]
 
 
+def test_held_bands_add_the_bands_a_free_running_ring_leads_to():
+    # A ring at 0.99 of the target counts 126 or 127 of 128. Bands 0 to 4 and 6 lie beyond its
+    # range, so with the trim search's code the search counts the ring there and never reaches
+    # before band 7; on the tank alone it ends on band 6, the lowest at or over the target.
+    ring = {code: 16 * FREF * 0.99 for code in range(64)}
+    shares = {0: 0.80, 1: 0.80, 2: 0.80, 3: 0.80, 4: 0.85, 5: 0.95, 6: 1.20, 7: 1.22}
+    held = {band: 32 * FREF * share for band, share in shares.items()}
+    assert calibration.held_bands(held, ring, 1.8, [FREF]) == [6, 7]
+    assert calibration.held_bands(held, ring, 1.8, [FREF * 0.9]) == [5]
+
+    # The held bands read only the held voltage
+    with pytest.raises(calibration.SequencerError):
+        calibration.HeldTank(HOLD, 1.5e9).frequency(HOLD + 0.1)
+
+
 HIGH_ONLY = spaced_bands(lambda band: 0.70 + 0.02 * band if band < 7 else 1.04)
 
 
