@@ -364,8 +364,10 @@ def divider_frequency(corner, code):
                          blocks=["bias", "ilfd", "tspc16"])
     # The stopped tank sits at vdd through the coil
     lines += [f"Vtank_p tankp 0 {corner.vdd}", f"Vtank_n tankn 0 {corner.vdd}"]
-    table = loop.transients(corner, f"free{code}", lines, [[]], "18n", "20p", ["v(divp)", "v(divn)"])[0]
-    return loop.divider_frequency(table, 8e-9, "")
+    # Counted in the loop's window, after the ring's common-mode loop and the TSPC input have settled
+    table = loop.transients(corner, f"free{code}", lines, [[]], f"{loop.DIVIDER_FREE_STOP:.4e}", "20p",
+                            ["v(divp)", "v(divn)"])[0]
+    return loop.divider_frequency(table, loop.DIVIDER_FREE_START, "")
 
 
 def tspc_delay(corner, period=6e-9):

@@ -385,3 +385,27 @@ def test_step_gain_of_a_known_tank(monkeypatch, gain_mhz, well_time):
     monkeypatch.setattr(measure.loop, "transients", stepped_tank(gain_mhz * 1e6))
     found = measure.step_gain(BandSearchCorner, 4, 0.85, 60e-15, well_time)
     assert found / 1e6 == pytest.approx(gain_mhz, rel=1e-3)
+
+
+def test_divider_frequency_is_counted_after_the_ring_settles(monkeypatch):
+    # The ring runs at 0.70 GHz while its loop settles and 0.75 GHz from 30 ns on: only the settled
+    # frequency may be read, and a run that stops before the window must fail
+    seen = {}
+
+    def transients(corner, name, lines, runs, stop, step, probes, settle=30e-9):
+        seen["stop"] = float(stop)
+        time = np.arange(0, float(stop), 5e-12)
+        phase = 2 * np.pi * np.where(time < settle, 0.70e9 * time, 0.70e9 * settle + 0.75e9 * (time - settle))
+        return [{"time": time, "v(divp)": 1.5 + 0.2 * np.sin(phase), "v(divn)": 1.5 - 0.2 * np.sin(phase)}]
+
+    monkeypatch.setattr(measure.loop, "circuit", lambda *args, **kwargs: [])
+    monkeypatch.setattr(measure.loop, "state", lambda *args, **kwargs: {})
+    monkeypatch.setattr(measure.loop, "transients", transients)
+    found = measure.divider_frequency(BandSearchCorner, 40)
+    assert found / 1e9 == pytest.approx(0.75, rel=1e-3)
+    assert seen["stop"] * 1e9 == pytest.approx(measure.loop.DIVIDER_FREE_STOP * 1e9, rel=1e-9)
+
+    monkeypatch.setattr(measure.loop, "transients",
+                        lambda corner, name, lines, runs, stop, step, probes: transients(corner, name, lines, runs, "20e-9", step, probes))
+    with pytest.raises(MeasurementError):
+        measure.divider_frequency(BandSearchCorner, 40)
