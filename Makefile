@@ -54,13 +54,14 @@ mismatch: extract
 
 # Each block's shortest bench at the crossings of the specification's ranges (outside CI), e.g.
 # make crossings CROSSING_BENCHES="bias vco ilfd". Each run folder keeps the commit it ran on, so
-# the sources must be committed first.
+# the sources must be committed first. ilfd_alone is the divider's own bench of signoff/ilfd.toml.
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
-CROSSING_BENCHES ?= vco bias tspc16 outbuf pfdcp hold ilfd ilfd_trim
+CROSSING_BENCHES ?= vco bias tspc16 outbuf pfdcp hold ilfd ilfd_alone ilfd_trim
 crossings: extract
 	git diff --quiet HEAD -- cells layout benches sahclk model signoff || { echo "commit the sources before the crossing runs"; exit 1; }
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings-$$bench-$$corner; \
+	  case $$bench in ilfd_alone) config=benches/crossings_ilfd.toml; name=ilfd;; *) config=benches/crossings.toml; name=$$bench;; esac; \
+	  signoff sim $$config $$name --corner $$corner --samples 0 --out build/crossings-$$bench-$$corner; \
 	  git rev-parse --short HEAD > build/crossings-$$bench-$$corner/commit; \
 	done; done; $(PYTHON) doc/corners.py
 

@@ -25,7 +25,12 @@ FIGURES = {
     "ilfd": ["code_low_45p8mhz", "code_high_48p0mhz", "free_running_code0_ghz", "free_running_code63_ghz",
              "lock_low_ghz", "lock_high_ghz", "lock_excess_pct", "tank_swing_min_v", "tank_swing_max_v",
              "bias_slope_ps_per_pct", "device_voltage_max_v"],
+    "ilfd_alone": ["code_low_45p8mhz", "code_high_48p0mhz", "lock_low_ghz", "lock_high_ghz", "lock_excess_pct",
+                   "ilfd_current_ma"],
 }
+# Benches whose runs sit under another name in their configuration: the divider's own bench of
+# signoff/ilfd.toml, run through benches/crossings_ilfd.toml
+SPEC_BENCH = {"ilfd_alone": "ilfd"}
 # The transistor loop's figures, once at one crossing
 LOOP = ("ff_hot_low", ["band", "ilfd_code", "vctrl_preset_v", "settling_run_settled", "settling_run_settling_time_ns",
                        "settling_run_overshoot_pct", "settling_run_lock_error_ps", "settling_error_pct",
@@ -56,7 +61,7 @@ written, and `not run` a run that is missing.
 def run(bench, corner):
     """A run's state, the figures it printed and its commit, from its command log or its deck's log."""
     top = ROOT / "build" / f"crossings-{bench}-{corner}"
-    folder = top / "spec" / bench / corner
+    folder = top / "spec" / SPEC_BENCH.get(bench, bench) / corner
     commit = (top / "commit").read_text().strip() if (top / "commit").exists() else "unknown"
     for name in ("command.log", "run.log"):
         if (folder / name).exists():

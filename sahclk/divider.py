@@ -49,10 +49,12 @@ PRESETS = [("xpll.divp", 0.86), ("xpll.divn", 0.81)]
 PRESETS += [(f"xpll.xtspc.{node}", 0.5) for node in ("gp", "gn", "ap", "an")]
 
 # The divider alone: the bias cell's iref_ilfd at each corner into its bias port (`bias` bench on
-# the cells of commit 808d528), and on each output the TSPC divider's input and the loop's 10 fF
-# route. The TSPC input is 3 um of gate at 0.9 fF/um (the kit's model at tt), raised to 6 fF by its
-# inverter's Miller gain (an AC run gives 6.1 fF).
-ALONE_BIAS = {"tt": 63.85e-6, "ss_hot": 58.44e-6, "ff_cold": 69.31e-6}
+# the cells of commit 808d528, and at the four crossings of `make crossings` on those of commit
+# 505dd28), and on each output the TSPC divider's input and the loop's 10 fF route. The TSPC input
+# is 3 um of gate at 0.9 fF/um (the kit's model at tt), raised to 6 fF by its inverter's Miller
+# gain (an AC run gives 6.1 fF).
+ALONE_BIAS = {"tt": 63.85e-6, "ss_hot": 58.44e-6, "ff_cold": 69.31e-6,
+              "ss_cold": 58.77e-6, "ff_hot_low": 65.07e-6, "ss_fast_passives": 59.59e-6, "ff_slow_passives": 68.24e-6}
 TSPC_INPUT = "6f"
 ROUTE = "10f"
 ALONE_PORTS = "injp injn inj_en t0 t1 t2 t3 t4 t5 ibias divp divn vdd_ilfd 0"

@@ -296,18 +296,19 @@ def test_alone_circuit_places_the_cell_on_bench_sources():
 
 
 def test_alone_circuit_feeds_the_bias_cells_current_at_each_corner():
-    for name, line in (("ss_hot", "Iilfd 0 ibias 5.8440e-05"), ("ff_cold", "Iilfd 0 ibias 6.9310e-05")):
+    for name, line in (("ss_hot", "Iilfd 0 ibias 5.8440e-05"), ("ff_cold", "Iilfd 0 ibias 6.9310e-05"),
+                       ("ff_hot_low", "Iilfd 0 ibias 6.5070e-05")):
         class Named(CellCorner):
             pass
         Named.name = name
         lines, _ = divider.alone_circuit(Named, 0, 0.9, [1.5e9])
         assert line in lines
     # A corner the bias bench has not measured has no current
-    class Crossing(CellCorner):
-        name = "ff_hot_low"
+    class Unmeasured(CellCorner):
+        name = "ff_hot_high"
     with pytest.raises(MeasurementError):
-        divider.alone_circuit(Crossing, 0, 0.9, [1.5e9])
-    lines, _ = divider.biased_circuit(Crossing, 0, 0.9, [1.5e9])
+        divider.alone_circuit(Unmeasured, 0, 0.9, [1.5e9])
+    lines, _ = divider.biased_circuit(Unmeasured, 0, 0.9, [1.5e9])
     assert not any(line.startswith("Iilfd") for line in lines)
 
 
