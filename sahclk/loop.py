@@ -207,11 +207,12 @@ def control_voltage(corner, behavioural, band):
 
 
 # The divider's free-running runs: the start of the counted window, and the run's length. From the presets
-# the ring's common-mode loop, the injector gates behind their bias resistors and the TSPC input,
-# which biases itself through 290 kohm, settle over 20 to 30 ns and move the ring by up to 3 %
-# meanwhile. From 34 ns the count is within about 0.3 % of the settled frequency. The sequencer
-# itself waits four reference cycles after each code before it counts.
-DIVIDER_FREE_START, DIVIDER_FREE_STOP = 34e-9, 50e-9
+# the injector gates settle behind their 220 kohm bias resistors and 128 fF capacitors (about 28 ns),
+# and the ring moves by up to 3 % meanwhile, up or down by the code. A count from 34 ns still read
+# adjacent codes 0.6 to 2.8 % apart at tt where the settled steps are 1.6 to 1.8 %. From 80 ns the
+# count is within 0.06 % of the frequency at 200 to 250 ns. The sequencer itself waits four
+# reference cycles after each code and then counts for 64.
+DIVIDER_FREE_START, DIVIDER_FREE_STOP = 80e-9, 100e-9
 
 
 def free_running(corner, behavioural, band, code):
