@@ -11,8 +11,9 @@ benches, logs and waveforms, which gave D1 to D15 in the second table, and the b
 those found B1 to B6 in the third. After the divider was drawn, the cells, the model's rows, the
 RTL and the tests were read again, with the RTL timed at three sky130hd corners and single-line
 mutants run against the logic bench and the tests, which gave D16 to D26 in the fourth table.
-Later reviews of the bias over temperature and of the quadrature plan gave D27 to D36, which are
-listed with the work they belong to and are not built yet unless a row says so.
+Later reviews of the bias over temperature and of the quadrature plan gave D27 to D36, and a
+review of the divider's trim, start-up and jitter gave D37 to D40. They are listed with the work
+they belong to and are not built yet unless a row says so.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +346,7 @@ The fourth holds the findings from the review of the drawn divider.
    * - D25
      - Between about 41 and 53 MHz the divider centres and a band is found, so a reference of 48.5 MHz locks at 1.552 GHz with no flag.
      - minor
-     - Stated in the README: a reference is flagged only outside the oscillator's reach, since the logic has no other yardstick.
+     - Stated in the datasheet (Logic): a reference is flagged only outside the oscillator's reach, since the logic has no other yardstick.
      - ``logic`` bench ``reference_48p5mhz``, which records the outcome and accepts either lock with no flag or the park with one flag: in the clean-clone CI run of commit ad04f70 it locks at tt and ff_cold and ends in ``vco_fail`` at ss_hot.
    * - D26
      - In the locked transistor run at tt the control line swings 150 mV peak to peak at twice the oscillator frequency, because the varactor wells have only C3 and wire to ground.
@@ -355,7 +356,8 @@ The fourth holds the findings from the review of the drawn divider.
 
 
 The bias over temperature and the quadrature and drawn-oscillator plans were reviewed after that,
-which gave D27 to D36. Most belong to work not yet built, and their rows name the entry of
+which gave D27 to D36, and the divider's trim span, start-up and jitter after them, which gave D37
+to D40. Several belong to work not yet built, and their rows name the entry of
 ``signoff/pending`` that holds them until it is.
 
 .. list-table::
@@ -380,13 +382,13 @@ which gave D27 to D36. Most belong to work not yet built, and their rows name th
    * - D29
      - The divider bias's mismatch (20.4 % sigma as written, 11.8 % with ``mult`` set) is several times the trim's headroom at ss_hot's top channel.
      - serious
-     - ``mult`` is set with ``m`` on every multiplied device of every cell and of the merged extracted divider. The ``ilfd_trim`` bench gives the cover at codes 0 and 63 on the bias cell in one session a sample. A core at 16 times the area met the row over 20 samples at both corners (2.125 % and 2.577 %) but took 4.8 to 5.9 us to start against the 48-cycle step, so it was not taken; three attempts are in the failure notes.
-     - ``ilfd_trim`` bench, 20 samples at ss_hot and ff_cold: least cover -17.783 % and -1.347 % on the committed cells (commit 2985b89); ``tests/test_divider.py`` (``test_trim_cover_*``, ``test_trim_ends_*``); ``sahclk:spec:ilfd_trim_cover_mismatch`` in ``signoff/pending``.
+     - ``mult`` is set with ``m`` on every multiplied device of every cell and of the merged extracted divider. The ``ilfd_trim`` bench gives the cover at codes 0 and 63 on the bias cell in one session a sample. A core at 16 times the area met the row but took 4.8 to 5.9 us to start, so it was not taken (failure notes). The row was met by the held-swing ring with a wider trim span, its reference device in four fingers and the new bias core (D37).
+     - ``ilfd_trim`` bench, 20 samples at ss_hot and ff_cold: least cover -17.783 % and -1.347 % on the earlier cells (commit 2985b89), 19.776 % and 36.830 % on the held-swing ring (commit 3c564e6, extracted divider); ``tests/test_divider.py`` (``test_trim_cover_*``, ``test_trim_ends_*``).
    * - D30
      - Code 63 at ss_hot is 0.7807 GHz, under the plan's 0.79 GHz, and the README's divider figures describe an earlier bias.
      - moderate
-     - The divider-alone bench feeds the bias cell's own current at each corner (16.00, 15.52 and 19.04 uA at tt, ss_hot and ff_cold). Code 63 at ss_hot is listed with its figure under the trim row. The README's divider and bias figures come from one run of the final cells.
-     - ``ilfd_trim`` bench at ss_hot nominal: code 63 at 0.7766 GHz, cover 1.116 % (commit 2985b89); ``tests/test_divider.py`` (``test_alone_circuit_feeds_the_bias_cells_current_at_each_corner``); ``sahclk:spec:ilfd_trim_cover_mismatch`` in ``signoff/pending``.
+     - The divider-alone bench feeds the bias cell's own current at each corner and crossing (63.85, 58.44 and 69.31 uA at tt, ss_hot and ff_cold). The trim's span was widened with the held-swing ring (D37). The README's and datasheet's divider figures come from one run of the final cells.
+     - ``ilfd_trim`` bench at ss_hot nominal: code 63 at 0.7766 GHz, cover 1.116 % (commit 2985b89) before the change; the clean-clone CI run named in the README after it. ``tests/test_divider.py`` (``test_alone_circuit_feeds_the_bias_cells_current_at_each_corner``).
    * - D31
      - No bench steps the band during a run or runs the amplitude loop where its comparator has least headroom.
      - moderate
@@ -395,8 +397,8 @@ which gave D27 to D36. Most belong to work not yet built, and their rows name th
    * - D32
      - The quadrature loads would push code 63 below the top channel at ss_hot.
      - serious
-     - Not built yet (the quadrature output is not built).
-     - ``quadbuf`` and ``sahclk:spec:ilfd_trim_cover_mismatch`` in ``signoff/pending``.
+     - Not built yet (the quadrature output is not built). The held-swing ring's code 63 now has about 20 % to spare at ss_hot over mismatch (D37), against the 2.84 % the trial loads took.
+     - ``quadbuf`` in ``signoff/pending``.
    * - D33
      - ``quad_en`` written after the search moves the ring by about one trim step.
      - moderate
@@ -417,3 +419,23 @@ which gave D27 to D36. Most belong to work not yet built, and their rows name th
      - risk
      - Not built yet (the core is not drawn).
      - ``vco_cover_extracted`` in ``signoff/pending``.
+   * - D37
+     - The trim's span (code 63 over code 0, 1.64 to 1.67, 1.36 with ff devices at 1.71 V and 125 C) cannot cover three sigma of the bias and ring spread with 2 % at each end, and the crossings are tighter than the row's corners.
+     - serious
+     - The ring's swing is held by triode loads whose gate a common-mode loop sets, so span and lock range keep their size at ff and 125 C. The trim spans 2.8 to 3.1 from code 0 to 63 (the tail 1.77, the switched capacitors the rest), the reference device is four fingers among the tail's, and the bias core is the short resistorless core of the Bias section. Attempts are in the failure notes.
+     - ``ilfd_trim`` bench, 20 samples: least cover 19.776 % at ss_hot and 36.830 % at ff_cold (commit 3c564e6), and at the four crossings by ``make crossing-trim`` (``doc/corners.md``). ``ilfd`` bench at the four crossings: every searchable code holds lock 8 % past both ends of the channel, the end of the walk (commit d5a2bca); the divider-alone bench at the crossings at 0.9 and 1.5 V: 10.917 % or more (commit bec671b). ``ilfd_drift``: 1.58 % (commit c4114c0). Steps between codes from the logic plant parameters (``doc/divider.md``).
+   * - D38
+     - The 16-times core starts in 5.9 us, and the ``bias`` bench passed any start before its run's end, so a start of 1.03 to 1.29 us passed against a 1.0 us step.
+     - serious
+     - The core that starts fast is kept, and each start after an enable toggle is judged against ``StartupCycles`` over the reference frequency read from the RTL (``sahclk/blocks.py``, ``startup_limit``).
+     - ``bias`` bench at the three corners and the four crossings: ``start_enable_us`` 0.259 to 0.462 against ``start_limit_us`` 1.000 to 1.048, ``start_enable_ok`` 1 at all seven (corners on commit 505dd28, crossings on commit d5a2bca in ``doc/corners.md``, the same bias cell); ``tests/test_blocks.py`` (``startup_limit`` with a known count and frequency, and a missing constant, which fails).
+   * - D39
+     - The divider-bias jitter row, the phase-noise plot and the README's jitter table belonged to the earlier core and ring.
+     - moderate
+     - The ``model`` bench measures the lock phase's slope and the tail noise again on the held-swing ring and its new bias core at every run.
+     - ``model`` bench at tt (commit 505dd28): slope -3.28 ps/%, relative tail noise 7.32e-4 rms, ``jitter_divider_bias_ps`` 0.295, jitter 0.908 ps in all; the README's and datasheet's figures come from the clean-clone CI run they name.
+   * - D40
+     - The divide-by-16's rail resistor was called about 500 ohm, while ``res_high_po`` w=1 l=1.6 is about 900 ohm by the kit's model.
+     - minor
+     - The comment in ``cells/tspc16.spice`` now gives about 900 ohm (300 of head, 600 of body) and 1.05 kohm at ss_hot. The benches always simulated the kit's model, so no figure changes.
+     - ``tspc16`` bench at ss_cold and the other crossings (``doc/corners.md``).

@@ -36,7 +36,7 @@ Runs of commit a5bf92c.
 
 ## bias
 
-Runs of commit b491f5a.
+Runs of commit d5a2bca.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
@@ -44,22 +44,23 @@ Runs of commit b491f5a.
 | iref_vco_ua | 34.899 | 70.708 | 71.235 | 35.690 |
 | iref_ilfd_ua | 58.768 | 65.067 | 59.592 | 68.237 |
 | iref_buf_ua | 18.597 | 21.607 | 23.490 | 17.321 |
-| start_ramp1us_ok | 1 | 1 | 1 | 1 |
+| start_ramp1us_ok | 0 | 1 | 1 | 1 |
 | start_ramp100us_ok | 1 | 1 | 1 | 1 |
 | start_enable_us | 0.381 | 0.444 | 0.462 | 0.409 |
+| start_limit_us | 1.000 | 1.048 | 1.000 | 1.048 |
 | start_enable_ok | 1 | 1 | 1 | 1 |
 | device_voltage_max_v | 1.7705 | 1.7561 | 1.7217 | 1.9063 |
 
 ## tspc16
 
-Runs of commit c642261.
+Runs of commit bec671b.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | divide_low_ghz | 0.400 | 0.400 | 0.400 | 0.400 |
 | divide_high_ghz | 1.400 | 1.400 | 1.400 | 1.400 |
 | divide_failures | 0 | 0 | 0 | 0 |
-| device_voltage_max_v | 1.7724 | 1.7476 | 1.7483 | 1.9408 |
+| device_voltage_max_v | 1.7724 | 1.7476 | 1.7483 | 1.9402 |
 
 ## outbuf
 
@@ -102,48 +103,77 @@ Runs of commit 137a70e.
 
 ## ilfd_trim
 
-Runs of commit 2985b89.
+Runs of commit c4114c0.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| free_running_code0_ghz | 0.4962 | 0.7097 | 0.4767 | 0.6230 |
-| free_running_code63_ghz | 0.8237 | 0.9678 | 0.7789 | 1.0400 |
-| iref_ilfd_code0_ua | 16.124 | 16.549 | 15.531 | 19.036 |
-| code0_margin_pct | 32.293 | 3.146 | 34.945 | 14.979 |
-| code63_margin_pct | 7.259 | 26.020 | 1.425 | 35.419 |
-| cover_pct | 7.259 | 3.146 | 1.425 | 14.979 |
+| free_running_code0_ghz | 0.3542 | 0.4323 | 0.3633 | 0.4278 |
+| free_running_code63_ghz | 1.0760 | 1.2277 | 1.0332 | 1.3318 |
+| iref_ilfd_code0_ua | 58.769 | 65.067 | 59.592 | 68.236 |
+| code0_margin_pct | 51.660 | 41.007 | 50.426 | 41.619 |
+| code63_margin_pct | 40.100 | 59.854 | 34.535 | 73.415 |
+| cover_pct | 40.100 | 41.007 | 34.535 | 41.619 |
 
 ## ilfd
 
-Runs of commit 10a4e79.
+Runs of commit d5a2bca.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| code_low_45p8mhz | 44 | failed | 54 | 24 |
-| code_high_48p0mhz | 52 | failed | 61 | 31 |
-| free_running_code0_ghz | 0.5007 | failed | 0.4786 | 0.6246 |
-| free_running_code63_ghz | 0.8532 | failed | 0.7849 | 1.0394 |
-| lock_low_ghz | 1.4331 | failed | 1.4331 | 1.4331 |
-| lock_high_ghz | 1.5755 | failed | 1.5755 | 1.5755 |
-| tank_swing_min_v | 1.0057 | failed | 1.2407 | 1.0773 |
-| tank_swing_max_v | 1.1724 | failed | 1.3159 | 1.1902 |
-| device_voltage_max_v | 1.7361 | failed | 1.7256 | 1.9125 |
+| code_low_45p8mhz | 41 | 31 | 42 | 29 |
+| code_high_48p0mhz | 44 | 35 | 46 | 33 |
+| free_running_code0_ghz | 0.3529 | 0.4350 | 0.3668 | 0.4317 |
+| free_running_code63_ghz | 1.0677 | 1.2303 | 1.0380 | 1.3395 |
+| lock_low_ghz | 1.3484 | 1.3484 | 1.3484 | 1.3484 |
+| lock_high_ghz | 1.6589 | 1.6589 | 1.6589 | 1.6589 |
+| lock_excess_pct | 8.000 | 8.000 | 8.000 | 8.000 |
+| tank_swing_min_v | 1.0077 | 1.1414 | 1.2433 | 1.0777 |
+| tank_swing_max_v | 1.1800 | 1.2347 | 1.3301 | 1.1932 |
+| bias_slope_ps_per_pct | -3.7275 | -4.3928 | -3.7913 | -3.2407 |
+| device_voltage_max_v | 1.7135 | 1.7114 | 1.7125 | 1.8935 |
+
+## ilfd_alone
+
+Runs of commit bec671b.
+
+| Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| code_low_45p8mhz | 41 | 31 | 42 | 29 |
+| code_high_48p0mhz | 45 | 35 | 46 | 33 |
+| lock_low_ghz | 1.2458 | 1.3056 | 1.2826 | 1.2458 |
+| lock_high_ghz | 1.7664 | 1.7074 | 1.7294 | 1.7664 |
+| lock_excess_pct | 15.000 | 10.917 | 12.489 | 15.000 |
+| ilfd_current_ma | 1.2825 | 1.3679 | 1.3318 | 1.4218 |
+
+## ilfd_trim over 20 mismatch samples
+
+Runs of commit c4114c0.
+`signoff sim benches/crossings.toml ilfd_trim --corner C --samples 20`, the 20 fixed-seed samples of `ilfd_trim_cover_mismatch`, whose row asks at least 2 % in every sample. A sample that printed no figure reads `failed`.
+
+| Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| samples | 20 | 20 | 20 | 20 |
+| failed samples | 0 | 0 | 0 | 0 |
+| least cover_pct | 22.491 | 39.050 | 22.469 | 38.500 |
+| least sample | 16 | 15 | 16 | 15 |
+| largest cover_pct | 47.041 | 46.279 | 38.226 | 48.273 |
+| samples under 2 % | 0 | 0 | 0 | 0 |
 
 ## loop at ff_hot_low
 
-The transistor loop bench once at ff_hot_low. Run of commit 10a4e79.
+The transistor loop bench once at ff_hot_low. Run of commit c4114c0.
 The run stopped with `Error: MeasurementError: the pump moved the filter against the edge error in the transistor cycles`. A figure it had not printed by then reads `not reached`.
 
 | Figure | Value |
 |---|---|
 | band | 3 |
-| ilfd_code | 22 |
-| vctrl_preset_v | 0.7965 |
+| ilfd_code | 32 |
+| vctrl_preset_v | 0.8033 |
 | settling_run_settled | 1 |
-| settling_run_settling_time_ns | 895.20 |
-| settling_run_overshoot_pct | 23.01 |
-| settling_run_lock_error_ps | 22.77 |
-| settling_error_pct | 20.59 |
-| overshoot_error_pct | 20.67 |
-| transistor_preset_error_pct | 0.000 |
+| settling_run_settling_time_ns | 873.36 |
+| settling_run_overshoot_pct | 23.22 |
+| settling_run_lock_error_ps | 2.37 |
+| settling_error_pct | 21.21 |
+| overshoot_error_pct | 19.37 |
+| transistor_preset_error_pct | -0.000 |
 | lock_error_ps | not reached |

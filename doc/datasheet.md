@@ -3,8 +3,8 @@
 sahclk is a 1.5 GHz integer-N charge-pump PLL on SKY130 that clocks a data converter. It takes a
 45.8 to 48.0 MHz reference, multiplies it by 32 to 1.4656 to 1.536 GHz in an NMOS LC oscillator of
 eight bands, and drives the converter's clock input through a CML buffer. The feedback path is an
-injection-locked divide-by-2, a two-stage ring that the tank pulls into lock, and a TSPC
-divide-by-16. A calibration centres the ring's free-running frequency on 16 times the reference
+injection-locked divide-by-2, a two-stage ring of CML latches whose swing a common-mode loop holds
+and which the tank pulls into lock, and a TSPC divide-by-16. A calibration centres the ring's free-running frequency on 16 times the reference
 before the oscillator starts, and the centred ring then counts the oscillator's bands. Logic at
 the reference rate runs both calibrations, detects lock and its loss, and holds the registers. It
 runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C.
@@ -301,8 +301,8 @@ the second source after the dividers' edges. The shaded band is the specificatio
 ![Layout of the divide-by-2](ilfd_layout.png)
 
 The drawn divide-by-2 (`layout/ilfd.py`, drawn by `doc/plots/layout.py` from its GDS). Its area,
-the bounding box as signoff's LVS reports it, is 11,684 um2 (about 183 by 64 um), reported and not
-binding.
+the bounding box as signoff's LVS reports it, is 13,020 um2 (221.1 by 58.9 um), reported and not
+binding. `doc/divider.md` describes the cell and its floorplan.
 
 ## Open items
 

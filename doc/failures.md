@@ -881,7 +881,7 @@ window read that as a slip.
 Fix: the period tolerance is 0.3 %, and an unlocked ring that slips more slowly than that is caught
 one stair further out, so an edge is resolved to one stair (1.5 %).
 
-### No lock at the channel with ff devices, 1.71 V and 125 C (open)
+### No lock at the channel with ff devices, 1.71 V and 125 C
 Cause: at that crossing of the specification's ranges (low R and C, `make crossings`) code 0
 free-ran at 0.862 GHz on the schematic, 17.6 % above the 0.733 GHz that 45.8 MHz needs, because
 the divider's own bias core rises with temperature (22.5 uA there against 17.0 uA with ss devices
@@ -924,8 +924,15 @@ Fix: attempt 4 is kept, so the divider centres at every corner and crossing, and
 unchanged. The ring needs more swing of its own at ff and 125 C (a stronger latch, or more current
 with more capacitance at the same frequency) before it can lock at that crossing. The row stays in
 `signoff/pending` with the best figure, lock at up to 1.0 V of tank swing.
+Closed by the held-swing ring (the entries headed "Held-swing ring" below): its loads are in triode
+with their gate set by a common-mode loop, so the swing is the tail current times the loads'
+resistance and no longer a threshold's, and its PMOS injectors conduct all through the cycle. At
+that crossing the search now ends on codes 31 to 35, code 0 runs at 0.4350 GHz and code 63 at
+1.2303 GHz, and every searchable code holds lock 8 % beyond both ends of the channel, the end of
+the walk, at the tank's 1.14 to 1.23 V (`ilfd` bench on the extracted divider, commit d5a2bca, with
+the other three crossings the same).
 
-### Divider searched cold loses lock when hot, with ff devices (open)
+### Divider searched cold loses lock when hot, with ff devices
 Cause: the `ilfd_drift` bench searches the trim at one temperature end and walks the lock range at
 the other, on the extracted divider fed by the bias cell, at 0.9 V of tank swing. With ff devices a
 divider searched at -40 C runs 5 to 7 % faster at 125 C at the same code, and there its lock range
@@ -940,10 +947,13 @@ Attempts:
    temperature. Worked out from free-running runs of codes 0 and 63 at the three corners and four
    crossings before any drift run: code 63 fell to 0.7682 GHz at ss_hot, with nothing left for the
    0.768 GHz that 48.0 MHz needs, since the Vgs/R part follows the poly, which is high there.
-Fix: attempt 2 is kept. The row stays in `signoff/pending` at -6.57 %. A wider lock range at ff and
-125 C, from more swing in the ring, is the next step, as for the crossing of the previous note.
+Fix: attempt 2 was kept until the held-swing ring replaced the ring. On that ring
+`drift_margin_min_pct` is 1.58 (`ilfd_drift` bench, commit c4114c0): 19 of the 24 cases hold
+2.75 % or more and the other five, all at 1.89 V, 1.58 to 2.20 %, the least with tt devices at
+48.0 MHz, searched at 125 C and walked at -40 C. With ff devices every case holds 3 % or more,
+the end of its walk (`doc/divider.md`).
 
-### Bias mismatch wider than the trim (open)
+### Bias mismatch wider than the trim
 Cause: with `mult` set with `m` the bias cell's `iref_ilfd` spreads 8.9 % (sigma) at ss_hot and
 13.2 % at ff_cold, and the ring follows it 0.91 % for 1 %. The LVT PMOS mirror of the divider core
 sets most of it (`XMIP2` 8.1 %, `XMIR` 5.7 %, `XMID` 4.8 % alone at tt). The committed cells give
@@ -962,9 +972,16 @@ The margins at the two ends add up to what the bias current's ratio between ff_c
 leaves (1.22 with attempt 2), and the divider alone, with the bias cell's mismatch taken out, still
 spreads code 63 by 2.2 % (its reference diode is one device against forty tail fingers). Three
 sigma beyond 2 % at both ends needs about 29 %, so it is out of reach with this core and ring.
-Fix: not taken. The committed core stays, and the row stays in `signoff/pending`. The next step is
-attempt 2 with a start-up step of 256 reference cycles, which adds about 4.4 us to the 22.9 us lock
-time, or more fingers on the ring's reference device in the layout.
+Fix: none of the three was taken. The row was met by the held-swing ring with its trim's span
+widened and its bias core changed together:
+4. The ring's tail ratio from code 0 to 63 at 1.77 and the capacitor trim for the rest, so code 63
+   over code 0 is 2.85 to 3.10 at the three corners (0.394 and 1.173 GHz at tt, logic plant
+   parameters of commit c4114c0); the ring's reference
+   device in four fingers placed among the tail's; the bias core of the Bias section with its
+   currents at 58 to 72 uA. The least cover of 20 samples is 19.776 % at ss_hot (sample 16) and
+   36.830 % at ff_cold (sample 15), and the core starts in 0.26 to 0.46 us after enable at every
+   corner and crossing (`ilfd_trim` bench with 20 samples on the extracted divider, commit
+   3c564e6; `bias` bench).
 
 ### Enlarged divider core crept to its current
 Cause: at 16 times the area the core's node capacitance grew while its currents stayed, and the
@@ -1021,6 +1038,43 @@ most such runs, and a gmin of 1e-13 the one bias-step run that source stepping d
 Fix: transient runs try the default settings, then source stepping, then the smaller gmin, and only
 that failure moves on (`sahclk/loop.py`, `tests/test_loop.py`).
 
+### Held-swing ring: free-running counts taken before the ring settled
+Cause: from the presets the ring's common-mode loop, the injector gates behind their bias
+resistors and the TSPC input (biased through 290 kohm) settle over 20 to 30 ns, and move the ring
+by up to 3 % meanwhile. The trim search's runs counted from 16 ns, so adjacent codes read up to
+4.8 % apart and some steps backwards (logic plant parameters of commit 652cc45: steps -1.25 to
+4.76 % at tt).
+Fix: every free-running run of the searches counted from 34 to 50 ns (`sahclk.loop`, commit
+3c564e6). That was not late enough. The injector gates settle behind their 220 kohm bias resistors
+and 128 fF capacitors with a time constant of about 28 ns, up or down by the code, so the logic
+plant parameters measured on commit 505dd28 still read steps of 0.69 to 2.78 % at tt, while runs of the
+same decks to 250 ns gave 1.63 to 1.81 % for the same codes (scratch runs of codes 17 to 21, 36
+and 37). The runs now count from 80 to 100 ns (commit c4114c0), within 0.06 % of the frequency at
+200 to 250 ns.
+
+### Model bench: a band reached only through the free-running ring had no control input
+Cause: the model bench measured the control input on the bands that its band search could end on
+with the ring following the tank. Its replay of the sequencer also follows the band search at each
+trim code, where a band beyond the ring's injection range counts the ring's own frequency, and at
+tt that search could end on band 7 at 47.4 to 48.0 MHz. The lock-time replay then asked for band
+7's fitted control input and stopped with `KeyError: 7`, so the CI run of commit 3c564e6 measured
+no jitter, bandwidth or lock time at tt, and the pump's planted fault, judged on the bandwidth
+row, could not be caught.
+Fix: the bands measured are those of both searches, `calibration.held_bands` replaying the band
+search at each code the trim search can end on (commit d5a2bca,
+`test_held_bands_add_the_bands_a_free_running_ring_leads_to`).
+
+### Model bench: the trim search counted the ring before it settled
+Cause: the model bench's own free-running runs (`measure.divider_frequency`) still counted from 8
+to 18 ns after the searches' runs moved to a later window. At tt code 37 read 0.7605 GHz against code
+38's 0.7460, and code 40 5 % above code 39, so the replayed search could end on code 40 at
+47.45 and 48.0 MHz, where every band counted flat and the path parked with `vco_fail`
+(`lock_time_us` inf, two parked paths; `model` bench at tt, commit d5a2bca).
+Fix: the model bench counts in the same window (commit 505dd28,
+`test_divider_frequency_is_counted_after_the_ring_settles`). At tt every path then locks, the
+longest in 22.511 us, and so at ss_hot and ff_cold (`model` bench at the three corners, commit
+505dd28).
+
 ## Divider layout
 
 ### The kit's device generators did not load
@@ -1066,7 +1120,7 @@ and the `ilfd` bench its 45 at every corner (first runs on the extracted divider
 Fix: `layout/merge_fingers.py` merges parallel fingers into instances with m, keeping every
 capacitor, and the benches simulate that netlist (`extracted` in both configurations).
 
-### Trim steps uneven on the extracted divider (open)
+### Trim steps uneven on the extracted divider
 Cause: not found. The free-running runs of the `ilfd` bench on the extracted divider (commit
 b65469e) give steps between adjacent codes near the channel of 0.27 % to 1.89 % at tt, 0.39 % to
 1.43 % at ss_hot and 0.30 % to 1.86 % at ff_cold, against 0.7 % to 1.1 % on the first schematic.
@@ -1074,7 +1128,11 @@ The largest step is where bit 3 turns on (code 23 to 24) and the next one is the
 and ff_cold, which may be the tail's bit-3 slices against bits 0 to 2 or the 0.1 % accuracy of a
 14 ns count. Every measured step is positive, and the lock range (9.35 % or more beyond the
 channel alone) covers half the largest step many times over.
-Fix: not made; listed in `signoff/pending`.
+Fix: the held-swing ring's steps are even. Over all 64 codes they run 1.52 to 1.93 % at tt, 1.31
+to 2.19 % at ss_hot and 1.75 to 1.91 % at ff_cold, none backwards (logic plant parameters of
+commit c4114c0, counted from 80 ns). Part of the unevenness seen on the rings before was the
+count's early window (the note "Held-swing ring: free-running counts taken before the ring
+settled").
 
 ### Layout fault refused by its own build
 Cause: the fault first rebuilt with `make extract`, whose `signoff extract` runs the match and so
