@@ -347,19 +347,43 @@ def test_every_planned_case_has_a_body_a_limit_and_a_unique_name(monkeypatch):
             "clear_meets_new_event", "enable_dropped_in_each_step"} <= names
 
 
-def test_out_of_range_flag_follows_the_plant_rules(tmp_path, monkeypatch):
+def test_out_of_range_flags_follow_the_plant_rules(tmp_path, monkeypatch):
     # Code 0 at 0.6 GHz and 1 % steps, bands 2.5 % apart from 1.3 GHz at 0.4 V
     monkeypatch.syspath_prepend(str(FOLDER))
     plan = load(FOLDER / "plan.py", "logic_plan")
     params = write_params(tmp_path)
-    assert plan.out_of_range_flag(params, 0.55e9 / 16, 0) == "ilfd_fail"
-    assert plan.out_of_range_flag(params, 0.6e9 * 1.01 ** 70 / 16, 7) == "ilfd_fail"
+    assert plan.trim_window() == 64
+    assert plan.out_of_range_flags(params, 0.55e9 / 16, 0) == ("ilfd_fail",)
+    assert plan.out_of_range_flags(params, 0.6e9 * 1.01 ** 70 / 16, 7) == ("ilfd_fail",)
     band0 = params.oscillator(0, params.hold)
-    assert plan.out_of_range_flag(params, band0 / 32 * 0.95, 0) == "band_fail"
-    assert plan.out_of_range_flag(params, band0 / 32 * 0.90, 0) == "vco_fail"
+    assert plan.out_of_range_flags(params, band0 / 32 * 0.95, 0) == ("band_fail",)
+    assert plan.out_of_range_flags(params, band0 / 32 * 0.90, 0) == ("vco_fail",)
     band7 = params.oscillator(7, params.hold)
-    assert plan.out_of_range_flag(params, band7 / 32 * 1.05, 7) == "band_fail"
-    assert plan.out_of_range_flag(params, band7 / 32 * 1.12, 7) == "vco_fail"
+    assert plan.out_of_range_flags(params, band7 / 32 * 1.05, 7) == ("band_fail",)
+    assert plan.out_of_range_flags(params, band7 / 32 * 1.12, 7) == ("vco_fail",)
+
+
+def test_out_of_range_flags_count_a_code_that_reaches_the_window_by_phase(tmp_path, monkeypatch):
+    # The code below the range's edge runs 0.5 % under the target, so its count reaches 64 by
+    # phase and the search can end there with every count flat, or one code up in the band's range
+    monkeypatch.syspath_prepend(str(FOLDER))
+    plan = load(FOLDER / "plan.py", "logic_plan")
+    params = write_params(tmp_path)
+    half = params.oscillator(0, params.hold) / 2
+    edge = next(code for code, hertz in enumerate(params.divider) if abs(half - hertz) <= 0.085 * half)
+    fref = params.divider[edge - 1] * 1.005 / 16
+    assert plan.out_of_range_flags(params, fref, 0) == ("band_fail", "vco_fail")
+    # 2 % under the target the lower code can no longer reach the window
+    fref = params.divider[edge - 1] * 1.02 / 16
+    assert plan.out_of_range_flags(params, fref, 0) == ("band_fail",)
+
+
+def test_trim_window_from_a_garbled_sequencer_fails(tmp_path, monkeypatch):
+    monkeypatch.syspath_prepend(str(FOLDER))
+    plan = load(FOLDER / "plan.py", "logic_plan")
+    (tmp_path / "sequencer.sv").write_text("module sequencer; localparam int TrimWin = 64; endmodule\n")
+    with pytest.raises(ValueError):
+        plan.trim_window(tmp_path / "sequencer.sv")
 
 
 # Mutants

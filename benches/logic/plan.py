@@ -1,8 +1,12 @@
 """Cases of the logic bench, listed before any is simulated."""
 
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import plant as plant_model
+
+SEQUENCER = Path(__file__).resolve().parents[2] / "rtl" / "sequencer.sv"
 
 CHANNELS = (45.8e6, 48.0e6)
 MIDDLE = 46.9e6
@@ -59,22 +63,36 @@ class Planned:
 BUILDS = {"default": {}, "window31": {"LockWindow": 31}}
 
 
-def out_of_range_flag(params, fref, end_band):
-    """The flag a reference beyond the oscillator's reach must raise, from the plant's own rules.
+def trim_window(path=SEQUENCER):
+    """The trim search's count window in reference cycles, the RTL's TrimWindow."""
+    found = re.search(r"localparam\s+int\s+TrimWindow\s*=\s*(\d+)\s*;", Path(path).read_text())
+    if not found:
+        raise ValueError(f"{path} defines no TrimWindow")
+    return int(found[1])
 
-    A divider that cannot be centred flags ilfd_fail. Otherwise, if the end band at the hold level
-    pulls the centred divider into lock, the search ends there and acquisition times out on it
-    (band_fail); if no band pulls it, every count is flat (vco_fail, the oscillator dead or the
-    reference beyond its reach).
+
+def out_of_range_flags(params, fref, end_band):
+    """The flags a reference beyond the oscillator's reach may raise, from the plant's own rules.
+
+    A divider that cannot be centred flags ilfd_fail. Otherwise the trim search ends on a code
+    whose count reaches the window, and a code one count short reaches it by phase, so more than
+    one code may be where it ends. At each such code, if the end band at the hold level pulls the
+    divider into lock, the search ends there and acquisition times out on it (band_fail); if no
+    band pulls it, every count is flat (vco_fail, the oscillator dead or the reference beyond its
+    reach).
     """
     target = 16 * fref
     codes = params.divider
     if target < codes[0] * (1 - 1.5 / 64) or target > codes[-1] * (1 + 1.5 / 64):
-        return "ilfd_fail"
+        return ("ilfd_fail",)
+    window = trim_window()
+    reached = [code for code, hertz in enumerate(codes) if hertz * window / target > window - 1]
+    always = [code for code, hertz in enumerate(codes) if hertz >= target]
+    ends = range(reached[0], (always[0] if always else len(codes) - 1) + 1)
     tank = params.oscillator(end_band, params.hold)
-    if abs(tank / 2 - target) <= plant_model.LOCK_RANGE * tank / 2:
-        return "band_fail"
-    return "vco_fail"
+    flags = {"band_fail" if abs(tank / 2 - codes[code]) <= plant_model.LOCK_RANGE * tank / 2 else "vco_fail"
+             for code in ends}
+    return tuple(sorted(flags))
 
 
 def cases(corner):
@@ -97,7 +115,7 @@ def cases(corner):
     # References beyond the oscillator's reach
     for name, fref, end_band in (("reference_below_oscillator", 0.97 * bottom, 0),
                                  ("reference_above_oscillator", 1.03 * top, 7)):
-        add(name, fref, "must_fail", arguments={"expected": out_of_range_flag(params, fref, end_band)})
+        add(name, fref, "must_fail", arguments={"expected": out_of_range_flags(params, fref, end_band)})
 
     # The target 2 % beyond an end band at the hold level, so the search ends on that band, and a
     # detector that never reports the phase inside its window, so acquisition times out there. At

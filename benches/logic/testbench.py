@@ -378,7 +378,8 @@ async def must_fail(case, expected=None, limit=60e-6):
     case.figures["flags"] = " ".join(sorted(flags)) or "none"
     case.check(bool(flags), "no failure flagged")
     if expected is not None:
-        case.check(flags == {expected}, f"flags {sorted(flags)}, not {expected} alone")
+        allowed = {expected} if isinstance(expected, str) else set(expected)
+        case.check(len(flags) == 1 and flags <= allowed, f"flags {sorted(flags)}, not one of {sorted(allowed)} alone")
     if case.ever_locked():
         first = min(time for time, value in case.harness.locked if value == 1)
         case.check(False, f"locked was set {(first - case.enabled_at) * 1e6:.2f} us after enable")

@@ -1498,6 +1498,21 @@ in reference cycles, and the cases `timeouts_cleared_by_lock`, `loss_count_satur
 `weak_band_steps` whose search counts bands 3, 5 and 4 were added. The run of commit e1575a1
 caught 37 of 38. The survivor reads `phase_ok` directly, which is the same in the RTL simulation.
 
+### Out-of-range case expected one flag where the search can end on two codes
+Cause: the logic bench's plan gave `reference_below_oscillator` and `reference_above_oscillator`
+the flag that the plant's rules raise with the divider centred exactly on 16 times the reference.
+The trim search ends on the lowest code whose count reaches 64, and a code one count short reaches
+it by phase. With the plant parameters of commit c4114c0 at ff_cold, 39.9557 MHz lies between code
+20 (8.94 % from half of band 0 at the hold level, beyond the plant's 8.5 % lock range) and code 21
+(7.33 %, inside it), so the search could end on either. It ended on code 20, every band count was
+flat and the logic raised `vco_fail` where the plan asked `band_fail` alone (the logic bench of
+the clean-clone CI run of commit fb39c96, one failure in 114 cases).
+Fix: the plan takes every code the search can end on, the codes from the first whose count can
+reach the window to the first that always does, with the window read from the RTL, and accepts
+the flag of any of them raised alone (`test_out_of_range_flags_count_a_code_that_reaches_the_window_by_phase`).
+At tt the expected flags are unchanged, and at ss_hot and ff_cold the case below the oscillator
+now accepts either.
+
 ### A pulled end band read as flat (stated)
 Cause: with the target 1 % above band 7 at the hold level at ss_hot, and with a 48.5 MHz
 reference at ss_hot, only band 7 pulls the centred divider, and its count lies within one of the
