@@ -383,7 +383,7 @@ to D40. Several belong to work not yet built, and their rows name the entry of
      - The divider bias's mismatch (20.4 % sigma as written, 11.8 % with ``mult`` set) is several times the trim's headroom at ss_hot's top channel.
      - serious
      - ``mult`` is set with ``m`` on every multiplied device of every cell and of the merged extracted divider. The ``ilfd_trim`` bench gives the cover at codes 0 and 63 on the bias cell in one session a sample. A core at 16 times the area met the row but took 4.8 to 5.9 us to start, so it was not taken (failure notes). The row was met by the held-swing ring with a wider trim span, its reference device in four fingers and the new bias core (D37).
-     - ``ilfd_trim`` bench, 20 samples at ss_hot and ff_cold: least cover -17.783 % and -1.347 % on the earlier cells (commit 2985b89), 19.776 % and 36.830 % on the held-swing ring (commit 3c564e6, extracted divider); ``tests/test_divider.py`` (``test_trim_cover_*``, ``test_trim_ends_*``).
+     - ``ilfd_trim`` bench, 20 samples at ss_hot and ff_cold: least cover -17.783 % and -1.347 % on the earlier cells (commit 2985b89), 19.598 % and 37.011 % on the held-swing ring (clean-clone CI run of commit 27679b8, extracted divider); ``tests/test_divider.py`` (``test_trim_cover_*``, ``test_trim_ends_*``).
    * - D30
      - Code 63 at ss_hot is 0.7807 GHz, under the plan's 0.79 GHz, and the README's divider figures describe an earlier bias.
      - moderate
@@ -423,7 +423,7 @@ to D40. Several belong to work not yet built, and their rows name the entry of
      - The trim's span (code 63 over code 0, 1.64 to 1.67, 1.36 with ff devices at 1.71 V and 125 C) cannot cover three sigma of the bias and ring spread with 2 % at each end, and the crossings are tighter than the row's corners.
      - serious
      - The ring's swing is held by triode loads whose gate a common-mode loop sets, so span and lock range keep their size at ff and 125 C. The trim spans 2.8 to 3.1 from code 0 to 63 (the tail 1.77, the switched capacitors the rest), the reference device is four fingers among the tail's, and the bias core is the short resistorless core of the Bias section. Attempts are in the failure notes.
-     - ``ilfd_trim`` bench, 20 samples: least cover 19.776 % at ss_hot and 36.830 % at ff_cold (commit 3c564e6), and at the four crossings by ``make crossing-trim`` (``doc/corners.md``). ``ilfd`` bench at the four crossings: every searchable code holds lock 8 % past both ends of the channel, the end of the walk (commit d5a2bca); the divider-alone bench at the crossings at 0.9 and 1.5 V: 10.917 % or more (commit bec671b). ``ilfd_drift``: 1.58 % (commit c4114c0). Steps between codes from the logic plant parameters (``doc/divider.md``).
+     - ``ilfd_trim`` bench, 20 samples: least cover 19.598 % at ss_hot and 37.011 % at ff_cold (clean-clone CI run of commit 27679b8), and 22.469 % or more at the four crossings by ``make crossing-trim`` (commit c4114c0, ``doc/corners.md``). ``ilfd`` bench at the four crossings: every searchable code holds lock 8 % past both ends of the channel, the end of the walk (commit d5a2bca); the divider-alone bench at the crossings at 0.9 and 1.5 V: 10.917 % or more (commit bec671b). ``ilfd_drift``: 1.58 % (commit c4114c0). Steps between codes from the logic plant parameters (``doc/divider.md``).
    * - D38
      - The 16-times core starts in 5.9 us, and the ``bias`` bench passed any start before its run's end, so a start of 1.03 to 1.29 us passed against a 1.0 us step.
      - serious
@@ -433,9 +433,9 @@ to D40. Several belong to work not yet built, and their rows name the entry of
      - The divider-bias jitter row, the phase-noise plot and the README's jitter table belonged to the earlier core and ring.
      - moderate
      - The ``model`` bench measures the lock phase's slope and the tail noise again on the held-swing ring and its new bias core at every run.
-     - ``model`` bench at tt (commit 505dd28): slope -3.28 ps/%, relative tail noise 7.32e-4 rms, ``jitter_divider_bias_ps`` 0.295, jitter 0.908 ps in all; the README's and datasheet's figures come from the clean-clone CI run they name.
+     - ``model`` bench at tt (clean-clone CI run of commit 27679b8): slope -3.17 ps/%, relative tail noise 7.32e-4 rms (53 % from the bias cell, 45 % from the ring's reference device), ``jitter_divider_bias_ps`` 0.284, jitter 0.904 ps in all, against 0.447 and 0.786 ps on the earlier core and ring. The README's jitter table, the datasheet and the phase-noise plot come from the same run.
    * - D40
      - The divide-by-16's rail resistor was called about 500 ohm, while ``res_high_po`` w=1 l=1.6 is about 900 ohm by the kit's model.
      - minor
      - The comment in ``cells/tspc16.spice`` now gives about 900 ohm (300 of head, 600 of body) and 1.05 kohm at ss_hot. The benches always simulated the kit's model, so no figure changes.
-     - ``tspc16`` bench at ss_cold and the other crossings (``doc/corners.md``).
+     - ``tspc16`` bench at ss_cold and the other three crossings: every input from 0.4 to 1.4 GHz divided with no failure, the largest device voltage 1.77 V at ss_cold and 1.94 V with ff devices at 1.89 V (commit bec671b, ``doc/corners.md``).

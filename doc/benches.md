@@ -101,8 +101,10 @@ checks that every patch applies to the tree.
 
 ## Run times
 
-On one thread, with the machine shared by other runs: `vco` 9 to 12 minutes, `hold` about 1,
-`bias` and `outbuf` 2 to 6, `tspc16` and `pfdcp` about 10, `model` 8 to 12, `ilfd` 15 to 30,
-`loop` 21 to 37 a corner, `ilfd_drift` 6 with three ngspice runs, `logic` 2 to 3, and `flow` about
-12 on two threads. `make mismatch` takes about an hour on one core. A clean-clone CI run takes 35
-to 90 minutes on 8 cores, most of it in the `loop` bench and the planted faults.
+In the clean-clone CI run of commit 27679b8 on 8 cores
+`model` took 5 to 10 minutes a corner, `loop` 12 to 16, and `flow` 7. The spec stage of
+`signoff/sahclk.toml` took 32 minutes, its three planted faults 14, `signoff/ilfd.toml` 4, and the
+whole run 51. On one thread outside CI `vco` takes 9 to 12 minutes, `hold` about 1, `bias` and
+`outbuf` 2 to 6, `tspc16` and `pfdcp` about 10, `ilfd` about 15, `ilfd_drift` 10 with three ngspice
+runs, and `logic` 2 to 3. `make mismatch` takes about an hour on one core, and
+`make logic-parameters` about 35 minutes a corner.

@@ -78,12 +78,11 @@ With the oscillator off, the injection gate sits at its working bias, so the rin
 with the load it has in operation.
 
 The model replays every path of this sequence on the fitted blocks at each corner
-(`doc/lock_sequence.png`). In the clean-clone CI run of commit deb2b51 every channel at every corner took the
-plain path, with no confirming count, no flat counts and lock on the first acquisition, and the
-longest took 1031 cycles, 22.5 us at 45.8 MHz (model), except at ss_hot and 48.0 MHz, where the
-search can end on code 63 and one path takes the confirming count, 1099 cycles or 22.9 us. A path with a confirming count, flat
-counts and a whole acquisition would take 1491 cycles, 32.6 us, over the specification's 30 us,
-but it did not occur at any corner or channel.
+(`doc/lock_sequence.png`). In the clean-clone CI run of commit 27679b8 every channel at every corner
+took the plain path, with no confirming count, no flat counts and lock on the first acquisition,
+and the longest took 1031 cycles, 22.5 us at 45.8 MHz (model). A path with a confirming count,
+flat counts and a whole acquisition would take 1491 cycles, 32.6 us, over the specification's
+30 us, but it did not occur at any corner or channel.
 
 ## Logic
 
@@ -121,14 +120,13 @@ The failure flags mean:
 | `acquire_fail` | three acquisitions in a row timed out on middle bands | a loop that cannot acquire (pump or detector fault) |
 
 The logic has no yardstick but the reference, so "a reference outside the range" means one outside
-the oscillator's reach, about 40.7 to 53.3 MHz at tt (band 0 at 0.4 V and band 7 at 1.3 V, over
+the oscillator's reach, about 40.5 to 53.2 MHz at tt (band 0 at 0.4 V and band 7 at 1.3 V, over
 32, from the logic bench's plant parameters, measured on the schematic blocks and the extracted
-divider of commit b65469e). A reference inside that reach but outside 45.8 to 48.0 MHz locks with
-no flag wherever the divider centres on it and a band pulls it in. In the `reference_48p5mhz` case
-of the logic bench (clean-clone CI runs of commits ad04f70 and e1a8ce6), 48.5 MHz locks unflagged at tt and
-ff_cold. At ss_hot it ends in `vco_fail`: band 3 at the hold level lies outside the divider's lock
-range there, and band 7, the only band that pulls the divider, moves its count by less than two
-from the free-running count.
+divider of commit c4114c0). A reference inside that reach but outside 45.8 to 48.0 MHz locks with
+no flag wherever the divider centres on it and a band pulls it in, and may otherwise park with a
+flag. In the `reference_48p5mhz` case of the logic bench (clean-clone CI run of commit 27679b8),
+48.5 MHz locks unflagged at ff_cold, parks with `band_fail` on band 0 at tt and with `vco_fail` at
+ss_hot. The case accepts a lock with no flag or a park with one flag.
 
 ## Registers
 
@@ -154,86 +152,111 @@ every band, channel and control point that it runs, and the margin is the least 
 corners, in the row's unit. Rows held at tt alone are specified there. The logic's and the flow's
 benches run once, the flow at its own slow and fast library corners, so their rows stand under
 tt. The table is written by `doc/datasheet.py` from the `spec/values.csv` of both configurations
-in the clean-clone CI run of commit 22cbe96. That run ended SIGNOFF PASS for `signoff/ilfd.toml`,
-and in `signoff/sahclk.toml` every built row was met but the divider's trim cover over mismatch
-(its pump fault could not be planted, which the README describes).
-The power table below comes from the same run, and the plots name their own runs.
+in the clean-clone CI run of commit 27679b8. That run ended SIGNOFF PASS for `signoff/ilfd.toml`,
+and in `signoff/sahclk.toml` every built row was met, the quadrature rows not being built yet. The
+power table, the other figures and the plots below come from the same run unless they name
+another.
 
 <!-- rows: start -->
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.299 | 1.281 | 1.319 | 0.1461 GHz | `vco` bench, schematic, clean-clone CI run of commit 22cbe96 |
-| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.706 | 1.694 | 1.703 | 0.1582 GHz | `vco` bench, schematic, clean-clone CI run of commit 22cbe96 |
-| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 9.13 | 7.842 | 9.396 | 7.842 % | `vco` bench, schematic, clean-clone CI run of commit 22cbe96 |
-| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.433 | 1.433 | 1.433 | 0.0178 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit 22cbe96 |
-| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.575 | 1.575 | 1.575 | 0.0241 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit 22cbe96 |
-| Least margin of the divider's free-running range beyond what the reference range needs, code 63 over 768 MHz and code 0 under 732.8 MHz, nominal and in the mismatch run (extracted divider on its bias cell) (`ilfd_trim_cover_mismatch`) | at least 2 % |  | -17.78 | -1.347 | -19.78 % (missed) | `ilfd_trim` bench, clean-clone CI run of commit 22cbe96, worst of 20 mismatch samples |
-| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 5.56 | 20.09 | 7.61 | 29.91 ps | `pfdcp` bench, schematic, clean-clone CI run of commit 22cbe96 |
-| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps | 22.9 |  |  | 27.1 ps | `pfdcp` bench, schematic, clean-clone CI run of commit 22cbe96, worst of 20 mismatch samples |
-| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -71.11 | -74.56 | -71.21 | 31.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit 22cbe96 |
-| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -71.11 | -74.56 | -71.21 | 26.11 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit 22cbe96 |
-| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 2.083 | 2.283 | 1.911 | 0.4107 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
-| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.345 | 2.61 | 2.15 | 1.39 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
-| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 55.97 | 54.58 | 54.91 | 4.58 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
-| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.9 | 22.51 | 7.104 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
-| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.7859 |  |  | 0.7141 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
-| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.7859 |  |  | 0.4141 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 22cbe96 |
-| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 23.11 |  |  | 12.89 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit 22cbe96 |
-| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 32.73 |  |  | 67.27 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 22cbe96 |
-| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 32.73 | 30.18 | 32.47 | 67.27 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 22cbe96 |
-| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 7.89 | 0 | 11.11 | 8.89 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 22cbe96 |
-| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 5.85 | 3.1 | 5.93 | 14.07 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 22cbe96 |
-| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit 22cbe96 |
-| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit 22cbe96 |
-| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit 22cbe96 |
-| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 0.6822 |  |  | 0.6822 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 22cbe96 |
-| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.2334 |  |  | 0.2334 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 22cbe96 |
-| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.079 |  |  | 5.079 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 22cbe96 |
-| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1609 |  |  | 0.1609 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 22cbe96 |
-| Largest departure from 90 degrees between the I and Q clocks at the converter's inputs, at both channel ends with the searched trim code (extracted divider, quadrature buffers loaded by the converter) (`quadrature_phase_error`) | at most 2 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 22cbe96 |
-| Largest departure from 90 degrees between the I and Q clocks in the mismatch run (`quadrature_phase_error_mismatch`) | at most 3 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 22cbe96, worst of 20 mismatch samples |
-| I/Q phase error, stretch goal (`quadrature_phase_error_stretch`, stretch) | at most 1 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 22cbe96 |
-| Largest departure of either quadrature clock's duty cycle from 50 %, in percentage points, at both channel ends (`quadrature_duty_error`) | at most 2 % |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 22cbe96 |
-| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 15 | 10.92 | 9.917 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit 22cbe96 |
+| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.299 | 1.281 | 1.319 | 0.1461 GHz | `vco` bench, schematic, clean-clone CI run of commit 27679b8 |
+| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.706 | 1.694 | 1.703 | 0.1582 GHz | `vco` bench, schematic, clean-clone CI run of commit 27679b8 |
+| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 9.13 | 7.842 | 9.396 | 7.842 % | `vco` bench, schematic, clean-clone CI run of commit 27679b8 |
+| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.348 | 1.348 | 1.348 | 0.1025 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit 27679b8 |
+| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.659 | 1.659 | 1.659 | 0.1075 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit 27679b8 |
+| Least margin of the divider's free-running range beyond what the reference range needs, code 63 over 768 MHz and code 0 under 732.8 MHz, nominal and in the mismatch run (extracted divider on its bias cell) (`ilfd_trim_cover_mismatch`) | at least 2 % |  | 19.6 | 37.01 | 17.6 % | `ilfd_trim` bench, clean-clone CI run of commit 27679b8, worst of 20 mismatch samples |
+| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 7.06 | 20.99 | 8.54 | 29.01 ps | `pfdcp` bench, schematic, clean-clone CI run of commit 27679b8 |
+| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps | 39.45 |  |  | 10.55 ps | `pfdcp` bench, schematic, clean-clone CI run of commit 27679b8, worst of 20 mismatch samples |
+| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -71.44 | -77.58 | -70.73 | 30.73 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit 27679b8 |
+| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -71.44 | -77.58 | -70.73 | 25.73 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit 27679b8 |
+| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 2.105 | 2.312 | 1.915 | 0.4151 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
+| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.398 | 2.618 | 2.213 | 1.382 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
+| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 55.67 | 54.56 | 54.76 | 4.56 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
+| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.51 | 22.51 | 7.489 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
+| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.9042 |  |  | 0.5958 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
+| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.9042 |  |  | 0.2958 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
+| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 22.39 |  |  | 13.61 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit 27679b8 |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 30.55 |  |  | 69.45 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 27679b8 |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 30.55 | 26.33 | 31.86 | 68.14 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 27679b8 |
+| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 8.11 | 0 | 8.11 | 11.89 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 27679b8 |
+| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 6.38 | 4.75 | 5.37 | 13.62 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 27679b8 |
+| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit 27679b8 |
+| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit 27679b8 |
+| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit 27679b8 |
+| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 0.6822 |  |  | 0.6822 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 27679b8 |
+| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.2334 |  |  | 0.2334 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 27679b8 |
+| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.079 |  |  | 5.079 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 27679b8 |
+| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1609 |  |  | 0.1609 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 27679b8 |
+| Largest departure from 90 degrees between the I and Q clocks at the converter's inputs, at both channel ends with the searched trim code (extracted divider, quadrature buffers loaded by the converter) (`quadrature_phase_error`) | at most 2 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 27679b8 |
+| Largest departure from 90 degrees between the I and Q clocks in the mismatch run (`quadrature_phase_error_mismatch`) | at most 3 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 27679b8, worst of 20 mismatch samples |
+| I/Q phase error, stretch goal (`quadrature_phase_error_stretch`, stretch) | at most 1 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 27679b8 |
+| Largest departure of either quadrature clock's duty cycle from 50 %, in percentage points, at both channel ends (`quadrature_duty_error`) | at most 2 % |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 27679b8 |
+| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 12.49 | 15 | 11.49 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit 27679b8 |
 <!-- rows: end -->
 
-The divider's lock edges are walked outward from the channel only as far as the search's error
-asks for, to 1.4331 and 1.5755 GHz in the loop and to 15 % beyond the channel on the cell alone. A
-figure equal to the end of its walk means that the divider was still locked there, so its true
-margin is at least the one shown.
+The divider's lock edges are walked outward from the channel to 8 % past each end in the loop
+(1.3484 and 1.6589 GHz) and to 15 % past on the cell alone. A figure equal to the end of its walk
+means that the divider was still locked there, so its true margin is at least the one shown.
 
 Random jitter and phase noise are estimates from simulated device noise, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The reference is noiseless in
-the jitter row. A typical 48 MHz crystal oscillator would add about 0.2 ps beside it.
+the jitter row. A typical 48 MHz crystal oscillator would add about 0.21 ps beside it.
 
 The oscillator's tail is set by an amplitude loop, which holds the tank's differential peak within
-about 1.0 to 1.4 V at every corner and crossing, and the divide-by-2 takes its bias from a core
-of its own whose current falls slightly with temperature and follows neither the poly nor the
-device corner. The specification's corners are not its whole range. At its crossings (slow devices and cold,
+about 1.0 to 1.4 V at every corner and crossing. The divide-by-2 takes its bias from a core of
+its own whose current follows neither the poly nor the device corner, and its ring holds its own
+swing, so its lock range and trim span keep their size at every corner and crossing
+(`doc/divider.md`). The specification's corners are not its whole range. At its crossings (slow devices and cold,
 fast devices hot at low supply, passives against transistors) some blocks miss their plan
 targets, and `doc/corners.md` records each run. These misses stand in `signoff/pending` with
 their figures, and the section on open items below lists them.
 
 ## Power
 
-Supply current at tt by block, from the `model` bench of the clean-clone CI run of commit 22cbe96
-(schematic blocks, divider extracted, both dividers at the trim code that the search ends on):
+Supply current at tt by block, from the `model` bench (schematic blocks, divider extracted, both
+dividers at the trim code that the search ends on):
 
 | Block | Current (mA) |
 |---|---|
-| Oscillator and coil, amplitude loop included | 5.15 |
+| Oscillator and coil, amplitude loop included | 5.16 |
 | Output buffer at the converter's load | 3.86 |
-| Divide-by-2 | 1.86 |
+| Divide-by-2 | 1.36 |
 | Divide-by-16 | 0.30 |
 | Charge pump with its follower | 1.45 |
 | Detector | 0.06 |
-| Bias | 0.15 |
-| Analog total, 23.1 mW at 1.8 V | 12.84 |
+| Bias | 0.23 |
+| Analog total, 22.4 mW at 1.8 V | 12.44 |
 
 The logic draws 1.04 mW at ss_100C_1v60 and 1.51 mW at ff_n40C_1v95 by the flow's own power
 report (Logic implementation below), which takes the constraints' clock rates (50 MHz reference,
 80 MHz divided clock) and the flow's default switching activity. Analog and logic together stay
-under 25 mW, against the specification's 36 mW at tt.
+under 24 mW, against the specification's 36 mW at tt.
+
+## Other figures
+
+Figures that no row of the specification holds, against the plan's targets where it has one. They
+come from the benches of the same CI run unless the row names another run. The divider's steps
+come from the logic plant parameters (`make logic-parameters`), and the bias figures from the
+`bias` bench, which no row runs in CI.
+
+| Figure | tt | ss_hot | ff_cold | Plan |
+|---|---|---|---|---|
+| Tank swing, least and largest differential peak (V), `vco` bench, schematic | 1.090, 1.212 | 1.027, 1.152 | 1.245, 1.371 | 0.9 to 1.5 |
+| Band step, largest (%), `vco` bench | 2.43 | 2.78 | 2.11 | at most 2.5 |
+| Kvco, least to largest half-window slope (MHz/V), `vco` bench | 148 to 269 | 136 to 233 | 141 to 281 | at least 130 |
+| Output buffer, least differential peak-to-peak at 0.25 pF a side (V), `vco` bench | 1.33 | 1.21 | 1.38 | at least 0.8 |
+| Control voltage at lock over channels (V), `model` bench | 0.70 to 0.89 | 0.65 to 0.86 | 0.77 to 0.93 | inside 0.4 to 1.3 |
+| Oscillator after `vco_en`, wait to an eighth of a band count (us), `model` bench | 0.09 | 0.09 | 0.09 | under the logic's 48 cycles |
+| Divider codes searched at 45.8 and 48.0 MHz, `ilfd` bench, extracted | 36 to 37, 38 to 39 | 44, 46 to 47 | 28 to 29, 31 to 32 | |
+| Divider free-running at codes 0 and 63 (GHz), `ilfd` bench, extracted | 0.3940, 1.1742 | 0.3547, 1.0106 | 0.4400, 1.3631 | |
+| Divider current at its searched code (mA), `ilfd` bench, extracted | 1.37 | 1.30 | 1.44 | 2.5 |
+| Divider trim steps over all 64 codes (%), plant parameters of commit c4114c0, extracted | 1.52 to 1.93 | 1.31 to 2.19 | 1.75 to 1.91 | at most 2.5, none backwards |
+| Divider lock phase against its bias (ps for 1 %), `ilfd` bench, extracted | -3.86 | -4.33 | -2.96 | |
+| Bias outputs `iref_cp`, `iref_vco`, `iref_ilfd`, `iref_buf` (uA), `bias` bench of commit 505dd28 | 20.0, 49.2, 63.9, 20.0 | 17.1, 53.3, 58.4, 17.1 | 23.7, 47.9, 69.3, 23.7 | |
+| Bias start after an enable toggle (us), same runs | 0.34 | 0.43 | 0.26 | under 48 reference cycles, 1.00 to 1.05 |
+| Largest device voltage: `vco`, `ilfd`, `pfdcp` benches (V) | 1.78, 1.81, 2.16 | 1.70, 1.71, 2.01 | 1.89, 1.89, 2.29 | at most 1.95 |
+| Divide-by-16, highest input divided (GHz), `tspc16` bench of commit af9761f | 1.4 | 1.4 | 1.4 | 1.4 |
 
 ## Logic implementation
 
@@ -251,7 +274,7 @@ flops must see their data within one period even though the clocks are asynchron
 `make lvs` fails as installed, so it is not run, and the logic's layout is not compared with its
 netlist here. The figures come from the routed layout with the flow's extracted parasitics, in the
 `flow` bench run of commit 5ff3fad (`python3 benches/flow.py`, 12 minutes on two threads); the
-clean-clone CI runs of commits bab2fff and deb2b51 printed the same:
+clean-clone CI runs of commits bab2fff, deb2b51 and 27679b8 printed the same:
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -277,26 +300,28 @@ repair left above its 50 ps margin.
 ![Tuning curves](tuning_curves.png)
 
 Every band's frequency at 0.4, 0.85 and 1.3 V of control at the three corners (`vco` bench,
-schematic, clean-clone CI run of commit deb2b51, drawn by `doc/plots/tuning_curves.py` from the runs' logs). The grey band is the channel, 1.4656 to 1.536 GHz.
+schematic, drawn by `doc/plots/tuning_curves.py` from the runs' logs). The grey band is the
+channel, 1.4656 to 1.536 GHz.
 
 ![Longest path to lock](lock_sequence.png)
 
 The longest path from `enable` to `locked` at each corner and at five reference frequencies
-from 45.8 to 48.0 MHz, as the model replays the sequencer (`model` bench, clean-clone CI run of commit deb2b51, drawn by
+from 45.8 to 48.0 MHz, as the model replays the sequencer (`model` bench, drawn by
 `doc/plots/lock_sequence.py`).
 
 ![Phase error after the 30 degree step](lock_transient.png)
 
 The phase error and control voltage after a 30 degree reference step at tt, from the `loop`
 bench's settling run (transistor detector, pump, filter and bias, with the oscillator and
-dividers behavioural and fitted to their benches, clean-clone CI run of commit deb2b51), drawn by
-`doc/plots/lock_transient.py`.
+dividers behavioural and fitted to their benches), drawn by `doc/plots/lock_transient.py`.
 
 ![Phase noise by source](phase_noise.png)
 
-The output's phase noise at tt by source (`model` bench at tt of commit 5698fc3, an estimate
-from simulated device noise, drawn by `doc/plots/phase_noise.py`). The divide-by-2's bias, acting through its lock phase, is
-the second source after the dividers' edges. The shaded band is the specification's 10 kHz to 20 MHz.
+The output's phase noise at tt by source (`model` bench, an estimate from simulated device noise,
+drawn by `doc/plots/phase_noise.py`). The dividers' edges are the largest source, and the
+divide-by-2's bias, acting through its lock phase, is smaller than the detector and pump. The
+shaded band is the specification's 10 kHz to 20 MHz. Each plot's title names the run it was drawn
+from.
 
 ![Layout of the divide-by-2](ilfd_layout.png)
 
@@ -308,21 +333,19 @@ binding. `doc/divider.md` describes the cell and its floorplan.
 
 `signoff/pending` lists every figure not yet met, with its cause. In short:
 
-- With ff devices at 125 C the divide-by-2's ring swings little, and the injection collapses it
-  above 1.0 V of tank swing. At 1.71 V and low R and C it centres but does not lock at the tank's
-  1.17 to 1.26 V, and at 1.89 V its code 0 runs 1.6 % above the channel.
-- For the same reason a divider calibrated cold with ff devices loses lock as the die warms to
-  125 C (`ilfd_drift` bench, margin -6.57 %). At tt and ss it keeps lock in both directions.
-- At the crossings the least Kvco falls to 121.7 MHz/V with ff devices and slow passives, under
+- The quadrature output and the drawn oscillator core are not built yet.
+- At the crossings the least Kvco falls to 119.5 MHz/V with ff devices and slow passives, under
   the plan's 130 MHz/V.
+- With ff devices at 1.71 V and 125 C the transistor loop bench stops in its ten transistor cycles.
+  The edge error falls for three cycles and then grows by about 2.3 ps a cycle while the pump
+  charges the filter the right way, and the settling run's time is 21.2 % off the model's. The
+  divider holds lock there 8 % past both ends of the channel in its own bench, and the cause is
+  not found yet.
 - The detector puts up to 2.29 V across some devices at ff_cold, over the plan's 1.95 V. A
   detector with a faster clear reaches 1.949 V there (`pfdcp` bench, schematic, a cell not yet
-  committed) but has not yet run at every crossing, with
-  mismatch or in the loop, so it is not in the design.
-- The divide-by-2's trim does not cover the channel over mismatch. Its bias spreads 8.9 % (sigma)
-  at ss_hot, and the least of 20 samples leaves code 63 17.8 % short of 768 MHz there
-  (`ilfd_trim` bench). A core of 16 times the area meets the row but starts too slowly for the
-  sequencer's 48-cycle step.
+  committed) but has not yet run at every crossing, with mismatch or in the loop, so it is not in
+  the design.
 - The reference spur is taken from runs that start from preset states. A settled start whose two
   fit windows agree within 1 dB was built, and it did not agree at ss_hot and ff_cold.
-- The quadrature output and the drawn oscillator core are not built yet.
+- The oscillator's band step is 2.75 % at ss_hot against the plan's 2.5 %, and its frequency
+  drifts a little after `vco_en` at ss_hot and ff_cold.

@@ -981,7 +981,8 @@ widened and its bias core changed together:
    currents at 58 to 72 uA. The least cover of 20 samples is 19.776 % at ss_hot (sample 16) and
    36.830 % at ff_cold (sample 15), and the core starts in 0.26 to 0.46 us after enable at every
    corner and crossing (`ilfd_trim` bench with 20 samples on the extracted divider, commit
-   3c564e6; `bias` bench).
+   3c564e6; `bias` bench). Counted from 80 ns, the clean-clone CI run of commit 27679b8 gives
+   19.598 % and 37.011 %.
 
 ### Enlarged divider core crept to its current
 Cause: at 16 times the area the core's node capacitance grew while its currents stayed, and the
@@ -1519,7 +1520,7 @@ reference at ss_hot, only band 7 pulls the centred divider, and its count lies w
 free-running count of the other bands, so all five counts read as flat and `vco_fail` is raised
 where `band_fail` or a lock was meant (logic bench runs while the cases were written, and the
 `reference_48p5mhz` case of the clean-clone CI run of commit ad04f70).
-Fix: none in the logic, whose counts cannot see a pull of under two counts. The README states that
+Fix: none in the logic, whose counts cannot see a pull of under two counts. The datasheet states that
 `vco_fail` means a dead oscillator or a reference beyond the oscillator's reach, and the cases
 `end_band_{0,7}_cannot_acquire` put the target 2 % beyond the end band.
 
