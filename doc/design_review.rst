@@ -428,7 +428,7 @@ to D40. Several belong to work not yet built, and their rows name the entry of
      - The 16-times core starts in 5.9 us, and the ``bias`` bench passed any start before its run's end, so a start of 1.03 to 1.29 us passed against a 1.0 us step.
      - serious
      - The core that starts fast is kept, and each start after an enable toggle is judged against ``StartupCycles`` over the reference frequency read from the RTL (``sahclk/blocks.py``, ``startup_limit``).
-     - ``bias`` bench at the three corners and the four crossings: ``start_enable_us`` 0.259 to 0.462 against ``start_limit_us`` 1.000 to 1.048, ``start_enable_ok`` 1 at all seven (corners on commit 505dd28, crossings on commit d5a2bca in ``doc/corners.md``, the same bias cell); ``tests/test_blocks.py`` (``startup_limit`` with a known count and frequency, and a missing constant, which fails).
+     - ``bias`` bench at the three corners and the four crossings: ``start_enable_us`` 0.259 to 0.462 against ``start_limit_us`` 1.000 to 1.048, ``start_enable_ok`` 1 at all seven (corners on commit bec671b, crossings on commit d5a2bca in ``doc/corners.md``, the same bias cell); ``tests/test_blocks.py`` (``startup_limit`` with a known count and frequency, and a missing constant, which fails).
    * - D39
      - The divider-bias jitter row, the phase-noise plot and the README's jitter table belonged to the earlier core and ring.
      - moderate

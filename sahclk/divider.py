@@ -50,7 +50,7 @@ PRESETS += [(f"xpll.xtspc.{node}", 0.5) for node in ("gp", "gn", "ap", "an")]
 
 # The divider alone: the bias cell's iref_ilfd at each corner into its bias port (`bias` bench on
 # the cells of commit 808d528, and at the four crossings of `make crossings` on those of commit
-# 505dd28), and on each output the TSPC divider's input and the loop's 10 fF route. The TSPC input
+# d5a2bca), and on each output the TSPC divider's input and the loop's 10 fF route. The TSPC input
 # is 3 um of gate at 0.9 fF/um (the kit's model at tt), raised to 6 fF by its inverter's Miller
 # gain (an AC run gives 6.1 fF).
 ALONE_BIAS = {"tt": 63.85e-6, "ss_hot": 58.44e-6, "ff_cold": 69.31e-6,

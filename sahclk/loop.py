@@ -206,12 +206,13 @@ def control_voltage(corner, behavioural, band):
     return vctrl, slope
 
 
-# The divider's free-running runs: the start of the counted window, and the run's length. From the presets
-# the injector gates settle behind their 220 kohm bias resistors and 128 fF capacitors (about 28 ns),
-# and the ring moves by up to 3 % meanwhile, up or down by the code. A count from 34 ns still read
-# adjacent codes 0.6 to 2.8 % apart at tt where the settled steps are 1.6 to 1.8 %. From 80 ns the
-# count is within 0.06 % of the frequency at 200 to 250 ns. The sequencer itself waits four
-# reference cycles after each code and then counts for 64.
+# The divider's free-running runs: the start of the counted window, and the run's length. Once the
+# ring starts, its common-mode loop moves vbp about 25 mV within 10 ns, and the injector gates follow
+# through their bias resistors and 128 fF capacitors with a time constant of about 17 ns, so the
+# ring moves by up to 3 %, up or down by the code. A count from 34 ns still read adjacent codes 0.7
+# to 2.8 % apart at tt where the settled steps are 1.6 to 1.8 %. From 80 ns the count is within
+# 0.06 % of the frequency at 200 to 250 ns. The sequencer itself waits four reference cycles after
+# each code and then counts for 64.
 DIVIDER_FREE_START, DIVIDER_FREE_STOP = 80e-9, 100e-9
 
 

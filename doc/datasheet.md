@@ -253,7 +253,7 @@ come from the logic plant parameters (`make logic-parameters`), and the bias fig
 | Divider current at its searched code (mA), `ilfd` bench, extracted | 1.37 | 1.30 | 1.44 | 2.5 |
 | Divider trim steps over all 64 codes (%), plant parameters of commit c4114c0, extracted | 1.52 to 1.93 | 1.31 to 2.19 | 1.75 to 1.91 | at most 2.5, none backwards |
 | Divider lock phase against its bias (ps for 1 %), `ilfd` bench, extracted | -3.86 | -4.33 | -2.96 | |
-| Bias outputs `iref_cp`, `iref_vco`, `iref_ilfd`, `iref_buf` (uA), `bias` bench of commit 505dd28 | 20.0, 49.2, 63.9, 20.0 | 17.1, 53.3, 58.4, 17.1 | 23.7, 47.9, 69.3, 23.7 | |
+| Bias outputs `iref_cp`, `iref_vco`, `iref_ilfd`, `iref_buf` (uA), `bias` bench of commit bec671b | 20.0, 49.2, 63.9, 20.0 | 17.1, 53.3, 58.4, 17.1 | 23.7, 47.9, 69.3, 23.7 | |
 | Bias start after an enable toggle (us), same runs | 0.34 | 0.43 | 0.26 | under 48 reference cycles, 1.00 to 1.05 |
 | Largest device voltage: `vco`, `ilfd`, `pfdcp` benches (V) | 1.78, 1.81, 2.16 | 1.70, 1.71, 2.01 | 1.89, 1.89, 2.29 | at most 1.95 |
 | Divide-by-16, highest input divided (GHz), `tspc16` bench of commit af9761f | 1.4 | 1.4 | 1.4 | 1.4 |

@@ -75,9 +75,10 @@ not binding. `doc/ilfd_layout.png` is drawn from the GDS by `doc/plots/layout.py
 | `ilfd_trim` | `signoff/sahclk.toml` | Codes 0 and 63 free-running in one ngspice session on the bias cell, nominal and over 20 mismatch samples. `cover_pct` is the lesser of code 63's margin over 768 MHz and code 0's margin under 732.8 MHz |
 | `ilfd_drift` | `signoff/sahclk.toml` | The search at one temperature end and the lock range at the other (below) |
 
-Every free-running run counts the ring from 80 to 100 ns. From the presets the injector gates
-settle behind their bias resistors with a time constant of about 28 ns and move the ring by up to
-3 % meanwhile, and an earlier count reads adjacent codes up to 1 % off their settled step.
+Every free-running run counts the ring from 80 to 100 ns. Once the ring starts, its common-mode
+loop moves `vbp` about 25 mV within 10 ns, and the injector gates follow through their bias
+resistors with a time constant of about 17 ns, moving the ring by up to 3 % meanwhile. An earlier
+count reads adjacent codes up to 1 % off their settled step.
 
 ## Trim steps
 
@@ -119,6 +120,6 @@ Run of commit c4114c0 (extracted divider, 10 minutes with three ngspice runs),
 | ff | 1.89 | 45.8 | 28 to 29 | 3 or more | 31 to 32 | 3 or more |
 | ff | 1.89 | 48.0 | 31 to 32 | 3 or more | 34 to 35 | 3 or more |
 
-The ring runs about 5 % slower at 125 C than at -40 C at a fixed code, and its lock range at the
-least swing reaches past that move in every case. The five cases under 2.75 % are all at 1.89 V.
+The ring runs 0.9 to 8.4 % slower at 125 C than at -40 C at the codes the search ends on, and its
+lock range at the least swing reaches past that move in every case. The five cases under 2.75 % are all at 1.89 V.
 The run of commit d5a2bca, which counted the free-running ring from 34 ns, gave 1.59 %.

@@ -1046,8 +1046,10 @@ by up to 3 % meanwhile. The trim search's runs counted from 16 ns, so adjacent c
 4.8 % apart and some steps backwards (logic plant parameters of commit 652cc45: steps -1.25 to
 4.76 % at tt).
 Fix: every free-running run of the searches counted from 34 to 50 ns (`sahclk.loop`, commit
-3c564e6). That was not late enough. The injector gates settle behind their 220 kohm bias resistors
-and 128 fF capacitors with a time constant of about 28 ns, up or down by the code, so the logic
+3c564e6). That was not late enough. Once the ring starts, its common-mode loop moves `vbp` about
+25 mV within 10 ns, and the injector gates follow through their bias resistors and 128 fF
+capacitors with a time constant of about 17 ns (code 17 at tt, the plant-parameter deck run to
+250 ns with the gates probed), moving the ring up or down by the code, so the logic
 plant parameters measured on commit 505dd28 still read steps of 0.69 to 2.78 % at tt, while runs of the
 same decks to 250 ns gave 1.63 to 1.81 % for the same codes (scratch runs of codes 17 to 21, 36
 and 37). The runs now count from 80 to 100 ns (commit c4114c0), within 0.06 % of the frequency at
@@ -1068,9 +1070,10 @@ search at each code the trim search can end on (commit d5a2bca,
 ### Model bench: the trim search counted the ring before it settled
 Cause: the model bench's own free-running runs (`measure.divider_frequency`) still counted from 8
 to 18 ns after the searches' runs moved to a later window. At tt code 37 read 0.7605 GHz against code
-38's 0.7460, and code 40 5 % above code 39, so the replayed search could end on code 40 at
-47.45 and 48.0 MHz, where every band counted flat and the path parked with `vco_fail`
-(`lock_time_us` inf, two parked paths; `model` bench at tt, commit d5a2bca).
+38's 0.7460, and code 40 5.5 % above code 39. The replayed search could then end on codes 37 or 40
+at 47.45 MHz and 37, 39 or 40 at 48.0 MHz, and at each frequency one path counted every band flat
+and parked with `vco_fail` (`lock_time_us` inf, two parked paths; `model` bench at tt, commit
+d5a2bca).
 Fix: the model bench counts in the same window (commit 505dd28,
 `test_divider_frequency_is_counted_after_the_ring_settles`). At tt every path then locks, the
 longest in 22.511 us, and so at ss_hot and ff_cold (`model` bench at the three corners, commit
@@ -1505,8 +1508,9 @@ the flag that the plant's rules raise with the divider centred exactly on 16 tim
 The trim search ends on the lowest code whose count reaches 64, and a code one count short reaches
 it by phase. With the plant parameters of commit c4114c0 at ff_cold, 39.9557 MHz lies between code
 20 (8.94 % from half of band 0 at the hold level, beyond the plant's 8.5 % lock range) and code 21
-(7.33 %, inside it), so the search could end on either. It ended on code 20, every band count was
-flat and the logic raised `vco_fail` where the plan asked `band_fail` alone (the logic bench of
+(7.33 %, inside it), so the search could end on either. The logic raised `vco_fail`, which by the
+plant's rules means that the search ended on code 20 and every band count was flat, where the plan
+asked `band_fail` alone (the logic bench of
 the clean-clone CI run of commit fb39c96, one failure in 114 cases).
 Fix: the plan takes every code the search can end on, the codes from the first whose count can
 reach the window to the first that always does, with the window read from the RTL, and accepts
