@@ -56,7 +56,7 @@ mismatch: extract
 # make crossings CROSSING_BENCHES="bias vco ilfd". Each run folder keeps the commit it ran on, so
 # the sources must be committed first. ilfd_alone is the divider's own bench of signoff/ilfd.toml.
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
-CROSSING_BENCHES ?= vco bias tspc16 outbuf pfdcp hold ilfd ilfd_alone ilfd_trim
+CROSSING_BENCHES ?= vco bias tspc16 search_count outbuf pfdcp hold ilfd ilfd_alone ilfd_trim
 crossings: extract
 	git diff --quiet HEAD -- cells layout benches sahclk model signoff || { echo "commit the sources before the crossing runs"; exit 1; }
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
