@@ -18,7 +18,7 @@ OUT = ROOT / "build" / "model-mutants"
 
 # Everything the tests read: the code, the cells and benches they build decks from, the RTL
 # they check against the model, signoff's configuration and the layout's netlist merger
-TREE = ("model", "sahclk", "tests", "rtl", "cells", "benches", "signoff", "layout")
+TREE = ("model", "sahclk", "tests", "rtl", "cells", "benches", "signoff", "layout", "doc")
 
 # The runner's own tests check every mutant against the tree, which the mutant has just changed,
 # so they are left out of the mutated runs

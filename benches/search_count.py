@@ -8,12 +8,6 @@ from pathlib import Path
 
 from sahclk import drift, search_count, spice
 
-REFERENCE_ENDS = (45.8e6, 48.0e6)
-
-
-def label(reference):
-    return f"{reference / 1e6:.1f}".replace(".", "p")
-
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -37,15 +31,6 @@ def main():
     print(f"free_running_code63_ghz = {figures[63]['hertz'] / 1e9:.4f}")
     print(f"divided_highest_ghz = {search_count.divided_highest(figures) / 1e9:.4f}")
     print(f"swing_min_v = {min(entry['swing'] for entry in figures.values()):.4f}")
-
-    # The search's end codes, from fb's counts, only where every code counts right
-    if wrong:
-        print("* the search's end codes are not given, since its counts are not the divider's")
-        return
-    for reference in REFERENCE_ENDS:
-        codes = search_count.searched_codes(figures, reference)
-        print(f"code_low_{label(reference)}mhz = {min(codes)}")
-        print(f"code_high_{label(reference)}mhz = {max(codes)}")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ FIGURES = {
              "start_enable_us", "start_limit_us", "start_enable_ok", "device_voltage_max_v"],
     "tspc16": ["divide_low_ghz", "divide_high_ghz", "divide_failures", "device_voltage_max_v"],
     "search_count": ["miscounted_codes", "free_running_code0_ghz", "free_running_code63_ghz", "divided_highest_ghz",
-                     "swing_min_v", "code_low_45p8mhz", "code_high_45p8mhz", "code_low_48p0mhz", "code_high_48p0mhz"],
+                     "swing_min_v"],
     "outbuf": ["swing_pp_least_v", "swing_pp_largest_v", "device_voltage_max_v"],
     "pfdcp": ["static_phase_error_ps", "spur_dbc", "pump_current_ua", "pump_mismatch_pct", "pfd_device_voltage_max_v",
               "pump_device_voltage_max_v", "device_voltage_max_v"],

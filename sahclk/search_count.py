@@ -1,4 +1,4 @@
-"""The divide-by-16 counting the free-running divider code by code, as the trim search counts it."""
+"""The divide-by-16 counting the free-running divider code by code, in the trim search's state."""
 
 import copy
 import re
@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, waveform
-from .search import reachable_codes
 
 RATIO = 16
 CODES = 64
@@ -16,7 +15,8 @@ CODES = 64
 # The trim code steps through every code in a few sessions at once. Each session's first code is
 # held longer, since the ring, its common-mode loop and the divide-by-16's self-biased input start
 # from presets, and the count is judged from JUDGE_START on. Later codes are one step apart, so the
-# ring moves 1.5 to 2.2 % at each step and its frequency is read from SETTLE after the step.
+# ring moves 1.5 to 2.2 % at each step and its frequency is read from SETTLE after the step. That
+# reading is within about 1 % of the settled frequency that the divider benches read from 80 ns.
 SESSIONS = 4
 FIRST_HOLD = 60e-9
 HOLD = 30e-9
@@ -139,20 +139,6 @@ def divided_highest(figures):
             break
         highest = max(highest, figures[code]["hertz"])
     return highest
-
-
-def searched_codes(figures, reference):
-    """Every code the trim search can end on at a reference, counting fb as the logic does.
-
-    Only where fb counts right at every code is its count the divider's over
-    16, so any code that miscounts raises MeasurementError.
-    """
-    wrong = sorted(code for code, entry in figures.items() if not entry["counted"])
-    if wrong:
-        raise waveform.MeasurementError(f"fb miscounts at codes {wrong}, so the search's counts are not known")
-    if not (np.isfinite(reference) and reference > 0):
-        raise waveform.MeasurementError(f"the reference {reference} is not a frequency")
-    return reachable_codes(lambda code: figures[code]["hertz"] / RATIO / reference)[0]
 
 
 def logic_input(pdk_root):

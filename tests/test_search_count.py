@@ -154,18 +154,6 @@ def test_divided_highest_stops_at_the_first_miscount():
         search_count.divided_highest({code: rising[code] for code in range(63)})
 
 
-def test_searched_codes_replay_the_search_on_fb():
-    reference = 46.9e6
-    # Code 40 runs 0.3 % above 16 times the reference and each code 1 % faster than the one below
-    figures = figures_of(lambda code: 16 * reference * (1.003 + 0.01 * (code - 40)))
-    assert search_count.searched_codes(figures, reference) == [39, 40]
-    assert search_count.searched_codes(figures, reference * 1.05) in ([44, 45], [45], [44])
-    with pytest.raises(MeasurementError):
-        search_count.searched_codes(figures_of(lambda code: 16 * reference, wrong={63}), reference)
-    with pytest.raises(MeasurementError):
-        search_count.searched_codes(figures, float("nan"))
-
-
 def test_logic_input_comes_from_the_kit(tmp_path):
     library = tmp_path / search_count.LOGIC_LIBRARY
     library.parent.mkdir(parents=True)

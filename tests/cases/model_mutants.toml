@@ -417,3 +417,29 @@ name = "band_wait_from_the_plan"
 file = "model/calibration.py"
 find = 'BAND_SETTLE_CYCLES = CONSTANTS["BandSettleCycles"]'
 replace = 'BAND_SETTLE_CYCLES = 32'
+
+# The divide-by-16's count in the divider search
+
+[[mutant]]
+name = "search_count_rising_crossings_only"
+file = "sahclk/search_count.py"
+find = '        kind = max(("rise", "fall"), key=lambda kind: min(distance(kind, first), distance(kind, second)))'
+replace = '        kind = "rise"'
+
+[[mutant]]
+name = "search_count_trailing_stall_ignored"
+file = "sahclk/search_count.py"
+find = '    if np.count_nonzero(rising > marks[-1]) > ratio + 1:'
+replace = '    if False:'
+
+[[mutant]]
+name = "search_count_span_before_judging_counts"
+file = "sahclk/search_count.py"
+find = '        wrong = any(first < end and second > max(start, judge_start) for first, second in spans)'
+replace = '        wrong = any(first < end and second > judge_start for first, second in spans)'
+
+[[mutant]]
+name = "search_count_highest_past_a_miscount"
+file = "sahclk/search_count.py"
+find = '            break'
+replace = '            continue'
