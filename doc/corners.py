@@ -56,7 +56,9 @@ schematics, and the divider is extracted in runs from commit b65469e on, which d
 used. A section whose bench was not run again is carried over from the previous version of this file.
 A blank cell is a figure that the run did not print; `failed` is a run that ended in an error or
 printed no figure (a run that timed out), `unfinished` a run that was still going when this file was
-written, and `not run` a run that is missing.
+written, and `not run` a run that is missing. The `search_count` section counts `fb` against the
+free-running divider at every trim code, and where no code miscounts, the codes of the `ilfd`
+section, replayed on the divider's own frequencies, are those that the logic's search ends on.
 """
 
 

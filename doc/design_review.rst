@@ -12,7 +12,8 @@ those found B1 to B6 in the third. After the divider was drawn, the cells, the m
 RTL and the tests were read again, with the RTL timed at three sky130hd corners and single-line
 mutants run against the logic bench and the tests, which gave D16 to D26 in the fourth table.
 Later reviews of the bias over temperature and of the quadrature plan gave D27 to D36, and a
-review of the divider's trim, start-up and jitter gave D37 to D40. They are listed with the work
+review of the divider's trim, start-up and jitter gave D37 to D40, and the divider search's own
+state gave D41. They are listed with the work
 they belong to and are not built yet unless a row says so.
 
 .. list-table::
@@ -357,7 +358,7 @@ The fourth holds the findings from the review of the drawn divider.
 
 The bias over temperature and the quadrature and drawn-oscillator plans were reviewed after that,
 which gave D27 to D36, and the divider's trim span, start-up and jitter after them, which gave D37
-to D40. Several belong to work not yet built, and their rows name the entry of
+to D40. D41 came from a run of the divider search's own state. Several belong to work not yet built, and their rows name the entry of
 ``signoff/pending`` that holds them until it is.
 
 .. list-table::
@@ -439,3 +440,8 @@ to D40. Several belong to work not yet built, and their rows name the entry of
      - minor
      - The comment in ``cells/tspc16.spice`` now gives about 900 ohm (300 of head, 600 of body) and 1.05 kohm at ss_hot. The benches always simulated the kit's model, so no figure changes.
      - ``tspc16`` bench at ss_cold and the other three crossings: every input from 0.4 to 1.4 GHz divided with no failure, the largest device voltage 1.77 V at ss_cold and 1.94 V with ff devices at 1.89 V (commit bec671b, ``doc/corners.md``).
+   * - D41
+     - fb miscounted the free-running divider (0.42 V) with ss devices at 1.71 V and -40 C.
+     - serious
+     - Low-threshold gain inverters, longer latch.
+     - ``search_count`` bench, rows ``divider_search_count`` and ``divider_search_count_cold``: no code miscounted (commit 88da1a7).

@@ -88,7 +88,7 @@ CI run of commit 22cbe96).
 | `loopfilter` | schematic, R2 1.75 kohm, C2 250 pF | `pfdcp`, `model` | yes | not drawn |
 | `vco`, `coil` | schematic (the coil is a pi model), tail set by an amplitude loop, varactor wells behind 500 ohm from a decoupled control pin | `vco` | yes (behavioural in the settling run) | not drawn |
 | `ilfd` | ring of CML latches with its swing held, drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, `ilfd_trim`, `ilfd_drift`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 13,020 um2 |
-| `tspc16` | schematic | `tspc16` | yes (behavioural in the settling run) | not drawn |
+| `tspc16` | schematic, low-threshold input stage | `tspc16`, `search_count` (counting the free-running divider) | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
 | `quadbuf` | not built | | | |
 | logic | SystemVerilog in `rtl/` | `logic` (cocotb in Icarus), `flow` (the stock OpenROAD flow) | no (the bench closes its loops around the plant) | placed and routed by the `flow` bench, 14,882 um2 of cells; the flow's LVS is not run |

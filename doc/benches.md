@@ -64,6 +64,28 @@ line's error at that count in mV and in band counts, the time to settle within a
 and the step when hold is released. The worst error over the three corners and four crossings is
 0.45 mV, 0.011 of a count, at ss_cold (runs of commit 137a70e, schematic).
 
+## The divider search's count
+
+The trim search counts `fb`, and during the search the divider free-runs at 0.36 to 0.46 V
+differential peak, far less than the `tspc16` bench's 0.8 V a side. The `search_count` bench puts
+the blocks in the search's own state: the oscillator off with the tank at vdd through the coil,
+the bias and injection gate on, the control line held and the detector in reset, with `fb`
+loaded by its 20 fF route, the detector and one sky130_fd_sc_hd inv_1 for the logic. The trim
+steps through all 64 codes in four sessions run at once (60 ns for a session's first code, 30 ns
+for each later one), and every `fb` period from 40 ns on must hold exactly 16 periods of the
+extracted divider, counted on its rising or falling crossings, whichever lie farther from the
+`fb` edges. `fb` may not stand still longer than that either. `miscounted_codes` is the number of
+codes whose hold overlaps a wrong period, and `divided_highest_ghz` the highest free-running
+frequency up to which every code counts right.
+
+Where every code counts right, the logic's count is the divider's over 16, so the search codes of
+the `ilfd` bench, replayed on the divider's own frequencies, are the codes the logic ends on. The
+row `divider_search_count` runs at the three corners, and `divider_search_count_cold` at ss_hot's
+devices, supply and passives at -40 C, the crossing where the old input stage failed
+(`signoff sim signoff/sahclk.toml search_count --corner ss_hot --samples 0` runs both there).
+The sweep's frequencies are read 10 to 30 ns after each one-code step and lie within about 1 % of
+the settled ones.
+
 ## Planted faults
 
 Each configuration's `[[fault]]` entries apply a deliberate test bug to a copy of the project and
@@ -106,5 +128,5 @@ In the clean-clone CI run of commit 27679b8 on 8 cores
 `signoff/sahclk.toml` took 32 minutes, its three planted faults 14, `signoff/ilfd.toml` 4, and the
 whole run 51. On one thread outside CI `vco` takes 9 to 12 minutes, `hold` about 1, `bias` and
 `outbuf` 2 to 6, `tspc16` and `pfdcp` about 10, `ilfd` about 15, `ilfd_drift` 10 with three ngspice
-runs, and `logic` 2 to 3. `make mismatch` takes about an hour on one core, and
+runs, `search_count` 7 to 9 with four, and `logic` 2 to 3. `make mismatch` takes about an hour on one core, and
 `make logic-parameters` about 35 minutes a corner.

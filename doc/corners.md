@@ -7,7 +7,9 @@ schematics, and the divider is extracted in runs from commit b65469e on, which d
 used. A section whose bench was not run again is carried over from the previous version of this file.
 A blank cell is a figure that the run did not print; `failed` is a run that ended in an error or
 printed no figure (a run that timed out), `unfinished` a run that was still going when this file was
-written, and `not run` a run that is missing.
+written, and `not run` a run that is missing. The `search_count` section counts `fb` against the
+free-running divider at every trim code, and where no code miscounts, the codes of the `ilfd`
+section, replayed on the divider's own frequencies, are those that the logic's search ends on.
 
 
 | Corner | Devices, supply, temperature, passives, reference |
@@ -53,14 +55,26 @@ Runs of commit d5a2bca.
 
 ## tspc16
 
-Runs of commit bec671b.
+Runs of commit 88da1a7.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | divide_low_ghz | 0.400 | 0.400 | 0.400 | 0.400 |
 | divide_high_ghz | 1.400 | 1.400 | 1.400 | 1.400 |
 | divide_failures | 0 | 0 | 0 | 0 |
-| device_voltage_max_v | 1.7724 | 1.7476 | 1.7483 | 1.9402 |
+| device_voltage_max_v | 1.7762 | 1.7476 | 1.7480 | 1.9416 |
+
+## search_count
+
+Runs of commit 88da1a7.
+
+| Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| miscounted_codes | 0 | 0 | 0 | 0 |
+| free_running_code0_ghz | 0.3568 | 0.4338 | 0.3658 | 0.4294 |
+| free_running_code63_ghz | 1.0750 | 1.2220 | 1.0278 | 1.3278 |
+| divided_highest_ghz | 1.0750 | 1.2220 | 1.0278 | 1.3278 |
+| swing_min_v | 0.4170 | 0.3133 | 0.3504 | 0.4348 |
 
 ## outbuf
 
@@ -116,21 +130,21 @@ Runs of commit c4114c0.
 
 ## ilfd
 
-Runs of commit d5a2bca.
+Runs of commit 88da1a7.
 
 | Figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| code_low_45p8mhz | 41 | 31 | 42 | 29 |
-| code_high_48p0mhz | 44 | 35 | 46 | 33 |
-| free_running_code0_ghz | 0.3529 | 0.4350 | 0.3668 | 0.4317 |
-| free_running_code63_ghz | 1.0677 | 1.2303 | 1.0380 | 1.3395 |
+| code_low_45p8mhz | 41 | 31 | 42 | 30 |
+| code_high_48p0mhz | 45 | 35 | 46 | 33 |
+| free_running_code0_ghz | 0.3545 | 0.4331 | 0.3648 | 0.4276 |
+| free_running_code63_ghz | 1.0749 | 1.2285 | 1.0354 | 1.3303 |
 | lock_low_ghz | 1.3484 | 1.3484 | 1.3484 | 1.3484 |
 | lock_high_ghz | 1.6589 | 1.6589 | 1.6589 | 1.6589 |
 | lock_excess_pct | 8.000 | 8.000 | 8.000 | 8.000 |
-| tank_swing_min_v | 1.0077 | 1.1414 | 1.2433 | 1.0777 |
+| tank_swing_min_v | 1.0077 | 1.1414 | 1.2434 | 1.0777 |
 | tank_swing_max_v | 1.1800 | 1.2347 | 1.3301 | 1.1932 |
-| bias_slope_ps_per_pct | -3.7275 | -4.3928 | -3.7913 | -3.2407 |
-| device_voltage_max_v | 1.7135 | 1.7114 | 1.7125 | 1.8935 |
+| bias_slope_ps_per_pct | -3.7275 | -4.3928 | -3.7913 | -3.2064 |
+| device_voltage_max_v | 1.7136 | 1.7115 | 1.7125 | 1.8936 |
 
 ## ilfd_alone
 

@@ -210,7 +210,10 @@ swing, so its lock range and trim span keep their size at every corner and cross
 (`doc/divider.md`). The specification's corners are not its whole range. At its crossings (slow devices and cold,
 fast devices hot at low supply, passives against transistors) some blocks miss their plan
 targets, and `doc/corners.md` records each run. These misses stand in `signoff/pending` with
-their figures, and the section on open items below lists them.
+their figures, and the section on open items below lists them. With ss devices at 1.71 V and
+-40 C the divider search, counting `fb`, ends on codes 41 to 42 at 45.8 MHz and 44 to 45 at
+48.0 MHz, and the divider stays locked 8 % past both ends of the channel there (`search_count` and
+`ilfd` benches of commit 88da1a7, extracted divider).
 
 ## Power
 
@@ -248,7 +251,7 @@ come from the logic plant parameters (`make logic-parameters`), and the bias fig
 | Output buffer, least differential peak-to-peak at 0.25 pF a side (V), `vco` bench | 1.33 | 1.21 | 1.38 | at least 0.8 |
 | Control voltage at lock over channels (V), `model` bench | 0.70 to 0.89 | 0.65 to 0.86 | 0.77 to 0.93 | inside 0.4 to 1.3 |
 | Oscillator after `vco_en`, wait to an eighth of a band count (us), `model` bench | 0.09 | 0.09 | 0.09 | under the logic's 48 cycles |
-| Divider codes searched at 45.8 and 48.0 MHz, `ilfd` bench, extracted | 36 to 37, 38 to 39 | 44, 46 to 47 | 28 to 29, 31 to 32 | |
+| Divider codes searched at 45.8 and 48.0 MHz, `ilfd` bench's replay of the search, extracted (`fb` counts the divider exactly at every code, `search_count` bench) | 36 to 37, 38 to 39 | 44, 46 to 47 | 28 to 29, 31 to 32 | |
 | Divider free-running at codes 0 and 63 (GHz), `ilfd` bench, extracted | 0.3940, 1.1742 | 0.3547, 1.0106 | 0.4400, 1.3631 | |
 | Divider current at its searched code (mA), `ilfd` bench, extracted | 1.37 | 1.30 | 1.44 | 2.5 |
 | Divider trim steps over all 64 codes (%), plant parameters of commit c4114c0, extracted | 1.52 to 1.93 | 1.31 to 2.19 | 1.75 to 1.91 | at most 2.5, none backwards |
@@ -256,7 +259,8 @@ come from the logic plant parameters (`make logic-parameters`), and the bias fig
 | Bias outputs `iref_cp`, `iref_vco`, `iref_ilfd`, `iref_buf` (uA), `bias` bench of commit bec671b | 20.0, 49.2, 63.9, 20.0 | 17.1, 53.3, 58.4, 17.1 | 23.7, 47.9, 69.3, 23.7 | |
 | Bias start after an enable toggle (us), same runs | 0.34 | 0.43 | 0.26 | under 48 reference cycles, 1.00 to 1.05 |
 | Largest device voltage: `vco`, `ilfd`, `pfdcp` benches (V) | 1.78, 1.81, 2.16 | 1.70, 1.71, 2.01 | 1.89, 1.89, 2.29 | at most 1.95 |
-| Divide-by-16, highest input divided (GHz), `tspc16` bench of commit af9761f | 1.4 | 1.4 | 1.4 | 1.4 |
+| Divide-by-16, highest input divided, driven by the free-running divide-by-2 at every trim code (0.36 to 0.43 V differential peak), every code below it counted right (GHz), `search_count` bench of commit 88da1a7, extracted | 1.169 | 1.002 | 1.359 | the divider's whole free-running range |
+| Divide-by-16, highest input divided with 0.8 V a side through 200 ohm, the divide-by-2's swing in lock (GHz), `tspc16` bench of commit 88da1a7 | 1.4 | 1.4 | 1.4 | 1.4 |
 
 ## Logic implementation
 

@@ -74,6 +74,7 @@ not binding. `doc/ilfd_layout.png` is drawn from the GDS by `doc/plots/layout.py
 | `ilfd` | `signoff/ilfd.toml` | The extracted cell alone, fed the bias cell's current at the corner, loaded by the TSPC input and the route, driven at 0.9 and 1.5 V differential peak through the tank's resistance and walked 15 % past each end of the channel |
 | `ilfd_trim` | `signoff/sahclk.toml` | Codes 0 and 63 free-running in one ngspice session on the bias cell, nominal and over 20 mismatch samples. `cover_pct` is the lesser of code 63's margin over 768 MHz and code 0's margin under 732.8 MHz |
 | `ilfd_drift` | `signoff/sahclk.toml` | The search at one temperature end and the lock range at the other (below) |
+| `search_count` | `signoff/sahclk.toml` | The search's own state with the trim stepped through all 64 codes, and `fb` from the divide-by-16 counted against the free-running divider (`doc/benches.md`) |
 
 Every free-running run counts the ring from 80 to 100 ns. Once the ring starts, its common-mode
 loop moves `vbp` about 25 mV within 10 ns, and the injector gates follow through their bias
