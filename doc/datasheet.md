@@ -93,7 +93,9 @@ steps of 64 cycles on the trim code, a seventh count at an end code), a wait for
 acquisition (256 cycles) and lock detection (two good 32-cycle windows, each with an exact count
 and `phase_ok` on every cycle). When the three band counts are flat, bands 0 and 7 are counted as
 well. Two bad windows in a row are a loss of lock and rerun the calibrations when `auto_relock` is
-set. A watchdog clocked by `fb` clears `locked` after eight `fb` cycles without a reference edge.
+set. A watchdog clocked by `fb` clears `locked` 12 or 13 `fb` cycles after the last reference
+edge. Three flops bring the reference's Gray count into the `fb` domain, the watchdog then waits
+eight cycles in which that count does not move, and `locked`'s own flop takes one more.
 
 The reference domain takes its first sample of the Gray count on the falling edge of `ref`, half a
 period away from the locked `fb` edges, and its second sample and the count's difference on rising
@@ -102,7 +104,7 @@ edge and is taken once a cycle on the falling edge. Each clock domain releases i
 its own two-flop synchroniser, so the `fb` domain leaves reset only once `fb` runs. The `locked`
 output is a flop of the `fb` domain, since `fb` keeps running when the reference stops: it rises
 three `fb` cycles after the sequencer's lock, falls at once when the sequencer drops it, and falls
-on the `fb` edge after the watchdog fires. `STATUS.locked` is the reference domain's view of it.
+through the watchdog when the reference stops. `STATUS.locked` is the reference domain's view of it.
 
 An acquisition that times out on a middle band reruns both searches, and after three timeouts in
 a row the loop parks with `acquire_fail`. One that times out on an end band parks at once with
