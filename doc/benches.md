@@ -66,7 +66,7 @@ and the step when hold is released. The worst error over the three corners and f
 
 ## The divider search's count
 
-The trim search counts `fb`, and during the search the divider free-runs at 0.36 to 0.46 V
+The trim search counts `fb`, and during the search the divider free-runs at 0.31 to 0.46 V
 differential peak, far less than the `tspc16` bench's 0.8 V a side. The `search_count` bench puts
 the blocks in the search's own state: the oscillator off with the tank at vdd through the coil,
 the bias and injection gate on, the control line held and the detector in reset, with `fb`

@@ -124,7 +124,7 @@ The failure flags mean:
 The logic has no yardstick but the reference, so "a reference outside the range" means one outside
 the oscillator's reach, about 40.5 to 53.2 MHz at tt (band 0 at 0.4 V and band 7 at 1.3 V, over
 32, from the logic bench's plant parameters, measured on the schematic blocks and the extracted
-divider of commit c4114c0). A reference inside that reach but outside 45.8 to 48.0 MHz locks with
+divider of commit 88da1a7). A reference inside that reach but outside 45.8 to 48.0 MHz locks with
 no flag wherever the divider centres on it and a band pulls it in, and may otherwise park with a
 flag. In the `reference_48p5mhz` case of the logic bench (clean-clone CI run of commit 27679b8),
 48.5 MHz locks unflagged at ff_cold, parks with `band_fail` on band 0 at tt and with `vco_fail` at
@@ -256,12 +256,12 @@ come from the logic plant parameters (`make logic-parameters`), and the bias fig
 | Divider codes searched at 45.8 and 48.0 MHz, `ilfd` bench's replay of the search, extracted (`fb` counts the divider exactly at every code, `search_count` bench) | 36 to 37, 38 to 39 | 44, 46 to 47 | 28 to 29, 31 to 32 | |
 | Divider free-running at codes 0 and 63 (GHz), `ilfd` bench, extracted | 0.3940, 1.1742 | 0.3547, 1.0106 | 0.4400, 1.3631 | |
 | Divider current at its searched code (mA), `ilfd` bench, extracted | 1.37 | 1.30 | 1.44 | 2.5 |
-| Divider trim steps over all 64 codes (%), plant parameters of commit c4114c0, extracted | 1.52 to 1.93 | 1.31 to 2.19 | 1.75 to 1.91 | at most 2.5, none backwards |
+| Divider trim steps over all 64 codes (%), plant parameters measured on the cells of commit 88da1a7, extracted | 1.51 to 1.93 | 1.31 to 2.18 | 1.75 to 1.92 | at most 2.5, none backwards |
 | Divider lock phase against its bias (ps for 1 %), `ilfd` bench, extracted | -3.86 | -4.33 | -2.96 | |
 | Bias outputs `iref_cp`, `iref_vco`, `iref_ilfd`, `iref_buf` (uA), `bias` bench of commit bec671b | 20.0, 49.2, 63.9, 20.0 | 17.1, 53.3, 58.4, 17.1 | 23.7, 47.9, 69.3, 23.7 | |
 | Bias start after an enable toggle (us), same runs | 0.34 | 0.43 | 0.26 | under 48 reference cycles, 1.00 to 1.05 |
 | Largest device voltage: `vco`, `ilfd`, `pfdcp` benches (V) | 1.78, 1.81, 2.16 | 1.70, 1.71, 2.01 | 1.89, 1.89, 2.29 | at most 1.95 |
-| Divide-by-16, highest input divided, driven by the free-running divide-by-2 at every trim code (0.36 to 0.43 V differential peak), every code below it counted right (GHz), `search_count` bench of commit 88da1a7, extracted | 1.169 | 1.002 | 1.359 | the divider's whole free-running range |
+| Divide-by-16, highest input divided, driven by the free-running divide-by-2 at every trim code (least swing 0.36 to 0.43 V differential peak), every code below it counted right (GHz), `search_count` bench of commit 88da1a7, extracted | 1.169 | 1.002 | 1.359 | the divider's whole free-running range |
 | Divide-by-16, highest input divided with 0.8 V a side through 200 ohm, the divide-by-2's swing in lock (GHz), `tspc16` bench of commit 88da1a7 | 1.4 | 1.4 | 1.4 | 1.4 |
 
 ## Logic implementation

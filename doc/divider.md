@@ -83,10 +83,10 @@ count reads adjacent codes up to 1 % off their settled step.
 
 ## Trim steps
 
-The logic plant parameters (`make logic-parameters`, commit c4114c0) hold the free-running frequency
-at all 64 codes at tt, ss_hot and ff_cold. Code 63 over code 0 is 2.98, 2.85 and 3.10, and the
-steps between adjacent codes run 1.52 to 1.93 % at tt, 1.31 to 2.19 % at ss_hot and 1.75 to
-1.91 % at ff_cold, none backwards and none over 2.5 %. Near the channel's codes (37 to 39 at tt, 44
+The logic plant parameters (`make logic-parameters` on the cells of commit 88da1a7) hold the
+free-running frequency at all 64 codes at tt, ss_hot and ff_cold. Code 63 over code 0 is 2.98, 2.85
+and 3.10, and the steps between adjacent codes run 1.51 to 1.93 % at tt, 1.31 to 2.18 % at ss_hot
+and 1.75 to 1.92 % at ff_cold, none backwards and none over 2.5 %. Near the channel's codes (37 to 39 at tt, 44
 to 47 at ss_hot and 29 to 32 at ff_cold, three either side) they run 1.55 to 1.78 %.
 
 ## Drift over temperature
