@@ -17,6 +17,7 @@ SOURCES = {
     "loop": "`loop` bench, transistors (divider extracted)",
     "logic": "`logic` bench, RTL in Icarus",
     "flow": "`flow` bench, the logic's routed layout",
+    "search_count": "`search_count` bench, extracted divider with the schematic blocks of the search",
     # Rows whose source differs from the rest of their bench's, by row name
     "power": "`model` bench, supply currents of the schematic blocks with the divider extracted",
 }

@@ -12,7 +12,7 @@ from . import loop, waveform
 RATIO = 16
 CODES = 64
 
-# The trim code steps through every code in a few sessions at once. Each session's first code is
+# The trim code steps through every code in a few sessions. Each session's first code is
 # held longer, since the ring, its common-mode loop and the divide-by-16's self-biased input start
 # from presets, and the count is judged from JUDGE_START on. Later codes are one step apart, so the
 # ring moves 1.5 to 2.2 % at each step and its frequency is read from SETTLE after the step. That
@@ -31,8 +31,9 @@ LOGIC_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 PROBES = ["v(divp)", "v(divn)", "v(fb)"]
 
-# ngspice runs at a time, each on one thread
-WORKERS = 4
+# ngspice runs at a time, each on one thread. Signoff gives a bench run one core, and four at once
+# slowed the loop bench that ran beside them from 12 to 16 minutes to 23 to 25.
+WORKERS = 1
 
 
 def schedule(codes, first=FIRST_HOLD, hold=HOLD):
@@ -175,7 +176,7 @@ def sessions(codes=range(CODES), count=SESSIONS):
 
 
 def sweep(corner, pdk_root, workers=WORKERS):
-    """Figures of every code, its sessions run at once, each in a folder of its own."""
+    """Figures of every code, WORKERS sessions at a time, each in a folder of its own."""
     def run(chosen):
         entries = schedule(chosen)
         session = copy.copy(corner)

@@ -27,14 +27,13 @@ the registers. It runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C.
 
 ## Results
 
-Every row below comes from the clean-clone CI run of commit 27679b8 (`.ci/run`, empty HOME, the
-locked files beside it, 51 minutes). It ended SIGNOFF PASS for `signoff/ilfd.toml` and
+Every row below comes from the clean-clone CI run of commit c3cae2d (`.ci/run`, empty HOME, the
+locked files beside it, 56 minutes). It ended SIGNOFF PASS for `signoff/ilfd.toml` and
 SIGNOFF OPEN for `signoff/sahclk.toml`: every built row was met and the three planted faults were
 caught, and the quadrature rows, whose output is not built yet, stand in `signoff/pending`. The
-`ilfd`, `ilfd_trim`, `model` and `loop` benches simulate the extracted divider with every other
+`ilfd`, `ilfd_trim`, `search_count`, `model` and `loop` benches simulate the extracted divider with every other
 block on its schematic, and the loop model is fitted to the same blocks. `doc/datasheet.md` gives
-the same rows with their margins. The commits after 27679b8 change only documents and the reasons
-written in `signoff/pending`.
+the same rows with their margins.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
@@ -50,13 +49,13 @@ written in `signoff/pending`.
 | Reference spur (dBc) | at most -40 (stretch -45) | -71.44 | -77.58 | -70.73 | `pfdcp` bench with the `vco` gain, schematic | met, stretch met |
 | Loop bandwidth, least (MHz) | at least 1.5 | 2.10 | 2.31 | 1.92 | `model` bench, model | met |
 | Loop bandwidth, largest (MHz) | at most 4 | 2.40 | 2.62 | 2.21 | `model` bench, model | met |
-| Phase margin, least (degrees) | at least 50 | 55.67 | 54.56 | 54.76 | `model` bench, model | met |
+| Phase margin, least (degrees) | at least 50 | 55.64 | 54.51 | 54.75 | `model` bench, model | met |
 | Lock time from enable, worst channel and path (us) | at most 30 | 22.5 | 22.5 | 22.5 | `model` bench, model of every path of the sequencer | met |
-| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.90 |  |  | `model` bench, model with simulated device noise | met, stretch met |
+| Random jitter, 10 kHz to 20 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.79 |  |  | `model` bench, model with simulated device noise | met, stretch met |
 | Power (mW) | at most 36 | 22.4 |  |  | `model` bench, block currents with the divider extracted | met |
-| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 30.55 | 26.33 | 31.86 | `loop` bench, ten cycles on transistors, extracted divider | met |
+| Transistor loop, largest edge error over ten cycles (ps) | at most 100 | 29.81 | 26.48 | 31.92 | `loop` bench, ten cycles on transistors, extracted divider | met |
 | Settling time, settling run against the model (%) | at most 20 | 8.11 | 0.00 | 8.11 | `loop` bench settling run, extracted divider, and model | met |
-| Overshoot, settling run against the model (%) | at most 20 | 6.38 | 4.75 | 5.37 | `loop` bench settling run, extracted divider, and model | met |
+| Overshoot, settling run against the model (%) | at most 20 | 6.35 | 4.80 | 5.75 | `loop` bench settling run, extracted divider, and model | met |
 | Logic bench failures | 0 | 0 |  |  | `logic` bench, RTL in Icarus with the plant | met |
 | Unknown outputs after reset | 0 | 0 |  |  | `logic` bench, RTL in Icarus | met |
 | Logic's routing and antenna violations | 0 | 0 |  |  | `flow` bench, the logic's routed layout | met |
@@ -64,6 +63,8 @@ written in `signoff/pending`.
 | Logic's hold slack at the slow corner (ns) | at least 0 | 0.233 |  |  | `flow` bench, same run | met |
 | Logic's setup slack at the fast corner (ns) | at least 0 | 5.079 |  |  | `flow` bench, same run | met |
 | Logic's hold slack at the fast corner (ns) | at least 0 | 0.161 |  |  | `flow` bench, same run | met |
+| Trim codes at which `fb` miscounts the free-running divider | 0 | 0 | 0 | 0 | `search_count` bench, extracted divider in the search's state | met |
+| The same with ss devices at 1.71 V and -40 C | 0 | | 0 | | `search_count` bench at ss_hot's devices, supply and passives at -40 C | met |
 | Quadrature phase error, duty cycle | | | | | not built | not built |
 
 The divider's lock edges are walked from the channel outward, to 8 % past each end in the loop and
@@ -73,10 +74,10 @@ trim range is tightest. The quadrature rows are not built and have no figures.
 
 Jitter at tt by source, in ps rms (`model` bench of the same run, model with simulated device
 noise): detector and pump with their input buffers 0.30, filter resistors 0.11, oscillator 0.11,
-dividers 0.78, bias 0.08, the divide-by-2's bias acting through its lock phase 0.28, output buffer
-0.03, 0.90 in all. A typical 48 MHz crystal oscillator would add 0.21 ps beside it. The dividers'
-share was 0.54 ps on the earlier ring, whose swing was left to its loads' thresholds (clean-clone
-CI run of commit 22cbe96).
+dividers 0.64, bias 0.08, the divide-by-2's bias acting through its lock phase 0.29, output buffer
+0.03, 0.79 in all. A typical 48 MHz crystal oscillator would add 0.21 ps beside it. The dividers'
+share fell from 0.78 ps when the divide-by-16's gain inverters moved to low-threshold devices
+(clean-clone CI run of commit 27679b8).
 
 ## Status
 

@@ -71,8 +71,8 @@ differential peak, far less than the `tspc16` bench's 0.8 V a side. The `search_
 the blocks in the search's own state: the oscillator off with the tank at vdd through the coil,
 the bias and injection gate on, the control line held and the detector in reset, with `fb`
 loaded by its 20 fF route, the detector and one sky130_fd_sc_hd inv_1 for the logic. The trim
-steps through all 64 codes in four sessions run at once (60 ns for a session's first code, 30 ns
-for each later one), and every `fb` period from 40 ns on must hold exactly 16 periods of the
+steps through all 64 codes in four sessions, one after another on one core (60 ns for a session's
+first code, 30 ns for each later one), and every `fb` period from 40 ns on must hold exactly 16 periods of the
 extracted divider, counted on its rising or falling crossings, whichever lie farther from the
 `fb` edges. `fb` may not stand still longer than that either. `miscounted_codes` is the number of
 codes whose hold overlaps a wrong period, and `divided_highest_ghz` the highest free-running

@@ -78,7 +78,7 @@ With the oscillator off, the injection gate sits at its working bias, so the rin
 with the load it has in operation.
 
 The model replays every path of this sequence on the fitted blocks at each corner
-(`doc/lock_sequence.png`). In the clean-clone CI run of commit 27679b8 every channel at every corner
+(`doc/lock_sequence.png`). In the clean-clone CI run of commit c3cae2d every channel at every corner
 took the plain path, with no confirming count, no flat counts and lock on the first acquisition,
 and the longest took 1031 cycles, 22.5 us at 45.8 MHz (model). A path with a confirming count,
 flat counts and a whole acquisition would take 1491 cycles, 32.6 us, over the specification's
@@ -126,9 +126,8 @@ the oscillator's reach, about 40.5 to 53.2 MHz at tt (band 0 at 0.4 V and band 7
 32, from the logic bench's plant parameters, measured on the schematic blocks and the extracted
 divider of commit 88da1a7). A reference inside that reach but outside 45.8 to 48.0 MHz locks with
 no flag wherever the divider centres on it and a band pulls it in, and may otherwise park with a
-flag. In the `reference_48p5mhz` case of the logic bench (clean-clone CI run of commit 27679b8),
-48.5 MHz locks unflagged at ff_cold, parks with `band_fail` on band 0 at tt and with `vco_fail` at
-ss_hot. The case accepts a lock with no flag or a park with one flag.
+flag. In the `reference_48p5mhz` case of the logic bench (clean-clone CI run of commit c3cae2d),
+48.5 MHz locks unflagged at tt and ff_cold and parks with `vco_fail` at ss_hot. The case accepts a lock with no flag or a park with one flag.
 
 ## Registers
 
@@ -154,7 +153,7 @@ every band, channel and control point that it runs, and the margin is the least 
 corners, in the row's unit. Rows held at tt alone are specified there. The logic's and the flow's
 benches run once, the flow at its own slow and fast library corners, so their rows stand under
 tt. The table is written by `doc/datasheet.py` from the `spec/values.csv` of both configurations
-in the clean-clone CI run of commit 27679b8. That run ended SIGNOFF PASS for `signoff/ilfd.toml`,
+in the clean-clone CI run of commit c3cae2d. That run ended SIGNOFF PASS for `signoff/ilfd.toml`,
 and in `signoff/sahclk.toml` every built row was met, the quadrature rows not being built yet. The
 power table, the other figures and the plots below come from the same run unless they name
 another.
@@ -162,39 +161,41 @@ another.
 <!-- rows: start -->
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.299 | 1.281 | 1.319 | 0.1461 GHz | `vco` bench, schematic, clean-clone CI run of commit 27679b8 |
-| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.706 | 1.694 | 1.703 | 0.1582 GHz | `vco` bench, schematic, clean-clone CI run of commit 27679b8 |
-| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 9.13 | 7.842 | 9.396 | 7.842 % | `vco` bench, schematic, clean-clone CI run of commit 27679b8 |
-| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.348 | 1.348 | 1.348 | 0.1025 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit 27679b8 |
-| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.659 | 1.659 | 1.659 | 0.1075 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit 27679b8 |
-| Least margin of the divider's free-running range beyond what the reference range needs, code 63 over 768 MHz and code 0 under 732.8 MHz, nominal and in the mismatch run (extracted divider on its bias cell) (`ilfd_trim_cover_mismatch`) | at least 2 % |  | 19.6 | 37.01 | 17.6 % | `ilfd_trim` bench, clean-clone CI run of commit 27679b8, worst of 20 mismatch samples |
-| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 7.06 | 20.99 | 8.54 | 29.01 ps | `pfdcp` bench, schematic, clean-clone CI run of commit 27679b8 |
-| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps | 39.45 |  |  | 10.55 ps | `pfdcp` bench, schematic, clean-clone CI run of commit 27679b8, worst of 20 mismatch samples |
-| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -71.44 | -77.58 | -70.73 | 30.73 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit 27679b8 |
-| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -71.44 | -77.58 | -70.73 | 25.73 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit 27679b8 |
-| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 2.105 | 2.312 | 1.915 | 0.4151 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
-| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.398 | 2.618 | 2.213 | 1.382 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
-| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 55.67 | 54.56 | 54.76 | 4.56 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
-| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.51 | 22.51 | 7.489 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
-| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.9042 |  |  | 0.5958 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
-| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.9042 |  |  | 0.2958 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit 27679b8 |
-| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 22.39 |  |  | 13.61 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit 27679b8 |
-| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 30.55 |  |  | 69.45 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 27679b8 |
-| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 30.55 | 26.33 | 31.86 | 68.14 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 27679b8 |
-| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 8.11 | 0 | 8.11 | 11.89 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 27679b8 |
-| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 6.38 | 4.75 | 5.37 | 13.62 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit 27679b8 |
-| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit 27679b8 |
-| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit 27679b8 |
-| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit 27679b8 |
-| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 0.6822 |  |  | 0.6822 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 27679b8 |
-| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.2334 |  |  | 0.2334 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 27679b8 |
-| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.079 |  |  | 5.079 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 27679b8 |
-| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1609 |  |  | 0.1609 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit 27679b8 |
-| Largest departure from 90 degrees between the I and Q clocks at the converter's inputs, at both channel ends with the searched trim code (extracted divider, quadrature buffers loaded by the converter) (`quadrature_phase_error`) | at most 2 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 27679b8 |
-| Largest departure from 90 degrees between the I and Q clocks in the mismatch run (`quadrature_phase_error_mismatch`) | at most 3 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 27679b8, worst of 20 mismatch samples |
-| I/Q phase error, stretch goal (`quadrature_phase_error_stretch`, stretch) | at most 1 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 27679b8 |
-| Largest departure of either quadrature clock's duty cycle from 50 %, in percentage points, at both channel ends (`quadrature_duty_error`) | at most 2 % |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit 27679b8 |
-| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 12.49 | 15 | 11.49 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit 27679b8 |
+| Lowest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_low`) | at most 1.4656 GHz | 1.299 | 1.281 | 1.319 | 0.1461 GHz | `vco` bench, schematic, clean-clone CI run of commit c3cae2d |
+| Highest frequency covered, control 0.4 to 1.3 V (transistors, oscillator bench) (`vco_range_high`) | at least 1.536 GHz | 1.706 | 1.694 | 1.703 | 0.1582 GHz | `vco` bench, schematic, clean-clone CI run of commit c3cae2d |
+| Smallest overlap of adjacent bands, as a share of frequency (transistors, oscillator bench) (`vco_band_overlap`) | at least 0 % | 9.13 | 7.842 | 9.396 | 7.842 % | `vco` bench, schematic, clean-clone CI run of commit c3cae2d |
+| Lowest input that stays locked at the searched trim code, 1% below 1.4656 GHz (divider bench) (`ilfd_lock_low`) | at most 1.4509 GHz | 1.348 | 1.348 | 1.348 | 0.1025 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit c3cae2d |
+| Highest input that stays locked at the searched trim code, 1% above 1.536 GHz (divider bench) (`ilfd_lock_high`) | at least 1.5514 GHz | 1.659 | 1.659 | 1.659 | 0.1075 GHz | `ilfd` bench, extracted divider in the loop's blocks, clean-clone CI run of commit c3cae2d |
+| Least margin of the divider's free-running range beyond what the reference range needs, code 63 over 768 MHz and code 0 under 732.8 MHz, nominal and in the mismatch run (extracted divider on its bias cell) (`ilfd_trim_cover_mismatch`) | at least 2 % |  | 19.6 | 37.01 | 17.6 % | `ilfd_trim` bench, clean-clone CI run of commit c3cae2d, worst of 20 mismatch samples |
+| Static phase error, untrimmed, worst over the control window (transistors, detector and pump bench) (`static_phase_error`) | at most 50 ps | 7.06 | 20.99 | 8.54 | 29.01 ps | `pfdcp` bench, schematic, clean-clone CI run of commit c3cae2d |
+| Static phase error in the mismatch run (transistors, detector and pump bench) (`static_phase_error_mismatch`) | at most 50 ps | 39.45 |  |  | 10.55 ps | `pfdcp` bench, schematic, clean-clone CI run of commit c3cae2d, worst of 20 mismatch samples |
+| Reference spur, from control ripple and the oscillator's gain (transistors, detector and pump bench) (`reference_spur`) | at most -40 dBc | -71.44 | -77.58 | -70.73 | 30.73 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit c3cae2d |
+| Reference spur, stretch goal (`reference_spur_stretch`, stretch) | at most -45 dBc | -71.44 | -77.58 | -70.73 | 25.73 dBc | `pfdcp` bench, schematic, clean-clone CI run of commit c3cae2d |
+| Smallest loop bandwidth over every band and channel (model) (`loop_bandwidth_low`) | at least 1.5 MHz | 2.105 | 2.312 | 1.915 | 0.4151 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit c3cae2d |
+| Largest loop bandwidth over every band and channel (model) (`loop_bandwidth_high`) | at most 4 MHz | 2.398 | 2.618 | 2.213 | 1.382 MHz | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit c3cae2d |
+| Smallest phase margin over every band and channel (model) (`phase_margin`) | at least 50 deg | 55.64 | 54.51 | 54.75 | 4.51 deg | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit c3cae2d |
+| Lock from enable, both calibrations included, worst channel (model) (`lock_time`) | at most 30 us | 22.51 | 22.51 | 22.51 | 7.489 us | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit c3cae2d |
+| Random jitter 10 kHz to 20 MHz, estimate from simulated device noise (model) (`jitter`) | at most 1.5 ps | 0.7897 |  |  | 0.7103 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit c3cae2d |
+| Random jitter, stretch goal (model) (`jitter_stretch`, stretch) | at most 1.2 ps | 0.7897 |  |  | 0.4103 ps | `model` bench, model fitted to the blocks (divider extracted), clean-clone CI run of commit c3cae2d |
+| Power summed from the block benches (transistors) (`power`) | at most 36 mW | 22.41 |  |  | 13.59 mW | `model` bench, supply currents of the schematic blocks with the divider extracted, clean-clone CI run of commit c3cae2d |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock_typical`) | at most 100 ps | 29.81 |  |  | 70.19 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit c3cae2d |
+| Largest reference-to-feedback edge error over the last ten reference cycles (transistors) (`transistor_lock`) | at most 100 ps | 29.81 | 26.48 | 31.92 | 68.08 ps | `loop` bench, transistors (divider extracted), clean-clone CI run of commit c3cae2d |
+| Model against transistors, settling time after a 30 degree reference phase step (`settling_agreement`) | at most 20 % | 8.11 | 0 | 8.11 | 11.89 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit c3cae2d |
+| Model against transistors, overshoot after a 30 degree reference phase step (`overshoot_agreement`) | at most 20 % | 6.35 | 4.8 | 5.75 | 13.65 % | `loop` bench, transistors (divider extracted), clean-clone CI run of commit c3cae2d |
+| Failed checks in the self-checking bench around the model (RTL) (`logic_bench`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit c3cae2d |
+| Outputs unknown after reset in Icarus (RTL) (`logic_reset`) | at most 0 | 0 |  |  | 0 | `logic` bench, RTL in Icarus, clean-clone CI run of commit c3cae2d |
+| Routing and design rule violations after the OpenROAD flow (layout of the logic) (`flow_violations`) | at most 0 | 0 |  |  | 0 | `flow` bench, the logic's routed layout, clean-clone CI run of commit c3cae2d |
+| Setup slack at the slow corner, 5% derate (`flow_setup_slow`) | at least 0 ns | 0.6822 |  |  | 0.6822 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit c3cae2d |
+| Hold slack at the slow corner, 5% derate (`flow_hold_slow`) | at least 0 ns | 0.2334 |  |  | 0.2334 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit c3cae2d |
+| Setup slack at the fast corner, 5% derate (`flow_setup_fast`) | at least 0 ns | 5.079 |  |  | 5.079 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit c3cae2d |
+| Hold slack at the fast corner, 5% derate (`flow_hold_fast`) | at least 0 ns | 0.1609 |  |  | 0.1609 ns | `flow` bench, the logic's routed layout, clean-clone CI run of commit c3cae2d |
+| Largest departure from 90 degrees between the I and Q clocks at the converter's inputs, at both channel ends with the searched trim code (extracted divider, quadrature buffers loaded by the converter) (`quadrature_phase_error`) | at most 2 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit c3cae2d |
+| Largest departure from 90 degrees between the I and Q clocks in the mismatch run (`quadrature_phase_error_mismatch`) | at most 3 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit c3cae2d, worst of 20 mismatch samples |
+| I/Q phase error, stretch goal (`quadrature_phase_error_stretch`, stretch) | at most 1 deg |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit c3cae2d |
+| Largest departure of either quadrature clock's duty cycle from 50 %, in percentage points, at both channel ends (`quadrature_duty_error`) | at most 2 % |  |  |  | no figure in this run | `quadrature` bench, clean-clone CI run of commit c3cae2d |
+| Smallest lock range beyond either end of 1.4656 to 1.536 GHz, at every trim code that the divider search can select at 45.8 and 48.0 MHz, driven at 0.9 V and at 1.5 V differential peak (extracted divider alone) (`ilfd_lock_extracted`) | at least 1 % | 15 | 12.49 | 15 | 11.49 % | `ilfd` bench of `signoff/ilfd.toml`, extracted divider alone, clean-clone CI run of commit c3cae2d |
+| Trim codes at which fb miscounts the free-running divider, in the divider search's state (extracted divider on its bias cell, oscillator off) (`divider_search_count`) | at most 0 | 0 | 0 | 0 | 0 | `search_count` bench, extracted divider with the schematic blocks of the search, clean-clone CI run of commit c3cae2d |
+| Trim codes at which fb miscounts the free-running divider, slow devices at 1.71 V and -40 C (`divider_search_count_cold`) | at most 0 |  | 0 |  | 0 | `search_count` bench, extracted divider with the schematic blocks of the search, clean-clone CI run of commit c3cae2d |
 <!-- rows: end -->
 
 The divider's lock edges are walked outward from the channel to 8 % past each end in the loop
@@ -227,11 +228,11 @@ dividers at the trim code that the search ends on):
 | Oscillator and coil, amplitude loop included | 5.16 |
 | Output buffer at the converter's load | 3.86 |
 | Divide-by-2 | 1.36 |
-| Divide-by-16 | 0.30 |
+| Divide-by-16 | 0.31 |
 | Charge pump with its follower | 1.45 |
 | Detector | 0.06 |
 | Bias | 0.23 |
-| Analog total, 22.4 mW at 1.8 V | 12.44 |
+| Analog total, 22.4 mW at 1.8 V | 12.45 |
 
 The logic draws 1.04 mW at ss_100C_1v60 and 1.51 mW at ff_n40C_1v95 by the flow's own power
 report (Logic implementation below), which takes the constraints' clock rates (50 MHz reference,
@@ -253,15 +254,15 @@ come from the logic plant parameters (`make logic-parameters`), and the bias fig
 | Output buffer, least differential peak-to-peak at 0.25 pF a side (V), `vco` bench | 1.33 | 1.21 | 1.38 | at least 0.8 |
 | Control voltage at lock over channels (V), `model` bench | 0.70 to 0.89 | 0.65 to 0.86 | 0.77 to 0.93 | inside 0.4 to 1.3 |
 | Oscillator after `vco_en`, wait to an eighth of a band count (us), `model` bench | 0.09 | 0.09 | 0.09 | under the logic's 48 cycles |
-| Divider codes searched at 45.8 and 48.0 MHz, `ilfd` bench's replay of the search, extracted (`fb` counts the divider exactly at every code, `search_count` bench) | 36 to 37, 38 to 39 | 44, 46 to 47 | 28 to 29, 31 to 32 | |
-| Divider free-running at codes 0 and 63 (GHz), `ilfd` bench, extracted | 0.3940, 1.1742 | 0.3547, 1.0106 | 0.4400, 1.3631 | |
+| Divider codes searched at 45.8 and 48.0 MHz, `ilfd` bench's replay of the search, extracted (`fb` counts the divider exactly at every code, `search_count` bench) | 36 to 37, 39 | 44 to 45, 46 to 47 | 28 to 29, 31 to 32 | |
+| Divider free-running at codes 0 and 63 (GHz), `ilfd` bench, extracted | 0.3931, 1.1729 | 0.3542, 1.0094 | 0.4388, 1.3605 | |
 | Divider current at its searched code (mA), `ilfd` bench, extracted | 1.37 | 1.30 | 1.44 | 2.5 |
 | Divider trim steps over all 64 codes (%), plant parameters measured on the cells of commit 88da1a7, extracted | 1.51 to 1.93 | 1.31 to 2.18 | 1.75 to 1.92 | at most 2.5, none backwards |
 | Divider lock phase against its bias (ps for 1 %), `ilfd` bench, extracted | -3.86 | -4.33 | -2.96 | |
 | Bias outputs `iref_cp`, `iref_vco`, `iref_ilfd`, `iref_buf` (uA), `bias` bench of commit bec671b | 20.0, 49.2, 63.9, 20.0 | 17.1, 53.3, 58.4, 17.1 | 23.7, 47.9, 69.3, 23.7 | |
 | Bias start after an enable toggle (us), same runs | 0.34 | 0.43 | 0.26 | under 48 reference cycles, 1.00 to 1.05 |
 | Largest device voltage: `vco`, `ilfd`, `pfdcp` benches (V) | 1.78, 1.81, 2.16 | 1.70, 1.71, 2.01 | 1.89, 1.89, 2.29 | at most 1.95 |
-| Divide-by-16, highest input divided, driven by the free-running divide-by-2 at every trim code (least swing 0.36 to 0.43 V differential peak), every code below it counted right (GHz), `search_count` bench of commit 88da1a7, extracted | 1.169 | 1.002 | 1.359 | the divider's whole free-running range |
+| Divide-by-16, highest input divided, driven by the free-running divide-by-2 at every trim code (least swing 0.36 to 0.43 V differential peak), every code below it counted right (GHz), `search_count` bench, extracted | 1.169 | 1.002 | 1.359 | the divider's whole free-running range |
 | Divide-by-16, highest input divided with 0.8 V a side through 200 ohm, the divide-by-2's swing in lock (GHz), `tspc16` bench of commit 88da1a7 | 1.4 | 1.4 | 1.4 | 1.4 |
 
 ## Logic implementation
@@ -280,7 +281,7 @@ flops must see their data within one period even though the clocks are asynchron
 `make lvs` fails as installed, so it is not run, and the logic's layout is not compared with its
 netlist here. The figures come from the routed layout with the flow's extracted parasitics, in the
 `flow` bench run of commit 5ff3fad (`python3 benches/flow.py`, 12 minutes on two threads); the
-clean-clone CI runs of commits bab2fff, deb2b51 and 27679b8 printed the same:
+clean-clone CI runs of commits bab2fff, deb2b51, 27679b8 and c3cae2d printed the same:
 
 | Figure | Value | Limit |
 |---|---|---|
