@@ -113,7 +113,7 @@ checks that every patch applies to the tree.
 | `make crossings` | each block's shortest bench at four crossings of the specification's ranges, one after another, and `doc/corners.md` (several hours; `CROSSING_BENCHES="bias vco ilfd"` picks benches) |
 | `make crossing-trim` | the divider's trim cover over its 20 mismatch samples at each crossing |
 | `make crossing-loop` | the loop bench once at the `ff_hot_low` crossing |
-| `make logic-parameters` | measures the logic bench's plant at tt, ss_hot and ff_cold again (about 30 minutes a corner) |
+| `make logic-parameters` | measures the logic bench's plant at tt, ss_hot and ff_cold again (25 to 35 minutes a corner) |
 | `make flow` | the `flow` bench outside signoff, in `build/flow` |
 | `make logic-timing` | Yosys synthesis for sky130_fd_sc_hd and OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, no placement |
 | `make logic-mutants` | the logic bench on each single-line mutant of `tests/cases/logic_mutants.toml` |
@@ -123,10 +123,12 @@ checks that every patch applies to the tree.
 
 ## Run times
 
-In the clean-clone CI run of commit 27679b8 on 8 cores
-`model` took 5 to 10 minutes a corner, `loop` 12 to 16, and `flow` 7. The spec stage of
-`signoff/sahclk.toml` took 32 minutes, its three planted faults 14, `signoff/ilfd.toml` 4, and the
-whole run 51. On one thread outside CI `vco` takes 9 to 12 minutes, `hold` about 1, `bias` and
+In the clean-clone CI run of commit 725ecb4 on 8 cores `model` took 4 to 10 minutes a corner,
+`loop` 13 to 15, `search_count` 18 to 20, `ilfd` 9 to 13 and `flow` 7. The spec stage of
+`signoff/sahclk.toml` took 40 minutes, its three planted faults 13, `signoff/ilfd.toml` 5, and the
+whole run 59. That run printed the same figures as the run of commit c3cae2d, whose
+`search_count` ran four ngspice sessions at once and slowed the loop bench beside it to 23 to 25
+minutes. On one thread outside CI `vco` takes 9 to 12 minutes, `hold` about 1, `bias` and
 `outbuf` 2 to 6, `tspc16` and `pfdcp` about 10, `ilfd` about 15, `ilfd_drift` 10 with three ngspice
-runs, `search_count` 7 to 9 with four, and `logic` 2 to 3. `make mismatch` takes about an hour on one core, and
-`make logic-parameters` about 35 minutes a corner.
+runs, and `logic` 2 to 3. `make mismatch` takes about an hour on one core, and
+`make logic-parameters` 25 minutes a corner (three corners at once, for commit c3cae2d).
