@@ -33,7 +33,8 @@ SIGNOFF OPEN for `signoff/sahclk.toml`: every built row was met and the three pl
 caught, and the quadrature rows, whose output is not built yet, stand in `signoff/pending`. The
 `ilfd`, `ilfd_trim`, `search_count`, `model` and `loop` benches simulate the extracted divider with every other
 block on its schematic, and the loop model is fitted to the same blocks. `doc/datasheet.md` gives
-the same rows with their margins.
+the same rows with their margins. The clean-clone CI run of commit 725ecb4, whose `search_count`
+bench runs on one core, printed the same figures in 59 minutes.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|
