@@ -21,7 +21,8 @@ XCn inn gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Self-biased gain inverters
 * Low-threshold devices. With ss devices at -40 C the standard pair's thresholds sum to nearly the
-* 1.56 V local rail, and the free-running divider's 0.42 V differential peak then gave 0.6 V at ap.
+* 1.56 V local rail, and the free-running divider's 0.42 V differential peak then gave only about
+* 0.6 V peak to peak at ap.
 * The PMOS is 1.2 um wide so the input still loads the divider with 5.4 fF at tt.
 XN1p ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP1p ap gp vlocal vlocal sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -38,7 +39,7 @@ XN2n bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XP2n bn an vlocal vlocal sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cross-coupled pair
-* At twice the minimum length, because its hysteresis held bp and bn against the slowest inputs
+* At twice the minimum length, because its hysteresis held bp and bn against the smallest inputs
 XN3p bn bp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP3p bn bp vlocal vlocal sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XN3n bp bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -16,7 +16,7 @@ CODES = 64
 # held longer, since the ring, its common-mode loop and the divide-by-16's self-biased input start
 # from presets, and the count is judged from JUDGE_START on. Later codes are one step apart, so the
 # ring moves 1.5 to 2.2 % at each step and its frequency is read from SETTLE after the step. That
-# reading is within about 1 % of the settled frequency that the divider benches read from 80 ns.
+# reading was within 0.8 % of the frequency that the divider benches read from 80 ns.
 SESSIONS = 4
 FIRST_HOLD = 60e-9
 HOLD = 30e-9
@@ -24,6 +24,10 @@ JUDGE_START = 40e-9
 SETTLE = 10e-9
 CODE_EDGE = 100e-12
 LARGEST_STEP = 16e-12
+
+# Band held during the sweep. The sequencer holds band 3 for its first search and the last band for
+# a rerun, and band 0 puts the most bank capacitance on the idle tank.
+BAND = 0
 
 # The logic's input on fb, beside the detector and the route
 LOGIC_CELL = "sky130_fd_sc_hd__inv_1"
@@ -157,7 +161,7 @@ def circuit(corner, entries, pdk_root):
     """The divider search's state: oscillator off with the tank at vdd through the coil, bias and
     injection gate on, the control line held, the detector in reset, the trim stepped, and fb loaded
     by the detector, its route and one logic input."""
-    lines = loop.circuit(corner, (), 0, entries[0][0], {"vco_en": 0}, initial=loop.state(corner, (), vco=False),
+    lines = loop.circuit(corner, (), BAND, entries[0][0], {"vco_en": 0}, initial=loop.state(corner, (), vco=False),
                          blocks=loop.TANK + ["pfd"])
     fixed = [line for line in lines if re.match(r"^Vt\d t\d 0 ", line)]
     if len(fixed) != 6:

@@ -67,7 +67,8 @@ and the step when hold is released. The worst error over the three corners and f
 ## The divider search's count
 
 The trim search counts `fb`, and during the search the divider free-runs at 0.31 to 0.46 V
-differential peak, far less than the `tspc16` bench's 0.8 V a side. The `search_count` bench puts
+differential peak over the corners and crossings (`search_count` runs of commits b70e891 and
+88da1a7), far less than the `tspc16` bench's 0.8 V a side. The `search_count` bench puts
 the blocks in the search's own state: the oscillator off with the tank at vdd through the coil,
 the bias and injection gate on, the control line held and the detector in reset, with `fb`
 loaded by its 20 fF route, the detector and one sky130_fd_sc_hd inv_1 for the logic. The trim
@@ -83,8 +84,11 @@ the `ilfd` bench, replayed on the divider's own frequencies, are the codes the l
 row `divider_search_count` runs at the three corners, and `divider_search_count_cold` at ss_hot's
 devices, supply and passives at -40 C, the crossing where the old input stage failed
 (`signoff sim signoff/sahclk.toml search_count --corner ss_hot --samples 0` runs both there).
-The sweep's frequencies are read 10 to 30 ns after each one-code step and lie within about 1 % of
-the settled ones.
+The sweep's frequencies are read 10 to 30 ns after each one-code step. At codes 0 and 63 they lie
+within 0.8 % of the `ilfd` bench's, read from 80 ns (clean-clone CI run of commit c3cae2d). The
+sweep holds band 0, whose bank puts the most capacitance on the idle tank. The first search after
+`enable` holds band 3 and a rerun holds the last band, and at codes 0 and 63 the logic plant
+parameters, taken at band 3, lie within 0.4 % of the sweep.
 
 ## Planted faults
 

@@ -262,8 +262,8 @@ come from the logic plant parameters (`make logic-parameters`), and the bias fig
 | Bias outputs `iref_cp`, `iref_vco`, `iref_ilfd`, `iref_buf` (uA), `bias` bench of commit bec671b | 20.0, 49.2, 63.9, 20.0 | 17.1, 53.3, 58.4, 17.1 | 23.7, 47.9, 69.3, 23.7 | |
 | Bias start after an enable toggle (us), same runs | 0.34 | 0.43 | 0.26 | under 48 reference cycles, 1.00 to 1.05 |
 | Largest device voltage: `vco`, `ilfd`, `pfdcp` benches (V) | 1.78, 1.81, 2.16 | 1.70, 1.71, 2.01 | 1.89, 1.89, 2.29 | at most 1.95 |
-| Divide-by-16, highest input divided, driven by the free-running divide-by-2 at every trim code (least swing 0.36 to 0.43 V differential peak), every code below it counted right (GHz), `search_count` bench, extracted | 1.169 | 1.002 | 1.359 | the divider's whole free-running range |
-| Divide-by-16, highest input divided with 0.8 V a side through 200 ohm, the divide-by-2's swing in lock (GHz), `tspc16` bench of commit 88da1a7 | 1.4 | 1.4 | 1.4 | 1.4 |
+| Divide-by-16, highest input divided, driven by the free-running divide-by-2 at every trim code (least swing 0.36 to 0.43 V differential peak), every code below it counted right (GHz), `search_count` bench, extracted divide-by-2, schematic divide-by-16 | 1.169 | 1.002 | 1.359 | the divider's whole free-running range |
+| Divide-by-16, highest input divided with 0.8 V a side through 200 ohm, the divide-by-2's swing in lock (GHz), `tspc16` bench of commit 88da1a7, schematic | 1.4 | 1.4 | 1.4 | 1.4 |
 
 ## Logic implementation
 

@@ -1248,25 +1248,28 @@ Fix: 6 um in two fingers, 84 ps.
 
 ### fb miscounted the free-running divider with ss devices at 1.71 V and -40 C
 Cause: during the trim search the divider free-runs at 0.31 to 0.46 V differential peak over the
-corners and crossings, far less than in lock, and the `tspc16` bench had only ever driven the cell
-with 0.8 V a side. With ss devices at -40 C the standard gain inverters' thresholds summed to
-nearly the 1.56 V local rail, so at their self-bias point they were close to weak inversion, and
-`ap` swung about 0.6 V. The second inverters could not overturn the cross-coupled pair. The
-`search_count` bench on the old cell (ss_hot's devices, supply and passives at -40 C, commit
-b70e891) found 44 of 64 codes miscounted: from 0.50 GHz fb dropped an input cycle every other
-period, and above 0.62 GHz its periods held 16 to 25 divider periods. The shipped logic, counting
-such an fb, raises the trim to code 63 and parks with `ilfd_fail`.
-Attempts, on the cell alone driven by sines through 700 ohm at seven corners and crossings: the
-gain inverters and the pair on vdd instead of `vlocal` still failed at ss_cold at 1.4 GHz with 0.32
-V; low-threshold gain inverters with a 2 um first PMOS held 0.15 V everywhere but loaded the
-divider's output with 7.3 fF instead of 5.4 fF, which would have moved the ring and its trim; with
-a 1 um first PMOS they failed at 1.4 GHz with 0.15 V at ss_cold and ss_hot; a smaller second stage
-let the pair win.
+corners and crossings (`search_count` runs of commits b70e891 and 88da1a7), far less than in lock,
+and the `tspc16` bench had only ever driven the cell with 0.8 V a side. With ss devices at -40 C
+the standard gain inverters' thresholds summed to nearly the 1.56 V local rail, so at their
+self-bias point they were close to weak inversion. Driven alone by a 0.42 V sine at 0.8 to 1.07 GHz, the
+cell swung `ap` only 0.5 to 0.6 V peak to peak, and the second inverters could not overturn the
+cross-coupled pair (scratch decks of the cell, not committed). The `search_count` bench on the old
+cell (ss_hot's devices, supply and passives at -40 C, commit b70e891) found 44 of 64 codes
+miscounted. From 0.50 GHz fb dropped an input cycle every other period, from 0.62 GHz its periods
+held 16 to 25 divider periods, from 0.82 GHz 41 to 187, and from about 1.0 GHz it gave no edge. The
+shipped logic, counting such an fb, raises the trim to code 63 and parks with `ilfd_fail`.
+Attempts, on the cell alone driven by sines through 700 ohm at seven corners and crossings (the
+same scratch decks): the gain inverters and the pair on vdd instead of `vlocal` still failed at
+ss_cold at 1.4 GHz with 0.32 V; low-threshold gain inverters with a 2 um first PMOS held 0.15 V
+everywhere but loaded the divider's output with 7.3 fF instead of 5.4 fF (an AC run of the input at
+750 MHz and tt), which would have moved the ring and its trim; with a 1 um first PMOS they failed
+at 1.4 GHz with 0.15 V at ss_cold and ss_hot; a smaller second stage let the pair win.
 Fix: both gain inverters on low-threshold devices (the first PMOS 1.2 um by 0.35, so the input
-stays at 5.46 fF at tt) and the pair at 0.3 um length. The cell alone divides down to 0.2 V
-differential peak up to 1.4 GHz at every corner and crossing, and the `search_count` bench finds no
-code miscounted at tt, ss_hot, ff_cold and at ss devices, 1.71 V and -40 C (commit 88da1a7,
-extracted divider). The ring's free-running frequencies moved under 0.25 %.
+stays at 5.46 fF at tt by the same AC run) and the pair at 0.3 um length. In the scratch decks the
+cell alone divides down to 0.2 V differential peak up to 1.4 GHz at every corner and crossing. The
+`search_count` bench finds no code miscounted at tt, ss_hot, ff_cold and at ss devices, 1.71 V and
+-40 C (commit 88da1a7, extracted divider), and the ring's free-running frequencies moved by -0.11
+to -0.32 % (the logic plant parameters measured again on that cell).
 
 ## Loop integration
 
