@@ -13,7 +13,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn divider. The kit's device generators run in a virtual environment of
-# their own outside the project, since they need gdsfactory.
+# their own outside the project, since they need gdsfactory. The drawing must keep
+# the kit's poly-cut rules that signoff's deck does not run (layout/poly_cut.py).
 LAYOUT_VENV ?= $(HOME)/.cache/sahclk/layout
 LAYOUT_PYTHON := $(LAYOUT_VENV)/bin/python
 
@@ -26,6 +27,7 @@ $(LAYOUT_VENV)/installed: layout/requirements.txt
 
 layout: $(LAYOUT_VENV)/installed
 	$(LAYOUT_PYTHON) layout/ilfd.py
+	$(LAYOUT_PYTHON) layout/poly_cut.py build/gds/ilfd.gds
 
 # Magic's netlist of the drawn divider, with its parallel fingers merged for the benches, and
 # the wiring on each ring node

@@ -652,6 +652,22 @@ def implant(canvas, left, right, low, high):
     canvas.rect("npc", left - 2.3, low - 0.3, right + 2.3, high + 0.3)
 
 
+def poly_cut(canvas):
+    """Nitride poly cut 0.1 um round every poly contact of the cell (licon.15), drawn in the top cell.
+
+    The kit's transistor generator draws its cut 0.09 um from a gate contact on two sides, which
+    keeps the core area's 0.045 um (licon.6) but not the periphery's 0.1 um, and this cell is
+    periphery. Cuts closer than npc.2's 0.27 um are joined into one. layout/poly_cut.py checks
+    the result, since signoff's deck holds only the core area's rule.
+    """
+    layout, top = canvas.layout, canvas.top
+    poly, licon, npc = (db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))) for name in ("poly", "licon", "npc"))
+    enclosure, half_space = round(0.1 / layout.dbu), round(0.135 / layout.dbu)
+    grown = (licon & poly).sized(enclosure) + npc
+    joined = grown.sized(half_space).sized(-half_space)
+    top.shapes(layout.layer(*LAYERS["npc"])).insert(joined.merged())
+
+
 def row_v(index):
     return (len(ARRAY_ROWS) / 2 - 0.5 - index) * UNIT_PITCH
 
@@ -1056,6 +1072,7 @@ def main():
     canvas.pin("met2", "vdd", 0.0, CORE_Y + VDD_LINE - 0.2, 1.0, CORE_Y + VDD_LINE + 0.2)
     canvas.pin("met2", "vss", 0.0, SUBROW_B - VSS_BUS - 0.16, 1.0, SUBROW_B - VSS_BUS + 0.16)
 
+    poly_cut(canvas)
     output = Path("build/gds/ilfd.gds")
     output.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(output))

@@ -89,7 +89,7 @@ share fell from 0.78 ps when the divide-by-16's gain inverters moved to low-thre
 | `chargepump` | schematic, 45 units of 20 uA a side, class-AB follower, hold from a switched 1.9 kohm divider | `pfdcp`, `hold` | yes | not drawn |
 | `loopfilter` | schematic, R2 1.75 kohm, C2 250 pF | `pfdcp`, `model` | yes | not drawn |
 | `vco`, `coil` | schematic (the coil is a pi model), tail set by an amplitude loop, varactor wells behind 500 ohm from a decoupled control pin | `vco` | yes (behavioural in the settling run) | not drawn |
-| `ilfd` | ring of CML latches with its swing held, drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, `ilfd_trim`, `ilfd_drift`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, DRC and LVS clean, 13,020 um2 |
+| `ilfd` | ring of CML latches with its swing held, drawn by `layout/ilfd.py`, extracted (capacitance) | `ilfd`, `ilfd_trim`, `ilfd_drift`, and `ilfd` of `signoff/ilfd.toml` on the cell alone | yes, extracted (behavioural in the settling run) | drawn, 13,020 um2; clean in signoff's DRC and LVS and in the kit's periphery poly-cut rules licon.15 and npc.4, which signoff's deck does not hold (`layout/poly_cut.py`, run by `make layout`) |
 | `tspc16` | schematic, low-threshold input stage | `tspc16`, `search_count` (counting the free-running divider) | yes (behavioural in the settling run) | not drawn |
 | `outbuf` | schematic | `outbuf` | yes | not drawn |
 | `quadbuf` | not built | | | |

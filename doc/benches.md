@@ -109,7 +109,7 @@ checks that every patch applies to the tree.
 |---|---|
 | `make setup` | installs the pinned Python packages (`requirements.txt`, `doc/plots/requirements.txt`) |
 | `make test` | the tests of the project's own code, netlists and logic |
-| `make layout`, `make extract` | draws the divider into `build/gds`, then extracts and merges it into `build/extracted` |
+| `make layout`, `make extract` | draws the divider into `build/gds` and checks its poly cut against the kit's licon.15 and npc.4 (`layout/poly_cut.py`), then extracts and merges it into `build/extracted` |
 | `make loop` | the loop bench at tt |
 | `make bench BENCH=... CORNER=...` | one bench at one corner, mismatch samples left out |
 | `make mismatch` | the detector and pump's 20 mismatch samples at tt |

@@ -26,6 +26,14 @@ that gives 58 to 69 uA over the corners and crossings and starts within 0.46 us 
 The cell is drawn by `layout/ilfd.py`, a klayout.db script that places the kit's KLayout device
 cells and wires them itself. `make layout` writes `build/gds/ilfd.gds` (the kit's device cells need
 gdsfactory, so the script runs in a virtual environment of its own under `~/.cache/sahclk`).
+The kit's transistor generator draws the nitride poly cut 0.09 um from each gate contact on two
+sides, enough for the core area (licon.6, 0.045 um) but not for the periphery (licon.15, 0.1 um),
+and signoff's KLayout deck holds only the core area's rule. The script therefore draws, in the top
+cell, a cut 0.1 um round every poly contact, joining cuts closer than 0.27 um (npc.2), and
+`make layout` then runs `layout/poly_cut.py`, which fails the build on any poly contact enclosed by
+less than 0.1 um (licon.15) or any cut within 0.09 um of a gate (npc.4). Both rules are the kit's,
+as its sky130A.lydrc deck writes them in its front-end section. Magic's extraction does not read
+the cut: the divider extracted with it and without it gives the same netlist, byte for byte.
 `make extract` has signoff extract it with Magic (capacitance only), and
 `layout/merge_fingers.py` merges its parallel fingers into single instances with `m` and `mult`
 both set to the finger count, because Magic writes one instance a finger and the per-finger netlist
