@@ -655,9 +655,9 @@ def implant(canvas, left, right, low, high):
 def poly_cut(canvas):
     """Nitride poly cut 0.1 um round every poly contact of the cell (licon.15), drawn in the top cell.
 
-    The kit's transistor generator draws its cut 0.09 um from a gate contact on two sides, which
-    keeps the core area's 0.045 um (licon.6) but not the periphery's 0.1 um, and this cell is
-    periphery. Cuts closer than npc.2's 0.27 um are joined into one. layout/poly_cut.py checks
+    The kit's transistor generator draws its cut 0.09 um above and below a gate contact and
+    0.06 um beside it on the narrowest pads, which keeps the core area's 0.045 um (licon.6) but
+    not the periphery's 0.1 um, and this cell is periphery. Cuts closer than npc.2's 0.27 um are joined into one. layout/poly_cut.py checks
     the result, since signoff's deck holds only the core area's rule.
     """
     layout, top = canvas.layout, canvas.top

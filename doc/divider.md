@@ -26,14 +26,18 @@ that gives 58 to 69 uA over the corners and crossings and starts within 0.46 us 
 The cell is drawn by `layout/ilfd.py`, a klayout.db script that places the kit's KLayout device
 cells and wires them itself. `make layout` writes `build/gds/ilfd.gds` (the kit's device cells need
 gdsfactory, so the script runs in a virtual environment of its own under `~/.cache/sahclk`).
-The kit's transistor generator draws the nitride poly cut 0.09 um from each gate contact on two
-sides, enough for the core area (licon.6, 0.045 um) but not for the periphery (licon.15, 0.1 um),
+The kit's transistor generator draws the nitride poly cut 0.09 um above and below each gate
+contact and 0.06 to 0.785 um beside it (its cells in the GDS of commit aa2387d, read contact by
+contact), enough for the core area (licon.6, 0.045 um) but not for the periphery (licon.15, 0.1 um),
 and signoff's KLayout deck holds only the core area's rule. The script therefore draws, in the top
 cell, a cut 0.1 um round every poly contact, joining cuts closer than 0.27 um (npc.2), and
 `make layout` then runs `layout/poly_cut.py`, which fails the build on any poly contact enclosed by
-less than 0.1 um (licon.15) or any cut within 0.09 um of a gate (npc.4). Both rules are the kit's,
-as its sky130A.lydrc deck writes them in its front-end section. Magic's extraction does not read
-the cut: the divider extracted with it and without it gives the same netlist, byte for byte.
+less than 0.1 um (licon.15) or any cut within 0.09 um of a gate (npc.4). Both rules and their
+figures are the kit's, from its sky130A.lydrc deck's front-end section; the check also marks a
+contact outside every cut and a cut over a gate, which that deck's licon.15 and npc.4 let through
+(both cases run on a scratch layout). Magic's extraction does not read the cut: `make extract` on
+commit aa2387d (no cut) and on commit 53d1673 (the cut) wrote the same netlist, byte for byte,
+merged and unmerged.
 `make extract` has signoff extract it with Magic (capacitance only), and
 `layout/merge_fingers.py` merges its parallel fingers into single instances with `m` and `mult`
 both set to the finger count, because Magic writes one instance a finger and the per-finger netlist

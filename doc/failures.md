@@ -1202,10 +1202,11 @@ Fix: the via stands 0.9 um along its terminal on whichever side is away from the
 so it stays clear as the stages grow or shrink.
 
 ### Poly cut short of the periphery rule
-Cause: the kit's transistor generator draws the nitride poly cut 0.09 um from each gate contact on
-two sides, which keeps the core area's licon.6 (0.045 um) but not the periphery's licon.15
-(0.1 um). signoff's deck holds only licon.6, so DRC passed; the kit's sky130A.lydrc deck with its
-front-end section run flat marks 1260 places (licon.15).
+Cause: the kit's transistor generator draws the nitride poly cut 0.09 um above and below each gate
+contact and 0.06 um beside the narrowest, which keeps the core area's licon.6 (0.045 um) but not the
+periphery's licon.15 (0.1 um). signoff's deck holds only licon.6, so DRC passed; the kit's
+sky130A.lydrc deck with its front-end section on, run flat on the drawing of commit aa2387d,
+marks 1260 places (licon.15).
 Fix: the script draws a cut 0.1 um round every poly contact in the top cell, and
 `layout/poly_cut.py` checks licon.15 and npc.4 in `make layout`.
 
